@@ -1,0 +1,48 @@
+# BTI aging of the corner models
+
+# Impact of Bias Temperature Instability on Soft Error Susceptibility, Sections I and II.A:
+# the threshold shift grows as t^(1/6) and the pMOS shift reaches 50 mV over ten years.
+DVTH_P_10Y = 0.050
+PBTI_RATIO = 0.5
+EXPONENT = 1.0 / 6.0
+
+PFET = "sky130_fd_pr__pfet_01v8_hvt"
+NFET = "sky130_fd_pr__nfet_01v8"
+PARAMETER = {PFET: f"sw_vth0_{PFET}_mc", NFET: f"sw_vth0_{NFET}_mc"}
+
+
+def dvth_p(years):
+    """Increase of |Vth| of every pMOS after the given age, in volts."""
+    if years < 0:
+        raise ValueError(f"negative age {years} years")
+    return DVTH_P_10Y * (years / 10.0) ** EXPONENT
+
+
+def dvth_n(years):
+    """Increase of Vth of every nMOS after the given age, in volts."""
+    return PBTI_RATIO * dvth_p(years)
+
+
+def geometry_factor(device, width, length):
+    """The factor by which the kit's device subcircuit scales its sw_vth0 parameter into delvto.
+
+    The expressions are the kit's own, from the delvto lines of libs.tech/combined/continuous/models_fet.spice.
+    """
+    if device == PFET:
+        return ((0.023 * 8 / length + 0.977) * (0.024 * 7 / width + 0.976)
+                * (0.00055 * 56 / (width * length) + 0.99945))
+    if device == NFET:
+        return ((0.008 * 8 / length + 0.992) * (0.035 * 7 / width + 0.965)
+                * (0.001 * 56 / (width * length) + 0.999))
+    raise ValueError(f"no aging map for device {device}")
+
+
+def kit_parameters(years, pfet_size=(1.0, 0.15), nfet_size=(0.65, 0.15)):
+    """The kit parameters that shift delvto by the aged threshold, for the given device sizes (w, l in um).
+
+    A larger |Vth| of a pMOS is a more negative delvto, and a larger Vth of an nMOS a more positive one.
+    """
+    return {
+        PARAMETER[PFET]: -dvth_p(years) / geometry_factor(PFET, *pfet_size),
+        PARAMETER[NFET]: +dvth_n(years) / geometry_factor(NFET, *nfet_size),
+    }

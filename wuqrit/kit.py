@@ -1,0 +1,114 @@
+# The process kit, its cells and their netlists
+
+import os
+import re
+from pathlib import Path
+
+from . import WuqritError
+
+KIT = "sky130A"
+LIBRARY = "sky130_fd_sc_hd"
+PREFIX = LIBRARY + "__"
+
+CELLS = [PREFIX + name for name in (
+    "nor3_1", "nand4_2", "o22ai_1", "mux2i_2", "xnor2_1",
+    "inv_1", "inv_2", "inv_4", "inv_8",
+)]
+SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+VIEWS = ("plain", "extracted")
+
+
+def kit_root(kit=KIT):
+    """Folder of the named kit under $PDK_ROOT."""
+    if kit != KIT:
+        raise WuqritError(f"unknown kit '{kit}': Wuqrit characterises {KIT} only")
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise WuqritError("PDK_ROOT is not set: point it at the folder that holds sky130A")
+    root = Path(pdk_root) / kit
+    if not root.is_dir():
+        raise WuqritError(f"kit {kit} not found in PDK_ROOT ({pdk_root})")
+    return root
+
+
+def cell_name(name):
+    """Full kit name of a cell of the library, from its full or short name."""
+    full = name if name.startswith(PREFIX) else PREFIX + name
+    if full not in CELLS:
+        raise WuqritError(f"unknown cell '{name}': the library's cells are "
+                          + ", ".join(cell.removeprefix(PREFIX) for cell in CELLS))
+    return full
+
+
+def short_name(cell):
+    return cell.removeprefix(PREFIX)
+
+
+def check_view(view):
+    if view not in VIEWS:
+        raise WuqritError(f"unknown view '{view}': the views are {', '.join(VIEWS)}")
+    return view
+
+
+def model_library(kit=KIT):
+    return kit_root(kit) / "libs.tech" / "combined" / "sky130.lib.spice"
+
+
+def spice_init(kit=KIT):
+    return kit_root(kit) / "libs.tech" / "combined" / "spinit"
+
+
+def kit_spice(kit=KIT):
+    return kit_root(kit) / "libs.ref" / LIBRARY / "spice" / f"{LIBRARY}.spice"
+
+
+def kit_gds(kit=KIT):
+    return kit_root(kit) / "libs.ref" / LIBRARY / "gds" / f"{LIBRARY}.gds"
+
+
+def subckt_text(cell, path):
+    """The .subckt block of one cell from a SPICE file, joined continuation lines included."""
+    lines = Path(path).read_text().splitlines()
+    start = None
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+            start = index
+        elif start is not None and words and words[0].lower() == ".ends":
+            return "\n".join(lines[start:index + 1]) + "\n"
+    raise WuqritError(f"{path}: no subcircuit {cell}")
+
+
+def ports(subckt):
+    """Port names of a .subckt block, in order."""
+    header = []
+    for line in subckt.splitlines():
+        if header and not line.startswith("+"):
+            break
+        header.extend(line.lstrip("+").split())
+    return [word for word in header[2:] if "=" not in word]
+
+
+def devices(subckt):
+    """The transistors of a .subckt block as (name, model, w, l), sizes in um."""
+    found = []
+    for line in subckt.splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "XxMm":
+            continue
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        positional = [word for word in words if "=" not in word]
+        model = positional[5] if len(positional) > 5 else positional[-1]
+        if "fet" not in model:
+            continue
+        found.append((words[0], model, _um(params["w"]), _um(params["l"])))
+    return found
+
+
+def _um(value):
+    """A size in um from the kit's 650000u form (scale 1u) or Magic's plain 0.65."""
+    match = re.fullmatch(r"([0-9.eE+-]+)(u?)", value)
+    if not match:
+        raise WuqritError(f"unreadable device size '{value}'")
+    number = float(match.group(1))
+    return round(number * 1e-6 if match.group(2) else number, 6)
