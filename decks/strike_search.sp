@@ -1,0 +1,65 @@
+* search @ID@: @LABEL@
+@ALTERS@
+alter cload = @LOAD@
+setplot const
+let vth = @VTH@
+let q = @START@
+let lo = 0
+let hi = 0
+let runs = 0
+let doublings = 0
+let crossed = 0
+
+* Double the charge from the start until the glitch crosses the threshold
+while crossed = 0
+  let gain = @SENSE@ * q / (@TAU_ALPHA@ - @TAU_BETA@)
+  alter gstrike gain = $&gain
+  tran @STEP@ @STOP@ 0 @STEP@
+  let runs = runs + 1
+  meas tran vstart find v(y) at=0
+  meas tran vextreme @EXTREME@ v(y) from=@DELAY@ to=@STOP@
+  if @NOT_HELD@
+    echo "refuse @LABEL@: the struck node starts at $&vstart V, not within 10% of the @RAIL@ rail"
+    quit 2
+  end
+  if @NOT_PUSHED@
+    echo "refuse @LABEL@: the strike does not push the struck node toward the other rail (start $&vstart V, extreme $&vextreme V)"
+    quit 2
+  end
+  if @CROSSED@
+    let crossed = 1
+    let hi = q
+  else
+    if doublings = @DOUBLINGS@
+      echo "refuse @LABEL@: the glitch never crossed $&vth V up to $&q C"
+      quit 3
+    end
+    let lo = q
+    let q = 2 * q
+    let doublings = doublings + 1
+  end
+  destroy all
+end
+
+* Bisect the bracket
+let step = 0
+while step < @BISECTIONS@
+  let q = (lo + hi) / 2
+  let gain = @SENSE@ * q / (@TAU_ALPHA@ - @TAU_BETA@)
+  alter gstrike gain = $&gain
+  tran @STEP@ @STOP@ 0 @STEP@
+  let runs = runs + 1
+  meas tran vextreme @EXTREME@ v(y) from=@DELAY@ to=@STOP@
+  if @CROSSED@
+    let hi = q
+  else
+    let lo = q
+  end
+  destroy all
+  let step = step + 1
+end
+setplot const
+echo "done @ID@"
+print lo
+print hi
+print runs

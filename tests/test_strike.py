@@ -1,0 +1,87 @@
+# Strike source and the search on nodes solved by hand
+
+import re
+from pathlib import Path
+
+import pytest
+
+from wuqrit import WuqritError, corners, spice, strike
+from wuqrit.kit import ports, subckt_text
+
+CASES = Path("tests/cases/capnode.spice")
+VDD = 1.8
+
+
+def test_strike_integral_equals_charge(tmp_path):
+    charge = 25e-15
+    template = (spice.DECKS / "strike.sp").read_text()
+    lines = [line for line in template.splitlines() if re.match(r"^(vshape|gstrike) ", line)]
+    assert len(lines) == 2
+    source = "\n".join(lines)
+    for name, value in (("DELAY", strike.DELAY), ("TAU_ALPHA", strike.TAU_ALPHA), ("TAU_BETA", strike.TAU_BETA)):
+        source = source.replace(f"@{name}@", f"{value:g}")
+
+    # Drive the strike into a grounded source and integrate its current
+    deck = "\n".join([
+        "* strike integral",
+        source,
+        "vsense y 0 0",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=10",
+        f"alter gstrike gain = {strike.injected_current(charge):.10g}",
+        f"tran 1p {strike.DELAY + 5e-9:g} 0 1p",
+        "meas tran collected integ i(vsense) from=0 to=" + f"{strike.DELAY + 5e-9:g}",
+        "print collected",
+        ".endc",
+        ".end",
+    ])
+    values = dict(spice.printed(spice.run(deck, tmp_path)))
+    collected = abs(values["collected"])
+    print(f"collected {collected * 1e15:.4f} fC of {charge * 1e15:g} fC")
+    assert collected == pytest.approx(charge, rel=0.005)
+
+
+@pytest.mark.parametrize("polarity, cell, load, threshold, expected", [
+    ("high", "capnode_high", 0, 0.6, 20e-15 * (VDD - 0.6)),
+    ("high", "capnode_high", 5e-15, 1.2, 25e-15 * (VDD - 1.2)),
+    ("low", "capnode_low", 0, 0.6, 20e-15 * 0.6),
+    ("low", "capnode_low", 5e-15, 1.2, 25e-15 * 1.2),
+])
+def test_capacitor_node_by_hand(tmp_path, polarity, cell, load, threshold, expected):
+    text = CASES.read_text()
+    searches = [strike.Search(polarity, (), load, threshold)]
+    outcome, = strike.search(cell, ports(subckt_text(cell, CASES)), "probe", ports(subckt_text("probe", CASES)), "A",
+                             searches, spice.header(corners.corner("tt")), [CASES.resolve()], VDD, tmp_path,
+                             "hand case")
+    print(f"{cell} {polarity} +{load * 1e15:g} fF, Vth {threshold} V: {outcome.qcrit * 1e15:.3f} fC, "
+          f"C x dV {expected * 1e15:.3f} fC, {outcome.runs} transients")
+    assert text
+    assert outcome.qcrit == pytest.approx(expected, rel=0.01)
+    assert outcome.high - outcome.low < outcome.qcrit / 4096
+    assert outcome.runs <= 1 + strike.DOUBLINGS + strike.BISECTIONS
+
+
+def test_struck_node_off_its_rail_is_refused(tmp_path):
+    searches = [strike.Search("low", (), 0, 0.9)]
+    with pytest.raises(WuqritError, match="not within 10% of the low rail"):
+        strike.search("capnode_high", ports(subckt_text("capnode_high", CASES)), "probe",
+                      ports(subckt_text("probe", CASES)), "A", searches, spice.header(corners.corner("tt")),
+                      [CASES.resolve()], VDD, tmp_path, "hand case")
+
+
+def test_search_that_never_crosses_fails(tmp_path):
+    # A threshold beyond the far rail can never be crossed by the capacitor's glitch within 14 doublings
+    # because the node clamps nowhere, so the threshold is placed past any reachable voltage instead.
+    searches = [strike.Search("high", (), 0, -1e6)]
+    with pytest.raises(WuqritError, match=r"capnode_high high state  load 0 fF, hand case: the glitch never crossed"):
+        strike.search("capnode_high", ports(subckt_text("capnode_high", CASES)), "probe",
+                      ports(subckt_text("probe", CASES)), "A", searches, spice.header(corners.corner("tt")),
+                      [CASES.resolve()], VDD, tmp_path, "hand case")
+
+
+def test_unknown_polarity_and_state_are_refused():
+    with pytest.raises(WuqritError, match="unknown polarity"):
+        strike.strike_sense("sky130_fd_sc_hd__nor3_1", "middle")
+    with pytest.raises(WuqritError, match="does not set the inputs"):
+        strike._search_block(0, strike.Search("high", (("A", 0),), 0, 0.9), 1, VDD, "case", ["A", "B"])
