@@ -53,10 +53,17 @@ def characterise(driver, fanout, pin, header_text, driver_netlist, fanout_netlis
     """
     folder = Path(folder)
     pins, table = logic.truth_table(driver, header_text, driver_netlist, vdd, folder / "logic")
-    results = threshold.measure(fanout, pin, threshold.side_states(fanout, pin, fanout_netlist),
-                                header_text, fanout_netlist, vdd, folder / "threshold")
     driver_ports = ports(subckt_text(driver, driver_netlist))
     fanout_ports = ports(subckt_text(fanout, fanout_netlist))
+
+    # Measure the fan-out pin's threshold in every side state that lets it control the output
+    others = [port for port in logic.input_pins(fanout_ports) if port != pin]
+    if others:
+        fanout_truth = logic.truth_table(fanout, header_text, fanout_netlist, vdd, folder / "fanout_logic")
+        sides = threshold.side_states(fanout, pin, truth=fanout_truth)
+    else:
+        sides = [{}]
+    results = threshold.measure(fanout, pin, sides, header_text, fanout_netlist, vdd, folder / "threshold")
     includes = [driver_netlist, fanout_netlist]
 
     # Screen every state that holds the output at each level
