@@ -15,7 +15,7 @@ from .tables import POLARITIES, characterise, read
 # Loads between grid points, the last in the last interval of the grid
 HELD_OUT_LOADS_FF = (1, 7, 35, 75)
 LEAST_DIRECT_FC = 6.0
-AGING_PARAMETER = re.compile(r"^(\.param\s+sw_vth0_sky130_fd_pr__\w+_mc\s*=\s*)(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+AGING_PARAMETER = re.compile(r"^(\.param[ \t]+sw_vth0_sky130_fd_pr__\w+_mc[ \t]*=[ \t]*)(\S+)[ \t]*$", re.IGNORECASE | re.MULTILINE)
 
 
 def fresh_header(text, source="header"):
