@@ -74,7 +74,7 @@ def _direct(arguments):
     driver, fanout, pin, header_text, netlist, vdd, folder, context = arguments
     _, grid = characterise(driver, fanout, pin, header_text, Path(netlist), Path(netlist), vdd, folder, context,
                            loads_ff=HELD_OUT_LOADS_FF, screen_load_ff=HELD_OUT_LOADS_FF[0])
-    return {(outcome.search.polarity, outcome.search.load * 1e15): outcome.qcrit * 1e15 for outcome in grid}
+    return {(outcome.search.polarity, round(outcome.search.load * 1e15, 6)): outcome.qcrit * 1e15 for outcome in grid}
 
 
 def _interpolated(table, source):

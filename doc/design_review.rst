@@ -1,0 +1,123 @@
+Design review findings
+======================
+
+The plan was read for ordinary operation, for limits and errors, and for budgets. Each finding below
+names the failing case, the fix in the design, and the test or run that covers it. Where the covering
+part is not built yet, the finding names its row in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - xnor2_1 pin B with A = 1, and mux2i_2 pin S with A0 = 1 and A1 = 0, do not invert. A threshold
+       taken where the output equals the input then lies near 0 V, and a net held low gets a Qcrit near zero.
+     - The threshold is the input voltage at which the fan-out's output crosses VDD/2, and the sense is
+       read from the sweep. No crossing, several crossings, or a threshold within 10% of a rail is refused.
+     - tests/test_threshold.py: xnor2_1 pin B at A = 0 and A = 1, mux2i_2 pin S at (A0, A1) = (1, 0) and
+       (0, 1), and flat, doubly crossing and near-rail curves refused.
+   * - R2
+     - high
+     - The load slope rises from 1.05 fC/fF (nor3_1) to 1.34 fC/fF (inv_8), so one least-squares b0 misses
+       nor3_1 by 9.2 fC at +50 fF.
+     - The document's recipe becomes a study. The shipped form adds S x C, threshold-margin and
+       series-depth terms as the held-out error needs, fitted on the worst error scaled by its allowance.
+     - Not built: brief:model_fit. Until then the committed table, interpolated in load, is the model.
+   * - R3
+     - high
+     - OpenSTA's net capacitance holds pins and wire only, and misses about 1 fF of driver drain on nor3_1.
+     - Cout of each cell and polarity is measured, stored in the model and added in one place.
+     - Not built: brief:strength_capacitance and brief:per_net_report. The tables' load is the external
+       load on an extracted driver, whose own drains are in its netlist.
+   * - R4
+     - high
+     - A pull-up length fault in the extraction is missed by a width-counted S and by a bench on
+       signoff's netlist, and an aging fault is missed if the decks read the locked parameters.
+     - S is measured from DC current. The decks use the aging parameters that wuqrit/aging.py computes,
+       held equal to the locked ones. Each fault's build regenerates its cell and corner.
+     - Faults aging_sign and pullup_length in signoff/wuqrit.toml, caught on the qcrit_nor3_1 rows, and
+       tests/test_aging.py.
+   * - R5
+     - high
+     - Fault builds, bench searches and installs were left out of the CI budget, and a full aged rebuild
+       for one fault takes about 40 minutes on two cores.
+     - Fault builds are scoped to one cell and one corner, and each part of CI is measured on two cores.
+     - The measured CI lines in doc/results.md.
+   * - R6
+     - high
+     - In an in-context deck the o22ai_1 driver sits in the state its path needs, not its worst state,
+       so the direct value is about 1.3 times the model's.
+     - The struck driver's side inputs are forced to its worst state, and the model is taken at the
+       deck's own fan-out pin and capacitance.
+     - Not built: brief:path_validation.
+   * - R7
+     - high
+     - A constant 16.30 fC model of nor3_1 passes the 5% bound at every corner while it shows no aging.
+     - aging_shift_error_pct bounds the error of the shift from t = 0 at 20% on the aged corners, and
+       searches bisect 12 times.
+     - The qcrit_nor3_1_aging and qcrit_inv_8_aging rows, and the aging_sign fault.
+   * - R8
+     - medium
+     - A bench that computes its error ratio from 5% and 0.3 fC in its own code can be eased without
+       touching the locked file.
+     - Benches print raw figures and the locked specification holds the bounds. The bench refuses a
+       direct value under 6 fC, where the absolute arm would bind.
+     - tests/test_bench.py (5.999 fC refused, 6.0 fC accepted) and the locked rows.
+   * - R9
+     - medium
+     - Tables with no view key pool plain and extracted results, which lie 1.6 fC apart on nor3_1.
+     - Every table, model and Liberty file is keyed by view, and the plain view has its own configuration.
+     - The view column of models/extracted/qcrit_tables.csv. The plain configuration is
+       brief:plain_view.
+   * - R10
+     - medium
+     - report_net prints two decimals of a pF, so a 4 fF net reads as zero.
+     - Loads are read in fF with four or more digits, or through OpenSTA's Tcl accessors.
+     - Not built: brief:per_net_report and brief:spef_fault.
+   * - R11
+     - medium
+     - exp(+dQ/sigma) in place of exp(-dQ/sigma) shows Pgen falling with age and passes every check.
+     - One net's Pgen change and a two-net total are computed by hand in a test.
+     - Not built: brief:per_net_report.
+   * - R12
+     - note
+     - inv_8 at low polarity stays above 400 fC, beyond the probe's bracket.
+     - The search doubles up to 14 times from 1 fC (16.4 pC).
+     - The inv_8 low rows of models/extracted/qcrit_tables.csv (558 to 703 fC).
+
+Second review
+-------------
+
+A second reading of the plan and the specification raised three more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - Both locked specifications bound the Qcrit model of nor3_1 and inv_8 only, so a bench of any other
+       cell would print figures that no row reads, and SIGNOFF PASS would say nothing about its model.
+     - A row per cell and figure must stand in the specification before that cell's model ships.
+     - The brief:spec_rows rows of signoff/pending, one per cell, keep any release from being cut.
+   * - S2
+     - A net that drives only an output port has no fan-out pin, so the least Qcrit over its fan-out pins
+       is undefined, and the minimum of an empty list could rank it as the safest net.
+     - Each output port is taken as a fan-out with a stated receiver threshold and the port's load.
+     - Not built: brief:output_port_nets, which names the two tests it needs.
+   * - S3
+     - A fan-out pin whose threshold depends on its side state (xnor2_1 pin B) can be given one threshold
+       by the bench and another by the per-net code, and 0.1 V moves nor3_1 at +50 fF by over 7%.
+     - A node held high is judged against the highest threshold over the pin's valid side states and a
+       node held low against the lowest. The side state is recorded on every table row.
+     - wuqrit/threshold.py for_polarity, tests/test_threshold.py on xnor2_1 pin B, and the side column of
+       the tables.

@@ -1,0 +1,94 @@
+# Wuqrit
+
+Wuqrit gives the critical charge (Qcrit) of sky130_fd_sc_hd cells, fresh and after 1 and 10 years of bias
+temperature instability (BTI), so that a space electronics team can rank nets for single-event-transient
+hardening. It follows *Impact of Bias Temperature Instability on Soft Error Susceptibility* (D. Rossi,
+M. Omaña, C. Metra, A. Paccagnella, IEEE Transactions on VLSI Systems, 2015): the strike current of its
+Section II.B, and the t^(1/6) threshold shift of its Section II.A, calibrated to 50 mV on the pMOS after
+ten years.
+
+Every number comes from the project's own ngspice runs on the kit's device models and on the project's
+own Magic extraction of the kit's layouts. This release characterises sky130_fd_sc_hd__nor3_1 and
+sky130_fd_sc_hd__inv_8 as drivers into sky130_fd_sc_hd__inv_1, in the extracted view.
+
+## Installing
+
+You need the machine's EDA tools on PATH (ngspice 45, Magic 8.3, OpenSTA's `sta`, Yosys and `signoff`),
+`PDK_ROOT` pointing at the folder that holds sky130A, and Python 3.11. The Makefile makes a virtual
+environment in `.venv` and installs the package into it the first time you run it.
+
+You then have two commands:
+
+| Command | What it does |
+|---|---|
+| `make` | extracts the nine cells and characterises the Qcrit tables of nor3_1 and inv_8 at tt, tt_1y and tt_10y into models/extracted/qcrit_tables.csv |
+| `make test` | runs the unit tests, rebuilds the nor3_1 rows at tt and tt_10y, runs `signoff run signoff/wuqrit.toml` and prints signoff/pending |
+
+To call the command line yourself, activate the environment first (`. .venv/bin/activate`) and run
+`wuqrit --help`.
+
+## Sign-off
+
+`signoff` is a tool that the project needs but does not contain. It reads signoff/wuqrit.toml, which
+includes the locked specification signoff/wuqrit.limits.toml, runs the project's Qcrit benches at every
+corner on its own extraction of the cells, and plants the project's faults in a copy of it. The last
+line it prints decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed is listed in signoff/pending. That file is the one list of what is not built or not met yet, and
+no release is cut while it holds a row.
+
+## How Qcrit is found
+
+Each driver's output drives the fan-out's input pin and an external load capacitor. The strike is the
+double exponential of equation (4), with tau_alpha = 164 ps and tau_beta = 50 ps, injected at the
+driver's output. It draws charge out of a node held high and adds charge to a node held low. Qcrit is
+the least charge whose glitch at the fan-out pin crosses that pin's switching threshold.
+
+| Step | Deck | Method |
+|---|---|---|
+| Logic | decks/logic.sp | DC operating point of every input vector of the driver's own netlist |
+| Threshold | decks/threshold.sp | DC sweep of the fan-out pin with its side inputs held; the input voltage at which the output crosses VDD/2, with the sense read from the sweep |
+| States | decks/strike.sp | every input vector that holds the output at a level is searched at 5 fF, and the least Qcrit is the worst state |
+| Search | decks/strike.sp | from 1 fC, doubled up to 14 times until the glitch crosses, then bisected 12 times |
+| Grid | decks/strike.sp | the worst state at 0, 2, 5, 10, 20, 50 and 100 fF |
+
+The strike deck refuses a run whose struck node does not start within 10% of its rail, or whose strike
+does not push it toward the other rail. A threshold sweep with no crossing or several crossings, or a
+threshold within 10% of a rail, is refused too. A search that never crosses fails and names the cell,
+corner, polarity and state, and no table is written.
+
+A node held high is judged against the highest threshold over the fan-out pin's valid side states, and
+a node held low against the lowest.
+
+One ngspice process loads the models once and runs every search of a (driver, fan-out, corner, view) by
+`alter`. Each process runs on one thread in its own folder under build/runs, and a pool runs one
+process per core.
+
+## Corners and aging
+
+| Corner | Process | VDD | Temperature | Age | pMOS shift | nMOS shift |
+|---|---|---|---|---|---|---|
+| tt | tt | 1.8 V | 25 C | 0 | 0 | 0 |
+| tt_1y | tt | 1.8 V | 25 C | 1 year | 34.06 mV | 17.03 mV |
+| tt_10y | tt | 1.8 V | 25 C | 10 years | 50 mV | 25 mV |
+
+The shift enters through the kit's sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc and
+sw_vth0_sky130_fd_pr__nfet_01v8_mc parameters, divided by the geometry factor that the kit's device
+subcircuit applies (3.0373 and 2.9953 at the cells' sizes). `wuqrit aging` prints the values.
+
+## Outputs
+
+| File | Holds |
+|---|---|
+| models/extracted/qcrit_tables.csv | every screened state at 5 fF (kind screen) and the worst state over the load grid (kind grid), with the threshold, the bracket and the transient count of each search |
+| build/netlists/extracted/CELL.spice | the project's flat C-only extraction of each cell (tcl/extract.tcl) |
+| build/runs | each ngspice run's deck and log |
+| doc/results.md | the measured figures, each with the run that made it |
+| doc/design_review.rst | the design review's findings and what covers each |
+
+## Benches
+
+`wuqrit bench` is the command of the signoff benches qcrit_nor3_1 and qcrit_inv_8. At each corner it
+compares the committed table, interpolated in load, with direct searches on signoff's own netlist at
+1, 7, 35 and 75 fF, and prints error_pct, error_fc and, at the aged corners, aging_shift_error_pct. For
+the aging figure it also runs the corner with the aging parameters set to zero. It refuses a direct value
+under 6 fC, where the 0.3 fC arm of the bound would bind. The bounds are the specification's.
