@@ -5,17 +5,22 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 WUQRIT := python3 -m wuqrit
 TABLE := models/extracted/qcrit_tables.csv
 REBUILT := build/rebuilt/$(TABLE)
+INSTALLED := $(VENV)/installed
+STAMP = @echo "== $@ $$(date +%T)"
 
-.PHONY: all extract tables rebuilt test unit signoff pending clean
+.PHONY: all install extract tables rebuilt test unit signoff pending clean
 
 all: tables
 
-$(VENV)/bin/python3: pyproject.toml
+install: $(INSTALLED)
+
+$(INSTALLED): pyproject.toml
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet -e ".[test]"
 	touch $@
 
-extract: $(VENV)/bin/python3
+extract: $(INSTALLED)
+	$(STAMP)
 	$(WUQRIT) extract
 
 tables: extract
@@ -23,17 +28,21 @@ tables: extract
 
 # Write the nor3_1 rows at tt and tt_10y again into a copy of the committed table
 rebuilt: extract
+	$(STAMP)
 	mkdir -p $(dir $(REBUILT))
 	cp $(TABLE) $(REBUILT)
 	$(WUQRIT) tables --view extracted --drivers nor3_1 --corners tt tt_10y --into $(REBUILT) --runs build/rebuilt/runs
 
-unit: $(VENV)/bin/python3
+unit: $(INSTALLED)
+	$(STAMP)
 	python3 -m pytest -q
 
-signoff: $(VENV)/bin/python3
+signoff: $(INSTALLED)
+	$(STAMP)
 	signoff run signoff/wuqrit.toml
 
 pending:
+	$(STAMP)
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

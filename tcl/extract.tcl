@@ -1,14 +1,7 @@
-# Flat C-only extraction of standard cells from the kit GDS, for Magic 8.3 with the sky130A magicrc
-#
-# Run in the scratch folder that is to receive the .ext and .spice files:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc extract.tcl
-# Inputs, from the environment:
-#   WUQRIT_GDS    the library GDS, read once
-#   WUQRIT_CELLS  the cell names, separated by spaces
-# Output, in the current folder: CELL.raw.spice for each cell, a subcircuit named CELL_flat with
-# Magic's port order; wuqrit/extract.py renames it and puts the ports in the schematic's order.
-# Each cell prints "wuqrit-extracted CELL"; the run ends with "wuqrit-done", or prints
-# "wuqrit-error: ..." and exits with code 1.
+# Flat C-only extraction of kit cells
+
+# Magic takes no script arguments in batch mode, so the GDS and the cell names come from
+# WUQRIT_GDS and WUQRIT_CELLS. Each cell is written to CELL.raw.spice in the current folder.
 
 proc wuqrit_extract {} {
     global env

@@ -9,7 +9,14 @@ from wuqrit import WuqritError, corners, spice, strike
 from wuqrit.kit import ports, subckt_text
 
 CASES = Path("tests/cases/capnode.spice")
+LIGHT_HEADER = "* capacitor nodes load no device models\n.temp 25\n"
 VDD = 1.8
+
+
+def _search(cell, polarity, load, threshold, folder):
+    searches = [strike.Search(polarity, (), load, threshold)]
+    return strike.search(cell, ports(subckt_text(cell, CASES)), "probe", ports(subckt_text("probe", CASES)), "A",
+                         searches, LIGHT_HEADER, [CASES.resolve()], VDD, folder, "hand case")
 
 
 def test_strike_integral_equals_charge(tmp_path):
@@ -49,35 +56,39 @@ def test_strike_integral_equals_charge(tmp_path):
     ("low", "capnode_low", 5e-15, 1.2, 25e-15 * 1.2),
 ])
 def test_capacitor_node_by_hand(tmp_path, polarity, cell, load, threshold, expected):
-    text = CASES.read_text()
-    searches = [strike.Search(polarity, (), load, threshold)]
-    outcome, = strike.search(cell, ports(subckt_text(cell, CASES)), "probe", ports(subckt_text("probe", CASES)), "A",
-                             searches, spice.header(corners.corner("tt")), [CASES.resolve()], VDD, tmp_path,
-                             "hand case")
+    outcome, = _search(cell, polarity, load, threshold, tmp_path)
     print(f"{cell} {polarity} +{load * 1e15:g} fF, Vth {threshold} V: {outcome.qcrit * 1e15:.3f} fC, "
           f"C x dV {expected * 1e15:.3f} fC, {outcome.runs} transients")
-    assert text
     assert outcome.qcrit == pytest.approx(expected, rel=0.01)
     assert outcome.high - outcome.low < outcome.qcrit / 4096
     assert outcome.runs <= 1 + strike.DOUBLINGS + strike.BISECTIONS
 
 
 def test_struck_node_off_its_rail_is_refused(tmp_path):
-    searches = [strike.Search("low", (), 0, 0.9)]
     with pytest.raises(WuqritError, match="not within 10% of the low rail"):
-        strike.search("capnode_high", ports(subckt_text("capnode_high", CASES)), "probe",
-                      ports(subckt_text("probe", CASES)), "A", searches, spice.header(corners.corner("tt")),
-                      [CASES.resolve()], VDD, tmp_path, "hand case")
+        _search("capnode_high", "low", 0, 0.9, tmp_path)
+
+
+def test_rail_margin_just_past_and_just_inside(tmp_path):
+    print("node at 0.91 VDD accepted, at 0.89 VDD refused")
+    outcome, = _search("capnode_091", "high", 0, 0.9, tmp_path / "inside")
+    assert outcome.qcrit == pytest.approx(20e-15 * (0.91 * VDD - 0.9), rel=0.01)
+    with pytest.raises(WuqritError, match="starts at 1.60.* not within 10% of the high rail"):
+        _search("capnode_089", "high", 0, 0.9, tmp_path / "past")
+
+
+def test_doubling_limit_just_inside_and_just_past(tmp_path):
+    print("15.6 pC found within 14 doublings, 16.8 pC refused")
+    outcome, = _search("capnode_13p", "high", 0, 0.6, tmp_path / "inside")
+    assert outcome.qcrit == pytest.approx(13e-12 * 1.2, rel=0.01)
+    with pytest.raises(WuqritError, match="the glitch never crossed"):
+        _search("capnode_14p", "high", 0, 0.6, tmp_path / "past")
 
 
 def test_search_that_never_crosses_fails(tmp_path):
-    # A threshold beyond the far rail can never be crossed by the capacitor's glitch within 14 doublings
-    # because the node clamps nowhere, so the threshold is placed past any reachable voltage instead.
-    searches = [strike.Search("high", (), 0, -1e6)]
+    # Place the threshold beyond any voltage that the node reaches, so that no glitch crosses it
     with pytest.raises(WuqritError, match=r"capnode_high high state  load 0 fF, hand case: the glitch never crossed"):
-        strike.search("capnode_high", ports(subckt_text("capnode_high", CASES)), "probe",
-                      ports(subckt_text("probe", CASES)), "A", searches, spice.header(corners.corner("tt")),
-                      [CASES.resolve()], VDD, tmp_path, "hand case")
+        _search("capnode_high", "high", 0, -1e6, tmp_path)
 
 
 def test_unknown_polarity_and_state_are_refused():

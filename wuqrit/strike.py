@@ -17,7 +17,9 @@ START_CHARGE = 1e-15
 DOUBLINGS = 14
 BISECTIONS = 12
 RAIL_MARGIN = 0.1
-LEAST_PUSH = 1e-4
+# A sense check only, so the least push lies near ngspice's voltage resolution. A 1 fC strike moves
+# even a 13 pF node by 77 uV, and a strike of the wrong sign moves the node away from the other rail.
+LEAST_PUSH = 1e-5
 LEAST_LOAD = 1e-21
 
 

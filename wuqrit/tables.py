@@ -76,7 +76,7 @@ def characterise(driver, fanout, pin, header_text, driver_netlist, fanout_netlis
             raise WuqritError(f"{short_name(driver)} {context}: no input state holds the output {polarity}")
         screens += [Search(polarity, _state(pins, vector), screen_load_ff * 1e-15, chosen.threshold, side)
                     for vector in states]
-    print(f"{short_name(driver)} {context}: screening {len(screens)} states at {screen_load_ff:g} fF", flush=True)
+    print(f"{short_name(driver)} {context}: screening {len(screens)} state(s) at {screen_load_ff:g} fF", flush=True)
     screened = search(driver, driver_ports, fanout, fanout_ports, pin, screens, header_text, includes, vdd,
                       folder / "screen", context)
 
