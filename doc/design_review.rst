@@ -119,5 +119,6 @@ A second reading of the plan and the specification raised three more cases.
        by the bench and another by the per-net code, and 0.1 V moves nor3_1 at +50 fF by over 7%.
      - A node held high is judged against the highest threshold over the pin's valid side states and a
        node held low against the lowest. The side state is recorded on every table row.
-     - wuqrit/threshold.py for_polarity, tests/test_threshold.py on xnor2_1 pin B, and the side column of
+     - wuqrit/threshold.py for_polarity, tests/test_threshold.py on xnor2_1 pin B (0.782 V with A = 0
+       and 0.804 V with A = 1, plain netlist at tt, as that test measures them), and the side column of
        the tables.

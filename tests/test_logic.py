@@ -46,6 +46,14 @@ def test_output_between_rails_refused(tmp_path):
         truth_table("behav_weak", LIGHT_HEADER, BEHAVIOURAL, 1.8, tmp_path)
 
 
+def test_rail_margin_just_past_and_just_inside(tmp_path):
+    print("logic: an output at 0.09 vdd reads as 0, one at 0.11 vdd is refused")
+    _, table = truth_table("behav_near_009", LIGHT_HEADER, BEHAVIOURAL, 1.8, tmp_path / "inside")
+    assert table == {(0, 0): 1, (0, 1): 1, (1, 0): 1, (1, 1): 0}
+    with pytest.raises(WuqritError, match=r"behav_near_011.*A=1 B=1"):
+        truth_table("behav_near_011", LIGHT_HEADER, BEHAVIOURAL, 1.8, tmp_path / "past")
+
+
 def test_missing_netlist_named(tmp_path):
     missing = tmp_path / "absent.spice"
     print(f"logic missing netlist {missing.name}")

@@ -139,6 +139,10 @@ def test_crossing_accepts_and_refuses():
         crossing(*ramp(0.05 * VDD), VDD)
     with pytest.raises(WuqritError, match="within 10%"):
         crossing(*ramp(0.95 * VDD, inverting=False), VDD)
+    with pytest.raises(WuqritError, match="within 10%"):
+        crossing(*ramp(0.1 * VDD - 0.0005), VDD)
+    with pytest.raises(WuqritError, match="within 10%"):
+        crossing(*ramp(0.9 * VDD + 0.0005), VDD)
 
     # Accept thresholds just inside the limits
     assert crossing(*ramp(0.1 * VDD + 0.0005), VDD)[0] == pytest.approx(0.1 * VDD + 0.0005, abs=1e-9)

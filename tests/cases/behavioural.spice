@@ -19,3 +19,11 @@ b1 Y VGND V = V(VPWR,VGND) * u(V(A,VGND) - 0.6) * u(1.2 - V(A,VGND))
 .subckt behav_weak A B VGND VNB VPB VPWR Y
 b1 Y VGND V = V(VPWR,VGND) * (1 - 0.5 * u(V(A,VGND) - 0.9) * u(V(B,VGND) - 0.9))
 .ends
+
+* NANDs whose output with both inputs high sits at 0.11 and 0.09 of the supply, either side of the 10% margin
+.subckt behav_near_011 A B VGND VNB VPB VPWR Y
+b1 Y VGND V = V(VPWR,VGND) * (1 - 0.89 * u(V(A,VGND) - 0.9) * u(V(B,VGND) - 0.9))
+.ends
+.subckt behav_near_009 A B VGND VNB VPB VPWR Y
+b1 Y VGND V = V(VPWR,VGND) * (1 - 0.91 * u(V(A,VGND) - 0.9) * u(V(B,VGND) - 0.9))
+.ends
