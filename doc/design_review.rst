@@ -3,7 +3,8 @@ Design review findings
 
 The plan was read for ordinary operation, for limits and errors, and for budgets. Each finding below
 names the failing case, the fix in the design, and the test or run that covers it. Where the covering
-part is not built yet, the finding names its row in signoff/pending.
+part is not built yet, the finding names its row in signoff/pending. The figures in the failing cases
+are those of the review's probes on plain netlists, unless a run of doc/results.md is named.
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +72,8 @@ part is not built yet, the finding names its row in signoff/pending.
      - tests/test_bench.py (5.999 fC refused, 6.0 fC accepted) and the locked rows.
    * - R9
      - medium
-     - Tables with no view key pool plain and extracted results, which lie 1.6 fC apart on nor3_1.
+     - Tables with no view key pool plain and extracted results, which lie 2.56 fC apart on nor3_1 held
+       high at tt and +0 fF (16.14 fC in run plain-1, 18.70 fC in run tables-1).
      - Every table, model and Liberty file is keyed by view, and the plain view has its own configuration.
      - The view column of models/extracted/qcrit_tables.csv. The plain configuration is
        brief:plain_view.
@@ -89,7 +91,7 @@ part is not built yet, the finding names its row in signoff/pending.
      - note
      - inv_8 at low polarity stays above 400 fC, beyond the probe's bracket.
      - The search doubles up to 14 times from 1 fC (16.4 pC).
-     - The inv_8 low rows of models/extracted/qcrit_tables.csv (558 to 703 fC).
+     - The inv_8 low rows of models/extracted/qcrit_tables.csv (558 to 703 fC in run tables-1).
 
 Second review
 -------------

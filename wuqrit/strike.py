@@ -3,7 +3,8 @@
 from dataclasses import dataclass
 
 from . import WuqritError
-from .kit import SUPPLIES, short_name
+from .kit import short_name
+from .logic import input_pins
 from .spice import fill, printed, run
 
 # Impact of Bias Temperature Instability on Soft Error Susceptibility, Section II.B
@@ -113,9 +114,9 @@ def search(driver, driver_ports, fanout, fanout_ports, pin, searches, header_tex
     """
     if not searches:
         raise WuqritError(f"{short_name(driver)} {context}: no search to run")
-    inputs = [port for port in driver_ports if port not in SUPPLIES and port != "Y"]
+    inputs = input_pins(driver_ports)
     driver_nets = _connect(driver_ports, {port: f"in_{port.lower()}" for port in inputs}, "y")
-    fanout_inputs = {port: f"side_{port.lower()}" for port in fanout_ports if port not in SUPPLIES and port != "Y"}
+    fanout_inputs = {port: f"side_{port.lower()}" for port in input_pins(fanout_ports)}
     if pin not in fanout_inputs:
         raise WuqritError(f"{short_name(fanout)} has no input pin {pin}")
     fanout_inputs[pin] = "y"
