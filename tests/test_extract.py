@@ -1,7 +1,6 @@
 # The project's Magic extraction of the kit cells, checked against the kit's schematics
 
 import itertools
-import shutil
 from collections import Counter
 
 import pytest
@@ -10,8 +9,9 @@ import wuqrit.extract as extract_module
 from wuqrit import WuqritError
 from wuqrit.corners import corner
 from wuqrit.extract import extract, netlist
-from wuqrit.kit import CELLS, PREFIX, SUPPLIES, devices, kit_spice, ports, subckt_text
-from wuqrit.spice import header, printed, run
+from wuqrit.kit import CELLS, PREFIX, devices, kit_spice, ports, subckt_text
+from wuqrit.logic import truth_table
+from wuqrit.spice import header
 
 
 @pytest.fixture(scope="session")
@@ -120,30 +120,10 @@ LOGIC = {
 }
 
 
-def test_dc_logic_in_ngspice(extracted, tmp_path):
-    # One deck for both cells, since loading the kit models takes most of an ngspice run
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
+@pytest.mark.parametrize("cell", LOGIC)
+def test_dc_logic_in_ngspice(extracted, tmp_path, cell):
     tt = corner("tt")
-    supply = {"VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr"}
-    lines = ["* DC logic of the extracted cells", header(tt).rstrip(),
-             "Vpwr vpwr 0 {vdd}", "Vhi hi 0 {vdd}", "Vlo lo 0 0"]
-    cases = []
-    for cell in LOGIC:
-        pins = ports(_subckt(extracted, cell))
-        inputs = [pin for pin in pins if pin not in SUPPLIES and pin != "Y"]
-        lines.append(f".include {extracted / f'{cell}.spice'}")
-        for levels in itertools.product((False, True), repeat=len(inputs)):
-            index = len(cases)
-            nodes = dict(supply, Y=f"y{index}", **{pin: "hi" if level else "lo"
-                                                   for pin, level in zip(inputs, levels)})
-            lines.append(f"X{index} {' '.join(nodes[pin] for pin in pins)} {cell}")
-            cases.append((cell, dict(zip(inputs, levels)), LOGIC[cell](*levels)))
-    lines += [".control", "op"] + [f"print v(y{index})" for index in range(len(cases))]
-    lines += [".endc", ".end"]
-    values = dict(printed(run("\n".join(lines) + "\n", tmp_path, name="dc")))
-    for index, (cell, levels, high) in enumerate(cases):
-        name = f"v(y{index})"
-        assert name in values, f"ngspice printed no {name} ({cell})"
-        expected = tt.vdd if high else 0.0
-        assert abs(values[name] - expected) < 0.05 * tt.vdd, \
-            f"{cell}: inputs {levels} give {values[name]:.3f} V, not {expected:g} V"
+    pins, table = truth_table(cell, header(tt), extracted / f"{cell}.spice", tt.vdd, tmp_path)
+    print(f"extracted {cell}: {len(table)} vectors over {' '.join(pins)}")
+    expected = {vector: int(LOGIC[cell](*vector)) for vector in itertools.product((0, 1), repeat=len(pins))}
+    assert table == expected
