@@ -8,6 +8,21 @@ REBUILT := build/rebuilt/$(TABLE)
 INSTALLED := $(VENV)/installed
 STAMP = @echo "== $@ $$(date +%T)"
 
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT is not set: point it at the folder that holds sky130A)
+endif
+KIT := $(PDK_ROOT)/sky130A
+LIBRARY := $(KIT)/libs.ref/sky130_fd_sc_hd
+
+# Inputs of each step, so that make redoes only what they change
+CELLS := nor3_1 nand4_2 o22ai_1 mux2i_2 xnor2_1 inv_1 inv_2 inv_4 inv_8
+NETLISTS := $(CELLS:%=build/netlists/extracted/sky130_fd_sc_hd__%.spice)
+SOURCES := $(wildcard wuqrit/*.py)
+DECKS := $(wildcard wuqrit/decks/*.sp)
+KIT_LAYOUT := $(LIBRARY)/gds/sky130_fd_sc_hd.gds $(LIBRARY)/spice/sky130_fd_sc_hd.spice $(KIT)/libs.tech/magic/sky130A.magicrc
+KIT_MODELS := $(KIT)/libs.tech/combined/sky130.lib.spice $(KIT)/libs.tech/combined/spinit
+TABLES_DONE := build/done/tables
+
 .PHONY: all install extract tables rebuilt test unit signoff pending clean
 
 all: tables
@@ -19,15 +34,22 @@ $(INSTALLED): pyproject.toml
 	$(VENV)/bin/pip install --quiet -e ".[test]"
 	touch $@
 
-extract: $(INSTALLED)
+extract: $(NETLISTS)
+
+$(NETLISTS) &: wuqrit/tcl/extract.tcl $(SOURCES) $(KIT_LAYOUT) | $(INSTALLED)
 	$(STAMP)
 	$(WUQRIT) extract
 
-tables: extract
+tables: $(TABLES_DONE)
+
+$(TABLES_DONE): $(NETLISTS) $(DECKS) $(SOURCES) $(KIT_MODELS) | $(INSTALLED)
+	$(STAMP)
 	$(WUQRIT) tables --view extracted --drivers nor3_1 inv_8 --corners tt tt_1y tt_10y --into $(TABLE)
+	mkdir -p $(dir $@)
+	touch $@
 
 # Write the nor3_1 rows at tt and tt_10y again into a copy of the committed table
-rebuilt: extract
+rebuilt: $(NETLISTS)
 	$(STAMP)
 	mkdir -p $(dir $(REBUILT))
 	cp $(TABLE) $(REBUILT)

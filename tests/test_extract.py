@@ -6,12 +6,12 @@ from collections import Counter
 import pytest
 
 import wuqrit.extract as extract_module
-from wuqrit import WuqritError
+from wuqrit import WuqritError, cells
 from wuqrit.corners import corner
 from wuqrit.extract import extract, netlist
 from wuqrit.kit import CELLS, PREFIX, devices, kit_spice, ports, subckt_text
 from wuqrit.logic import truth_table
-from wuqrit.spice import header
+from wuqrit.spice import conditions
 
 
 @pytest.fixture(scope="session")
@@ -120,10 +120,11 @@ LOGIC = {
 }
 
 
-@pytest.mark.parametrize("cell", LOGIC)
-def test_dc_logic_in_ngspice(extracted, tmp_path, cell):
-    tt = corner("tt")
-    pins, table = truth_table(cell, header(tt), extracted / f"{cell}.spice", tt.vdd, tmp_path)
-    print(f"extracted {cell}: {len(table)} vectors over {' '.join(pins)}")
-    expected = {vector: int(LOGIC[cell](*vector)) for vector in itertools.product((0, 1), repeat=len(pins))}
+@pytest.mark.parametrize("name", LOGIC)
+def test_dc_logic_in_ngspice(extracted, tmp_path, name):
+    record = cells.read(name, extracted / f"{name}.spice", "extracted")
+    table = truth_table(record, conditions(corner("tt")), tmp_path)
+    print(f"extracted {name}: {len(table)} vectors over {' '.join(record.inputs)}")
+    expected = {vector: int(LOGIC[name](*vector))
+                for vector in itertools.product((0, 1), repeat=len(record.inputs))}
     assert table == expected

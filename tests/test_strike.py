@@ -1,25 +1,22 @@
 # Strike source and the search on nodes solved by hand
 
 import re
-from pathlib import Path
 
 import pytest
 
-from wuqrit import WuqritError, corners, spice, strike
-from wuqrit.kit import ports, subckt_text
-
-CASES = Path("tests/cases/capnode.spice")
-LIGHT_HEADER = "* capacitor nodes load no device models\n.temp 25\n"
-VDD = 1.8
+from conftest import LIGHT, VDD, case_cell
+from wuqrit import WuqritError, spice, strike
+from wuqrit import testbench
 
 
-def _search(cell, polarity, load, threshold, folder):
+def _search(name, polarity, load, threshold, folder):
     searches = [strike.Search(polarity, (), load, threshold)]
-    return strike.search(cell, ports(subckt_text(cell, CASES)), "probe", ports(subckt_text("probe", CASES)), "A",
-                         searches, LIGHT_HEADER, [CASES.resolve()], VDD, folder, "hand case")
+    return strike.search(case_cell(name, "capnode.spice"), case_cell("probe", "capnode.spice"), "A", searches,
+                         LIGHT, folder, "hand case")
 
 
-def test_strike_integral_equals_charge(tmp_path):
+@pytest.mark.parametrize("polarity, drawn", [("high", +1), ("low", -1)])
+def test_strike_integral_equals_charge(tmp_path, polarity, drawn):
     charge = 25e-15
     template = (spice.DECKS / "strike.sp").read_text()
     lines = [line for line in template.splitlines() if re.match(r"^(vshape|gstrike) ", line)]
@@ -28,7 +25,8 @@ def test_strike_integral_equals_charge(tmp_path):
     for name, value in (("DELAY", strike.DELAY), ("TAU_ALPHA", strike.TAU_ALPHA), ("TAU_BETA", strike.TAU_BETA)):
         source = source.replace(f"@{name}@", f"{value:g}")
 
-    # Drive the strike into a grounded source and integrate its current
+    # Drive the strike into a grounded source and integrate the charge it draws out of the node
+    gain = strike.injected_current(charge, strike.strike_sense(polarity))
     deck = "\n".join([
         "* strike integral",
         source,
@@ -36,17 +34,17 @@ def test_strike_integral_equals_charge(tmp_path):
         ".control",
         "set num_threads=1",
         "set numdgt=10",
-        f"alter gstrike gain = {strike.injected_current(charge):.10g}",
+        f"alter gstrike gain = {gain:.17g}",
         f"tran 1p {strike.DELAY + 5e-9:g} 0 1p",
-        "meas tran collected integ i(vsense) from=0 to=" + f"{strike.DELAY + 5e-9:g}",
-        "print collected",
+        "meas tran supplied integ i(vsense) from=0 to=" + f"{strike.DELAY + 5e-9:g}",
+        "let drawn = -supplied",
+        "print drawn",
         ".endc",
         ".end",
     ])
     values = dict(spice.printed(spice.run(deck, tmp_path)))
-    collected = abs(values["collected"])
-    print(f"collected {collected * 1e15:.4f} fC of {charge * 1e15:g} fC")
-    assert collected == pytest.approx(charge, rel=0.005)
+    print(f"{polarity}: {values['drawn'] * 1e15:.4f} fC drawn out of the node, strike of {charge * 1e15:g} fC")
+    assert values["drawn"] == pytest.approx(drawn * charge, rel=0.005)
 
 
 @pytest.mark.parametrize("polarity, cell, load, threshold, expected", [
@@ -93,6 +91,9 @@ def test_search_that_never_crosses_fails(tmp_path):
 
 def test_unknown_polarity_and_state_are_refused():
     with pytest.raises(WuqritError, match="unknown polarity"):
-        strike.strike_sense("sky130_fd_sc_hd__nor3_1", "middle")
-    with pytest.raises(WuqritError, match="does not set the inputs"):
-        strike._search_block(0, strike.Search("high", (("A", 0),), 0, 0.9), 1, VDD, "case", ["A", "B"])
+        strike.strike_sense("middle")
+    bench = testbench.Testbench(VDD)
+    bench.place("driver", case_cell("behav_window", "behavioural.spice"), "y")
+    bench.place("fanout", case_cell("probe", "capnode.spice"), "z", tied={"A": "y"})
+    with pytest.raises(WuqritError, match="must give 0 or 1 to each of A, B"):
+        strike._search_block(0, strike.Search("high", (("A", 0),), 0, 0.9), 1, bench, "case")

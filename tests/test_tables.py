@@ -1,4 +1,6 @@
-# Worst state, and reading and merging tables
+# Worst state, loads, and reading and merging tables
+
+import multiprocessing
 
 import pytest
 
@@ -18,12 +20,12 @@ def test_worst_state_in_both_orders():
         tables.worst([])
 
 
-def _rows(corner, qcrit):
+def _rows(corner, qcrit, loads=(0, 5), state="A=0 B=0 C=0"):
     return [{
         "view": "extracted", "driver": "sky130_fd_sc_hd__nor3_1", "fanout": "sky130_fd_sc_hd__inv_1", "pin": "A",
-        "side": "-", "corner": corner, "polarity": "high", "kind": "grid", "state": "A=0 B=0 C=0",
-        "load_ff": str(load), "threshold_v": "0.7900", "qcrit_fc": f"{qcrit + load:.4f}", "low_fc": "1.0000",
-        "high_fc": "1.0001", "transients": "20"} for load in (0, 5)]
+        "side": "-", "corner": corner, "polarity": "high", "kind": "grid", "state": state,
+        "load_ff": f"{load:g}", "threshold_v": "0.7900", "qcrit_fc": f"{qcrit + load:.4f}", "low_fc": "1.0000",
+        "high_fc": "1.0001", "transients": "20"} for load in loads]
 
 
 def test_merge_replaces_only_its_rows(tmp_path):
@@ -35,6 +37,28 @@ def test_merge_replaces_only_its_rows(tmp_path):
     assert path.read_text().startswith(tables.TITLE)
     assert [row["corner"] for row in rows] == ["tt", "tt", "tt_10y", "tt_10y"]
     assert [row["qcrit_fc"] for row in rows] == ["15.0000", "20.0000", "13.0000", "18.0000"]
+
+
+def test_merge_of_part_of_the_grid_keeps_the_rest(tmp_path):
+    path = tmp_path / "table.csv"
+    tables.merge(path, _rows("tt", 15.0, loads=(0, 2, 5, 10)))
+    tables.merge(path, _rows("tt", 16.0, loads=(5,)))
+    rows = tables.read(path)
+    print(path.read_text())
+    assert [(row["load_ff"], row["qcrit_fc"]) for row in rows] == [
+        ("0", "15.0000"), ("2", "17.0000"), ("5", "21.0000"), ("10", "25.0000")]
+
+
+def test_merge_refuses_a_grid_of_two_states(tmp_path):
+    path = tmp_path / "table.csv"
+    tables.merge(path, _rows("tt", 15.0, loads=(0, 5)))
+    before = path.read_text()
+    with pytest.raises(WuqritError, match="worst state changed"):
+        tables.merge(path, _rows("tt", 15.0, loads=(2,), state="A=1 B=0 C=0"))
+    assert path.read_text() == before
+    with pytest.raises(WuqritError, match="one search twice"):
+        tables.merge(path, _rows("tt", 15.0, loads=(2, 2)))
+    assert path.read_text() == before
 
 
 def test_garbled_tables_are_refused(tmp_path):
@@ -49,5 +73,45 @@ def test_garbled_tables_are_refused(tmp_path):
     lines = text.splitlines()
     lines[3] = ",".join(lines[3].split(",")[:5])
     (tmp_path / "short.csv").write_text("\n".join(lines) + "\n")
-    with pytest.raises(WuqritError, match="short.csv: line 3 is incomplete"):
+    with pytest.raises(WuqritError, match="short.csv: line 4 is incomplete"):
         tables.read(tmp_path / "short.csv")
+    with pytest.raises(WuqritError, match="short.csv: line 4 is incomplete"):
+        tables.merge(tmp_path / "short.csv", _rows("tt_1y", 15.0))
+
+
+def test_loads_checked_at_their_limits():
+    assert tables.check_loads([0, 2.5]) == (0.0, 2.5)
+    for load, message in ((-0.001, "-0.001 fF is negative"), (float("nan"), "nan is not a finite"),
+                          (float("inf"), "inf is not a finite"), ("five", "'five' is not a load")):
+        with pytest.raises(WuqritError, match=f"--loads: {message}"):
+            tables.check_loads([0, load])
+    with pytest.raises(WuqritError, match="--loads: 5 fF is given twice"):
+        tables.check_loads([5, 0, 5])
+
+
+def _writer(path, corner, start, count):
+    start.wait()
+    for trial in range(count):
+        tables.merge(path, _rows(corner, 10.0 + trial))
+
+
+TRIALS = 20
+
+
+def test_two_writers_at_once_keep_every_row(tmp_path):
+    path = tmp_path / "table.csv"
+    context = multiprocessing.get_context("fork")
+    for trial in range(TRIALS):
+        path.unlink(missing_ok=True)
+        start = context.Barrier(2)
+        writers = [context.Process(target=_writer, args=(path, corner, start, 3)) for corner in ("tt", "tt_10y")]
+        for writer in writers:
+            writer.start()
+        for writer in writers:
+            writer.join(timeout=60)
+            assert writer.exitcode == 0, f"trial {trial}: a writer failed"
+        rows = tables.read(path)
+        assert sorted((row["corner"], row["load_ff"]) for row in rows) == [
+            ("tt", "0"), ("tt", "5"), ("tt_10y", "0"), ("tt_10y", "5")], f"trial {trial}"
+    assert not list(tmp_path.glob("*.tmp")), "a temporary file was left behind"
+    print(f"{TRIALS} trials of two writers at once, every row kept")

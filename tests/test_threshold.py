@@ -5,14 +5,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from wuqrit import WuqritError, spice
+from conftest import CASES, LIGHT, VDD, case_cell
+from wuqrit import WuqritError, cells, spice
 from wuqrit.corners import corner
-from wuqrit.threshold import Threshold, crossing, for_polarity, measure, measure_for, side_states
+from wuqrit.logic import truth_table
+from wuqrit.threshold import Threshold, crossing, for_polarity, measure, measure_pin, side_states
 
-CASES = Path(__file__).resolve().parent / "cases"
-BEHAVIOURAL = CASES / "behavioural.spice"
-LIGHT_HEADER = "* behavioural cells load no models\n"
-VDD = 1.8
+TT = spice.conditions(corner("tt"))
 
 DEVICES = """* Drain currents of the inv_1 devices at half supply
 @HEADER@
@@ -58,7 +57,7 @@ def balance_point(folder):
 
 
 def test_inv_1_against_devices(tmp_path):
-    result, = measure_for("inv_1", "A", [{}], "plain", "tt", tmp_path / "cell")
+    result, = measure_pin(cells.load("inv_1", "plain"), "A", TT, tmp_path / "cell")
     reference = balance_point(tmp_path / "devices")
     print(f"threshold inv_1 A: {result.threshold:.5f} V, devices {reference:.5f} V")
     assert result.sense == "inverting"
@@ -70,7 +69,7 @@ def test_inv_1_against_devices(tmp_path):
     ("behav_buf", 1.0219, "non-inverting"),
 ])
 def test_behavioural_exact(name, threshold, sense, tmp_path):
-    result, = measure(name, "A", [{}], LIGHT_HEADER, BEHAVIOURAL, VDD, tmp_path)
+    result, = measure(case_cell(name, "behavioural.spice"), "A", [{}], LIGHT, tmp_path)
     print(f"threshold {name} A: {result.threshold:.6f} V {result.sense}")
     assert result.sense == sense
     assert abs(result.threshold - threshold) < 0.001
@@ -79,13 +78,14 @@ def test_behavioural_exact(name, threshold, sense, tmp_path):
 def test_double_crossing_names_cell_pin_state(tmp_path):
     print("threshold behav_window A: two crossings must be refused")
     with pytest.raises(WuqritError, match=r"behav_window pin A at B=1: .*2 times"):
-        measure("behav_window", "A", [{"B": 1}], LIGHT_HEADER, BEHAVIOURAL, VDD, tmp_path)
+        measure(case_cell("behav_window", "behavioural.spice"), "A", [{"B": 1}], LIGHT, tmp_path)
 
 
 def test_xnor2_1_pin_b(tmp_path):
-    states = side_states("xnor2_1", "B", folder=tmp_path / "logic")
+    xnor = cells.load("xnor2_1", "plain")
+    states = side_states(xnor, "B", truth_table(xnor, TT, tmp_path / "logic"))
     assert states == [{"A": 0}, {"A": 1}]
-    results = measure_for("xnor2_1", "B", states, "plain", "tt", tmp_path / "sweeps")
+    results = measure(xnor, "B", states, TT, tmp_path / "sweeps")
     for result in results:
         print(f"threshold xnor2_1 B at {result.side}: {result.threshold:.5f} V {result.sense}")
         assert 0.3 * VDD < result.threshold < 0.7 * VDD
@@ -99,21 +99,22 @@ def test_xnor2_1_pin_b(tmp_path):
 
 def test_mux2i_2_pin_s(tmp_path):
     states = [{"A0": 1, "A1": 0}, {"A0": 0, "A1": 1}]
-    results = measure_for("mux2i_2", "S", states, "plain", "tt", tmp_path)
+    results = measure(cells.load("mux2i_2", "plain"), "S", states, TT, tmp_path)
     for result in results:
         print(f"threshold mux2i_2 S at {result.side}: {result.threshold:.5f} V {result.sense}")
     assert [result.sense for result in results] == ["non-inverting", "inverting"]
 
 
 def test_side_states_from_table():
-    pins = ["A0", "A1", "S"]
+    mux = cells.load("mux2i_2", "plain")
+    assert mux.inputs == ("A0", "A1", "S")
     table = {(a0, a1, s): int(not (a1 if s else a0))
              for a0 in (0, 1) for a1 in (0, 1) for s in (0, 1)}
     print("threshold side states of a mux2i table")
-    assert side_states("mux2i_2", "S", truth=(pins, table)) == [{"A0": 0, "A1": 1}, {"A0": 1, "A1": 0}]
-    assert side_states("mux2i_2", "A0", truth=(pins, table)) == [{"A1": 0, "S": 0}, {"A1": 1, "S": 0}]
+    assert side_states(mux, "S", table) == [{"A0": 0, "A1": 1}, {"A0": 1, "A1": 0}]
+    assert side_states(mux, "A0", table) == [{"A1": 0, "S": 0}, {"A1": 1, "S": 0}]
     with pytest.raises(WuqritError):
-        side_states("mux2i_2", "B", truth=(pins, table))
+        side_states(mux, "B", table)
 
 
 def ramp(threshold, inverting=True):
@@ -166,11 +167,11 @@ def test_garbled_netlist_named(tmp_path):
     garbled = CASES / "garbled.spice"
     print(f"threshold garbled netlist {garbled.name}")
     with pytest.raises(WuqritError, match="garbled.spice"):
-        measure("behav_inv", "A", [{}], LIGHT_HEADER, garbled, VDD, tmp_path)
+        measure(cells.read("behav_inv", garbled, "case"), "A", [{}], LIGHT, tmp_path)
 
 
 def test_missing_netlist_named(tmp_path):
     missing = tmp_path / "absent.spice"
     print(f"threshold missing netlist {missing.name}")
     with pytest.raises(WuqritError, match="absent.spice"):
-        measure("behav_inv", "A", [{}], LIGHT_HEADER, missing, VDD, tmp_path)
+        cells.read("behav_inv", missing, "case")

@@ -3,14 +3,16 @@
 import os
 import re
 import sys
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import WuqritError
+from . import WuqritError, cells
 from .corners import CORNERS
 from .interpolate import in_load
 from .kit import cell_name, short_name
-from .tables import POLARITIES, characterise, read
+from .levels import POLARITIES
+from .pool import run_all
+from .spice import Conditions
+from .tables import characterise, read
 
 # Loads between grid points, the last in the last interval of the grid
 HELD_OUT_LOADS_FF = (1, 7, 35, 75)
@@ -71,9 +73,9 @@ def aging_figure(model_fc, model_fresh_fc, direct_fc, direct_fresh_fc):
 
 
 def _direct(arguments):
-    driver, fanout, pin, header_text, netlist, vdd, folder, context = arguments
-    _, grid = characterise(driver, fanout, pin, header_text, Path(netlist), Path(netlist), vdd, folder, context,
-                           loads_ff=HELD_OUT_LOADS_FF, screen_load_ff=HELD_OUT_LOADS_FF[0])
+    driver, fanout, pin, setting, folder = arguments
+    _, grid = characterise(driver, fanout, pin, setting, folder, loads_ff=HELD_OUT_LOADS_FF,
+                           screen_load_ff=HELD_OUT_LOADS_FF[0])
     return {(outcome.search.polarity, round(outcome.search.load * 1e15, 6)): outcome.qcrit * 1e15 for outcome in grid}
 
 
@@ -88,14 +90,15 @@ def run_bench(driver, fanout, pin, view, table_path, environment=os.environ):
     names = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_DIR")
     missing = [name for name in names if not environment.get(name)]
     if missing:
-        raise WuqritError(f"the bench runs under signoff, and {', '.join(missing)} is not set")
+        raise WuqritError(f"the bench runs under signoff (signoff run signoff/wuqrit.toml), and "
+                          f"{', '.join(missing)} {'is' if len(missing) == 1 else 'are'} not set")
     corner_name = environment["SIGNOFF_CORNER"]
     if corner_name not in CORNERS:
         raise WuqritError(f"signoff corner '{corner_name}' is not one of the project's corners ({', '.join(CORNERS)})")
     header_path = Path(environment["SIGNOFF_HEADER"])
     header_text = header_path.read_text()
     netlist = environment["SIGNOFF_NETLIST"]
-    vdd = float(environment["SIGNOFF_VDD"])
+    setting = Conditions(corner_name, header_text, float(environment["SIGNOFF_VDD"]))
     folder = Path(environment["SIGNOFF_DIR"])
     aged = CORNERS[corner_name].years > 0
 
@@ -106,13 +109,14 @@ def run_bench(driver, fanout, pin, view, table_path, environment=os.environ):
         model_fresh = _interpolated(model_table(rows, view, driver, fanout, pin, "tt", str(table_path)), table_path)
 
     # Direct: screen and search on signoff's netlist, at the corner and with its aging set to zero
-    runs = [(driver, fanout, pin, header_text, netlist, vdd, str(folder / "aged" if aged else folder / "direct"),
-             f"{corner_name} signoff")]
+    driver_cell = cells.read(driver, netlist, "signoff")
+    fanout_cell = cells.read(fanout, netlist, "signoff")
+    runs = [(driver_cell, fanout_cell, pin, setting, folder / "aged" if aged else folder / "direct")]
     if aged:
-        runs.append((driver, fanout, pin, fresh_header(header_text, str(header_path)), netlist, vdd,
-                     str(folder / "fresh"), f"{corner_name} signoff, aging set to zero"))
-    with ProcessPoolExecutor(max_workers=len(runs)) as pool:
-        results = list(pool.map(_direct, runs))
+        fresh = Conditions(f"{corner_name} with aging set to zero", fresh_header(header_text, str(header_path)),
+                           setting.vdd)
+        runs.append((driver_cell, fanout_cell, pin, fresh, folder / "fresh"))
+    results = run_all(_direct, runs)
     direct = results[0]
     check_floor(direct, f"{short_name(driver)} at {corner_name}")
 

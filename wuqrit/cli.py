@@ -1,94 +1,134 @@
 # Command line
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 from . import WuqritError
 from .corners import CORNERS
+from .kit import CELLS, KIT, VIEWS, short_name
+from .levels import POLARITIES
 
 
 def _extract(arguments):
     from .extract import extract
-    from .kit import CELLS
     extract(arguments.cells or CELLS, Path(arguments.out), kit=arguments.kit)
 
 
 def _tables(arguments):
-    from .tables import build
-    build(arguments.drivers, arguments.corners, arguments.view, fanout=arguments.fanout, pin=arguments.pin,
-          into=arguments.into, jobs=arguments.jobs, polarities=arguments.polarities, loads_ff=arguments.loads,
-          runs=Path(arguments.runs))
+    from .tables import build, print_rows
+    rows = build(arguments.drivers, arguments.corners, arguments.view, fanout=arguments.fanout, pin=arguments.pin,
+                 into=arguments.into, jobs=arguments.jobs, polarities=arguments.polarities,
+                 loads_ff=arguments.loads, runs=Path(arguments.runs))
+    if arguments.into is None:
+        print_rows(rows)
 
 
 def _bench(arguments):
     from .bench import run_bench
 
-    # Keep standard output for the figures alone, because signoff judges every 'name = value' line on it
-    figures_out = os.fdopen(os.dup(1), "w")
-    sys.stdout.flush()
-    os.dup2(2, 1)
-    figures = run_bench(arguments.driver, arguments.fanout, arguments.pin, arguments.view, arguments.table)
+    # signoff judges every 'name = value' line on standard output, so only the figures go there
+    table = arguments.table or f"models/{arguments.view}/qcrit_tables.csv"
+    figures = run_bench(arguments.driver, arguments.fanout, arguments.pin, arguments.view, table)
     for name, value in figures:
-        figures_out.write(f"{name} = {value:.4f}\n")
-    figures_out.flush()
+        print(f"{name} = {value:.4f}", flush=True)
 
 
 def _aging(arguments):
     for corner in CORNERS.values():
         values = " ".join(f"{name}={value:.7g}" for name, value in corner.params.items()) or "no aging"
-        print(f"{corner.name:8} {corner.years:4g} years  {values}")
+        age = f"{corner.years:g} year" + ("" if corner.years == 1 else "s")
+        print(f"{corner.name:8} {age:>9}  {values}")
+
+
+def _load(text):
+    from .tables import check_load
+    try:
+        return check_load(text)
+    except WuqritError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
+
+
+def _jobs(text):
+    try:
+        count = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a whole number") from None
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"{count} workers: a pool needs one or more")
+    return count
+
+
+class _Formatter(argparse.ArgumentDefaultsHelpFormatter):
+    # An option without a default says in its own help what happens when it is left out
+    def _get_help_string(self, action):
+        if action.default is None:
+            return action.help
+        return super()._get_help_string(action)
 
 
 def parser():
-    top = argparse.ArgumentParser(prog="wuqrit", description="Critical charge of sky130 cells, fresh and aged")
+    from .tables import LOADS_FF, RUNS
+
+    cells = ", ".join(short_name(cell) for cell in CELLS)
+    formatter = _Formatter
+    top = argparse.ArgumentParser(prog="wuqrit", description="Critical charge of sky130 cells, fresh and aged",
+                                  formatter_class=formatter)
     commands = top.add_subparsers(dest="command", required=True)
 
-    extract = commands.add_parser("extract", help="extract cells from the kit GDS with Magic")
-    extract.add_argument("--cells", nargs="*", help="cells to extract (default: the library's nine)")
-    extract.add_argument("--kit", default="sky130A")
-    extract.add_argument("--out", default="build/netlists/extracted")
+    extract = commands.add_parser("extract", help="extract cells from the kit GDS with Magic", formatter_class=formatter)
+    extract.add_argument("--cells", nargs="*", default=None, help=f"cells to extract, of {cells} (default: all)")
+    extract.add_argument("--kit", default=KIT, help="process kit under $PDK_ROOT")
+    extract.add_argument("--out", default="build/netlists/extracted", help="folder of the extracted netlists")
     extract.set_defaults(run=_extract)
 
-    tables = commands.add_parser("tables", help="characterise Qcrit tables")
-    tables.add_argument("--view", default="extracted", choices=("plain", "extracted"))
-    tables.add_argument("--drivers", nargs="+", required=True)
-    tables.add_argument("--corners", nargs="+", default=list(CORNERS))
-    tables.add_argument("--fanout", default="inv_1")
-    tables.add_argument("--pin", default="A")
-    tables.add_argument("--polarities", nargs="+", default=["high", "low"], choices=("high", "low"))
-    tables.add_argument("--loads", nargs="+", type=float, default=None, help="external loads in fF")
-    tables.add_argument("--into", help="CSV file to merge the rows into")
-    tables.add_argument("--jobs", type=int, default=None, help="pool workers (default: one per core)")
-    tables.add_argument("--runs", default="build/runs", help="folder of the run folders")
+    tables = commands.add_parser("tables", help="characterise Qcrit tables", formatter_class=formatter,
+                                 description="Screen every holding state of each driver, then search its worst "
+                                             "state over the loads. Rows go to the --into table, or to standard "
+                                             "output as CSV without it; progress goes to standard error.")
+    tables.add_argument("--view", default="extracted", choices=VIEWS, help="netlist view of every cell")
+    tables.add_argument("--drivers", nargs="+", required=True, help=f"driver cells, of {cells}")
+    tables.add_argument("--corners", nargs="+", default=list(CORNERS), help="corners to characterise")
+    tables.add_argument("--fanout", default="inv_1", help="fan-out cell whose pin is on the struck node")
+    tables.add_argument("--pin", default="A", help="input pin of the fan-out on the struck node")
+    tables.add_argument("--polarities", nargs="+", default=list(POLARITIES), choices=POLARITIES,
+                        help="levels at which the struck output is held")
+    tables.add_argument("--loads", nargs="+", type=_load, default=list(LOADS_FF),
+                        help="external loads on the struck node, in fF")
+    tables.add_argument("--into", default=None,
+                        help="CSV table into which the rows are merged, replacing only the searches run again "
+                             "(default: none, and the rows go to standard output)")
+    tables.add_argument("--jobs", type=_jobs, default=None, help="pool workers (default: one per core)")
+    tables.add_argument("--runs", default=str(RUNS), help="folder under which each invocation makes its run folder")
     tables.set_defaults(run=_tables)
 
-    bench = commands.add_parser("bench", help="signoff bench: the model against direct strikes")
-    bench.add_argument("--driver", required=True)
-    bench.add_argument("--fanout", default="inv_1")
-    bench.add_argument("--pin", default="A")
-    bench.add_argument("--view", default="extracted", choices=("plain", "extracted"))
+    bench = commands.add_parser("bench", help="signoff bench: the model against direct strikes",
+                                formatter_class=formatter,
+                                description="Run by signoff (signoff run signoff/wuqrit.toml), which sets "
+                                            "SIGNOFF_CORNER, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and "
+                                            "SIGNOFF_DIR. Figures go to standard output, the rest to standard error.")
+    bench.add_argument("--driver", required=True, help=f"driver cell, of {cells}")
+    bench.add_argument("--fanout", default="inv_1", help="fan-out cell whose pin is on the struck node")
+    bench.add_argument("--pin", default="A", help="input pin of the fan-out on the struck node")
+    bench.add_argument("--view", default="extracted", choices=VIEWS, help="view of the committed table")
     bench.add_argument("--table", default=None, help="Qcrit table (default: models/VIEW/qcrit_tables.csv)")
     bench.set_defaults(run=_bench)
 
-    aging = commands.add_parser("aging", help="print each corner's aging parameters")
+    aging = commands.add_parser("aging", help="print each corner's aging parameters", formatter_class=formatter)
     aging.set_defaults(run=_aging)
     return top
 
 
 def main(argv=None):
     arguments = parser().parse_args(argv)
-    if getattr(arguments, "loads", "unset") is None:
-        from .tables import LOADS_FF
-        arguments.loads = list(LOADS_FF)
-    if getattr(arguments, "table", "unset") is None:
-        arguments.table = f"models/{arguments.view}/qcrit_tables.csv"
     try:
         arguments.run(arguments)
     except WuqritError as error:
         print(f"wuqrit: error: {error}", file=sys.stderr)
         return 2
+    except KeyboardInterrupt:
+        print("wuqrit: interrupted; the pool is stopped and nothing was written", file=sys.stderr)
+        return 130
     return 0
 
 

@@ -5,12 +5,13 @@ import re
 import shutil
 import subprocess
 import tempfile
+from importlib.resources import files
 from pathlib import Path
 
-from . import WuqritError
+from . import WuqritError, progress
 from .kit import KIT, cell_name, kit_gds, kit_root, kit_spice, ports, subckt_text
 
-SCRIPT = Path(__file__).resolve().parent.parent / "tcl" / "extract.tcl"
+SCRIPT = files("wuqrit") / "tcl" / "extract.tcl"
 SCRATCH = Path("build") / "extract"
 # Transistor sizes of Magic's netlists, in um, written in this order
 SIZES = ("w", "l", "ad", "as", "pd", "ps")
@@ -20,7 +21,7 @@ VALUE = re.compile(r"([0-9.eE+-]+)([fp]?)")
 def extract(cells, out_dir, kit=KIT):
     """Write out_dir/CELL.spice for each cell: its flat, C-only subcircuit from the kit GDS.
 
-    All the cells come from one Magic run of tcl/extract.tcl in a scratch folder under
+    All the cells come from one Magic run of wuqrit/tcl/extract.tcl in a scratch folder under
     build/extract, which is removed when the run succeeds and kept, with its log, when it fails.
     """
     root = kit_root(kit)
@@ -51,7 +52,10 @@ def extract(cells, out_dir, kit=KIT):
             raise WuqritError(f"{raw}: Magic wrote no netlist of {name} "
                               f"(log: {scratch / 'magic.log'})")
         text = netlist(name, raw.read_text(), schematic[name], raw)
-        (out_dir / f"{name}.spice").write_text(text)
+        # Write beside the netlist and rename, so that an interrupted run leaves no cut netlist
+        partial = out_dir / f".{name}.spice.partial.{os.getpid()}"
+        partial.write_text(text)
+        os.replace(partial, out_dir / f"{name}.spice")
     shutil.rmtree(scratch)
 
 
@@ -69,7 +73,7 @@ def _run_magic(command, folder, env, names):
             lines.append(line)
             if line.startswith("wuqrit-extracted "):
                 done.append(line.split()[1])
-                print(f"extract: {done[-1]} ({len(done)} of {len(names)})", flush=True)
+                progress(f"extract: {done[-1]} ({len(done)} of {len(names)})")
         code = process.wait()
 
     errors = [line.removeprefix("wuqrit-error: ") for line in lines
@@ -120,7 +124,7 @@ def netlist(cell, raw, order, source="Magic's netlist"):
         raise WuqritError(f"{source}: no transistor in {cell}")
     body += [f"C{index} {a} {b} {value}"
              for index, ((a, b), value) in enumerate(sorted(capacitors))]
-    lines = [f"* {cell}, written by the project's Magic extraction (tcl/extract.tcl): "
+    lines = [f"* {cell}, written by the project's Magic extraction (wuqrit/tcl/extract.tcl): "
              "flat, coupling capacitance kept, no wire resistance",
              f".subckt {cell} {' '.join(order)}", *body, ".ends"]
     return "\n".join(lines) + "\n"

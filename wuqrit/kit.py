@@ -15,6 +15,7 @@ CELLS = [PREFIX + name for name in (
     "inv_1", "inv_2", "inv_4", "inv_8",
 )]
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+OUTPUT = "Y"
 VIEWS = ("plain", "extracted")
 
 
@@ -68,14 +69,23 @@ def kit_gds(kit=KIT):
 
 def subckt_text(cell, path):
     """The .subckt block of one cell from a SPICE file, joined continuation lines included."""
-    lines = Path(path).read_text().splitlines()
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise WuqritError(f"{path}: cannot read the netlist of {cell} ({error.strerror})") from None
     start = None
     for index, line in enumerate(lines):
         words = line.split()
         if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
             start = index
-        elif start is not None and words and words[0].lower() == ".ends":
-            return "\n".join(lines[start:index + 1]) + "\n"
+        elif start is not None and words and words[0].lower() in (".ends", ".subckt"):
+            if words[0].lower() == ".ends":
+                return "\n".join(lines[start:index + 1]) + "\n"
+            break
+    if start is not None:
+        raise WuqritError(f"{path}: subcircuit {cell} is cut off at line {index + 1}, before its .ends; "
+                          f"write the netlist again (`wuqrit extract --cells {short_name(cell)}` "
+                          f"for the extracted view)")
     raise WuqritError(f"{path}: no subcircuit {cell}")
 
 

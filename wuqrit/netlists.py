@@ -1,5 +1,6 @@
 # Cell netlists of each view
 
+import os
 from pathlib import Path
 
 from . import WuqritError
@@ -22,7 +23,9 @@ def netlist(cell, view):
     if view == "plain":
         if not path.exists():
             path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(f"* {cell}, the kit's SPICE subcircuit\n" + subckt_text(cell, kit_spice()))
+            partial = path.with_name(f".{path.name}.partial.{os.getpid()}")
+            partial.write_text(f"* {cell}, the kit's SPICE subcircuit\n" + subckt_text(cell, kit_spice()))
+            os.replace(partial, path)
         return path.resolve()
     if not path.exists():
         from .extract import extract

@@ -1,18 +1,31 @@
 # Decks, headers and ngspice runs
 
+import ctypes
 import re
 import shutil
+import signal
 import subprocess
+from dataclasses import dataclass
+from importlib.resources import files
 from pathlib import Path
 
 from . import WuqritError
 from .kit import model_library, spice_init
 
-DECKS = Path(__file__).resolve().parent.parent / "decks"
+DECKS = files("wuqrit") / "decks"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PRINTED = re.compile(rf"^(\S+)\s*=\s*({NUMBER})\s*$")
 FAILED = re.compile(r"^\s*(error|fatal)\b|\berror:|measure .* failed|no such vector|"
                     r"timestep too small|singular matrix|unknown (device|parameter|subckt)", re.IGNORECASE)
+PR_SET_PDEATHSIG = 1
+
+
+@dataclass(frozen=True)
+class Conditions:
+    """The operating conditions that every deck of one corner starts from: its header and supply."""
+    name: str
+    header: str
+    vdd: float
 
 
 def header(corner):
@@ -27,6 +40,10 @@ def header(corner):
     return "\n".join(lines) + "\n"
 
 
+def conditions(corner):
+    return Conditions(corner.name, header(corner), corner.vdd)
+
+
 def fill(template, values):
     """Replace each @NAME@ of a deck template, refusing any that is left unfilled."""
     text = (DECKS / template).read_text() if not template.startswith("*") else template
@@ -34,8 +51,14 @@ def fill(template, values):
         text = text.replace(f"@{name}@", str(value))
     left = sorted(set(re.findall(r"@([A-Z_]+)@", text)))
     if left:
-        raise WuqritError(f"decks/{template}: no value for {', '.join(left)}")
+        raise WuqritError(f"deck {template.splitlines()[0]}: no value for {', '.join(left)}")
     return text
+
+
+def _die_with_parent():
+    # Have the kernel kill ngspice when the process that started it dies, so that stopping a
+    # pool worker never leaves its simulation running
+    ctypes.CDLL(None, use_errno=True).prctl(PR_SET_PDEATHSIG, signal.SIGKILL)
 
 
 def run(deck, folder, name="deck", on_line=None):
@@ -53,15 +76,19 @@ def run(deck, folder, name="deck", on_line=None):
     lines = []
     with open(log_path, "w") as log, subprocess.Popen(
             ["ngspice", "-b", deck_path.name], cwd=folder, stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, text=True) as process:
-        for line in process.stdout:
-            log.write(line)
-            lines.append(line.rstrip("\n"))
-            if on_line:
-                on_line(line.rstrip("\n"))
-        code = process.wait()
+            stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, text=True,
+            preexec_fn=_die_with_parent) as process:
+        try:
+            for line in process.stdout:
+                log.write(line)
+                lines.append(line.rstrip("\n"))
+                if on_line:
+                    on_line(line.rstrip("\n"))
+            code = process.wait()
+        except BaseException:
+            process.kill()
+            raise
 
-    output = "\n".join(lines)
     refusals = [line for line in lines if line.startswith("refuse")]
     if refusals:
         raise WuqritError(f"{deck_path}: " + "; ".join(refusals))
@@ -69,7 +96,15 @@ def run(deck, folder, name="deck", on_line=None):
     if code != 0 or failures:
         detail = "\n".join(failures[:5] or lines[-10:])
         raise WuqritError(f"{deck_path}: ngspice exited with code {code}\n{detail}\n(log: {log_path})")
-    return output
+    return "\n".join(lines)
+
+
+def run_cell(deck, folder, name, cell):
+    """Run a deck of one cell, naming the cell and its netlist in any failure."""
+    try:
+        return run(deck, folder, name=name)
+    except WuqritError as error:
+        raise WuqritError(f"{cell.name} from {cell.netlist}: {error}") from None
 
 
 def printed(output):

@@ -2,14 +2,16 @@
 
 from dataclasses import dataclass
 
-from . import WuqritError
-from .kit import short_name
-from .logic import input_pins
+from . import WuqritError, progress
+from .levels import RAIL_MARGIN, check_polarity
 from .spice import fill, printed, run
+from .testbench import Testbench
 
 # Impact of Bias Temperature Instability on Soft Error Susceptibility, Section II.B
 TAU_ALPHA = 1.64e-10
 TAU_BETA = 5e-11
+# The unit double exponential integrates to TAU_ALPHA - TAU_BETA, so this gain gives a strike of one coulomb
+GAIN_PER_COULOMB = 1 / (TAU_ALPHA - TAU_BETA)
 
 DELAY = 20e-12
 STOP = 3e-9
@@ -17,11 +19,9 @@ STEP = 2e-12
 START_CHARGE = 1e-15
 DOUBLINGS = 14
 BISECTIONS = 12
-RAIL_MARGIN = 0.1
 # A sense check only, so the least push lies near ngspice's voltage resolution. A 1 fC strike moves
 # even a 13 pF node by 77 uV, and a strike of the wrong sign moves the node away from the other rail.
 LEAST_PUSH = 1e-5
-LEAST_LOAD = 1e-21
 
 
 @dataclass(frozen=True)
@@ -49,55 +49,33 @@ def state_text(state):
     return " ".join(f"{pin}={level}" for pin, level in state)
 
 
-def strike_sense(driver, polarity):
+def strike_sense(polarity):
     """Sign of the injected current: +1 draws charge out of a node held high, -1 adds it to one held low."""
-    senses = {"high": +1, "low": -1}
-    if polarity not in senses:
-        raise WuqritError(f"unknown polarity '{polarity}': the polarities are high and low")
-    return senses[polarity]
+    return {"high": +1, "low": -1}[check_polarity(polarity)]
 
 
-def injected_current(charge):
+def injected_current(charge, sense=+1):
     """Peak amplitude I0 of the double exponential whose integral is the charge."""
-    return charge / (TAU_ALPHA - TAU_BETA)
+    return sense * charge * GAIN_PER_COULOMB
 
 
-def _connect(ports, inputs, output):
-    nets = []
-    for port in ports:
-        if port in ("VPWR", "VPB"):
-            nets.append("vpwr")
-        elif port in ("VGND", "VNB"):
-            nets.append("0")
-        elif port == "Y":
-            nets.append(output)
-        else:
-            nets.append(inputs[port])
-    return " ".join(nets)
-
-
-def _search_block(index, search, sense, vdd, label, inputs):
+def _search_block(index, search, sense, bench, label):
     high = search.polarity == "high"
-    alters = "\n".join([f"alter vin_{pin.lower()} = {level * vdd:g}" for pin, level in search.state]
-                       + [f"alter vside_{pin.lower()} = {level * vdd:g}" for pin, level in search.side])
-    unknown = set(pin for pin, _ in search.state) - set(inputs)
-    if unknown or len(search.state) != len(inputs):
-        raise WuqritError(f"{label}: state {state_text(search.state)} does not set the inputs {', '.join(inputs)}")
+    vdd = bench.vdd
+    alters = bench.set_inputs("driver", search.state) + bench.set_inputs("fanout", search.side)
     return fill("strike_search.sp", {
         "ID": index,
         "LABEL": label,
-        "ALTERS": alters,
-        "LOAD": f"{max(search.load, LEAST_LOAD):.6g}",
+        "ALTERS": "\n".join(alters + [bench.set_load(search.load)]),
         "VTH": f"{search.threshold:.6g}",
         "START": f"{START_CHARGE:g}",
-        "SENSE": sense,
-        "TAU_ALPHA": f"{TAU_ALPHA:g}",
-        "TAU_BETA": f"{TAU_BETA:g}",
+        "GAIN": f"{injected_current(1.0, sense):.17g}",
         "STEP": f"{STEP:g}",
         "STOP": f"{DELAY + STOP:g}",
         "DELAY": f"{DELAY:g}",
         "EXTREME": "min" if high else "max",
         "RAIL": search.polarity,
+        "MARGIN": f"{RAIL_MARGIN:.0%}",
         "NOT_HELD": (f"vstart < {(1 - RAIL_MARGIN) * vdd:g}" if high else f"vstart > {RAIL_MARGIN * vdd:g}"),
         "NOT_PUSHED": (f"vstart - vextreme < {LEAST_PUSH:g}" if high else f"vextreme - vstart < {LEAST_PUSH:g}"),
         "CROSSED": "vextreme < vth" if high else "vextreme > vth",
@@ -106,48 +84,36 @@ def _search_block(index, search, sense, vdd, label, inputs):
     })
 
 
-def search(driver, driver_ports, fanout, fanout_ports, pin, searches, header_text, includes, vdd,
-           folder, context, progress=print):
+def search(driver, fanout, pin, searches, conditions, folder, context):
     """Run every search of one driver and fan-out pin in one ngspice process and return their outcomes.
 
-    The fan-out's pin is on the struck node, and each search holds its side inputs at its own levels.
+    The fan-out's pin is on the struck node, and each search holds the fan-out's side inputs at its own levels.
     """
     if not searches:
-        raise WuqritError(f"{short_name(driver)} {context}: no search to run")
-    inputs = input_pins(driver_ports)
-    driver_nets = _connect(driver_ports, {port: f"in_{port.lower()}" for port in inputs}, "y")
-    fanout_inputs = {port: f"side_{port.lower()}" for port in input_pins(fanout_ports)}
-    if pin not in fanout_inputs:
-        raise WuqritError(f"{short_name(fanout)} has no input pin {pin}")
-    fanout_inputs[pin] = "y"
-    fanout_nets = _connect(fanout_ports, fanout_inputs, "z")
-    sides = set(fanout_inputs) - {pin}
-    for item in searches:
-        if set(name for name, _ in item.side) != sides:
-            raise WuqritError(f"{short_name(fanout)} pin {pin}: side state {state_text(item.side)} "
-                              f"does not hold the other inputs")
-
-    sources = [f"vin_{port.lower()} in_{port.lower()} 0 0" for port in inputs]
-    sources += [f"vside_{port.lower()} side_{port.lower()} 0 0" for port in sorted(sides)]
+        raise WuqritError(f"{driver.short} {context}: no search to run")
+    bench = Testbench(conditions.vdd)
+    bench.place("driver", driver, "y")
+    bench.place("fanout", fanout, "z", tied={pin: "y"})
+    bench.load("y")
 
     labels, blocks = [], []
     for index, item in enumerate(searches):
-        label = (f"{short_name(driver)} {item.polarity} state {state_text(item.state)} "
+        label = (f"{driver.short} {item.polarity} state {state_text(item.state)} "
                  f"load {item.load * 1e15:g} fF, {context}")
         labels.append(label)
-        blocks.append(_search_block(index, item, strike_sense(driver, item.polarity), vdd, label, inputs))
+        try:
+            blocks.append(_search_block(index, item, strike_sense(item.polarity), bench, label))
+        except WuqritError as error:
+            raise WuqritError(f"{label}: {error}") from None
 
     deck = fill("strike.sp", {
-        "DRIVER": driver,
-        "FANOUT": fanout,
+        "DRIVER": driver.name,
+        "FANOUT": fanout.name,
         "PIN": pin,
         "LABEL": context,
-        "HEADER": header_text,
-        "INCLUDES": "\n".join(f".include {path}" for path in dict.fromkeys(str(path) for path in includes)),
-        "VDD": f"{vdd:g}",
-        "SOURCES": "\n".join(sources),
-        "DRIVER_PORTS": driver_nets,
-        "FANOUT_PORTS": fanout_nets,
+        "HEADER": conditions.header,
+        "INCLUDES": "\n".join(f".include {path}" for path in dict.fromkeys((driver.netlist, fanout.netlist))),
+        "CIRCUIT": bench.circuit(),
         "DELAY": f"{DELAY:g}",
         "TAU_ALPHA": f"{TAU_ALPHA:g}",
         "TAU_BETA": f"{TAU_BETA:g}",
@@ -155,9 +121,8 @@ def search(driver, driver_ports, fanout, fanout_ports, pin, searches, header_tex
     })
 
     def report(line):
-        if line.startswith("done ") and progress:
-            index = int(line.split()[1])
-            progress(f"  searched {labels[index]}")
+        if line.startswith("done "):
+            progress(f"  searched {labels[int(line.split()[1])]}")
 
     output = run(deck, folder, "strike", on_line=report)
     return _outcomes(output, searches, labels, folder)

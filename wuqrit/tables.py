@@ -1,25 +1,73 @@
 # Qcrit tables of drivers over states, loads and corners
 
 import csv
+import fcntl
+import math
 import os
-from concurrent.futures import ProcessPoolExecutor
+import sys
+import tempfile
+import time
+from dataclasses import dataclass
 from pathlib import Path
 
-from . import WuqritError, logic, threshold
+from . import WuqritError, cells, logic, progress, threshold
 from .corners import CORNERS, corner
-from .kit import cell_name, kit_spice, ports, short_name, subckt_text
-from .netlists import netlist
-from .spice import header
+from .kit import cell_name
+from .levels import POLARITIES, check_polarity
+from .pool import run_all
+from .spice import conditions
 from .strike import Search, search, state_text
 
 LOADS_FF = (0, 2, 5, 10, 20, 50, 100)
 SCREEN_LOAD_FF = 5
-POLARITIES = ("high", "low")
-LEVEL = {"high": 1, "low": 0}
 FIELDS = ("view", "driver", "fanout", "pin", "side", "corner", "polarity", "kind", "state", "load_ff",
           "threshold_v", "qcrit_fc", "low_fc", "high_fc", "transients")
-KEY = ("view", "driver", "fanout", "pin", "corner")
+# A row stands for one search, so a merge replaces a kept row only where the new rows hold this key
+KEY = ("view", "driver", "fanout", "pin", "side", "corner", "polarity", "kind", "state", "load_ff")
+# The grid of a (view, driver, fan-out, pin, corner, polarity) is one worst state at one side state
+GRID = ("view", "driver", "fanout", "pin", "corner", "polarity")
 TITLE = "# Qcrit tables, written by `wuqrit tables` (see the Makefile's tables target)"
+RUNS = Path("build/runs")
+
+
+@dataclass(frozen=True)
+class Job:
+    driver: cells.Cell
+    fanout: cells.Cell
+    pin: str
+    corner: str
+    polarities: tuple
+    loads_ff: tuple
+    folder: str
+
+
+def check_load(load):
+    """One external load in fF, refused unless it is a finite number of 0 fF or more."""
+    try:
+        value = float(load)
+    except (TypeError, ValueError):
+        raise WuqritError(f"'{load}' is not a load in fF") from None
+    if not math.isfinite(value):
+        raise WuqritError(f"{load} is not a finite load in fF")
+    if value < 0:
+        raise WuqritError(f"{value:g} fF is negative, and a load is 0 fF or more")
+    return value
+
+
+def check_loads(loads_ff, option="--loads"):
+    """External loads in fF, each checked and given once."""
+    checked = []
+    for load in loads_ff:
+        try:
+            value = check_load(load)
+        except WuqritError as error:
+            raise WuqritError(f"{option}: {error}") from None
+        if value in checked:
+            raise WuqritError(f"{option}: {value:g} fF is given twice")
+        checked.append(value)
+    if not checked:
+        raise WuqritError(f"{option}: no load given")
+    return tuple(checked)
 
 
 def worst(outcomes):
@@ -29,14 +77,10 @@ def worst(outcomes):
     return min(outcomes, key=lambda outcome: outcome.qcrit)
 
 
-def _state(pins, vector):
-    return tuple(zip(pins, vector))
-
-
-def _row(view, driver, fanout, pin, corner_name, kind, outcome):
+def _row(driver, fanout, pin, corner_name, kind, outcome):
     item = outcome.search
     return {
-        "view": view, "driver": driver, "fanout": fanout, "pin": pin,
+        "view": driver.view, "driver": driver.name, "fanout": fanout.name, "pin": pin,
         "side": state_text(item.side) or "-", "corner": corner_name, "polarity": item.polarity,
         "kind": kind, "state": state_text(item.state), "load_ff": f"{item.load * 1e15:g}",
         "threshold_v": f"{item.threshold:.4f}", "qcrit_fc": f"{outcome.qcrit * 1e15:.4f}",
@@ -45,40 +89,31 @@ def _row(view, driver, fanout, pin, corner_name, kind, outcome):
     }
 
 
-def characterise(driver, fanout, pin, header_text, driver_netlist, fanout_netlist, vdd, folder, context,
-                 polarities=POLARITIES, loads_ff=LOADS_FF, screen_load_ff=SCREEN_LOAD_FF):
+def characterise(driver, fanout, pin, setting, folder, polarities=POLARITIES, loads_ff=LOADS_FF,
+                 screen_load_ff=SCREEN_LOAD_FF):
     """Screen every holding state at one load, then run the worst state of each polarity over the loads.
 
     Returns the screening outcomes and the grid outcomes, both as lists.
     """
     folder = Path(folder)
-    pins, table = logic.truth_table(driver, header_text, driver_netlist, vdd, folder / "logic")
-    driver_ports = ports(subckt_text(driver, driver_netlist))
-    fanout_ports = ports(subckt_text(fanout, fanout_netlist))
+    context = f"{setting.name}, {driver.view} view"
+    table = logic.truth_table(driver, setting, folder / "logic")
 
     # Measure the fan-out pin's threshold in every side state that lets it control the output
-    others = [port for port in logic.input_pins(fanout_ports) if port != pin]
-    if others:
-        fanout_truth = logic.truth_table(fanout, header_text, fanout_netlist, vdd, folder / "fanout_logic")
-        sides = threshold.side_states(fanout, pin, truth=fanout_truth)
-    else:
-        sides = [{}]
-    results = threshold.measure(fanout, pin, sides, header_text, fanout_netlist, vdd, folder / "threshold")
-    includes = [driver_netlist, fanout_netlist]
+    results = threshold.measure_pin(fanout, pin, setting, folder / "threshold")
 
     # Screen every state that holds the output at each level
     screens = []
     for polarity in polarities:
         chosen = threshold.for_polarity(results, polarity)
         side = tuple(sorted(chosen.side.items()))
-        states = logic.holding_states(table, LEVEL[polarity])
+        states = logic.holding_states(table, polarity)
         if not states:
-            raise WuqritError(f"{short_name(driver)} {context}: no input state holds the output {polarity}")
-        screens += [Search(polarity, _state(pins, vector), screen_load_ff * 1e-15, chosen.threshold, side)
-                    for vector in states]
-    print(f"{short_name(driver)} {context}: screening {len(screens)} state(s) at {screen_load_ff:g} fF", flush=True)
-    screened = search(driver, driver_ports, fanout, fanout_ports, pin, screens, header_text, includes, vdd,
-                      folder / "screen", context)
+            raise WuqritError(f"{driver.short} {context}: no input state holds the output {polarity}")
+        screens += [Search(polarity, tuple(zip(driver.inputs, vector)), screen_load_ff * 1e-15,
+                           chosen.threshold, side) for vector in states]
+    progress(f"{driver.short} {context}: screening {len(screens)} state(s) at {screen_load_ff:g} fF")
+    screened = search(driver, fanout, pin, screens, setting, folder / "screen", context)
 
     # Run the worst state of each polarity over the load grid
     grid, reused = [], {}
@@ -90,9 +125,8 @@ def characterise(driver, fanout, pin, header_text, driver_netlist, fanout_netlis
             else:
                 grid.append(Search(polarity, chosen.search.state, load * 1e-15, chosen.search.threshold,
                                    chosen.search.side))
-    print(f"{short_name(driver)} {context}: {len(grid)} searches over the load grid", flush=True)
-    outcomes = search(driver, driver_ports, fanout, fanout_ports, pin, grid, header_text, includes, vdd,
-                      folder / "grid", context) if grid else []
+    progress(f"{driver.short} {context}: {len(grid)} searches over the load grid")
+    outcomes = search(driver, fanout, pin, grid, setting, folder / "grid", context) if grid else []
     found = {(outcome.search.polarity, round(outcome.search.load * 1e15, 6)): outcome for outcome in outcomes}
     found.update(reused)
     ordered = [found[(polarity, load)] for polarity in polarities for load in loads_ff]
@@ -100,41 +134,46 @@ def characterise(driver, fanout, pin, header_text, driver_netlist, fanout_netlis
 
 
 def _job(job):
-    corner_info = corner(job["corner"])
-    context = f"{job['corner']} {job['view']}"
-    screened, grid = characterise(
-        job["driver"], job["fanout"], job["pin"], header(corner_info), Path(job["driver_netlist"]),
-        Path(job["fanout_netlist"]), corner_info.vdd, job["folder"], context,
-        polarities=job["polarities"], loads_ff=job["loads_ff"])
-    rows = [_row(job["view"], job["driver"], job["fanout"], job["pin"], job["corner"], "screen", outcome)
-            for outcome in screened]
-    rows += [_row(job["view"], job["driver"], job["fanout"], job["pin"], job["corner"], "grid", outcome)
-             for outcome in grid]
+    screened, grid = characterise(job.driver, job.fanout, job.pin, conditions(corner(job.corner)), job.folder,
+                                  polarities=job.polarities, loads_ff=job.loads_ff)
+    rows = [_row(job.driver, job.fanout, job.pin, job.corner, "screen", outcome) for outcome in screened]
+    rows += [_row(job.driver, job.fanout, job.pin, job.corner, "grid", outcome) for outcome in grid]
     return rows
 
 
+def run_folder(runs=RUNS):
+    """A run folder of its own for one invocation, so that two invocations never share one."""
+    runs = Path(runs)
+    runs.mkdir(parents=True, exist_ok=True)
+    return Path(tempfile.mkdtemp(prefix=time.strftime("%Y%m%d-%H%M%S-"), dir=runs))
+
+
 def build(drivers, corner_names, view, fanout="inv_1", pin="A", into=None, jobs=None,
-          polarities=POLARITIES, loads_ff=LOADS_FF, runs=Path("build/runs")):
-    """Characterise each driver at each corner in a pool of one worker per core, and merge the rows into a file."""
-    drivers = [cell_name(driver) for driver in drivers]
-    fanout = cell_name(fanout)
-    for name in corner_names:
-        corner(name)
+          polarities=POLARITIES, loads_ff=LOADS_FF, runs=RUNS):
+    """Characterise each driver at each corner in a pool of one worker per core, and merge the rows into a file.
 
-    # Write every netlist before the pool starts, so that no two workers extract one cell
-    paths = {cell: netlist(cell, view) for cell in drivers + [fanout]}
-    work = [{
-        "view": view, "driver": driver, "fanout": fanout, "pin": pin, "corner": name,
-        "driver_netlist": str(paths[driver]), "fanout_netlist": str(paths[fanout]),
-        "polarities": tuple(polarities), "loads_ff": tuple(loads_ff),
-        "folder": str(runs / view / short_name(driver) / f"{short_name(fanout)}_{pin}" / name),
-    } for driver in drivers for name in corner_names]
+    Every input is checked before the first run, and nothing is written unless every run succeeds.
+    """
+    loads_ff = check_loads(loads_ff)
+    polarities = tuple(check_polarity(polarity) for polarity in dict.fromkeys(polarities))
+    corner_names = list(dict.fromkeys(corner(name).name for name in corner_names))
+    if into is not None and Path(into).exists():
+        read(into)
 
-    workers = min(len(work), jobs or os.cpu_count() or 1)
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        rows = [row for part in pool.map(_job, work) for row in part]
-    if into:
+    # Read every netlist before the pool starts, so that no two workers extract one cell
+    drivers = [cells.load(name, view) for name in dict.fromkeys(cell_name(name) for name in drivers)]
+    receiver = cells.load(fanout, view)
+    receiver.check_input(pin)
+
+    folder = run_folder(runs)
+    progress(f"tables: run folders in {folder}")
+    work = [Job(driver, receiver, pin, name, polarities, loads_ff,
+                str(folder / view / driver.short / f"{receiver.short}_{pin}" / name))
+            for driver in drivers for name in corner_names]
+    rows = [row for part in run_all(_job, work, jobs) for row in part]
+    if into is not None:
         merge(into, rows)
+        progress(f"tables: {len(rows)} rows merged into {into}")
     return rows
 
 
@@ -143,12 +182,12 @@ def read(path):
     if not path.exists():
         raise WuqritError(f"{path}: no such Qcrit table")
     with open(path) as handle:
-        lines = [line for line in handle if not line.startswith("#")]
-    reader = csv.DictReader(lines)
+        lines = [(number, line) for number, line in enumerate(handle, start=1) if not line.startswith("#")]
+    reader = csv.DictReader(line for _, line in lines)
     if tuple(reader.fieldnames or ()) != FIELDS:
         raise WuqritError(f"{path}: the columns are not {', '.join(FIELDS)}")
     rows = []
-    for number, row in enumerate(reader, start=2):
+    for (number, _), row in zip(lines[1:], reader):
         if None in row or any(value in (None, "") for value in row.values()):
             raise WuqritError(f"{path}: line {number} is incomplete")
         rows.append(row)
@@ -161,18 +200,58 @@ def _order(row):
             row["kind"], row["state"], float(row["load_ff"]))
 
 
+def _check_grids(rows, path):
+    """Refuse a table in which one grid holds rows of two states or side states."""
+    states = {}
+    for row in rows:
+        if row["kind"] != "grid":
+            continue
+        group = tuple(row[name] for name in GRID)
+        found = states.setdefault(group, (row["state"], row["side"]))
+        if found != (row["state"], row["side"]):
+            raise WuqritError(
+                f"{path}: the {row['polarity']} grid of {row['driver']} into {row['fanout']} pin {row['pin']} "
+                f"at {row['corner']} ({row['view']}) would hold state {found[0]} (side {found[1]}) and "
+                f"state {row['state']} (side {row['side']}), because the worst state changed; run the whole "
+                f"load grid of that corner again")
+
+
+def write(handle, rows):
+    handle.write(TITLE + "\n")
+    writer = csv.DictWriter(handle, FIELDS, lineterminator="\n")
+    writer.writeheader()
+    writer.writerows(rows)
+
+
 def merge(path, rows):
-    """Replace the rows of each (view, driver, fan-out, pin, corner) that rows holds, and keep the rest."""
+    """Replace the rows that rows holds again, by KEY, and keep every other row of the file.
+
+    The file is locked for the whole merge, and the merged table goes to a temporary file of this
+    process that is then renamed over it, so a reader never sees half a table.
+    """
     path = Path(path)
-    kept = read(path) if path.exists() else []
-    replaced = {tuple(row[name] for name in KEY) for row in rows}
-    kept = [row for row in kept if tuple(row[name] for name in KEY) not in replaced]
-    merged = sorted(kept + list(rows), key=_order)
     path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(".tmp")
-    with open(temporary, "w", newline="") as handle:
-        handle.write(TITLE + "\n")
-        writer = csv.DictWriter(handle, FIELDS, lineterminator="\n")
-        writer.writeheader()
-        writer.writerows(merged)
-    temporary.replace(path)
+    with open(path.with_name(path.name + ".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        kept = read(path) if path.exists() else []
+        replaced = {tuple(row[name] for name in KEY) for row in rows}
+        if len(replaced) != len(rows):
+            raise WuqritError(f"{path}: the rows to merge hold one search twice")
+        merged = [row for row in kept if tuple(row[name] for name in KEY) not in replaced] + list(rows)
+        merged.sort(key=_order)
+        _check_grids(merged, path)
+        handle = tempfile.NamedTemporaryFile("w", dir=path.parent, prefix=path.name + ".", suffix=".tmp",
+                                             newline="", delete=False)
+        try:
+            with handle:
+                write(handle, merged)
+            os.chmod(handle.name, 0o644)
+            os.replace(handle.name, path)
+        except BaseException:
+            os.unlink(handle.name)
+            raise
+
+
+def print_rows(rows):
+    """The measured rows as CSV on standard output, for a run that merges them into no file."""
+    write(sys.stdout, sorted(rows, key=_order))

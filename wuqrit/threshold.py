@@ -7,15 +7,11 @@ from pathlib import Path
 import numpy as np
 
 from . import WuqritError, spice
-from .corners import corner
-from .kit import cell_name, check_view
-from .logic import apply, cell_ports, input_pins, run_cell, source, testbench, truth_table_for
-from .netlists import BUILD, netlist
+from .levels import RAIL_MARGIN, check_polarity, clear_of_rails
+from .logic import truth_table
+from .testbench import Testbench, describe
 
 STEP = 0.001
-RAIL_MARGIN = 0.1
-SENSES = ("inverting", "non-inverting")
-POLARITIES = ("high", "low")
 
 
 @dataclass
@@ -25,10 +21,6 @@ class Threshold:
     side: dict
     threshold: float
     sense: str
-
-
-def describe_side(side):
-    return " ".join(f"{pin}={level}" for pin, level in side.items()) or "no side inputs"
 
 
 def crossing(vin, vout, vdd):
@@ -61,36 +53,27 @@ def crossing(vin, vout, vdd):
     threshold = x0 + (half - y0) * (x1 - x0) / (y1 - y0)
     sense = "inverting" if above[index] else "non-inverting"
 
-    if not RAIL_MARGIN * vdd <= threshold <= (1 - RAIL_MARGIN) * vdd:
+    if not clear_of_rails(threshold, vdd):
         raise WuqritError(f"threshold {threshold:.4g} V is within {RAIL_MARGIN:.0%} of a rail "
                           f"(vdd {vdd:g} V)")
     return float(threshold), sense
 
 
-def controlling(pins, table, pin):
-    """Levels of the other inputs at which the pin decides the output."""
-    if pin not in pins:
-        raise WuqritError(f"no input pin {pin}: the inputs are {', '.join(pins)}")
-    position = pins.index(pin)
-    others = [name for name in pins if name != pin]
+def side_states(cell, pin, table):
+    """Levels of the other inputs at which the pin decides the output, from the cell's truth table."""
+    cell.check_input(pin)
+    position = cell.inputs.index(pin)
+    others = [name for name in cell.inputs if name != pin]
     states = []
     for levels in product((0, 1), repeat=len(others)):
         low = levels[:position] + (0,) + levels[position:]
         high = levels[:position] + (1,) + levels[position:]
         if low not in table or high not in table:
-            raise WuqritError(f"truth table lacks the vectors around {describe_side(dict(zip(others, levels)))}")
+            raise WuqritError(f"truth table of {cell.short} lacks the vectors around "
+                              f"{describe(zip(others, levels))}")
         if table[low] != table[high]:
             states.append(dict(zip(others, levels)))
     return states
-
-
-def side_states(cell, pin, truth=None, folder=None):
-    """Side states of a pin, from a given truth table or else from the plain view at tt."""
-    if truth is None:
-        cell = cell_name(cell)
-        truth = truth_table_for(cell, "plain", "tt", folder or BUILD / "logic" / cell)
-    pins, table = truth
-    return controlling(pins, table, pin)
 
 
 def read_sweep(path, vdd):
@@ -111,70 +94,66 @@ def read_sweep(path, vdd):
     return data[:, 0], data[:, 1]
 
 
-def measure(cell, pin, side_states, header_text, netlist_path, vdd, folder):
-    """Threshold and sense of a pin at each side state, all swept in one process."""
-    port_names = cell_ports(cell, netlist_path)
-    pins = input_pins(port_names)
-    if pin not in pins:
-        raise WuqritError(f"{cell} has no input pin {pin}: the inputs are {', '.join(pins)}")
-    others = [name for name in pins if name != pin]
-    states = [dict(state) for state in side_states]
+def measure(cell, pin, states, conditions, folder):
+    """Threshold and sense of a pin at each of the given side states, all swept in one process."""
+    cell.check_input(pin)
+    others = [name for name in cell.inputs if name != pin]
     if not states:
-        raise WuqritError(f"{cell} pin {pin}: no side state to measure")
+        raise WuqritError(f"{cell.short} pin {pin}: no side state to measure")
+    ordered = []
     for state in states:
-        if sorted(state) != sorted(others) or any(level not in (0, 1) for level in state.values()):
-            raise WuqritError(f"{cell} pin {pin}: side state {state} must give 0 or 1 to each "
-                              f"of {', '.join(others) or 'no other input'}")
+        if sorted(state) != sorted(others):
+            raise WuqritError(f"{cell.short} pin {pin}: side state {describe(state)} must set each of "
+                              f"{', '.join(others) or 'no other input'}")
+        ordered.append({name: state[name] for name in others})
+    states = ordered
 
     # Clear old data so that a sweep that was not written cannot be read
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    stem = f"threshold_{cell}_{pin}"
+    stem = f"threshold_{cell.name}_{pin}"
     files = [folder / f"{stem}_{index}.txt" for index in range(len(states))]
     for path in files:
         path.unlink(missing_ok=True)
 
     # Sweep the pin once per side state
+    bench = Testbench(conditions.vdd)
+    bench.place("cell", cell, "y")
     sweeps = []
     for state, path in zip(states, files):
-        sweeps += apply({name: state[name] for name in others}, vdd)
-        sweeps += [f"dc {source(pin)} 0 {vdd:.10g} {STEP:g}", f"wrdata {path.name} v(y)"]
-    sources, nets = testbench(port_names)
+        sweeps += bench.set_inputs("cell", {**state, pin: 0})
+        sweeps += [bench.sweep("cell", pin, STEP), f"wrdata {path.name} v(y)"]
     deck = spice.fill("threshold.sp", {
-        "HEADER": header_text, "NETLIST": Path(netlist_path).resolve(), "VDD": f"{vdd:.10g}",
-        "SOURCES": sources, "PORTS": nets, "CELL": cell, "SWEEPS": "\n".join(sweeps),
+        "CELL": cell.name, "PIN": pin, "HEADER": conditions.header, "NETLIST": cell.netlist,
+        "CIRCUIT": bench.circuit(), "SWEEPS": "\n".join(sweeps),
     })
-    run_cell(deck, folder, stem, cell, netlist_path)
+    spice.run_cell(deck, folder, stem, cell)
 
     # Find each crossing
     results = []
     for state, path in zip(states, files):
-        ordered = {name: state[name] for name in others}
         try:
-            threshold, sense = crossing(*read_sweep(path, vdd), vdd)
+            threshold, sense = crossing(*read_sweep(path, conditions.vdd), conditions.vdd)
         except WuqritError as error:
-            raise WuqritError(f"{cell} pin {pin} at {describe_side(ordered)}: {error}") from None
-        results.append(Threshold(cell, pin, ordered, threshold, sense))
+            raise WuqritError(f"{cell.name} pin {pin} at {describe(state)}: {error}") from None
+        results.append(Threshold(cell.name, pin, state, threshold, sense))
     return results
 
 
-def measure_for(cell, pin, side_states, view, corner_name, folder):
-    """Thresholds of a kit cell's pin in a view and corner, at every side state if none are given."""
-    cell = cell_name(cell)
-    check_view(view)
-    chosen = corner(corner_name)
-    if side_states is None:
-        pins, table = truth_table_for(cell, view, corner_name, folder)
-        side_states = controlling(pins, table, pin)
-    return measure(cell, pin, side_states, spice.header(chosen), netlist(cell, view),
-                   chosen.vdd, folder)
+def measure_pin(cell, pin, conditions, folder):
+    """Thresholds of a pin at every side state in which it decides the output."""
+    folder = Path(folder)
+    cell.check_input(pin)
+    if len(cell.inputs) == 1:
+        return measure(cell, pin, [{}], conditions, folder)
+    table = truth_table(cell, conditions, folder / "logic")
+    return measure(cell, pin, side_states(cell, pin, table), conditions, folder)
 
 
 def for_polarity(results, polarity):
     """The threshold a strike must reach: the highest for a node held high, the lowest for one held low."""
     results = list(results)
-    if polarity not in POLARITIES:
-        raise WuqritError(f"unknown polarity '{polarity}': the polarities are {', '.join(POLARITIES)}")
+    check_polarity(polarity)
     if not results:
         raise WuqritError(f"no thresholds to choose from for a node held {polarity}")
     pins = {(result.cell, result.pin) for result in results}

@@ -1,11 +1,8 @@
-* Switching threshold of one input pin by DC sweeps
+* Switching threshold of @CELL@ pin @PIN@ by DC sweeps
 @HEADER@
 .include @NETLIST@
 
-vpwr vpwr 0 @VDD@
-vgnd vgnd 0 0
-@SOURCES@
-xcell @PORTS@ @CELL@
+@CIRCUIT@
 
 .control
 set num_threads=1

@@ -1,6 +1,5 @@
 * search @ID@: @LABEL@
 @ALTERS@
-alter cload = @LOAD@
 setplot const
 let vth = @VTH@
 let q = @START@
@@ -12,14 +11,14 @@ let crossed = 0
 
 * Double the charge from the start until the glitch crosses the threshold
 while crossed = 0
-  let gain = @SENSE@ * q / (@TAU_ALPHA@ - @TAU_BETA@)
+  let gain = q * @GAIN@
   alter gstrike gain = $&gain
   tran @STEP@ @STOP@ 0 @STEP@
   let runs = runs + 1
   meas tran vstart find v(y) at=0
   meas tran vextreme @EXTREME@ v(y) from=@DELAY@ to=@STOP@
   if @NOT_HELD@
-    echo "refuse @LABEL@: the struck node starts at $&vstart V, not within 10% of the @RAIL@ rail"
+    echo "refuse @LABEL@: the struck node starts at $&vstart V, not within @MARGIN@ of the @RAIL@ rail"
     quit 2
   end
   if @NOT_PUSHED@
@@ -45,7 +44,7 @@ end
 let step = 0
 while step < @BISECTIONS@
   let q = (lo + hi) / 2
-  let gain = @SENSE@ * q / (@TAU_ALPHA@ - @TAU_BETA@)
+  let gain = q * @GAIN@
   alter gstrike gain = $&gain
   tran @STEP@ @STOP@ 0 @STEP@
   let runs = runs + 1

@@ -3,14 +3,8 @@
 @INCLUDES@
 .option noinit
 
-* Supplies and inputs
-vsupply vpwr 0 @VDD@
-@SOURCES@
-
-* Driver, fan-out and external load on the struck node
-xdriver @DRIVER_PORTS@ @DRIVER@
-xfanout @FANOUT_PORTS@ @FANOUT@
-cload y 0 1e-21
+* Supplies, inputs, driver, fan-out and external load on the struck node
+@CIRCUIT@
 
 * Strike current of equation (4), shaped by a unit source and scaled by the transconductance,
 * so that each charge is one alter of the gain and never a new parse of the deck

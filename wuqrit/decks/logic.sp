@@ -1,0 +1,14 @@
+* Truth table of @CELL@ by DC operating points
+@HEADER@
+.include @NETLIST@
+
+@CIRCUIT@
+
+.control
+set num_threads=1
+set numdgt=10
+@CASES@
+quit 0
+.endc
+
+.end

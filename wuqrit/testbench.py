@@ -1,0 +1,80 @@
+# Wiring of cells into a testbench
+
+from . import WuqritError
+
+SUPPLY = "vsupply"
+POWER = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+LOAD = "cload"
+# A capacitor of zero farads is refused by ngspice, so no load is this much
+LEAST_LOAD = 1e-21
+
+
+class Testbench:
+    """Supplies, one source for each input that is not tied to another net, the cells and a load."""
+
+    def __init__(self, vdd):
+        self.vdd = vdd
+        self.sources = []
+        self.instances = []
+        self.loads = []
+        self.driven = {}
+
+    def place(self, name, cell, output, tied=None):
+        """Place a cell as instance xNAME with its output on the given net.
+
+        Each input in tied goes to the net given there, and every other input gets a source of its own.
+        """
+        tied = dict(tied or {})
+        for pin in tied:
+            cell.check_input(pin)
+        nets = []
+        for port in cell.ports:
+            if port in POWER:
+                nets.append(POWER[port])
+            elif port == cell.output:
+                nets.append(output)
+            elif port in tied:
+                nets.append(tied[port])
+            else:
+                nets.append(self._source(name, port))
+        self.instances.append(f"x{name} {' '.join(nets)} {cell.name}")
+        self.driven[name] = [pin for pin in cell.inputs if pin not in tied]
+
+    def _source(self, name, pin):
+        net = f"{name}_{pin.lower()}"
+        self.sources.append(f"v{net} {net} 0 0")
+        return net
+
+    def load(self, net):
+        self.loads.append(f"{LOAD} {net} 0 {LEAST_LOAD:g}")
+
+    def circuit(self):
+        lines = [f"{SUPPLY} vpwr 0 {self.vdd:.10g}", *self.sources, *self.instances, *self.loads]
+        return "\n".join(lines)
+
+    def set_inputs(self, name, state):
+        """Control lines that set the sources of an instance to the logic levels of a state.
+
+        The state names every input of the instance that has a source, each with 0 or 1.
+        """
+        state = dict(state)
+        driven = self.driven.get(name)
+        if driven is None:
+            raise WuqritError(f"no instance x{name} in the testbench")
+        if sorted(state) != sorted(driven) or any(level not in (0, 1) for level in state.values()):
+            raise WuqritError(f"x{name}: state {describe(state)} must give 0 or 1 to each of "
+                              f"{', '.join(driven) or 'no input'}")
+        return [f"alter v{name}_{pin.lower()} = {state[pin] * self.vdd:.10g}" for pin in driven]
+
+    def sweep(self, name, pin, step):
+        """Control line of a DC sweep of one input of an instance from 0 to the supply."""
+        if pin not in self.driven.get(name, ()):
+            raise WuqritError(f"x{name} has no source on pin {pin}")
+        return f"dc v{name}_{pin.lower()} 0 {self.vdd:.10g} {step:g}"
+
+    def set_load(self, load):
+        return f"alter {LOAD} = {max(load, LEAST_LOAD):.6g}"
+
+
+def describe(state):
+    return " ".join(f"{pin}={level}" for pin, level in dict(state).items()) or "no inputs"
