@@ -124,3 +124,73 @@ A second reading of the plan and the specification raised three more cases.
      - wuqrit/threshold.py for_polarity, tests/test_threshold.py on xnor2_1 pin B (0.782 V with A = 0
        and 0.804 V with A = 1, plain netlist at tt, as that test measures them), and the side column of
        the tables.
+
+Third review: the first release fed bad input
+---------------------------------------------
+
+The first release was run as a new user would run it, and then given wrong input. The cases below
+should have been foreseen by the plan, because each one loses data, leaves a run going after it was
+stopped, or blames the wrong file. Each is fixed at its cause and kept as a test, which fails on the
+first release's code (commit fd43ff4) and passes now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - ``--loads -5`` deleted the 14 inv_8 grid rows at tt and wrote two rows at -5 fF with the values
+       of 0 fF, because the deck clamps the load. ``--loads nan`` ran for a minute and then failed
+       inside ngspice.
+     - Every load is checked before any run. A negative, NaN or infinite load, or one given twice, is
+       refused with a message that names the option.
+     - tests/test_cli.py (-0.001 fF, nan, inf and -inf refused, 0 accepted, no run started) and
+       tests/test_tables.py and tests/test_runs.py for the library call.
+   * - T2
+     - A run over part of the load grid replaced every row of its (view, driver, fan-out, pin, corner),
+       so the rest of the grid was lost.
+     - A merge replaces only the rows whose view, driver, fan-out, pin, side state, corner, polarity,
+       kind, state and load it writes again. A merge that would leave one grid with two worst states is
+       refused, and the file is left as it was.
+     - tests/test_tables.py: a merge of one load keeps the other three, and a grid of two states is
+       refused.
+   * - T3
+     - Two processes merging into one table at once lost rows, left the file unreadable, or failed on
+       the shared temporary name.
+     - A merge holds an exclusive lock (a .lock file beside the table) from read to rename, and writes a
+       temporary file of its own.
+     - tests/test_tables.py: two processes write different corners at once, 20 times, and every row of
+       both is found each time.
+   * - T4
+     - Two invocations of one tables command shared a run folder, and one failed with a message that
+       blamed the netlist.
+     - Each invocation makes its own folder under ``--runs`` and runs every job below it.
+     - tests/test_runs.py: two processes get two folders, and every job of one invocation lies in its
+       own folder.
+   * - T5
+     - A netlist cut off in the middle of a line gave "no subcircuit", which sent the user looking for a
+       missing cell.
+     - A subcircuit without its .ends is refused as cut off, with the line and the command that writes
+       it again. Netlists are written to a temporary name and renamed, so a stopped run leaves none cut.
+     - tests/test_kit.py: a cut inside a device line and one just before .ends.
+   * - T6
+     - SIGINT to the tables process left the pool's workers and their ngspice runs going for 50 s, and
+       they wrote run logs after the signal.
+     - Workers ignore SIGINT and the parent stops them. An interrupt cancels the work not yet started
+       and kills every worker, and each ngspice run is killed when its worker dies. Nothing is merged.
+     - tests/test_runs.py: SIGINT to the command alone stops it within 5 s, no ngspice run of its folder
+       is left, the table is unchanged and no file of the run changes after it ends.
+   * - T7
+     - ``wuqrit tables`` without ``--into`` ran its searches, exited 0 and neither wrote nor printed a
+       row, so the results were silently lost.
+     - Without ``--into`` the rows go to standard output as CSV, and progress goes to standard error.
+     - tests/test_cli.py.
+   * - T8
+     - A second ``make`` with nothing changed extracted every cell and ran every search again (2 min
+       32 s), against the plan's budget of 3 min for the main job.
+     - Each make target depends on its inputs (the Tcl, the decks, the package's sources and the kit's
+       files), and the tables step leaves a mark in build/done.
+     - Run make-1 in doc/results.md.

@@ -93,19 +93,21 @@ def test_interrupt_stops_the_pool_and_writes_nothing(tmp_path):
     command = [sys.executable, "-m", "wuqrit", "tables", "--view", "plain", "--drivers", "inv_1", "inv_2", "inv_4",
                "--corners", "tt", "--into", str(into), "--runs", str(runs), "--jobs", "2"]
     process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    try:
+        # Wait for the workers' first simulations
+        deadline = time.monotonic() + 60
+        while len(_simulators_in(runs.resolve())) < 2:
+            assert process.poll() is None, process.communicate()[1]
+            assert time.monotonic() < deadline, "no ngspice run started within 60 s"
+            time.sleep(0.1)
 
-    # Wait for the workers' first simulations
-    deadline = time.monotonic() + 60
-    while len(_simulators_in(runs.resolve())) < 2:
-        assert process.poll() is None, process.communicate()[1]
-        assert time.monotonic() < deadline, "no ngspice run started within 60 s"
-        time.sleep(0.1)
-
-    # Interrupt the command alone, not its process group
-    started = time.monotonic()
-    process.send_signal(signal.SIGINT)
-    out, err = process.communicate(timeout=30)
-    stopped = time.monotonic() - started
+        # Interrupt the command alone, not its process group
+        started = time.monotonic()
+        process.send_signal(signal.SIGINT)
+        out, err = process.communicate(timeout=30)
+        stopped = time.monotonic() - started
+    finally:
+        process.kill()
     time.sleep(0.5)
     print(err)
     print(f"stopped in {stopped:.2f} s")

@@ -15,17 +15,25 @@ sky130_fd_sc_hd__inv_8 as drivers into sky130_fd_sc_hd__inv_1, in the extracted 
 
 You need the machine's EDA tools on PATH (ngspice 45, Magic 8.3, OpenSTA's `sta`, Yosys and `signoff`),
 `PDK_ROOT` pointing at the folder that holds sky130A, and Python 3.11. The Makefile makes a virtual
-environment in `.venv` and installs the package into it the first time you run it.
+environment in `.venv` and installs the package into it the first time you run it. The deck templates
+(wuqrit/decks) and the Magic script (wuqrit/tcl) are package data, so a plain `pip install .` works too.
 
 You then have two commands:
 
 | Command | What it does |
 |---|---|
-| `make` | extracts the nine cells and characterises the Qcrit tables of nor3_1 and inv_8 at tt, tt_1y and tt_10y into models/extracted/qcrit_tables.csv |
+| `make` | extracts the nine cells into build/netlists/extracted and characterises the Qcrit tables of nor3_1 and inv_8 at tt, tt_1y and tt_10y into models/extracted/qcrit_tables.csv |
 | `make test` | runs the unit tests, rebuilds the nor3_1 rows at tt and tt_10y, runs `signoff run signoff/wuqrit.toml` and prints signoff/pending |
 
+On a fresh clone with 8 cores, `make` takes about @MAKE_TIME@ (run make-1 in doc/results.md): @INSTALL_TIME@ for the
+virtual environment, @EXTRACT_TIME@ for the extraction and @TABLES_TIME@ for the tables. Each step depends on its inputs (the
+Tcl, the decks, the package's sources and the kit's GDS, SPICE and model files), so a second `make` with
+nothing changed starts no ngspice run and prints `Nothing to be done for 'all'`. A change to a deck or a
+source file runs the tables again, and a change to the Tcl, wuqrit/extract.py or the kit's layout runs
+the extraction too.
+
 To call the command line yourself, activate the environment first (`. .venv/bin/activate`) and run
-`wuqrit --help`.
+`wuqrit --help`. Every option's help gives its default.
 
 ## Sign-off
 
@@ -45,11 +53,11 @@ the least charge whose glitch at the fan-out pin crosses that pin's switching th
 
 | Step | Deck | Method |
 |---|---|---|
-| Logic | decks/logic.sp | DC operating point of every input vector of the driver's own netlist |
-| Threshold | decks/threshold.sp | DC sweep of the fan-out pin with its side inputs held; the input voltage at which the output crosses VDD/2, with the sense read from the sweep |
-| States | decks/strike.sp | every input vector that holds the output at a level is searched at 5 fF, and the least Qcrit is the worst state |
-| Search | decks/strike.sp | from 1 fC, doubled up to 14 times until the glitch crosses, then bisected 12 times |
-| Grid | decks/strike.sp | the worst state at 0, 2, 5, 10, 20, 50 and 100 fF |
+| Logic | wuqrit/decks/logic.sp | DC operating point of every input vector of the driver's own netlist |
+| Threshold | wuqrit/decks/threshold.sp | DC sweep of the fan-out pin with its side inputs held; the input voltage at which the output crosses VDD/2, with the sense read from the sweep |
+| States | wuqrit/decks/strike.sp | every input vector that holds the output at a level is searched at 5 fF, and the least Qcrit is the worst state |
+| Search | wuqrit/decks/strike.sp | from 1 fC, doubled up to 14 times until the glitch crosses, then bisected 12 times |
+| Grid | wuqrit/decks/strike.sp | the worst state at 0, 2, 5, 10, 20, 50 and 100 fF |
 
 The strike deck refuses a run whose struck node does not start within 10% of its rail, or whose strike
 does not push it toward the other rail. A threshold sweep with no crossing or several crossings, or a
@@ -60,8 +68,25 @@ A node held high is judged against the highest threshold over the fan-out pin's 
 a node held low against the lowest.
 
 One ngspice process loads the models once and runs every search of a (driver, fan-out, corner, view) by
-`alter`. Each process runs on one thread in its own folder under build/runs, and a pool runs one
-process per core.
+`alter`. Each process runs on one thread in its own folder, and a pool runs one process per core.
+
+## Running tables by hand
+
+`wuqrit tables` checks every input before the first run. A negative, NaN or infinite load, a load given
+twice, an unknown cell, corner, polarity or fan-out pin, and an `--into` table that can't be read are
+refused with a message that names the option or the file and line.
+
+With `--into`, the rows are merged into the table when every run has succeeded. A merge replaces only
+the searches that it writes again (the same view, driver, fan-out, pin, side state, corner, polarity,
+kind, state and load) and keeps every other row, so you can run part of the load grid. It refuses to
+leave one grid with two worst states, which happens when a new run finds another worst state; run that
+corner's whole grid again in that case. A merge holds a lock on the table (TABLE.lock beside it) and
+writes through a temporary file of its own, so two commands can merge into one table at once. Without
+`--into`, the rows go to standard output as CSV. Progress always goes to standard error.
+
+Each invocation makes its own run folder under `--runs` (build/runs by default), named by the time it
+started, and every ngspice run of it works below that folder. Ctrl-C, or SIGINT to the command alone,
+stops the pool and its ngspice runs within a few seconds, and nothing is merged.
 
 ## Corners and aging
 
@@ -80,8 +105,9 @@ subcircuit applies (3.0373 and 2.9953 at the cells' sizes). `wuqrit aging` print
 | File | Holds |
 |---|---|
 | models/extracted/qcrit_tables.csv | every screened state at 5 fF (kind screen) and the worst state over the load grid (kind grid), with the threshold, the bracket and the transient count of each search |
-| build/netlists/extracted/CELL.spice | the project's flat C-only extraction of each cell (tcl/extract.tcl) |
-| build/runs | each ngspice run's deck and log |
+| build/netlists/extracted/CELL.spice | the project's flat C-only extraction of each cell (wuqrit/tcl/extract.tcl) |
+| build/runs/STARTED-XXXX/VIEW/DRIVER/FANOUT_PIN/CORNER | each ngspice run's deck and log, one folder per invocation |
+| build/done/tables | the mark that `make` leaves when the tables are up to date |
 | doc/results.md | the measured figures, each with the run that made it |
 | doc/design_review.rst | the design review's findings and what covers each |
 
