@@ -36,7 +36,7 @@ $(INSTALLED): pyproject.toml
 
 extract: $(NETLISTS)
 
-$(NETLISTS) &: wuqrit/tcl/extract.tcl $(SOURCES) $(KIT_LAYOUT) | $(INSTALLED)
+$(NETLISTS) &: wuqrit/tcl/extract.tcl wuqrit/extract.py wuqrit/kit.py $(KIT_LAYOUT) | $(INSTALLED)
 	$(STAMP)
 	$(WUQRIT) extract
 

@@ -11,7 +11,7 @@ from wuqrit.corners import corner
 from wuqrit.extract import extract, netlist
 from wuqrit.kit import CELLS, PREFIX, devices, kit_spice, ports, subckt_text
 from wuqrit.logic import truth_table
-from wuqrit.spice import conditions
+from wuqrit.spice import corner_conditions
 
 
 @pytest.fixture(scope="session")
@@ -123,7 +123,7 @@ LOGIC = {
 @pytest.mark.parametrize("name", LOGIC)
 def test_dc_logic_in_ngspice(extracted, tmp_path, name):
     record = cells.read(name, extracted / f"{name}.spice", "extracted")
-    table = truth_table(record, conditions(corner("tt")), tmp_path)
+    table = truth_table(record, corner_conditions(corner("tt")), tmp_path)
     print(f"extracted {name}: {len(table)} vectors over {' '.join(record.inputs)}")
     expected = {vector: int(LOGIC[name](*vector))
                 for vector in itertools.product((0, 1), repeat=len(record.inputs))}

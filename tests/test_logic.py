@@ -8,7 +8,7 @@ from conftest import LIGHT, case_cell
 from wuqrit import WuqritError, cells
 from wuqrit.corners import corner
 from wuqrit.logic import holding_states, truth_table
-from wuqrit.spice import conditions
+from wuqrit.spice import corner_conditions
 
 FUNCTIONS = {
     "inv_8": (["A"], lambda a: not a),
@@ -22,7 +22,7 @@ FUNCTIONS = {
 @pytest.mark.parametrize("name", FUNCTIONS)
 def test_function_of_cell(name, tmp_path):
     record = cells.load(name, "plain")
-    table = truth_table(record, conditions(corner("tt")), tmp_path)
+    table = truth_table(record, corner_conditions(corner("tt")), tmp_path)
     expected_pins, function = FUNCTIONS[name]
     print(f"logic {name}: {len(table)} vectors over {' '.join(record.inputs)}")
     assert list(record.inputs) == expected_pins

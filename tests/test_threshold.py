@@ -11,7 +11,7 @@ from wuqrit.corners import corner
 from wuqrit.logic import truth_table
 from wuqrit.threshold import Threshold, crossing, for_polarity, measure, measure_pin, side_states
 
-TT = spice.conditions(corner("tt"))
+TT = spice.corner_conditions(corner("tt"))
 
 DEVICES = """* Drain currents of the inv_1 devices at half supply
 @HEADER@

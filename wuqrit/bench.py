@@ -73,8 +73,8 @@ def aging_figure(model_fc, model_fresh_fc, direct_fc, direct_fresh_fc):
 
 
 def _direct(arguments):
-    driver, fanout, pin, setting, folder = arguments
-    _, grid = characterise(driver, fanout, pin, setting, folder, loads_ff=HELD_OUT_LOADS_FF,
+    driver, fanout, pin, conditions, folder = arguments
+    _, grid = characterise(driver, fanout, pin, conditions, folder, loads_ff=HELD_OUT_LOADS_FF,
                            screen_load_ff=HELD_OUT_LOADS_FF[0])
     return {(outcome.search.polarity, round(outcome.search.load * 1e15, 6)): outcome.qcrit * 1e15 for outcome in grid}
 
@@ -98,7 +98,7 @@ def run_bench(driver, fanout, pin, view, table_path, environment=os.environ):
     header_path = Path(environment["SIGNOFF_HEADER"])
     header_text = header_path.read_text()
     netlist = environment["SIGNOFF_NETLIST"]
-    setting = Conditions(corner_name, header_text, float(environment["SIGNOFF_VDD"]))
+    conditions = Conditions(corner_name, header_text, float(environment["SIGNOFF_VDD"]))
     folder = Path(environment["SIGNOFF_DIR"])
     aged = CORNERS[corner_name].years > 0
 
@@ -111,10 +111,10 @@ def run_bench(driver, fanout, pin, view, table_path, environment=os.environ):
     # Direct: screen and search on signoff's netlist, at the corner and with its aging set to zero
     driver_cell = cells.read(driver, netlist, "signoff")
     fanout_cell = cells.read(fanout, netlist, "signoff")
-    runs = [(driver_cell, fanout_cell, pin, setting, folder / "aged" if aged else folder / "direct")]
+    runs = [(driver_cell, fanout_cell, pin, conditions, folder / "aged" if aged else folder / "direct")]
     if aged:
         fresh = Conditions(f"{corner_name} with aging set to zero", fresh_header(header_text, str(header_path)),
-                           setting.vdd)
+                           conditions.vdd)
         runs.append((driver_cell, fanout_cell, pin, fresh, folder / "fresh"))
     results = run_all(_direct, runs)
     direct = results[0]

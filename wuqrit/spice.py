@@ -40,7 +40,7 @@ def header(corner):
     return "\n".join(lines) + "\n"
 
 
-def conditions(corner):
+def corner_conditions(corner):
     return Conditions(corner.name, header(corner), corner.vdd)
 
 

@@ -15,7 +15,7 @@ from .corners import CORNERS, corner
 from .kit import cell_name
 from .levels import POLARITIES, check_polarity
 from .pool import run_all
-from .spice import conditions
+from .spice import corner_conditions
 from .strike import Search, search, state_text
 
 LOADS_FF = (0, 2, 5, 10, 20, 50, 100)
@@ -89,18 +89,18 @@ def _row(driver, fanout, pin, corner_name, kind, outcome):
     }
 
 
-def characterise(driver, fanout, pin, setting, folder, polarities=POLARITIES, loads_ff=LOADS_FF,
+def characterise(driver, fanout, pin, conditions, folder, polarities=POLARITIES, loads_ff=LOADS_FF,
                  screen_load_ff=SCREEN_LOAD_FF):
     """Screen every holding state at one load, then run the worst state of each polarity over the loads.
 
     Returns the screening outcomes and the grid outcomes, both as lists.
     """
     folder = Path(folder)
-    context = f"{setting.name}, {driver.view} view"
-    table = logic.truth_table(driver, setting, folder / "logic")
+    context = f"{conditions.name}, {driver.view} view"
+    table = logic.truth_table(driver, conditions, folder / "logic")
 
     # Measure the fan-out pin's threshold in every side state that lets it control the output
-    results = threshold.measure_pin(fanout, pin, setting, folder / "threshold")
+    results = threshold.measure_pin(fanout, pin, conditions, folder / "threshold")
 
     # Screen every state that holds the output at each level
     screens = []
@@ -113,7 +113,7 @@ def characterise(driver, fanout, pin, setting, folder, polarities=POLARITIES, lo
         screens += [Search(polarity, tuple(zip(driver.inputs, vector)), screen_load_ff * 1e-15,
                            chosen.threshold, side) for vector in states]
     progress(f"{driver.short} {context}: screening {len(screens)} state(s) at {screen_load_ff:g} fF")
-    screened = search(driver, fanout, pin, screens, setting, folder / "screen", context)
+    screened = search(driver, fanout, pin, screens, conditions, folder / "screen", context)
 
     # Run the worst state of each polarity over the load grid
     grid, reused = [], {}
@@ -126,7 +126,7 @@ def characterise(driver, fanout, pin, setting, folder, polarities=POLARITIES, lo
                 grid.append(Search(polarity, chosen.search.state, load * 1e-15, chosen.search.threshold,
                                    chosen.search.side))
     progress(f"{driver.short} {context}: {len(grid)} searches over the load grid")
-    outcomes = search(driver, fanout, pin, grid, setting, folder / "grid", context) if grid else []
+    outcomes = search(driver, fanout, pin, grid, conditions, folder / "grid", context) if grid else []
     found = {(outcome.search.polarity, round(outcome.search.load * 1e15, 6)): outcome for outcome in outcomes}
     found.update(reused)
     ordered = [found[(polarity, load)] for polarity in polarities for load in loads_ff]
@@ -134,7 +134,8 @@ def characterise(driver, fanout, pin, setting, folder, polarities=POLARITIES, lo
 
 
 def _job(job):
-    screened, grid = characterise(job.driver, job.fanout, job.pin, conditions(corner(job.corner)), job.folder,
+    conditions = corner_conditions(corner(job.corner))
+    screened, grid = characterise(job.driver, job.fanout, job.pin, conditions, job.folder,
                                   polarities=job.polarities, loads_ff=job.loads_ff)
     rows = [_row(job.driver, job.fanout, job.pin, job.corner, "screen", outcome) for outcome in screened]
     rows += [_row(job.driver, job.fanout, job.pin, job.corner, "grid", outcome) for outcome in grid]

@@ -25,12 +25,12 @@ You then have two commands:
 | `make` | extracts the nine cells into build/netlists/extracted and characterises the Qcrit tables of nor3_1 and inv_8 at tt, tt_1y and tt_10y into models/extracted/qcrit_tables.csv |
 | `make test` | runs the unit tests, rebuilds the nor3_1 rows at tt and tt_10y, runs `signoff run signoff/wuqrit.toml` and prints signoff/pending |
 
-On a fresh clone with 8 cores, `make` takes about @MAKE_TIME@ (run make-1 in doc/results.md): @INSTALL_TIME@ for the
-virtual environment, @EXTRACT_TIME@ for the extraction and @TABLES_TIME@ for the tables. Each step depends on its inputs (the
+On a fresh clone with 8 cores, `make` takes about 3 minutes (run make-1 in doc/results.md): 60 s for the
+virtual environment, 5 s for the extraction and 111 s for the tables. Each step depends on its inputs (the
 Tcl, the decks, the package's sources and the kit's GDS, SPICE and model files), so a second `make` with
 nothing changed starts no ngspice run and prints `Nothing to be done for 'all'`. A change to a deck or a
-source file runs the tables again, and a change to the Tcl, wuqrit/extract.py or the kit's layout runs
-the extraction too.
+source file runs the tables again, and a change to the Tcl, wuqrit/extract.py, wuqrit/kit.py or the kit's
+layout runs the extraction too.
 
 To call the command line yourself, activate the environment first (`. .venv/bin/activate`) and run
 `wuqrit --help`. Every option's help gives its default.

@@ -2,7 +2,8 @@
 
 This page gives the measured figures of the first release: the Qcrit tables of nor3_1 and inv_8 in the
 extracted view, the signoff benches that hold them against direct strikes, the faults, and the time of
-each part. Every figure names the run that made it.
+each part. It also gives the runs that show the table writes, the cell record and the incremental make
+of the second release. Every figure names the run that made it.
 
 ## Runs
 
@@ -13,6 +14,12 @@ each part. Every figure names the run that made it.
 | timing-1 | `taskset -c 7 python3 -m wuqrit tables --view extracted --drivers nor3_1 --corners tt --jobs 1`, and the same for inv_8 on core 6 | 2026-12-19 21:16 UTC, commit ea0e55b | one core each |
 | plain-1 | `python3 -m wuqrit tables --view plain --drivers nor3_1 --corners tt --polarities high --loads 0` | 2026-12-19 21:32 UTC, commit ea0e55b | one core |
 | ci-1 | `taskset -c 0,1 bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-19 21:16 to 21:26 UTC, commit ea0e55b | two cores |
+| signoff-2 | `make rebuilt` then `make signoff` | 2026-12-20 03:34 to 03:40 UTC, commit 031df00 | six cores (taskset -c 2-7), shared with other runs |
+| install-1 | `pip install .` (not editable) into a new virtual environment, then `wuqrit extract --cells inv_1` and `wuqrit tables --view plain --drivers inv_1 --corners tt --polarities high --loads 0` from a folder outside the project | 2026-12-20 03:37 UTC, commit e3025e1 | six cores |
+| make-1 | `make` on a clean clone, `git diff --exit-code models/`, then `make` again | 2026-12-20 03:43 to 03:46 UTC, commit 00df6be | 8 cores |
+| cases-1 | the tests of tests/test_tables.py, test_cli.py, test_kit.py and test_runs.py run against the first release's package (commit fd43ff4) | 2026-12-20 03:50 UTC, tests of commit 00df6be | four cores |
+| ci-2 | `taskset -c 2,3 bash .ci/run`, with an empty HOME, on a clean clone | @CI2_DATE@, commit 00df6be | two cores |
+| ci-2-base | `taskset -c 0,1 bash .ci/run` of commit 86c015f (the first release with the locked files copied again), at the same time as ci-2 | @CI2_DATE@ | two cores |
 
 The benches and faults of ci-1 gave the same figures as signoff-1, to every printed digit.
 
@@ -91,3 +98,36 @@ The parts of .ci/run on two cores (run ci-1):
 | signoff: benches (6 corner runs) | 149 s |
 | signoff: faults (3) | 253 s |
 | .ci/run in all | 621 s |
+
+## Table writes, run folders and interrupts
+
+The cases below were found by running the first release as a new user and feeding it bad input. Each
+is now a test that fails on the first release's package and passes on this one (run cases-1: 23 of the 26
+tests in those four files fail on the first release, and the 3 that pass check what it already did
+right, the worst state in both orders, a merge of a whole corner, and a load of 0 fF).
+
+| Case | First release | Now | Test |
+|---|---|---|---|
+| `--loads -5` into the committed table | exit 0, the 14 inv_8 grid rows at tt deleted, two rows at -5 fF added | refused before any run: "argument --loads: -5 fF is negative" | tests/test_cli.py, tests/test_runs.py |
+| `--loads nan` | 62 s of runs, then "no such vector nan" from ngspice | refused before any run | tests/test_cli.py, tests/test_tables.py |
+| a run over part of the load grid | the rest of the grid lost | only the searches run again are replaced | tests/test_tables.py |
+| two merges into one table at once | rows lost, unreadable files, a traceback on the shared .tmp name | 20 trials of two writers, every row of both kept each time | tests/test_tables.py |
+| the same tables command twice at once | one run folder shared, one run failed | each invocation has its own run folder | tests/test_runs.py |
+| tables without `--into` | 29 s of runs, exit 0, nothing written or printed | rows on standard output as CSV | tests/test_cli.py |
+| nor3_1 netlist cut in the middle of a line | "no subcircuit" | "subcircuit ... is cut off at line N, before its .ends", with the command that writes it again | tests/test_kit.py |
+| SIGINT to the tables process | workers ran on for 50 s and wrote logs after the signal | stopped within 5 s, no ngspice run left, table unchanged | tests/test_runs.py |
+| `make` a second time | every extraction and search again (2 min 32 s) | "Nothing to be done for 'all'" in 0 s, and build/runs holds the one run folder of the first `make` | run make-1 |
+| `--help`, `wuqrit aging`, the bench outside signoff | options without help or default, "1 years", no word of `signoff run` | every option has help with its default, "1 year", the refusal names `signoff run signoff/wuqrit.toml` | tests/test_cli.py |
+
+In run make-1, `make` on a clean clone ran every search again and wrote models/extracted/qcrit_tables.csv
+back byte for byte (`git diff --exit-code models/` found no change). It took 176 s: 60 s for the
+virtual environment, 5 s for the extraction of the nine cells and 111 s for the six tables. The second
+`make` printed "Nothing to be done for 'all'" and took under a second.
+
+In run install-1, the package installed without `-e` found its deck templates and its Magic script as
+package data, extracted inv_1 and measured the inv_1 row at tt (34.57 fC held high at +0 fF, plain view)
+from a folder outside the project.
+
+In run signoff-2, the benches and faults gave the same figures as signoff-1 to every printed digit
+(worst error_pct 0.3798% for nor3_1 and 0.1845% for inv_8, aging_sign caught at 203.66%, pullup_length
+at 8.72%), and signoff ended with SIGNOFF PASS.
