@@ -15,17 +15,17 @@ KIT := $(PDK_ROOT)/sky130A
 LIBRARY := $(KIT)/libs.ref/sky130_fd_sc_hd
 
 # Inputs of each step, so that make redoes only what they change
-CELLS := nor3_1 nand4_2 o22ai_1 mux2i_2 xnor2_1 inv_1 inv_2 inv_4 inv_8
+CELLS := nor3_1 nand4_2 o22ai_1 mux2i_2 xnor2_1 inv_1 inv_2 inv_4 inv_8 nand2_1 nor2_1 buf_4
 NETLISTS := $(CELLS:%=build/netlists/extracted/sky130_fd_sc_hd__%.spice)
 SOURCES := $(wildcard wuqrit/*.py)
 DECKS := $(wildcard wuqrit/decks/*.sp)
 KIT_LAYOUT := $(LIBRARY)/gds/sky130_fd_sc_hd.gds $(LIBRARY)/spice/sky130_fd_sc_hd.spice $(KIT)/libs.tech/magic/sky130A.magicrc
 KIT_MODELS := $(KIT)/libs.tech/combined/sky130.lib.spice $(KIT)/libs.tech/combined/spinit
-TABLES_DONE := build/done/tables
+LIBRARY_DONE := build/done/library
 
-.PHONY: all install extract tables rebuilt test unit signoff pending clean
+.PHONY: all install extract library rebuilt test unit signoff pending clean
 
-all: tables
+all: library
 
 install: $(INSTALLED)
 
@@ -40,11 +40,12 @@ $(NETLISTS) &: wuqrit/tcl/extract.tcl wuqrit/extract.py wuqrit/kit.py $(KIT_LAYO
 	$(STAMP)
 	$(WUQRIT) extract
 
-tables: $(TABLES_DONE)
+# Every driver into inv_1 A, and the fit's drivers into the other fan-out pins, in both views
+library: $(LIBRARY_DONE)
 
-$(TABLES_DONE): $(NETLISTS) $(DECKS) $(SOURCES) $(KIT_MODELS) | $(INSTALLED)
+$(LIBRARY_DONE): $(NETLISTS) $(DECKS) $(SOURCES) $(KIT_MODELS) | $(INSTALLED)
 	$(STAMP)
-	$(WUQRIT) tables --view extracted --drivers nor3_1 inv_8 --corners tt tt_1y tt_10y --into $(TABLE)
+	$(WUQRIT) library
 	mkdir -p $(dir $@)
 	touch $@
 
@@ -59,9 +60,13 @@ unit: $(INSTALLED)
 	$(STAMP)
 	python3 -m pytest -q
 
+# Run both configurations, and fail when either fails
 signoff: $(INSTALLED)
 	$(STAMP)
-	signoff run signoff/wuqrit.toml
+	status=0; \
+	signoff run signoff/wuqrit.toml || status=1; \
+	signoff run signoff/wuqrit_plain.toml || status=1; \
+	exit $$status
 
 pending:
 	$(STAMP)

@@ -75,8 +75,8 @@ are those of the review's probes on plain netlists, unless a run of doc/results.
      - Tables with no view key pool plain and extracted results, which lie 2.56 fC apart on nor3_1 held
        high at tt and +0 fF (16.14 fC in run plain-1, 18.70 fC in run tables-1).
      - Every table, model and Liberty file is keyed by view, and the plain view has its own configuration.
-     - The view column of models/extracted/qcrit_tables.csv. The plain configuration is
-       brief:plain_view.
+     - The view column of the tables, models/plain/qcrit_tables.csv beside models/extracted, and
+       signoff/wuqrit_plain.toml with a bench per cell on the kit's SPICE.
    * - R10
      - medium
      - report_net prints two decimals of a pF, so a 4 fF net reads as zero.
@@ -92,6 +92,42 @@ are those of the review's probes on plain netlists, unless a run of doc/results.
      - inv_8 at low polarity stays above 400 fC, beyond the probe's bracket.
      - The search doubles up to 14 times from 1 fC (16.4 pC).
      - The inv_8 low rows of models/extracted/qcrit_tables.csv (558 to 703 fC in run tables-1).
+   * - R13
+     - high
+     - Only the output was a struck node, while the first-stage node of buf_4 held low needs far less
+       charge than its output (48.3 against 304.7 fC in the review's probe).
+     - Internal nodes of multi-stage cells are struck nodes with their own worst state, Qcrit at the
+       same fan-out pin and area term. The output Qcrit stays the fitted model and the ranking key.
+     - Not built: brief:internal_struck_nodes. The buf_4 output held low measures 304.66 fC at tt and
+       +0 fF in run library-1.
+   * - R14
+     - high
+     - The installed flow scripts remove an instantiated buf_4 and insert clkdlybuf4s50_1 cells, which
+       the aging code refuses and the library lacks.
+     - DONT_BUFFER_PORTS, dont_touch on every mapped instance, DONT_USE_CELLS on every other hd cell, and
+       no antenna repair.
+     - Not built: brief:design_flow. The aging code's refusal of other device sizes is built
+       (tests/test_aging.py on buf_1).
+   * - R15
+     - medium
+     - Counting off devices only drops the reverse-biased junctions of on devices, so xnor2_1 held high
+       with A = B = 0 gets 0.257 um^2 where the n+ area is 0.540 um^2.
+     - Every diffusion of the collecting type on the struck node and on nodes joined to it through on
+       devices counts once, and the walk stops at the rails.
+     - Not built: brief:strength_capacitance.
+   * - R16
+     - high
+     - A fitted cell that ships a per-cell form would pass its own row, so the bound on unseen drivers
+       could never fail.
+     - The shared model's error over the whole held-out driver cells has its own bench and locked rows,
+       and a held-out driver never gets a per-cell form.
+     - Not built: brief:model_fit and brief:held_out_list. The locked rows stand in
+       signoff/wuqrit_model.limits.toml and signoff/wuqrit_plain_model.limits.toml.
+   * - R17
+     - medium
+     - The CI budget lines added up to more than their total.
+     - Each part of CI is measured on the machine and on two cores whenever it grows.
+     - The measured CI lines in doc/results.md.
 
 Second review
 -------------
@@ -110,7 +146,8 @@ A second reading of the plan and the specification raised three more cases.
      - Both locked specifications bound the Qcrit model of nor3_1 and inv_8 only, so a bench of any other
        cell would print figures that no row reads, and SIGNOFF PASS would say nothing about its model.
      - A row per cell and figure must stand in the specification before that cell's model ships.
-     - The brief:spec_rows rows of signoff/pending, one per cell, keep any release from being cut.
+     - The locked files signoff/wuqrit_drivers.limits.toml and signoff/wuqrit_plain_drivers.limits.toml
+       hold the rows of the ten other drivers, and both configurations include them with a bench per cell.
    * - S2
      - A net that drives only an output port has no fan-out pin, so the least Qcrit over its fan-out pins
        is undefined, and the minimum of an empty list could rank it as the safest net.

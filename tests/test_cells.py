@@ -19,8 +19,19 @@ def test_record_of_nor3_1():
         record.check_input("D")
 
 
-def test_missing_supply_or_output_is_refused(tmp_path):
+def test_output_named_x_or_y():
+    buffer = cells.load("buf_4", "plain")
+    assert buffer.output == "X" and buffer.inputs == ("A",)
+    assert cells.load("nand2_1", "plain").output == "Y"
+
+
+@pytest.mark.parametrize("header, message", [
+    (".subckt odd A VGND VPWR Y", "odd has no port VNB, VPB"),
+    (".subckt odd A VGND VNB VPB VPWR Z", "odd must have one output port, Y or X, and has none"),
+    (".subckt odd A VGND VNB VPB VPWR X Y", "odd must have one output port, Y or X, and has Y, X"),
+])
+def test_missing_supply_or_output_is_refused(tmp_path, header, message):
     path = tmp_path / "cell.spice"
-    path.write_text(".subckt odd A VGND VPWR Z\nR1 A Z 1k\n.ends\n")
-    with pytest.raises(WuqritError, match="odd has no port VNB, VPB, Y"):
+    path.write_text(f"{header}\nR1 A VGND 1k\n.ends\n")
+    with pytest.raises(WuqritError, match=message):
         cells.read("odd", path, "case")

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from wuqrit import WuqritError, spice
-from wuqrit.kit import kit_spice, subckt_text
+from wuqrit.kit import CELLS, kit_spice, subckt_text
 
 NOR3 = "sky130_fd_sc_hd__nor3_1"
 
@@ -37,3 +37,8 @@ def test_decks_and_scripts_are_package_data():
     assert "decks/strike.sp" in data and "tcl/extract.tcl" in data
     assert all(any(fnmatch(name, pattern) for pattern in patterns) for name in data)
     assert Path(str(spice.DECKS)).parent == package
+
+
+def test_makefile_names_the_library_cells():
+    line = next(line for line in Path("Makefile").read_text().splitlines() if line.startswith("CELLS :="))
+    assert ["sky130_fd_sc_hd__" + name for name in line.split(":=")[1].split()] == CELLS

@@ -62,7 +62,7 @@ def test_each_invocation_has_its_own_run_folders(monkeypatch, tmp_path):
 
     # Every job of one invocation lies in that invocation's folder
     seen = []
-    monkeypatch.setattr(tables, "run_all", lambda function, work, jobs: seen.append(work) or [])
+    monkeypatch.setattr(tables, "run_all", lambda function, work, jobs: seen.append(work) or [[] for _ in work])
     for _ in range(2):
         tables.build(["inv_8", "nor3_1"], ["tt", "tt_10y"], "plain", runs=tmp_path)
     first, second = ({Path(job.folder).relative_to(tmp_path).parts[0] for job in work} for work in seen)
@@ -121,3 +121,18 @@ def test_interrupt_stops_the_pool_and_writes_nothing(tmp_path):
     logs = {path: path.stat().st_mtime_ns for path in runs.rglob("*") if path.is_file()}
     time.sleep(2)
     assert {path: path.stat().st_mtime_ns for path in runs.rglob("*") if path.is_file()} == logs
+
+
+def test_library_runs_every_part_in_one_pool(monkeypatch, tmp_path):
+    seen = []
+    monkeypatch.setattr(tables, "run_all", lambda function, work, jobs: seen.append(work) or [[] for _ in work])
+    tables.library(["tt", "tt_1y", "tt_10y"], folder=tmp_path, runs=tmp_path / "runs")
+    work, = seen
+    parts = {(job.driver.view, job.fanout.short, job.pin) for job in work}
+    print(f"{len(work)} tables in one pool, first {work[0].driver.short} into {work[0].fanout.short}")
+    assert len(work) == 12 * 3 * 2 + 4 * 2 * 3 * 2
+    assert parts == {(view, fanout, "A") for view in ("plain", "extracted") for fanout in ("inv_1", "nor3_1", "nand4_2")}
+    assert work[0].driver.short == "nand4_2" and work[0].fanout.short == "nand4_2"
+    assert all(len(job.driver.inputs) == 1 for job in work[-6:])
+    for view in ("plain", "extracted"):
+        assert tables.read(tmp_path / view / "qcrit_tables.csv") == []

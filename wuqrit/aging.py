@@ -1,5 +1,7 @@
 # BTI aging of the corner models
 
+from . import WuqritError
+
 # Impact of Bias Temperature Instability on Soft Error Susceptibility, Sections I and II.A:
 # the threshold shift grows as t^(1/6) and the pMOS shift reaches 50 mV over ten years.
 DVTH_P_10Y = 0.050
@@ -9,6 +11,8 @@ EXPONENT = 1.0 / 6.0
 PFET = "sky130_fd_pr__pfet_01v8_hvt"
 NFET = "sky130_fd_pr__nfet_01v8"
 PARAMETER = {PFET: f"sw_vth0_{PFET}_mc", NFET: f"sw_vth0_{NFET}_mc"}
+# The one size of each device, w and l in um, at which the parameters give exactly the shift
+SIZE = {PFET: (1.0, 0.15), NFET: (0.65, 0.15)}
 
 
 def dvth_p(years):
@@ -37,12 +41,26 @@ def geometry_factor(device, width, length):
     raise ValueError(f"no aging map for device {device}")
 
 
-def kit_parameters(years, pfet_size=(1.0, 0.15), nfet_size=(0.65, 0.15)):
-    """The kit parameters that shift delvto by the aged threshold, for the given device sizes (w, l in um).
+def kit_parameters(years):
+    """The kit parameters that shift delvto by the aged threshold of the devices of SIZE.
 
     A larger |Vth| of a pMOS is a more negative delvto, and a larger Vth of an nMOS a more positive one.
     """
     return {
-        PARAMETER[PFET]: -dvth_p(years) / geometry_factor(PFET, *pfet_size),
-        PARAMETER[NFET]: +dvth_n(years) / geometry_factor(NFET, *nfet_size),
+        PARAMETER[PFET]: -dvth_p(years) / geometry_factor(PFET, *SIZE[PFET]),
+        PARAMETER[NFET]: +dvth_n(years) / geometry_factor(NFET, *SIZE[NFET]),
     }
+
+
+def check_sizes(cell):
+    """Refuse a cell that holds a device of another kind or size than SIZE.
+
+    The kit scales each sw_vth0 parameter by a geometry factor of w and l, so one parameter value gives
+    the intended shift at one device size only.
+    """
+    for name, model, width, length in cell.devices:
+        if SIZE.get(model) != (width, length):
+            sizes = " and ".join(f"{device} w={w:g} l={l:g}" for device, (w, l) in SIZE.items())
+            raise WuqritError(f"{cell.short}: device {name} is {model} w={width:g} l={length:g}, and the aging "
+                              f"parameters give the exact shift only for {sizes}")
+    return cell

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from . import WuqritError, cells
+from .aging import check_sizes
 from .corners import CORNERS
 from .interpolate import in_load
 from .kit import cell_name, short_name
@@ -111,6 +112,9 @@ def run_bench(driver, fanout, pin, view, table_path, environment=os.environ):
     # Direct: screen and search on signoff's netlist, at the corner and with its aging set to zero
     driver_cell = cells.read(driver, netlist, "signoff")
     fanout_cell = cells.read(fanout, netlist, "signoff")
+    if aged:
+        check_sizes(driver_cell)
+        check_sizes(fanout_cell)
     runs = [(driver_cell, fanout_cell, pin, conditions, folder / "aged" if aged else folder / "direct")]
     if aged:
         fresh = Conditions(f"{corner_name} with aging set to zero", fresh_header(header_text, str(header_path)),

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from . import WuqritError
 from .netlists import netlist
-from .kit import OUTPUT, SUPPLIES, cell_name, check_view, devices, ports, short_name, subckt_text
+from .kit import OUTPUTS, SUPPLIES, cell_name, check_view, devices, ports, short_name, subckt_text
 
 
 @dataclass(frozen=True)
@@ -33,11 +33,15 @@ def read(name, netlist, view):
     path = Path(netlist).resolve()
     subckt = subckt_text(name, path)
     found = tuple(ports(subckt))
-    missing = [port for port in (*SUPPLIES, OUTPUT) if port not in found]
+    missing = [port for port in SUPPLIES if port not in found]
     if missing:
         raise WuqritError(f"{path}: subcircuit {name} has no port {', '.join(missing)}")
-    inputs = tuple(port for port in found if port not in SUPPLIES and port != OUTPUT)
-    return Cell(name, view, path, found, inputs, OUTPUT, tuple(devices(subckt)))
+    outputs = [port for port in OUTPUTS if port in found]
+    if len(outputs) != 1:
+        raise WuqritError(f"{path}: subcircuit {name} must have one output port, {' or '.join(OUTPUTS)}, "
+                          f"and has {', '.join(outputs) or 'none'}")
+    inputs = tuple(port for port in found if port not in SUPPLIES and port not in OUTPUTS)
+    return Cell(name, view, path, found, inputs, outputs[0], tuple(devices(subckt)))
 
 
 def load(name, view):

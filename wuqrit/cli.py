@@ -24,6 +24,11 @@ def _tables(arguments):
         print_rows(rows)
 
 
+def _library(arguments):
+    from .tables import library
+    library(arguments.corners, jobs=arguments.jobs, runs=Path(arguments.runs))
+
+
 def _bench(arguments):
     from .bench import run_bench
 
@@ -101,6 +106,16 @@ def parser():
     tables.add_argument("--jobs", type=_jobs, default=None, help="pool workers (default: one per core)")
     tables.add_argument("--runs", default=str(RUNS), help="folder under which each invocation makes its run folder")
     tables.set_defaults(run=_tables)
+
+    library = commands.add_parser("library", help="characterise the Qcrit tables of the whole library",
+                                  formatter_class=formatter,
+                                  description="Every driver into inv_1 A, and the model fit's drivers into the "
+                                              "other fan-out pins, in both views, in one pool. Each view's rows "
+                                              "are merged into models/VIEW/qcrit_tables.csv.")
+    library.add_argument("--corners", nargs="+", default=list(CORNERS), help="corners to characterise")
+    library.add_argument("--jobs", type=_jobs, default=None, help="pool workers (default: one per core)")
+    library.add_argument("--runs", default=str(RUNS), help="folder under which the invocation makes its run folder")
+    library.set_defaults(run=_library)
 
     bench = commands.add_parser("bench", help="signoff bench: the model against direct strikes",
                                 formatter_class=formatter,

@@ -10,12 +10,15 @@ KIT = "sky130A"
 LIBRARY = "sky130_fd_sc_hd"
 PREFIX = LIBRARY + "__"
 
+# The first release's cells, the inverters of the fit, and the cells that ABC needs to map a design
 CELLS = [PREFIX + name for name in (
     "nor3_1", "nand4_2", "o22ai_1", "mux2i_2", "xnor2_1",
     "inv_1", "inv_2", "inv_4", "inv_8",
+    "nand2_1", "nor2_1", "buf_4",
 )]
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
-OUTPUT = "Y"
+# The hd cells name an inverting output Y and a non-inverting one X
+OUTPUTS = ("Y", "X")
 VIEWS = ("plain", "extracted")
 
 

@@ -11,8 +11,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import WuqritError, cells, logic, progress, threshold
+from .aging import check_sizes
 from .corners import CORNERS, corner
-from .kit import cell_name
+from .kit import CELLS, VIEWS, cell_name
 from .levels import POLARITIES, check_polarity
 from .pool import run_all
 from .spice import corner_conditions
@@ -28,6 +29,9 @@ KEY = ("view", "driver", "fanout", "pin", "side", "corner", "polarity", "kind", 
 GRID = ("view", "driver", "fanout", "pin", "corner", "polarity")
 TITLE = "# Qcrit tables, written by `wuqrit tables` (see the Makefile's tables target)"
 RUNS = Path("build/runs")
+# The model fit's drivers and the fan-out pins, other than inv_1 A, that it needs them into
+FIT_DRIVERS = ("inv_1", "inv_4", "nor3_1", "nand4_2")
+FIT_FANOUTS = (("nor3_1", "A"), ("nand4_2", "A"))
 
 
 @dataclass(frozen=True)
@@ -142,6 +146,22 @@ def _job(job):
     return rows
 
 
+@dataclass(frozen=True)
+class Part:
+    """One view's drivers into one fan-out pin."""
+    view: str
+    drivers: tuple
+    fanout: str
+    pin: str
+
+
+def _library():
+    # Every driver into inv_1 A, and the fit's drivers into the other fan-out pins, in both views
+    parts = [Part(view, tuple(CELLS), "inv_1", "A") for view in VIEWS]
+    parts += [Part(view, FIT_DRIVERS, fanout, pin) for view in VIEWS for fanout, pin in FIT_FANOUTS]
+    return parts
+
+
 def run_folder(runs=RUNS):
     """A run folder of its own for one invocation, so that two invocations never share one."""
     runs = Path(runs)
@@ -149,32 +169,71 @@ def run_folder(runs=RUNS):
     return Path(tempfile.mkdtemp(prefix=time.strftime("%Y%m%d-%H%M%S-"), dir=runs))
 
 
-def build(drivers, corner_names, view, fanout="inv_1", pin="A", into=None, jobs=None,
-          polarities=POLARITIES, loads_ff=LOADS_FF, runs=RUNS):
-    """Characterise each driver at each corner in a pool of one worker per core, and merge the rows into a file.
+def _cost(job):
+    # Longest jobs first, so that the pool's last jobs are short ones
+    return 2 ** len(job.driver.inputs) + 2 ** len(job.fanout.inputs)
 
-    Every input is checked before the first run, and nothing is written unless every run succeeds.
+
+def characterise_parts(parts, corner_names, jobs=None, polarities=POLARITIES, loads_ff=LOADS_FF, runs=RUNS):
+    """Characterise every driver of each part at each corner in one pool of one worker per core.
+
+    Every input is checked before the first run. Returns the rows of every part.
     """
     loads_ff = check_loads(loads_ff)
     polarities = tuple(check_polarity(polarity) for polarity in dict.fromkeys(polarities))
     corner_names = list(dict.fromkeys(corner(name).name for name in corner_names))
-    if into is not None and Path(into).exists():
-        read(into)
+    aged = any(corner(name).years > 0 for name in corner_names)
 
     # Read every netlist before the pool starts, so that no two workers extract one cell
-    drivers = [cells.load(name, view) for name in dict.fromkeys(cell_name(name) for name in drivers)]
-    receiver = cells.load(fanout, view)
-    receiver.check_input(pin)
+    folder = None
+    work = []
+    for part in parts:
+        drivers = [cells.load(name, part.view) for name in dict.fromkeys(cell_name(name) for name in part.drivers)]
+        receiver = cells.load(part.fanout, part.view)
+        receiver.check_input(part.pin)
+        for record in drivers + [receiver] if aged else []:
+            check_sizes(record)
+        folder = folder or run_folder(runs)
+        work += [Job(driver, receiver, part.pin, name, polarities, loads_ff,
+                     str(folder / part.view / driver.short / f"{receiver.short}_{part.pin}" / name))
+                 for driver in drivers for name in corner_names]
+    if folder is None:
+        raise WuqritError("no driver to characterise")
 
-    folder = run_folder(runs)
-    progress(f"tables: run folders in {folder}")
-    work = [Job(driver, receiver, pin, name, polarities, loads_ff,
-                str(folder / view / driver.short / f"{receiver.short}_{pin}" / name))
-            for driver in drivers for name in corner_names]
-    rows = [row for part in run_all(_job, work, jobs) for row in part]
+    progress(f"tables: {len(work)} tables, run folders in {folder}")
+    order = sorted(range(len(work)), key=lambda index: -_cost(work[index]))
+    results = dict(zip(order, run_all(_job, [work[index] for index in order], jobs)))
+    return [row for index in range(len(work)) for row in results[index]]
+
+
+def build(drivers, corner_names, view, fanout="inv_1", pin="A", into=None, jobs=None,
+          polarities=POLARITIES, loads_ff=LOADS_FF, runs=RUNS):
+    """Characterise each driver at each corner into one fan-out pin, and merge the rows into a file.
+
+    Nothing is written unless every run succeeds.
+    """
+    if into is not None and Path(into).exists():
+        read(into)
+    rows = characterise_parts([Part(view, tuple(drivers), fanout, pin)], corner_names, jobs=jobs,
+                              polarities=polarities, loads_ff=loads_ff, runs=runs)
     if into is not None:
         merge(into, rows)
         progress(f"tables: {len(rows)} rows merged into {into}")
+    return rows
+
+
+def library(corner_names, folder="models", jobs=None, runs=RUNS):
+    """Characterise the whole library in one pool, and merge each view's rows into its table."""
+    parts = _library()
+    paths = {view: Path(folder) / view / "qcrit_tables.csv" for view in dict.fromkeys(part.view for part in parts)}
+    for path in paths.values():
+        if path.exists():
+            read(path)
+    rows = characterise_parts(parts, corner_names, jobs=jobs, runs=runs)
+    for view, path in paths.items():
+        merged = [row for row in rows if row["view"] == view]
+        merge(path, merged)
+        progress(f"library: {len(merged)} rows merged into {path}")
     return rows
 
 

@@ -1,0 +1,82 @@
+# Markdown tables of doc/results.md from the committed tables and signoff's values
+
+import csv
+import statistics
+import sys
+from collections import defaultdict
+
+from wuqrit import tables
+from wuqrit.corners import CORNERS
+from wuqrit.kit import CELLS, short_name
+
+USAGE = """usage: python3 scripts/results_tables.py qcrit VIEW
+       python3 scripts/results_tables.py transients VIEW
+       python3 scripts/results_tables.py benches VALUES.csv [VALUES.csv ...]"""
+SHOWN_LOADS_FF = (0, 5, 20, 100)
+
+
+def _grid(view, fanout="sky130_fd_sc_hd__inv_1"):
+    """Grid rows of a view into inv_1 pin A, keyed by (driver, polarity, corner), then by load."""
+    grid = defaultdict(dict)
+    for row in tables.read(f"models/{view}/qcrit_tables.csv"):
+        if row["kind"] == "grid" and row["fanout"] == fanout and row["pin"] == "A":
+            grid[(row["driver"], row["polarity"], row["corner"])][float(row["load_ff"])] = row
+    return grid
+
+
+def qcrit(view):
+    grid = _grid(view)
+    loads = " | ".join(f"+{load} fF" for load in SHOWN_LOADS_FF)
+    print(f"| Driver | Polarity | Worst state | {loads} |")
+    print("|---|---|---|" + "---|" * len(SHOWN_LOADS_FF))
+    for cell in CELLS:
+        for polarity in ("high", "low"):
+            points = [grid[(cell, polarity, name)] for name in CORNERS]
+            values = [" / ".join(f"{float(point[load]['qcrit_fc']):.2f}" for point in points)
+                      for load in SHOWN_LOADS_FF]
+            state = points[0][0]["state"]
+            print(f"| {short_name(cell)} | {polarity} | {state} | {' | '.join(values)} |")
+
+
+def transients(view):
+    searches = defaultdict(list)
+    for row in tables.read(f"models/{view}/qcrit_tables.csv"):
+        # The grid row at the screening load repeats the screened outcome
+        if row["kind"] == "grid" and float(row["load_ff"]) == tables.SCREEN_LOAD_FF:
+            continue
+        if row["fanout"] != "sky130_fd_sc_hd__inv_1":
+            continue
+        searches[row["driver"]].append(int(row["transients"]))
+    print("| Driver | Searches | Transients | Least | Median | Greatest |")
+    print("|---|---|---|---|---|---|")
+    for cell in CELLS:
+        counts = searches[cell]
+        print(f"| {short_name(cell)} | {len(counts)} | {sum(counts)} | {min(counts)} | "
+              f"{statistics.median(counts):g} | {max(counts)} |")
+
+
+def benches(paths):
+    values = defaultdict(dict)
+    for path in paths:
+        with open(path) as handle:
+            for row in csv.DictReader(handle):
+                values[row["row"]][row["where"]] = float(row["value"])
+    names = sorted({row.rsplit("_", 1)[0] for row in values}, key=lambda name: (
+        "plain" in name, CELLS.index("sky130_fd_sc_hd__" + name.removeprefix("qcrit_").removeprefix("plain_"))))
+    header = " | ".join(f"error_pct {name}" for name in CORNERS)
+    aged = [name for name in CORNERS if CORNERS[name].years > 0]
+    print(f"| Bench | {header} | " + " | ".join(f"aging_shift_error_pct {name}" for name in aged) + " |")
+    print("|---|" + "---|" * (len(CORNERS) + len(aged)))
+    for name in names:
+        errors = [f"{values[name + '_error'][corner]:.3f}" for corner in CORNERS]
+        aging = [f"{values[name + '_aging'][corner]:.3f}" for corner in aged]
+        print(f"| {name} | {' | '.join(errors)} | {' | '.join(aging)} |")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) < 3 or sys.argv[1] not in ("qcrit", "transients", "benches"):
+        sys.exit(USAGE)
+    if sys.argv[1] == "benches":
+        benches(sys.argv[2:])
+    else:
+        {"qcrit": qcrit, "transients": transients}[sys.argv[1]](sys.argv[2])

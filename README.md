@@ -7,9 +7,21 @@ M. Omaña, C. Metra, A. Paccagnella, IEEE Transactions on VLSI Systems, 2015): t
 Section II.B, and the t^(1/6) threshold shift of its Section II.A, calibrated to 50 mV on the pMOS after
 ten years.
 
-Every number comes from the project's own ngspice runs on the kit's device models and on the project's
-own Magic extraction of the kit's layouts. This release characterises sky130_fd_sc_hd__nor3_1 and
-sky130_fd_sc_hd__inv_8 as drivers into sky130_fd_sc_hd__inv_1, in the extracted view.
+Every number comes from the project's own ngspice runs on the kit's device models, on the kit's SPICE
+netlists (the plain view) and on the project's own Magic extraction of the kit's layouts (the extracted
+view). This release characterises the twelve cells of the library as drivers into sky130_fd_sc_hd__inv_1
+pin A in both views, and four of them into nor3_1 pin A and nand4_2 pin A as well.
+
+| Cells (sky130_fd_sc_hd) | Why they are in the library |
+|---|---|
+| nor3_1, nand4_2, o22ai_1, mux2i_2, xnor2_1, inv_8 | the cells of the first release |
+| inv_1, inv_2, inv_4 | the minimum-size and scaled drivers of the model fit, and the fan-out |
+| nand2_1, nor2_1, buf_4 | Yosys's ABC mapper needs a two-input NAND, a two-input NOR and a buffer |
+
+Every device of these cells is an nfet_01v8 of w = 0.65, l = 0.15 or a pfet_01v8_hvt of w = 1, l = 0.15.
+The aging parameters give exactly the intended shift at these two sizes only, so the tables and the
+benches refuse an aged corner of a cell with any other device (buf_1, for example, with its nfet of
+w = 0.52).
 
 ## Installing
 
@@ -22,8 +34,8 @@ You then have two commands:
 
 | Command | What it does |
 |---|---|
-| `make` | extracts the nine cells into build/netlists/extracted and characterises the Qcrit tables of nor3_1 and inv_8 at tt, tt_1y and tt_10y into models/extracted/qcrit_tables.csv |
-| `make test` | runs the unit tests, rebuilds the nor3_1 rows at tt and tt_10y, runs `signoff run signoff/wuqrit.toml` and prints signoff/pending |
+| `make` | extracts the twelve cells into build/netlists/extracted and characterises the Qcrit tables of the library at tt, tt_1y and tt_10y into models/extracted/qcrit_tables.csv and models/plain/qcrit_tables.csv (the same as `make library`) |
+| `make test` | runs the unit tests, rebuilds the nor3_1 rows at tt and tt_10y, runs `signoff run signoff/wuqrit.toml` and `signoff run signoff/wuqrit_plain.toml`, fails if either fails, and prints signoff/pending |
 
 On a fresh clone with 8 cores, `make` takes about 3 minutes (run make-1 in doc/results.md): 60 s for the
 virtual environment, 5 s for the extraction and 111 s for the tables. Each step depends on its inputs (the
@@ -38,8 +50,10 @@ To call the command line yourself, activate the environment first (`. .venv/bin/
 ## Sign-off
 
 `signoff` is a tool that the project needs but does not contain. It reads signoff/wuqrit.toml, which
-includes the locked specification signoff/wuqrit.limits.toml, runs the project's Qcrit benches at every
-corner on its own extraction of the cells, and plants the project's faults in a copy of it. The last
+includes the locked specification of the extracted view (signoff/wuqrit.limits.toml and
+signoff/wuqrit_drivers.limits.toml), runs the project's Qcrit benches at every corner on its own
+extraction of the cells, and plants the project's faults in a copy of the project. The plain view has its
+own configuration, signoff/wuqrit_plain.toml, with its own locked files and benches on the kit's SPICE. The last
 line it prints decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is listed in signoff/pending. That file is the one list of what is not built or not met yet, and
 no release is cut while it holds a row.
@@ -104,17 +118,19 @@ subcircuit applies (3.0373 and 2.9953 at the cells' sizes). `wuqrit aging` print
 
 | File | Holds |
 |---|---|
-| models/extracted/qcrit_tables.csv | every screened state at 5 fF (kind screen) and the worst state over the load grid (kind grid), with the threshold, the bracket and the transient count of each search |
+| models/extracted/qcrit_tables.csv, models/plain/qcrit_tables.csv | every screened state at 5 fF (kind screen) and the worst state over the load grid (kind grid), with the fan-out pin and its side state, the threshold, the bracket and the transient count of each search |
 | build/netlists/extracted/CELL.spice | the project's flat C-only extraction of each cell (wuqrit/tcl/extract.tcl) |
 | build/runs/STARTED-XXXX/VIEW/DRIVER/FANOUT_PIN/CORNER | each ngspice run's deck and log, one folder per invocation |
-| build/done/tables | the mark that `make` leaves when the tables are up to date |
+| build/done/library | the mark that `make` leaves when the tables are up to date |
 | doc/results.md | the measured figures, each with the run that made it |
 | doc/design_review.rst | the design review's findings and what covers each |
 
 ## Benches
 
-`wuqrit bench` is the command of the signoff benches qcrit_nor3_1 and qcrit_inv_8. At each corner it
-compares the committed table, interpolated in load, with direct searches on signoff's own netlist at
-1, 7, 35 and 75 fF, and prints error_pct, error_fc and, at the aged corners, aging_shift_error_pct. For
-the aging figure it also runs the corner with the aging parameters set to zero. It refuses a direct value
-under 6 fC, where the 0.3 fC arm of the bound would bind. The bounds are the specification's.
+`wuqrit bench` is the command of the signoff benches, one per cell and view: qcrit_CELL in
+signoff/wuqrit.toml on signoff's own C-only extraction, and qcrit_plain_CELL in signoff/wuqrit_plain.toml
+on the kit's SPICE. At each corner it compares the committed table of its view, interpolated in load, with
+direct searches on signoff's netlist at 1, 7, 35 and 75 fF, and prints error_pct, error_fc and, at the
+aged corners, aging_shift_error_pct. For the aging figure it also runs the corner with the aging
+parameters set to zero. It refuses a direct value under 6 fC, where the 0.3 fC arm of the bound would
+bind. The bounds are the specification's.
