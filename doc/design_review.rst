@@ -231,3 +231,26 @@ first release's code (commit fd43ff4) and passes now.
      - Each make target depends on its inputs (the Tcl, the decks, the package's sources and the kit's
        files), and the tables step leaves a mark in build/done.
      - Run make-1 in doc/results.md.
+
+Found while building the twelve-cell library
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - U1
+     - The hd library names a non-inverting output X (buf_4) and an inverting one Y. The first release
+       took Y as every cell's output, so buf_4 was refused as a cell with no output.
+     - The cell record takes its output from the one port named Y or X, and refuses a cell with both or
+       neither.
+     - tests/test_cells.py.
+   * - U2
+     - Run as six commands of one view and one fan-out pin each, the library's pools idled at the end
+       of every command, and the whole took 2321 s on 8 cores (run library-1), over the plan's 30 minutes.
+     - `wuqrit library` puts every table of both views into one pool, the largest first.
+     - tests/test_runs.py (the pool's job list), and the time of run library-2 in doc/results.md.

@@ -1,5 +1,6 @@
 # Run folders, refusals before any run, and an interrupt that stops the pool
 
+import dataclasses
 import multiprocessing
 import os
 import signal
@@ -10,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from wuqrit import WuqritError, tables
+from wuqrit import WuqritError, cells, tables
 
 TABLE = Path("models/extracted/qcrit_tables.csv")
 
@@ -124,6 +125,9 @@ def test_interrupt_stops_the_pool_and_writes_nothing(tmp_path):
 
 
 def test_library_runs_every_part_in_one_pool(monkeypatch, tmp_path):
+    # Read the plain netlists in both views, so that no extraction runs
+    plain = cells.load
+    monkeypatch.setattr(cells, "load", lambda name, view: dataclasses.replace(plain(name, "plain"), view=view))
     seen = []
     monkeypatch.setattr(tables, "run_all", lambda function, work, jobs: seen.append(work) or [[] for _ in work])
     tables.library(["tt", "tt_1y", "tt_10y"], folder=tmp_path, runs=tmp_path / "runs")

@@ -185,21 +185,21 @@ def characterise_parts(parts, corner_names, jobs=None, polarities=POLARITIES, lo
     aged = any(corner(name).years > 0 for name in corner_names)
 
     # Read every netlist before the pool starts, so that no two workers extract one cell
-    folder = None
-    work = []
+    records = []
     for part in parts:
         drivers = [cells.load(name, part.view) for name in dict.fromkeys(cell_name(name) for name in part.drivers)]
         receiver = cells.load(part.fanout, part.view)
         receiver.check_input(part.pin)
         for record in drivers + [receiver] if aged else []:
             check_sizes(record)
-        folder = folder or run_folder(runs)
-        work += [Job(driver, receiver, part.pin, name, polarities, loads_ff,
-                     str(folder / part.view / driver.short / f"{receiver.short}_{part.pin}" / name))
-                 for driver in drivers for name in corner_names]
-    if folder is None:
+        records += [(driver, receiver, part.pin) for driver in drivers]
+    if not records:
         raise WuqritError("no driver to characterise")
 
+    folder = run_folder(runs)
+    work = [Job(driver, receiver, pin, name, polarities, loads_ff,
+                str(folder / driver.view / driver.short / f"{receiver.short}_{pin}" / name))
+            for driver, receiver, pin in records for name in corner_names]
     progress(f"tables: {len(work)} tables, run folders in {folder}")
     order = sorted(range(len(work)), key=lambda index: -_cost(work[index]))
     results = dict(zip(order, run_all(_job, [work[index] for index in order], jobs)))
