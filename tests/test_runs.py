@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from wuqrit import WuqritError, cells, tables
+from wuqrit import WuqritError, cells, pool, tables
 
 TABLE = Path("models/extracted/qcrit_tables.csv")
 
@@ -140,3 +140,13 @@ def test_library_runs_every_part_in_one_pool(monkeypatch, tmp_path):
     assert all(len(job.driver.inputs) == 1 for job in work[-6:])
     for view in ("plain", "extracted"):
         assert tables.read(tmp_path / view / "qcrit_tables.csv") == []
+
+
+def test_pool_has_one_worker_per_core_it_may_use():
+    allowed = sorted(os.sched_getaffinity(0))
+    print(f"cores allowed: {allowed}")
+    assert pool.workers(100) == len(allowed)
+    assert pool.workers(3, jobs=2) == 2 and pool.workers(1) == 1
+    command = [sys.executable, "-c", "from wuqrit import pool; print(pool.workers(100))"]
+    pinned = subprocess.run(["taskset", "-c", str(allowed[0]), *command], capture_output=True, text=True, check=True)
+    assert pinned.stdout.strip() == "1"

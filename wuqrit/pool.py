@@ -10,9 +10,14 @@ def _worker_start():
     signal.signal(signal.SIGINT, signal.SIG_IGN)
 
 
+def cores():
+    """Cores that this process may run on, which taskset can make fewer than the machine's."""
+    return len(os.sched_getaffinity(0))
+
+
 def workers(count, jobs=None):
     """Pool size: one worker per core unless jobs is given, and never more than there is work."""
-    return max(1, min(count, jobs or os.cpu_count() or 1))
+    return max(1, min(count, jobs or cores()))
 
 
 def run_all(function, work, jobs=None):
