@@ -27,7 +27,7 @@ FIELDS = ("view", "driver", "fanout", "pin", "side", "corner", "polarity", "kind
 KEY = ("view", "driver", "fanout", "pin", "side", "corner", "polarity", "kind", "state", "load_ff")
 # The grid of a (view, driver, fan-out, pin, corner, polarity) is one worst state at one side state
 GRID = ("view", "driver", "fanout", "pin", "corner", "polarity")
-TITLE = "# Qcrit tables, written by `wuqrit tables` (see the Makefile's tables target)"
+TITLE = "# Qcrit tables, written by `wuqrit library` or `wuqrit tables` (see the Makefile's library target)"
 RUNS = Path("build/runs")
 # The model fit's drivers and the fan-out pins, other than inv_1 A, that it needs them into
 FIT_DRIVERS = ("inv_1", "inv_4", "nor3_1", "nand4_2")
@@ -170,8 +170,10 @@ def run_folder(runs=RUNS):
 
 
 def _cost(job):
-    # Longest jobs first, so that the pool's last jobs are short ones
-    return 2 ** len(job.driver.inputs) + 2 ** len(job.fanout.inputs)
+    # Longest jobs first, so that the pool's last jobs are short ones: the searches of a table
+    # (every input vector screened, then the grid) times the devices that each transient solves
+    searches = 2 ** len(job.driver.inputs) + len(job.polarities) * (len(job.loads_ff) - 1)
+    return searches * (len(job.driver.devices) + len(job.fanout.devices))
 
 
 def characterise_parts(parts, corner_names, jobs=None, polarities=POLARITIES, loads_ff=LOADS_FF, runs=RUNS):

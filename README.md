@@ -37,8 +37,9 @@ You then have two commands:
 | `make` | extracts the twelve cells into build/netlists/extracted and characterises the Qcrit tables of the library at tt, tt_1y and tt_10y into models/extracted/qcrit_tables.csv and models/plain/qcrit_tables.csv (the same as `make library`) |
 | `make test` | runs the unit tests, rebuilds the nor3_1 rows at tt and tt_10y, runs `signoff run signoff/wuqrit.toml` and `signoff run signoff/wuqrit_plain.toml`, fails if either fails, and prints signoff/pending |
 
-On a fresh clone with 8 cores, `make` takes about 3 minutes (run make-1 in doc/results.md): 60 s for the
-virtual environment, 5 s for the extraction and 111 s for the tables. Each step depends on its inputs (the
+`make library` runs `wuqrit library`, which puts the 120 tables of both views (12 drivers into inv_1 A, and
+inv_1, inv_4, nor3_1 and nand4_2 into nor3_1 A and nand4_2 A, at three corners) into one pool, the largest
+first. On a fresh clone with 8 cores it takes about @LIBRARY_TIME@ (run library-2 in doc/results.md). Each step depends on its inputs (the
 Tcl, the decks, the package's sources and the kit's GDS, SPICE and model files), so a second `make` with
 nothing changed starts no ngspice run and prints `Nothing to be done for 'all'`. A change to a deck or a
 source file runs the tables again, and a change to the Tcl, wuqrit/extract.py, wuqrit/kit.py or the kit's

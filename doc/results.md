@@ -258,3 +258,69 @@ and is not counted), were made by `python3 scripts/results_tables.py transients 
 | buf_4 | 42 | 903 | 20 | 22 | 22 |
 
 The plain view's counts differ from these by at most 6 per driver.
+
+## Benches of the twelve drivers
+
+Each bench compares its view's committed table, interpolated in load, with direct searches on signoff's
+own netlist (its C-only extraction, or the kit's SPICE for the plain view) at 1, 7, 35 and 75 fF. The
+tables give the worst figure over both polarities at each corner, in percent, from signoff's
+spec/values.csv of run signoff-3, made by `python3 scripts/results_tables.py benches VALUES.csv`. The
+bounds are 5% for error_pct and 20% for aging_shift_error_pct, and every bench met both at every corner.
+
+Extracted view (signoff/wuqrit.toml):
+
+| Bench | error_pct tt | error_pct tt_1y | error_pct tt_10y | aging_shift_error_pct tt_1y | aging_shift_error_pct tt_10y |
+|---|---|---|---|---|---|
+| qcrit_nor3_1 | 0.380 | 0.372 | 0.368 | 0.938 | 0.955 |
+| qcrit_nand4_2 | 0.379 | 0.384 | 0.396 | 1.317 | 0.673 |
+| qcrit_o22ai_1 | 0.445 | 0.452 | 0.444 | 1.299 | 0.474 |
+| qcrit_mux2i_2 | 0.359 | 0.367 | 0.362 | 0.616 | 1.050 |
+| qcrit_xnor2_1 | 0.404 | 0.435 | 0.445 | 1.353 | 1.146 |
+| qcrit_inv_1 | 0.515 | 0.514 | 0.525 | 2.173 | 0.582 |
+| qcrit_inv_2 | 0.425 | 0.445 | 0.445 | 0.848 | 0.578 |
+| qcrit_inv_4 | 0.269 | 0.290 | 0.281 | 0.705 | 0.888 |
+| qcrit_inv_8 | 0.167 | 0.181 | 0.184 | 0.909 | 0.646 |
+| qcrit_nand2_1 | 0.512 | 0.511 | 0.498 | 1.135 | 1.155 |
+| qcrit_nor2_1 | 0.448 | 0.456 | 0.465 | 1.303 | 0.817 |
+| qcrit_buf_4 | 0.262 | 0.276 | 0.273 | 0.459 | 0.318 |
+
+Plain view (signoff/wuqrit_plain.toml):
+
+| Bench | error_pct tt | error_pct tt_1y | error_pct tt_10y | aging_shift_error_pct tt_1y | aging_shift_error_pct tt_10y |
+|---|---|---|---|---|---|
+| qcrit_plain_nor3_1 | 0.426 | 0.412 | 0.408 | 1.398 | 1.526 |
+| qcrit_plain_nand4_2 | 0.423 | 0.443 | 0.442 | 0.558 | 0.589 |
+| qcrit_plain_o22ai_1 | 0.473 | 0.488 | 0.486 | 1.471 | 0.446 |
+| qcrit_plain_mux2i_2 | 0.439 | 0.450 | 0.436 | 0.696 | 1.416 |
+| qcrit_plain_xnor2_1 | 0.452 | 0.448 | 0.451 | 0.974 | 0.879 |
+| qcrit_plain_inv_1 | 0.554 | 0.552 | 0.558 | 1.281 | 0.962 |
+| qcrit_plain_inv_2 | 0.458 | 0.465 | 0.478 | 0.885 | 0.298 |
+| qcrit_plain_inv_4 | 0.299 | 0.294 | 0.298 | 0.939 | 0.479 |
+| qcrit_plain_inv_8 | 0.169 | 0.176 | 0.197 | 0.455 | 0.482 |
+| qcrit_plain_nand2_1 | 0.533 | 0.550 | 0.541 | 0.624 | 0.328 |
+| qcrit_plain_nor2_1 | 0.494 | 0.490 | 0.488 | 1.299 | 0.962 |
+| qcrit_plain_buf_4 | 0.284 | 0.286 | 0.283 | 0.926 | 0.476 |
+
+The worst error_pct of any bench is 0.558% (qcrit_plain_inv_1 at tt_10y) and the worst
+aging_shift_error_pct 2.173% (qcrit_inv_1 at tt_1y). As in the first release, the worst points lie at
+35 and 75 fF, where linear interpolation cuts the chord of a curve that rises a little more slowly with
+load. The three faults were caught on their rows as before (aging_sign at 203.66% on
+qcrit_nor3_1_aging, pullup_length at 8.72% on qcrit_nor3_1_error).
+
+## Time of one table against its floor
+
+A table pays four model loads (the driver's truth table, the fan-out's threshold sweeps, the screening
+and the grid), and for a fan-out with side inputs a fifth for its truth table. Its floor is one model load
+plus the transients that it ran, each at the time that one strike transient of the same circuit takes
+after the load. `python3 scripts/table_floor.py DRIVER VIEW CORNER` times one table on one worker, then a
+deck that only loads the models and one that adds 100 strike transients (run floor-1, extracted view, tt,
+one core that other runs shared).
+
+| Table | Transients | Table | Model load | One transient | Floor | Table / floor |
+|---|---|---|---|---|---|---|
+| nor3_1 into inv_1 | 398 | 74.6 s | 7.65 s | 85.5 ms | 41.7 s | 1.79 |
+| nand4_2 into inv_1 | 572 | 148.8 s | 8.28 s | 217.2 ms | 132.5 s | 1.12 |
+
+The three extra model loads cost about 24 s, which is most of what a small cell's table spends above its
+floor. A larger cell spends its time in transients, whose count is set by the 12 bisections and the
+doublings from 1 fC.
