@@ -135,7 +135,8 @@ def test_library_runs_every_part_in_one_pool(monkeypatch, tmp_path):
     parts = {(job.driver.view, job.fanout.short, job.pin) for job in work}
     print(f"{len(work)} tables in one pool, first {work[0].driver.short} into {work[0].fanout.short}")
     assert len(work) == 12 * 3 * 2 + 4 * 2 * 3 * 2
-    assert parts == {(view, fanout, "A") for view in ("plain", "extracted") for fanout in ("inv_1", "nor3_1", "nand4_2")}
+    assert parts == {(view, fanout, "A") for view in ("plain", "extracted")
+                     for fanout in ("inv_1", "nor3_1", "nand4_2")}
     assert work[0].driver.short == "nand4_2" and work[0].fanout.short == "nand4_2"
     assert all(len(job.driver.inputs) == 1 for job in work[-6:])
     for view in ("plain", "extracted"):

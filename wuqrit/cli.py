@@ -81,19 +81,27 @@ def parser():
                                   formatter_class=formatter)
     commands = top.add_subparsers(dest="command", required=True)
 
-    extract = commands.add_parser("extract", help="extract cells from the kit GDS with Magic", formatter_class=formatter)
+    extract = commands.add_parser("extract", help="extract cells from the kit GDS with Magic",
+                                  formatter_class=formatter)
     extract.add_argument("--cells", nargs="*", default=None, help=f"cells to extract, of {cells} (default: all)")
     extract.add_argument("--kit", default=KIT, help="process kit under $PDK_ROOT")
     extract.add_argument("--out", default="build/netlists/extracted", help="folder of the extracted netlists")
     extract.set_defaults(run=_extract)
 
+    # Options of every command that runs a pool of characterisations
+    pool_options = argparse.ArgumentParser(add_help=False)
+    pool_options.add_argument("--corners", nargs="+", default=list(CORNERS), help="corners to characterise")
+    pool_options.add_argument("--jobs", type=_jobs, default=None, help="pool workers (default: one per core)")
+    pool_options.add_argument("--runs", default=str(RUNS),
+                              help="folder under which each invocation makes its run folder")
+
     tables = commands.add_parser("tables", help="characterise Qcrit tables", formatter_class=formatter,
+                                 parents=[pool_options],
                                  description="Screen every holding state of each driver, then search its worst "
                                              "state over the loads. Rows go to the --into table, or to standard "
                                              "output as CSV without it; progress goes to standard error.")
     tables.add_argument("--view", default="extracted", choices=VIEWS, help="netlist view of every cell")
     tables.add_argument("--drivers", nargs="+", required=True, help=f"driver cells, of {cells}")
-    tables.add_argument("--corners", nargs="+", default=list(CORNERS), help="corners to characterise")
     tables.add_argument("--fanout", default="inv_1", help="fan-out cell whose pin is on the struck node")
     tables.add_argument("--pin", default="A", help="input pin of the fan-out on the struck node")
     tables.add_argument("--polarities", nargs="+", default=list(POLARITIES), choices=POLARITIES,
@@ -103,18 +111,13 @@ def parser():
     tables.add_argument("--into", default=None,
                         help="CSV table into which the rows are merged, replacing only the searches run again "
                              "(default: none, and the rows go to standard output)")
-    tables.add_argument("--jobs", type=_jobs, default=None, help="pool workers (default: one per core)")
-    tables.add_argument("--runs", default=str(RUNS), help="folder under which each invocation makes its run folder")
     tables.set_defaults(run=_tables)
 
     library = commands.add_parser("library", help="characterise the Qcrit tables of the whole library",
-                                  formatter_class=formatter,
+                                  formatter_class=formatter, parents=[pool_options],
                                   description="Every driver into inv_1 A, and the model fit's drivers into the "
                                               "other fan-out pins, in both views, in one pool. Each view's rows "
                                               "are merged into models/VIEW/qcrit_tables.csv.")
-    library.add_argument("--corners", nargs="+", default=list(CORNERS), help="corners to characterise")
-    library.add_argument("--jobs", type=_jobs, default=None, help="pool workers (default: one per core)")
-    library.add_argument("--runs", default=str(RUNS), help="folder under which the invocation makes its run folder")
     library.set_defaults(run=_library)
 
     bench = commands.add_parser("bench", help="signoff bench: the model against direct strikes",

@@ -39,11 +39,12 @@ You then have two commands:
 
 `make library` runs `wuqrit library`, which puts the 120 tables of both views (12 drivers into inv_1 A, and
 inv_1, inv_4, nor3_1 and nand4_2 into nor3_1 A and nand4_2 A, at three corners) into one pool, the largest
-first. On a fresh clone with 8 cores it takes about @LIBRARY_TIME@ (run library-2 in doc/results.md). Each step depends on its inputs (the
-Tcl, the decks, the package's sources and the kit's GDS, SPICE and model files), so a second `make` with
-nothing changed starts no ngspice run and prints `Nothing to be done for 'all'`. A change to a deck or a
-source file runs the tables again, and a change to the Tcl, wuqrit/extract.py, wuqrit/kit.py or the kit's
-layout runs the extraction too.
+first. On a fresh clone with 8 cores it takes about 29 minutes (run library-2 in doc/results.md): 55 s for
+the virtual environment, 5 s for the extraction and 28.5 minutes for the tables. Each step depends on its
+inputs (the Tcl, the decks, the package's sources and the kit's GDS, SPICE and model files), so a second
+`make` with nothing changed starts no ngspice run and prints `Nothing to be done for 'all'`. A change to a
+deck or a source file runs the tables again, and a change to the Tcl, wuqrit/extract.py, wuqrit/kit.py or
+the kit's layout runs the extraction too.
 
 To call the command line yourself, activate the environment first (`. .venv/bin/activate`) and run
 `wuqrit --help`. Every option's help gives its default.
@@ -54,8 +55,8 @@ To call the command line yourself, activate the environment first (`. .venv/bin/
 includes the locked specification of the extracted view (signoff/wuqrit.limits.toml and
 signoff/wuqrit_drivers.limits.toml), runs the project's Qcrit benches at every corner on its own
 extraction of the cells, and plants the project's faults in a copy of the project. The plain view has its
-own configuration, signoff/wuqrit_plain.toml, with its own locked files and benches on the kit's SPICE. The last
-line it prints decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+own configuration, signoff/wuqrit_plain.toml, with its own locked files and benches on the kit's SPICE.
+The last line it prints decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is listed in signoff/pending. That file is the one list of what is not built or not met yet, and
 no release is cut while it holds a row.
 

@@ -20,6 +20,12 @@ of the second release. Every figure names the run that made it.
 | cases-1 | the tests of tests/test_tables.py, test_cli.py, test_kit.py and test_runs.py run against the first release's package (commit fd43ff4) | 2026-12-20 03:50 UTC, tests of commit 00df6be | four cores |
 | ci-2 | `taskset -c 2,3 bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-20 03:46 to 03:59 UTC, commit 00df6be | two cores (taskset -c 2,3) |
 | ci-2-base | `taskset -c 0,1 bash .ci/run` of commit 86c015f (the first release with the locked files copied again), at the same time as ci-2 | 2026-12-20 03:46 to 03:58 UTC | two cores (taskset -c 0,1) |
+| library-1 | `make library` as six `wuqrit tables` commands of one view and one fan-out pin each | 2026-12-20 04:03 to 04:42 UTC, the tree of commit 00bdad7 before `wuqrit library` | 8 cores, shared with a CI run for its first 8 minutes |
+| signoff-3 | `bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-20 04:44 to 05:03 UTC, commit 00bdad7 | 8 cores, two of them shared with another run until 05:02 |
+| floor-1 | `taskset -c 7 python3 scripts/table_floor.py nor3_1 extracted tt`, then the same for nand4_2 | 2026-12-20 04:44 to 04:49 UTC, commit 00bdad7 | one core, shared with signoff-3 |
+| library-2 | `make library` on a clean clone, then `git diff --exit-code models/` | 2026-12-20 05:05 to 05:35 UTC, commit 37a436c | 8 cores |
+| library-3 | `taskset -c 0,1 make library` on a clean clone, then `git diff --exit-code models/` | 2026-12-20 05:35 to @L3_END@ UTC, commit f48871a | two cores |
+| ci-3 | `taskset -c 2,3 bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-20 05:35 to @C3_END@ UTC, commit f48871a | two cores, at the same time as library-3 |
 
 The benches and faults of ci-1 gave the same figures as signoff-1, to every printed digit.
 
@@ -324,3 +330,28 @@ one core that other runs shared).
 The three extra model loads cost about 24 s, which is most of what a small cell's table spends above its
 floor. A larger cell spends its time in transients, whose count is set by the 12 bisections and the
 doublings from 1 fC.
+
+## Time of the library and of CI
+
+Run library-2 characterised the whole library (120 tables, 2196 searches) on 8 cores in 1743 s: 55 s for
+the virtual environment, 5 s for the extraction of the twelve cells and 1683 s (28.1 minutes) for the
+tables, against the plan's budget of 30 minutes. It wrote models/extracted/qcrit_tables.csv and
+models/plain/qcrit_tables.csv back byte for byte, so a second full run reproduces every search of run
+library-1. Run library-1, which ran the same tables as six commands, took 2321 s, because each command's
+pool idled while its last tables ran. In library-2 the last tables were those of inv_8 and buf_4, which
+the pool's first order (by input count) had put last; the pool now orders tables by their searches times
+their devices.
+
+On two cores (run library-3) the library took @L3_TIME@.
+
+The parts of .ci/run, on 8 cores (run signoff-3) and on two cores (run ci-3):
+
+| Part | 8 cores (signoff-3) | two cores (ci-3) |
+|---|---|---|
+| virtual environment and package install | 55 s | @C3_INSTALL@ |
+| unit tests (135 tests) | 178 s | @C3_UNIT@ |
+| nor3_1 tables at tt and tt_10y rebuilt | 79 s | @C3_REBUILT@ |
+| signoff, extracted: 12 benches at 3 corners | 398 s | @C3_SPEC@ |
+| signoff, extracted: faults (3) | 153 s | @C3_FAULTS@ |
+| signoff, plain: 12 benches at 3 corners | 308 s | @C3_PLAIN@ |
+| .ci/run in all | 1175 s | @C3_TOTAL@ |
