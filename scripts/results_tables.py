@@ -40,13 +40,9 @@ def qcrit(view):
 
 def transients(view):
     searches = defaultdict(list)
-    for row in tables.read(f"models/{view}/qcrit_tables.csv"):
-        # The grid row at the screening load repeats the screened outcome
-        if row["kind"] == "grid" and float(row["load_ff"]) == tables.SCREEN_LOAD_FF:
-            continue
-        if row["fanout"] != "sky130_fd_sc_hd__inv_1":
-            continue
-        searches[row["driver"]].append(int(row["transients"]))
+    for row in tables.searched(tables.read(f"models/{view}/qcrit_tables.csv")):
+        if row["fanout"] == "sky130_fd_sc_hd__inv_1":
+            searches[row["driver"]].append(int(row["transients"]))
     print("| Driver | Searches | Transients | Least | Median | Greatest |")
     print("|---|---|---|---|---|---|")
     for cell in CELLS:

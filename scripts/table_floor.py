@@ -17,9 +17,7 @@ def table_time(driver, view, corner_name):
     rows = tables.build([driver], [corner_name], view, jobs=1, runs="build/floor")
     elapsed = time.monotonic() - started
 
-    # The grid row at the screening load repeats the screened outcome, so it ran no transient
-    transients = sum(int(row["transients"]) for row in rows
-                     if not (row["kind"] == "grid" and float(row["load_ff"]) == tables.SCREEN_LOAD_FF))
+    transients = sum(int(row["transients"]) for row in tables.searched(rows))
     return elapsed, transients
 
 

@@ -74,6 +74,12 @@ def check_loads(loads_ff, option="--loads"):
     return tuple(checked)
 
 
+def searched(rows):
+    """The rows that stand for a search that ran: the grid row at the screening load repeats a screened one."""
+    return [row for row in rows
+            if not (row["kind"] == "grid" and float(row["load_ff"]) == SCREEN_LOAD_FF)]
+
+
 def worst(outcomes):
     """The outcome with the least Qcrit, the first of them where several are equal."""
     if not outcomes:

@@ -1,0 +1,55 @@
+# Tables of doc/results.md against the rows they come from
+
+import subprocess
+import sys
+
+from wuqrit import tables
+
+SCRIPT = "scripts/results_tables.py"
+
+
+def _run(*arguments):
+    return subprocess.run([sys.executable, SCRIPT, *arguments], capture_output=True, text=True, check=True).stdout
+
+
+def _cells(line):
+    return [cell.strip() for cell in line.strip("|").split("|")]
+
+
+def test_qcrit_row_against_the_table():
+    out = _run("qcrit", "extracted")
+    row = next(_cells(line) for line in out.splitlines() if line.startswith("| nor3_1 | high |"))
+    print(row)
+    grid = {(line["corner"], line["load_ff"]): line for line in tables.read("models/extracted/qcrit_tables.csv")
+            if line["driver"] == "sky130_fd_sc_hd__nor3_1" and line["fanout"] == "sky130_fd_sc_hd__inv_1"
+            and line["kind"] == "grid" and line["polarity"] == "high"}
+    assert row[2] == grid[("tt", "0")]["state"]
+    for column, load in zip(row[3:], ("0", "5", "20", "100")):
+        expected = " / ".join(f"{float(grid[(corner, load)]['qcrit_fc']):.2f}" for corner in ("tt", "tt_1y", "tt_10y"))
+        assert column == expected
+
+
+def test_bench_rows_from_signoff_values():
+    out = _run("benches", "tests/cases/values.csv")
+    print(out)
+    rows = [_cells(line) for line in out.splitlines()[2:]]
+    assert rows == [["qcrit_nor3_1", "0.380", "0.372", "0.368", "0.938", "0.955"],
+                    ["qcrit_plain_inv_8", "0.169", "0.176", "0.197", "0.455", "0.482"]]
+
+
+def test_searches_leave_out_the_repeated_grid_row():
+    rows = [{"kind": "screen", "load_ff": "5", "transients": "20"},
+            {"kind": "grid", "load_ff": "5", "transients": "20"},
+            {"kind": "grid", "load_ff": "0", "transients": "19"},
+            {"kind": "grid", "load_ff": "50", "transients": "22"}]
+    for ordered in (rows, rows[::-1]):
+        assert sum(int(row["transients"]) for row in tables.searched(ordered)) == 61
+
+
+def test_missing_or_short_values_fail(tmp_path):
+    missing = subprocess.run([sys.executable, SCRIPT, "benches", str(tmp_path / "none.csv")], capture_output=True)
+    assert missing.returncode != 0
+    short = tmp_path / "short.csv"
+    short.write_text("row,where,value,unit,netlist\nqcrit_nor3_1_error,tt,0.38,%,configured\n")
+    result = subprocess.run([sys.executable, SCRIPT, "benches", str(short)], capture_output=True, text=True)
+    assert result.returncode != 0 and "KeyError" in result.stderr
