@@ -22,10 +22,11 @@ DECKS := $(wildcard wuqrit/decks/*.sp)
 KIT_LAYOUT := $(LIBRARY)/gds/sky130_fd_sc_hd.gds $(LIBRARY)/spice/sky130_fd_sc_hd.spice $(KIT)/libs.tech/magic/sky130A.magicrc
 KIT_MODELS := $(KIT)/libs.tech/combined/sky130.lib.spice $(KIT)/libs.tech/combined/spinit
 LIBRARY_DONE := build/done/library
+DRIVERS := models/extracted/drivers.csv models/plain/drivers.csv
 
-.PHONY: all install extract library rebuilt test unit signoff pending clean
+.PHONY: all install extract library drivers rebuilt test unit signoff pending clean
 
-all: library
+all: library drivers
 
 install: $(INSTALLED)
 
@@ -48,6 +49,13 @@ $(LIBRARY_DONE): $(NETLISTS) $(DECKS) $(SOURCES) $(KIT_MODELS) | $(INSTALLED)
 	$(WUQRIT) library
 	mkdir -p $(dir $@)
 	touch $@
+
+# Strength and critical area of every holding state, both views
+drivers: $(DRIVERS)
+
+$(DRIVERS) &: $(NETLISTS) $(DECKS) $(SOURCES) $(KIT_MODELS) | $(INSTALLED)
+	$(STAMP)
+	$(WUQRIT) drivers
 
 # Write the nor3_1 rows at tt and tt_10y again into a copy of the committed table
 rebuilt: $(NETLISTS)

@@ -78,11 +78,11 @@ def test_cells_of_other_sizes_are_refused():
                  "nand2_1", "nor2_1", "buf_4"):
         aging.check_sizes(cells.load(name, "plain"))
     buffer = cells.read("sky130_fd_sc_hd__buf_1", kit_spice(), "plain")
-    sizes = sorted({(model, width) for _, model, width, _ in buffer.devices})
+    sizes = sorted({(device.model, device.width) for device in buffer.devices})
     assert sizes == [("sky130_fd_pr__nfet_01v8", 0.52), ("sky130_fd_pr__pfet_01v8_hvt", 0.79)]
     with pytest.raises(WuqritError, match=r"buf_1: device \S+ is sky130_fd_pr__nfet_01v8 w=0.52 l=0.15"):
         aging.check_sizes(buffer)
     pfets_only = cells.Cell(buffer.name, "plain", buffer.netlist, buffer.ports, buffer.inputs, buffer.output,
-                            tuple(device for device in buffer.devices if "pfet" in device[1]))
+                            tuple(device for device in buffer.devices if device.channel == "p"))
     with pytest.raises(WuqritError, match=r"buf_1: device \S+ is sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15"):
         aging.check_sizes(pfets_only)

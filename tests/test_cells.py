@@ -13,7 +13,7 @@ def test_record_of_nor3_1():
     assert record.name == NOR3 and record.view == "plain"
     assert record.ports == ("A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y")
     assert record.inputs == ("A", "B", "C") and record.output == "Y"
-    sizes = sorted((model, w, l) for _, model, w, l in record.devices)
+    sizes = sorted((device.model, device.width, device.length) for device in record.devices)
     assert sizes == [("sky130_fd_pr__nfet_01v8", 0.65, 0.15)] * 3 + [("sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15)] * 3
     with pytest.raises(WuqritError, match="nor3_1 has no input pin D: the inputs are A, B, C"):
         record.check_input("D")

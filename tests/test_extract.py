@@ -34,8 +34,9 @@ def _elements(subckt):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_devices_match_schematic(extracted, cell):
-    schematic = Counter((model, w, l) for _, model, w, l in devices(subckt_text(cell, kit_spice())))
-    layout = Counter((model, w, l) for _, model, w, l in devices(_subckt(extracted, cell)))
+    schematic = Counter((device.model, device.width, device.length)
+                        for device in devices(subckt_text(cell, kit_spice())))
+    layout = Counter((device.model, device.width, device.length) for device in devices(_subckt(extracted, cell)))
     assert schematic, f"{cell}: no transistor read from the kit's schematic"
     assert layout == schematic, (f"{cell}: only in the extraction {layout - schematic}, "
                                  f"only in the schematic {schematic - layout}")

@@ -58,9 +58,9 @@ def check_sizes(cell):
     The kit scales each sw_vth0 parameter by a geometry factor of w and l, so one parameter value gives
     the intended shift at one device size only.
     """
-    for name, model, width, length in cell.devices:
-        if SIZE.get(model) != (width, length):
-            sizes = " and ".join(f"{device} w={w:g} l={l:g}" for device, (w, l) in SIZE.items())
-            raise WuqritError(f"{cell.short}: device {name} is {model} w={width:g} l={length:g}, and the aging "
-                              f"parameters give the exact shift only for {sizes}")
+    for device in cell.devices:
+        if SIZE.get(device.model) != (device.width, device.length):
+            sizes = " and ".join(f"{model} w={w:g} l={l:g}" for model, (w, l) in SIZE.items())
+            raise WuqritError(f"{cell.short}: device {device.name} is {device.model} w={device.width:g} "
+                              f"l={device.length:g}, and the aging parameters give the exact shift only for {sizes}")
     return cell

@@ -29,6 +29,11 @@ def _library(arguments):
     library(arguments.corners, jobs=arguments.jobs, runs=Path(arguments.runs))
 
 
+def _drivers(arguments):
+    from .drivers import build
+    build(runs=Path(arguments.runs))
+
+
 def _bench(arguments):
     from .bench import run_bench
 
@@ -119,6 +124,15 @@ def parser():
                                               "other fan-out pins, in both views, in one pool. Each view's rows "
                                               "are merged into models/VIEW/qcrit_tables.csv.")
     library.set_defaults(run=_library)
+
+    drivers = commands.add_parser("drivers", help="measure the strength and critical area of every driver state",
+                                  formatter_class=formatter,
+                                  description="For every cell of the library in both views at tt: the restoring "
+                                              "current of each holding state at half supply, its strength against "
+                                              "inv_1 and its critical area from the extracted netlist, into "
+                                              "models/VIEW/drivers.csv.")
+    drivers.add_argument("--runs", default="build/runs/drivers", help="folder of the run folders")
+    drivers.set_defaults(run=_drivers)
 
     bench = commands.add_parser("bench", help="signoff bench: the model against direct strikes",
                                 formatter_class=formatter,

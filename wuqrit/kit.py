@@ -2,6 +2,7 @@
 
 import os
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import WuqritError
@@ -102,8 +103,28 @@ def ports(subckt):
     return [word for word in header[2:] if "=" not in word]
 
 
+@dataclass(frozen=True)
+class Device:
+    """One transistor: its terminals, its size in um and its drain and source areas in um^2."""
+    name: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    width: float
+    length: float
+    drain_area: float = 0.0
+    source_area: float = 0.0
+
+    @property
+    def channel(self):
+        """n for an nfet, whose diffusions are n+, and p for a pfet."""
+        return "n" if "nfet" in self.model else "p"
+
+
 def devices(subckt):
-    """The transistors of a .subckt block as (name, model, w, l), sizes in um."""
+    """The transistors of a .subckt block, in the order of the netlist."""
     found = []
     for line in subckt.splitlines():
         words = line.split()
@@ -114,8 +135,18 @@ def devices(subckt):
         model = positional[5] if len(positional) > 5 else positional[-1]
         if "fet" not in model:
             continue
-        found.append((words[0], model, _um(params["w"]), _um(params["l"])))
+        drain, gate, source, body = positional[1:5]
+        found.append(Device(words[0], model, drain, gate, source, body, _um(params["w"]), _um(params["l"]),
+                            _area(params.get("ad", "0")), _area(params.get("as", "0"))))
     return found
+
+
+def _area(value):
+    """An area in um^2 from Magic's plain 0.135 or a 0.135p in square metres times 1e12."""
+    match = re.fullmatch(r"([0-9.eE+-]+)(p?)", value)
+    if not match:
+        raise WuqritError(f"unreadable device area '{value}'")
+    return round(float(match.group(1)), 6)
 
 
 def _um(value):

@@ -41,12 +41,23 @@ class Testbench:
         self.driven[name] = [pin for pin in cell.inputs if pin not in tied]
 
     def _source(self, name, pin):
-        net = f"{name}_{pin.lower()}"
+        net = _net(name, pin)
         self.sources.append(f"v{net} {net} 0 0")
         return net
 
     def load(self, net):
         self.loads.append(f"{LOAD} {net} 0 {LEAST_LOAD:g}")
+
+    def force(self, net, voltage):
+        """Hold a net at a voltage through a source named vforce_NET, whose current is the net's."""
+        self.loads.append(f"vforce_{net} {net} 0 {voltage:.10g}")
+        return f"i(vforce_{net})"
+
+    def input_nets(self, name):
+        """The nets of the sources of an instance's inputs, to tie a second instance to them."""
+        if name not in self.driven:
+            raise WuqritError(f"no instance x{name} in the testbench")
+        return {pin: _net(name, pin) for pin in self.driven[name]}
 
     def circuit(self):
         lines = [f"{SUPPLY} vpwr 0 {self.vdd:.10g}", *self.sources, *self.instances, *self.loads]
@@ -64,16 +75,21 @@ class Testbench:
         if sorted(state) != sorted(driven) or any(level not in (0, 1) for level in state.values()):
             raise WuqritError(f"x{name}: state {describe(state)} must give 0 or 1 to each of "
                               f"{', '.join(driven) or 'no input'}")
-        return [f"alter v{name}_{pin.lower()} = {state[pin] * self.vdd:.10g}" for pin in driven]
+        return [f"alter v{_net(name, pin)} = {state[pin] * self.vdd:.10g}" for pin in driven]
 
     def sweep(self, name, pin, step):
         """Control line of a DC sweep of one input of an instance from 0 to the supply."""
         if pin not in self.driven.get(name, ()):
             raise WuqritError(f"x{name} has no source on pin {pin}")
-        return f"dc v{name}_{pin.lower()} 0 {self.vdd:.10g} {step:g}"
+        return f"dc v{_net(name, pin)} 0 {self.vdd:.10g} {step:g}"
 
     def set_load(self, load):
         return f"alter {LOAD} = {max(load, LEAST_LOAD):.6g}"
+
+
+def _net(name, pin):
+    """The net of the source on one input of an instance."""
+    return f"{name}_{pin.lower()}"
 
 
 def describe(state):

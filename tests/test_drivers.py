@@ -1,0 +1,86 @@
+# Driver strength and critical areas
+
+import pytest
+
+from wuqrit import WuqritError, cells, drivers, spice
+from wuqrit.corners import corner
+from wuqrit.drivers import Point
+
+TT = spice.corner_conditions(corner("tt"))
+
+
+@pytest.fixture(scope="module")
+def points(tmp_path_factory):
+    """Operating points of the cells that the tests read, each solved once."""
+    folder = tmp_path_factory.mktemp("drivers")
+    found = {}
+    for name, view in (("inv_1", "plain"), ("inv_2", "plain"), ("inv_4", "plain"), ("nor3_1", "plain"),
+                       ("xnor2_1", "extracted"), ("mux2i_2", "extracted")):
+        record = cells.load(name, view)
+        found[name] = (record, {point.state: point for point in drivers.operating_points(record, TT, folder / name)})
+    return found
+
+
+def _strength(points, name, polarity, state):
+    reference, reference_points = points["inv_1"]
+    unit = drivers.per_um(list(reference_points.values()), reference, polarity)
+    return drivers.restoring_current(points[name][1][state], polarity) / unit
+
+
+def test_inverters_scale_with_their_width(points):
+    for polarity, state, width in (("high", (("A", 0),), 1.0), ("low", (("A", 1),), 0.65)):
+        one = _strength(points, "inv_1", polarity, state)
+        print(f"inv_1 {polarity}: {one:.4f} um, inv_2 {_strength(points, 'inv_2', polarity, state):.4f}, "
+              f"inv_4 {_strength(points, 'inv_4', polarity, state):.4f}")
+        assert one == pytest.approx(width, rel=1e-9)
+        assert _strength(points, "inv_2", polarity, state) == pytest.approx(2 * width, rel=0.03)
+        assert _strength(points, "inv_4", polarity, state) == pytest.approx(4 * width, rel=0.03)
+
+
+# A listed miss: three velocity-saturated pull-ups in series give 0.337 of one at half supply (run
+# drivers-1), because each device of the stack sees a third of the drain voltage and saturates less
+@pytest.mark.xfail(strict=True, reason="the nor3_1 pull-up measures 0.337 um, just over a third of inv_1's 1 um")
+def test_three_pull_ups_in_series(points):
+    pull_up = _strength(points, "nor3_1", "high", (("A", 0), ("B", 0), ("C", 0)))
+    print(f"nor3_1 pull-up {pull_up:.4f} um against 1 um of inv_1")
+    assert pull_up < 1.0 / 3
+
+
+def test_state_at_the_other_rail_is_refused(points):
+    point = points["nor3_1"][1][(("A", 1), ("B", 0), ("C", 0))]
+    with pytest.raises(WuqritError, match="holds the output low, not high"):
+        drivers.restoring_current(point, "high")
+    record = points["nor3_1"][0]
+    with pytest.raises(WuqritError, match="does not hold the output high"):
+        drivers.critical_area(record, point, "high")
+    backwards = Point(point.state, 1, -1e-6, point.gates)
+    with pytest.raises(WuqritError, match="holds the output high but drives -1e-06 A"):
+        drivers.restoring_current(backwards, "high")
+
+
+def test_weakest_in_both_orders():
+    first, second = ("A=0 B=1", 0.33), ("A=1 B=0", 0.31)
+    assert drivers.weakest([first, second]) == second
+    assert drivers.weakest([second, first]) == second
+    with pytest.raises(WuqritError):
+        drivers.weakest([])
+
+
+# Sums of the ad and as values of the extracted netlists, read device by device for the state: the
+# n+ (held high) or p+ (held low) diffusions on Y and on the nodes that on devices join to it
+@pytest.mark.parametrize("name, polarity, state, area", [
+    # Y: X4 ad 0.195; a_285_47# through X4 (gate NAND(A, B) = 1): X3 ad, X4 as 0.08775 each, X9 ad 0.169
+    ("xnor2_1", "high", (("A", 0), ("B", 0)), 0.195 + 0.08775 + 0.08775 + 0.169),
+    # Y: X0 as 0.169, X5 ad 0.10075, X12 ad 0.29575, X15 as 0.10075; a_193_47# through X12 and X15:
+    # X8 ad 0.08775, X12 as 0.08937, X13 as 0.08775, X15 ad 0.08937
+    ("mux2i_2", "high", (("A0", 0), ("A1", 1), ("S", 0)),
+     0.169 + 0.10075 + 0.29575 + 0.10075 + 0.08775 + 0.08937 + 0.08775 + 0.08937),
+    # Y: X1 ad 0.155, X7 as 0.155, X10 as 0.26, X11 ad 0.455; a_193_297# through X1 and X10:
+    # X1 as, X4 as, X6 ad and X10 ad 0.135 each
+    ("mux2i_2", "low", (("A0", 0), ("A1", 1), ("S", 1)), 0.155 + 0.155 + 0.26 + 0.455 + 4 * 0.135),
+])
+def test_critical_area_against_the_netlist(points, name, polarity, state, area):
+    record, by_state = points[name]
+    found = drivers.critical_area(record, by_state[state], polarity)
+    print(f"{name} {polarity} at {state}: {found:.5f} um^2, sum of the netlist's areas {area:.5f} um^2")
+    assert found == pytest.approx(area, abs=1e-9)

@@ -1,0 +1,202 @@
+# Driver strength and critical areas of each holding state
+
+import csv
+import os
+import tempfile
+from dataclasses import dataclass
+from itertools import product
+from pathlib import Path
+
+from . import WuqritError, cells, progress, spice
+from .corners import corner
+from .kit import CELLS, SUPPLIES, VIEWS, cell_name
+from .levels import LEVEL, POLARITIES, RAIL_MARGIN, check_polarity, read_level
+from .pool import run_all
+from .strike import state_text
+from .testbench import Testbench
+
+# Strength is the cell's restoring current at half supply over that of one um of the same network in inv_1
+REFERENCE = "inv_1"
+CORNER = "tt"
+FIELDS = ("view", "driver", "node", "polarity", "state", "current_ua", "strength_um", "area_um2")
+TITLE = "# Driver strength and critical area of every holding state, written by `wuqrit drivers`"
+COLLECTING = {"high": "n", "low": "p"}
+
+
+@dataclass(frozen=True)
+class Point:
+    """One input vector of a cell: its output level, restoring current at vdd/2 and gate levels."""
+    state: tuple
+    level: int
+    current: float
+    gates: dict
+
+
+def operating_points(cell, conditions, folder):
+    """Solve every input vector of a cell once, with its output free and with it held at vdd/2."""
+    if not cell.inputs:
+        raise WuqritError(f"{cell.netlist}: subcircuit {cell.name} has no input")
+    bench = Testbench(conditions.vdd)
+    bench.place("cell", cell, "y")
+    bench.place("held", cell, "h", tied=bench.input_nets("cell"))
+    current = bench.force("h", conditions.vdd / 2)
+    internal = sorted({device.gate for device in cell.devices} - set(cell.ports))
+    vectors = list(product((0, 1), repeat=len(cell.inputs)))
+
+    # Print the output, the held output's current and every internal gate, vector by vector
+    cases = []
+    for index, vector in enumerate(vectors):
+        cases += bench.set_inputs("cell", zip(cell.inputs, vector))
+        cases += ["op", f"let level{index} = v(y)", f"let current{index} = {current}"]
+        cases += [f"let gate{index}_{number} = v(xcell.{node})" for number, node in enumerate(internal)]
+        cases.append(f"print level{index} current{index}"
+                     + "".join(f" gate{index}_{number}" for number in range(len(internal))))
+    deck = spice.fill("drivers.sp", {
+        "CELL": cell.name, "HEADER": conditions.header, "NETLIST": cell.netlist,
+        "CIRCUIT": bench.circuit(), "CASES": "\n".join(cases),
+    })
+    values = dict(spice.printed(spice.run_cell(deck, folder, f"drivers_{cell.name}", cell)))
+
+    # Read each output and gate as a logic level
+    points = []
+    for index, vector in enumerate(vectors):
+        state = tuple(zip(cell.inputs, vector))
+        names = [f"level{index}", f"current{index}"] + [f"gate{index}_{number}" for number in range(len(internal))]
+        missing = [name for name in names if name not in values]
+        if missing:
+            raise WuqritError(f"{cell.name}: no {', '.join(missing)} printed at {state_text(state)}")
+        gates = dict(state)
+        for number, node in enumerate(internal):
+            gates[node] = _level(values[f"gate{index}_{number}"], conditions.vdd, f"{cell.name} gate {node}", state)
+        level = _level(values[f"level{index}"], conditions.vdd, f"{cell.name} output", state)
+        points.append(Point(state, level, values[f"current{index}"], gates))
+    return points
+
+
+def _level(voltage, vdd, what, state):
+    level = read_level(voltage, vdd)
+    if level is None:
+        raise WuqritError(f"{what} at {voltage:.4g} V with {state_text(state)} is not within "
+                          f"{RAIL_MARGIN:.0%} of a rail (vdd {vdd:g} V)")
+    return level
+
+
+def restoring_current(point, polarity):
+    """Current that the restoring network drives into a node held at vdd/2, in A, positive.
+
+    A node held high is restored by a current into it, which the holding source draws out; a node
+    held low by a current out of it.
+    """
+    check_polarity(polarity)
+    if point.level != LEVEL[polarity]:
+        raise WuqritError(f"state {state_text(point.state)} holds the output "
+                          f"{'high' if point.level else 'low'}, not {polarity}")
+    current = point.current if polarity == "high" else -point.current
+    if current <= 0:
+        raise WuqritError(f"state {state_text(point.state)} holds the output {polarity} but drives "
+                          f"{current:.4g} A into it at half supply")
+    return current
+
+
+def per_um(reference_points, reference, polarity):
+    """Restoring current of one um of the network type of a polarity, from inv_1."""
+    channel = "p" if polarity == "high" else "n"
+    width = sum(device.width for device in reference.devices if device.channel == channel)
+    point = next(point for point in reference_points if point.level == LEVEL[polarity])
+    return restoring_current(point, polarity) / width
+
+
+def critical_area(cell, point, polarity):
+    """Area in um^2 of every diffusion that collects for a node held at the polarity's level.
+
+    The walk starts at the output and goes on through every device that is on in the point's state,
+    and stops at the rails. A node held high collects through its n+ diffusions and one held low
+    through its p+ diffusions, whether their own device is on or off, and each counts once.
+    """
+    check_polarity(polarity)
+    if point.level != LEVEL[polarity]:
+        raise WuqritError(f"{cell.short}: state {state_text(point.state)} does not hold the output {polarity}")
+    collecting = COLLECTING[polarity]
+    reached, queue, counted, area = {cell.output}, [cell.output], set(), 0.0
+    while queue:
+        node = queue.pop()
+        for device in cell.devices:
+            on = point.gates[device.gate] == (1 if device.channel == "n" else 0)
+            for terminal, other, diffusion in ((device.drain, device.source, device.drain_area),
+                                               (device.source, device.drain, device.source_area)):
+                if terminal != node:
+                    continue
+                if device.channel == collecting and (device.name, terminal) not in counted:
+                    counted.add((device.name, terminal))
+                    area += diffusion
+                if on and other not in SUPPLIES and other not in reached:
+                    reached.add(other)
+                    queue.append(other)
+    return area
+
+
+def weakest(strengths):
+    """The (state, strength) of least strength, the first of them where several are equal."""
+    strengths = list(strengths)
+    if not strengths:
+        raise WuqritError("no strength to choose the weakest from")
+    return min(strengths, key=lambda item: item[1])
+
+
+def _measure(job):
+    view, name, folder = job
+    conditions = spice.corner_conditions(corner(CORNER))
+    record = cells.load(name, view)
+    return operating_points(record, conditions, Path(folder) / record.short)
+
+
+def build(folder="models", runs=Path("build/runs/drivers")):
+    """Strength and critical area of every holding state of every cell, both views, one file per view."""
+    names = list(dict.fromkeys([*CELLS, cell_name(REFERENCE)]))
+    work = [(view, name, str(runs / view)) for view in VIEWS for name in names]
+    progress(f"drivers: {len(work)} cells at {CORNER}")
+    points = dict(zip([(view, name) for view, name, _ in work], run_all(_measure, work)))
+
+    # Critical areas come from the extracted netlist, the only one with diffusion areas
+    rows = []
+    for view in VIEWS:
+        reference = cells.load(REFERENCE, view)
+        for name in CELLS:
+            record = cells.load(name, view)
+            layout = cells.load(name, "extracted")
+            layout_points = {point.state: point for point in points[("extracted", name)]}
+            for polarity in POLARITIES:
+                unit = per_um(points[(view, reference.name)], reference, polarity)
+                for point in points[(view, name)]:
+                    if point.level != LEVEL[polarity]:
+                        continue
+                    current = restoring_current(point, polarity)
+                    rows.append({
+                        "view": view, "driver": name, "node": record.output, "polarity": polarity,
+                        "state": state_text(point.state), "current_ua": f"{current * 1e6:.3f}",
+                        "strength_um": f"{current / unit:.4f}",
+                        "area_um2": f"{critical_area(layout, layout_points[point.state], polarity):.5f}",
+                    })
+    for view in VIEWS:
+        path = Path(folder) / view / "drivers.csv"
+        _write(path, [row for row in rows if row["view"] == view])
+        progress(f"drivers: {path}")
+    return rows
+
+
+def _write(path, rows):
+    # Write a temporary file beside the table and rename it, so that a reader never sees half of it
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle = tempfile.NamedTemporaryFile("w", dir=path.parent, prefix=path.name + ".", suffix=".tmp",
+                                         newline="", delete=False)
+    try:
+        with handle:
+            handle.write(TITLE + "\n")
+            writer = csv.DictWriter(handle, FIELDS, lineterminator="\n")
+            writer.writeheader()
+            writer.writerows(rows)
+        os.chmod(handle.name, 0o644)
+        os.replace(handle.name, path)
+    except BaseException:
+        os.unlink(handle.name)
+        raise
