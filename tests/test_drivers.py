@@ -2,6 +2,7 @@
 
 import pytest
 
+from conftest import LIGHT, case_cell
 from wuqrit import WuqritError, cells, drivers, spice
 from wuqrit.corners import corner
 from wuqrit.drivers import Point
@@ -53,7 +54,7 @@ def test_state_at_the_other_rail_is_refused(points):
     record = points["nor3_1"][0]
     with pytest.raises(WuqritError, match="does not hold the output high"):
         drivers.critical_area(record, point, "high")
-    backwards = Point(point.state, 1, -1e-6, point.gates)
+    backwards = Point(point.state, 1, -1e-6, point.gates, point.capacitance)
     with pytest.raises(WuqritError, match="holds the output high but drives -1e-06 A"):
         drivers.restoring_current(backwards, "high")
 
@@ -84,3 +85,90 @@ def test_critical_area_against_the_netlist(points, name, polarity, state, area):
     found = drivers.critical_area(record, by_state[state], polarity)
     print(f"{name} {polarity} at {state}: {found:.5f} um^2, sum of the netlist's areas {area:.5f} um^2")
     assert found == pytest.approx(area, abs=1e-9)
+
+
+def test_output_capacitance_of_a_capacitor_by_hand(tmp_path):
+    # 20 fF held through 10 kohm, whose conductance is the admittance's real part
+    record = case_cell("capinv", "capcell.spice")
+    points = drivers.operating_points(record, LIGHT, tmp_path)
+    for point in points:
+        print(f"capinv at {point.state}: level {point.level}, {point.capacitance * 1e15:.4f} fF")
+        assert point.capacitance == pytest.approx(20e-15, rel=0.005, abs=0)
+    assert sorted(point.level for point in points) == [0, 1]
+
+
+def test_output_capacitance_against_the_charge_of_a_swing(points, tmp_path):
+    """nor3_1 held high: the charge of a 10 mV swing over two ramps, one twice as long as the other.
+
+    Each charge is C dV plus the pull-up's current over the ramp, which grows with its length, so twice
+    the first less the second leaves C dV.
+    """
+    record, by_state = points["nor3_1"]
+    deck = "\n".join([
+        "* nor3_1 output charge over a swing",
+        TT.header,
+        f".include {record.netlist}",
+        "vsupply vpwr 0 1.8",
+        "xfast 0 0 0 0 0 vpwr vpwr f sky130_fd_sc_hd__nor3_1",
+        "xslow 0 0 0 0 0 vpwr vpwr s sky130_fd_sc_hd__nor3_1",
+        "vf f 0 pwl(0 1.8 10p 1.8 60p 1.79)",
+        "vs s 0 pwl(0 1.8 10p 1.8 110p 1.79)",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=10",
+        "tran 0.5p 120p 0 0.5p",
+        "meas tran fast integ i(vf) from=10p to=60p",
+        "meas tran slow integ i(vs) from=10p to=110p",
+        "let swing = (2 * fast - slow) / 0.01",
+        "print swing",
+        ".endc",
+        ".end",
+    ])
+    swing = dict(spice.printed(spice.run(deck, tmp_path)))["swing"]
+    admittance = by_state[(("A", 0), ("B", 0), ("C", 0))].capacitance
+    print(f"nor3_1 held high: {admittance * 1e15:.4f} fF from the admittance, {swing * 1e15:.4f} fF over a swing")
+    assert swing == pytest.approx(admittance, rel=0.10, abs=0)
+
+
+def _junctions(record, tmp_path):
+    """Extracted capacitors on Y plus the junction capacitance of each diffusion on Y, nor3_1 held high."""
+    capacitors = 0.0
+    for line in record.netlist.read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("C") and "Y" in words[1:3]:
+            capacitors += float(words[3].removesuffix("f")) * 1e-15
+    probes = []
+    for device in record.devices:
+        kind = "nfet_01v8" if device.channel == "n" else "pfet_01v8_hvt"
+        for terminal, parameter in ((device.drain, "capbd"), (device.source, "capbs")):
+            if terminal == "Y":
+                probes.append(f"@m.xcell.{device.name.lower()}.msky130_fd_pr__{kind}[{parameter}]")
+    deck = "\n".join([
+        "* nor3_1 junctions held high",
+        TT.header,
+        f".include {record.netlist}",
+        "vsupply vpwr 0 1.8",
+        "xcell 0 0 0 0 0 vpwr vpwr y sky130_fd_sc_hd__nor3_1",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=10",
+        "op",
+        *[f"print {probe}" for probe in probes],
+        ".endc",
+        ".end",
+    ])
+    junctions = sum(value for _, value in spice.printed(spice.run(deck, tmp_path)))
+    return capacitors, junctions
+
+
+# A listed miss: the sum leaves out the overlap capacitance of every device on Y and the channel of the
+# pull-up stack that is on, so it reaches 1.95 fF against the 4.26 fF that the node measures (run drivers-1)
+@pytest.mark.xfail(strict=True, reason="the capacitors and junctions on Y sum to 1.95 fF, the node measures 4.26 fF")
+def test_output_capacitance_against_capacitors_and_junctions(tmp_path):
+    record = cells.load("nor3_1", "extracted")
+    capacitors, junctions = _junctions(record, tmp_path / "junctions")
+    state = (("A", 0), ("B", 0), ("C", 0))
+    point = {point.state: point for point in drivers.operating_points(record, TT, tmp_path / "node")}[state]
+    print(f"nor3_1 held high: capacitors {capacitors * 1e15:.4f} fF, junctions {junctions * 1e15:.4f} fF, "
+          f"node {point.capacitance * 1e15:.4f} fF")
+    assert point.capacitance == pytest.approx(capacitors + junctions, rel=0.10, abs=0)

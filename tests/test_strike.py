@@ -44,7 +44,7 @@ def test_strike_integral_equals_charge(tmp_path, polarity, drawn):
     ])
     values = dict(spice.printed(spice.run(deck, tmp_path)))
     print(f"{polarity}: {values['drawn'] * 1e15:.4f} fC drawn out of the node, strike of {charge * 1e15:g} fC")
-    assert values["drawn"] == pytest.approx(drawn * charge, rel=0.005)
+    assert values["drawn"] == pytest.approx(drawn * charge, rel=0.005, abs=0)
 
 
 @pytest.mark.parametrize("polarity, cell, load, threshold, expected", [
@@ -57,7 +57,7 @@ def test_capacitor_node_by_hand(tmp_path, polarity, cell, load, threshold, expec
     outcome, = _search(cell, polarity, load, threshold, tmp_path)
     print(f"{cell} {polarity} +{load * 1e15:g} fF, Vth {threshold} V: {outcome.qcrit * 1e15:.3f} fC, "
           f"C x dV {expected * 1e15:.3f} fC, {outcome.runs} transients")
-    assert outcome.qcrit == pytest.approx(expected, rel=0.01)
+    assert outcome.qcrit == pytest.approx(expected, rel=0.01, abs=0)
     assert outcome.high - outcome.low < outcome.qcrit / 4096
     assert outcome.runs <= 1 + strike.DOUBLINGS + strike.BISECTIONS
 
@@ -70,7 +70,7 @@ def test_struck_node_off_its_rail_is_refused(tmp_path):
 def test_rail_margin_just_past_and_just_inside(tmp_path):
     print("node at 0.91 VDD accepted, at 0.89 VDD refused")
     outcome, = _search("capnode_091", "high", 0, 0.9, tmp_path / "inside")
-    assert outcome.qcrit == pytest.approx(20e-15 * (0.91 * VDD - 0.9), rel=0.01)
+    assert outcome.qcrit == pytest.approx(20e-15 * (0.91 * VDD - 0.9), rel=0.01, abs=0)
     with pytest.raises(WuqritError, match="starts at 1.60.* not within 10% of the high rail"):
         _search("capnode_089", "high", 0, 0.9, tmp_path / "past")
 
@@ -78,7 +78,7 @@ def test_rail_margin_just_past_and_just_inside(tmp_path):
 def test_doubling_limit_just_inside_and_just_past(tmp_path):
     print("15.6 pC found within 14 doublings, 16.8 pC refused")
     outcome, = _search("capnode_13p", "high", 0, 0.6, tmp_path / "inside")
-    assert outcome.qcrit == pytest.approx(13e-12 * 1.2, rel=0.01)
+    assert outcome.qcrit == pytest.approx(13e-12 * 1.2, rel=0.01, abs=0)
     with pytest.raises(WuqritError, match="the glitch never crossed"):
         _search("capnode_14p", "high", 0, 0.6, tmp_path / "past")
 

@@ -18,32 +18,49 @@ from .testbench import Testbench
 # Strength is the cell's restoring current at half supply over that of one um of the same network in inv_1
 REFERENCE = "inv_1"
 CORNER = "tt"
-FIELDS = ("view", "driver", "node", "polarity", "state", "current_ua", "strength_um", "area_um2")
+# Output capacitance is the charge over a vanishing swing of the held output, dQ/dV at its rail, taken as
+# the imaginary part of the output's admittance at a frequency far below any of the cell's own
+FREQUENCY = 1e7
+FIELDS = ("view", "driver", "node", "polarity", "state", "current_ua", "strength_um", "cout_ff", "area_um2")
 TITLE = "# Driver strength and critical area of every holding state, written by `wuqrit drivers`"
 COLLECTING = {"high": "n", "low": "p"}
 
 
 @dataclass(frozen=True)
 class Point:
-    """One input vector of a cell: its output level, restoring current at vdd/2 and gate levels."""
+    """One input vector of a cell: its output level, restoring current at vdd/2, gate levels and Cout."""
     state: tuple
     level: int
     current: float
     gates: dict
+    capacitance: float
+
+
+def _rails(bench, cell, vdd):
+    """Place the cell twice more, its output held at each rail by a source that also carries the AC signal.
+
+    Returns the vector of each source's current, keyed by the level it holds.
+    """
+    currents = {}
+    for level, net in ((1, "up"), (0, "down")):
+        bench.place(net, cell, net, tied=bench.input_nets("cell"))
+        currents[level] = bench.force(net, f"dc {level * vdd:.10g} ac 1")
+    return currents
 
 
 def operating_points(cell, conditions, folder):
-    """Solve every input vector of a cell once, with its output free and with it held at vdd/2."""
+    """Solve every input vector of a cell with its output free, held at vdd/2 and held at each rail."""
     if not cell.inputs:
         raise WuqritError(f"{cell.netlist}: subcircuit {cell.name} has no input")
     bench = Testbench(conditions.vdd)
     bench.place("cell", cell, "y")
     bench.place("held", cell, "h", tied=bench.input_nets("cell"))
     current = bench.force("h", conditions.vdd / 2)
+    rails = _rails(bench, cell, conditions.vdd)
     internal = sorted({device.gate for device in cell.devices} - set(cell.ports))
     vectors = list(product((0, 1), repeat=len(cell.inputs)))
 
-    # Print the output, the held output's current and every internal gate, vector by vector
+    # Print the output, the held output's current, every internal gate and the capacitance at each rail
     cases = []
     for index, vector in enumerate(vectors):
         cases += bench.set_inputs("cell", zip(cell.inputs, vector))
@@ -51,6 +68,10 @@ def operating_points(cell, conditions, folder):
         cases += [f"let gate{index}_{number} = v(xcell.{node})" for number, node in enumerate(internal)]
         cases.append(f"print level{index} current{index}"
                      + "".join(f" gate{index}_{number}" for number in range(len(internal))))
+        cases.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
+        for level, source in rails.items():
+            cases.append(f"let capacitance{index}_{level} = real(-imag({source}) / (2 * pi * frequency))")
+        cases += [f"print capacitance{index}_1 capacitance{index}_0", "destroy all"]
     deck = spice.fill("drivers.sp", {
         "CELL": cell.name, "HEADER": conditions.header, "NETLIST": cell.netlist,
         "CIRCUIT": bench.circuit(), "CASES": "\n".join(cases),
@@ -61,7 +82,8 @@ def operating_points(cell, conditions, folder):
     points = []
     for index, vector in enumerate(vectors):
         state = tuple(zip(cell.inputs, vector))
-        names = [f"level{index}", f"current{index}"] + [f"gate{index}_{number}" for number in range(len(internal))]
+        names = [f"level{index}", f"current{index}", f"capacitance{index}_1", f"capacitance{index}_0"]
+        names += [f"gate{index}_{number}" for number in range(len(internal))]
         missing = [name for name in names if name not in values]
         if missing:
             raise WuqritError(f"{cell.name}: no {', '.join(missing)} printed at {state_text(state)}")
@@ -69,7 +91,11 @@ def operating_points(cell, conditions, folder):
         for number, node in enumerate(internal):
             gates[node] = _level(values[f"gate{index}_{number}"], conditions.vdd, f"{cell.name} gate {node}", state)
         level = _level(values[f"level{index}"], conditions.vdd, f"{cell.name} output", state)
-        points.append(Point(state, level, values[f"current{index}"], gates))
+        capacitance = values[f"capacitance{index}_{level}"]
+        if capacitance <= 0:
+            raise WuqritError(f"{cell.name}: output capacitance {capacitance:.4g} F at {state_text(state)} "
+                              f"is not positive")
+        points.append(Point(state, level, values[f"current{index}"], gates, capacitance))
     return points
 
 
@@ -174,7 +200,7 @@ def build(folder="models", runs=Path("build/runs/drivers")):
                     rows.append({
                         "view": view, "driver": name, "node": record.output, "polarity": polarity,
                         "state": state_text(point.state), "current_ua": f"{current * 1e6:.3f}",
-                        "strength_um": f"{current / unit:.4f}",
+                        "strength_um": f"{current / unit:.4f}", "cout_ff": f"{point.capacitance * 1e15:.4f}",
                         "area_um2": f"{critical_area(layout, layout_points[point.state], polarity):.5f}",
                     })
     for view in VIEWS:

@@ -49,8 +49,12 @@ class Testbench:
         self.loads.append(f"{LOAD} {net} 0 {LEAST_LOAD:g}")
 
     def force(self, net, voltage):
-        """Hold a net at a voltage through a source named vforce_NET, whose current is the net's."""
-        self.loads.append(f"vforce_{net} {net} 0 {voltage:.10g}")
+        """Hold a net at a voltage, or at a waveform given as SPICE text, through a source of its own.
+
+        Returns the vector of the source's current, which flows out of the net into the source.
+        """
+        value = voltage if isinstance(voltage, str) else f"{voltage:.10g}"
+        self.loads.append(f"vforce_{net} {net} 0 {value}")
         return f"i(vforce_{net})"
 
     def input_nets(self, name):
