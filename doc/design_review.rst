@@ -254,3 +254,35 @@ Found while building the twelve-cell library
        of every command, and the whole took 2321 s on 8 cores (run library-1), over the plan's 30 minutes.
      - `wuqrit library` puts every table of both views into one pool, the largest first.
      - tests/test_runs.py (the pool's job list), and the time of run library-2 in doc/results.md.
+
+Found while measuring strength and output capacitance
+-----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - The plan expects the nor3_1 pull-up, three pfets in series, to give less than a third of inv_1's
+       strength. It measures 0.3369 um against 1 um, because each velocity-saturated device of the stack
+       sees a third of the drain voltage.
+     - None in the method. The expectation stays a test, listed as a miss.
+     - tests/test_drivers.py (test_three_pull_ups_in_series, an expected failure), run drivers-1.
+   * - V2
+     - The plan takes the driver's own capacitance as its drains (about 1 fF on nor3_1, R3), and its
+       hand check as the extracted capacitors on Y plus the drain junctions (1.95 fF). The node held high
+       measures 4.26 fF, because the overlap of every device on Y and the channel of the on pull-up stack
+       move with it too.
+     - Cout is dQ/dV of the held node, from its admittance, and is checked against a capacitor by hand
+       and against the charge of a small swing.
+     - tests/test_drivers.py, with the sum of capacitors and junctions kept as an expected failure.
+   * - V3
+     - pytest.approx keeps an absolute tolerance of 1e-12 when only rel is given, so the first release's
+       hand tests of charges in coulombs (25 fC, 24 fC) passed whatever value the search gave.
+     - Every comparison of charges and capacitances in SI units gives abs=0. The strike hand tests still
+       pass with it.
+     - tests/test_strike.py and tests/test_drivers.py.

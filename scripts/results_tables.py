@@ -11,6 +11,7 @@ from wuqrit.kit import CELLS, short_name
 
 USAGE = """usage: python3 scripts/results_tables.py qcrit VIEW
        python3 scripts/results_tables.py transients VIEW
+       python3 scripts/results_tables.py drivers
        python3 scripts/results_tables.py benches VALUES.csv [VALUES.csv ...]"""
 SHOWN_LOADS_FF = (0, 5, 20, 100)
 
@@ -51,6 +52,25 @@ def transients(view):
               f"{statistics.median(counts):g} | {max(counts)} |")
 
 
+def drivers():
+    """Strength, Cout and critical area of each driver's worst extracted state (least Qcrit at tt and +0 fF)."""
+    worst = {(driver, polarity): rows[0.0]["state"]
+             for (driver, polarity, name), rows in _grid("extracted").items() if name == "tt"}
+    found = {}
+    for view in ("extracted", "plain"):
+        with open(f"models/{view}/drivers.csv") as handle:
+            for row in csv.DictReader(line for line in handle if not line.startswith("#")):
+                found[(view, row["driver"], row["polarity"], row["state"])] = row
+    print("| Driver | Polarity | Worst state | S (um) | Cout extracted (fF) | Cout plain (fF) | Area (um^2) |")
+    print("|---|---|---|---|---|---|---|")
+    for cell in CELLS:
+        for polarity in ("high", "low"):
+            state = worst[(cell, polarity)]
+            extracted, plain = (found[(view, cell, polarity, state)] for view in ("extracted", "plain"))
+            print(f"| {short_name(cell)} | {polarity} | {state} | {extracted['strength_um']} | "
+                  f"{extracted['cout_ff']} | {plain['cout_ff']} | {extracted['area_um2']} |")
+
+
 def benches(paths):
     values = defaultdict(dict)
     for path in paths:
@@ -70,9 +90,11 @@ def benches(paths):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) < 3 or sys.argv[1] not in ("qcrit", "transients", "benches"):
+    if len(sys.argv) < 2 or sys.argv[1] not in ("qcrit", "transients", "drivers", "benches"):
         sys.exit(USAGE)
-    if sys.argv[1] == "benches":
+    if sys.argv[1] == "drivers":
+        drivers()
+    elif sys.argv[1] == "benches":
         benches(sys.argv[2:])
     else:
         {"qcrit": qcrit, "transients": transients}[sys.argv[1]](sys.argv[2])

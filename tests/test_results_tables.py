@@ -53,3 +53,16 @@ def test_missing_or_short_values_fail(tmp_path):
     short.write_text("row,where,value,unit,netlist\nqcrit_nor3_1_error,tt,0.38,%,configured\n")
     result = subprocess.run([sys.executable, SCRIPT, "benches", str(short)], capture_output=True, text=True)
     assert result.returncode != 0 and "KeyError" in result.stderr
+
+
+def test_driver_row_against_the_drivers_file():
+    out = _run("drivers")
+    row = next(_cells(line) for line in out.splitlines() if line.startswith("| inv_8 | low |"))
+    print(row)
+    assert row[2] == "A=1"
+    with open("models/extracted/drivers.csv") as handle:
+        extracted = next(line for line in handle if line.startswith("extracted,sky130_fd_sc_hd__inv_8,Y,low,A=1,"))
+    with open("models/plain/drivers.csv") as handle:
+        plain = next(line for line in handle if line.startswith("plain,sky130_fd_sc_hd__inv_8,Y,low,A=1,"))
+    fields = extracted.strip().split(",")
+    assert row[3:] == [fields[6], fields[7], plain.strip().split(",")[7], fields[8]]

@@ -26,6 +26,7 @@ of the second release. Every figure names the run that made it.
 | library-2 | `make library` on a clean clone, then `git diff --exit-code models/` | 2026-12-20 05:05 to 05:35 UTC, commit 37a436c | 8 cores |
 | library-3 | `taskset -c 0,1 make library` on a clean clone, then `git diff --exit-code models/` | 2026-12-20 05:35 to @L3_END@ UTC, commit f48871a | two cores |
 | ci-3 | `taskset -c 2,3 bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-20 05:35 to @C3_END@ UTC, commit f48871a | two cores, at the same time as library-3 |
+| drivers-1 | `python3 -m wuqrit drivers` | 2026-12-20 05:51 UTC, commit c5b9e67 | four cores (taskset -c 4-7), beside library-3 and ci-3 |
 
 The benches and faults of ci-1 gave the same figures as signoff-1, to every printed digit.
 
@@ -355,3 +356,66 @@ The parts of .ci/run, on 8 cores (run signoff-3) and on two cores (run ci-3):
 | signoff, extracted: faults (3) | 153 s | @C3_FAULTS@ |
 | signoff, plain: 12 benches at 3 corners | 308 s | @C3_PLAIN@ |
 | .ci/run in all | 1175 s | @C3_TOTAL@ |
+
+## Strength, output capacitance and critical area
+
+`wuqrit drivers` solves every input vector of each cell at tt in one ngspice process per cell and view,
+and writes models/VIEW/drivers.csv with a row for each state that holds the output at a level (run
+drivers-1, 54 s on four cores).
+
+| Figure | How it is measured |
+|---|---|
+| strength S | the restoring current into the output held at vdd/2, over the current of one um of the same network in inv_1 (1 um of pfet held high, 0.65 um of nfet held low) |
+| Cout | dQ/dV of the output held at its rail, from the imaginary part of its admittance at 10 MHz, far below the cell's own frequencies |
+| critical area | the n+ (held high) or p+ (held low) diffusion areas on the output and on every node that on devices join to it, each counted once, walking until the rails, from the extracted netlist |
+
+The table gives the three figures for the worst state of each driver, the state of least Qcrit at tt and
++0 fF in the extracted view. S is the same in both views to every printed digit, because the extraction
+adds capacitance only. It was made by `python3 scripts/results_tables.py drivers` from the files of run
+drivers-1.
+
+| Driver | Polarity | Worst state | S (um) | Cout extracted (fF) | Cout plain (fF) | Area (um^2) |
+|---|---|---|---|---|---|---|
+| nor3_1 | high | A=0 B=0 C=0 | 0.3369 | 4.2552 | 2.6425 | 0.34450 |
+| nor3_1 | low | A=0 B=0 C=1 | 0.6500 | 2.8169 | 1.4783 | 0.26000 |
+| nand4_2 | high | A=0 B=1 C=1 D=1 | 2.0000 | 6.9736 | 4.0487 | 0.17550 |
+| nand4_2 | low | A=1 B=1 C=1 D=1 | 0.4323 | 8.6745 | 5.5429 | 1.08000 |
+| o22ai_1 | high | A1=0 A2=1 B1=0 B2=0 | 0.5056 | 3.2743 | 2.3027 | 0.18524 |
+| o22ai_1 | low | A1=0 A2=1 B1=0 B2=1 | 0.3935 | 3.1186 | 1.9564 | 0.46500 |
+| mux2i_2 | high | A0=1 A1=0 S=1 | 1.0112 | 7.1634 | 4.2457 | 1.01725 |
+| mux2i_2 | low | A0=0 A1=1 S=1 | 0.7871 | 6.4855 | 3.4778 | 1.56500 |
+| xnor2_1 | high | A=0 B=0 | 0.5056 | 3.0986 | 1.9889 | 0.53950 |
+| xnor2_1 | low | A=0 B=1 | 0.3935 | 2.7009 | 1.3783 | 0.33000 |
+| inv_1 | high | A=0 | 1.0000 | 1.6755 | 1.2482 | 0.16900 |
+| inv_1 | low | A=1 | 0.6500 | 1.7032 | 0.6395 | 0.26000 |
+| inv_2 | high | A=0 | 2.0000 | 3.3692 | 2.0653 | 0.17550 |
+| inv_2 | low | A=1 | 1.3000 | 2.3759 | 1.5035 | 0.27000 |
+| inv_4 | high | A=0 | 4.0000 | 6.4055 | 4.0489 | 0.35100 |
+| inv_4 | low | A=1 | 2.6000 | 4.8499 | 3.0070 | 0.54000 |
+| inv_8 | high | A=0 | 8.0000 | 12.5528 | 7.9350 | 0.70200 |
+| inv_8 | low | A=1 | 5.2000 | 9.8725 | 6.0140 | 1.08000 |
+| nand2_1 | high | A=0 B=1 | 1.0000 | 2.5385 | 1.1547 | 0.16900 |
+| nand2_1 | low | A=1 B=1 | 0.3935 | 2.5453 | 1.2970 | 0.27000 |
+| nor2_1 | high | A=0 B=0 | 0.5056 | 2.7846 | 1.7959 | 0.17550 |
+| nor2_1 | low | A=0 B=1 | 0.6500 | 2.1118 | 0.9647 | 0.26000 |
+| buf_4 | high | A=1 | 4.0000 | 5.7317 | 3.5361 | 0.35100 |
+| buf_4 | low | A=0 | 2.6000 | 4.6073 | 2.9270 | 0.54000 |
+
+The plain netlists carry no junction areas, so the plain Cout holds only the devices' overlap and channel
+capacitance, and both views take their critical areas from the extracted netlist.
+
+Two of the expected figures were not met, and their tests stay in as listed misses:
+
+- The nor3_1 pull-up measures 0.3369 um, just over a third of inv_1's 1 um, not under it. Each of the three
+  velocity-saturated pfets of the stack sees about a third of the drain voltage, so the stack gives a
+  little more than a third of the current of one device (tests/test_drivers.py,
+  test_three_pull_ups_in_series).
+- The capacitors and junctions on the nor3_1 output held high add up to 1.95 fF (0.83 fF of extracted
+  capacitors and 1.11 fF of drain junctions at 1.8 V), against a Cout of 4.26 fF. The sum leaves out the
+  gate overlap of the six devices on Y and the channel of the on pull-up stack, which a strike on the node
+  must move too (test_output_capacitance_against_capacitors_and_junctions).
+
+Cout is checked instead against a capacitor of 20 fF held through 10 kohm (within 0.5%), and, on nor3_1
+held high, against the charge that a 10 mV swing draws over two ramps of 50 and 100 ps (within 10%; the
+ramps cancel the pull-up's current only to first order, and they measured 2.72 fF against 2.64 fF in the
+plain view).
