@@ -34,7 +34,7 @@ You then have two commands:
 
 | Command | What it does |
 |---|---|
-| `make` | extracts the twelve cells into build/netlists/extracted and characterises the Qcrit tables of the library at tt, tt_1y and tt_10y into models/extracted/qcrit_tables.csv and models/plain/qcrit_tables.csv (the same as `make library`) |
+| `make` | extracts the twelve cells into build/netlists/extracted, characterises the Qcrit tables of the library at tt, tt_1y and tt_10y into models/VIEW/qcrit_tables.csv (`make library`), and measures each driver's strength, output capacitance and critical area into models/VIEW/drivers.csv (`make drivers`) |
 | `make test` | runs the unit tests, rebuilds the nor3_1 rows at tt and tt_10y, runs `signoff run signoff/wuqrit.toml` and `signoff run signoff/wuqrit_plain.toml`, fails if either fails, and prints signoff/pending |
 
 `make library` runs `wuqrit library`, which puts the 120 tables of both views (12 drivers into inv_1 A, and
@@ -104,6 +104,18 @@ Each invocation makes its own run folder under `--runs` (build/runs by default),
 started, and every ngspice run of it works below that folder. Ctrl-C, or SIGINT to the command alone,
 stops the pool and its ngspice runs within a few seconds, and nothing is merged.
 
+## Strength, output capacitance and critical area
+
+`wuqrit drivers` measures what the model fit and the generation probability need from each holding state
+of each cell, at tt, in both views.
+
+| Column of drivers.csv | Meaning |
+|---|---|
+| current_ua | the current that the restoring network drives into the output held at vdd/2 |
+| strength_um | that current over the current of one um of the same network in inv_1 |
+| cout_ff | dQ/dV of the output held at its rail, from the imaginary part of its admittance at 10 MHz |
+| area_um2 | the area of the diffusions that collect a strike's charge: n+ for a node held high, p+ for one held low, on the output and on every node that on devices join to it, from the extracted netlist |
+
 ## Corners and aging
 
 | Corner | Process | VDD | Temperature | Age | pMOS shift | nMOS shift |
@@ -120,6 +132,7 @@ subcircuit applies (3.0373 and 2.9953 at the cells' sizes). `wuqrit aging` print
 
 | File | Holds |
 |---|---|
+| models/VIEW/drivers.csv | the strength, Cout and critical area of every holding state |
 | models/extracted/qcrit_tables.csv, models/plain/qcrit_tables.csv | every screened state at 5 fF (kind screen) and the worst state over the load grid (kind grid), with the fan-out pin and its side state, the threshold, the bracket and the transient count of each search |
 | build/netlists/extracted/CELL.spice | the project's flat C-only extraction of each cell (wuqrit/tcl/extract.tcl) |
 | build/runs/STARTED-XXXX/VIEW/DRIVER/FANOUT_PIN/CORNER | each ngspice run's deck and log, one folder per invocation |
