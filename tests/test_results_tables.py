@@ -3,7 +3,7 @@
 import subprocess
 import sys
 
-from wuqrit import tables
+from wuqrit import drivers, tables
 
 SCRIPT = "scripts/results_tables.py"
 
@@ -64,5 +64,5 @@ def test_driver_row_against_the_drivers_file():
         extracted = next(line for line in handle if line.startswith("extracted,sky130_fd_sc_hd__inv_8,Y,low,A=1,"))
     with open("models/plain/drivers.csv") as handle:
         plain = next(line for line in handle if line.startswith("plain,sky130_fd_sc_hd__inv_8,Y,low,A=1,"))
-    fields = extracted.strip().split(",")
-    assert row[3:] == [fields[6], fields[7], plain.strip().split(",")[7], fields[8]]
+    extracted, plain = (dict(zip(drivers.FIELDS, line.strip().split(","))) for line in (extracted, plain))
+    assert row[3:] == [extracted["strength_um"], extracted["cout_ff"], plain["cout_ff"], extracted["area_um2"]]

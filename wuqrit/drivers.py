@@ -1,4 +1,4 @@
-# Driver strength and critical areas of each holding state
+# Driver strength, output capacitance and critical area of each holding state
 
 import csv
 import os
@@ -21,8 +21,9 @@ CORNER = "tt"
 # Output capacitance is the charge over a vanishing swing of the held output, dQ/dV at its rail, taken as
 # the imaginary part of the output's admittance at a frequency far below any of the cell's own
 FREQUENCY = 1e7
-FIELDS = ("view", "driver", "node", "polarity", "state", "current_ua", "strength_um", "cout_ff", "area_um2")
-TITLE = "# Driver strength and critical area of every holding state, written by `wuqrit drivers`"
+FIELDS = ("view", "driver", "node", "polarity", "state", "current_ua", "strength_um", "weakest", "cout_ff",
+          "area_um2")
+TITLE = "# Driver strength, output capacitance and critical area of every holding state, written by `wuqrit drivers`"
 COLLECTING = {"high": "n", "low": "p"}
 
 
@@ -162,7 +163,10 @@ def critical_area(cell, point, polarity):
 
 
 def weakest(strengths):
-    """The (state, strength) of least strength, the first of them where several are equal."""
+    """The (state, strength) of least strength, the first of them where several are equal.
+
+    Its network is the worst sensitised restoring network of the polarity, whose strength the model takes.
+    """
     strengths = list(strengths)
     if not strengths:
         raise WuqritError("no strength to choose the weakest from")
@@ -193,14 +197,15 @@ def build(folder="models", runs=Path("build/runs/drivers")):
             layout_points = {point.state: point for point in points[("extracted", name)]}
             for polarity in POLARITIES:
                 unit = per_um(points[(view, reference.name)], reference, polarity)
-                for point in points[(view, name)]:
-                    if point.level != LEVEL[polarity]:
-                        continue
-                    current = restoring_current(point, polarity)
+                holding = [point for point in points[(view, name)] if point.level == LEVEL[polarity]]
+                currents = [restoring_current(point, polarity) for point in holding]
+                least, _ = weakest((point.state, current) for point, current in zip(holding, currents))
+                for point, current in zip(holding, currents):
                     rows.append({
                         "view": view, "driver": name, "node": record.output, "polarity": polarity,
                         "state": state_text(point.state), "current_ua": f"{current * 1e6:.3f}",
-                        "strength_um": f"{current / unit:.4f}", "cout_ff": f"{point.capacitance * 1e15:.4f}",
+                        "strength_um": f"{current / unit:.4f}", "weakest": int(point.state == least),
+                        "cout_ff": f"{point.capacitance * 1e15:.4f}",
                         "area_um2": f"{critical_area(layout, layout_points[point.state], polarity):.5f}",
                     })
     for view in VIEWS:

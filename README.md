@@ -113,6 +113,7 @@ of each cell, at tt, in both views.
 |---|---|
 | current_ua | the current that the restoring network drives into the output held at vdd/2 |
 | strength_um | that current over the current of one um of the same network in inv_1 |
+| weakest | 1 for the state of least strength of each polarity, whose network is the worst sensitised one |
 | cout_ff | dQ/dV of the output held at its rail, from the imaginary part of its admittance at 10 MHz |
 | area_um2 | the area of the diffusions that collect a strike's charge: n+ for a node held high, p+ for one held low, on the output and on every node that on devices join to it, from the extracted netlist |
 
