@@ -26,7 +26,7 @@ of the second release. Every figure names the run that made it.
 | library-2 | `make library` on a clean clone, then `git diff --exit-code models/` | 2026-12-20 05:05 to 05:35 UTC, commit 37a436c | 8 cores |
 | library-3 | `taskset -c 0,1 make library` on a clean clone, then `git diff --exit-code models/` | 2026-12-20 05:35 to @L3_END@ UTC, commit f48871a | two cores |
 | ci-3 | `taskset -c 2,3 bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-20 05:35 to @C3_END@ UTC, commit f48871a | two cores, at the same time as library-3 |
-| drivers-1 | `python3 -m wuqrit drivers` | 2026-12-20 05:51 UTC, commit c5b9e67 | four cores (taskset -c 4-7), beside library-3 and ci-3 |
+| drivers-1 | `python3 -m wuqrit drivers` | 2026-12-20 05:59 UTC, commit 716b41c | four cores (taskset -c 4-7), beside library-3 and ci-3 |
 
 The benches and faults of ci-1 gave the same figures as signoff-1, to every printed digit.
 
@@ -361,7 +361,7 @@ The parts of .ci/run, on 8 cores (run signoff-3) and on two cores (run ci-3):
 
 `wuqrit drivers` solves every input vector of each cell at tt in one ngspice process per cell and view,
 and writes models/VIEW/drivers.csv with a row for each state that holds the output at a level (run
-drivers-1, 54 s on four cores).
+drivers-1, 66 s on four cores).
 
 | Figure | How it is measured |
 |---|---|
