@@ -334,8 +334,8 @@ doublings from 1 fC.
 
 ## Time of the library and of CI
 
-Run library-2 characterised the whole library (120 tables, 2196 searches) on 8 cores in 1743 s: 55 s for
-the virtual environment, 5 s for the extraction of the twelve cells and 1683 s (28.1 minutes) for the
+Run library-2 characterised the whole library (120 tables, 2196 searches) on 8 cores in 1743 s: 53 s for
+the virtual environment, 5 s for the extraction of the twelve cells and 1685 s (28.1 minutes) for the
 tables, against the plan's budget of 30 minutes. It wrote models/extracted/qcrit_tables.csv and
 models/plain/qcrit_tables.csv back byte for byte, so a second full run reproduces every search of run
 library-1. Run library-1, which ran the same tables as six commands, took 2321 s, because each command's
