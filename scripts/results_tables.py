@@ -12,6 +12,7 @@ from wuqrit.kit import CELLS, short_name
 USAGE = """usage: python3 scripts/results_tables.py qcrit VIEW
        python3 scripts/results_tables.py transients VIEW
        python3 scripts/results_tables.py drivers
+       python3 scripts/results_tables.py aging VIEW
        python3 scripts/results_tables.py benches VALUES.csv [VALUES.csv ...]"""
 SHOWN_LOADS_FF = (0, 5, 20, 100)
 
@@ -71,6 +72,19 @@ def drivers():
                   f"{extracted['cout_ff']} | {plain['cout_ff']} | {extracted['area_um2']} |")
 
 
+def aging(view):
+    """Relative Qcrit loss of each driver from tt to tt_10y, at +0 fF."""
+    grid = _grid(view)
+    print("| Driver | Held high (pull-up, NBTI) | Held low (pull-down, PBTI) |")
+    print("|---|---|---|")
+    for cell in CELLS:
+        losses = []
+        for polarity in ("high", "low"):
+            fresh, aged = (float(grid[(cell, polarity, name)][0.0]["qcrit_fc"]) for name in ("tt", "tt_10y"))
+            losses.append(f"{100 * (aged - fresh) / fresh:+.1f}%")
+        print(f"| {short_name(cell)} | {losses[0]} | {losses[1]} |")
+
+
 def benches(paths):
     values = defaultdict(dict)
     for path in paths:
@@ -90,11 +104,11 @@ def benches(paths):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) < 2 or sys.argv[1] not in ("qcrit", "transients", "drivers", "benches"):
+    if len(sys.argv) < 2 or sys.argv[1] not in ("qcrit", "transients", "drivers", "aging", "benches"):
         sys.exit(USAGE)
     if sys.argv[1] == "drivers":
         drivers()
     elif sys.argv[1] == "benches":
         benches(sys.argv[2:])
     else:
-        {"qcrit": qcrit, "transients": transients}[sys.argv[1]](sys.argv[2])
+        {"qcrit": qcrit, "transients": transients, "aging": aging}[sys.argv[1]](sys.argv[2])

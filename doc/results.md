@@ -419,3 +419,42 @@ Cout is checked instead against a capacitor of 20 fF held through 10 kohm (withi
 held high, against the charge that a 10 mV swing draws over two ramps of 50 and 100 ps (within 10%; the
 ramps cancel the pull-up's current only to first order, and they measured 2.72 fF against 2.64 fF in the
 plain view).
+
+## Aging beside the reference document
+
+The table gives the relative change of Qcrit from tt to tt_10y at +0 fF in the extracted view, from the
+tables of run library-1, made by `python3 scripts/results_tables.py aging extracted`.
+
+| Driver | Held high (pull-up, NBTI) | Held low (pull-down, PBTI) |
+|---|---|---|
+| nor3_1 | -5.6% | -3.5% |
+| nand4_2 | -6.9% | -3.7% |
+| o22ai_1 | -6.2% | -3.8% |
+| mux2i_2 | -6.5% | -3.8% |
+| xnor2_1 | -7.6% | -3.8% |
+| inv_1 | -7.1% | -3.5% |
+| inv_2 | -7.5% | -3.5% |
+| inv_4 | -7.6% | -3.5% |
+| inv_8 | -7.7% | -3.5% |
+| nand2_1 | -6.9% | -3.9% |
+| nor2_1 | -6.4% | -3.5% |
+| buf_4 | -7.5% | -3.2% |
+
+*Impact of Bias Temperature Instability on Soft Error Susceptibility*, Section III.A, Tables I and II,
+reports for its minimum-sized symmetric gates at a 1 V supply, over the same ten years and with the same
+50 mV and 25 mV shifts:
+
+| Gate of the document | Pull-up (NBTI) | Pull-down (PBTI) |
+|---|---|---|
+| 2-input NOR | -18.8% | -8.9% |
+| 3-input NOR | -19.0% | -8.6% |
+| 4-input NOR | -21.3% | -10.3% |
+| 2-input NAND | -15.4% | -7.8% |
+| 3-input NAND | -14.6% | -6.5% |
+| 4-input NAND | -15.0% | -5.0% |
+
+Both show the pull-up, which NBTI ages twice as much, losing about twice the share of the pull-down. The
+losses here are two to three times smaller, because the same shifts are a smaller part of the gate
+overdrive at 1.8 V than at 1 V, and because part of every Qcrit here is the charge of the node's own
+capacitance, which aging leaves unchanged. That share is largest on the weak pull-up stack of nor3_1, so
+it loses least, where the document's NOR, whose node is small, loses most. The study gates nothing.
