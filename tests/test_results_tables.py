@@ -66,3 +66,16 @@ def test_driver_row_against_the_drivers_file():
         plain = next(line for line in handle if line.startswith("plain,sky130_fd_sc_hd__inv_8,Y,low,A=1,"))
     extracted, plain = (dict(zip(drivers.FIELDS, line.strip().split(","))) for line in (extracted, plain))
     assert row[3:] == [extracted["strength_um"], extracted["cout_ff"], plain["cout_ff"], extracted["area_um2"]]
+
+
+def test_aging_row_against_the_table():
+    out = _run("aging", "extracted")
+    row = next(_cells(line) for line in out.splitlines() if line.startswith("| nor3_1 |"))
+    grid = {(line["corner"], line["polarity"]): float(line["qcrit_fc"])
+            for line in tables.read("models/extracted/qcrit_tables.csv")
+            if line["driver"] == "sky130_fd_sc_hd__nor3_1" and line["fanout"] == "sky130_fd_sc_hd__inv_1"
+            and line["kind"] == "grid" and line["load_ff"] == "0"}
+    print(row, grid)
+    for column, polarity in zip(row[1:], ("high", "low")):
+        change = 100 * (grid[("tt_10y", polarity)] - grid[("tt", polarity)]) / grid[("tt", polarity)]
+        assert column == f"{change:+.1f}%" and change < 0
