@@ -34,6 +34,11 @@ def _drivers(arguments):
     build(runs=Path(arguments.runs))
 
 
+def _report(arguments):
+    from .report import write
+    write(arguments.run_name, signoff=arguments.signoff)
+
+
 def _bench(arguments):
     from .bench import run_bench
 
@@ -133,6 +138,15 @@ def parser():
                                               "models/VIEW/drivers.csv.")
     drivers.add_argument("--runs", default="build/runs/drivers", help="folder of the run folders")
     drivers.set_defaults(run=_drivers)
+
+    report = commands.add_parser("report", help="write the plain and extracted results side by side",
+                                 formatter_class=formatter,
+                                 description="Replace the side-by-side table and the histograms in doc/results.md, "
+                                             "from the committed tables and the latest signoff run of each "
+                                             "configuration, and write the histograms to doc/figures.")
+    report.add_argument("--run", dest="run_name", required=True, help="name of the signoff run in doc/results.md's table of runs")
+    report.add_argument("--signoff", default="build/signoff", help="folder of signoff's reports")
+    report.set_defaults(run=_report)
 
     bench = commands.add_parser("bench", help="signoff bench: the model against direct strikes",
                                 formatter_class=formatter,

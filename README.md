@@ -118,6 +118,14 @@ of each cell, at tt, in both views.
 | cout_ff | dQ/dV of the output held at its rail, from the imaginary part of its admittance at 10 MHz |
 | area_um2 | the area of the diffusions that collect a strike's charge: n+ for a node held high, p+ for one held low, on the output and on every node that on devices join to it, from the extracted netlist |
 
+## The two views side by side
+
+`wuqrit report --run NAME` replaces two marked sections of doc/results.md: the plain and extracted Qcrit
+of every driver, polarity and corner next to each other at +0, +5, +20 and +100 fF, and two histograms in
+doc/figures, of the difference between the views over every grid point and of every bench's held-out
+error. It reads the committed tables and the latest reports of both signoff configurations in
+build/signoff, and NAME is the signoff run that the text names.
+
 ## Corners and aging
 
 | Corner | Process | VDD | Temperature | Age | pMOS shift | nMOS shift |

@@ -458,3 +458,97 @@ losses here are two to three times smaller, because the same shifts are a smalle
 overdrive at 1.8 V than at 1 V, and because part of every Qcrit here is the charge of the node's own
 capacitance, which aging leaves unchanged. That share is largest on the weak pull-up stack of nor3_1, so
 it loses least, where the document's NOR, whose node is small, loses most. The study gates nothing.
+
+## Plain and extracted side by side
+
+The table gives Qcrit in fC of each driver's output in the plain view and the extracted view, from the
+tables of run library-1, and the histograms show the difference between the views over every grid point
+and the held-out errors of every bench corner of run signoff-3. `wuqrit report --run signoff-3` wrote
+them from the committed tables and that run's signoff reports.
+
+<!-- begin side-by-side: written by `wuqrit report`, which replaces what stands here -->
+| Driver | Node | Polarity | Corner | +0 fF plain / extracted | +5 fF plain / extracted | +20 fF plain / extracted | +100 fF plain / extracted |
+|---|---|---|---|---|---|---|---|
+| nor3_1 | output | high | tt | 16.14 / 18.70 | 22.97 / 25.28 | 41.16 / 43.25 | 128.14 / 130.05 |
+| nor3_1 | output | high | tt_1y | 15.42 / 17.98 | 22.24 / 24.55 | 40.37 / 42.45 | 127.26 / 129.17 |
+| nor3_1 | output | high | tt_10y | 15.08 / 17.65 | 21.90 / 24.21 | 40.00 / 42.08 | 126.87 / 128.77 |
+| nor3_1 | output | low | tt | 75.05 / 77.10 | 81.16 / 83.30 | 99.29 / 101.34 | 183.39 / 185.14 |
+| nor3_1 | output | low | tt_1y | 73.21 / 75.27 | 79.34 / 81.49 | 97.41 / 99.46 | 181.08 / 182.80 |
+| nor3_1 | output | low | tt_10y | 72.34 / 74.43 | 78.48 / 80.63 | 96.54 / 98.59 | 179.95 / 181.67 |
+| nand4_2 | output | high | tt | 68.43 / 72.48 | 76.21 / 80.23 | 98.46 / 102.16 | 200.36 / 203.52 |
+| nand4_2 | output | high | tt_1y | 64.98 / 69.07 | 72.82 / 76.88 | 95.07 / 98.77 | 196.58 / 199.70 |
+| nand4_2 | output | high | tt_10y | 63.36 / 67.49 | 71.26 / 75.30 | 93.49 / 97.20 | 194.83 / 197.95 |
+| nand4_2 | output | low | tt | 53.75 / 57.27 | 59.53 / 63.06 | 76.35 / 79.68 | 155.14 / 158.02 |
+| nand4_2 | output | low | tt_1y | 52.29 / 55.83 | 58.09 / 61.62 | 74.87 / 78.18 | 153.23 / 156.08 |
+| nand4_2 | output | low | tt_10y | 51.61 / 55.16 | 57.42 / 60.94 | 74.16 / 77.46 | 152.30 / 155.14 |
+| o22ai_1 | output | high | tt | 20.77 / 22.78 | 28.00 / 29.82 | 47.11 / 48.73 | 136.45 / 137.89 |
+| o22ai_1 | output | high | tt_1y | 19.78 / 21.81 | 27.01 / 28.83 | 46.05 / 47.67 | 135.23 / 136.67 |
+| o22ai_1 | output | high | tt_10y | 19.32 / 21.36 | 26.55 / 28.37 | 45.56 / 47.17 | 134.67 / 136.11 |
+| o22ai_1 | output | low | tt | 46.79 / 48.32 | 52.55 / 54.21 | 69.59 / 71.16 | 148.30 / 149.64 |
+| o22ai_1 | output | low | tt_1y | 45.50 / 47.06 | 51.29 / 52.96 | 68.29 / 69.85 | 146.55 / 147.89 |
+| o22ai_1 | output | low | tt_10y | 44.89 / 46.46 | 50.71 / 52.37 | 67.66 / 69.24 | 145.73 / 147.05 |
+| mux2i_2 | output | high | tt | 41.17 / 46.37 | 48.30 / 53.29 | 68.45 / 72.95 | 162.64 / 166.48 |
+| mux2i_2 | output | high | tt_1y | 39.17 / 44.34 | 46.32 / 51.25 | 66.41 / 70.88 | 160.33 / 164.17 |
+| mux2i_2 | output | high | tt_10y | 38.23 / 43.38 | 45.40 / 50.30 | 65.48 / 69.91 | 159.27 / 163.08 |
+| mux2i_2 | output | low | tt | 90.87 / 94.18 | 96.48 / 100.04 | 114.05 / 117.63 | 199.02 / 202.11 |
+| mux2i_2 | output | low | tt_1y | 88.35 / 91.71 | 94.01 / 97.59 | 111.60 / 115.16 | 196.11 / 199.20 |
+| mux2i_2 | output | low | tt_10y | 87.18 / 90.55 | 92.85 / 96.45 | 110.45 / 113.99 | 194.73 / 197.80 |
+| xnor2_1 | output | high | tt | 21.99 / 24.17 | 28.83 / 30.99 | 47.70 / 49.67 | 136.89 / 138.61 |
+| xnor2_1 | output | high | tt_1y | 20.95 / 22.91 | 27.79 / 29.78 | 46.61 / 48.53 | 135.64 / 137.36 |
+| xnor2_1 | output | high | tt_10y | 20.46 / 22.34 | 27.31 / 29.23 | 46.10 / 47.99 | 135.08 / 136.80 |
+| xnor2_1 | output | low | tt | 46.82 / 48.29 | 52.49 / 54.04 | 69.46 / 70.91 | 148.14 / 149.36 |
+| xnor2_1 | output | low | tt_1y | 45.55 / 47.04 | 51.25 / 52.81 | 68.16 / 69.62 | 146.42 / 147.64 |
+| xnor2_1 | output | low | tt_10y | 44.95 / 46.45 | 50.66 / 52.23 | 67.55 / 68.99 | 145.58 / 146.80 |
+| inv_1 | output | high | tt | 34.57 / 36.23 | 42.14 / 43.80 | 63.02 / 64.49 | 157.89 / 159.14 |
+| inv_1 | output | high | tt_1y | 32.79 / 34.49 | 40.42 / 42.08 | 61.25 / 62.71 | 155.83 / 157.08 |
+| inv_1 | output | high | tt_10y | 31.96 / 33.68 | 39.61 / 41.29 | 60.42 / 61.88 | 154.86 / 156.11 |
+| inv_1 | output | low | tt | 74.45 / 75.65 | 80.49 / 81.84 | 98.65 / 99.93 | 182.86 / 183.95 |
+| inv_1 | output | low | tt_1y | 72.59 / 73.82 | 78.68 / 80.01 | 96.77 / 98.07 | 180.55 / 181.61 |
+| inv_1 | output | low | tt_10y | 71.73 / 72.98 | 77.82 / 79.16 | 95.90 / 97.18 | 179.42 / 180.52 |
+| inv_2 | output | high | tt | 66.15 / 67.77 | 73.76 / 75.49 | 96.15 / 97.77 | 198.39 / 199.77 |
+| inv_2 | output | high | tt_1y | 62.62 / 64.30 | 70.35 / 72.12 | 92.76 / 94.38 | 194.61 / 195.98 |
+| inv_2 | output | high | tt_10y | 60.99 / 62.69 | 68.76 / 70.55 | 91.18 / 92.80 | 192.86 / 194.20 |
+| inv_2 | output | low | tt | 145.86 / 147.05 | 151.89 / 153.23 | 170.52 / 171.89 | 261.78 / 262.97 |
+| inv_2 | output | low | tt_1y | 142.30 / 143.48 | 148.33 / 149.67 | 166.95 / 168.33 | 257.78 / 258.97 |
+| inv_2 | output | low | tt_10y | 140.61 / 141.83 | 146.67 / 148.02 | 165.27 / 166.67 | 255.86 / 257.03 |
+| inv_4 | output | high | tt | 129.30 / 132.23 | 136.67 / 139.92 | 159.98 / 163.17 | 270.91 / 273.66 |
+| inv_4 | output | high | tt_1y | 122.32 / 125.35 | 129.86 / 133.17 | 153.30 / 156.52 | 263.91 / 266.59 |
+| inv_4 | output | high | tt_10y | 119.05 / 122.15 | 126.68 / 130.02 | 150.20 / 153.42 | 260.59 / 263.34 |
+| inv_4 | output | low | tt | 288.66 / 290.91 | 294.53 / 297.03 | 313.28 / 315.91 | 410.22 / 412.66 |
+| inv_4 | output | low | tt_1y | 281.66 / 283.91 | 287.53 / 290.09 | 306.28 / 308.91 | 402.84 / 405.28 |
+| inv_4 | output | low | tt_10y | 278.34 / 280.66 | 284.28 / 286.78 | 303.03 / 305.66 | 399.41 / 401.78 |
+| inv_8 | output | high | tt | 255.67 / 261.28 | 262.66 / 268.84 | 285.91 / 292.34 | 405.03 / 410.84 |
+| inv_8 | output | high | tt_1y | 241.77 / 247.55 | 248.92 / 255.27 | 272.53 / 279.03 | 391.66 / 397.41 |
+| inv_8 | output | high | tt_10y | 235.27 / 241.17 | 242.55 / 248.95 | 266.28 / 272.78 | 385.34 / 391.09 |
+| inv_8 | output | low | tt | 574.19 / 578.69 | 579.94 / 584.81 | 598.56 / 603.56 | 698.44 / 703.44 |
+| inv_8 | output | low | tt_1y | 560.31 / 564.81 | 566.06 / 570.94 | 584.69 / 589.81 | 684.31 / 689.31 |
+| inv_8 | output | low | tt_10y | 553.81 / 558.31 | 559.56 / 564.44 | 578.19 / 583.31 | 677.69 / 682.69 |
+| nand2_1 | output | high | tt | 34.96 / 36.79 | 42.54 / 44.34 | 63.38 / 64.98 | 158.20 / 159.55 |
+| nand2_1 | output | high | tt_1y | 33.18 / 35.05 | 40.82 / 42.63 | 61.61 / 63.20 | 156.14 / 157.48 |
+| nand2_1 | output | high | tt_10y | 32.36 / 34.25 | 40.01 / 41.83 | 60.77 / 62.37 | 155.17 / 156.55 |
+| nand2_1 | output | low | tt | 46.43 / 47.72 | 52.14 / 53.57 | 69.20 / 70.54 | 147.95 / 149.08 |
+| nand2_1 | output | low | tt_1y | 45.14 / 46.46 | 50.89 / 52.32 | 67.90 / 69.24 | 146.20 / 147.36 |
+| nand2_1 | output | low | tt_10y | 44.54 / 45.86 | 50.30 / 51.74 | 67.27 / 68.62 | 145.39 / 146.52 |
+| nor2_1 | output | high | tt | 20.36 / 22.19 | 27.62 / 29.28 | 46.78 / 48.25 | 136.14 / 137.45 |
+| nor2_1 | output | high | tt_1y | 19.37 / 21.22 | 26.64 / 28.29 | 45.72 / 47.18 | 134.92 / 136.23 |
+| nor2_1 | output | high | tt_10y | 18.91 / 20.77 | 26.18 / 27.83 | 45.23 / 46.69 | 134.36 / 135.67 |
+| nor2_1 | output | low | tt | 74.74 / 76.07 | 80.82 / 82.26 | 98.96 / 100.35 | 183.14 / 184.30 |
+| nor2_1 | output | low | tt_1y | 72.90 / 74.24 | 79.01 / 80.45 | 97.10 / 98.48 | 180.83 / 181.95 |
+| nor2_1 | output | low | tt_10y | 72.02 / 73.38 | 78.15 / 79.59 | 96.21 / 97.59 | 179.70 / 180.86 |
+| buf_4 | output | high | tt | 131.27 / 134.33 | 138.55 / 141.80 | 161.52 / 164.64 | 271.97 / 274.59 |
+| buf_4 | output | high | tt_1y | 124.27 / 127.41 | 131.70 / 134.98 | 154.80 / 157.95 | 264.91 / 267.53 |
+| buf_4 | output | high | tt_10y | 121.01 / 124.20 | 128.52 / 131.83 | 151.67 / 154.83 | 261.66 / 264.22 |
+| buf_4 | output | low | tt | 300.78 / 304.66 | 306.03 / 310.09 | 323.53 / 327.47 | 417.59 / 421.09 |
+| buf_4 | output | low | tt_1y | 294.09 / 297.97 | 299.34 / 303.41 | 316.78 / 320.72 | 410.41 / 413.91 |
+| buf_4 | output | low | tt_10y | 290.97 / 294.84 | 296.22 / 300.28 | 313.59 / 317.59 | 407.03 / 410.53 |
+<!-- end side-by-side -->
+
+<!-- begin histograms: written by `wuqrit report`, which replaces what stands here -->
+Over the 504 grid points into inv_1 A, the extracted Qcrit lies +0.5% to +17.0% from the plain one (median +2.4%).
+
+![Difference of the extracted Qcrit from the plain one](figures/plain_extracted_difference.png)
+
+The held-out errors of the benches come from signoff's spec/values.csv of run signoff-3 (verdicts: extracted PASS, plain PASS).
+
+![Held-out errors of the benches of both views](figures/bench_errors.png)
+<!-- end histograms -->
