@@ -136,7 +136,7 @@ def parser():
                                               "current of each holding state at half supply, its strength against "
                                               "inv_1 and its critical area from the extracted netlist, into "
                                               "models/VIEW/drivers.csv.")
-    drivers.add_argument("--runs", default="build/runs/drivers", help="folder of the run folders")
+    drivers.add_argument("--runs", default=str(RUNS), help="folder under which each invocation makes its run folder")
     drivers.set_defaults(run=_drivers)
 
     report = commands.add_parser("report", help="write the plain and extracted results side by side",

@@ -13,6 +13,7 @@ from .kit import CELLS, SUPPLIES, VIEWS, cell_name
 from .levels import LEVEL, POLARITIES, RAIL_MARGIN, check_polarity, read_level
 from .pool import run_all
 from .strike import state_text
+from .tables import RUNS, run_folder
 from .testbench import Testbench
 
 # Strength is the cell's restoring current at half supply over that of one um of the same network in inv_1
@@ -174,18 +175,19 @@ def weakest(strengths):
 
 
 def _measure(job):
-    view, name, folder = job
-    conditions = spice.corner_conditions(corner(CORNER))
-    record = cells.load(name, view)
-    return operating_points(record, conditions, Path(folder) / record.short)
+    record, folder = job
+    return operating_points(record, spice.corner_conditions(corner(CORNER)), folder)
 
 
-def build(folder="models", runs=Path("build/runs/drivers")):
-    """Strength and critical area of every holding state of every cell, both views, one file per view."""
+def build(folder="models", runs=RUNS):
+    """Strength, Cout and critical area of every holding state of every cell, both views, one file per view."""
+    # Read every netlist before the pool starts, so that no two workers extract one cell
     names = list(dict.fromkeys([*CELLS, cell_name(REFERENCE)]))
-    work = [(view, name, str(runs / view)) for view in VIEWS for name in names]
-    progress(f"drivers: {len(work)} cells at {CORNER}")
-    points = dict(zip([(view, name) for view, name, _ in work], run_all(_measure, work)))
+    records = {(view, name): cells.load(name, view) for view in VIEWS for name in names}
+    invocation = run_folder(runs)
+    progress(f"drivers: {len(records)} cells at {CORNER}, run folders in {invocation}")
+    work = [(record, invocation / view / record.short) for (view, _), record in records.items()]
+    points = dict(zip(records, run_all(_measure, work)))
 
     # Critical areas come from the extracted netlist, the only one with diffusion areas
     rows = []
