@@ -144,7 +144,8 @@ def parser():
                                  description="Replace the side-by-side table and the histograms in doc/results.md, "
                                              "from the committed tables and the latest signoff run of each "
                                              "configuration, and write the histograms to doc/figures.")
-    report.add_argument("--run", dest="run_name", required=True, help="name of the signoff run in doc/results.md's table of runs")
+    report.add_argument("--run", dest="run_name", required=True,
+                        help="name of the signoff run in doc/results.md's table of runs")
     report.add_argument("--signoff", default="build/signoff", help="folder of signoff's reports")
     report.set_defaults(run=_report)
 
