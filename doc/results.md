@@ -25,7 +25,7 @@ of the second release. Every figure names the run that made it.
 | floor-1 | `taskset -c 7 python3 scripts/table_floor.py nor3_1 extracted tt`, then the same for nand4_2 | 2026-12-20 04:44 to 04:49 UTC, commit 00bdad7 | one core, shared with signoff-3 |
 | library-2 | `make library` on a clean clone, then `git diff --exit-code models/` | 2026-12-20 05:05 to 05:35 UTC, commit 37a436c | 8 cores |
 | library-3 | `taskset -c 0,1 make library` on a clean clone, then `git diff --exit-code models/` | 2026-12-20 05:35 to @L3_END@ UTC, commit f48871a | two cores |
-| ci-3 | `taskset -c 2,3 bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-20 05:35 to @C3_END@ UTC, commit f48871a | two cores, at the same time as library-3 |
+| ci-3 | `taskset -c 2,3 bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-20 05:35 to 06:23 UTC, commit f48871a | two cores, at the same time as library-3 |
 | drivers-1 | `python3 -m wuqrit drivers` | 2026-12-20 05:59 UTC, commit 716b41c | four cores (taskset -c 4-7), beside library-3 and ci-3 |
 
 The benches and faults of ci-1 gave the same figures as signoff-1, to every printed digit.
@@ -349,13 +349,18 @@ The parts of .ci/run, on 8 cores (run signoff-3) and on two cores (run ci-3):
 
 | Part | 8 cores (signoff-3) | two cores (ci-3) |
 |---|---|---|
-| virtual environment and package install | 55 s | @C3_INSTALL@ |
-| unit tests (135 tests) | 178 s | @C3_UNIT@ |
-| nor3_1 tables at tt and tt_10y rebuilt | 79 s | @C3_REBUILT@ |
-| signoff, extracted: 12 benches at 3 corners | 398 s | @C3_SPEC@ |
-| signoff, extracted: faults (3) | 153 s | @C3_FAULTS@ |
-| signoff, plain: 12 benches at 3 corners | 308 s | @C3_PLAIN@ |
-| .ci/run in all | 1175 s | @C3_TOTAL@ |
+| virtual environment and package install | 55 s | 46 s |
+| unit tests (135 tests) | 178 s | 123 s (136 tests) |
+| nor3_1 tables at tt and tt_10y rebuilt | 79 s | 74 s |
+| signoff, extracted: 12 benches at 3 corners | 398 s | 1229 s |
+| signoff, extracted: faults (3) | 153 s | 317 s |
+| signoff, plain: 12 benches at 3 corners | 308 s | 1044 s |
+| .ci/run in all | 1175 s | 2841 s (47 minutes) |
+
+Both runs ended with SIGNOFF PASS in both configurations. On two cores .ci/run stays under the limit of
+60 minutes, but the benches take 38 of its 47 minutes, and each bench screens every holding state at each
+corner and again with the aging set to zero at the aged ones, so every cell or corner that the library
+gains adds to them directly. The extra model loads measured in run floor-1 are the next saving.
 
 ## Strength, output capacitance and critical area
 
