@@ -127,7 +127,8 @@ are those of the review's probes on plain netlists, unless a run of doc/results.
      - medium
      - The CI budget lines added up to more than their total.
      - Each part of CI is measured on the machine and on two cores whenever it grows.
-     - The measured CI lines in doc/results.md.
+     - The measured CI lines in doc/results.md: 1175 s on 8 cores (run signoff-3) and 2841 s on two
+       cores (run ci-3) with the benches of all twelve drivers in both views.
 
 Second review
 -------------
