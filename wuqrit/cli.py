@@ -130,12 +130,12 @@ def parser():
                                               "are merged into models/VIEW/qcrit_tables.csv.")
     library.set_defaults(run=_library)
 
-    drivers = commands.add_parser("drivers", help="measure the strength and critical area of every driver state",
+    drivers = commands.add_parser("drivers", help="measure the strength, Cout and critical area of every driver state",
                                   formatter_class=formatter,
                                   description="For every cell of the library in both views at tt: the restoring "
                                               "current of each holding state at half supply, its strength against "
-                                              "inv_1 and its critical area from the extracted netlist, into "
-                                              "models/VIEW/drivers.csv.")
+                                              "inv_1, the output's capacitance at its rail and its critical area "
+                                              "from the extracted netlist, into models/VIEW/drivers.csv.")
     drivers.add_argument("--runs", default=str(RUNS), help="folder under which each invocation makes its run folder")
     drivers.set_defaults(run=_drivers)
 
