@@ -1,9 +1,10 @@
 # Results
 
-This page gives the measured figures of the first release: the Qcrit tables of nor3_1 and inv_8 in the
-extracted view, the signoff benches that hold them against direct strikes, the faults, and the time of
-each part. It also gives the runs that show the table writes, the cell record and the incremental make
-of the second release. Every figure names the run that made it.
+This page gives the measured figures of the library: the Qcrit tables of the twelve drivers in both
+views, the signoff benches that hold them against direct strikes, the faults, each driver's strength,
+output capacitance and critical area, the two views side by side, and the time of each part. The first
+sections keep the figures of the first release (nor3_1 and inv_8, extracted view) and the runs that show
+the table writes, the cell record and the incremental make. Every figure names the run that made it.
 
 ## Runs
 
