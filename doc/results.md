@@ -25,7 +25,7 @@ the table writes, the cell record and the incremental make. Every figure names t
 | signoff-3 | `bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-20 04:44 to 05:03 UTC, commit 00bdad7 | 8 cores, two of them shared with another run until 05:02 |
 | floor-1 | `taskset -c 7 python3 scripts/table_floor.py nor3_1 extracted tt`, then the same for nand4_2 | 2026-12-20 04:44 to 04:49 UTC, commit 00bdad7 | one core, shared with signoff-3 |
 | library-2 | `make library` on a clean clone, then `git diff --exit-code models/` | 2026-12-20 05:05 to 05:35 UTC, commit 37a436c | 8 cores |
-| library-3 | `taskset -c 0,1 make library` on a clean clone, then `git diff --exit-code models/` | 2026-12-20 05:35 to @L3_END@ UTC, commit f48871a | two cores |
+| library-3 | `taskset -c 0,1 make library` on a clean clone, then `git diff --exit-code models/` | 2026-12-20 05:35 to 07:25 UTC, commit f48871a | two cores (taskset -c 0,1), beside ci-3 for its first 47 minutes |
 | ci-3 | `taskset -c 2,3 bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-20 05:35 to 06:23 UTC, commit f48871a | two cores, at the same time as library-3 |
 | drivers-1 | `python3 -m wuqrit drivers` | 2026-12-20 05:59 UTC, commit 716b41c | four cores (taskset -c 4-7), beside library-3 and ci-3 |
 
@@ -344,7 +344,9 @@ pool idled while its last tables ran. In library-2 the last tables were those of
 the pool's first order (by input count) had put last; the pool now orders tables by their searches times
 their devices.
 
-On two cores (run library-3) the library took @L3_TIME@.
+On two cores (run library-3) the library took 6568 s: 48 s for the virtual environment, 4 s for the
+extraction and 6516 s (108.6 minutes) for the tables, 3.9 times its time on 8 cores. It too wrote both
+tables back byte for byte.
 
 The parts of .ci/run, on 8 cores (run signoff-3) and on two cores (run ci-3):
 
