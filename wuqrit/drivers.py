@@ -1,8 +1,5 @@
 # Driver strength, output capacitance and critical area of each holding state
 
-import csv
-import os
-import tempfile
 from dataclasses import dataclass
 from itertools import product
 from pathlib import Path
@@ -10,10 +7,10 @@ from pathlib import Path
 from . import WuqritError, cells, progress, spice
 from .corners import corner
 from .kit import CELLS, SUPPLIES, VIEWS, cell_name
-from .levels import LEVEL, POLARITIES, RAIL_MARGIN, check_polarity, read_level
+from .levels import LEVEL, POLARITIES, check_polarity, logic_level
 from .pool import run_all
 from .strike import state_text
-from .tables import RUNS, run_folder
+from .tables import RUNS, replace_file, run_folder
 from .testbench import Testbench
 
 # Strength is the cell's restoring current at half supply over that of one um of the same network in inv_1
@@ -91,22 +88,15 @@ def operating_points(cell, conditions, folder):
             raise WuqritError(f"{cell.name}: no {', '.join(missing)} printed at {state_text(state)}")
         gates = dict(state)
         for number, node in enumerate(internal):
-            gates[node] = _level(values[f"gate{index}_{number}"], conditions.vdd, f"{cell.name} gate {node}", state)
-        level = _level(values[f"level{index}"], conditions.vdd, f"{cell.name} output", state)
+            gates[node] = logic_level(values[f"gate{index}_{number}"], conditions.vdd,
+                                      f"{cell.name}: gate {node} at {state_text(state)}")
+        level = logic_level(values[f"level{index}"], conditions.vdd, f"{cell.name}: output at {state_text(state)}")
         capacitance = values[f"capacitance{index}_{level}"]
         if capacitance <= 0:
             raise WuqritError(f"{cell.name}: output capacitance {capacitance:.4g} F at {state_text(state)} "
                               f"is not positive")
         points.append(Point(state, level, values[f"current{index}"], gates, capacitance))
     return points
-
-
-def _level(voltage, vdd, what, state):
-    level = read_level(voltage, vdd)
-    if level is None:
-        raise WuqritError(f"{what} at {voltage:.4g} V with {state_text(state)} is not within "
-                          f"{RAIL_MARGIN:.0%} of a rail (vdd {vdd:g} V)")
-    return level
 
 
 def restoring_current(point, polarity):
@@ -212,24 +202,6 @@ def build(folder="models", runs=RUNS):
                     })
     for view in VIEWS:
         path = Path(folder) / view / "drivers.csv"
-        _write(path, [row for row in rows if row["view"] == view])
+        replace_file(path, [row for row in rows if row["view"] == view], TITLE, FIELDS)
         progress(f"drivers: {path}")
     return rows
-
-
-def _write(path, rows):
-    # Write a temporary file beside the table and rename it, so that a reader never sees half of it
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle = tempfile.NamedTemporaryFile("w", dir=path.parent, prefix=path.name + ".", suffix=".tmp",
-                                         newline="", delete=False)
-    try:
-        with handle:
-            handle.write(TITLE + "\n")
-            writer = csv.DictWriter(handle, FIELDS, lineterminator="\n")
-            writer.writeheader()
-            writer.writerows(rows)
-        os.chmod(handle.name, 0o644)
-        os.replace(handle.name, path)
-    except BaseException:
-        os.unlink(handle.name)
-        raise

@@ -27,3 +27,11 @@ def read_level(voltage, vdd):
 def clear_of_rails(voltage, vdd):
     """Whether a threshold lies at least the rail margin away from both rails."""
     return RAIL_MARGIN * vdd <= voltage <= (1 - RAIL_MARGIN) * vdd
+
+
+def logic_level(voltage, vdd, where):
+    """The logic level of a voltage, refused with its place when it lies between the margins."""
+    level = read_level(voltage, vdd)
+    if level is None:
+        raise WuqritError(f"{where} is {voltage:.4g} V, not within {RAIL_MARGIN:.0%} of a rail (vdd {vdd:g} V)")
+    return level

@@ -3,7 +3,7 @@
 from itertools import product
 
 from . import WuqritError, spice
-from .levels import LEVEL, RAIL_MARGIN, read_level
+from .levels import LEVEL, logic_level
 from .testbench import Testbench, describe
 
 
@@ -33,10 +33,7 @@ def truth_table(cell, conditions, folder):
         where = describe(zip(cell.inputs, vector))
         if output is None:
             raise WuqritError(f"{cell.name}: no output printed for {where}")
-        level = read_level(output, conditions.vdd)
-        if level is None:
-            raise WuqritError(f"{cell.name}: output {output:.4g} V at {where} is not within "
-                              f"{RAIL_MARGIN:.0%} of a rail (vdd {conditions.vdd:g} V)")
+        level = logic_level(output, conditions.vdd, f"{cell.name}: output at {where}")
         table[vector] = level
     return table
 

@@ -284,11 +284,27 @@ def _check_grids(rows, path):
                 f"load grid of that corner again")
 
 
-def write(handle, rows):
-    handle.write(TITLE + "\n")
-    writer = csv.DictWriter(handle, FIELDS, lineterminator="\n")
+def write(handle, rows, title=TITLE, fields=FIELDS):
+    handle.write(title + "\n")
+    writer = csv.DictWriter(handle, fields, lineterminator="\n")
     writer.writeheader()
     writer.writerows(rows)
+
+
+def replace_file(path, rows, title=TITLE, fields=FIELDS):
+    """Write a table to a temporary file beside it and rename it over the table, so no reader sees half."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle = tempfile.NamedTemporaryFile("w", dir=path.parent, prefix=path.name + ".", suffix=".tmp",
+                                         newline="", delete=False)
+    try:
+        with handle:
+            write(handle, rows, title, fields)
+        os.chmod(handle.name, 0o644)
+        os.replace(handle.name, path)
+    except BaseException:
+        os.unlink(handle.name)
+        raise
 
 
 def merge(path, rows):
@@ -308,16 +324,7 @@ def merge(path, rows):
         merged = [row for row in kept if tuple(row[name] for name in KEY) not in replaced] + list(rows)
         merged.sort(key=_order)
         _check_grids(merged, path)
-        handle = tempfile.NamedTemporaryFile("w", dir=path.parent, prefix=path.name + ".", suffix=".tmp",
-                                             newline="", delete=False)
-        try:
-            with handle:
-                write(handle, merged)
-            os.chmod(handle.name, 0o644)
-            os.replace(handle.name, path)
-        except BaseException:
-            os.unlink(handle.name)
-            raise
+        replace_file(path, merged)
 
 
 def print_rows(rows):

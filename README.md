@@ -41,7 +41,7 @@ You then have two commands:
 inv_1, inv_4, nor3_1 and nand4_2 into nor3_1 A and nand4_2 A, at three corners) into one pool, the largest
 first. On a fresh clone with 8 cores it takes about 29 minutes (run library-2 in doc/results.md): 53 s for
 the virtual environment, 5 s for the extraction and 28 minutes for the tables. `make drivers` then takes
-about a minute. Each step depends on its
+about a minute (66 s on four cores in run drivers-1). Each step depends on its
 inputs (the Tcl, the decks, the package's sources and the kit's GDS, SPICE and model files), so a second
 `make` with nothing changed starts no ngspice run and prints `Nothing to be done for 'all'`. A change to a
 deck or a source file runs the tables again, and a change to the Tcl, wuqrit/extract.py, wuqrit/kit.py or
