@@ -287,3 +287,54 @@ Found while measuring strength and output capacitance
      - Every comparison of charges and capacitances in SI units gives abs=0. The strike hand tests still
        pass with it.
      - tests/test_strike.py and tests/test_drivers.py.
+
+Found while striking internal nodes
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - W1
+     - On the output's grid of seven loads, an internal node's Qcrit climbs too steeply above 20 fF for
+       linear interpolation: mux2i_2 int_S held high gives 55.4, 90.6 and 407.7 fC at 20, 50 and 100 fF
+       (run internal-1). A probe of direct searches at the bench's held-out loads (run probe-1) measured
+       64.5 fC at 35 fF and 183.8 fC at 75 fF, where the table gave 73.0 and 249.1 fC (13% and 35% over).
+     - An internal node has its own grid, 10 fF apart from 20 to 100 fF (tables.INTERNAL_LOADS_FF), and
+       its bench adds a held-out load of 95 fF in the grid's last interval. The spacing was set from the
+       curvature of the seven-point grid, not from the probe's points, but the probe is what showed the
+       need, so the held-out loads of 35 and 75 fF informed the decision to refine.
+     - The qcrit_internal and qcrit_plain_internal benches; tests/test_bench.py (held-out loads between
+       each grid's points and in its last interval).
+   * - W2
+     - Forcing an internal node to the other rail can leave the output driven by neither network:
+       mux2i_2 at A0 = A1 = 1, S = 0 with !S forced low leaves Y at 1.33 V. A strike there never takes
+       the output across, and its search would run to the doubling limit.
+     - A state is screened on an internal node only where the node's flip, forced by a source, takes the
+       output to the other rail (logic.node_table and sensitised_states); an output left between the
+       margins does not count as flipped.
+     - tests/test_internal.py (test_mux2i_2_states_that_reach_the_output, test_sensitised_states_by_hand).
+   * - W3
+     - A search on an internal node given the wrong level of the output found a Qcrit near zero and no
+       error: the output already lay beyond the threshold before the strike, so the first charge
+       "crossed".
+     - The strike deck measures the struck node (start and push) apart from the output (start and
+       crossing), and refuses an output that does not start within the rail margin of its own level.
+     - tests/test_internal.py (test_output_at_the_other_rail_is_refused and the four hand strikes on an
+       internal node behind an inverting and a following stage).
+   * - W4
+     - On an internal node, aging weakens the node's restoring network, which lowers its Qcrit, and slows
+       the output stage, which raises it the more the larger the load, so the shift from t = 0 crosses zero
+       at some load. The specification's aging_shift_error_pct divides by that shift, and run signoff-4
+       failed on it alone (74.88% extracted, 66.61% plain at tt_10y) where the direct shift was 0.016 to
+       0.484 fC and every error_pct stood at 2.24% or less (run breakdown-1).
+     - None in the method yet. The eight models (node, polarity, aged corner) over the bound are left out
+       of the committed tables and listed with their measured errors in models/left_out.csv and
+       signoff/pending; the benches judge every other point, and run signoff-5 passed both
+       configurations.
+     - tests/test_left_out.py (the list, the rows that ship, the polarities that a bench judges, the
+       report's "left out" and the pending rows).

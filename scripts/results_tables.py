@@ -5,9 +5,9 @@ import statistics
 import sys
 from collections import defaultdict
 
-from wuqrit import tables
+from wuqrit import left_out, tables
 from wuqrit.corners import CORNERS
-from wuqrit.kit import CELLS, short_name
+from wuqrit.kit import CELLS, OUTPUTS, short_name
 
 USAGE = """usage: python3 scripts/results_tables.py qcrit VIEW
        python3 scripts/results_tables.py transients VIEW
@@ -18,26 +18,39 @@ SHOWN_LOADS_FF = (0, 5, 20, 100)
 
 
 def _grid(view, fanout="sky130_fd_sc_hd__inv_1"):
-    """Grid rows of a view into inv_1 pin A, keyed by (driver, polarity, corner), then by load."""
+    """Grid rows of a view into inv_1 pin A, keyed by (driver, node, polarity, corner), then by load."""
     grid = defaultdict(dict)
     for row in tables.read(f"models/{view}/qcrit_tables.csv"):
         if row["kind"] == "grid" and row["fanout"] == fanout and row["pin"] == "A":
-            grid[(row["driver"], row["polarity"], row["corner"])][float(row["load_ff"])] = row
+            grid[(row["driver"], row["node"], row["polarity"], row["corner"])][float(row["load_ff"])] = row
     return grid
 
 
+def _nodes(grid, cell):
+    """Struck nodes of a driver, its output (port Y or X) first, each with the name that the tables show."""
+    labels = sorted({key[1] for key in grid if key[0] == cell}, key=lambda node: (node not in OUTPUTS, node))
+    return [(node, "output" if node in OUTPUTS else node) for node in labels]
+
+
+def _value(grid, left, view, key, load):
+    """A grid point's Qcrit as text, or "left out" for a model of models/left_out.csv."""
+    if (view, *key) in left:
+        return "left out"
+    return f"{float(grid[key][load]['qcrit_fc']):.2f}"
+
+
 def qcrit(view):
-    grid = _grid(view)
+    grid, left = _grid(view), left_out.read()
     loads = " | ".join(f"+{load} fF" for load in SHOWN_LOADS_FF)
-    print(f"| Driver | Polarity | Worst state | {loads} |")
-    print("|---|---|---|" + "---|" * len(SHOWN_LOADS_FF))
+    print(f"| Driver | Node | Polarity | Worst state | {loads} |")
+    print("|---|---|---|---|" + "---|" * len(SHOWN_LOADS_FF))
     for cell in CELLS:
-        for polarity in ("high", "low"):
-            points = [grid[(cell, polarity, name)] for name in CORNERS]
-            values = [" / ".join(f"{float(point[load]['qcrit_fc']):.2f}" for point in points)
-                      for load in SHOWN_LOADS_FF]
-            state = points[0][0]["state"]
-            print(f"| {short_name(cell)} | {polarity} | {state} | {' | '.join(values)} |")
+        for node, shown in _nodes(grid, cell):
+            for polarity in ("high", "low"):
+                keys = [(cell, node, polarity, name) for name in CORNERS]
+                values = [" / ".join(_value(grid, left, view, key, load) for key in keys) for load in SHOWN_LOADS_FF]
+                state = grid[keys[0]][0]["state"]
+                print(f"| {short_name(cell)} | {shown} | {polarity} | {state} | {' | '.join(values)} |")
 
 
 def transients(view):
@@ -55,34 +68,47 @@ def transients(view):
 
 def drivers():
     """Strength, Cout and critical area of each driver's worst extracted state (least Qcrit at tt and +0 fF)."""
-    worst = {(driver, polarity): rows[0.0]["state"]
-             for (driver, polarity, name), rows in _grid("extracted").items() if name == "tt"}
+    grid = _grid("extracted")
+    worst = {(driver, node, polarity): rows[0.0]["state"]
+             for (driver, node, polarity, name), rows in grid.items() if name == "tt"}
     found = {}
     for view in ("extracted", "plain"):
         with open(f"models/{view}/drivers.csv") as handle:
             for row in csv.DictReader(line for line in handle if not line.startswith("#")):
-                found[(view, row["driver"], row["polarity"], row["state"])] = row
-    print("| Driver | Polarity | Worst state | S (um) | Cout extracted (fF) | Cout plain (fF) | Area (um^2) |")
-    print("|---|---|---|---|---|---|---|")
+                found[(view, row["driver"], row["node"], row["polarity"], row["state"])] = row
+    print("| Driver | Node | Polarity | Worst state | S (um) | Cout extracted (fF) | Cout plain (fF) | Area (um^2) |")
+    print("|---|---|---|---|---|---|---|---|")
     for cell in CELLS:
-        for polarity in ("high", "low"):
-            state = worst[(cell, polarity)]
-            extracted, plain = (found[(view, cell, polarity, state)] for view in ("extracted", "plain"))
-            print(f"| {short_name(cell)} | {polarity} | {state} | {extracted['strength_um']} | "
-                  f"{extracted['cout_ff']} | {plain['cout_ff']} | {extracted['area_um2']} |")
+        for node, shown in _nodes(grid, cell):
+            for polarity in ("high", "low"):
+                state = worst[(cell, node, polarity)]
+                extracted, plain = (found[(view, cell, node, polarity, state)] for view in ("extracted", "plain"))
+                print(f"| {short_name(cell)} | {shown} | {polarity} | {state} | {extracted['strength_um']} | "
+                      f"{extracted['cout_ff']} | {plain['cout_ff']} | {extracted['area_um2']} |")
 
 
 def aging(view):
     """Relative Qcrit loss of each driver from tt to tt_10y, at +0 fF."""
-    grid = _grid(view)
-    print("| Driver | Held high (pull-up, NBTI) | Held low (pull-down, PBTI) |")
-    print("|---|---|---|")
+    grid, left = _grid(view), left_out.read()
+    print("| Driver | Node | Held high (pull-up, NBTI) | Held low (pull-down, PBTI) |")
+    print("|---|---|---|---|")
     for cell in CELLS:
-        losses = []
-        for polarity in ("high", "low"):
-            fresh, aged = (float(grid[(cell, polarity, name)][0.0]["qcrit_fc"]) for name in ("tt", "tt_10y"))
-            losses.append(f"{100 * (aged - fresh) / fresh:+.1f}%")
-        print(f"| {short_name(cell)} | {losses[0]} | {losses[1]} |")
+        for node, shown in _nodes(grid, cell):
+            losses = []
+            for polarity in ("high", "low"):
+                if any((view, cell, node, polarity, name) in left for name in ("tt", "tt_10y")):
+                    losses.append("left out")
+                    continue
+                fresh, aged = (float(grid[(cell, node, polarity, name)][0.0]["qcrit_fc"]) for name in ("tt", "tt_10y"))
+                losses.append(f"{100 * (aged - fresh) / fresh:+.1f}%")
+            print(f"| {short_name(cell)} | {shown} | {losses[0]} | {losses[1]} |")
+
+
+def _bench_order(name):
+    # Each view's per-driver benches in the library's order, then its other benches by name
+    shorts = [short_name(cell) for cell in CELLS]
+    short = name.removeprefix("qcrit_").removeprefix("plain_")
+    return ("plain" in name, shorts.index(short) if short in shorts else len(shorts), name)
 
 
 def benches(paths):
@@ -91,8 +117,7 @@ def benches(paths):
         with open(path) as handle:
             for row in csv.DictReader(handle):
                 values[row["row"]][row["where"]] = float(row["value"])
-    names = sorted({row.rsplit("_", 1)[0] for row in values}, key=lambda name: (
-        "plain" in name, CELLS.index("sky130_fd_sc_hd__" + name.removeprefix("qcrit_").removeprefix("plain_"))))
+    names = sorted({row.rsplit("_", 1)[0] for row in values}, key=_bench_order)
     header = " | ".join(f"error_pct {name}" for name in CORNERS)
     aged = [name for name in CORNERS if CORNERS[name].years > 0]
     print(f"| Bench | {header} | " + " | ".join(f"aging_shift_error_pct {name}" for name in aged) + " |")

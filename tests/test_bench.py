@@ -4,15 +4,19 @@ from pathlib import Path
 
 import pytest
 
-from wuqrit import WuqritError, bench
-from wuqrit.tables import LOADS_FF
+from wuqrit import WuqritError, bench, cells, tables
+from wuqrit.tables import INTERNAL_LOADS_FF, LOADS_FF
 
 
-def test_held_out_loads_lie_between_grid_points():
-    for load in bench.HELD_OUT_LOADS_FF:
-        assert load not in LOADS_FF
-        assert LOADS_FF[0] < load < LOADS_FF[-1]
-    assert any(load > LOADS_FF[-2] for load in bench.HELD_OUT_LOADS_FF), "no held-out load in the last interval"
+@pytest.mark.parametrize("node, grid, held_out", [
+    ("X", LOADS_FF, bench.HELD_OUT_LOADS_FF), ("int_A", INTERNAL_LOADS_FF, bench.INTERNAL_HELD_OUT_LOADS_FF)])
+def test_held_out_loads_lie_between_grid_points(node, grid, held_out):
+    buffer = cells.load("buf_4", "plain")
+    assert bench.held_out_loads(buffer, node) == held_out and tables.grid_loads(buffer, node) == grid
+    for load in held_out:
+        assert load not in grid
+        assert grid[0] < load < grid[-1]
+    assert any(load > grid[-2] for load in held_out), "no held-out load in the last interval"
 
 
 def test_fresh_header_zeroes_both_aging_parameters():
@@ -30,6 +34,8 @@ def test_floor_just_below_six_fc_is_refused():
     bench.check_floor({("high", 1): 6.0, ("low", 1): 80.0}, "case")
     with pytest.raises(WuqritError, match="5.999 fC at high 1 fF"):
         bench.check_floor({("high", 1): 5.999, ("low", 1): 80.0}, "case")
+    with pytest.raises(WuqritError, match="5.999 fC at buf_4 int_A low 75 fF"):
+        bench.check_floor({("buf_4", "int_A", "high", 75): 50.0, ("buf_4", "int_A", "low", 75): 5.999}, "case")
 
 
 def test_error_figures_by_hand():
@@ -67,17 +73,20 @@ def test_aging_figure_by_hand():
         bench.aging_figure(model, model_fresh, direct_fresh, direct_fresh)
 
 
-def test_model_table_needs_both_polarities():
-    high = [{"kind": "grid", "view": "extracted", "driver": "d", "fanout": "f", "pin": "A", "corner": "tt",
-             "polarity": "high", "load_ff": str(load), "qcrit_fc": str(10 + load)} for load in (10, 0, 5)]
+def test_model_table_needs_both_polarities_of_its_node():
+    high = [{"kind": "grid", "view": "extracted", "driver": "d", "node": "Y", "fanout": "f", "pin": "A",
+             "corner": "tt", "polarity": "high", "load_ff": str(load), "qcrit_fc": str(10 + load)}
+            for load in (10, 0, 5)]
     low = [dict(row, polarity="low", qcrit_fc=str(50 + float(row["load_ff"]))) for row in high]
-    table = bench.model_table(high + low, "extracted", "d", "f", "A", "tt")
+    internal = [dict(row, node="int_A", qcrit_fc=str(90 + float(row["load_ff"]))) for row in high + low]
+    table = bench.model_table(internal + high + low, "extracted", "d", "Y", "f", "A", "tt")
     assert table["high"] == ([0.0, 5.0, 10.0], [10.0, 15.0, 20.0])
     assert table["low"] == ([0.0, 5.0, 10.0], [50.0, 55.0, 60.0])
-    with pytest.raises(WuqritError, match="no low grid"):
-        bench.model_table(high, "extracted", "d", "f", "A", "tt")
+    assert bench.model_table(internal, "extracted", "d", "int_A", "f", "A", "tt")["low"][1] == [90.0, 95.0, 100.0]
+    with pytest.raises(WuqritError, match="no low grid of d node Y"):
+        bench.model_table(high + internal, "extracted", "d", "Y", "f", "A", "tt")
 
 
 def test_bench_outside_signoff_is_refused():
     with pytest.raises(WuqritError, match="SIGNOFF_CORNER"):
-        bench.run_bench("nor3_1", "inv_1", "A", "extracted", "models/extracted/qcrit_tables.csv", environment={})
+        bench.run_bench(["nor3_1"], "inv_1", "A", "extracted", "models/extracted/qcrit_tables.csv", environment={})

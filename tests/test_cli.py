@@ -60,7 +60,7 @@ def test_zero_load_accepted():
 
 
 def test_rows_go_to_standard_output_without_into(monkeypatch, capsys):
-    measured = [dict(zip(tables.FIELDS, ["extracted", "sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__inv_1", "A", "-",
+    measured = [dict(zip(tables.FIELDS, ["extracted", "sky130_fd_sc_hd__inv_8", "Y", "sky130_fd_sc_hd__inv_1", "A", "-",
                                          "tt", "high", "grid", "A=0", str(load), "0.7915", "261.2800", "261.2000",
                                          "261.3600", "26"])) for load in (2, 0)]
 

@@ -3,7 +3,7 @@
 import pytest
 
 from conftest import LIGHT, case_cell
-from wuqrit import WuqritError, cells, drivers, spice
+from wuqrit import WuqritError, cells, drivers, spice, testbench
 from wuqrit.corners import corner
 from wuqrit.drivers import Point
 
@@ -19,6 +19,10 @@ def points(tmp_path_factory):
                        ("xnor2_1", "extracted"), ("mux2i_2", "extracted")):
         record = cells.load(name, view)
         found[name] = (record, {point.state: point for point in drivers.operating_points(record, TT, folder / name)})
+    for name, node in (("buf_4", "int_A"), ("mux2i_2", "int_S")):
+        record = cells.load(name, "extracted")
+        solved = drivers.operating_points(record, TT, folder / f"{name}_{node}", node)
+        found[f"{name} {node}"] = (record, {point.state: point for point in solved})
     return found
 
 
@@ -49,14 +53,27 @@ def test_three_pull_ups_in_series(points):
 
 def test_state_at_the_other_rail_is_refused(points):
     point = points["nor3_1"][1][(("A", 1), ("B", 0), ("C", 0))]
-    with pytest.raises(WuqritError, match="holds the output low, not high"):
+    with pytest.raises(WuqritError, match="holds the struck node low, not high"):
         drivers.restoring_current(point, "high")
     record = points["nor3_1"][0]
-    with pytest.raises(WuqritError, match="does not hold the output high"):
+    with pytest.raises(WuqritError, match="does not hold node Y high"):
         drivers.critical_area(record, point, "high")
     backwards = Point(point.state, 1, -1e-6, point.gates, point.capacitance)
-    with pytest.raises(WuqritError, match="holds the output high but drives -1e-06 A"):
+    with pytest.raises(WuqritError, match="holds the struck node high but drives -1e-06 A"):
         drivers.restoring_current(backwards, "high")
+
+
+def test_internal_node_strength_is_the_width_of_its_stage(points):
+    # buf_4's first stage is one pfet of 1 um and one nfet of 0.65 um, of inv_1's kinds and length
+    record, by_state = points["buf_4 int_A"]
+    net = record.node("int_A")
+    for polarity, state, channel in (("high", (("A", 0),), "p"), ("low", (("A", 1),), "n")):
+        width = sum(device.width for device in record.devices
+                    if device.channel == channel and net in (device.drain, device.source))
+        found = _strength(points, "buf_4 int_A", polarity, state)
+        print(f"buf_4 int_A {polarity}: {found:.4f} um against {width} um of {channel}fet on the node")
+        assert found == pytest.approx(width, rel=0.03)
+        assert by_state[state].level == (1 if polarity == "high" else 0)
 
 
 def test_weakest_in_both_orders():
@@ -87,6 +104,23 @@ def test_critical_area_against_the_netlist(points, name, polarity, state, area):
     assert found == pytest.approx(area, abs=1e-9)
 
 
+# The internal nodes, from the same netlists: every device with a diffusion on the node is the
+# stage that drives it, and its on device reaches a rail at once
+@pytest.mark.parametrize("name, node, polarity, state, area", [
+    # buf_4 a_27_47# held high (A = 0): X9 as 0.169, the one n+ diffusion on it
+    ("buf_4 int_A", "int_A", "high", (("A", 0),), 0.169),
+    # held low (A = 1): X8 as 0.26, the one p+ diffusion on it
+    ("buf_4 int_A", "int_A", "low", (("A", 1),), 0.26),
+    # mux2i_2 a_27_47# held low (S = 1): X16 as 0.26
+    ("mux2i_2 int_S", "int_S", "low", (("A0", 1), ("A1", 0), ("S", 1)), 0.26),
+])
+def test_critical_area_of_an_internal_node(points, name, node, polarity, state, area):
+    record, by_state = points[name]
+    found = drivers.critical_area(record, by_state[state], polarity, node)
+    print(f"{name} {polarity} at {state}: {found:.5f} um^2, sum of the netlist's areas {area:.5f} um^2")
+    assert found == pytest.approx(area, abs=1e-9)
+
+
 def test_output_capacitance_of_a_capacitor_by_hand(tmp_path):
     # 20 fF held through 10 kohm, whose conductance is the admittance's real part
     record = case_cell("capinv", "capcell.spice")
@@ -97,20 +131,27 @@ def test_output_capacitance_of_a_capacitor_by_hand(tmp_path):
     assert sorted(point.level for point in points) == [0, 1]
 
 
-def test_output_capacitance_against_the_charge_of_a_swing(points, tmp_path):
-    """nor3_1 held high: the charge of a 10 mV swing over two ramps, one twice as long as the other.
+@pytest.mark.parametrize("name, node, state", [("nor3_1", "Y", (("A", 0), ("B", 0), ("C", 0))),
+                                               ("buf_4 int_A", "int_A", (("A", 0),))])
+def test_capacitance_against_the_charge_of_a_swing(points, tmp_path, name, node, state):
+    """A node held high: the charge of a 10 mV swing over two ramps, one twice as long as the other.
 
     Each charge is C dV plus the pull-up's current over the ramp, which grows with its length, so twice
     the first less the second leaves C dV.
     """
-    record, by_state = points["nor3_1"]
+    record, by_state = points[name]
+    bench = testbench.Testbench(1.8)
+    for instance, net in (("fast", "f"), ("slow", "s")):
+        if node == record.output:
+            bench.place(instance, record, net, tied=dict.fromkeys(record.inputs, "0"))
+        else:
+            bench.place(instance, record, f"{net}_y", tied=dict.fromkeys(record.inputs, "0"),
+                        exposed=(record.node(node), net))
     deck = "\n".join([
-        "* nor3_1 output charge over a swing",
+        f"* {name} charge over a swing",
         TT.header,
         f".include {record.netlist}",
-        "vsupply vpwr 0 1.8",
-        "xfast 0 0 0 0 0 vpwr vpwr f sky130_fd_sc_hd__nor3_1",
-        "xslow 0 0 0 0 0 vpwr vpwr s sky130_fd_sc_hd__nor3_1",
+        bench.circuit(),
         "vf f 0 pwl(0 1.8 10p 1.8 60p 1.79)",
         "vs s 0 pwl(0 1.8 10p 1.8 110p 1.79)",
         ".control",
@@ -125,8 +166,8 @@ def test_output_capacitance_against_the_charge_of_a_swing(points, tmp_path):
         ".end",
     ])
     swing = dict(spice.printed(spice.run(deck, tmp_path)))["swing"]
-    admittance = by_state[(("A", 0), ("B", 0), ("C", 0))].capacitance
-    print(f"nor3_1 held high: {admittance * 1e15:.4f} fF from the admittance, {swing * 1e15:.4f} fF over a swing")
+    admittance = by_state[state].capacitance
+    print(f"{name} held high: {admittance * 1e15:.4f} fF from the admittance, {swing * 1e15:.4f} fF over a swing")
     assert swing == pytest.approx(admittance, rel=0.10, abs=0)
 
 

@@ -2,13 +2,14 @@
 
 import pytest
 
-from wuqrit import WuqritError, report, tables
+from wuqrit import WuqritError, left_out, report, tables
 
 
-def test_side_by_side_row_against_both_tables():
+@pytest.mark.parametrize("node, shown, polarity", [("Y", "output", "low"), ("int_A_B", "int_A_B", "high")])
+def test_side_by_side_row_against_both_tables(node, shown, polarity):
     found = report.grids()
-    row = next(line for line in report.side_by_side(found).splitlines()
-               if line.startswith("| xnor2_1 | output | low | tt_10y |"))
+    row = next(line for line in report.side_by_side(found, left_out.read()).splitlines()
+               if line.startswith(f"| xnor2_1 | {shown} | {polarity} | tt_10y |"))
     cells = [cell.strip() for cell in row.strip("|").split("|")]
     print(row)
     expected = []
@@ -16,8 +17,9 @@ def test_side_by_side_row_against_both_tables():
         pair = []
         for view in ("plain", "extracted"):
             line, = [line for line in tables.read(f"models/{view}/qcrit_tables.csv")
-                     if line["driver"] == "sky130_fd_sc_hd__xnor2_1" and line["fanout"] == report.FANOUT
-                     and line["kind"] == "grid" and line["polarity"] == "low" and line["corner"] == "tt_10y"
+                     if line["driver"] == "sky130_fd_sc_hd__xnor2_1" and line["node"] == node
+                     and line["fanout"] == report.FANOUT
+                     and line["kind"] == "grid" and line["polarity"] == polarity and line["corner"] == "tt_10y"
                      and line["load_ff"] == load]
             pair.append(f"{float(line['qcrit_fc']):.2f}")
         expected.append(" / ".join(pair))
@@ -25,10 +27,10 @@ def test_side_by_side_row_against_both_tables():
 
 
 def test_differences_by_hand():
-    found = {("plain", "d", "high", "tt", 0.0): 20.0, ("extracted", "d", "high", "tt", 0.0): 21.0,
-             ("plain", "d", "low", "tt", 0.0): 80.0, ("extracted", "d", "low", "tt", 0.0): 78.0}
+    found = {("plain", "d", "Y", "high", "tt", 0.0): 20.0, ("extracted", "d", "Y", "high", "tt", 0.0): 21.0,
+             ("plain", "d", "Y", "low", "tt", 0.0): 80.0, ("extracted", "d", "Y", "low", "tt", 0.0): 78.0}
     assert sorted(report.differences(found)) == [pytest.approx(-2.5), pytest.approx(5.0)]
-    del found[("plain", "d", "low", "tt", 0.0)]
+    del found[("plain", "d", "Y", "low", "tt", 0.0)]
     with pytest.raises(WuqritError, match="lack 1 of the 2"):
         report.differences(found)
 

@@ -18,13 +18,13 @@ def _cells(line):
 
 def test_qcrit_row_against_the_table():
     out = _run("qcrit", "extracted")
-    row = next(_cells(line) for line in out.splitlines() if line.startswith("| nor3_1 | high |"))
+    row = next(_cells(line) for line in out.splitlines() if line.startswith("| nor3_1 | output | high |"))
     print(row)
     grid = {(line["corner"], line["load_ff"]): line for line in tables.read("models/extracted/qcrit_tables.csv")
             if line["driver"] == "sky130_fd_sc_hd__nor3_1" and line["fanout"] == "sky130_fd_sc_hd__inv_1"
             and line["kind"] == "grid" and line["polarity"] == "high"}
-    assert row[2] == grid[("tt", "0")]["state"]
-    for column, load in zip(row[3:], ("0", "5", "20", "100")):
+    assert row[3] == grid[("tt", "0")]["state"]
+    for column, load in zip(row[4:], ("0", "5", "20", "100")):
         expected = " / ".join(f"{float(grid[(corner, load)]['qcrit_fc']):.2f}" for corner in ("tt", "tt_1y", "tt_10y"))
         assert column == expected
 
@@ -33,7 +33,9 @@ def test_bench_rows_from_signoff_values():
     out = _run("benches", "tests/cases/values.csv")
     print(out)
     rows = [_cells(line) for line in out.splitlines()[2:]]
+    # The file lists the internal bench first, and the table puts it after the view's per-driver benches
     assert rows == [["qcrit_nor3_1", "0.380", "0.372", "0.368", "0.938", "0.955"],
+                    ["qcrit_internal", "1.250", "1.500", "1.750", "3.000", "4.000"],
                     ["qcrit_plain_inv_8", "0.169", "0.176", "0.197", "0.455", "0.482"]]
 
 
@@ -57,25 +59,25 @@ def test_missing_or_short_values_fail(tmp_path):
 
 def test_driver_row_against_the_drivers_file():
     out = _run("drivers")
-    row = next(_cells(line) for line in out.splitlines() if line.startswith("| inv_8 | low |"))
+    row = next(_cells(line) for line in out.splitlines() if line.startswith("| inv_8 | output | low |"))
     print(row)
-    assert row[2] == "A=1"
+    assert row[3] == "A=1"
     with open("models/extracted/drivers.csv") as handle:
         extracted = next(line for line in handle if line.startswith("extracted,sky130_fd_sc_hd__inv_8,Y,low,A=1,"))
     with open("models/plain/drivers.csv") as handle:
         plain = next(line for line in handle if line.startswith("plain,sky130_fd_sc_hd__inv_8,Y,low,A=1,"))
     extracted, plain = (dict(zip(drivers.FIELDS, line.strip().split(","))) for line in (extracted, plain))
-    assert row[3:] == [extracted["strength_um"], extracted["cout_ff"], plain["cout_ff"], extracted["area_um2"]]
+    assert row[4:] == [extracted["strength_um"], extracted["cout_ff"], plain["cout_ff"], extracted["area_um2"]]
 
 
 def test_aging_row_against_the_table():
     out = _run("aging", "extracted")
-    row = next(_cells(line) for line in out.splitlines() if line.startswith("| nor3_1 |"))
+    row = next(_cells(line) for line in out.splitlines() if line.startswith("| nor3_1 | output |"))
     grid = {(line["corner"], line["polarity"]): float(line["qcrit_fc"])
             for line in tables.read("models/extracted/qcrit_tables.csv")
             if line["driver"] == "sky130_fd_sc_hd__nor3_1" and line["fanout"] == "sky130_fd_sc_hd__inv_1"
             and line["kind"] == "grid" and line["load_ff"] == "0"}
     print(row, grid)
-    for column, polarity in zip(row[1:], ("high", "low")):
+    for column, polarity in zip(row[2:], ("high", "low")):
         change = 100 * (grid[("tt_10y", polarity)] - grid[("tt", polarity)]) / grid[("tt", polarity)]
         assert column == f"{change:+.1f}%" and change < 0

@@ -134,9 +134,14 @@ def test_library_runs_every_part_in_one_pool(monkeypatch, tmp_path):
     work, = seen
     parts = {(job.driver.view, job.fanout.short, job.pin) for job in work}
     print(f"{len(work)} tables in one pool, first {work[0].driver.short} into {work[0].fanout.short}")
-    assert len(work) == 12 * 3 * 2 + 4 * 2 * 3 * 2
+    # Twelve outputs and three internal nodes into inv_1 A, and the fit's four outputs into two more pins
+    assert len(work) == (12 + 3) * 3 * 2 + 4 * 2 * 3 * 2
     assert parts == {(view, fanout, "A") for view in ("plain", "extracted")
                      for fanout in ("inv_1", "nor3_1", "nand4_2")}
+    internal = sorted({(job.driver.short, job.node, job.fanout.short, job.loads_ff) for job in work
+                       if job.node != job.driver.output})
+    assert internal == [(name, node, "inv_1", tables.INTERNAL_LOADS_FF)
+                        for name, node in (("buf_4", "int_A"), ("mux2i_2", "int_S"), ("xnor2_1", "int_A_B"))]
     assert work[0].driver.short == "nand4_2" and work[0].fanout.short == "nand4_2"
     assert all(len(job.driver.inputs) == 1 for job in work[-6:])
     for view in ("plain", "extracted"):

@@ -24,6 +24,7 @@ def test_strike_integral_equals_charge(tmp_path, polarity, drawn):
     source = "\n".join(lines)
     for name, value in (("DELAY", strike.DELAY), ("TAU_ALPHA", strike.TAU_ALPHA), ("TAU_BETA", strike.TAU_BETA)):
         source = source.replace(f"@{name}@", f"{value:g}")
+    source = source.replace("@STRUCK@", "y")
 
     # Drive the strike into a grounded source and integrate the charge it draws out of the node
     gain = strike.injected_current(charge, strike.strike_sense(polarity))
@@ -96,4 +97,7 @@ def test_unknown_polarity_and_state_are_refused():
     bench.place("driver", case_cell("behav_window", "behavioural.spice"), "y")
     bench.place("fanout", case_cell("probe", "capnode.spice"), "z", tied={"A": "y"})
     with pytest.raises(WuqritError, match="must give 0 or 1 to each of A, B"):
-        strike._search_block(0, strike.Search("high", (("A", 0),), 0, 0.9), 1, bench, "case")
+        strike._search_block(0, strike.Search("high", (("A", 0),), 0, 0.9), 1, bench, "case", "y")
+    with pytest.raises(WuqritError, match="unknown polarity 'middle'"):
+        strike._search_block(0, strike.Search("high", (("A", 0), ("B", 0)), 0, 0.9, (), "middle"), 1, bench,
+                             "case", "y")

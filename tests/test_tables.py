@@ -4,7 +4,7 @@ import multiprocessing
 
 import pytest
 
-from wuqrit import WuqritError, tables
+from wuqrit import WuqritError, cells, tables
 from wuqrit.strike import Outcome, Search
 
 
@@ -20,9 +20,10 @@ def test_worst_state_in_both_orders():
         tables.worst([])
 
 
-def _rows(corner, qcrit, loads=(0, 5), state="A=0 B=0 C=0"):
+def _rows(corner, qcrit, loads=(0, 5), state="A=0 B=0 C=0", node="Y"):
     return [{
-        "view": "extracted", "driver": "sky130_fd_sc_hd__nor3_1", "fanout": "sky130_fd_sc_hd__inv_1", "pin": "A",
+        "view": "extracted", "driver": "sky130_fd_sc_hd__nor3_1", "node": node, "fanout": "sky130_fd_sc_hd__inv_1",
+        "pin": "A",
         "side": "-", "corner": corner, "polarity": "high", "kind": "grid", "state": state,
         "load_ff": f"{load:g}", "threshold_v": "0.7900", "qcrit_fc": f"{qcrit + load:.4f}", "low_fc": "1.0000",
         "high_fc": "1.0001", "transients": "20"} for load in loads]
@@ -47,6 +48,33 @@ def test_merge_of_part_of_the_grid_keeps_the_rest(tmp_path):
     print(path.read_text())
     assert [(row["load_ff"], row["qcrit_fc"]) for row in rows] == [
         ("0", "15.0000"), ("2", "17.0000"), ("5", "21.0000"), ("10", "25.0000")]
+
+
+def test_two_nodes_of_a_driver_hold_a_grid_each(tmp_path):
+    path = tmp_path / "table.csv"
+    tables.merge(path, _rows("tt", 15.0, loads=(0, 5)) + _rows("tt", 40.0, loads=(0, 5), state="A=1 B=0 C=0",
+                                                              node="int_A"))
+    rows = tables.read(path)
+    print(path.read_text())
+    assert [(row["node"], row["state"], row["qcrit_fc"]) for row in rows] == [
+        ("Y", "A=0 B=0 C=0", "15.0000"), ("Y", "A=0 B=0 C=0", "20.0000"),
+        ("int_A", "A=1 B=0 C=0", "40.0000"), ("int_A", "A=1 B=0 C=0", "45.0000")]
+    with pytest.raises(WuqritError, match="node int_A .* worst state changed"):
+        tables.merge(path, _rows("tt", 40.0, loads=(2,), node="int_A"))
+
+
+def test_struck_nodes_of_a_run():
+    buffer, nor = (cells.load(name, "plain") for name in ("buf_4", "nor3_1"))
+    assert tables.struck(buffer, "all") == ["X", "int_A"]
+    assert tables.struck(buffer, "output") == ["X"]
+    assert tables.struck(buffer, "internal") == ["int_A"]
+    assert tables.struck(nor, "all") == ["Y"]
+    with pytest.raises(WuqritError, match="nor3_1 has no internal node"):
+        tables.struck(nor, "internal")
+    with pytest.raises(WuqritError, match="unknown choice of nodes 'inner'"):
+        tables.struck(buffer, "inner")
+    assert tables.grid_loads(buffer, "X") == tables.LOADS_FF
+    assert tables.grid_loads(buffer, "int_A") == tables.INTERNAL_LOADS_FF
 
 
 def test_merge_refuses_a_grid_of_two_states(tmp_path):

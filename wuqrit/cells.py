@@ -27,6 +27,38 @@ class Cell:
             raise WuqritError(f"{self.short} has no input pin {pin}: the inputs are {', '.join(self.inputs)}")
         return pin
 
+    def internal_nodes(self):
+        """Each internal net that drives a gate, keyed by a label that every netlist of the cell shares.
+
+        Kit, extraction and signoff name internal nets differently, so a node is found by its connections
+        and labelled by the input pins that gate the devices on it: int_A for buf_4's first stage.
+        """
+        found = {}
+        for net in sorted({device.gate for device in self.devices} - set(self.ports)):
+            gates = {device.gate for device in self.devices if net in (device.drain, device.source)}
+            if not gates or not gates <= set(self.inputs):
+                raise WuqritError(f"{self.netlist}: internal node {net} of {self.name} is driven by devices gated "
+                                  f"by {', '.join(sorted(gates)) or 'nothing'}, not by input pins alone, so it "
+                                  f"has no label that every netlist of the cell shares")
+            label = "int_" + "_".join(pin for pin in self.inputs if pin in gates)
+            if label in found:
+                raise WuqritError(f"{self.netlist}: internal nodes {found[label]} and {net} of {self.name} are "
+                                  f"both driven by devices gated by {', '.join(sorted(gates))}, so {label} "
+                                  f"names neither")
+            found[label] = net
+        return found
+
+    def struck_nodes(self):
+        """The output and each internal node, keyed by label: the output's is its port name."""
+        return {self.output: self.output, **self.internal_nodes()}
+
+    def node(self, label):
+        """The net of a struck node from its label."""
+        nodes = self.struck_nodes()
+        if label not in nodes:
+            raise WuqritError(f"{self.short} has no struck node {label}: its nodes are {', '.join(nodes)}")
+        return nodes[label]
+
 
 def read(name, netlist, view):
     """The record of a cell from the netlist that holds its subcircuit."""

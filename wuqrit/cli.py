@@ -19,7 +19,7 @@ def _tables(arguments):
     from .tables import build, print_rows
     rows = build(arguments.drivers, arguments.corners, arguments.view, fanout=arguments.fanout, pin=arguments.pin,
                  into=arguments.into, jobs=arguments.jobs, polarities=arguments.polarities,
-                 loads_ff=arguments.loads, runs=Path(arguments.runs))
+                 loads_ff=arguments.loads, runs=Path(arguments.runs), nodes=arguments.nodes)
     if arguments.into is None:
         print_rows(rows)
 
@@ -44,7 +44,8 @@ def _bench(arguments):
 
     # signoff judges every 'name = value' line on standard output, so only the figures go there
     table = arguments.table or f"models/{arguments.view}/qcrit_tables.csv"
-    figures = run_bench(arguments.driver, arguments.fanout, arguments.pin, arguments.view, table)
+    figures = run_bench(arguments.drivers, arguments.fanout, arguments.pin, arguments.view, table,
+                        nodes=arguments.nodes)
     for name, value in figures:
         print(f"{name} = {value:.4f}", flush=True)
 
@@ -83,7 +84,7 @@ class _Formatter(argparse.ArgumentDefaultsHelpFormatter):
 
 
 def parser():
-    from .tables import LOADS_FF, RUNS
+    from .tables import INTERNAL_LOADS_FF, LOADS_FF, NODES, RUNS
 
     cells = ", ".join(short_name(cell) for cell in CELLS)
     formatter = _Formatter
@@ -107,17 +108,21 @@ def parser():
 
     tables = commands.add_parser("tables", help="characterise Qcrit tables", formatter_class=formatter,
                                  parents=[pool_options],
-                                 description="Screen every holding state of each driver, then search its worst "
-                                             "state over the loads. Rows go to the --into table, or to standard "
+                                 description="Screen every state that holds each struck node of each driver, then "
+                                             "search its worst state over the loads. Rows go to the --into table, or to standard "
                                              "output as CSV without it; progress goes to standard error.")
     tables.add_argument("--view", default="extracted", choices=VIEWS, help="netlist view of every cell")
     tables.add_argument("--drivers", nargs="+", required=True, help=f"driver cells, of {cells}")
-    tables.add_argument("--fanout", default="inv_1", help="fan-out cell whose pin is on the struck node")
-    tables.add_argument("--pin", default="A", help="input pin of the fan-out on the struck node")
+    tables.add_argument("--fanout", default="inv_1", help="fan-out cell whose pin is on the driver's output")
+    tables.add_argument("--pin", default="A", help="input pin of the fan-out on the driver's output")
+    tables.add_argument("--nodes", default="all", choices=NODES,
+                        help="struck nodes of each driver: its output, its internal nodes that drive gates, or both")
     tables.add_argument("--polarities", nargs="+", default=list(POLARITIES), choices=POLARITIES,
-                        help="levels at which the struck output is held")
-    tables.add_argument("--loads", nargs="+", type=_load, default=list(LOADS_FF),
-                        help="external loads on the struck node, in fF")
+                        help="levels at which the struck node is held")
+    tables.add_argument("--loads", nargs="+", type=_load, default=None,
+                        help="external loads on the driver's output, in fF (default: the node's grid, "
+                             f"{' '.join(f'{load:g}' for load in LOADS_FF)} for an output and "
+                             f"{' '.join(f'{load:g}' for load in INTERNAL_LOADS_FF)} for an internal node)")
     tables.add_argument("--into", default=None,
                         help="CSV table into which the rows are merged, replacing only the searches run again "
                              "(default: none, and the rows go to standard output)")
@@ -154,9 +159,11 @@ def parser():
                                 description="Run by signoff (signoff run signoff/wuqrit.toml), which sets "
                                             "SIGNOFF_CORNER, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and "
                                             "SIGNOFF_DIR. Figures go to standard output, the rest to standard error.")
-    bench.add_argument("--driver", required=True, help=f"driver cell, of {cells}")
-    bench.add_argument("--fanout", default="inv_1", help="fan-out cell whose pin is on the struck node")
-    bench.add_argument("--pin", default="A", help="input pin of the fan-out on the struck node")
+    bench.add_argument("--drivers", nargs="+", required=True, help=f"driver cells, of {cells}")
+    bench.add_argument("--nodes", default="output", choices=NODES,
+                       help="struck nodes of each driver: its output, its internal nodes that drive gates, or both")
+    bench.add_argument("--fanout", default="inv_1", help="fan-out cell whose pin is on the driver's output")
+    bench.add_argument("--pin", default="A", help="input pin of the fan-out on the driver's output")
     bench.add_argument("--view", default="extracted", choices=VIEWS, help="view of the committed table")
     bench.add_argument("--table", default=None, help="Qcrit table (default: models/VIEW/qcrit_tables.csv)")
     bench.set_defaults(run=_bench)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from . import WuqritError, cells, progress, spice
 from .corners import corner
-from .kit import CELLS, SUPPLIES, VIEWS, cell_name
+from .kit import CELLS, SUPPLIES, VIEWS, cell_name, short_name
 from .levels import LEVEL, POLARITIES, check_polarity, logic_level
 from .pool import run_all
 from .strike import state_text
@@ -21,13 +21,14 @@ CORNER = "tt"
 FREQUENCY = 1e7
 FIELDS = ("view", "driver", "node", "polarity", "state", "current_ua", "strength_um", "weakest", "cout_ff",
           "area_um2")
-TITLE = "# Driver strength, output capacitance and critical area of every holding state, written by `wuqrit drivers`"
+TITLE = ("# Driver strength, capacitance and critical area of every holding state of each struck node, "
+         "written by `wuqrit drivers`")
 COLLECTING = {"high": "n", "low": "p"}
 
 
 @dataclass(frozen=True)
 class Point:
-    """One input vector of a cell: its output level, restoring current at vdd/2, gate levels and Cout."""
+    """One input vector of a cell: its struck node's level, restoring current at vdd/2, gate levels and Cout."""
     state: tuple
     level: int
     current: float
@@ -35,27 +36,34 @@ class Point:
     capacitance: float
 
 
-def _rails(bench, cell, vdd):
-    """Place the cell twice more, its output held at each rail by a source that also carries the AC signal.
+def _held(bench, name, cell, node, value):
+    """Place the cell again, tied to the first one's inputs, with its struck node on a source of its own.
 
-    Returns the vector of each source's current, keyed by the level it holds.
+    Returns the vector of the source's current.
     """
-    currents = {}
-    for level, net in ((1, "up"), (0, "down")):
-        bench.place(net, cell, net, tied=bench.input_nets("cell"))
-        currents[level] = bench.force(net, f"dc {level * vdd:.10g} ac 1")
-    return currents
+    if node == cell.output:
+        bench.place(name, cell, name, tied=bench.input_nets("cell"))
+    else:
+        bench.place(name, cell, f"{name}_y", tied=bench.input_nets("cell"), exposed=(cell.node(node), name))
+    return bench.force(name, value)
 
 
-def operating_points(cell, conditions, folder):
-    """Solve every input vector of a cell with its output free, held at vdd/2 and held at each rail."""
+def operating_points(cell, conditions, folder, node=None):
+    """Solve every input vector of a cell with its struck node free, held at vdd/2 and held at each rail.
+
+    The struck node is the output, or the internal node of that label.
+    """
     if not cell.inputs:
         raise WuqritError(f"{cell.netlist}: subcircuit {cell.name} has no input")
+    node = node or cell.output
     bench = Testbench(conditions.vdd)
     bench.place("cell", cell, "y")
-    bench.place("held", cell, "h", tied=bench.input_nets("cell"))
-    current = bench.force("h", conditions.vdd / 2)
-    rails = _rails(bench, cell, conditions.vdd)
+    current = _held(bench, "h", cell, node, f"{conditions.vdd / 2:.10g}")
+
+    # Hold the node at each rail by a source that also carries the AC signal
+    rails = {level: _held(bench, net, cell, node, f"dc {level * conditions.vdd:.10g} ac 1")
+             for level, net in ((1, "up"), (0, "down"))}
+    free = "v(y)" if node == cell.output else f"v(xcell.{cell.node(node)})"
     internal = sorted({device.gate for device in cell.devices} - set(cell.ports))
     vectors = list(product((0, 1), repeat=len(cell.inputs)))
 
@@ -63,7 +71,7 @@ def operating_points(cell, conditions, folder):
     cases = []
     for index, vector in enumerate(vectors):
         cases += bench.set_inputs("cell", zip(cell.inputs, vector))
-        cases += ["op", f"let level{index} = v(y)", f"let current{index} = {current}"]
+        cases += ["op", f"let level{index} = {free}", f"let current{index} = {current}"]
         cases += [f"let gate{index}_{number} = v(xcell.{node})" for number, node in enumerate(internal)]
         cases.append(f"print level{index} current{index}"
                      + "".join(f" gate{index}_{number}" for number in range(len(internal))))
@@ -75,7 +83,8 @@ def operating_points(cell, conditions, folder):
         "CELL": cell.name, "HEADER": conditions.header, "NETLIST": cell.netlist,
         "CIRCUIT": bench.circuit(), "CASES": "\n".join(cases),
     })
-    values = dict(spice.printed(spice.run_cell(deck, folder, f"drivers_{cell.name}", cell)))
+    name = f"drivers_{cell.name}" + ("" if node == cell.output else f"_{node}")
+    values = dict(spice.printed(spice.run_cell(deck, folder, name, cell)))
 
     # Read each output and gate as a logic level
     points = []
@@ -90,10 +99,10 @@ def operating_points(cell, conditions, folder):
         for number, node in enumerate(internal):
             gates[node] = logic_level(values[f"gate{index}_{number}"], conditions.vdd,
                                       f"{cell.name}: gate {node} at {state_text(state)}")
-        level = logic_level(values[f"level{index}"], conditions.vdd, f"{cell.name}: output at {state_text(state)}")
+        level = logic_level(values[f"level{index}"], conditions.vdd, f"{cell.name}: node {node} at {state_text(state)}")
         capacitance = values[f"capacitance{index}_{level}"]
         if capacitance <= 0:
-            raise WuqritError(f"{cell.name}: output capacitance {capacitance:.4g} F at {state_text(state)} "
+            raise WuqritError(f"{cell.name}: capacitance {capacitance:.4g} F of node {node} at {state_text(state)} "
                               f"is not positive")
         points.append(Point(state, level, values[f"current{index}"], gates, capacitance))
     return points
@@ -107,11 +116,11 @@ def restoring_current(point, polarity):
     """
     check_polarity(polarity)
     if point.level != LEVEL[polarity]:
-        raise WuqritError(f"state {state_text(point.state)} holds the output "
+        raise WuqritError(f"state {state_text(point.state)} holds the struck node "
                           f"{'high' if point.level else 'low'}, not {polarity}")
     current = point.current if polarity == "high" else -point.current
     if current <= 0:
-        raise WuqritError(f"state {state_text(point.state)} holds the output {polarity} but drives "
+        raise WuqritError(f"state {state_text(point.state)} holds the struck node {polarity} but drives "
                           f"{current:.4g} A into it at half supply")
     return current
 
@@ -124,18 +133,21 @@ def per_um(reference_points, reference, polarity):
     return restoring_current(point, polarity) / width
 
 
-def critical_area(cell, point, polarity):
+def critical_area(cell, point, polarity, node=None):
     """Area in um^2 of every diffusion that collects for a node held at the polarity's level.
 
-    The walk starts at the output and goes on through every device that is on in the point's state,
-    and stops at the rails. A node held high collects through its n+ diffusions and one held low
-    through its p+ diffusions, whether their own device is on or off, and each counts once.
+    The walk starts at the struck node (the output, or the internal node of that label) and goes on
+    through every device that is on in the point's state, and stops at the rails. A node held high
+    collects through its n+ diffusions and one held low through its p+ diffusions, whether their own
+    device is on or off, and each counts once.
     """
     check_polarity(polarity)
+    node = node or cell.output
     if point.level != LEVEL[polarity]:
-        raise WuqritError(f"{cell.short}: state {state_text(point.state)} does not hold the output {polarity}")
+        raise WuqritError(f"{cell.short}: state {state_text(point.state)} does not hold node {node} {polarity}")
     collecting = COLLECTING[polarity]
-    reached, queue, counted, area = {cell.output}, [cell.output], set(), 0.0
+    start = cell.node(node)
+    reached, queue, counted, area = {start}, [start], set(), 0.0
     while queue:
         node = queue.pop()
         for device in cell.devices:
@@ -165,41 +177,46 @@ def weakest(strengths):
 
 
 def _measure(job):
-    record, folder = job
-    return operating_points(record, spice.corner_conditions(corner(CORNER)), folder)
+    record, node, folder = job
+    return operating_points(record, spice.corner_conditions(corner(CORNER)), folder, node)
 
 
 def build(folder="models", runs=RUNS):
-    """Strength, Cout and critical area of every holding state of every cell, both views, one file per view."""
+    """Strength, Cout and critical area of every holding state of every struck node of every cell, in both
+    views, one file per view."""
     # Read every netlist before the pool starts, so that no two workers extract one cell
     names = list(dict.fromkeys([*CELLS, cell_name(REFERENCE)]))
     records = {(view, name): cells.load(name, view) for view in VIEWS for name in names}
     invocation = run_folder(runs)
-    progress(f"drivers: {len(records)} cells at {CORNER}, run folders in {invocation}")
-    work = [(record, invocation / view / record.short) for (view, _), record in records.items()]
-    points = dict(zip(records, run_all(_measure, work)))
+    keys = [(view, name, node) for (view, name), record in records.items() for node in record.struck_nodes()]
+    progress(f"drivers: {len(keys)} struck nodes of {len(records)} cells at {CORNER}, run folders in {invocation}")
+    work = [(records[(view, name)], node,
+             invocation / view / (short_name(name) if node == records[(view, name)].output
+                                  else f"{short_name(name)}_{node}"))
+            for view, name, node in keys]
+    points = dict(zip(keys, run_all(_measure, work)))
 
     # Critical areas come from the extracted netlist, the only one with diffusion areas
     rows = []
     for view in VIEWS:
-        reference = cells.load(REFERENCE, view)
+        reference = records[(view, cell_name(REFERENCE))]
         for name in CELLS:
-            record = cells.load(name, view)
-            layout = cells.load(name, "extracted")
-            layout_points = {point.state: point for point in points[("extracted", name)]}
-            for polarity in POLARITIES:
-                unit = per_um(points[(view, reference.name)], reference, polarity)
-                holding = [point for point in points[(view, name)] if point.level == LEVEL[polarity]]
-                currents = [restoring_current(point, polarity) for point in holding]
-                least, _ = weakest((point.state, current) for point, current in zip(holding, currents))
-                for point, current in zip(holding, currents):
-                    rows.append({
-                        "view": view, "driver": name, "node": record.output, "polarity": polarity,
-                        "state": state_text(point.state), "current_ua": f"{current * 1e6:.3f}",
-                        "strength_um": f"{current / unit:.4f}", "weakest": int(point.state == least),
-                        "cout_ff": f"{point.capacitance * 1e15:.4f}",
-                        "area_um2": f"{critical_area(layout, layout_points[point.state], polarity):.5f}",
-                    })
+            layout = records[("extracted", name)]
+            for node in records[(view, name)].struck_nodes():
+                layout_points = {point.state: point for point in points[("extracted", name, node)]}
+                for polarity in POLARITIES:
+                    unit = per_um(points[(view, reference.name, reference.output)], reference, polarity)
+                    holding = [point for point in points[(view, name, node)] if point.level == LEVEL[polarity]]
+                    currents = [restoring_current(point, polarity) for point in holding]
+                    least, _ = weakest((point.state, current) for point, current in zip(holding, currents))
+                    for point, current in zip(holding, currents):
+                        area = critical_area(layout, layout_points[point.state], polarity, node)
+                        rows.append({
+                            "view": view, "driver": name, "node": node, "polarity": polarity,
+                            "state": state_text(point.state), "current_ua": f"{current * 1e6:.3f}",
+                            "strength_um": f"{current / unit:.4f}", "weakest": int(point.state == least),
+                            "cout_ff": f"{point.capacitance * 1e15:.4f}", "area_um2": f"{area:.5f}",
+                        })
     for view in VIEWS:
         path = Path(folder) / view / "drivers.csv"
         replace_file(path, [row for row in rows if row["view"] == view], TITLE, FIELDS)

@@ -103,6 +103,23 @@ def ports(subckt):
     return [word for word in header[2:] if "=" not in word]
 
 
+def with_port(subckt, net, name):
+    """A copy of a .subckt block named name, with one of its internal nets added as its last port.
+
+    A strike or a source at the top level reaches an internal net only through a port.
+    """
+    lines = subckt.splitlines()
+    count = 1 + next((index for index, line in enumerate(lines[1:]) if not line.startswith("+")), len(lines) - 1)
+    words = " ".join(line.lstrip("+") for line in lines[:count]).split()
+    if any("=" in word for word in words):
+        raise WuqritError(f"subcircuit {words[1]}: a header with parameters cannot take another port")
+    if net in words[2:]:
+        raise WuqritError(f"subcircuit {words[1]}: {net} is a port already")
+    if not any(net in line.split()[1:5] for line in lines[count:]):
+        raise WuqritError(f"subcircuit {words[1]} has no device on net {net}")
+    return "\n".join([" ".join([words[0], name, *words[2:], net]), *lines[count:]]) + "\n"
+
+
 @dataclass(frozen=True)
 class Device:
     """One transistor: its terminals, its size in um and its drain and source areas in um^2."""

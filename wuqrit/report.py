@@ -6,9 +6,9 @@ import os
 import re
 from pathlib import Path
 
-from . import WuqritError, progress
+from . import WuqritError, left_out, progress
 from .corners import CORNERS
-from .kit import CELLS, VIEWS, short_name
+from .kit import CELLS, OUTPUTS, VIEWS, short_name
 from .levels import POLARITIES
 from .tables import read
 
@@ -20,40 +20,65 @@ END = "<!-- end {name} -->"
 
 
 def grids(folder="models"):
-    """Qcrit in fC of every grid point into inv_1 A, keyed by (view, driver, polarity, corner, load)."""
+    """Qcrit in fC of every grid point into inv_1 A, keyed by (view, driver, node, polarity, corner, load)."""
     found = {}
     for view in VIEWS:
         for row in read(Path(folder) / view / "qcrit_tables.csv"):
             if row["kind"] == "grid" and row["fanout"] == FANOUT and row["pin"] == "A":
-                key = (view, row["driver"], row["polarity"], row["corner"], float(row["load_ff"]))
+                key = (view, row["driver"], row["node"], row["polarity"], row["corner"], float(row["load_ff"]))
                 found[key] = float(row["qcrit_fc"])
     return found
 
 
-def differences(found):
-    """Relative difference of the extracted Qcrit from the plain one, in percent, at every grid point of both."""
-    pairs = [(key, value) for key, value in found.items() if key[0] == "extracted"]
+def differences(found, left=None):
+    """Relative difference of the extracted Qcrit from the plain one, in percent, at every grid point of both.
+
+    A point left out of either view (left, keyed like left_out.read) has no difference.
+    """
+    left = left or {}
+    out = {key[1:5] for key in left}
+    pairs = [(key, value) for key, value in found.items() if key[0] == "extracted" and key[1:5] not in out]
     missing = [key for key, _ in pairs if ("plain", *key[1:]) not in found]
     if missing or not pairs:
         raise WuqritError(f"the plain tables lack {len(missing)} of the {len(pairs)} extracted grid points")
     return [100 * (value - found[("plain", *key[1:])]) / found[("plain", *key[1:])] for key, value in pairs]
 
 
-def side_by_side(found):
-    """Markdown table of the plain and extracted Qcrit of each driver, polarity and corner."""
+def nodes(found, cell):
+    """Struck nodes of a cell in the grids, the output first: its port name is Y or X."""
+    labels = sorted({key[2] for key in found if key[1] == cell}, key=lambda node: (node not in OUTPUTS, node))
+    if not labels or labels[0] not in OUTPUTS:
+        raise WuqritError(f"no output grid of {short_name(cell)}")
+    return labels
+
+
+def side_by_side(found, left=None):
+    """Markdown table of the plain and extracted Qcrit of each driver, struck node, polarity and corner.
+
+    A value left out of its view's table (left, keyed like left_out.read) reads "left out".
+    """
+    left = left or {}
     loads = " | ".join(f"+{load} fF plain / extracted" for load in SHOWN_LOADS_FF)
     lines = [f"| Driver | Node | Polarity | Corner | {loads} |", "|---|---|---|---|" + "---|" * len(SHOWN_LOADS_FF)]
     for cell in CELLS:
-        for polarity in POLARITIES:
-            for corner in CORNERS:
-                values = []
-                for load in SHOWN_LOADS_FF:
-                    plain, extracted = (found.get((view, cell, polarity, corner, float(load))) for view in VIEWS)
-                    if plain is None or extracted is None:
-                        raise WuqritError(f"no grid point of {short_name(cell)} {polarity} at {corner} "
-                                          f"and +{load} fF in both views")
-                    values.append(f"{plain:.2f} / {extracted:.2f}")
-                lines.append(f"| {short_name(cell)} | output | {polarity} | {corner} | {' | '.join(values)} |")
+        for node in nodes(found, cell):
+            for polarity in POLARITIES:
+                for corner in CORNERS:
+                    values = []
+                    for load in SHOWN_LOADS_FF:
+                        pair = []
+                        for view in VIEWS:
+                            value = found.get((view, cell, node, polarity, corner, float(load)))
+                            if (view, cell, node, polarity, corner) in left:
+                                pair.append("left out")
+                            elif value is None:
+                                raise WuqritError(f"no {view} grid point of {short_name(cell)} node {node} "
+                                                  f"{polarity} at {corner} and +{load} fF")
+                            else:
+                                pair.append(f"{value:.2f}")
+                        values.append(" / ".join(pair))
+                    shown = "output" if node in OUTPUTS else node
+                    lines.append(f"| {short_name(cell)} | {shown} | {polarity} | {corner} | {' | '.join(values)} |")
     return "\n".join(lines) + "\n"
 
 
@@ -127,16 +152,18 @@ def replace_sections(document, sections):
 def write(run, document="doc/results.md", models="models", signoff="build/signoff", figures="doc/figures"):
     """Write the side-by-side table and the two histograms, each naming the run that made them."""
     found = grids(models)
-    differences_pct = differences(found)
+    left = left_out.read(Path(models) / left_out.PATH.name)
+    differences_pct = differences(found, left)
     errors, verdicts = bench_errors(signoff)
     paths = histograms(differences_pct, errors, figures)
     document = Path(document)
     relative = {key: os.path.relpath(path, document.parent) for key, path in paths.items()}
     spread = sorted(differences_pct)
     text = {
-        "side-by-side": side_by_side(found),
+        "side-by-side": side_by_side(found, left),
         "histograms": (
-            f"Over the {len(spread)} grid points into inv_1 A, the extracted Qcrit lies {spread[0]:+.1f}% to "
+            f"Over the {len(spread)} grid points into inv_1 A that both views ship, the extracted Qcrit lies "
+            f"{spread[0]:+.1f}% to "
             f"{spread[-1]:+.1f}% from the plain one (median {spread[len(spread) // 2]:+.1f}%).\n\n"
             f"![Difference of the extracted Qcrit from the plain one]({relative['difference']})\n\n"
             f"The held-out errors of the benches come from signoff's spec/values.csv of run {run} "

@@ -31,6 +31,13 @@ class Search:
     load: float
     threshold: float
     side: tuple = ()
+    # Level at which the state holds the output, for a strike on an internal node; on the output it is polarity
+    output: str = None
+
+    @property
+    def crossing(self):
+        """The polarity of the output, whose glitch must cross the fan-out's threshold."""
+        return check_polarity(self.output or self.polarity)
 
 
 @dataclass(frozen=True)
@@ -59,8 +66,9 @@ def injected_current(charge, sense=+1):
     return sense * charge * GAIN_PER_COULOMB
 
 
-def _search_block(index, search, sense, bench, label):
+def _search_block(index, search, sense, bench, label, struck):
     high = search.polarity == "high"
+    output_high = search.crossing == "high"
     vdd = bench.vdd
     alters = bench.set_inputs("driver", search.state) + bench.set_inputs("fanout", search.side)
     return fill("strike_search.sp", {
@@ -73,36 +81,48 @@ def _search_block(index, search, sense, bench, label):
         "STEP": f"{STEP:g}",
         "STOP": f"{DELAY + STOP:g}",
         "DELAY": f"{DELAY:g}",
-        "EXTREME": "min" if high else "max",
+        "NODE": struck,
+        "PUSHED": "min" if high else "max",
+        "EXTREME": "min" if output_high else "max",
         "RAIL": search.polarity,
         "MARGIN": f"{RAIL_MARGIN:.0%}",
         "NOT_HELD": (f"vstart < {(1 - RAIL_MARGIN) * vdd:g}" if high else f"vstart > {RAIL_MARGIN * vdd:g}"),
-        "NOT_PUSHED": (f"vstart - vextreme < {LEAST_PUSH:g}" if high else f"vextreme - vstart < {LEAST_PUSH:g}"),
-        "CROSSED": "vextreme < vth" if high else "vextreme > vth",
+        "OUTPUT_RAIL": search.crossing,
+        "OUTPUT_NOT_HELD": (f"voutput < {(1 - RAIL_MARGIN) * vdd:g}" if output_high
+                            else f"voutput > {RAIL_MARGIN * vdd:g}"),
+        "NOT_PUSHED": (f"vstart - vpushed < {LEAST_PUSH:g}" if high else f"vpushed - vstart < {LEAST_PUSH:g}"),
+        "CROSSED": "vextreme < vth" if output_high else "vextreme > vth",
         "DOUBLINGS": DOUBLINGS,
         "BISECTIONS": BISECTIONS,
     })
 
 
-def search(driver, fanout, pin, searches, conditions, folder, context):
+def search(driver, fanout, pin, searches, conditions, folder, context, node=None):
     """Run every search of one driver and fan-out pin in one ngspice process and return their outcomes.
 
-    The fan-out's pin is on the struck node, and each search holds the fan-out's side inputs at its own levels.
+    The fan-out's pin is on the driver's output, and each search holds the fan-out's side inputs at its
+    own levels. The strike goes onto the output, or onto the internal node of that label, which a copy
+    of the driver's subcircuit brings out as net s.
     """
     if not searches:
         raise WuqritError(f"{driver.short} {context}: no search to run")
     bench = Testbench(conditions.vdd)
-    bench.place("driver", driver, "y")
+    if node is None or node == driver.output:
+        struck, where = "y", ""
+        bench.place("driver", driver, "y")
+    else:
+        struck, where = "s", f" node {node}"
+        bench.place("driver", driver, "y", exposed=(driver.node(node), "s"))
     bench.place("fanout", fanout, "z", tied={pin: "y"})
     bench.load("y")
 
     labels, blocks = [], []
     for index, item in enumerate(searches):
-        label = (f"{driver.short} {item.polarity} state {state_text(item.state)} "
+        label = (f"{driver.short}{where} {item.polarity} state {state_text(item.state)} "
                  f"load {item.load * 1e15:g} fF, {context}")
         labels.append(label)
         try:
-            blocks.append(_search_block(index, item, strike_sense(item.polarity), bench, label))
+            blocks.append(_search_block(index, item, strike_sense(item.polarity), bench, label, struck))
         except WuqritError as error:
             raise WuqritError(f"{label}: {error}") from None
 
@@ -114,6 +134,7 @@ def search(driver, fanout, pin, searches, conditions, folder, context):
         "HEADER": conditions.header,
         "INCLUDES": "\n".join(f".include {path}" for path in dict.fromkeys((driver.netlist, fanout.netlist))),
         "CIRCUIT": bench.circuit(),
+        "STRUCK": struck,
         "DELAY": f"{DELAY:g}",
         "TAU_ALPHA": f"{TAU_ALPHA:g}",
         "TAU_BETA": f"{TAU_BETA:g}",

@@ -10,7 +10,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import WuqritError, cells, logic, progress, threshold
+from . import WuqritError, cells, left_out, logic, progress, threshold
 from .aging import check_sizes
 from .corners import CORNERS, corner
 from .kit import CELLS, VIEWS, cell_name
@@ -20,13 +20,18 @@ from .spice import corner_conditions
 from .strike import Search, search, state_text
 
 LOADS_FF = (0, 2, 5, 10, 20, 50, 100)
+# An internal node's Qcrit climbs steeply with the output's load above 20 fF (mux2i_2 int_S held high:
+# 55 fC at 20 fF, 91 at 50 and 408 at 100), so its grid is 10 fF apart there (design review, W1)
+INTERNAL_LOADS_FF = (0, 2, 5, 10, 20, 30, 40, 50, 60, 70, 80, 90, 100)
 SCREEN_LOAD_FF = 5
-FIELDS = ("view", "driver", "fanout", "pin", "side", "corner", "polarity", "kind", "state", "load_ff",
+FIELDS = ("view", "driver", "node", "fanout", "pin", "side", "corner", "polarity", "kind", "state", "load_ff",
           "threshold_v", "qcrit_fc", "low_fc", "high_fc", "transients")
 # A row stands for one search, so a merge replaces a kept row only where the new rows hold this key
-KEY = ("view", "driver", "fanout", "pin", "side", "corner", "polarity", "kind", "state", "load_ff")
-# The grid of a (view, driver, fan-out, pin, corner, polarity) is one worst state at one side state
-GRID = ("view", "driver", "fanout", "pin", "corner", "polarity")
+KEY = ("view", "driver", "node", "fanout", "pin", "side", "corner", "polarity", "kind", "state", "load_ff")
+# The grid of a (view, driver, node, fan-out, pin, corner, polarity) is one worst state at one side state
+GRID = ("view", "driver", "node", "fanout", "pin", "corner", "polarity")
+# Which struck nodes of each driver a run takes: the output, the internal nodes, or both
+NODES = ("all", "output", "internal")
 TITLE = "# Qcrit tables, written by `wuqrit library` or `wuqrit tables` (see the Makefile's library target)"
 RUNS = Path("build/runs")
 # The model fit's drivers and the fan-out pins, other than inv_1 A, that it needs them into
@@ -37,6 +42,7 @@ FIT_FANOUTS = (("nor3_1", "A"), ("nand4_2", "A"))
 @dataclass(frozen=True)
 class Job:
     driver: cells.Cell
+    node: str
     fanout: cells.Cell
     pin: str
     corner: str
@@ -87,10 +93,10 @@ def worst(outcomes):
     return min(outcomes, key=lambda outcome: outcome.qcrit)
 
 
-def _row(driver, fanout, pin, corner_name, kind, outcome):
+def _row(driver, node, fanout, pin, corner_name, kind, outcome):
     item = outcome.search
     return {
-        "view": driver.view, "driver": driver.name, "fanout": fanout.name, "pin": pin,
+        "view": driver.view, "driver": driver.name, "node": node, "fanout": fanout.name, "pin": pin,
         "side": state_text(item.side) or "-", "corner": corner_name, "polarity": item.polarity,
         "kind": kind, "state": state_text(item.state), "load_ff": f"{item.load * 1e15:g}",
         "threshold_v": f"{item.threshold:.4f}", "qcrit_fc": f"{outcome.qcrit * 1e15:.4f}",
@@ -99,31 +105,51 @@ def _row(driver, fanout, pin, corner_name, kind, outcome):
     }
 
 
+def _screens(driver, node, results, polarities, load, conditions, folder, context):
+    """A search at the screening load of every state that holds the struck node at each polarity.
+
+    On the output the states are those that hold it. On an internal node they are those that hold the
+    node and whose output flips when the node does, each with the threshold of the output's own level.
+    """
+    screens = []
+    if node == driver.output:
+        table = logic.truth_table(driver, conditions, folder / "logic")
+    else:
+        table = logic.node_table(driver, driver.node(node), conditions, folder / "logic")
+    for polarity in polarities:
+        if node == driver.output:
+            states = [(vector, polarity) for vector in logic.holding_states(table, polarity)]
+        else:
+            states = [(vector, POLARITIES[1 - table[vector][0]]) for vector in logic.sensitised_states(table, polarity)]
+        if not states:
+            raise WuqritError(f"{driver.short} {context}: no input state holds the struck node {polarity}"
+                              + ("" if node == driver.output else " and lets its flip reach the output"))
+        for vector, output in states:
+            chosen = threshold.for_polarity(results, output)
+            screens.append(Search(polarity, tuple(zip(driver.inputs, vector)), load * 1e-15, chosen.threshold,
+                                  tuple(sorted(chosen.side.items())), None if node == driver.output else output))
+    return screens
+
+
 def characterise(driver, fanout, pin, conditions, folder, polarities=POLARITIES, loads_ff=LOADS_FF,
-                 screen_load_ff=SCREEN_LOAD_FF):
+                 screen_load_ff=SCREEN_LOAD_FF, node=None):
     """Screen every holding state at one load, then run the worst state of each polarity over the loads.
 
-    Returns the screening outcomes and the grid outcomes, both as lists.
+    The struck node is the driver's output, or the internal node of that label. Returns the screening
+    outcomes and the grid outcomes, both as lists.
     """
     folder = Path(folder)
+    node = node or driver.output
     context = f"{conditions.name}, {driver.view} view"
-    table = logic.truth_table(driver, conditions, folder / "logic")
 
     # Measure the fan-out pin's threshold in every side state that lets it control the output
     results = threshold.measure_pin(fanout, pin, conditions, folder / "threshold")
 
-    # Screen every state that holds the output at each level
-    screens = []
-    for polarity in polarities:
-        chosen = threshold.for_polarity(results, polarity)
-        side = tuple(sorted(chosen.side.items()))
-        states = logic.holding_states(table, polarity)
-        if not states:
-            raise WuqritError(f"{driver.short} {context}: no input state holds the output {polarity}")
-        screens += [Search(polarity, tuple(zip(driver.inputs, vector)), screen_load_ff * 1e-15,
-                           chosen.threshold, side) for vector in states]
-    progress(f"{driver.short} {context}: screening {len(screens)} state(s) at {screen_load_ff:g} fF")
-    screened = search(driver, fanout, pin, screens, conditions, folder / "screen", context)
+    # Screen every state that holds the struck node at each level
+    screens = _screens(driver, node, results, polarities, screen_load_ff, conditions, folder, context)
+    where = "" if node == driver.output else f" node {node}"
+    progress(f"{driver.short}{where} {context}: screening {len(screens)} state(s) at {screen_load_ff:g} fF")
+    screened = search(driver, fanout, pin, screens, conditions, folder / "screen", context, node)
 
     # Run the worst state of each polarity over the load grid
     grid, reused = [], {}
@@ -134,9 +160,9 @@ def characterise(driver, fanout, pin, conditions, folder, polarities=POLARITIES,
                 reused[(polarity, load)] = chosen
             else:
                 grid.append(Search(polarity, chosen.search.state, load * 1e-15, chosen.search.threshold,
-                                   chosen.search.side))
-    progress(f"{driver.short} {context}: {len(grid)} searches over the load grid")
-    outcomes = search(driver, fanout, pin, grid, conditions, folder / "grid", context) if grid else []
+                                   chosen.search.side, chosen.search.output))
+    progress(f"{driver.short}{where} {context}: {len(grid)} searches over the load grid")
+    outcomes = search(driver, fanout, pin, grid, conditions, folder / "grid", context, node) if grid else []
     found = {(outcome.search.polarity, round(outcome.search.load * 1e15, 6)): outcome for outcome in outcomes}
     found.update(reused)
     ordered = [found[(polarity, load)] for polarity in polarities for load in loads_ff]
@@ -146,25 +172,27 @@ def characterise(driver, fanout, pin, conditions, folder, polarities=POLARITIES,
 def _job(job):
     conditions = corner_conditions(corner(job.corner))
     screened, grid = characterise(job.driver, job.fanout, job.pin, conditions, job.folder,
-                                  polarities=job.polarities, loads_ff=job.loads_ff)
-    rows = [_row(job.driver, job.fanout, job.pin, job.corner, "screen", outcome) for outcome in screened]
-    rows += [_row(job.driver, job.fanout, job.pin, job.corner, "grid", outcome) for outcome in grid]
+                                  polarities=job.polarities, loads_ff=job.loads_ff, node=job.node)
+    rows = [_row(job.driver, job.node, job.fanout, job.pin, job.corner, "screen", outcome) for outcome in screened]
+    rows += [_row(job.driver, job.node, job.fanout, job.pin, job.corner, "grid", outcome) for outcome in grid]
     return rows
 
 
 @dataclass(frozen=True)
 class Part:
-    """One view's drivers into one fan-out pin."""
+    """One view's drivers into one fan-out pin, struck on the nodes that nodes names (see NODES)."""
     view: str
     drivers: tuple
     fanout: str
     pin: str
+    nodes: str = "all"
 
 
 def _library():
-    # Every driver into inv_1 A, and the fit's drivers into the other fan-out pins, in both views
+    # Every struck node of every driver into inv_1 A, and the fit's drivers' outputs into the other
+    # fan-out pins, in both views
     parts = [Part(view, tuple(CELLS), "inv_1", "A") for view in VIEWS]
-    parts += [Part(view, FIT_DRIVERS, fanout, pin) for view in VIEWS for fanout, pin in FIT_FANOUTS]
+    parts += [Part(view, FIT_DRIVERS, fanout, pin, "output") for view in VIEWS for fanout, pin in FIT_FANOUTS]
     return parts
 
 
@@ -175,6 +203,17 @@ def run_folder(runs=RUNS):
     return Path(tempfile.mkdtemp(prefix=time.strftime("%Y%m%d-%H%M%S-"), dir=runs))
 
 
+def struck(driver, nodes):
+    """Labels of the struck nodes of a driver that a run takes, refused when it has none of them."""
+    if nodes not in NODES:
+        raise WuqritError(f"unknown choice of nodes '{nodes}': the choices are {', '.join(NODES)}")
+    labels = {"all": list(driver.struck_nodes()), "output": [driver.output],
+              "internal": list(driver.internal_nodes())}[nodes]
+    if not labels:
+        raise WuqritError(f"{driver.short} has no internal node that drives a gate")
+    return labels
+
+
 def _cost(job):
     # Longest jobs first, so that the pool's last jobs are short ones: the searches of a table
     # (every input vector screened, then the grid) times the devices that each transient solves
@@ -182,12 +221,18 @@ def _cost(job):
     return searches * (len(job.driver.devices) + len(job.fanout.devices))
 
 
-def characterise_parts(parts, corner_names, jobs=None, polarities=POLARITIES, loads_ff=LOADS_FF, runs=RUNS):
+def grid_loads(driver, node):
+    """The load grid of a struck node: LOADS_FF on the output, INTERNAL_LOADS_FF on an internal node."""
+    return LOADS_FF if node == driver.output else INTERNAL_LOADS_FF
+
+
+def characterise_parts(parts, corner_names, jobs=None, polarities=POLARITIES, loads_ff=None, runs=RUNS):
     """Characterise every driver of each part at each corner in one pool of one worker per core.
 
-    Every input is checked before the first run. Returns the rows of every part.
+    The loads are each node's own grid (grid_loads) unless loads_ff names them. Every input is checked
+    before the first run. Returns the rows of every part.
     """
-    loads_ff = check_loads(loads_ff)
+    loads_ff = None if loads_ff is None else check_loads(loads_ff)
     polarities = tuple(check_polarity(polarity) for polarity in dict.fromkeys(polarities))
     corner_names = list(dict.fromkeys(corner(name).name for name in corner_names))
     aged = any(corner(name).years > 0 for name in corner_names)
@@ -200,14 +245,15 @@ def characterise_parts(parts, corner_names, jobs=None, polarities=POLARITIES, lo
         receiver.check_input(part.pin)
         for record in drivers + [receiver] if aged else []:
             check_sizes(record)
-        records += [(driver, receiver, part.pin) for driver in drivers]
+        records += [(driver, node, receiver, part.pin) for driver in drivers for node in struck(driver, part.nodes)]
     if not records:
         raise WuqritError("no driver to characterise")
 
     folder = run_folder(runs)
-    work = [Job(driver, receiver, pin, name, polarities, loads_ff,
-                str(folder / driver.view / driver.short / f"{receiver.short}_{pin}" / name))
-            for driver, receiver, pin in records for name in corner_names]
+    work = [Job(driver, node, receiver, pin, name, polarities, loads_ff or grid_loads(driver, node),
+                str(folder / driver.view / (driver.short + ("" if node == driver.output else f"_{node}"))
+                    / f"{receiver.short}_{pin}" / name))
+            for driver, node, receiver, pin in records for name in corner_names]
     progress(f"tables: {len(work)} tables, run folders in {folder}")
     order = sorted(range(len(work)), key=lambda index: -_cost(work[index]))
     results = dict(zip(order, run_all(_job, [work[index] for index in order], jobs)))
@@ -215,14 +261,15 @@ def characterise_parts(parts, corner_names, jobs=None, polarities=POLARITIES, lo
 
 
 def build(drivers, corner_names, view, fanout="inv_1", pin="A", into=None, jobs=None,
-          polarities=POLARITIES, loads_ff=LOADS_FF, runs=RUNS):
-    """Characterise each driver at each corner into one fan-out pin, and merge the rows into a file.
+          polarities=POLARITIES, loads_ff=None, runs=RUNS, nodes="all"):
+    """Characterise the struck nodes of each driver at each corner into one fan-out pin, and merge the rows.
 
     Nothing is written unless every run succeeds.
     """
     if into is not None and Path(into).exists():
         read(into)
-    rows = characterise_parts([Part(view, tuple(drivers), fanout, pin)], corner_names, jobs=jobs,
+    left_out.read()
+    rows = characterise_parts([Part(view, tuple(drivers), fanout, pin, nodes)], corner_names, jobs=jobs,
                               polarities=polarities, loads_ff=loads_ff, runs=runs)
     if into is not None:
         merge(into, rows)
@@ -237,6 +284,7 @@ def library(corner_names, folder="models", jobs=None, runs=RUNS):
     for path in paths.values():
         if path.exists():
             read(path)
+    left_out.read()
     rows = characterise_parts(parts, corner_names, jobs=jobs, runs=runs)
     for view, path in paths.items():
         merged = [row for row in rows if row["view"] == view]
@@ -264,7 +312,7 @@ def read(path):
 
 def _order(row):
     corner_rank = list(CORNERS).index(row["corner"]) if row["corner"] in CORNERS else len(CORNERS)
-    return (row["view"], row["driver"], row["fanout"], row["pin"], corner_rank, row["polarity"],
+    return (row["view"], row["driver"], row["node"], row["fanout"], row["pin"], corner_rank, row["polarity"],
             row["kind"], row["state"], float(row["load_ff"]))
 
 
@@ -278,7 +326,8 @@ def _check_grids(rows, path):
         found = states.setdefault(group, (row["state"], row["side"]))
         if found != (row["state"], row["side"]):
             raise WuqritError(
-                f"{path}: the {row['polarity']} grid of {row['driver']} into {row['fanout']} pin {row['pin']} "
+                f"{path}: the {row['polarity']} grid of {row['driver']} node {row['node']} into {row['fanout']} "
+                f"pin {row['pin']} "
                 f"at {row['corner']} ({row['view']}) would hold state {found[0]} (side {found[1]}) and "
                 f"state {row['state']} (side {row['side']}), because the worst state changed; run the whole "
                 f"load grid of that corner again")
@@ -307,12 +356,14 @@ def replace_file(path, rows, title=TITLE, fields=FIELDS):
         raise
 
 
-def merge(path, rows):
+def merge(path, rows, left=None):
     """Replace the rows that rows holds again, by KEY, and keep every other row of the file.
 
-    The file is locked for the whole merge, and the merged table goes to a temporary file of this
-    process that is then renamed over it, so a reader never sees half a table.
+    Rows of a left-out model (left, by default models/left_out.csv) are not written. The file is locked
+    for the whole merge, and the merged table goes to a temporary file of this process that is then
+    renamed over it, so a reader never sees half a table.
     """
+    left = left_out.read() if left is None else left
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path.with_name(path.name + ".lock"), "w") as lock:
@@ -322,7 +373,11 @@ def merge(path, rows):
         if len(replaced) != len(rows):
             raise WuqritError(f"{path}: the rows to merge hold one search twice")
         merged = [row for row in kept if tuple(row[name] for name in KEY) not in replaced] + list(rows)
-        merged.sort(key=_order)
+        shipped = left_out.shipped(merged, left)
+        if len(shipped) != len(merged):
+            progress(f"tables: {len(merged) - len(shipped)} rows of left-out models not written to {path} "
+                     f"(see {left_out.PATH})")
+        merged = sorted(shipped, key=_order)
         _check_grids(merged, path)
         replace_file(path, merged)
 

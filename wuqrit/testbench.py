@@ -1,6 +1,7 @@
 # Wiring of cells into a testbench
 
 from . import WuqritError
+from .kit import subckt_text, with_port
 
 SUPPLY = "vsupply"
 POWER = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
@@ -18,11 +19,14 @@ class Testbench:
         self.instances = []
         self.loads = []
         self.driven = {}
+        self.copies = {}
 
-    def place(self, name, cell, output, tied=None):
+    def place(self, name, cell, output, tied=None, exposed=None):
         """Place a cell as instance xNAME with its output on the given net.
 
         Each input in tied goes to the net given there, and every other input gets a source of its own.
+        exposed, a pair (internal net, net), brings one internal net of the cell out onto a net of the
+        testbench, through a copy of the cell's subcircuit that has it as one more port.
         """
         tied = dict(tied or {})
         for pin in tied:
@@ -37,8 +41,20 @@ class Testbench:
                 nets.append(tied[port])
             else:
                 nets.append(self._source(name, port))
-        self.instances.append(f"x{name} {' '.join(nets)} {cell.name}")
+        subckt = cell.name
+        if exposed is not None:
+            internal, net = exposed
+            subckt = self._copy(cell, internal)
+            nets.append(net)
+        self.instances.append(f"x{name} {' '.join(nets)} {subckt}")
         self.driven[name] = [pin for pin in cell.inputs if pin not in tied]
+
+    def _copy(self, cell, internal):
+        key = (cell.name, internal)
+        if key not in self.copies:
+            copy = f"{cell.name}__port{len(self.copies)}"
+            self.copies[key] = (copy, with_port(subckt_text(cell.name, cell.netlist), internal, copy))
+        return self.copies[key][0]
 
     def _source(self, name, pin):
         net = _net(name, pin)
@@ -64,7 +80,8 @@ class Testbench:
         return {pin: _net(name, pin) for pin in self.driven[name]}
 
     def circuit(self):
-        lines = [f"{SUPPLY} vpwr 0 {self.vdd:.10g}", *self.sources, *self.instances, *self.loads]
+        lines = [text for _, text in self.copies.values()]
+        lines += [f"{SUPPLY} vpwr 0 {self.vdd:.10g}", *self.sources, *self.instances, *self.loads]
         return "\n".join(lines)
 
     def set_inputs(self, name, state):

@@ -3,13 +3,13 @@
 @INCLUDES@
 .option noinit
 
-* Supplies, inputs, driver, fan-out and external load on the struck node
+* Supplies, inputs, driver, fan-out and external load on the driver's output
 @CIRCUIT@
 
 * Strike current of equation (4), shaped by a unit source and scaled by the transconductance,
 * so that each charge is one alter of the gain and never a new parse of the deck
 vshape shape 0 exp(0 1 @DELAY@ @TAU_BETA@ @DELAY@ @TAU_ALPHA@)
-gstrike y 0 shape 0 0
+gstrike @STRUCK@ 0 shape 0 0
 
 .control
 set num_threads=1

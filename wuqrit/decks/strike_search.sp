@@ -15,14 +15,20 @@ while crossed = 0
   alter gstrike gain = $&gain
   tran @STEP@ @STOP@ 0 @STEP@
   let runs = runs + 1
-  meas tran vstart find v(y) at=0
+  meas tran vstart find v(@NODE@) at=0
+  meas tran voutput find v(y) at=0
+  meas tran vpushed @PUSHED@ v(@NODE@) from=@DELAY@ to=@STOP@
   meas tran vextreme @EXTREME@ v(y) from=@DELAY@ to=@STOP@
   if @NOT_HELD@
     echo "refuse @LABEL@: the struck node starts at $&vstart V, not within @MARGIN@ of the @RAIL@ rail"
     quit 2
   end
+  if @OUTPUT_NOT_HELD@
+    echo "refuse @LABEL@: the output starts at $&voutput V, not within @MARGIN@ of the @OUTPUT_RAIL@ rail"
+    quit 2
+  end
   if @NOT_PUSHED@
-    echo "refuse @LABEL@: the strike does not push the struck node toward the other rail (start $&vstart V, extreme $&vextreme V)"
+    echo "refuse @LABEL@: the strike does not push the struck node toward the other rail (start $&vstart V, extreme $&vpushed V)"
     quit 2
   end
   if @CROSSED@

@@ -10,7 +10,9 @@ ten years.
 Every number comes from the project's own ngspice runs on the kit's device models, on the kit's SPICE
 netlists (the plain view) and on the project's own Magic extraction of the kit's layouts (the extracted
 view). This release characterises the twelve cells of the library as drivers into sky130_fd_sc_hd__inv_1
-pin A in both views, and four of them into nor3_1 pin A and nand4_2 pin A as well.
+pin A in both views, and four of them into nor3_1 pin A and nand4_2 pin A as well. Besides each output, it
+strikes the three internal nodes that drive gates inside a cell: buf_4's first stage, mux2i_2's inverted
+select and xnor2_1's NAND node.
 
 | Cells (sky130_fd_sc_hd) | Why they are in the library |
 |---|---|
@@ -37,10 +39,11 @@ You then have two commands:
 | `make` | extracts the twelve cells into build/netlists/extracted, characterises the Qcrit tables of the library at tt, tt_1y and tt_10y into models/VIEW/qcrit_tables.csv (`make library`), and measures each driver's strength, output capacitance and critical area into models/VIEW/drivers.csv (`make drivers`) |
 | `make test` | runs the unit tests, rebuilds the nor3_1 rows at tt and tt_10y, runs `signoff run signoff/wuqrit.toml` and `signoff run signoff/wuqrit_plain.toml`, fails if either fails, and prints signoff/pending |
 
-`make library` runs `wuqrit library`, which puts the 120 tables of both views (12 drivers into inv_1 A, and
-inv_1, inv_4, nor3_1 and nand4_2 into nor3_1 A and nand4_2 A, at three corners) into one pool, the largest
-first. On a fresh clone with 8 cores it takes about 29 minutes (run library-2 in doc/results.md): 53 s for
-the virtual environment, 5 s for the extraction and 28 minutes for the tables. `make drivers` then takes
+`make library` runs `wuqrit library`, which puts the 138 tables of both views (12 outputs and 3 internal
+nodes into inv_1 A, and the outputs of inv_1, inv_4, nor3_1 and nand4_2 into nor3_1 A and nand4_2 A, at
+three corners) into one pool, the largest first. On a fresh clone with 8 cores it takes about 29 minutes (run library-2 in doc/results.md): 53 s for
+the virtual environment, 5 s for the extraction and 28 minutes for the tables. That run had no internal
+nodes; their 18 tables took 256 s as two commands of four workers each (run internal-2). `make drivers` then takes
 about a minute (66 s on four cores in run drivers-1). Each step depends on its
 inputs (the Tcl, the decks, the package's sources and the kit's GDS, SPICE and model files), so a second
 `make` with nothing changed starts no ngspice run and prints `Nothing to be done for 'all'`. A change to a
@@ -53,8 +56,8 @@ To call the command line yourself, activate the environment first (`. .venv/bin/
 ## Sign-off
 
 `signoff` is a tool that the project needs but does not contain. It reads signoff/wuqrit.toml, which
-includes the locked specification of the extracted view (signoff/wuqrit.limits.toml and
-signoff/wuqrit_drivers.limits.toml), runs the project's Qcrit benches at every corner on its own
+includes the locked specification of the extracted view (signoff/wuqrit.limits.toml,
+signoff/wuqrit_drivers.limits.toml and signoff/wuqrit_internal.limits.toml), runs the project's Qcrit benches at every corner on its own
 extraction of the cells, and plants the project's faults in a copy of the project. The plain view has its
 own configuration, signoff/wuqrit_plain.toml, with its own locked files and benches on the kit's SPICE.
 The last line it prints decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
@@ -84,6 +87,27 @@ corner, polarity and state, and no table is written.
 A node held high is judged against the highest threshold over the fan-out pin's valid side states, and
 a node held low against the lowest.
 
+### Internal struck nodes
+
+An internal node is a net inside the cell that drives a gate. Kit, extraction and signoff name these nets
+differently (a_27_47# and the like), so each is found by its connections and labelled by the input pins
+that gate the devices on it: int_A (buf_4's first stage, the net on every gate of the output stage),
+int_S (mux2i_2's !S) and int_A_B (xnor2_1's NAND node). A cell whose internal nodes can't be told apart
+this way is refused.
+
+The testbench reaches the node through a copy of the cell's subcircuit with the node as one more port,
+and the strike goes there. Its Qcrit is still the least charge whose glitch crosses the threshold at the
+same fan-out pin on the output. The polarity of a row is the level at which the struck node is held: it
+sets the strike's sign and the diffusions that collect, while the output's own level in that state sets
+the threshold and the direction of the crossing. The deck refuses a node or an output that does not start
+at its rail.
+
+Every state that holds the node at a level is screened where the node's flip reaches the output: a DC
+solution with the node forced to the other rail must take the output to its other rail. An output left
+between the rail margins (driven by neither network, as in mux2i_2 at A0 = A1 = 1) does not count. An
+internal node's grid is 0, 2, 5, 10 and then every 10 fF to 100 fF, because its Qcrit climbs steeply
+with the load on the output (design review, W1).
+
 One ngspice process loads the models once and runs every search of a (driver, fan-out, corner, view) by
 `alter`. Each process runs on one thread in its own folder, and a pool runs one process per core.
 
@@ -94,8 +118,8 @@ twice, an unknown cell, corner, polarity or fan-out pin, and an `--into` table t
 refused with a message that names the option or the file and line.
 
 With `--into`, the rows are merged into the table when every run has succeeded. A merge replaces only
-the searches that it writes again (the same view, driver, fan-out, pin, side state, corner, polarity,
-kind, state and load) and keeps every other row, so you can run part of the load grid. It refuses to
+the searches that it writes again (the same view, driver, struck node, fan-out, pin, side state, corner,
+polarity, kind, state and load) and keeps every other row, so you can run part of the load grid. It refuses to
 leave one grid with two worst states, which happens when a new run finds another worst state; run that
 corner's whole grid again in that case. A merge holds a lock on the table (TABLE.lock beside it) and
 writes through a temporary file of its own, so two commands can merge into one table at once. Without
@@ -116,12 +140,13 @@ of each cell, at tt, in both views.
 | strength_um | that current over the current of one um of the same network in inv_1 |
 | weakest | 1 for the state of least strength of each polarity, whose network is the worst sensitised one |
 | cout_ff | dQ/dV of the output held at its rail, from the imaginary part of its admittance at 10 MHz |
-| area_um2 | the area of the diffusions that collect a strike's charge: n+ for a node held high, p+ for one held low, on the output and on every node that on devices join to it, from the extracted netlist |
+| node | the struck node: the output (Y or X) or an internal node's label |
+| area_um2 | the area of the diffusions that collect a strike's charge: n+ for a node held high, p+ for one held low, on the struck node and on every node that on devices join to it, from the extracted netlist |
 
 ## The two views side by side
 
 `wuqrit report --run NAME` replaces two marked sections of doc/results.md: the plain and extracted Qcrit
-of every driver, polarity and corner next to each other at +0, +5, +20 and +100 fF, and two histograms in
+of every driver, struck node, polarity and corner next to each other at +0, +5, +20 and +100 fF, and two histograms in
 doc/figures, of the difference between the views over every grid point and of every bench's held-out
 error. It reads the committed tables and the latest reports of both signoff configurations in
 build/signoff, and NAME is the signoff run that the text names.
@@ -143,7 +168,7 @@ subcircuit applies (3.0373 and 2.9953 at the cells' sizes). `wuqrit aging` print
 | File | Holds |
 |---|---|
 | models/VIEW/drivers.csv | the strength, Cout and critical area of every holding state |
-| models/extracted/qcrit_tables.csv, models/plain/qcrit_tables.csv | every screened state at 5 fF (kind screen) and the worst state over the load grid (kind grid), with the fan-out pin and its side state, the threshold, the bracket and the transient count of each search |
+| models/extracted/qcrit_tables.csv, models/plain/qcrit_tables.csv | for each struck node (column node), every screened state at 5 fF (kind screen) and the worst state over the load grid (kind grid), with the fan-out pin and its side state, the threshold, the bracket and the transient count of each search |
 | build/netlists/extracted/CELL.spice | the project's flat C-only extraction of each cell (wuqrit/tcl/extract.tcl) |
 | build/runs/STARTED-XXXX/VIEW/DRIVER/FANOUT_PIN/CORNER | each ngspice run's deck and log, one folder per invocation |
 | build/done/library | the mark that `make` leaves when the tables are up to date |
@@ -159,3 +184,8 @@ direct searches on signoff's netlist at 1, 7, 35 and 75 fF, and prints error_pct
 aged corners, aging_shift_error_pct. For the aging figure it also runs the corner with the aging
 parameters set to zero. It refuses a direct value under 6 fC, where the 0.3 fC arm of the bound would
 bind. The bounds are the specification's.
+
+The benches qcrit_internal and qcrit_plain_internal (`wuqrit bench --drivers buf_4 mux2i_2 xnor2_1
+--nodes internal`) do the same for the three internal nodes, found on signoff's netlist by their
+connections, at 1, 7, 35, 75 and 95 fF (95 fF lies in the last interval of the internal grid), and print
+the worst figure over the three nodes.
