@@ -338,3 +338,34 @@ Found while striking internal nodes
        configurations.
      - tests/test_left_out.py (the list, the rows that ship, the polarities that a bench judges, the
        report's "left out" and the pending rows).
+
+Found while fitting the shared model
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - X1
+     - The document's form and the architecture's three extensions leave the worst error at 5.4% to 5.6%
+       (run forms-1), because the load's effect bends: inv_1 held high gains 1.53 fC/fF over the first
+       2 fF and 1.15 fC/fF from 50 to 100 fF.
+     - A curvature term in (C - Cmin)^2, recorded as a form of its own after the architecture's three.
+     - scripts/model_forms.py, and the forms table in doc/results.md.
+   * - X2
+     - Aging the coefficients of the strength terms, as the document does, gives shifts 67% to 272% off
+       the tables' on held-out points, far from the benches' 20%.
+     - The strength itself ages, S (1 - kappa t^(1/6)), before it enters every term, with kappa searched
+       around the linear program. The unseen cells' shifts come within 18.3% (extracted) and 18.7%
+       (plain); nor3_1 held high, alone at its series depth, stays at 50.4%.
+     - tests/test_model.py (a fit that recovers a model of known kappa from its own points); the misses
+       stay open under brief:model_fit.
+   * - X3
+     - A model written to JSON and read back gave a Qcrit one bit off in the last place, because the
+       terms came back in another order and the sum ran in that order.
+     - The evaluation sums the terms in the order of their names.
+     - tests/test_model.py (test_evaluation_path_from_the_written_model).

@@ -3,6 +3,7 @@
 import os
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import WuqritError, cells, left_out
@@ -84,19 +85,34 @@ def held_out_loads(driver, node):
     return HELD_OUT_LOADS_FF if node == driver.output else INTERNAL_HELD_OUT_LOADS_FF
 
 
+@dataclass(frozen=True)
+class Job:
+    """One struck node of one driver into one fan-out pin, searched directly at its loads.
+
+    Its points are keyed by label, then polarity and load.
+    """
+    driver: cells.Cell
+    node: str
+    fanout: cells.Cell
+    pin: str
+    loads_ff: tuple
+    label: tuple
+
+
 def _direct(arguments):
-    driver, node, fanout, pin, conditions, folder = arguments
-    loads = held_out_loads(driver, node)
-    _, grid = characterise(driver, fanout, pin, conditions, folder, loads_ff=loads, screen_load_ff=loads[0],
-                           node=node)
-    return {(driver.short, node, outcome.search.polarity, round(outcome.search.load * 1e15, 6)): outcome.qcrit * 1e15
-            for outcome in grid}
+    """Direct Qcrit and the fan-out's threshold at every point of a job, under one set of conditions."""
+    job, conditions, folder = arguments
+    _, grid = characterise(job.driver, job.fanout, job.pin, conditions, folder, loads_ff=job.loads_ff,
+                           screen_load_ff=job.loads_ff[0], node=job.node)
+    return {(*job.label, outcome.search.polarity, round(outcome.search.load * 1e15, 6)):
+            (outcome.qcrit * 1e15, outcome.search.threshold) for outcome in grid}
 
 
-def _interpolated(rows, view, driver, node, fanout, pin, corner_name, source, polarities):
-    table = model_table(rows, view, driver.name, node, fanout, pin, corner_name, source, polarities)
-    return {(driver.short, node, polarity, load): in_load(*table[polarity], load, f"{source} {polarity}")
-            for polarity in polarities for load in held_out_loads(driver, node)}
+def _interpolated(rows, view, job, corner_name, source, polarities):
+    table = model_table(rows, view, job.driver.name, job.node, job.fanout.name, job.pin, corner_name, source,
+                        polarities)
+    return {(*job.label, polarity, load): in_load(*table[polarity], load, f"{source} {polarity}")
+            for polarity in polarities for load in job.loads_ff}
 
 
 def judged(left, view, driver, node, corner_name):
@@ -106,28 +122,39 @@ def judged(left, view, driver, node, corner_name):
             if not any((view, driver, node, polarity, name) in left for name in corners)]
 
 
-def _print_points(model, direct, model_fresh, direct_fresh):
+def _print_points(modelled, direct, modelled_fresh, direct_fresh):
     """Every point's model and direct Qcrit on standard error, with its errors, and at an aged corner the shifts."""
-    head = f"{'driver':10} {'node':8} {'polarity':8} {'load fF':>8} {'model fC':>10} {'direct fC':>10} {'error %':>8}"
+    head = (f"{'driver':10} {'node/pin':10} {'polarity':8} {'load fF':>8} {'model fC':>10} {'direct fC':>10} "
+            f"{'error %':>8}")
     if direct_fresh:
         head += f" {'model dQ':>9} {'direct dQ':>9} {'dQ error %':>10}"
     print(head, file=sys.stderr)
     for key in sorted(direct):
-        error, _ = error_figures({key: model[key]}, {key: direct[key]})
-        line = f"{key[0]:10} {key[1]:8} {key[2]:8} {key[3]:8g} {model[key]:10.3f} {direct[key]:10.3f} {error:8.3f}"
+        error, _ = error_figures({key: modelled[key]}, {key: direct[key]})
+        line = (f"{key[0]:10} {key[1]:10} {key[2]:8} {key[3]:8g} {modelled[key]:10.3f} {direct[key]:10.3f} "
+                f"{error:8.3f}")
         if direct_fresh:
-            shift_error = aging_figure({key: model[key]}, model_fresh, {key: direct[key]}, direct_fresh)
-            line += (f" {model[key] - model_fresh[key]:+9.3f} {direct[key] - direct_fresh[key]:+9.3f}"
+            shift_error = aging_figure({key: modelled[key]}, modelled_fresh, {key: direct[key]}, direct_fresh)
+            line += (f" {modelled[key] - modelled_fresh[key]:+9.3f} {direct[key] - direct_fresh[key]:+9.3f}"
                      f" {shift_error:10.3f}")
         print(line, file=sys.stderr)
 
 
-def run_bench(drivers, fanout, pin, view, table_path, nodes="output", environment=os.environ):
-    """Print error_pct, error_fc and, at an aged corner, aging_shift_error_pct for one corner of signoff.
+@dataclass(frozen=True)
+class Signoff:
+    """What signoff gives a bench: the corner, its conditions and those with the aging set to zero."""
+    corner: str
+    netlist: str
+    conditions: Conditions
+    fresh: Conditions
+    folder: Path
 
-    The figures are the worst over the struck nodes that nodes names (see tables.NODES) of every driver.
-    """
-    drivers, fanout = [cell_name(driver) for driver in dict.fromkeys(drivers)], cell_name(fanout)
+    @property
+    def aged(self):
+        return CORNERS[self.corner].years > 0
+
+
+def signoff_context(environment):
     names = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_DIR")
     missing = [name for name in names if not environment.get(name)]
     if missing:
@@ -138,59 +165,80 @@ def run_bench(drivers, fanout, pin, view, table_path, nodes="output", environmen
         raise WuqritError(f"signoff corner '{corner_name}' is not one of the project's corners ({', '.join(CORNERS)})")
     header_path = Path(environment["SIGNOFF_HEADER"])
     header_text = header_path.read_text()
-    netlist = environment["SIGNOFF_NETLIST"]
-    conditions = Conditions(corner_name, header_text, float(environment["SIGNOFF_VDD"]))
-    folder = Path(environment["SIGNOFF_DIR"])
-    aged = CORNERS[corner_name].years > 0
+    vdd = float(environment["SIGNOFF_VDD"])
+    fresh = None
+    if CORNERS[corner_name].years > 0:
+        fresh = Conditions(f"{corner_name} with aging set to zero", fresh_header(header_text, str(header_path)), vdd)
+    return Signoff(corner_name, environment["SIGNOFF_NETLIST"], Conditions(corner_name, header_text, vdd), fresh,
+                   Path(environment["SIGNOFF_DIR"]))
 
-    # Struck nodes of each driver, found on signoff's netlist by their connections
-    fanout_cell = cells.read(fanout, netlist, "signoff")
-    driver_cells = [cells.read(driver, netlist, "signoff") for driver in drivers]
-    if aged:
-        for record in driver_cells + [fanout_cell]:
-            check_sizes(record)
-    points = [(record, node) for record in driver_cells for node in struck(record, nodes)]
 
-    # Model: the committed table, interpolated in load, for every polarity that is not left out
-    rows = read(table_path)
-    left = left_out.read()
-    model, model_fresh = {}, {}
-    for record, node in points:
-        polarities = judged(left, view, record.name, node, corner_name)
-        model.update(_interpolated(rows, view, record, node, fanout, pin, corner_name, table_path, polarities))
-        if aged:
-            model_fresh.update(_interpolated(rows, view, record, node, fanout, pin, "tt", table_path, polarities))
-    if not model:
-        raise WuqritError(f"every struck node of {', '.join(short_name(driver) for driver in drivers)} at "
-                          f"{corner_name} is left out ({left_out.PATH}), so the bench has nothing to judge")
+def _judge(jobs, context, value_of, fresh_value_of):
+    """Run every job directly, at the corner and with its aging set to zero, and judge what ships there.
 
-    # Direct: screen and search on signoff's netlist, at the corner and with its aging set to zero
-    def subfolder(record, node, name):
-        return folder / name / (record.short if node == record.output else f"{record.short}_{node}")
+    value_of and fresh_value_of give what ships at a point, from the direct point's own fan-out threshold,
+    or None for a left-out model, whose points are named on standard error.
+    """
+    def subfolder(job, name):
+        return context.folder / name / "_".join(str(part) for part in job.label).replace(" ", "_")
 
-    runs = [(record, node, fanout_cell, pin, conditions, subfolder(record, node, "aged" if aged else "direct"))
-            for record, node in points]
-    if aged:
-        fresh = Conditions(f"{corner_name} with aging set to zero", fresh_header(header_text, str(header_path)),
-                           conditions.vdd)
-        runs += [(record, node, fanout_cell, pin, fresh, subfolder(record, node, "fresh")) for record, node in points]
+    runs = [(job, context.conditions, subfolder(job, "aged" if context.aged else "direct")) for job in jobs]
+    if context.aged:
+        runs += [(job, context.fresh, subfolder(job, "fresh")) for job in jobs]
     results = run_all(_direct, runs)
-    direct = {key: value for result in results[:len(points)] for key, value in result.items()}
-    direct_fresh = {}
-    if aged:
-        direct_fresh = {key: value for result in results[len(points):] for key, value in result.items()}
+    measured = {key: value for result in results[:len(jobs)] for key, value in result.items()}
+    measured_fresh = {key: value for result in results[len(jobs):] for key, value in result.items()}
 
     # Judge the points of the shipped models only, and name the others
-    for key in sorted(set(direct) - set(model)):
-        print(f"left out ({left_out.PATH}): {point_text(key)}, direct {direct[key]:.3f} fC", file=sys.stderr)
-    direct = {key: value for key, value in direct.items() if key in model}
-    direct_fresh = {key: value for key, value in direct_fresh.items() if key in model}
-    check_floor(direct, f"at {corner_name}")
-    if aged:
-        check_floor(direct_fresh, f"at {corner_name} with aging set to zero")
-    _print_points(model, direct, model_fresh, direct_fresh)
-    relative, absolute = error_figures(model, direct)
+    direct, modelled, direct_fresh, modelled_fresh = {}, {}, {}, {}
+    for key, (value, threshold) in sorted(measured.items()):
+        found = value_of(key, threshold)
+        if found is None:
+            print(f"left out ({left_out.PATH}): {point_text(key)}, direct {value:.3f} fC", file=sys.stderr)
+            continue
+        direct[key], modelled[key] = value, found
+        if context.aged:
+            direct_fresh[key], fresh_threshold = measured_fresh[key]
+            modelled_fresh[key] = fresh_value_of(key, fresh_threshold)
+    if not direct:
+        raise WuqritError(f"every point at {context.corner} is left out ({left_out.PATH}), so the bench has "
+                          f"nothing to judge")
+    check_floor(direct, f"at {context.corner}")
+    if context.aged:
+        check_floor(direct_fresh, f"at {context.corner} with aging set to zero")
+    _print_points(modelled, direct, modelled_fresh, direct_fresh)
+    relative, absolute = error_figures(modelled, direct)
     figures = [("error_pct", relative), ("error_fc", absolute)]
-    if aged:
-        figures.append(("aging_shift_error_pct", aging_figure(model, model_fresh, direct, direct_fresh)))
+    if context.aged:
+        figures.append(("aging_shift_error_pct", aging_figure(modelled, modelled_fresh, direct, direct_fresh)))
     return figures
+
+
+def run_bench(drivers, fanout, pin, view, table_path, nodes="output", environment=os.environ):
+    """Print error_pct, error_fc and, at an aged corner, aging_shift_error_pct for one corner of signoff.
+
+    The figures are the worst over the struck nodes that nodes names (see tables.NODES) of every driver,
+    at their held-out loads, of the committed table interpolated in load.
+    """
+    drivers, fanout = [cell_name(driver) for driver in dict.fromkeys(drivers)], cell_name(fanout)
+    context = signoff_context(environment)
+
+    # Struck nodes of each driver, found on signoff's netlist by their connections
+    fanout_cell = cells.read(fanout, context.netlist, "signoff")
+    driver_cells = [cells.read(driver, context.netlist, "signoff") for driver in drivers]
+    if context.aged:
+        for record in driver_cells + [fanout_cell]:
+            check_sizes(record)
+    jobs = [Job(record, node, fanout_cell, pin, held_out_loads(record, node), (record.short, node))
+            for record in driver_cells for node in struck(record, nodes)]
+
+    # What ships: the committed tables, less the left-out models
+    rows = read(table_path)
+    left = left_out.read()
+    tabled, tabled_fresh = {}, {}
+    for job in jobs:
+        polarities = judged(left, view, job.driver.name, job.node, context.corner)
+        tabled.update(_interpolated(rows, view, job, context.corner, table_path, polarities))
+        if context.aged:
+            tabled_fresh.update(_interpolated(rows, view, job, "tt", table_path, polarities))
+    return _judge(jobs, context, lambda key, threshold: tabled.get(key), lambda key, threshold: tabled_fresh.get(key))

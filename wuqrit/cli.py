@@ -34,6 +34,18 @@ def _drivers(arguments):
     build(runs=Path(arguments.runs))
 
 
+def _fit(arguments):
+    from . import progress
+    from .model import MODEL, build, errors, summary, write
+    for view in arguments.views:
+        model, data = build(view, arguments.form)
+        path = Path("models") / view / MODEL
+        write(model, path)
+        worst, median, scaled = summary(errors(model, data))
+        progress(f"fit: {path}, {model.form} form on {len(data)} points: worst {worst:.2f}%, median "
+                 f"{median:.2f}%, worst error over allowance {scaled:.3f}")
+
+
 def _report(arguments):
     from .report import write
     write(arguments.run_name, signoff=arguments.signoff)
@@ -84,6 +96,7 @@ class _Formatter(argparse.ArgumentDefaultsHelpFormatter):
 
 
 def parser():
+    from .model import FORMS, SHIPPED
     from .tables import INTERNAL_LOADS_FF, LOADS_FF, NODES, RUNS
 
     cells = ", ".join(short_name(cell) for cell in CELLS)
@@ -143,6 +156,15 @@ def parser():
                                               "from the extracted netlist, into models/VIEW/drivers.csv.")
     drivers.add_argument("--runs", default=str(RUNS), help="folder under which each invocation makes its run folder")
     drivers.set_defaults(run=_drivers)
+
+    fit = commands.add_parser("fit", help="fit the shared Qcrit model of each view", formatter_class=formatter,
+                              description="Fit the shared model of equations (14) and (15), with its extensions, "
+                                          "to every point of models/VIEW/qcrit_tables.csv that models/held_out.csv "
+                                          "does not hold out, minimising the largest error over each point's "
+                                          "allowance, into models/VIEW/qcrit_model.json.")
+    fit.add_argument("--views", nargs="+", default=list(VIEWS), choices=VIEWS, help="views to fit")
+    fit.add_argument("--form", default=SHIPPED, choices=list(FORMS), help="form of the model")
+    fit.set_defaults(run=_fit)
 
     report = commands.add_parser("report", help="write the plain and extracted results side by side",
                                  formatter_class=formatter,

@@ -19,11 +19,14 @@ CORNER = "tt"
 # Output capacitance is the charge over a vanishing swing of the held output, dQ/dV at its rail, taken as
 # the imaginary part of the output's admittance at a frequency far below any of the cell's own
 FREQUENCY = 1e7
-FIELDS = ("view", "driver", "node", "polarity", "state", "current_ua", "strength_um", "weakest", "cout_ff",
-          "area_um2")
+FIELDS = ("view", "driver", "node", "polarity", "state", "current_ua", "strength_um", "weakest", "depth",
+          "cout_ff", "area_um2")
 TITLE = ("# Driver strength, capacitance and critical area of every holding state of each struck node, "
          "written by `wuqrit drivers`")
 COLLECTING = {"high": "n", "low": "p"}
+# The network that restores a node held high is the pull-up of pfets to VPWR, and one held low the
+# pull-down of nfets to VGND
+RESTORING = {"high": ("p", "VPWR"), "low": ("n", "VGND")}
 
 
 @dataclass(frozen=True)
@@ -165,6 +168,33 @@ def critical_area(cell, point, polarity, node=None):
     return area
 
 
+def series_depth(cell, point, polarity, node=None):
+    """The least number of on devices in series from the struck node to its rail through the restoring network."""
+    check_polarity(polarity)
+    node = node or cell.output
+    channel, rail = RESTORING[polarity]
+    start = cell.node(node)
+    depth, reached, frontier = 0, {start}, [start]
+    while frontier:
+        depth += 1
+        following = []
+        for net in frontier:
+            for device in cell.devices:
+                if device.channel != channel or point.gates[device.gate] != (1 if channel == "n" else 0):
+                    continue
+                for terminal, other in ((device.drain, device.source), (device.source, device.drain)):
+                    if terminal != net:
+                        continue
+                    if other == rail:
+                        return depth
+                    if other not in SUPPLIES and other not in reached:
+                        reached.add(other)
+                        following.append(other)
+        frontier = following
+    raise WuqritError(f"{cell.short}: no path of on {channel}fets from node {node} to {rail} at "
+                      f"{state_text(point.state)}")
+
+
 def weakest(strengths):
     """The (state, strength) of least strength, the first of them where several are equal.
 
@@ -211,11 +241,12 @@ def build(folder="models", runs=RUNS):
                     least, _ = weakest((point.state, current) for point, current in zip(holding, currents))
                     for point, current in zip(holding, currents):
                         area = critical_area(layout, layout_points[point.state], polarity, node)
+                        depth = series_depth(records[(view, name)], point, polarity, node)
                         rows.append({
                             "view": view, "driver": name, "node": node, "polarity": polarity,
                             "state": state_text(point.state), "current_ua": f"{current * 1e6:.3f}",
                             "strength_um": f"{current / unit:.4f}", "weakest": int(point.state == least),
-                            "cout_ff": f"{point.capacitance * 1e15:.4f}", "area_um2": f"{area:.5f}",
+                            "depth": depth, "cout_ff": f"{point.capacitance * 1e15:.4f}", "area_um2": f"{area:.5f}",
                         })
     for view in VIEWS:
         path = Path(folder) / view / "drivers.csv"

@@ -1,0 +1,39 @@
+# Writes models/held_out.csv, the fixed list of points that no fit reads
+
+import csv
+import sys
+
+from wuqrit.bench import HELD_OUT_LOADS_FF
+from wuqrit.kit import CELLS, short_name
+from wuqrit.tables import LOADS_FF
+
+PATH = "models/held_out.csv"
+# Whole driver cells that the fit never reads: an inverter between the fit's inv_1 and inv_4, and a
+# gate whose pull-up stack of two lies between the inverters' one and nor3_1's three
+DRIVERS = ("inv_2", "nor2_1")
+# A fan-out pin outside the fit's (inv_1 A, nor3_1 A, nand4_2 A), with the side state that lets it decide
+FANOUT = ("nand2_1", "B", "A=1")
+TITLE = ("# Held-out points: (driver, fan-out, pin, side state, load) that no fit reads, written by "
+         "`python3 scripts/held_out_list.py`")
+
+
+def rows():
+    found = []
+    # Loads between grid points and in the last interval, for every driver into inv_1 A
+    for cell in CELLS:
+        found += [(short_name(cell), "inv_1", "A", "-", load, "between") for load in HELD_OUT_LOADS_FF]
+    # Every grid point of the held-out driver cells, and their points into the unseen fan-out pin
+    for driver in DRIVERS:
+        found += [(driver, "inv_1", "A", "-", load, "cell") for load in LOADS_FF]
+        found += [(driver, *FANOUT, load, "fanout") for load in HELD_OUT_LOADS_FF]
+    return found
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 1:
+        sys.exit("usage: python3 scripts/held_out_list.py")
+    with open(PATH, "w", newline="") as handle:
+        handle.write(TITLE + "\n")
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(("driver", "fanout", "pin", "side", "load_ff", "why"))
+        writer.writerows((driver, fanout, pin, side, f"{load:g}", why) for driver, fanout, pin, side, load, why in rows())

@@ -1,0 +1,60 @@
+# Each form of the shared Qcrit model tried, with its errors on the fit's points and on the held-out points
+
+import sys
+
+from wuqrit import held_out, model
+from wuqrit.bench import aging_figure
+from wuqrit.kit import VIEWS, short_name
+
+USAGE = "usage: python3 scripts/model_forms.py"
+
+
+def shift_error(shared, found):
+    """Worst error of the model's shift from t = 0 against the tables', in percent of the tables' shift."""
+    fresh = {(point.driver, point.fanout, point.pin, point.polarity, point.load_ff): point
+             for point in found if point.corner == "tt"}
+    model_fc, model_fresh_fc, direct_fc, direct_fresh_fc = {}, {}, {}, {}
+    for point in found:
+        key = (point.driver, point.fanout, point.pin, point.polarity, point.load_ff)
+        if point.corner == "tt" or key not in fresh:
+            continue
+        base = fresh[key]
+        index = (*key, point.corner)
+        model_fc[index] = model.qcrit(shared, point.driver, point.polarity, point.load_ff, point.threshold_v,
+                                      point.years)
+        model_fresh_fc[index] = model.qcrit(shared, base.driver, base.polarity, base.load_ff, base.threshold_v, 0)
+        direct_fc[index], direct_fresh_fc[index] = point.qcrit_fc, base.qcrit_fc
+    return aging_figure(model_fc, model_fresh_fc, direct_fc, direct_fresh_fc)
+
+
+def main():
+    held = held_out.read()
+    print("| View | Form | Coefficients | Fit worst | Fit median | Fit worst shift | Held-out worst | "
+          "Held-out median | Held-out worst shift | Unseen cells worst | Unseen cells worst shift |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|")
+    for view in VIEWS:
+        table = model.points(view)
+        # Held-out points: the grid points of the held-out cells, and every point at a held-out load
+        out = held_out.overlap(table, held) + model.points(view, table=model.HELD_OUT_TABLES)
+        keys = {point.key for point in held}
+        strays = [point for point in out if held_out.key(point) not in keys
+                  and short_name(point.driver) not in held_out.cells(held)]
+        if strays:
+            sys.exit(f"{view}: {len(strays)} points of the held-out tables are not on the held-out list")
+        for form in [form for form in model.FORMS if form != "own"]:
+            shared, data = model.build(view, form, held=held)
+            fitted = model.summary(model.errors(shared, data))
+            judged = model.summary(model.errors(shared, out))
+            count = sum(len(shared.coefficients[polarity].terms) + len(shared.coefficients[polarity].kappas or {})
+                        for polarity in shared.coefficients)
+            unseen = [point for point in out if short_name(point.driver) in held_out.cells(held)]
+            print(f"| {view} | {form} | {count} | {fitted[0]:.2f}% | {fitted[1]:.2f}% | "
+                  f"{shift_error(shared, data):.1f}% | {judged[0]:.2f}% | {judged[1]:.2f}% | "
+                  f"{shift_error(shared, out):.1f}% | {model.summary(model.errors(shared, unseen))[0]:.2f}% | "
+                  f"{shift_error(shared, unseen):.1f}% |")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 1:
+        sys.exit(USAGE)
+    main()

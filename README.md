@@ -139,9 +139,22 @@ of each cell, at tt, in both views.
 | current_ua | the current that the restoring network drives into the output held at vdd/2 |
 | strength_um | that current over the current of one um of the same network in inv_1 |
 | weakest | 1 for the state of least strength of each polarity, whose network is the worst sensitised one |
+| depth | the least number of on devices in series from the node to its rail through the restoring network |
 | cout_ff | dQ/dV of the output held at its rail, from the imaginary part of its admittance at 10 MHz |
 | node | the struck node: the output (Y or X) or an internal node's label |
 | area_um2 | the area of the diffusions that collect a strike's charge: n+ for a node held high, p+ for one held low, on the struck node and on every node that on devices join to it, from the extracted netlist |
+
+## The shared model
+
+`wuqrit fit` fits the time-dependent model of equations (14) and (15), with its extensions, to the
+output tables of each view, and writes models/VIEW/qcrit_model.json. It never reads a point of
+models/held_out.csv, the fixed list of held-out points (written by `python3 scripts/held_out_list.py`):
+loads between grid points for every driver, the whole cells inv_2 and nor2_1, and their points into
+nand2_1 pin B. `python3 scripts/model_forms.py` gives each form's error on the fit's points and on the
+held-out points, whose direct values are in models/VIEW/held_out_tables.csv, and
+`python3 scripts/recipe_study.py` the reference document's own recipe. The model does not ship yet: its
+shifts from t = 0 miss the benches' 20% on some fitted cells (doc/results.md, The shared model), and the
+benches still judge the tables.
 
 ## The two views side by side
 
@@ -167,7 +180,10 @@ subcircuit applies (3.0373 and 2.9953 at the cells' sizes). `wuqrit aging` print
 
 | File | Holds |
 |---|---|
-| models/VIEW/drivers.csv | the strength, Cout and critical area of every holding state |
+| models/VIEW/drivers.csv | the strength, series depth, Cout and critical area of every holding state |
+| models/VIEW/qcrit_model.json | the shared model that `wuqrit fit` writes, not yet judged by the benches |
+| models/held_out.csv, models/VIEW/held_out_tables.csv | the held-out points, and their direct Qcrit |
+| models/left_out.csv | the internal nodes' models left out of the tables, with their measured errors |
 | models/extracted/qcrit_tables.csv, models/plain/qcrit_tables.csv | for each struck node (column node), every screened state at 5 fF (kind screen) and the worst state over the load grid (kind grid), with the fan-out pin and its side state, the threshold, the bracket and the transient count of each search |
 | build/netlists/extracted/CELL.spice | the project's flat C-only extraction of each cell (wuqrit/tcl/extract.tcl) |
 | build/runs/STARTED-XXXX/VIEW/DRIVER/FANOUT_PIN/CORNER | each ngspice run's deck and log, one folder per invocation |

@@ -36,6 +36,10 @@ the table writes, the cell record and the incremental make. Every figure names t
 | signoff-4 | `make rebuilt` then `make signoff` | 2026-12-20 13:49 to 14:04 UTC, the same tree | 8 cores |
 | breakdown-1 | `python3 -m wuqrit bench --view VIEW --drivers buf_4 mux2i_2 xnor2_1 --nodes internal` with the SIGNOFF_ variables set to signoff-4's netlist and header of each aged corner, both views | 2026-12-20 14:05 to 14:07 UTC, the same tree | 8 cores, two for each of the four runs |
 | signoff-5 | `make rebuilt` then `make signoff`, with models/left_out.csv | 2026-12-20 14:08 to 14:21 UTC, the same tree | 8 cores, beside the unit tests for 6 minutes |
+| recipe-1 | `python3 scripts/recipe_study.py coefficients`, then `cells` and `corners` | 2026-12-20 14:33 UTC, the tables of commit d573274 | one core |
+| heldout-1 | `python3 -m wuqrit tables --view VIEW --drivers` (all twelve) `--nodes output --loads 1 7 35 75 --jobs 3 --into models/VIEW/held_out_tables.csv`, then the same for inv_2 and nor2_1 with `--fanout nand2_1 --pin B`, both views at once | 2026-12-20 14:48 to 15:02 UTC, the tables of commit d573274 | six cores (taskset -c 2-7), beside ci-5 |
+| drivers-3 | `taskset -c 2-7 python3 -m wuqrit drivers`, with the series depth | 2026-12-20 14:47 UTC, the uncommitted tree on d573274 that the next commit holds | six cores, beside ci-5 |
+| forms-1 | `python3 -m wuqrit fit`, then `python3 scripts/model_forms.py` | 2026-12-20 15:16 UTC, the same tree | one core |
 
 The benches and faults of ci-1 gave the same figures as signoff-1, to every printed digit.
 
@@ -606,6 +610,130 @@ prints 9.26 fF for the charge of a 10 mV swing on it, within the test's 10%.
 | xnor2_1 | int_A_B | low | A=1 B=1 | 0.3935 | 4.8231 | 3.4392 | 0.27000 |
 | buf_4 | int_A | high | A=0 | 1.0000 | 8.9152 | 7.1989 | 0.16900 |
 | buf_4 | int_A | low | A=1 | 0.6500 | 10.0065 | 8.5345 | 0.26000 |
+
+## The document's fitting recipe
+
+*Impact of Bias Temperature Instability on Soft Error Susceptibility*, Section V, fits equations (14) and
+(15) on pairs of inverters: Qmin0 from a minimum inverter into a minimum inverter, a0 from a 3X inverter
+into a minimum one, b0 from a minimum inverter into a 3X one, and k1 and k2 from the first two pairs at
+one year. Here S is the measured strength of the worst state (models/VIEW/drivers.csv), C is the driver's
+Cout plus the external load, added in one place (wuqrit/model.py), and each polarity has its own
+coefficients. The kit has no 3X inverter, so inv_4 stands in for the 3X driver (inv_2, its other
+neighbour, is a driver cell that the model fit holds out), and an external load of 5 fF on inv_1 stands
+in for the 3X fan-out. The tables are those of runs library-1 and internal-2 (outputs only), and
+`python3 scripts/recipe_study.py coefficients`, `cells` and `corners` made the tables below (run
+recipe-1). tests/test_model.py holds the recipe to the five points it is built on, exactly, and the
+evaluation to a hand calculation. The study gates nothing.
+
+| View | 3X stand-in | Polarity | Qmin0 (fC) | a0 (fC/um) | b0 (fC/fF) | k1 | k2 | Smin (um) | Cmin (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| plain | inv_4 | high | 34.574 | 30.161 | 1.5141 | 0.0517 | 0.0573 | 1.0000 | 1.2482 |
+| plain | inv_4 | low | 74.445 | 108.383 | 1.2094 | 0.0250 | 0.0243 | 0.6500 | 0.6395 |
+| extracted | inv_4 | high | 36.230 | 29.614 | 1.5141 | 0.0481 | 0.0579 | 1.0000 | 1.6755 |
+| extracted | inv_4 | low | 75.648 | 108.392 | 1.2375 | 0.0242 | 0.0245 | 0.6500 | 1.7032 |
+
+Worst and median error of each cell over all its points: three corners, the fan-out pins inv_1 A (every
+cell) and nor3_1 A and nand4_2 A (inv_1, inv_4, nor3_1 and nand4_2), and the seven loads. inv_1 and
+inv_4 lend their own points to the recipe, and the rest are cells it never reads.
+
+| Driver | plain inv_4 worst / median | extracted inv_4 worst / median |
+|---|---|---|
+| nor3_1 | 31.4% / 3.9% | 32.2% / 4.0% |
+| nand4_2 | 15.7% / 3.3% | 17.7% / 4.0% |
+| o22ai_1 | 26.5% / 4.3% | 27.2% / 4.3% |
+| mux2i_2 | 18.3% / 2.8% | 18.8% / 3.0% |
+| xnor2_1 | 25.8% / 4.5% | 26.4% / 4.0% |
+| inv_1 | 18.4% / 2.5% | 18.6% / 2.6% |
+| inv_2 | 10.0% / 0.2% | 10.6% / 0.6% |
+| inv_4 | 4.1% / 0.5% | 4.0% / 0.5% |
+| inv_8 | 0.5% / 0.1% | 1.1% / 0.1% |
+| nand2_1 | 18.1% / 1.8% | 19.1% / 2.4% |
+| nor2_1 | 26.3% / 2.5% | 27.1% / 3.1% |
+| buf_4 | 4.4% / 2.6% | 4.9% / 2.7% |
+
+| View | 3X stand-in | Corner | Points | Worst | Median | Worst error / allowance |
+|---|---|---|---|---|---|---|
+| plain | inv_4 | tt | 280 | 31.4% | 2.1% | 6.29 |
+| plain | inv_4 | tt_1y | 280 | 29.8% | 1.8% | 5.96 |
+| plain | inv_4 | tt_10y | 280 | 29.1% | 2.1% | 5.82 |
+| extracted | inv_4 | tt | 280 | 32.2% | 2.4% | 6.44 |
+| extracted | inv_4 | tt_1y | 280 | 30.9% | 1.9% | 6.17 |
+| extracted | inv_4 | tt_10y | 280 | 30.2% | 2.1% | 6.04 |
+
+The recipe's one b0, from the first 5 fF, misses the load's effect at 100 fF on every driver weaker than
+inv_4: nor3_1 held high, the weakest pull-up, is 32% off there, and inv_1 itself 18.6%. The median, about
+2%, is near the reference document's own average of under 4%, but its worst of 7.1% is far from the 32%
+here, and the worst point misses by 6.4 times its allowance of max(5%, 0.3 fC).
+
+## The shared model
+
+`wuqrit fit` fits one model per view to every point of the output tables that the held-out list does not
+hold out, each polarity on its own, by a linear program that minimises the largest error over each
+point's allowance, max(5%, 0.3 fC). S, Cout and the series depth of each driver are those of its weakest
+state in models/VIEW/drivers.csv, C is Cout plus the external load, added in one place
+(wuqrit/model.py, qcrit), and the threshold is the fan-out's own. That same function gives the fit's
+residuals and is the one that the per-net flow will call; tests/test_model.py holds it to a written
+model read back from its file, to the last bit, and to a held-out point computed from the coefficients
+term by term.
+
+The held-out list, models/held_out.csv (written by `python3 scripts/held_out_list.py`), holds 70 points:
+loads of 1, 7, 35 and 75 fF into inv_1 A for every driver, every grid point of two whole driver cells,
+inv_2 and nor2_1, and their points into nand2_1 pin B, a fan-out pin outside the fit's. tests/test_held_out.py
+asserts that the fit's data and the list are disjoint in both views and that the fit refuses data that
+overlap it. The points at held-out loads were searched directly in run heldout-1 (839 s extracted, 767 s
+plain, side by side on six cores), into models/VIEW/held_out_tables.csv, which no fit reads.
+
+Each form tried, from the document's own to the forms after the architecture's three extensions, with
+its error on the fit's points and on every held-out point, from run forms-1. A shift is the change of
+Qcrit from tt to an aged corner at the same point, and its error is in percent of the tables' shift, as
+the benches' aging_shift_error_pct. The unseen cells are inv_2 and nor2_1, which the qcrit_unseen benches
+will judge.
+
+| View | Form | Coefficients | Fit worst | Fit median | Fit worst shift | Held-out worst | Held-out median | Held-out worst shift | Unseen cells worst | Unseen cells worst shift |
+|---|---|---|---|---|---|---|---|---|---|---|
+| plain | document | 10 | 8.07% | 2.73% | 129.8% | 8.13% | 2.30% | 129.8% | 7.49% | 79.3% |
+| plain | s_x_c | 14 | 7.54% | 2.34% | 166.6% | 7.50% | 1.78% | 167.3% | 5.95% | 82.2% |
+| plain | margin | 16 | 6.57% | 1.85% | 442.0% | 6.41% | 1.73% | 118.6% | 5.84% | 62.3% |
+| plain | depth | 32 | 5.62% | 1.91% | 115.3% | 5.52% | 1.76% | 114.8% | 4.89% | 30.2% |
+| plain | depth_load | 36 | 5.19% | 1.65% | 181.3% | 5.19% | 1.57% | 106.1% | 4.96% | 27.9% |
+| plain | load_aging | 34 | 5.54% | 1.81% | 234.7% | 5.57% | 1.74% | 156.0% | 4.57% | 126.3% |
+| plain | curvature | 34 | 4.05% | 1.51% | 106.6% | 4.09% | 1.37% | 106.5% | 3.48% | 25.9% |
+| plain | aged_strength | 22 | 4.08% | 1.46% | 78.6% | 4.02% | 1.36% | 49.5% | 3.52% | 20.6% |
+| plain | aged_strength_depth | 26 | 4.08% | 1.48% | 131.6% | 4.02% | 1.32% | 46.5% | 3.55% | 18.7% |
+| extracted | document | 10 | 7.76% | 2.68% | 161.8% | 8.36% | 2.30% | 161.8% | 8.36% | 71.6% |
+| extracted | s_x_c | 14 | 7.31% | 2.15% | 758.2% | 7.84% | 1.69% | 271.7% | 7.84% | 160.7% |
+| extracted | margin | 16 | 6.55% | 1.91% | 729.9% | 7.03% | 1.80% | 248.1% | 7.03% | 141.6% |
+| extracted | depth | 32 | 5.39% | 2.10% | 87.1% | 5.63% | 1.76% | 86.9% | 5.63% | 26.1% |
+| extracted | depth_load | 36 | 4.68% | 1.65% | 270.6% | 4.86% | 1.48% | 79.8% | 4.86% | 50.1% |
+| extracted | load_aging | 34 | 5.15% | 1.85% | 258.3% | 5.69% | 1.82% | 178.5% | 5.69% | 103.2% |
+| extracted | curvature | 34 | 3.94% | 1.63% | 246.7% | 4.04% | 1.41% | 67.3% | 4.04% | 40.6% |
+| extracted | aged_strength | 22 | 4.01% | 1.76% | 90.5% | 4.00% | 1.52% | 42.8% | 4.00% | 18.2% |
+| extracted | aged_strength_depth | 26 | 4.01% | 1.75% | 153.2% | 3.99% | 1.44% | 50.4% | 3.95% | 18.3% |
+
+- **document, s_x_c, margin, depth**: the document's form, then the architecture's three extensions in
+  its order. Each lowers the worst error, from about 8% to 5.4 to 5.6%, and none meets 5% on the fit's own
+  points.
+- **depth_load, load_aging, curvature**: tried after them, as the held-out error needed. The load's
+  effect bends (inv_1 held high gains 1.53 fC/fF over the first 2 fF and 1.15 fC/fF from 50 to 100 fF),
+  and curvature, a term in (C - Cmin)^2, takes the worst error under 4.1% in both views.
+- **aged_strength, aged_strength_depth**: the document ages the coefficients of its strength terms, which
+  gives a shift that misses the tables' by 67% to 272% on held-out points. Here the strength itself ages,
+  as S (1 - kappa t^(1/6)), before it enters every term, so the shift grows with the load wherever the
+  Qcrit depends on S. kappa is searched over 0 to 0.2 in steps of 0.005 around the linear program, once
+  for all depths or depth by depth. This is the shipped form's candidate: 3.99% (extracted) and 4.02%
+  (plain) worst on held-out points, and on the unseen cells 3.95% and 3.55% with shifts within 18.3% and
+  18.7%.
+
+Where it stands against the reference document's model, which reached 7.1% worst and under 4% on average
+against its own simulator: this model's worst error on held-out points is under 5% in both views, its
+median 1.3% to 1.5%, and it is not under 3%. Its shifts are what it misses: on the held-out loads of the
+fitted cells, the worst shift error is 50.4% (extracted) and 46.5% (plain), at nor3_1 held high, the only
+cell of series depth 3, where kappa and the strength slope trade off against each other. Shifts are over
+20% also on xnor2_1, nand2_1 and o22ai_1 held low (up to 37.4%), and in the extracted view on xnor2_1 held
+high (26.3%) and mux2i_2 held low (21.0%). The benches hold every cell's shift to 20%, so these cells
+would need forms of their own, and the benches still judge the committed tables, not this model
+(signoff/pending, brief:model_fit). The errors came from run forms-1, made again after kappa's search
+range grew from 0.12 to 0.2, because depth 4's kappa had stopped at 0.12.
 
 ## Plain and extracted side by side
 
