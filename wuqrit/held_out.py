@@ -1,11 +1,11 @@
 # The fixed list of held-out points, which no fit reads
 
-import csv
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import WuqritError
 from .kit import CELLS, short_name
+from .csvfile import numbered_rows
 from .tables import check_load
 
 PATH = Path("models/held_out.csv")
@@ -34,17 +34,10 @@ def read(path=PATH):
     path = Path(path)
     if not path.exists():
         raise WuqritError(f"{path}: no held-out list; write it with `python3 scripts/held_out_list.py`")
-    with open(path) as handle:
-        lines = [(number, line) for number, line in enumerate(handle, start=1) if not line.startswith("#")]
-    reader = csv.DictReader(line for _, line in lines)
-    if tuple(reader.fieldnames or ()) != FIELDS:
-        raise WuqritError(f"{path}: the columns are not {', '.join(FIELDS)}")
     shorts = [short_name(cell) for cell in CELLS]
     found, seen = [], set()
-    for (number, _), row in zip(lines[1:], reader):
+    for number, row in numbered_rows(path, FIELDS):
         where = f"{path}: line {number}"
-        if None in row or any(value in (None, "") for value in row.values()):
-            raise WuqritError(f"{where} is incomplete")
         for name in ("driver", "fanout"):
             if row[name] not in shorts:
                 raise WuqritError(f"{where}: {name} {row[name]} is not a cell of the library")

@@ -1,12 +1,12 @@
 # Models that miss their bench, left out of the shipped tables until they pass
 
-import csv
 from pathlib import Path
 
 from . import WuqritError
 from .corners import CORNERS
 from .kit import VIEWS, short_name
 from .levels import POLARITIES
+from .csvfile import numbered_rows
 
 PATH = Path("models/left_out.csv")
 FIELDS = ("view", "driver", "node", "polarity", "corner", "figure", "worst_pct", "at_load_ff", "run")
@@ -20,16 +20,9 @@ def read(path=PATH):
     path = Path(path)
     if not path.exists():
         return {}
-    with open(path) as handle:
-        lines = [(number, line) for number, line in enumerate(handle, start=1) if not line.startswith("#")]
-    reader = csv.DictReader(line for _, line in lines)
-    if tuple(reader.fieldnames or ()) != FIELDS:
-        raise WuqritError(f"{path}: the columns are not {', '.join(FIELDS)}")
     found = {}
-    for (number, _), row in zip(lines[1:], reader):
+    for number, row in numbered_rows(path, FIELDS):
         where = f"{path}: line {number}"
-        if None in row or any(value in (None, "") for value in row.values()):
-            raise WuqritError(f"{where} is incomplete")
         for name, allowed in (("view", VIEWS), ("polarity", POLARITIES), ("corner", CORNERS)):
             if row[name] not in allowed:
                 raise WuqritError(f"{where}: {name} '{row[name]}' is not one of {', '.join(allowed)}")

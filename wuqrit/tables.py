@@ -11,6 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import WuqritError, cells, left_out, logic, progress, threshold
+from .csvfile import numbered_rows
 from .aging import check_sizes
 from .corners import CORNERS, corner
 from .kit import CELLS, VIEWS, cell_name
@@ -297,17 +298,7 @@ def read(path):
     path = Path(path)
     if not path.exists():
         raise WuqritError(f"{path}: no such Qcrit table")
-    with open(path) as handle:
-        lines = [(number, line) for number, line in enumerate(handle, start=1) if not line.startswith("#")]
-    reader = csv.DictReader(line for _, line in lines)
-    if tuple(reader.fieldnames or ()) != FIELDS:
-        raise WuqritError(f"{path}: the columns are not {', '.join(FIELDS)}")
-    rows = []
-    for (number, _), row in zip(lines[1:], reader):
-        if None in row or any(value in (None, "") for value in row.values()):
-            raise WuqritError(f"{path}: line {number} is incomplete")
-        rows.append(row)
-    return rows
+    return [row for _, row in numbered_rows(path, FIELDS)]
 
 
 def _order(row):
