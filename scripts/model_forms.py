@@ -4,9 +4,9 @@ import sys
 
 from wuqrit import held_out, model
 from wuqrit.bench import aging_figure
-from wuqrit.kit import VIEWS, short_name
+from wuqrit.kit import CELLS, VIEWS, short_name
 
-USAGE = "usage: python3 scripts/model_forms.py"
+USAGE = "usage: python3 scripts/model_forms.py [cells]"
 
 
 def shift_error(shared, found):
@@ -54,7 +54,23 @@ def main():
                   f"{shift_error(shared, unseen):.1f}% |")
 
 
+def cells():
+    """Each driver's worst error and shift error at the held-out loads, under the shipped form's candidate."""
+    held = held_out.read()
+    measured = {}
+    for view in VIEWS:
+        shared, _ = model.build(view, held=held)
+        measured[view] = model.cell_errors(shared, model.points(view, table=model.HELD_OUT_TABLES))
+    print(f"| Driver | {' | '.join(f'{view} worst | {view} worst shift' for view in VIEWS)} | Misses a bound in |")
+    print("|---|" + "---|---|" * len(VIEWS) + "---|")
+    for cell in CELLS:
+        values = [measured[view][cell] for view in VIEWS]
+        missed = [view for view in VIEWS if cell in model.misses(measured[view])]
+        print(f"| {short_name(cell)} | " + " | ".join(f"{error:.2f}% | {shift:.1f}%" for error, shift in values)
+              + f" | {', '.join(missed) or '-'} |")
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 1:
+    if len(sys.argv) > 2 or sys.argv[1:] not in ([], ["cells"]):
         sys.exit(USAGE)
-    main()
+    cells() if sys.argv[1:] else main()

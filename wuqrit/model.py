@@ -56,12 +56,15 @@ FORMS = {
     "curvature": DEPTH + ("b1",),
     "aged_strength": AGED_STRENGTH,
     "aged_strength_depth": AGED_STRENGTH,
+    "aged_strength_shifts": AGED_STRENGTH,
     # A cell of its own: one strength, so its aging is written on the constant and on the load
     "own": ("qmin0", "qmin0_k1", "b0", "b0_k4", "b1", "e0"),
 }
 # Forms whose strength ages as S (1 - kappa t^(1/6)), with kappa found by a search around the linear
 # program: one kappa for every depth, or one for each series depth, found depth by depth
-KAPPA_FORMS = ("aged_strength", "aged_strength_depth")
+KAPPA_FORMS = ("aged_strength", "aged_strength_depth", "aged_strength_shifts")
+# Forms whose linear program also holds each aged point's shift from t = 0 to SHIFT_SHARE of itself
+SHIFT_FORMS = ("aged_strength_shifts",)
 KAPPAS = tuple(round(0.005 * step, 3) for step in range(41))
 KAPPA_ROUNDS = 3
 # The form that ships
@@ -359,17 +362,18 @@ def fit(found, entries, held, polarity, form="document"):
     mine = [point for point in found if point.polarity == polarity]
     blank = _blank(mine, entries, polarity)
     names = _expand(FORMS[form], sorted({entries[point.driver][polarity].depth for point in mine}))
+    shifts = form in SHIFT_FORMS
     if form not in KAPPA_FORMS:
-        return _solve(mine, entries, blank, names, form)[0]
+        return _solve(mine, entries, blank, names, form, shifts)[0]
     depths = ["all"] if form == "aged_strength" else [str(depth) for depth in
                                                       sorted({entries[point.driver][polarity].depth for point in mine})]
     kappas = {depth: KAPPAS[0] for depth in depths}
     for _ in range(KAPPA_ROUNDS if len(depths) > 1 else 1):
         for depth in depths:
-            solved = [(_solve(mine, entries, replace(blank, kappas={**kappas, depth: kappa}), names, form), kappa)
-                      for kappa in KAPPAS]
+            solved = [(_solve(mine, entries, replace(blank, kappas={**kappas, depth: kappa}), names, form, shifts),
+                       kappa) for kappa in KAPPAS]
             kappas[depth] = min(solved, key=lambda item: item[0][1])[1]
-    return _solve(mine, entries, replace(blank, kappas=kappas), names, form)[0]
+    return _solve(mine, entries, replace(blank, kappas=kappas), names, form, shifts)[0]
 
 
 def errors(model, found):
@@ -462,3 +466,25 @@ def _own(mine, entries, held, shared):
 
 def by_polarity(found):
     return {polarity: [point for point in found if point.polarity == polarity] for polarity in POLARITIES}
+
+
+def cell_errors(shared, found):
+    """Each driver's worst error in percent and worst shift error in percent of the tables' shift."""
+    worst = {}
+    for point, percent, _ in errors(shared, found):
+        worst.setdefault(point.driver, [0.0, 0.0])[0] = max(worst.get(point.driver, [0.0, 0.0])[0], percent)
+    for aged, fresh in shift_pairs(found):
+        change = aged.qcrit_fc - fresh.qcrit_fc
+        if change == 0:
+            raise WuqritError(f"{short_name(aged.driver)} {aged.polarity} at {aged.load_ff:g} fF: no shift at "
+                              f"{aged.corner}, so no relative error exists")
+        modelled = (qcrit(shared, aged.driver, aged.polarity, aged.load_ff, aged.threshold_v, aged.years)
+                    - qcrit(shared, fresh.driver, fresh.polarity, fresh.load_ff, fresh.threshold_v, 0))
+        entry = worst.setdefault(aged.driver, [0.0, 0.0])
+        entry[1] = max(entry[1], 100 * abs(modelled - change) / abs(change))
+    return {driver: tuple(values) for driver, values in worst.items()}
+
+
+def misses(measured, bound_pct=100 * ALLOWANCE_SHARE, shift_pct=100 * SHIFT_SHARE):
+    """The drivers whose worst error or worst shift error lies over its bound."""
+    return sorted(driver for driver, (error, shift) in measured.items() if error > bound_pct or shift > shift_pct)

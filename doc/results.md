@@ -39,7 +39,8 @@ the table writes, the cell record and the incremental make. Every figure names t
 | recipe-1 | `python3 scripts/recipe_study.py coefficients`, then `cells` and `corners` | 2026-12-20 14:33 UTC, the tables of commit d573274 | one core |
 | heldout-1 | `python3 -m wuqrit tables --view VIEW --drivers` (all twelve) `--nodes output --loads 1 7 35 75 --jobs 3 --into models/VIEW/held_out_tables.csv`, then the same for inv_2 and nor2_1 with `--fanout nand2_1 --pin B`, both views at once | 2026-12-20 14:48 to 15:02 UTC, the tables of commit d573274 | six cores (taskset -c 2-7), beside ci-5 |
 | drivers-3 | `taskset -c 2-7 python3 -m wuqrit drivers`, with the series depth | 2026-12-20 14:47 UTC, the uncommitted tree on d573274 that the next commit holds | six cores, beside ci-5 |
-| forms-1 | `python3 -m wuqrit fit`, then `python3 scripts/model_forms.py` | 2026-12-20 15:16 UTC, the same tree | one core |
+| forms-1 | `python3 -m wuqrit fit`, then `python3 scripts/model_forms.py` and `python3 scripts/model_forms.py cells` | 2026-12-20 15:10 to 15:16 UTC, the tree of commit 7d952e7 with the next commit's changes | one core |
+| probe-2 | a script outside the project (not committed) that searched kappa depth by depth for the least of the worse of the error over its allowance and the shift error over 20% | 2026-12-20 15:12 UTC, the same tree | one core |
 
 The benches and faults of ci-1 gave the same figures as signoff-1, to every printed digit.
 
@@ -700,6 +701,7 @@ will judge.
 | plain | curvature | 34 | 4.05% | 1.51% | 106.6% | 4.09% | 1.37% | 106.5% | 3.48% | 25.9% |
 | plain | aged_strength | 22 | 4.08% | 1.46% | 78.6% | 4.02% | 1.36% | 49.5% | 3.52% | 20.6% |
 | plain | aged_strength_depth | 26 | 4.08% | 1.48% | 131.6% | 4.02% | 1.32% | 46.5% | 3.55% | 18.7% |
+| plain | aged_strength_shifts | 26 | 8.02% | 3.14% | 32.1% | 7.99% | 3.01% | 26.7% | 6.90% | 26.7% |
 | extracted | document | 10 | 7.76% | 2.68% | 161.8% | 8.36% | 2.30% | 161.8% | 8.36% | 71.6% |
 | extracted | s_x_c | 14 | 7.31% | 2.15% | 758.2% | 7.84% | 1.69% | 271.7% | 7.84% | 160.7% |
 | extracted | margin | 16 | 6.55% | 1.91% | 729.9% | 7.03% | 1.80% | 248.1% | 7.03% | 141.6% |
@@ -709,6 +711,7 @@ will judge.
 | extracted | curvature | 34 | 3.94% | 1.63% | 246.7% | 4.04% | 1.41% | 67.3% | 4.04% | 40.6% |
 | extracted | aged_strength | 22 | 4.01% | 1.76% | 90.5% | 4.00% | 1.52% | 42.8% | 4.00% | 18.2% |
 | extracted | aged_strength_depth | 26 | 4.01% | 1.75% | 153.2% | 3.99% | 1.44% | 50.4% | 3.95% | 18.3% |
+| extracted | aged_strength_shifts | 26 | 7.10% | 2.94% | 28.4% | 7.65% | 2.80% | 27.0% | 7.65% | 26.6% |
 
 - **document, s_x_c, margin, depth**: the document's form, then the architecture's three extensions in
   its order. Each lowers the worst error, from about 8% to 5.4 to 5.6%, and none meets 5% on the fit's own
@@ -734,6 +737,35 @@ high (26.3%) and mux2i_2 held low (21.0%). The benches hold every cell's shift t
 would need forms of their own, and the benches still judge the committed tables, not this model
 (signoff/pending, brief:model_fit). The errors came from run forms-1, made again after kappa's search
 range grew from 0.12 to 0.2, because depth 4's kappa had stopped at 0.12.
+
+Each driver's worst error and worst shift error at its held-out loads under aged_strength_depth, made by
+`python3 scripts/model_forms.py cells` (run forms-1; inv_2 and nor2_1 here at their loads between grid
+points only):
+
+| Driver | plain worst | plain worst shift | extracted worst | extracted worst shift | Misses a bound in |
+|---|---|---|---|---|---|
+| nor3_1 | 3.56% | 46.5% | 3.59% | 50.4% | plain, extracted |
+| nand4_2 | 2.33% | 14.3% | 2.53% | 11.4% | - |
+| o22ai_1 | 2.83% | 32.6% | 2.99% | 35.6% | plain, extracted |
+| mux2i_2 | 2.53% | 18.4% | 3.99% | 21.0% | extracted |
+| xnor2_1 | 4.02% | 33.7% | 3.74% | 37.4% | plain, extracted |
+| inv_1 | 3.33% | 14.7% | 2.43% | 11.8% | - |
+| inv_2 | 2.84% | 13.1% | 2.67% | 12.1% | - |
+| inv_4 | 2.22% | 13.2% | 2.49% | 12.4% | - |
+| inv_8 | 3.47% | 14.2% | 3.27% | 13.6% | - |
+| nand2_1 | 1.85% | 32.6% | 3.20% | 36.2% | plain, extracted |
+| nor2_1 | 3.13% | 14.7% | 3.82% | 13.4% | - |
+| buf_4 | 3.88% | 13.6% | 3.90% | 13.2% | - |
+
+The architecture's remedy for a fitted cell that the shared form misses is to leave it out of the shared
+fit and give it a form of its own. Here that would take nor3_1, o22ai_1, xnor2_1 and nand2_1 (and mux2i_2
+in the extracted view) out of the shared fit, and with xnor2_1, o22ai_1 and mux2i_2 goes every fitted
+cell whose pull-up is two devices deep. nor2_1, a held-out cell of that depth, could then not be
+evaluated at all. Holding each aged point's shift to 20% of itself in the same linear program
+(aged_strength_shifts above) brings the worst shift on held-out points to 27.0% (extracted) and 26.7%
+(plain), and the worst error up to 7.65% and 7.99%, so neither bound is met. A probe that chose kappa by
+the worse of the two bounds instead of the error alone (run probe-2) left the high polarity's shifts 41%
+to 56% off. So the model does not ship in this release.
 
 ## Plain and extracted side by side
 
