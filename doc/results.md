@@ -40,6 +40,7 @@ the table writes, the cell record and the incremental make. Every figure names t
 | heldout-1 | `python3 -m wuqrit tables --view VIEW --drivers` (all twelve) `--nodes output --loads 1 7 35 75 --jobs 3 --into models/VIEW/held_out_tables.csv`, then the same for inv_2 and nor2_1 with `--fanout nand2_1 --pin B`, both views at once | 2026-12-20 14:48 to 15:02 UTC, the tables of commit d573274 | six cores (taskset -c 2-7), beside ci-5 |
 | drivers-3 | `taskset -c 2-7 python3 -m wuqrit drivers`, with the series depth | 2026-12-20 14:47 UTC, the uncommitted tree on d573274 that the next commit holds | six cores, beside ci-5 |
 | forms-1 | `python3 -m wuqrit fit`, then `python3 scripts/model_forms.py` and `python3 scripts/model_forms.py cells` | 2026-12-20 15:10 to 15:16 UTC, the tree of commit 7d952e7 with the next commit's changes | one core |
+| forms-2 | `python3 scripts/two_stage_study.py` | 2026-12-20 15:27 UTC, the tree of the commit that adds the script | one core |
 | probe-2 | a script outside the project (not committed) that searched kappa depth by depth for the least of the worse of the error over its allowance and the shift error over 20% | 2026-12-20 15:12 UTC, the same tree | one core |
 
 The benches and faults of ci-1 gave the same figures as signoff-1, to every printed digit.
@@ -766,6 +767,31 @@ evaluated at all. Holding each aged point's shift to 20% of itself in the same l
 (plain), and the worst error up to 7.65% and 7.99%, so neither bound is met. A probe that chose kappa by
 the worse of the two bounds instead of the error alone (run probe-2) left the high polarity's shifts 41%
 to 56% off. So the model does not ship in this release.
+
+A two-stage fit comes nearest (`python3 scripts/two_stage_study.py`, run forms-2): the fresh terms are
+fitted to the tt points alone, with one strength slope for every depth, and each depth's kappa is then
+chosen by the shifts of its own cells. Each driver's worst error and worst shift error at its held-out
+loads:
+
+| Driver | plain worst | plain worst shift | extracted worst | extracted worst shift |
+|---|---|---|---|---|
+| nor3_1 | 5.53% | 45.3% | 4.85% | 45.0% |
+| nand4_2 | 4.42% | 23.3% | 3.43% | 22.7% |
+| o22ai_1 | 2.96% | 19.6% | 3.23% | 20.5% |
+| mux2i_2 | 3.97% | 6.8% | 4.49% | 7.1% |
+| xnor2_1 | 4.01% | 20.6% | 3.26% | 22.1% |
+| inv_1 | 2.55% | 15.0% | 2.36% | 14.8% |
+| inv_2 | 3.75% | 16.1% | 4.80% | 15.1% |
+| inv_4 | 4.20% | 17.1% | 4.72% | 16.2% |
+| inv_8 | 5.37% | 17.4% | 5.60% | 16.2% |
+| nand2_1 | 3.14% | 19.6% | 3.48% | 21.0% |
+| nor2_1 | 2.97% | 14.9% | 3.90% | 14.5% |
+| buf_4 | 2.14% | 17.6% | 2.40% | 17.0% |
+
+Its shifts stay within 23.3% everywhere but nor3_1 (45%), whose shift barely grows with the load while
+every other shift of the model grows with it, and its errors reach 5.6% on inv_8. It is a study for the
+next release's form: nor3_1, alone at its depth, would take a form of its own without leaving any held-out
+cell without fitted cells of its depth.
 
 ## Plain and extracted side by side
 
