@@ -40,7 +40,9 @@ the table writes, the cell record and the incremental make. Every figure names t
 | heldout-1 | `python3 -m wuqrit tables --view VIEW --drivers` (all twelve) `--nodes output --loads 1 7 35 75 --jobs 3 --into models/VIEW/held_out_tables.csv`, then the same for inv_2 and nor2_1 with `--fanout nand2_1 --pin B`, both views at once | 2026-12-20 14:48 to 15:02 UTC, the tables of commit d573274 | six cores (taskset -c 2-7), beside ci-5 |
 | drivers-3 | `taskset -c 2-7 python3 -m wuqrit drivers`, with the series depth | 2026-12-20 14:47 UTC, the uncommitted tree on d573274 that the next commit holds | six cores, beside ci-5 |
 | forms-1 | `python3 -m wuqrit fit`, then `python3 scripts/model_forms.py` and `python3 scripts/model_forms.py cells` | 2026-12-20 15:10 to 15:16 UTC, the tree of commit 7d952e7 with the next commit's changes | one core |
-| forms-2 | `python3 scripts/two_stage_study.py` | 2026-12-20 15:27 UTC, the tree of the commit that adds the script | one core |
+| forms-2 | `python3 scripts/two_stage_study.py` | 2026-12-20 15:16 UTC, the tree of commit 3263b31 before it was made | one core |
+| ci-4 | `bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-20 14:26 to 14:44 UTC, commit d573274 | 8 cores |
+| ci-5 | `taskset -c 0,1 bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-20 14:46 to 15:30 UTC, commit d573274 | two cores, beside heldout-1 |
 | probe-2 | a script outside the project (not committed) that searched kappa depth by depth for the least of the worse of the error over its allowance and the shift error over 20% | 2026-12-20 15:12 UTC, the same tree | one core |
 
 The benches and faults of ci-1 gave the same figures as signoff-1, to every printed digit.
@@ -378,6 +380,23 @@ Both runs ended with SIGNOFF PASS in both configurations. On two cores .ci/run s
 60 minutes, but the benches take 38 of its 47 minutes, and each bench screens every holding state at each
 corner and again with the aging set to zero at the aged ones, so every cell or corner that the library
 gains adds to them directly. The extra model loads measured in run floor-1 are the next saving.
+
+With the internal benches, on commit d573274 (runs ci-4, on 8 cores, and ci-5, on two cores, each
+`bash .ci/run` with an empty HOME on a clean clone; ci-5 ran beside the held-out searches of run heldout-1
+on the other six cores):
+
+| Part | 8 cores (ci-4) | two cores (ci-5) |
+|---|---|---|
+| virtual environment and package install | 38 s | 37 s |
+| unit tests (189 tests) | 244 s | 225 s |
+| nor3_1 tables at tt and tt_10y rebuilt | 66 s | 69 s |
+| signoff, extracted: 13 benches at 3 corners | 328 s | 1101 s |
+| signoff, extracted: faults (3) | 121 s | 184 s |
+| signoff, plain: 13 benches at 3 corners | 284 s | 979 s |
+| .ci/run in all | 1083 s | 2597 s (43 minutes) |
+
+Both ended with SIGNOFF PASS in both configurations. On two cores the run is a minute over the plan's
+42 minutes and within the limit of 60.
 
 ## Strength, output capacitance and critical area
 
