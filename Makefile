@@ -23,10 +23,12 @@ KIT_LAYOUT := $(LIBRARY)/gds/sky130_fd_sc_hd.gds $(LIBRARY)/spice/sky130_fd_sc_h
 KIT_MODELS := $(KIT)/libs.tech/combined/sky130.lib.spice $(KIT)/libs.tech/combined/spinit
 LIBRARY_DONE := build/done/library
 DRIVERS := models/extracted/drivers.csv models/plain/drivers.csv
+MODELS := models/extracted/qcrit_model.json models/plain/qcrit_model.json
+HELD_OUT_TABLES := models/extracted/held_out_tables.csv models/plain/held_out_tables.csv
 
-.PHONY: all install extract library drivers rebuilt test unit signoff pending clean
+.PHONY: all install extract library drivers model held-out rebuilt test unit signoff pending clean
 
-all: library drivers
+all: library drivers model
 
 install: $(INSTALLED)
 
@@ -56,6 +58,20 @@ drivers: $(DRIVERS)
 $(DRIVERS) &: $(NETLISTS) $(DECKS) $(SOURCES) $(KIT_MODELS) | $(INSTALLED)
 	$(STAMP)
 	$(WUQRIT) drivers
+
+# The shared model of each view, fitted to every point that models/held_out.csv does not hold out
+model: $(MODELS)
+
+$(MODELS) &: $(LIBRARY_DONE) $(DRIVERS) models/held_out.csv $(SOURCES) | $(INSTALLED)
+	$(STAMP)
+	$(WUQRIT) fit
+
+# Direct searches at the held-out loads, which no fit reads
+held-out: $(HELD_OUT_TABLES)
+
+$(HELD_OUT_TABLES) &: $(NETLISTS) $(DECKS) $(SOURCES) $(KIT_MODELS) models/held_out.csv | $(INSTALLED)
+	$(STAMP)
+	$(WUQRIT) held-out
 
 # Write the nor3_1 rows at tt and tt_10y again into a copy of the committed table
 rebuilt: $(NETLISTS)

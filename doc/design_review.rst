@@ -369,3 +369,11 @@ Found while fitting the shared model
        terms came back in another order and the sum ran in that order.
      - The evaluation sums the terms in the order of their names.
      - tests/test_model.py (test_evaluation_path_from_the_written_model).
+   * - X4
+     - Fitting kappa leaves it free to trade off against the strength slope wherever one cell stands alone
+       at its series depth, so nor3_1's shift came out 46% to 50% off whatever kappa's range or rounds.
+     - kappa is measured for each driver at tt_10y (aging_kappa in drivers.csv), and the form gains the
+       load's charge across the fan-out's threshold change. The worst shift on held-out points falls to
+       21.7% (extracted) and 22.8% (plain), still over 20% on inv_8, nand4_2 (plain) and nor2_1.
+     - tests/test_drivers.py (kappa by hand, and from a second simulation at one year); the misses stay
+       open under brief:model_fit.

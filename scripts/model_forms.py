@@ -45,8 +45,9 @@ def main():
             shared, data = model.build(view, form, held=held)
             fitted = model.summary(model.errors(shared, data))
             judged = model.summary(model.errors(shared, out))
-            count = sum(len(shared.coefficients[polarity].terms) + len(shared.coefficients[polarity].kappas or {})
-                        for polarity in shared.coefficients)
+            # Coefficients: the terms, and the kappas where the form fits them
+            count = sum(len(item.terms) + (len(item.kappas) if form in model.KAPPA_FORMS else 0)
+                        for item in shared.coefficients.values())
             unseen = [point for point in out if short_name(point.driver) in held_out.cells(held)]
             print(f"| {view} | {form} | {count} | {fitted[0]:.2f}% | {fitted[1]:.2f}% | "
                   f"{shift_error(shared, data):.1f}% | {judged[0]:.2f}% | {judged[1]:.2f}% | "

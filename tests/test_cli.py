@@ -6,6 +6,7 @@ import io
 import pytest
 
 from wuqrit import cli, tables
+from wuqrit.kit import CELLS, short_name
 
 
 def _options():
@@ -76,3 +77,15 @@ def test_rows_go_to_standard_output_without_into(monkeypatch, capsys):
     rows = list(csv.DictReader(line for line in io.StringIO(out) if not line.startswith("#")))
     assert [row["load_ff"] for row in rows] == ["0", "2"]
     assert rows[0]["qcrit_fc"] == "261.2800"
+
+
+def test_held_out_searches_the_list_off_the_grid(monkeypatch):
+    calls = []
+    monkeypatch.setattr(tables, "build", lambda drivers, corners, view, **options: calls.append(
+        (view, tuple(drivers), options["fanout"], options["pin"], tuple(options["loads_ff"]), str(options["into"]))))
+    assert cli.main(["held-out", "--views", "plain"]) == 0
+    print(calls)
+    assert calls == [
+        ("plain", tuple(sorted(short_name(cell) for cell in CELLS)), "inv_1", "A", (1.0, 7.0, 35.0, 75.0),
+         "models/plain/held_out_tables.csv"),
+        ("plain", ("inv_2", "nor2_1"), "nand2_1", "B", (1.0, 7.0, 35.0, 75.0), "models/plain/held_out_tables.csv")]

@@ -213,3 +213,26 @@ def test_output_capacitance_against_capacitors_and_junctions(tmp_path):
     print(f"nor3_1 held high: capacitors {capacitors * 1e15:.4f} fF, junctions {junctions * 1e15:.4f} fF, "
           f"node {point.capacitance * 1e15:.4f} fF")
     assert point.capacitance == pytest.approx(capacitors + junctions, rel=0.10, abs=0)
+
+
+def test_aging_kappa_by_hand_and_refused():
+    assert drivers.aging_kappa(100e-6, 93e-6, 10) == pytest.approx(0.07 / 10 ** (1 / 6), rel=1e-12, abs=0)
+    assert drivers.aging_kappa(100e-6, 93e-6, 1) == pytest.approx(0.07, rel=1e-12, abs=0)
+    for fresh, aged, years in ((0, 93e-6, 10), (100e-6, -1e-6, 10), (100e-6, 93e-6, 0)):
+        with pytest.raises(WuqritError, match="no aging from currents"):
+            drivers.aging_kappa(fresh, aged, years)
+
+
+def test_aging_kappa_at_one_year_matches_ten(points, tmp_path):
+    # A second simulation: inv_1 held high at tt_1y gives the kappa that drivers.csv has from tt_10y
+    record, by_state = points["inv_1"]
+    state = (("A", 0),)
+    aged = {point.state: point for point in
+            drivers.operating_points(record, spice.corner_conditions(corner("tt_1y")), tmp_path)}[state]
+    one_year = drivers.aging_kappa(drivers.restoring_current(by_state[state], "high"),
+                                   drivers.restoring_current(aged, "high"), 1)
+    with open("models/plain/drivers.csv") as handle:
+        line = next(line for line in handle if line.startswith("plain,sky130_fd_sc_hd__inv_1,Y,high,A=0,"))
+    ten_years = float(dict(zip(drivers.FIELDS, line.strip().split(",")))["aging_kappa"])
+    print(f"inv_1 held high: kappa {one_year:.5f} from one year, {ten_years:.5f} from ten")
+    assert one_year == pytest.approx(ten_years, rel=0.01, abs=0)

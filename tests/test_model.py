@@ -127,13 +127,16 @@ def test_evaluation_path_from_the_written_model(tmp_path, view):
     entry = loaded.drivers["sky130_fd_sc_hd__inv_2"]["low"]
     low = loaded.coefficients["low"]
     age = 1.0
-    ds = entry.strength_um * (1 - low.kappa(entry.depth) * age) - low.smin
+    ds = entry.strength_um * (1 - low.kappa(entry.depth, entry.kappa) * age) - low.smin
     dc = entry.cout_ff + 35.0 - low.cmin
     dm = 0.79 - low.mref
     terms = low.terms
     depth = entry.depth
-    by_hand = (terms.get(f"qmin0@{depth}", 0) + terms.get(f"a0@{depth}", 0) * ds + terms["b0"] * dc
-               + terms["d0"] * ds * dc + terms["e0"] * dm + terms["b1"] * dc * dc)
+    by_hand = (terms.get(f"qmin0@{depth}", 0) + (terms.get("a0", 0) + terms.get(f"a0@{depth}", 0)) * ds
+               + terms["b0"] * dc + terms["d0"] * ds * dc + terms["e0"] * dm + terms.get("e1", 0) * dc * dm
+               + terms["b1"] * dc * dc)
+    assert set(terms) <= {f"qmin0@{depth}", "a0", f"a0@{depth}", "b0", "d0", "e0", "e1", "b1"} | {
+        name for name in terms if name.startswith(("qmin0@", "a0@"))}
     print(view, loaded.form, entry, by_hand)
     assert model.qcrit(loaded, "inv_2", "low", 35.0, 0.79, 1) == pytest.approx(by_hand, rel=1e-12, abs=0)
 

@@ -46,6 +46,25 @@ def _fit(arguments):
                  f"{median:.2f}%, worst error over allowance {scaled:.3f}")
 
 
+def _held_out(arguments):
+    from . import held_out
+    from .model import HELD_OUT_TABLES
+    from .tables import LOADS_FF, build
+
+    # Every point of the list off the load grid, grouped by fan-out pin: the grid points are in the tables
+    groups = {}
+    for point in held_out.read():
+        if point.load_ff not in LOADS_FF:
+            drivers, loads = groups.setdefault((point.fanout, point.pin), (set(), set()))
+            drivers.add(point.driver)
+            loads.add(point.load_ff)
+    for view in arguments.views:
+        for (fanout, pin), (drivers, loads) in sorted(groups.items()):
+            build(sorted(drivers), arguments.corners, view, fanout=fanout, pin=pin,
+                  into=Path("models") / view / HELD_OUT_TABLES, jobs=arguments.jobs, loads_ff=sorted(loads),
+                  runs=Path(arguments.runs), nodes="output")
+
+
 def _report(arguments):
     from .report import write
     write(arguments.run_name, signoff=arguments.signoff)
@@ -165,6 +184,13 @@ def parser():
     fit.add_argument("--views", nargs="+", default=list(VIEWS), choices=VIEWS, help="views to fit")
     fit.add_argument("--form", default=SHIPPED, choices=list(FORMS), help="form of the model")
     fit.set_defaults(run=_fit)
+
+    held = commands.add_parser("held-out", help="search the held-out points of models/held_out.csv directly",
+                               formatter_class=formatter, parents=[pool_options],
+                               description="Screen and search every driver of models/held_out.csv at its loads off "
+                                           "the load grid, into models/VIEW/held_out_tables.csv, which no fit reads.")
+    held.add_argument("--views", nargs="+", default=list(VIEWS), choices=VIEWS, help="views to search")
+    held.set_defaults(run=_held_out)
 
     report = commands.add_parser("report", help="write the plain and extracted results side by side",
                                  formatter_class=formatter,

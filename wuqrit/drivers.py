@@ -5,6 +5,7 @@ from itertools import product
 from pathlib import Path
 
 from . import WuqritError, cells, progress, spice
+from .aging import check_sizes
 from .corners import corner
 from .kit import CELLS, SUPPLIES, VIEWS, cell_name, short_name
 from .levels import LEVEL, POLARITIES, check_polarity, logic_level
@@ -16,11 +17,14 @@ from .testbench import Testbench
 # Strength is the cell's restoring current at half supply over that of one um of the same network in inv_1
 REFERENCE = "inv_1"
 CORNER = "tt"
+# The strength's aging is measured at the oldest corner, as kappa of S (1 - kappa t^(1/6)), the t^(1/6)
+# law of Impact of Bias Temperature Instability on Soft Error Susceptibility, Section II.A
+AGED = "tt_10y"
 # Output capacitance is the charge over a vanishing swing of the held output, dQ/dV at its rail, taken as
 # the imaginary part of the output's admittance at a frequency far below any of the cell's own
 FREQUENCY = 1e7
 FIELDS = ("view", "driver", "node", "polarity", "state", "current_ua", "strength_um", "weakest", "depth",
-          "cout_ff", "area_um2")
+          "aging_kappa", "cout_ff", "area_um2")
 TITLE = ("# Driver strength, capacitance and critical area of every holding state of each struck node, "
          "written by `wuqrit drivers`")
 COLLECTING = {"high": "n", "low": "p"}
@@ -207,8 +211,15 @@ def weakest(strengths):
 
 
 def _measure(job):
-    record, node, folder = job
-    return operating_points(record, spice.corner_conditions(corner(CORNER)), folder, node)
+    record, node, corner_name, folder = job
+    return operating_points(record, spice.corner_conditions(corner(corner_name)), folder, node)
+
+
+def aging_kappa(fresh, aged, years):
+    """kappa of S (1 - kappa t^(1/6)) from the restoring currents at t = 0 and at an age in years."""
+    if fresh <= 0 or aged <= 0 or years <= 0:
+        raise WuqritError(f"no aging from currents of {fresh:.4g} and {aged:.4g} A after {years:g} years")
+    return (1 - aged / fresh) / years ** (1 / 6)
 
 
 def build(folder="models", runs=RUNS):
@@ -218,13 +229,19 @@ def build(folder="models", runs=RUNS):
     names = list(dict.fromkeys([*CELLS, cell_name(REFERENCE)]))
     records = {(view, name): cells.load(name, view) for view in VIEWS for name in names}
     invocation = run_folder(runs)
-    keys = [(view, name, node) for (view, name), record in records.items() for node in record.struck_nodes()]
-    progress(f"drivers: {len(keys)} struck nodes of {len(records)} cells at {CORNER}, run folders in {invocation}")
-    work = [(records[(view, name)], node,
+    for record in records.values():
+        check_sizes(record)
+    keys = [(view, name, node, corner_name) for (view, name), record in records.items()
+            for node in record.struck_nodes() for corner_name in (CORNER, AGED)]
+    progress(f"drivers: {len(keys)} struck nodes and corners of {len(records)} cells at {CORNER} and {AGED}, "
+             f"run folders in {invocation}")
+    work = [(records[(view, name)], node, corner_name,
              invocation / view / (short_name(name) if node == records[(view, name)].output
-                                  else f"{short_name(name)}_{node}"))
-            for view, name, node in keys]
-    points = dict(zip(keys, run_all(_measure, work)))
+                                  else f"{short_name(name)}_{node}") / corner_name)
+            for view, name, node, corner_name in keys]
+    solved = dict(zip(keys, run_all(_measure, work)))
+    points = {key[:3]: value for key, value in solved.items() if key[3] == CORNER}
+    aged = {key[:3]: {point.state: point for point in value} for key, value in solved.items() if key[3] == AGED}
 
     # Critical areas come from the extracted netlist, the only one with diffusion areas
     rows = []
@@ -242,11 +259,13 @@ def build(folder="models", runs=RUNS):
                     for point, current in zip(holding, currents):
                         area = critical_area(layout, layout_points[point.state], polarity, node)
                         depth = series_depth(records[(view, name)], point, polarity, node)
+                        kappa = aging_kappa(current, restoring_current(aged[(view, name, node)][point.state], polarity),
+                                            corner(AGED).years)
                         rows.append({
                             "view": view, "driver": name, "node": node, "polarity": polarity,
                             "state": state_text(point.state), "current_ua": f"{current * 1e6:.3f}",
                             "strength_um": f"{current / unit:.4f}", "weakest": int(point.state == least),
-                            "depth": depth, "cout_ff": f"{point.capacitance * 1e15:.4f}", "area_um2": f"{area:.5f}",
+                            "depth": depth, "aging_kappa": f"{kappa:.5f}", "cout_ff": f"{point.capacitance * 1e15:.4f}", "area_um2": f"{area:.5f}",
                         })
     for view in VIEWS:
         path = Path(folder) / view / "drivers.csv"

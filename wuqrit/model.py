@@ -37,6 +37,8 @@ TERMS = {
     "d0_k3": lambda ds, dc, age, dm: -age * abs(ds) * dc,
     "e0": lambda ds, dc, age, dm: dm,
     "b1": lambda ds, dc, age, dm: dc * dc,
+    # The charge of the load across the change of the fan-out's threshold
+    "e1": lambda ds, dc, age, dm: dc * dm,
     "b0_k4": lambda ds, dc, age, dm: -age * dc,
 }
 # The document's form and its extensions: the architecture's three in its order (S x C, threshold
@@ -57,28 +59,35 @@ FORMS = {
     "aged_strength": AGED_STRENGTH,
     "aged_strength_depth": AGED_STRENGTH,
     "aged_strength_shifts": AGED_STRENGTH,
+    # The strength ages by each driver's own measured kappa (drivers.csv, aging_kappa), with one strength
+    # slope for every depth and the load's charge across the fan-out's threshold change
+    "measured_aging": ("qmin0@depth", "a0", "b0", "d0", "e0", "e1", "b1"),
     # A cell of its own: one strength, so its aging is written on the constant and on the load
     "own": ("qmin0", "qmin0_k1", "b0", "b0_k4", "b1", "e0"),
 }
 # Forms whose strength ages as S (1 - kappa t^(1/6)), with kappa found by a search around the linear
 # program: one kappa for every depth, or one for each series depth, found depth by depth
 KAPPA_FORMS = ("aged_strength", "aged_strength_depth", "aged_strength_shifts")
+# Forms whose strength ages by each driver's measured kappa
+MEASURED_FORMS = ("measured_aging",)
 # Forms whose linear program also holds each aged point's shift from t = 0 to SHIFT_SHARE of itself
 SHIFT_FORMS = ("aged_strength_shifts",)
 KAPPAS = tuple(round(0.005 * step, 3) for step in range(41))
 KAPPA_ROUNDS = 3
 # The form that ships
-SHIPPED = "aged_strength_depth"
+SHIPPED = "measured_aging"
 MODEL = "qcrit_model.json"
 
 
 @dataclass(frozen=True)
 class Driver:
-    """What the model takes of a driver for one polarity: its weakest state's strength, Cout and depth."""
+    """What the model takes of a driver for one polarity: its weakest state's strength, Cout, depth and
+    the measured kappa of its strength's aging."""
     state: str
     strength_um: float
     cout_ff: float
     depth: int
+    kappa: float = 0.0
 
 
 @dataclass(frozen=True)
@@ -114,12 +123,13 @@ class Coefficients:
     mref: float
     vdd: float = VDD
     # The strength ages as S (1 - kappa t^(1/6)) before it enters any term, with kappa by series depth
-    # (the key "all" stands for every depth)
+    # (the key "all" stands for every depth), or, where kappas is None, the driver's own measured kappa
     kappas: dict = None
 
-    def kappa(self, depth):
-        kappas = self.kappas or {}
-        return kappas.get(str(depth), kappas.get("all", 0.0))
+    def kappa(self, depth, measured=0.0):
+        if self.kappas is None:
+            return measured
+        return self.kappas.get(str(depth), self.kappas.get("all", 0.0))
 
     def value(self, name):
         return self.terms.get(name, 0.0)
@@ -143,12 +153,15 @@ def margin(polarity, threshold_v, vdd=VDD):
     return vdd - threshold_v if check_polarity(polarity) == "high" else threshold_v
 
 
-def features(coefficients, strength_um, capacitance_ff, threshold_v, years, depth):
-    """Every term's feature at a point, and each depth-split term's feature at the point's depth."""
+def features(coefficients, strength_um, capacitance_ff, threshold_v, years, depth, kappa=0.0):
+    """Every term's feature at a point, and each depth-split term's feature at the point's depth.
+
+    kappa is the driver's measured aging of its strength, which forms without kappas of their own take.
+    """
     if years < 0:
         raise WuqritError(f"{years:g} years: an age is 0 or more")
     age = years ** AGING_EXPONENT
-    ds = strength_um * (1 - coefficients.kappa(depth) * age) - coefficients.smin
+    ds = strength_um * (1 - coefficients.kappa(depth, kappa) * age) - coefficients.smin
     dc = capacitance_ff - coefficients.cmin
     dm = margin(coefficients.polarity, threshold_v, coefficients.vdd) - coefficients.mref
     values = {name: term(ds, dc, age, dm) for name, term in TERMS.items()}
@@ -156,7 +169,7 @@ def features(coefficients, strength_um, capacitance_ff, threshold_v, years, dept
     return values
 
 
-def evaluate(coefficients, polarity, strength_um, capacitance_ff, threshold_v, years, depth=1):
+def evaluate(coefficients, polarity, strength_um, capacitance_ff, threshold_v, years, depth=1, kappa=0.0):
     """Qcrit in fC of a driver of that strength and series depth whose node has that capacitance.
 
     capacitance_ff is the driver's Cout plus the external load (see qcrit, which adds them).
@@ -164,7 +177,7 @@ def evaluate(coefficients, polarity, strength_um, capacitance_ff, threshold_v, y
     check_polarity(polarity)
     if coefficients.polarity != polarity:
         raise WuqritError(f"coefficients of a node held {coefficients.polarity}, not {polarity}")
-    values = features(coefficients, strength_um, capacitance_ff, threshold_v, years, depth)
+    values = features(coefficients, strength_um, capacitance_ff, threshold_v, years, depth, kappa)
     split = {name.split("@")[0] for name in coefficients.terms if "@" in name}
     missing = [name for name in split if f"{name}@{depth}" not in coefficients.terms]
     if missing:
@@ -202,7 +215,7 @@ def qcrit(model, cell, polarity, load_ff, threshold_v, years):
     entry = model.driver(cell, polarity)
     coefficients = (model.own or {}).get(cell_name(cell), model.coefficients)[polarity]
     return evaluate(coefficients, polarity, entry.strength_um, entry.cout_ff + load_ff, threshold_v, years,
-                    entry.depth)
+                    entry.depth, entry.kappa)
 
 
 def drivers_file(path):
@@ -217,7 +230,8 @@ def drivers_file(path):
         if row.get("node") not in OUTPUTS or row.get("weakest") != "1":
             continue
         try:
-            entry = Driver(row["state"], float(row["strength_um"]), float(row["cout_ff"]), int(row["depth"]))
+            entry = Driver(row["state"], float(row["strength_um"]), float(row["cout_ff"]), int(row["depth"]),
+                           float(row["aging_kappa"]))
         except (KeyError, TypeError, ValueError):
             raise WuqritError(f"{path}: unreadable row of {row.get('driver')} {row.get('polarity')}") from None
         found.setdefault(row["driver"], {})[row["polarity"]] = entry
@@ -248,11 +262,15 @@ def _one(found, driver, polarity, corner, load_ff, what):
     return chosen[0]
 
 
-def _blank(found, entries, polarity):
-    """Coefficients with no terms, at the reference point: inv_1 into inv_1 A at tt and +0 fF."""
+def _blank(found, entries, polarity, measured=False):
+    """Coefficients with no terms, at the reference point: inv_1 into inv_1 A at tt and +0 fF.
+
+    Unless measured, the strength does not age, and a form's own terms or kappas carry its aging.
+    """
     base = _one(found, REFERENCE, polarity, "tt", 0.0, "its reference point")
     reference = entries[REFERENCE][polarity]
-    return Coefficients(polarity, {}, reference.strength_um, reference.cout_ff, margin(polarity, base.threshold_v))
+    return Coefficients(polarity, {}, reference.strength_um, reference.cout_ff, margin(polarity, base.threshold_v),
+                        kappas=None if measured else {"all": 0.0})
 
 
 def recipe(found, entries, polarity, strong="inv_4", load_ff=5.0):
@@ -282,7 +300,7 @@ def recipe(found, entries, polarity, strong="inv_4", load_ff=5.0):
     a_1y = (driven_1y.qcrit_fc - base_1y.qcrit_fc - b0 * delta_c) / delta_s
     k2 = (1 - a_1y / a0) * (1 if delta_s >= 0 else -1)
     terms = {"qmin0": qmin0, "qmin0_k1": qmin0 * k1, "a0": a0, "a0_k2": a0 * k2, "b0": b0}
-    return Coefficients(polarity, terms, blank.smin, blank.cmin, blank.mref)
+    return Coefficients(polarity, terms, blank.smin, blank.cmin, blank.mref, kappas={"all": 0.0})
 
 
 def _expand(names, depths):
@@ -316,7 +334,7 @@ def _solve(mine, entries, blank, names, form, shifts=False):
     def row(point):
         entry = entries[point.driver][blank.polarity]
         values = features(blank, entry.strength_um, entry.cout_ff + point.load_ff, point.threshold_v,
-                          point.years, entry.depth)
+                          point.years, entry.depth, entry.kappa)
         return [values.get(name, 0.0) for name in names]
 
     # Minimise t with |f . theta - q| <= t x allowance at every point
@@ -360,7 +378,7 @@ def fit(found, entries, held, polarity, form="document"):
                           f"{short_name(first.driver)} into {short_name(first.fanout)} {first.pin} at "
                           f"{first.load_ff:g} fF, {first.corner}")
     mine = [point for point in found if point.polarity == polarity]
-    blank = _blank(mine, entries, polarity)
+    blank = _blank(mine, entries, polarity, form in MEASURED_FORMS)
     names = _expand(FORMS[form], sorted({entries[point.driver][polarity].depth for point in mine}))
     shifts = form in SHIFT_FORMS
     if form not in KAPPA_FORMS:
@@ -460,7 +478,7 @@ def _own(mine, entries, held, shared):
     if overlap(mine, held):
         raise WuqritError("a per-cell form may not read held-out points")
     chosen = [point for point in mine if point.polarity == shared.polarity]
-    blank = Coefficients(shared.polarity, {}, shared.smin, shared.cmin, shared.mref, shared.vdd)
+    blank = Coefficients(shared.polarity, {}, shared.smin, shared.cmin, shared.mref, shared.vdd, {"all": 0.0})
     return _solve(chosen, entries, blank, FORMS["own"], "own")[0]
 
 

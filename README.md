@@ -43,8 +43,8 @@ You then have two commands:
 nodes into inv_1 A, and the outputs of inv_1, inv_4, nor3_1 and nand4_2 into nor3_1 A and nand4_2 A, at
 three corners) into one pool, the largest first. On a fresh clone with 8 cores it takes about 29 minutes (run library-2 in doc/results.md): 53 s for
 the virtual environment, 5 s for the extraction and 28 minutes for the tables. That run had no internal
-nodes; their 18 tables took 256 s as two commands of four workers each (run internal-2). `make drivers` then takes
-about a minute (66 s on four cores in run drivers-1). Each step depends on its
+nodes; their 18 tables took 256 s as two commands of four workers each (run internal-2). `make drivers`, which
+solves every state at tt and again at tt_10y, then took 191 s on two cores (run drivers-4). Each step depends on its
 inputs (the Tcl, the decks, the package's sources and the kit's GDS, SPICE and model files), so a second
 `make` with nothing changed starts no ngspice run and prints `Nothing to be done for 'all'`. A change to a
 deck or a source file runs the tables again, and a change to the Tcl, wuqrit/extract.py, wuqrit/kit.py or
@@ -140,6 +140,7 @@ of each cell, at tt, in both views.
 | strength_um | that current over the current of one um of the same network in inv_1 |
 | weakest | 1 for the state of least strength of each polarity, whose network is the worst sensitised one |
 | depth | the least number of on devices in series from the node to its rail through the restoring network |
+| aging_kappa | kappa of S (1 - kappa t^(1/6)): (1 - I(10 years) / I(0)) / 10^(1/6) of the restoring current, from a second solution of every state at tt_10y |
 | cout_ff | dQ/dV of the output held at its rail, from the imaginary part of its admittance at 10 MHz |
 | node | the struck node: the output (Y or X) or an internal node's label |
 | area_um2 | the area of the diffusions that collect a strike's charge: n+ for a node held high, p+ for one held low, on the struck node and on every node that on devices join to it, from the extracted netlist |
@@ -152,9 +153,10 @@ models/held_out.csv, the fixed list of held-out points (written by `python3 scri
 loads between grid points for every driver, the whole cells inv_2 and nor2_1, and their points into
 nand2_1 pin B. `python3 scripts/model_forms.py` gives each form's error on the fit's points and on the
 held-out points, whose direct values are in models/VIEW/held_out_tables.csv, and
-`python3 scripts/recipe_study.py` the reference document's own recipe. The model does not ship yet: its
-shifts from t = 0 miss the benches' 20% on some fitted cells (doc/results.md, The shared model), and the
-benches still judge the tables.
+`python3 scripts/recipe_study.py` the reference document's own recipe. The model's candidate form,
+measured_aging, ages each driver's strength by the kappa that `wuqrit drivers` measures. It does not ship
+yet: its shifts from t = 0 miss the benches' 20% on inv_8, nand4_2 (plain view) and the held-out nor2_1
+(doc/results.md, The shared model), and the benches still judge the tables.
 
 ## The two views side by side
 

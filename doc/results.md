@@ -40,6 +40,8 @@ the table writes, the cell record and the incremental make. Every figure names t
 | heldout-1 | `python3 -m wuqrit tables --view VIEW --drivers` (all twelve) `--nodes output --loads 1 7 35 75 --jobs 3 --into models/VIEW/held_out_tables.csv`, then the same for inv_2 and nor2_1 with `--fanout nand2_1 --pin B`, both views at once | 2026-12-20 14:48 to 15:02 UTC, the tables of commit d573274 | six cores (taskset -c 2-7), beside ci-5 |
 | drivers-3 | `taskset -c 2-7 python3 -m wuqrit drivers`, with the series depth | 2026-12-20 14:47 UTC, the uncommitted tree on d573274 that the next commit holds | six cores, beside ci-5 |
 | forms-1 | `python3 -m wuqrit fit`, then `python3 scripts/model_forms.py` and `python3 scripts/model_forms.py cells` | 2026-12-20 15:10 to 15:16 UTC, the tree of commit 7d952e7 with the next commit's changes | one core |
+| drivers-4 | `taskset -c 0,1 python3 -m wuqrit drivers`, at tt and tt_10y, with aging_kappa | 2026-12-20 15:37 to 15:39 UTC, the uncommitted tree on b52da85 that the next commit holds | two cores |
+| forms-3 | `python3 -m wuqrit fit`, then `python3 scripts/model_forms.py` and `python3 scripts/model_forms.py cells` | 2026-12-20 15:49 UTC, the same tree | one core |
 | forms-2 | `python3 scripts/two_stage_study.py` | 2026-12-20 15:16 UTC, the tree of commit 3263b31 before it was made | one core |
 | ci-4 | `bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-20 14:26 to 14:44 UTC, commit d573274 | 8 cores |
 | ci-5 | `taskset -c 0,1 bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-20 14:46 to 15:30 UTC, commit d573274 | two cores, beside heldout-1 |
@@ -703,9 +705,12 @@ inv_2 and nor2_1, and their points into nand2_1 pin B, a fan-out pin outside the
 asserts that the fit's data and the list are disjoint in both views and that the fit refuses data that
 overlap it. The points at held-out loads were searched directly in run heldout-1 (839 s extracted, 767 s
 plain, side by side on six cores), into models/VIEW/held_out_tables.csv, which no fit reads.
+`wuqrit held-out` (make held-out) was written after that run: it issues the same two `wuqrit tables`
+commands per view, grouped from the list (tests/test_cli.py), and has not been run in full.
 
 Each form tried, from the document's own to the forms after the architecture's three extensions, with
-its error on the fit's points and on every held-out point, from run forms-1. A shift is the change of
+its error on the fit's points and on every held-out point, from run forms-3 (every form before
+measured_aging gave the same figures in run forms-1). A shift is the change of
 Qcrit from tt to an aged corner at the same point, and its error is in percent of the tables' shift, as
 the benches' aging_shift_error_pct. The unseen cells are inv_2 and nor2_1, which the qcrit_unseen benches
 will judge.
@@ -722,6 +727,7 @@ will judge.
 | plain | aged_strength | 22 | 4.08% | 1.46% | 78.6% | 4.02% | 1.36% | 49.5% | 3.52% | 20.6% |
 | plain | aged_strength_depth | 26 | 4.08% | 1.48% | 131.6% | 4.02% | 1.32% | 46.5% | 3.55% | 18.7% |
 | plain | aged_strength_shifts | 26 | 8.02% | 3.14% | 32.1% | 7.99% | 3.01% | 26.7% | 6.90% | 26.7% |
+| plain | measured_aging | 18 | 4.42% | 1.40% | 60.5% | 4.57% | 1.38% | 22.8% | 4.34% | 22.6% |
 | extracted | document | 10 | 7.76% | 2.68% | 161.8% | 8.36% | 2.30% | 161.8% | 8.36% | 71.6% |
 | extracted | s_x_c | 14 | 7.31% | 2.15% | 758.2% | 7.84% | 1.69% | 271.7% | 7.84% | 160.7% |
 | extracted | margin | 16 | 6.55% | 1.91% | 729.9% | 7.03% | 1.80% | 248.1% | 7.03% | 141.6% |
@@ -732,6 +738,7 @@ will judge.
 | extracted | aged_strength | 22 | 4.01% | 1.76% | 90.5% | 4.00% | 1.52% | 42.8% | 4.00% | 18.2% |
 | extracted | aged_strength_depth | 26 | 4.01% | 1.75% | 153.2% | 3.99% | 1.44% | 50.4% | 3.95% | 18.3% |
 | extracted | aged_strength_shifts | 26 | 7.10% | 2.94% | 28.4% | 7.65% | 2.80% | 27.0% | 7.65% | 26.6% |
+| extracted | measured_aging | 18 | 4.43% | 1.63% | 55.9% | 4.47% | 1.62% | 21.7% | 4.41% | 21.5% |
 
 - **document, s_x_c, margin, depth**: the document's form, then the architecture's three extensions in
   its order. Each lowers the worst error, from about 8% to 5.4 to 5.6%, and none meets 5% on the fit's own
@@ -739,58 +746,55 @@ will judge.
 - **depth_load, load_aging, curvature**: tried after them, as the held-out error needed. The load's
   effect bends (inv_1 held high gains 1.53 fC/fF over the first 2 fF and 1.15 fC/fF from 50 to 100 fF),
   and curvature, a term in (C - Cmin)^2, takes the worst error under 4.1% in both views.
-- **aged_strength, aged_strength_depth**: the document ages the coefficients of its strength terms, which
-  gives a shift that misses the tables' by 67% to 272% on held-out points. Here the strength itself ages,
-  as S (1 - kappa t^(1/6)), before it enters every term, so the shift grows with the load wherever the
-  Qcrit depends on S. kappa is searched over 0 to 0.2 in steps of 0.005 around the linear program, once
-  for all depths or depth by depth. This is the shipped form's candidate: 3.99% (extracted) and 4.02%
-  (plain) worst on held-out points, and on the unseen cells 3.95% and 3.55% with shifts within 18.3% and
-  18.7%.
+- **aged_strength, aged_strength_depth, aged_strength_shifts**: the document ages the coefficients of
+  its strength terms, which gives a shift that misses the tables' by 67% to 272% on held-out points. Here
+  the strength itself ages, as S (1 - kappa t^(1/6)), before it enters every term. kappa is searched over
+  0 to 0.2 in steps of 0.005 around the linear program, once for all depths or depth by depth, and the
+  last form also holds each aged point's shift to 20% of itself in the linear program. The shifts of
+  nor3_1 held high, alone at its series depth, stay 46% to 50% off, because kappa and its strength slope
+  trade off against each other; holding the shifts in the program brings every shift to 27% but the
+  worst error to 7.65% (extracted) and 7.99% (plain).
+- **measured_aging**: each driver's kappa is measured, not fitted. `wuqrit drivers` solves every state
+  at tt_10y too, and aging_kappa in models/VIEW/drivers.csv is (1 - I(10 years) / I(0)) / 10^(1/6) of the
+  restoring current at half supply: 0.0566 for one pfet held high and 0.0606 and 0.0621 for two and three
+  in series, 0.0235 for one nfet held low and 0.0276 and 0.0304 for two and four (run drivers-4).
+  tests/test_drivers.py holds inv_1's kappa from tt_10y to the one from a second simulation at tt_1y
+  (0.05657 and 0.05660), so the strength follows the t^(1/6) law. The form keeps one strength slope for
+  every depth, and adds the load's charge across the change of the fan-out's threshold, a term in
+  (C - Cmin) times the change of the threshold margin, because a node's charge moves with the whole
+  threshold swing. This is the model's candidate (models/VIEW/qcrit_model.json): 4.47% (extracted) and
+  4.57% (plain) worst on held-out points, median 1.6% and 1.4%.
 
-Where it stands against the reference document's model, which reached 7.1% worst and under 4% on average
-against its own simulator: this model's worst error on held-out points is under 5% in both views, its
-median 1.3% to 1.5%, and it is not under 3%. Its shifts are what it misses: on the held-out loads of the
-fitted cells, the worst shift error is 50.4% (extracted) and 46.5% (plain), at nor3_1 held high, the only
-cell of series depth 3, where kappa and the strength slope trade off against each other. Shifts are over
-20% also on xnor2_1, nand2_1 and o22ai_1 held low (up to 37.4%), and in the extracted view on xnor2_1 held
-high (26.3%) and mux2i_2 held low (21.0%). The benches hold every cell's shift to 20%, so these cells
-would need forms of their own, and the benches still judge the committed tables, not this model
-(signoff/pending, brief:model_fit). The errors came from run forms-1, made again after kappa's search
-range grew from 0.12 to 0.2, because depth 4's kappa had stopped at 0.12.
-
-Each driver's worst error and worst shift error at its held-out loads under aged_strength_depth, made by
-`python3 scripts/model_forms.py cells` (run forms-1; inv_2 and nor2_1 here at their loads between grid
+Each driver's worst error and worst shift error at its held-out loads under measured_aging, made by
+`python3 scripts/model_forms.py cells` (run forms-3; inv_2 and nor2_1 here at their loads between grid
 points only):
 
 | Driver | plain worst | plain worst shift | extracted worst | extracted worst shift | Misses a bound in |
 |---|---|---|---|---|---|
-| nor3_1 | 3.56% | 46.5% | 3.59% | 50.4% | plain, extracted |
-| nand4_2 | 2.33% | 14.3% | 2.53% | 11.4% | - |
-| o22ai_1 | 2.83% | 32.6% | 2.99% | 35.6% | plain, extracted |
-| mux2i_2 | 2.53% | 18.4% | 3.99% | 21.0% | extracted |
-| xnor2_1 | 4.02% | 33.7% | 3.74% | 37.4% | plain, extracted |
-| inv_1 | 3.33% | 14.7% | 2.43% | 11.8% | - |
-| inv_2 | 2.84% | 13.1% | 2.67% | 12.1% | - |
-| inv_4 | 2.22% | 13.2% | 2.49% | 12.4% | - |
-| inv_8 | 3.47% | 14.2% | 3.27% | 13.6% | - |
-| nand2_1 | 1.85% | 32.6% | 3.20% | 36.2% | plain, extracted |
-| nor2_1 | 3.13% | 14.7% | 3.82% | 13.4% | - |
-| buf_4 | 3.88% | 13.6% | 3.90% | 13.2% | - |
+| nor3_1 | 4.34% | 18.3% | 4.32% | 19.4% | - |
+| nand4_2 | 2.90% | 22.8% | 2.90% | 18.2% | plain |
+| o22ai_1 | 3.31% | 19.0% | 3.50% | 17.5% | - |
+| mux2i_2 | 4.43% | 12.5% | 4.41% | 8.9% | - |
+| xnor2_1 | 4.41% | 19.9% | 2.92% | 15.2% | - |
+| inv_1 | 2.36% | 12.7% | 2.39% | 13.3% | - |
+| inv_2 | 3.15% | 12.4% | 4.07% | 11.7% | - |
+| inv_4 | 2.11% | 17.0% | 3.31% | 16.4% | - |
+| inv_8 | 4.57% | 22.4% | 4.47% | 21.7% | plain, extracted |
+| nand2_1 | 2.36% | 18.8% | 3.75% | 14.1% | - |
+| nor2_1 | 3.76% | 22.6% | 4.41% | 21.5% | plain, extracted |
+| buf_4 | 2.29% | 16.5% | 2.56% | 15.8% | - |
 
-The architecture's remedy for a fitted cell that the shared form misses is to leave it out of the shared
-fit and give it a form of its own. Here that would take nor3_1, o22ai_1, xnor2_1 and nand2_1 (and mux2i_2
-in the extracted view) out of the shared fit, and with xnor2_1, o22ai_1 and mux2i_2 goes every fitted
-cell whose pull-up is two devices deep. nor2_1, a held-out cell of that depth, could then not be
-evaluated at all. Holding each aged point's shift to 20% of itself in the same linear program
-(aged_strength_shifts above) brings the worst shift on held-out points to 27.0% (extracted) and 26.7%
-(plain), and the worst error up to 7.65% and 7.99%, so neither bound is met. A probe that chose kappa by
-the worse of the two bounds instead of the error alone (run probe-2) left the high polarity's shifts 41%
-to 56% off. So the model does not ship in this release.
+Where it stands against the reference document's model, which reached 7.1% worst and under 4% on average
+against its own simulator: this model's worst error on held-out points is under 5% in both views, its
+median 1.4% to 1.6%, and it is not under 3%. Its shifts are what it misses, by a little: inv_8 (21.7%
+extracted, 22.4% plain) and nand4_2 (22.8%, plain) would take forms of their own, which leaves every
+depth with fitted cells, but nor2_1, a held-out cell, misses too (21.5% and 22.6%), and the unseen rows
+judge the shared model alone with no form of its own. So the model does not ship in this release, and
+the benches still judge the committed tables (signoff/pending, brief:model_fit).
 
-A two-stage fit comes nearest (`python3 scripts/two_stage_study.py`, run forms-2): the fresh terms are
-fitted to the tt points alone, with one strength slope for every depth, and each depth's kappa is then
-chosen by the shifts of its own cells. Each driver's worst error and worst shift error at its held-out
-loads:
+A two-stage fit (`python3 scripts/two_stage_study.py`, run forms-2) fits the fresh terms to the tt points
+alone, with one strength slope for every depth, then chooses each depth's kappa by the shifts of its own
+cells. Each driver's worst error and worst shift error at its held-out loads:
 
 | Driver | plain worst | plain worst shift | extracted worst | extracted worst shift |
 |---|---|---|---|---|
@@ -807,10 +811,9 @@ loads:
 | nor2_1 | 2.97% | 14.9% | 3.90% | 14.5% |
 | buf_4 | 2.14% | 17.6% | 2.40% | 17.0% |
 
-Its shifts stay within 23.3% everywhere but nor3_1 (45%), whose shift barely grows with the load while
-every other shift of the model grows with it, and its errors reach 5.6% on inv_8. It is a study for the
-next release's form: nor3_1, alone at its depth, would take a form of its own without leaving any held-out
-cell without fitted cells of its depth.
+It does no better: nor3_1's shift barely grows with the load while every other shift of the model grows
+with it, and its errors reach 5.6% on inv_8. A probe that chose kappa by the worse of the two bounds
+instead of the error alone (run probe-2) left the high polarity's shifts 41% to 56% off.
 
 ## Plain and extracted side by side
 
