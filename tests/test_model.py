@@ -173,3 +173,21 @@ def test_cell_errors_by_hand():
     assert measured["sky130_fd_sc_hd__inv_4"][0] == pytest.approx(100 * 2.0 / (target.qcrit_fc - 2.0), rel=1e-9)
     assert measured["sky130_fd_sc_hd__inv_4"][1] == pytest.approx(100 * 2.0 / abs(shift - 2.0), rel=1e-9)
     assert measured["sky130_fd_sc_hd__inv_2"] == pytest.approx((0.0, 0.0), abs=1e-9)
+
+
+def test_per_cell_form_of_a_fitted_cell_and_never_of_a_held_out_one():
+    shared, data = model.build("plain", own=["nor3_1"])
+    assert list(shared.own) == ["sky130_fd_sc_hd__nor3_1"]
+    mine = [point for point in data if point.driver.endswith("nor3_1")]
+    worst, _, _ = model.summary(model.errors(shared, mine))
+    print(f"nor3_1 on its own form: worst {worst:.2f}% over {len(mine)} points")
+    assert worst < 100 * model.ALLOWANCE_SHARE
+    other = next(point for point in data if point.driver.endswith("inv_4"))
+    assert model.qcrit(shared, other.driver, other.polarity, other.load_ff, other.threshold_v, other.years) == \
+        model.evaluate(shared.coefficients[other.polarity], other.polarity,
+                       *(lambda entry: (entry.strength_um, entry.cout_ff + other.load_ff))(
+                           shared.drivers[other.driver][other.polarity]),
+                       other.threshold_v, other.years, shared.drivers[other.driver][other.polarity].depth,
+                       shared.drivers[other.driver][other.polarity].kappa)
+    with pytest.raises(WuqritError, match="inv_2: a held-out driver cell never gets a per-cell form"):
+        model.build("plain", own=["inv_2"])

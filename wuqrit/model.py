@@ -74,7 +74,7 @@ MEASURED_FORMS = ("measured_aging",)
 SHIFT_FORMS = ("aged_strength_shifts",)
 KAPPAS = tuple(round(0.005 * step, 3) for step in range(41))
 KAPPA_ROUNDS = 3
-# The form that ships
+# The form that `wuqrit fit` writes: the candidate to ship, which does not ship yet (signoff/pending)
 SHIPPED = "measured_aging"
 MODEL = "qcrit_model.json"
 
