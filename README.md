@@ -41,10 +41,10 @@ You then have two commands:
 
 `make library` runs `wuqrit library`, which puts the 138 tables of both views (12 outputs and 3 internal
 nodes into inv_1 A, and the outputs of inv_1, inv_4, nor3_1 and nand4_2 into nor3_1 A and nand4_2 A, at
-three corners) into one pool, the largest first. On a fresh clone with 8 cores it takes about 29 minutes (run library-2 in doc/results.md): 53 s for
-the virtual environment, 5 s for the extraction and 28 minutes for the tables. That run had no internal
-nodes; their 18 tables took 256 s as two commands of four workers each (run internal-2). `make drivers`, which
-solves every state at tt and again at tt_10y, then took 191 s on two cores (run drivers-4). Each step depends on its
+three corners) into one pool, the largest first. On a fresh clone with 8 cores, `make` took 1317 s (run
+make-2 in doc/results.md): 1231 s for the tables, 52 s for `make drivers`, which solves every state at tt
+and again at tt_10y, and then `make model`, which fits the shared model of each view. It wrote every
+committed file back byte for byte. Each step depends on its
 inputs (the Tcl, the decks, the package's sources and the kit's GDS, SPICE and model files), so a second
 `make` with nothing changed starts no ngspice run and prints `Nothing to be done for 'all'`. A change to a
 deck or a source file runs the tables again, and a change to the Tcl, wuqrit/extract.py, wuqrit/kit.py or

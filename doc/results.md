@@ -45,6 +45,8 @@ the table writes, the cell record and the incremental make. Every figure names t
 | forms-2 | `python3 scripts/two_stage_study.py` | 2026-12-20 15:16 UTC, the tree of commit 3263b31 before it was made | one core |
 | ci-4 | `bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-20 14:26 to 14:44 UTC, commit d573274 | 8 cores |
 | ci-5 | `taskset -c 0,1 bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-20 14:46 to 15:30 UTC, commit d573274 | two cores, beside heldout-1 |
+| ci-8 | `bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-20 15:54 to 16:10 UTC, commit 0ee98b3 | 8 cores |
+| make-2 | `make` on a clean clone with an empty HOME, then `git status` | 2026-12-20 16:11 to 16:33 UTC, commit 0ee98b3 | 8 cores |
 | probe-2 | a script outside the project (not committed) that searched kappa depth by depth for the least of the worse of the error over its allowance and the shift error over 20% | 2026-12-20 15:12 UTC, the same tree | one core |
 
 The benches and faults of ci-1 gave the same figures as signoff-1, to every printed digit.
@@ -399,6 +401,12 @@ on the other six cores):
 
 Both ended with SIGNOFF PASS in both configurations. On two cores the run is a minute over the plan's
 42 minutes and within the limit of 60.
+
+Run ci-8, on the last commit of this release with the model's fit, took 947 s on 8 cores (218 tests
+and 2 listed misses in 206 s) and ended with SIGNOFF PASS in both configurations. Run make-2 ran `make`
+on a clean clone in 1317 s on 8 cores: the library's 138 tables in 1231 s, the drivers at tt and tt_10y
+in 52 s and the two model fits after them. It left `git status` empty, so it wrote every committed table,
+drivers file and model back byte for byte.
 
 ## Strength, output capacitance and critical area
 
