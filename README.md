@@ -36,7 +36,7 @@ You then have two commands:
 
 | Command | What it does |
 |---|---|
-| `make` | extracts the twelve cells into build/netlists/extracted, characterises the Qcrit tables of the library at tt, tt_1y and tt_10y into models/VIEW/qcrit_tables.csv (`make library`), and measures each driver's strength, output capacitance and critical area into models/VIEW/drivers.csv (`make drivers`) |
+| `make` | extracts the twelve cells into build/netlists/extracted, characterises the Qcrit tables of the library at tt, tt_1y and tt_10y into models/VIEW/qcrit_tables.csv (`make library`), measures each driver's strength, its aging, output capacitance and critical area into models/VIEW/drivers.csv (`make drivers`), and fits the shared model into models/VIEW/qcrit_model.json (`make model`) |
 | `make test` | runs the unit tests, rebuilds the nor3_1 rows at tt and tt_10y, runs `signoff run signoff/wuqrit.toml` and `signoff run signoff/wuqrit_plain.toml`, fails if either fails, and prints signoff/pending |
 
 `make library` runs `wuqrit library`, which puts the 138 tables of both views (12 outputs and 3 internal
