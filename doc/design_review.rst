@@ -312,7 +312,7 @@ Found while striking internal nodes
        each grid's points and in its last interval).
    * - W2
      - Forcing an internal node to the other rail can leave the output driven by neither network:
-       mux2i_2 at A0 = A1 = 1, S = 0 with !S forced low leaves Y at 1.33 V. A strike there never takes
+       mux2i_2 at A0 = A1 = 1, S = 0 with !S forced low leaves Y between the rail margins. A strike there never takes
        the output across, and its search would run to the doubling limit.
      - A state is screened on an internal node only where the node's flip, forced by a source, takes the
        output to the other rail (logic.node_table and sensitised_states); an output left between the
@@ -353,12 +353,12 @@ Found while fitting the shared model
    * - X1
      - The document's form and the architecture's three extensions leave the worst error at 5.4% to 5.6%
        (run forms-1), because the load's effect bends: inv_1 held high gains 1.53 fC/fF over the first
-       2 fF and 1.15 fC/fF from 50 to 100 fF.
+       2 fF and 1.15 fC/fF from 50 to 100 fF (extracted, tables of run library-1).
      - A curvature term in (C - Cmin)^2, recorded as a form of its own after the architecture's three.
      - scripts/model_forms.py, and the forms table in doc/results.md.
    * - X2
      - Aging the coefficients of the strength terms, as the document does, gives shifts 67% to 272% off
-       the tables' on held-out points, far from the benches' 20%.
+       the tables' on held-out points, far from the benches' 20% (run forms-3).
      - The strength itself ages, S (1 - kappa t^(1/6)), before it enters every term, with kappa searched
        around the linear program. The unseen cells' shifts come within 18.3% (extracted) and 18.7%
        (plain); nor3_1 held high, alone at its series depth, stays at 50.4%.
@@ -374,6 +374,7 @@ Found while fitting the shared model
        at its series depth, so nor3_1's shift came out 46% to 50% off whatever kappa's range or rounds.
      - kappa is measured for each driver at tt_10y (aging_kappa in drivers.csv), and the form gains the
        load's charge across the fan-out's threshold change. The worst shift on held-out points falls to
-       21.7% (extracted) and 22.8% (plain), still over 20% on inv_8, nand4_2 (plain) and nor2_1.
+       21.7% (extracted) and 22.8% (plain), still over 20% on inv_8, nand4_2 (plain) and nor2_1 (run
+       forms-3).
      - tests/test_drivers.py (kappa by hand, and from a second simulation at one year); the misses stay
        open under brief:model_fit.

@@ -235,10 +235,22 @@ def run_bench(drivers, fanout, pin, view, table_path, nodes="output", environmen
     # What ships: the committed tables, less the left-out models
     rows = read(table_path)
     left = left_out.read()
-    tabled, tabled_fresh = {}, {}
+    tabled, tabled_fresh, out = {}, {}, set()
     for job in jobs:
         polarities = judged(left, view, job.driver.name, job.node, context.corner)
+        out |= {(*job.label, polarity) for polarity in POLARITIES if polarity not in polarities}
         tabled.update(_interpolated(rows, view, job, context.corner, table_path, polarities))
         if context.aged:
             tabled_fresh.update(_interpolated(rows, view, job, "tt", table_path, polarities))
-    return _judge(jobs, context, lambda key, threshold: tabled.get(key), lambda key, threshold: tabled_fresh.get(key))
+
+    def shipped(table):
+        # A point of a left-out model has no value, and any other point without one is an error
+        def value(key, threshold):
+            if key[:-1] in out:
+                return None
+            if key not in table:
+                raise WuqritError(f"{table_path}: no value at {point_text(key)}")
+            return table[key]
+        return value
+
+    return _judge(jobs, context, shipped(tabled), shipped(tabled_fresh))

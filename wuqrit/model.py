@@ -379,12 +379,12 @@ def fit(found, entries, held, polarity, form="document"):
                           f"{first.load_ff:g} fF, {first.corner}")
     mine = [point for point in found if point.polarity == polarity]
     blank = _blank(mine, entries, polarity, form in MEASURED_FORMS)
-    names = _expand(FORMS[form], sorted({entries[point.driver][polarity].depth for point in mine}))
+    present = sorted({entries[point.driver][polarity].depth for point in mine})
+    names = _expand(FORMS[form], present)
     shifts = form in SHIFT_FORMS
     if form not in KAPPA_FORMS:
         return _solve(mine, entries, blank, names, form, shifts)[0]
-    depths = ["all"] if form == "aged_strength" else [str(depth) for depth in
-                                                      sorted({entries[point.driver][polarity].depth for point in mine})]
+    depths = ["all"] if form == "aged_strength" else [str(depth) for depth in present]
     kappas = {depth: KAPPAS[0] for depth in depths}
     for _ in range(KAPPA_ROUNDS if len(depths) > 1 else 1):
         for depth in depths:

@@ -526,8 +526,8 @@ netlist the same way.
 A state is screened on an internal node where it holds the node at the polarity's level and the node's
 flip reaches the output: buf_4 has one state of each polarity, mux2i_2 one (A0 = 1, A1 = 0, and S = 0
 held high or S = 1 held low), and xnor2_1 two held high (A != B) and one held low (A = B = 1). mux2i_2
-with A0 = A1 = 1, S = 0 is held high but left out, because forcing !S low leaves Y at 1.33 V, driven by
-neither network (design review, W2).
+with A0 = A1 = 1, S = 0 is held high but left out, because forcing !S low leaves Y between the rail margins,
+driven by neither network (design review, W2).
 
 ### Qcrit
 
@@ -752,8 +752,9 @@ will judge.
   its order. Each lowers the worst error, from about 8% to 5.4 to 5.6%, and none meets 5% on the fit's own
   points.
 - **depth_load, load_aging, curvature**: tried after them, as the held-out error needed. The load's
-  effect bends (inv_1 held high gains 1.53 fC/fF over the first 2 fF and 1.15 fC/fF from 50 to 100 fF),
-  and curvature, a term in (C - Cmin)^2, takes the worst error under 4.1% in both views.
+  effect bends: inv_1 held high, extracted, gains 1.53 fC/fF over the first 2 fF and 1.15 fC/fF from 50
+  to 100 fF in the tables of run library-1. Curvature, a term in (C - Cmin)^2, takes the worst error
+  under 4.1% in both views.
 - **aged_strength, aged_strength_depth, aged_strength_shifts**: the document ages the coefficients of
   its strength terms, which gives a shift that misses the tables' by 67% to 272% on held-out points. Here
   the strength itself ages, as S (1 - kappa t^(1/6)), before it enters every term. kappa is searched over
