@@ -22,7 +22,7 @@ DECKS := $(wildcard wuqrit/decks/*.sp)
 KIT_LAYOUT := $(LIBRARY)/gds/sky130_fd_sc_hd.gds $(LIBRARY)/spice/sky130_fd_sc_hd.spice $(KIT)/libs.tech/magic/sky130A.magicrc
 KIT_MODELS := $(KIT)/libs.tech/combined/sky130.lib.spice $(KIT)/libs.tech/combined/spinit
 LIBRARY_DONE := build/done/library
-DRIVERS := models/extracted/drivers.csv models/plain/drivers.csv
+DRIVERS := models/extracted/drivers.csv models/plain/drivers.csv models/extracted/pins.csv models/plain/pins.csv
 MODELS := models/extracted/qcrit_model.json models/plain/qcrit_model.json
 HELD_OUT_TABLES := models/extracted/held_out_tables.csv models/plain/held_out_tables.csv
 
@@ -52,7 +52,7 @@ $(LIBRARY_DONE): $(NETLISTS) $(DECKS) $(SOURCES) $(KIT_MODELS) | $(INSTALLED)
 	mkdir -p $(dir $@)
 	touch $@
 
-# Strength and critical area of every holding state, both views
+# Strength and critical area of every holding state, and every input pin's capacitance, both views
 drivers: $(DRIVERS)
 
 $(DRIVERS) &: $(NETLISTS) $(DECKS) $(SOURCES) $(KIT_MODELS) | $(INSTALLED)

@@ -29,13 +29,15 @@ are those of the review's probes on plain netlists, unless a run of doc/results.
        nor3_1 by 9.2 fC at +50 fF.
      - The document's recipe becomes a study. The shipped form adds S x C, threshold-margin and
        series-depth terms as the held-out error needs, fitted on the worst error scaled by its allowance.
-     - Not built: brief:model_fit. Until then the committed table, interpolated in load, is the model.
+     - The shared model of each view (models/VIEW/qcrit_model.json, form measured_shifts) is what the
+       benches judge on every output; its forms and their errors are in doc/results.md (run forms-4),
+       beside the recipe study (run recipe-2).
    * - R3
      - high
      - OpenSTA's net capacitance holds pins and wire only, and misses about 1 fF of driver drain on nor3_1.
      - Cout of each cell and polarity is measured, stored in the model and added in one place.
-     - Not built: brief:strength_capacitance and brief:per_net_report. The tables' load is the external
-       load on an extracted driver, whose own drains are in its netlist.
+     - cout_ff in models/VIEW/drivers.csv, stored in models/VIEW/qcrit_model.json and added in one place
+       (wuqrit/model.py, qcrit; tests/test_model.py). Not built: brief:per_net_report, which will call it.
    * - R4
      - high
      - A pull-up length fault in the extraction is missed by a width-counted S and by a bench on
@@ -114,15 +116,17 @@ are those of the review's probes on plain netlists, unless a run of doc/results.
        with A = B = 0 gets 0.257 um^2 where the n+ area is 0.540 um^2.
      - Every diffusion of the collecting type on the struck node and on nodes joined to it through on
        devices counts once, and the walk stops at the rails.
-     - Not built: brief:strength_capacitance.
+     - area_um2 in models/VIEW/drivers.csv; tests/test_drivers.py (test_critical_area_against_the_netlist).
    * - R16
      - high
      - A fitted cell that ships a per-cell form would pass its own row, so the bound on unseen drivers
        could never fail.
      - The shared model's error over the whole held-out driver cells has its own bench and locked rows,
        and a held-out driver never gets a per-cell form.
-     - Not built: brief:model_fit and brief:held_out_list. The locked rows stand in
-       signoff/wuqrit_model.limits.toml and signoff/wuqrit_plain_model.limits.toml.
+     - The benches qcrit_unseen and qcrit_plain_unseen with the locked rows of
+       signoff/wuqrit_model.limits.toml and signoff/wuqrit_plain_model.limits.toml; the model's build and
+       the unseen bench both refuse a per-cell form of a held-out cell (tests/test_model.py,
+       tests/test_bench.py); the fault sxc_dropped is caught on qcrit_unseen_error.
    * - R17
      - medium
      - The CI budget lines added up to more than their total.
@@ -362,8 +366,8 @@ Found while fitting the shared model
      - The strength itself ages, S (1 - kappa t^(1/6)), before it enters every term, with kappa searched
        around the linear program. The unseen cells' shifts come within 18.3% (extracted) and 18.7%
        (plain); nor3_1 held high, alone at its series depth, stays at 50.4%.
-     - tests/test_model.py (a fit that recovers a model of known kappa from its own points); the misses
-       stay open under brief:model_fit.
+     - tests/test_model.py (a fit that recovers a model of known kappa from its own points). The shipped
+       form measures kappa instead (X4, X6).
    * - X3
      - A model written to JSON and read back gave a Qcrit one bit off in the last place, because the
        terms came back in another order and the sum ran in that order.
@@ -376,5 +380,25 @@ Found while fitting the shared model
        load's charge across the fan-out's threshold change. The worst shift on held-out points falls to
        21.7% (extracted) and 22.8% (plain), still over 20% on inv_8, nand4_2 (plain) and nor2_1 (run
        forms-3).
-     - tests/test_drivers.py (kappa by hand, and from a second simulation at one year); the misses stay
-       open under brief:model_fit.
+     - tests/test_drivers.py (kappa by hand, and from a second simulation at one year). The misses closed
+       with X5 and X6.
+   * - X5
+     - The model's capacitance left out the fan-out pin's own: inv_1 into nand4_2 A has 2.83 fC more Qcrit
+       at +0 fF than into inv_1 A (extracted, tt, held high), though its threshold margin is smaller, and
+       the fit took that up in the margin term with the wrong sign (-77.2 fC/V held high in the extracted
+       model of run forms-3; -3.7 fC/V once the pin's capacitance is in, run forms-4).
+       The held-out fan-out pin, nand2_1 B, had no way in but through its threshold.
+     - `wuqrit drivers` measures every input pin's capacitance at each rail and side state into
+       models/VIEW/pins.csv (nand4_2 A held low takes 4.37 fF against inv_1 A's 2.24 fF, extracted, run
+       drivers-5), and the external load is the table's load plus the fan-out pin's.
+     - tests/test_pins.py (inv_1 A against a second simulation, a slow ramp off each rail, within 0.1%);
+       tests/test_bench.py (the bench adds the pin of the struck side state at the polarity's rail).
+   * - X6
+     - With the pin capacitance, the forms that fit only the points still left some shifts over 20%
+       (measured_aging 43.4% extracted on held-out points, run forms-4), because a small shift is a small
+       part of each point's 5% allowance.
+     - The shipped form, measured_shifts, holds each aged point's shift to 20% of itself in the same linear
+       program, with a constant, its aging and a strength slope per series depth and the aging of the load
+       slope. Worst on held-out points 4.33% (extracted) and 4.19% (plain), shifts 17.0% and 15.6% (run
+       forms-4).
+     - The benches qcrit_CELL, qcrit_unseen and their plain twins, and the fault sxc_dropped.

@@ -20,9 +20,9 @@ def shift_error(shared, found):
             continue
         base = fresh[key]
         index = (*key, point.corner)
-        model_fc[index] = model.qcrit(shared, point.driver, point.polarity, point.load_ff, point.threshold_v,
+        model_fc[index] = model.qcrit(shared, point.driver, point.polarity, point.external_ff, point.threshold_v,
                                       point.years)
-        model_fresh_fc[index] = model.qcrit(shared, base.driver, base.polarity, base.load_ff, base.threshold_v, 0)
+        model_fresh_fc[index] = model.qcrit(shared, base.driver, base.polarity, base.external_ff, base.threshold_v, 0)
         direct_fc[index], direct_fresh_fc[index] = point.qcrit_fc, base.qcrit_fc
     return aging_figure(model_fc, model_fresh_fc, direct_fc, direct_fresh_fc)
 

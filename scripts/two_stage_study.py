@@ -17,8 +17,8 @@ def shift_error(coefficients, entries, found):
     shared = model.Model("study", "two_stage", {coefficients.polarity: coefficients}, entries)
     worst = 0.0
     for aged, fresh in model.shift_pairs([point for point in found if point.polarity == coefficients.polarity]):
-        modelled = (model.qcrit(shared, aged.driver, aged.polarity, aged.load_ff, aged.threshold_v, aged.years)
-                    - model.qcrit(shared, fresh.driver, fresh.polarity, fresh.load_ff, fresh.threshold_v, 0))
+        modelled = (model.qcrit(shared, aged.driver, aged.polarity, aged.external_ff, aged.threshold_v, aged.years)
+                    - model.qcrit(shared, fresh.driver, fresh.polarity, fresh.external_ff, fresh.threshold_v, 0))
         change = aged.qcrit_fc - fresh.qcrit_fc
         worst = max(worst, abs(modelled - change) / abs(change))
     return worst

@@ -1,10 +1,11 @@
 # Bench figures, held-out loads and the fresh header
 
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from wuqrit import WuqritError, bench, cells, tables
+from wuqrit import WuqritError, bench, cells, held_out, model, pins, tables
 from wuqrit.tables import INTERNAL_LOADS_FF, LOADS_FF
 
 
@@ -90,3 +91,41 @@ def test_model_table_needs_both_polarities_of_its_node():
 def test_bench_outside_signoff_is_refused():
     with pytest.raises(WuqritError, match="SIGNOFF_CORNER"):
         bench.run_bench(["nor3_1"], "inv_1", "A", "extracted", "models/extracted/qcrit_tables.csv", environment={})
+
+
+def test_model_value_adds_the_fan_out_pin_at_the_struck_side():
+    shipped = model.load("models/extracted/qcrit_model.json")
+    capacitances = pins.read("models/extracted/pins.csv")
+    value = bench._modelled(shipped, "tt_10y")
+    # inv_4 held high into inv_1 A at 35 fF and ten years, at a threshold of 0.80 V
+    key = ("inv_4", "Y", "inv_1.A", "high", 35.0)
+    pin = capacitances[("sky130_fd_sc_hd__inv_1", "A", "-", "high")]
+    assert value(key, bench.Direct(60.0, 0.80, "-")) == model.qcrit(shipped, "inv_4", "high", 35.0 + pin, 0.80, 10)
+    # nor2_1 held low into nand2_1 B at side A=1, fresh
+    key = ("nor2_1", "Y", "nand2_1.B", "low", 7.0)
+    pin = capacitances[("sky130_fd_sc_hd__nand2_1", "B", "A=1", "low")]
+    fresh = bench._modelled(shipped, "tt")(key, bench.Direct(40.0, 0.75, "A=1"))
+    assert fresh == model.qcrit(shipped, "nor2_1", "low", 7.0 + pin, 0.75, 0)
+    # The pin's capacitance is taken at the polarity's rail: held low, inv_1 A takes more
+    low, high = (bench._modelled(shipped, "tt")(("inv_2", "Y", "inv_1.A", polarity, 0.0),
+                                                   bench.Direct(40.0, 0.79, "-")) for polarity in ("low", "high"))
+    assert low == model.qcrit(shipped, "inv_2", "low", capacitances[("sky130_fd_sc_hd__inv_1", "A", "-", "low")],
+                              0.79, 0)
+    assert high == model.qcrit(shipped, "inv_2", "high", capacitances[("sky130_fd_sc_hd__inv_1", "A", "-", "high")],
+                               0.79, 0)
+    # A side state that the cell has not is refused
+    with pytest.raises(WuqritError, match="no capacitance of nand2_1 pin B at side C=1"):
+        bench._modelled(shipped, "tt")(key, bench.Direct(40.0, 0.75, "C=1"))
+
+
+def test_unseen_bench_refuses_a_held_out_cell_with_a_form_of_its_own(tmp_path):
+    shipped = model.load("models/plain/qcrit_model.json")
+    path = tmp_path / "model.json"
+    model.write(replace(shipped, own={"sky130_fd_sc_hd__inv_2": shipped.coefficients}), path)
+    with pytest.raises(WuqritError, match="a form of its own for the held-out cell inv_2"):
+        bench.run_unseen("plain", path, environment={})
+    held = [point for point in held_out.read() if point.why != "cell"]
+    with pytest.raises(WuqritError, match="no driver cell is held out whole"):
+        bench.run_unseen("plain", environment={}, held=held)
+    with pytest.raises(WuqritError, match="SIGNOFF_CORNER"):
+        bench.run_unseen("plain", environment={})

@@ -89,3 +89,9 @@ def test_held_out_searches_the_list_off_the_grid(monkeypatch):
         ("plain", tuple(sorted(short_name(cell) for cell in CELLS)), "inv_1", "A", (1.0, 7.0, 35.0, 75.0),
          "models/plain/held_out_tables.csv"),
         ("plain", ("inv_2", "nor2_1"), "nand2_1", "B", (1.0, 7.0, 35.0, 75.0), "models/plain/held_out_tables.csv")]
+
+
+@pytest.mark.parametrize("arguments", [["bench"], ["bench", "--drivers", "nor3_1", "--unseen"]])
+def test_bench_takes_drivers_or_unseen(capsys, arguments):
+    assert cli.main(arguments) == 2
+    assert "either --drivers or --unseen" in capsys.readouterr().err

@@ -2,7 +2,7 @@
 
 import pytest
 
-from wuqrit import WuqritError, model
+from wuqrit import WuqritError, model, pins
 
 # Qmin0 40 fC, a0 30 fC/um, b0 1.5 fC/fF, k1 0.05, k2 0.06, Smin 1 um, Cmin 2 fF, at a 0.79 V threshold
 HIGH = model.Coefficients("high", {"qmin0": 40.0, "qmin0_k1": 40.0 * 0.05, "a0": 30.0, "a0_k2": 30.0 * 0.06,
@@ -51,7 +51,7 @@ def test_recipe_reproduces_its_own_pairs(view):
         for driver, corner, load in (("inv_1", "tt", 0.0), ("inv_4", "tt", 0.0), ("inv_1", "tt", 5.0),
                                      ("inv_1", "tt_1y", 0.0), ("inv_4", "tt_1y", 0.0)):
             point = model._one(found, f"sky130_fd_sc_hd__{driver}", polarity, corner, load, "a test")
-            value = model.qcrit(recipe, driver, polarity, point.load_ff, point.threshold_v, point.years)
+            value = model.qcrit(recipe, driver, polarity, point.external_ff, point.threshold_v, point.years)
             assert value == pytest.approx(point.qcrit_fc, rel=1e-9, abs=0)
 
 
@@ -80,8 +80,9 @@ def test_garbled_drivers_file_is_refused(tmp_path):
         model.drivers_file(tmp_path / "none.csv")
 
 
-def _synthetic(coefficients, form):
-    """Points made by the model itself, from three depth-one drivers, loads and ages."""
+def _synthetic(coefficients, form, pin_ff=1.5):
+    """Points made by the model itself, from three depth-one drivers, loads and ages, into a fan-out pin
+    of pin_ff."""
     entries = {model.REFERENCE: {"high": model.Driver("A=0", 1.0, 2.0, 1)},
                "sky130_fd_sc_hd__inv_2": {"high": model.Driver("A=0", 2.0, 3.0, 1)},
                "sky130_fd_sc_hd__inv_4": {"high": model.Driver("A=0", 4.0, 6.0, 1)}}
@@ -90,9 +91,9 @@ def _synthetic(coefficients, form):
     for driver in entries:
         for corner in ("tt", "tt_1y", "tt_10y"):
             for load in (0.0, 10.0, 50.0):
-                value = model.qcrit(shared, driver, "high", load, 0.79, model.CORNERS[corner].years)
+                value = model.qcrit(shared, driver, "high", load + pin_ff, 0.79, model.CORNERS[corner].years)
                 found.append(model.Point("case", driver, model.REFERENCE, "A", "-", corner, "high", "A=0", load,
-                                         value, 0.79))
+                                         value, 0.79, pin_ff))
     return entries, found
 
 
@@ -101,12 +102,18 @@ def _synthetic(coefficients, form):
                                     1.0, 2.0, 1.8 - 0.79)),
     ("aged_strength", model.Coefficients("high", {"qmin0@1": 40.0, "a0@1": 30.0, "b0": 1.5, "d0": 0.05, "e0": 0.0,
                                                   "b1": -0.002}, 1.0, 2.0, 1.8 - 0.79, kappas={"all": 0.04})),
+    # The shipped form, whose strength ages by each driver's measured kappa (0 here)
+    (model.SHIPPED, model.Coefficients("high", {"qmin0@1": 40.0, "qmin0_k1@1": 1.2, "a0@1": 30.0, "b0": 1.5,
+                                                "b0_k4": 0.01, "d0": 0.05, "e0": 0.0, "e1": 0.0, "b1": -0.002},
+                                       1.0, 2.0 + 1.5, 1.8 - 0.79, kappas=None)),
 ])
 def test_fit_recovers_a_model_from_its_own_points(form, coefficients):
     entries, found = _synthetic(coefficients, form)
     fitted = model.fit(found, entries, [], "high", form)
     print(form, fitted)
     assert fitted.kappa(1) == pytest.approx(coefficients.kappa(1), abs=1e-12)
+    # The fit's reference capacitance is inv_1's Cout and its fan-out pin's
+    assert fitted.cmin == pytest.approx(2.0 + 1.5, rel=1e-12, abs=0)
     shared = model.Model("case", form, {"high": fitted}, entries)
     worst, _, _ = model.summary(model.errors(shared, found))
     assert worst < 1e-6
@@ -121,24 +128,32 @@ def test_evaluation_path_from_the_written_model(tmp_path, view):
     # A grid point of the fit, through the file, gives what the fit's residuals give, to the last bit
     point = next(point for point in data if point.driver.endswith("nor3_1") and point.load_ff == 20.0
                  and point.corner == "tt_10y" and point.polarity == "high")
-    residual_value = model.qcrit(shared, point.driver, "high", 20.0, point.threshold_v, 10)
-    assert model.qcrit(loaded, point.driver, "high", 20.0, point.threshold_v, 10) == residual_value
-    # A held-out point by hand from the coefficients: inv_2 held low at 35 fF and 1 year, into inv_1 A
+    residual = next(value for found, value, _ in model.errors(shared, [point]))
+    value = model.qcrit(loaded, point.driver, "high", point.external_ff, point.threshold_v, 10)
+    assert value == model.qcrit(shared, point.driver, "high", point.external_ff, point.threshold_v, 10)
+    assert 100 * abs(value - point.qcrit_fc) / point.qcrit_fc == residual
+    # A held-out point by hand from the coefficients: inv_2 held low at 35 fF and 1 year, into inv_1 A,
+    # whose pin held low adds its capacitance from the pins file
     entry = loaded.drivers["sky130_fd_sc_hd__inv_2"]["low"]
+    pin = pins.read(f"models/{view}/pins.csv")[("sky130_fd_sc_hd__inv_1", "A", "-", "low")]
+    assert model.pin_load(loaded, "inv_1", "A", "-", "low") == pin
     low = loaded.coefficients["low"]
     age = 1.0
     ds = entry.strength_um * (1 - low.kappa(entry.depth, entry.kappa) * age) - low.smin
-    dc = entry.cout_ff + 35.0 - low.cmin
+    dc = entry.cout_ff + 35.0 + pin - low.cmin
     dm = 0.79 - low.mref
     terms = low.terms
     depth = entry.depth
-    by_hand = (terms.get(f"qmin0@{depth}", 0) + (terms.get("a0", 0) + terms.get(f"a0@{depth}", 0)) * ds
-               + terms["b0"] * dc + terms["d0"] * ds * dc + terms["e0"] * dm + terms.get("e1", 0) * dc * dm
-               + terms["b1"] * dc * dc)
-    assert set(terms) <= {f"qmin0@{depth}", "a0", f"a0@{depth}", "b0", "d0", "e0", "e1", "b1"} | {
-        name for name in terms if name.startswith(("qmin0@", "a0@"))}
-    print(view, loaded.form, entry, by_hand)
-    assert model.qcrit(loaded, "inv_2", "low", 35.0, 0.79, 1) == pytest.approx(by_hand, rel=1e-12, abs=0)
+    assert loaded.form == model.SHIPPED and low.kappas is None and entry.kappa > 0
+    assert set(terms) == {f"{name}@{number}" for name in ("qmin0", "qmin0_k1", "a0") for number in (1, 2, 4)} | {
+        "b0", "b0_k4", "d0", "e0", "e1", "b1"}
+    by_hand = (terms[f"qmin0@{depth}"] - terms[f"qmin0_k1@{depth}"] * age + terms[f"a0@{depth}"] * ds
+               + terms["b0"] * dc - terms["b0_k4"] * age * dc + terms["d0"] * ds * dc + terms["e0"] * dm
+               + terms["e1"] * dc * dm + terms["b1"] * dc * dc)
+    print(view, loaded.form, entry, pin, by_hand)
+    assert model.qcrit(loaded, "inv_2", "low", 35.0 + pin, 0.79, 1) == pytest.approx(by_hand, rel=1e-12, abs=0)
+    with pytest.raises(WuqritError, match="no capacitance of inv_1 pin B"):
+        model.pin_load(loaded, "inv_1", "B", "-", "low")
 
 
 def test_unreadable_model_is_refused(tmp_path):
@@ -183,9 +198,9 @@ def test_per_cell_form_of_a_fitted_cell_and_never_of_a_held_out_one():
     print(f"nor3_1 on its own form: worst {worst:.2f}% over {len(mine)} points")
     assert worst < 100 * model.ALLOWANCE_SHARE
     other = next(point for point in data if point.driver.endswith("inv_4"))
-    assert model.qcrit(shared, other.driver, other.polarity, other.load_ff, other.threshold_v, other.years) == \
+    assert model.qcrit(shared, other.driver, other.polarity, other.external_ff, other.threshold_v, other.years) == \
         model.evaluate(shared.coefficients[other.polarity], other.polarity,
-                       *(lambda entry: (entry.strength_um, entry.cout_ff + other.load_ff))(
+                       *(lambda entry: (entry.strength_um, entry.cout_ff + other.external_ff))(
                            shared.drivers[other.driver][other.polarity]),
                        other.threshold_v, other.years, shared.drivers[other.driver][other.polarity].depth,
                        shared.drivers[other.driver][other.polarity].kappa)

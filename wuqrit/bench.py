@@ -1,4 +1,4 @@
-# Qcrit bench: the model against direct strikes on signoff's netlist
+# Qcrit bench: what ships against direct strikes on signoff's netlist
 
 import os
 import re
@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import WuqritError, cells, left_out
+from . import WuqritError, cells, held_out, left_out, model, pins
 from .aging import check_sizes
 from .corners import CORNERS
 from .interpolate import in_load
@@ -47,7 +47,7 @@ def model_table(rows, view, driver, node, fanout, pin, corner_name, source="tabl
 
 
 def point_text(key):
-    """A point (..., polarity, load) as its words and its load in fF."""
+    """A point (label..., polarity, load) as its words and its load in fF."""
     return " ".join([*key[:-1], f"{key[-1]:g} fF"])
 
 
@@ -89,7 +89,7 @@ def held_out_loads(driver, node):
 class Job:
     """One struck node of one driver into one fan-out pin, searched directly at its loads.
 
-    Its points are keyed by label, then polarity and load.
+    Its points are keyed by label (driver, node and fan-out pin), then polarity and load.
     """
     driver: cells.Cell
     node: str
@@ -99,13 +99,26 @@ class Job:
     label: tuple
 
 
+def job(driver, node, fanout, pin, loads_ff):
+    return Job(driver, node, fanout, pin, tuple(loads_ff), (driver.short, node, f"{fanout.short}.{pin}"))
+
+
+@dataclass(frozen=True)
+class Direct:
+    """A direct search's Qcrit in fC, with the fan-out's threshold and side state that it struck into."""
+    qcrit_fc: float
+    threshold_v: float
+    side: str
+
+
 def _direct(arguments):
-    """Direct Qcrit and the fan-out's threshold at every point of a job, under one set of conditions."""
+    """The direct search at every point of a job, under one set of conditions."""
     job, conditions, folder = arguments
     _, grid = characterise(job.driver, job.fanout, job.pin, conditions, folder, loads_ff=job.loads_ff,
                            screen_load_ff=job.loads_ff[0], node=job.node)
     return {(*job.label, outcome.search.polarity, round(outcome.search.load * 1e15, 6)):
-            (outcome.qcrit * 1e15, outcome.search.threshold) for outcome in grid}
+            Direct(outcome.qcrit * 1e15, outcome.search.threshold, pins.side_text(outcome.search.side))
+            for outcome in grid}
 
 
 def _interpolated(rows, view, job, corner_name, source, polarities):
@@ -124,15 +137,15 @@ def judged(left, view, driver, node, corner_name):
 
 def _print_points(modelled, direct, modelled_fresh, direct_fresh):
     """Every point's model and direct Qcrit on standard error, with its errors, and at an aged corner the shifts."""
-    head = (f"{'driver':10} {'node/pin':10} {'polarity':8} {'load fF':>8} {'model fC':>10} {'direct fC':>10} "
-            f"{'error %':>8}")
+    head = (f"{'driver':10} {'node':10} {'fan-out':10} {'polarity':8} {'load fF':>8} {'model fC':>10} "
+            f"{'direct fC':>10} {'error %':>8}")
     if direct_fresh:
         head += f" {'model dQ':>9} {'direct dQ':>9} {'dQ error %':>10}"
     print(head, file=sys.stderr)
     for key in sorted(direct):
         error, _ = error_figures({key: modelled[key]}, {key: direct[key]})
-        line = (f"{key[0]:10} {key[1]:10} {key[2]:8} {key[3]:8g} {modelled[key]:10.3f} {direct[key]:10.3f} "
-                f"{error:8.3f}")
+        line = (f"{key[0]:10} {key[1]:10} {key[2]:10} {key[3]:8} {key[4]:8g} {modelled[key]:10.3f} "
+                f"{direct[key]:10.3f} {error:8.3f}")
         if direct_fresh:
             shift_error = aging_figure({key: modelled[key]}, modelled_fresh, {key: direct[key]}, direct_fresh)
             line += (f" {modelled[key] - modelled_fresh[key]:+9.3f} {direct[key] - direct_fresh[key]:+9.3f}"
@@ -176,8 +189,8 @@ def signoff_context(environment):
 def _judge(jobs, context, value_of, fresh_value_of):
     """Run every job directly, at the corner and with its aging set to zero, and judge what ships there.
 
-    value_of and fresh_value_of give what ships at a point, from the direct point's own fan-out threshold,
-    or None for a left-out model, whose points are named on standard error.
+    value_of and fresh_value_of give what ships at a point, from the direct point (its own fan-out
+    threshold and side state), or None for a left-out model, whose points are named on standard error.
     """
     def subfolder(job, name):
         return context.folder / name / "_".join(str(part) for part in job.label).replace(" ", "_")
@@ -191,15 +204,15 @@ def _judge(jobs, context, value_of, fresh_value_of):
 
     # Judge the points of the shipped models only, and name the others
     direct, modelled, direct_fresh, modelled_fresh = {}, {}, {}, {}
-    for key, (value, threshold) in sorted(measured.items()):
-        found = value_of(key, threshold)
+    for key, point in sorted(measured.items()):
+        found = value_of(key, point)
         if found is None:
-            print(f"left out ({left_out.PATH}): {point_text(key)}, direct {value:.3f} fC", file=sys.stderr)
+            print(f"left out ({left_out.PATH}): {point_text(key)}, direct {point.qcrit_fc:.3f} fC", file=sys.stderr)
             continue
-        direct[key], modelled[key] = value, found
+        direct[key], modelled[key] = point.qcrit_fc, found
         if context.aged:
-            direct_fresh[key], fresh_threshold = measured_fresh[key]
-            modelled_fresh[key] = fresh_value_of(key, fresh_threshold)
+            direct_fresh[key] = measured_fresh[key].qcrit_fc
+            modelled_fresh[key] = fresh_value_of(key, measured_fresh[key])
     if not direct:
         raise WuqritError(f"every point at {context.corner} is left out ({left_out.PATH}), so the bench has "
                           f"nothing to judge")
@@ -214,38 +227,64 @@ def _judge(jobs, context, value_of, fresh_value_of):
     return figures
 
 
-def run_bench(drivers, fanout, pin, view, table_path, nodes="output", environment=os.environ):
+def _context_cells(names, context):
+    """The cells of signoff's netlist, refused at an aged corner when their sizes are not the aging's."""
+    records = {name: cells.read(name, context.netlist, "signoff") for name in dict.fromkeys(names)}
+    if context.aged:
+        for record in records.values():
+            check_sizes(record)
+    return records
+
+
+def _modelled(shipped, corner_name):
+    """What the model gives at a direct point of an output: its external load is the table's load and
+    the fan-out pin's capacitance at the side state that the direct search struck into."""
+    years = CORNERS[corner_name].years
+
+    def value(key, point):
+        driver, fanout = key[0], key[2]
+        cell, pin = fanout.split(".")
+        load = key[-1] + model.pin_load(shipped, cell, pin, point.side, key[-2])
+        return model.qcrit(shipped, driver, key[-2], load, point.threshold_v, years)
+    return value
+
+
+def run_bench(drivers, fanout, pin, view, table_path, nodes="output", environment=os.environ, model_path=None):
     """Print error_pct, error_fc and, at an aged corner, aging_shift_error_pct for one corner of signoff.
 
     The figures are the worst over the struck nodes that nodes names (see tables.NODES) of every driver,
-    at their held-out loads, of the committed table interpolated in load.
+    at their held-out loads, of what ships: the model (model_path, by default models/VIEW/qcrit_model.json)
+    on an output, and the committed table, interpolated in load, on an internal node.
     """
     drivers, fanout = [cell_name(driver) for driver in dict.fromkeys(drivers)], cell_name(fanout)
     context = signoff_context(environment)
 
     # Struck nodes of each driver, found on signoff's netlist by their connections
-    fanout_cell = cells.read(fanout, context.netlist, "signoff")
-    driver_cells = [cells.read(driver, context.netlist, "signoff") for driver in drivers]
-    if context.aged:
-        for record in driver_cells + [fanout_cell]:
-            check_sizes(record)
-    jobs = [Job(record, node, fanout_cell, pin, held_out_loads(record, node), (record.short, node))
-            for record in driver_cells for node in struck(record, nodes)]
+    records = _context_cells([*drivers, fanout], context)
+    jobs = [job(records[driver], node, records[fanout], pin, held_out_loads(records[driver], node))
+            for driver in drivers for node in struck(records[driver], nodes)]
 
-    # What ships: the committed tables, less the left-out models
-    rows = read(table_path)
+    # What ships: the model on outputs, and on internal nodes the tables, less the left-out models
+    shipped = model.load(model_path or Path("models") / view / model.MODEL)
+    internal = [job for job in jobs if job.node != job.driver.output]
+    rows = read(table_path) if internal else []
     left = left_out.read()
     tabled, tabled_fresh, out = {}, {}, set()
-    for job in jobs:
-        polarities = judged(left, view, job.driver.name, job.node, context.corner)
-        out |= {(*job.label, polarity) for polarity in POLARITIES if polarity not in polarities}
-        tabled.update(_interpolated(rows, view, job, context.corner, table_path, polarities))
+    for item in internal:
+        polarities = judged(left, view, item.driver.name, item.node, context.corner)
+        out |= {(*item.label, polarity) for polarity in POLARITIES if polarity not in polarities}
+        tabled.update(_interpolated(rows, view, item, context.corner, table_path, polarities))
         if context.aged:
-            tabled_fresh.update(_interpolated(rows, view, job, "tt", table_path, polarities))
+            tabled_fresh.update(_interpolated(rows, view, item, "tt", table_path, polarities))
+    outputs = {item.label for item in jobs if item.node == item.driver.output}
 
-    def shipped(table):
+    def shipped_value(table, corner_name):
         # A point of a left-out model has no value, and any other point without one is an error
-        def value(key, threshold):
+        of_model = _modelled(shipped, corner_name)
+
+        def value(key, point):
+            if key[:-2] in outputs:
+                return of_model(key, point)
             if key[:-1] in out:
                 return None
             if key not in table:
@@ -253,4 +292,29 @@ def run_bench(drivers, fanout, pin, view, table_path, nodes="output", environmen
             return table[key]
         return value
 
-    return _judge(jobs, context, shipped(tabled), shipped(tabled_fresh))
+    return _judge(jobs, context, shipped_value(tabled, context.corner), shipped_value(tabled_fresh, "tt"))
+
+
+def run_unseen(view, model_path=None, environment=os.environ, held=None):
+    """The figures of the shared model alone at every held-out point of the held-out driver cells.
+
+    Each cell's points into each fan-out pin are one job, at the loads that the held-out list gives them.
+    """
+    held = held_out.read() if held is None else held
+    shipped = model.load(model_path or Path("models") / view / model.MODEL)
+    unseen = held_out.cells(held)
+    if not unseen:
+        raise WuqritError(f"{held_out.PATH}: no driver cell is held out whole")
+    own = sorted(set(unseen) & {short_name(name) for name in (shipped.own or {})})
+    if own:
+        raise WuqritError(f"the {view} model has a form of its own for the held-out cell {', '.join(own)}")
+    context = signoff_context(environment)
+    groups = {}
+    for point in held:
+        if point.driver in unseen:
+            groups.setdefault((point.driver, point.fanout, point.pin), set()).add(point.load_ff)
+    records = _context_cells([cell_name(name) for name, _, _ in groups] + [cell_name(name) for _, name, _ in groups],
+                             context)
+    jobs = [job(records[cell_name(driver)], records[cell_name(driver)].output, records[cell_name(fanout)], pin,
+                sorted(loads)) for (driver, fanout, pin), loads in sorted(groups.items())]
+    return _judge(jobs, context, _modelled(shipped, context.corner), _modelled(shipped, "tt"))

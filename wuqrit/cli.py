@@ -31,7 +31,7 @@ def _library(arguments):
 
 def _drivers(arguments):
     from .drivers import build
-    build(runs=Path(arguments.runs))
+    build(runs=Path(arguments.runs), views=arguments.views, chosen=arguments.cells or CELLS)
 
 
 def _fit(arguments):
@@ -71,12 +71,17 @@ def _report(arguments):
 
 
 def _bench(arguments):
-    from .bench import run_bench
+    from .bench import run_bench, run_unseen
 
     # signoff judges every 'name = value' line on standard output, so only the figures go there
-    table = arguments.table or f"models/{arguments.view}/qcrit_tables.csv"
-    figures = run_bench(arguments.drivers, arguments.fanout, arguments.pin, arguments.view, table,
-                        nodes=arguments.nodes)
+    if bool(arguments.drivers) == arguments.unseen:
+        raise WuqritError("a bench takes either --drivers or --unseen")
+    if arguments.unseen:
+        figures = run_unseen(arguments.view, arguments.model)
+    else:
+        table = arguments.table or f"models/{arguments.view}/qcrit_tables.csv"
+        figures = run_bench(arguments.drivers, arguments.fanout, arguments.pin, arguments.view, table,
+                            nodes=arguments.nodes, model_path=arguments.model)
     for name, value in figures:
         print(f"{name} = {value:.4f}", flush=True)
 
@@ -173,6 +178,9 @@ def parser():
                                               "current of each holding state at half supply, its strength against "
                                               "inv_1, the output's capacitance at its rail and its critical area "
                                               "from the extracted netlist, into models/VIEW/drivers.csv.")
+    drivers.add_argument("--views", nargs="+", default=list(VIEWS), choices=VIEWS, help="views to measure")
+    drivers.add_argument("--cells", nargs="+", help=f"cells to measure again, keeping the others' rows, of {cells} "
+                         "(default: every cell)")
     drivers.add_argument("--runs", default=str(RUNS), help="folder under which each invocation makes its run folder")
     drivers.set_defaults(run=_drivers)
 
@@ -202,18 +210,24 @@ def parser():
     report.add_argument("--signoff", default="build/signoff", help="folder of signoff's reports")
     report.set_defaults(run=_report)
 
-    bench = commands.add_parser("bench", help="signoff bench: the model against direct strikes",
+    bench = commands.add_parser("bench", help="signoff bench: what ships against direct strikes",
                                 formatter_class=formatter,
                                 description="Run by signoff (signoff run signoff/wuqrit.toml), which sets "
                                             "SIGNOFF_CORNER, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and "
                                             "SIGNOFF_DIR. Figures go to standard output, the rest to standard error.")
-    bench.add_argument("--drivers", nargs="+", required=True, help=f"driver cells, of {cells}")
+    bench.add_argument("--drivers", nargs="+", help=f"driver cells, of {cells} (default: none, and then --unseen "
+                       "is needed)")
+    bench.add_argument("--unseen", action="store_true",
+                       help="judge the shared model alone at every held-out point of the driver cells that "
+                            "models/held_out.csv holds out whole, instead of --drivers")
     bench.add_argument("--nodes", default="output", choices=NODES,
                        help="struck nodes of each driver: its output, its internal nodes that drive gates, or both")
     bench.add_argument("--fanout", default="inv_1", help="fan-out cell whose pin is on the driver's output")
     bench.add_argument("--pin", default="A", help="input pin of the fan-out on the driver's output")
     bench.add_argument("--view", default="extracted", choices=VIEWS, help="view of the committed table")
-    bench.add_argument("--table", default=None, help="Qcrit table (default: models/VIEW/qcrit_tables.csv)")
+    bench.add_argument("--table", default=None, help="Qcrit table of the internal nodes (default: "
+                       "models/VIEW/qcrit_tables.csv)")
+    bench.add_argument("--model", default=None, help="model of the outputs (default: models/VIEW/qcrit_model.json)")
     bench.set_defaults(run=_bench)
 
     aging = commands.add_parser("aging", help="print each corner's aging parameters", formatter_class=formatter)

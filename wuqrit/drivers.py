@@ -4,8 +4,9 @@ from dataclasses import dataclass
 from itertools import product
 from pathlib import Path
 
-from . import WuqritError, cells, progress, spice
+from . import WuqritError, cells, pins, progress, spice
 from .aging import check_sizes
+from .csvfile import numbered_rows
 from .corners import corner
 from .kit import CELLS, SUPPLIES, VIEWS, cell_name, short_name
 from .levels import LEVEL, POLARITIES, check_polarity, logic_level
@@ -222,12 +223,30 @@ def aging_kappa(fresh, aged, years):
     return (1 - aged / fresh) / years ** (1 / 6)
 
 
-def build(folder="models", runs=RUNS):
-    """Strength, Cout and critical area of every holding state of every struck node of every cell, in both
-    views, one file per view."""
+def merged(path, rows, chosen, fields, column):
+    """The rows of a file, with the chosen cells' rows (by column) replaced by rows, in the library's order."""
+    path = Path(path)
+    kept = []
+    if set(chosen) != set(CELLS):
+        if not path.exists():
+            raise WuqritError(f"{path}: no file to keep the other cells' rows of; measure every cell first")
+        kept = [row for _, row in numbered_rows(path, fields) if row[column] not in chosen]
+    strays = sorted({row[column] for row in kept + rows if row[column] not in CELLS})
+    if strays:
+        raise WuqritError(f"{path}: rows of {', '.join(strays)}, which is not a cell of the library")
+    return sorted(kept + rows, key=lambda row: CELLS.index(row[column]))
+
+
+def build(folder="models", runs=RUNS, views=VIEWS, chosen=CELLS):
+    """Strength, Cout and critical area of every holding state of every struck node of the chosen cells, in
+    each view, one file per view, and the capacitance of every input pin (pins.build).
+
+    With fewer than every cell, the other cells' rows of each file are kept.
+    """
+    chosen = tuple(cell_name(name) for name in chosen)
     # Read every netlist before the pool starts, so that no two workers extract one cell
-    names = list(dict.fromkeys([*CELLS, cell_name(REFERENCE)]))
-    records = {(view, name): cells.load(name, view) for view in VIEWS for name in names}
+    names = list(dict.fromkeys([*chosen, cell_name(REFERENCE)]))
+    records = {(view, name): cells.load(name, view) for view in views for name in names}
     invocation = run_folder(runs)
     for record in records.values():
         check_sizes(record)
@@ -245,9 +264,9 @@ def build(folder="models", runs=RUNS):
 
     # Critical areas come from the extracted netlist, the only one with diffusion areas
     rows = []
-    for view in VIEWS:
+    for view in views:
         reference = records[(view, cell_name(REFERENCE))]
-        for name in CELLS:
+        for name in chosen:
             layout = records[("extracted", name)]
             for node in records[(view, name)].struck_nodes():
                 layout_points = {point.state: point for point in points[("extracted", name, node)]}
@@ -267,8 +286,9 @@ def build(folder="models", runs=RUNS):
                             "strength_um": f"{current / unit:.4f}", "weakest": int(point.state == least),
                             "depth": depth, "aging_kappa": f"{kappa:.5f}", "cout_ff": f"{point.capacitance * 1e15:.4f}", "area_um2": f"{area:.5f}",
                         })
-    for view in VIEWS:
+    for view in views:
         path = Path(folder) / view / "drivers.csv"
-        replace_file(path, [row for row in rows if row["view"] == view], TITLE, FIELDS)
+        replace_file(path, merged(path, [row for row in rows if row["view"] == view], chosen, FIELDS, "driver"), TITLE, FIELDS)
         progress(f"drivers: {path}")
+    pins.build(records, invocation, folder, views, chosen)
     return rows

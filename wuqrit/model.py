@@ -6,7 +6,7 @@ import statistics
 from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
-from . import WuqritError
+from . import WuqritError, pins
 from .corners import CORNERS
 from .kit import OUTPUTS, cell_name, short_name
 from .levels import POLARITIES, check_polarity
@@ -62,6 +62,9 @@ FORMS = {
     # The strength ages by each driver's own measured kappa (drivers.csv, aging_kappa), with one strength
     # slope for every depth and the load's charge across the fan-out's threshold change
     "measured_aging": ("qmin0@depth", "a0", "b0", "d0", "e0", "e1", "b1"),
+    # The same with a constant, its aging and a strength slope for each series depth and the aging of the
+    # load slope, fitted with each aged point's shift from t = 0 held in the linear program too
+    "measured_shifts": ("qmin0@depth", "qmin0_k1@depth", "a0@depth", "b0", "b0_k4", "d0", "e0", "e1", "b1"),
     # A cell of its own: one strength, so its aging is written on the constant and on the load
     "own": ("qmin0", "qmin0_k1", "b0", "b0_k4", "b1", "e0"),
 }
@@ -69,14 +72,16 @@ FORMS = {
 # program: one kappa for every depth, or one for each series depth, found depth by depth
 KAPPA_FORMS = ("aged_strength", "aged_strength_depth", "aged_strength_shifts")
 # Forms whose strength ages by each driver's measured kappa
-MEASURED_FORMS = ("measured_aging",)
+MEASURED_FORMS = ("measured_aging", "measured_shifts")
 # Forms whose linear program also holds each aged point's shift from t = 0 to SHIFT_SHARE of itself
-SHIFT_FORMS = ("aged_strength_shifts",)
+SHIFT_FORMS = ("aged_strength_shifts", "measured_shifts")
 KAPPAS = tuple(round(0.005 * step, 3) for step in range(41))
 KAPPA_ROUNDS = 3
-# The form that `wuqrit fit` writes: the candidate to ship, which does not ship yet (signoff/pending)
-SHIPPED = "measured_aging"
+# The form that `wuqrit fit` writes and the benches judge
+SHIPPED = "measured_shifts"
 MODEL = "qcrit_model.json"
+# The parts of a pin's key in the model's file: cell, pin, side state and polarity
+PIN_KEY = ";"
 
 
 @dataclass(frozen=True)
@@ -92,7 +97,11 @@ class Driver:
 
 @dataclass(frozen=True)
 class Point:
-    """One grid point of an output's Qcrit table."""
+    """One grid point of an output's Qcrit table.
+
+    load_ff is the table's load; the fan-out pin adds pin_ff of its own, and the two are the point's
+    external load.
+    """
     view: str
     driver: str
     fanout: str
@@ -104,10 +113,15 @@ class Point:
     load_ff: float
     qcrit_fc: float
     threshold_v: float
+    pin_ff: float
 
     @property
     def years(self):
         return CORNERS[self.corner].years
+
+    @property
+    def external_ff(self):
+        return self.load_ff + self.pin_ff
 
 
 @dataclass(frozen=True)
@@ -192,12 +206,14 @@ class Model:
     """One view's shared model: the coefficients of each polarity and what it takes of each driver.
 
     own holds the per-cell forms of the fitted cells that the shared form misses, by cell then polarity.
+    pins holds each input pin's capacitance in fF by cell, pin, side state and polarity (pins.read).
     """
     view: str
     form: str
     coefficients: dict
     drivers: dict
     own: dict = None
+    pins: dict = None
 
     def driver(self, cell, polarity):
         name = cell_name(cell)
@@ -206,11 +222,21 @@ class Model:
         return self.drivers[name][polarity]
 
 
+def pin_load(model, cell, pin, side, polarity):
+    """The capacitance in fF that an input pin adds to the node that drives it, held at a polarity."""
+    key = (cell_name(cell), pin, side, check_polarity(polarity))
+    if key not in (model.pins or {}):
+        raise WuqritError(f"the {model.view} model has no capacitance of {short_name(cell)} pin {pin} at side "
+                          f"{side}, {polarity}")
+    return model.pins[key]
+
+
 def qcrit(model, cell, polarity, load_ff, threshold_v, years):
     """Qcrit in fC of a cell's output held at a polarity, with an external load, into a fan-out threshold.
 
-    This is the function that the fit's residuals use and that the per-net flow calls. It is the one
-    place where the driver's Cout is added to the external load.
+    The external load is every capacitance on the node outside the driver: wires and each fan-out pin's
+    capacitance (pin_load). This is the function that the fit's residuals use and that the per-net flow
+    calls. It is the one place where the driver's Cout is added to the external load.
     """
     entry = model.driver(cell, polarity)
     coefficients = (model.own or {}).get(cell_name(cell), model.coefficients)[polarity]
@@ -242,13 +268,19 @@ HELD_OUT_TABLES = "held_out_tables.csv"
 
 
 def points(view, folder="models", table="qcrit_tables.csv"):
-    """Every grid point of every output's table of a view (or of its table of held-out loads)."""
+    """Every grid point of every output's table of a view (or of its table of held-out loads), each with
+    its fan-out pin's capacitance from models/VIEW/pins.csv."""
+    capacitances = pins.read(Path(folder) / view / pins.FILE)
     found = []
     for row in read(Path(folder) / view / table):
         if row["kind"] == "grid" and row["node"] in OUTPUTS:
+            key = (row["fanout"], row["pin"], row["side"], row["polarity"])
+            if key not in capacitances:
+                raise WuqritError(f"{folder}/{view}/{pins.FILE}: no capacitance of {short_name(row['fanout'])} pin "
+                                  f"{row['pin']} at side {row['side']}, {row['polarity']}")
             found.append(Point(view, row["driver"], row["fanout"], row["pin"], row["side"], row["corner"],
                                row["polarity"], row["state"], float(row["load_ff"]), float(row["qcrit_fc"]),
-                               float(row["threshold_v"])))
+                               float(row["threshold_v"]), capacitances[key]))
     return found
 
 
@@ -263,14 +295,15 @@ def _one(found, driver, polarity, corner, load_ff, what):
 
 
 def _blank(found, entries, polarity, measured=False):
-    """Coefficients with no terms, at the reference point: inv_1 into inv_1 A at tt and +0 fF.
+    """Coefficients with no terms, at the reference point: inv_1 into inv_1 A at tt and +0 fF, whose
+    capacitance is inv_1's Cout and its fan-out pin's.
 
     Unless measured, the strength does not age, and a form's own terms or kappas carry its aging.
     """
     base = _one(found, REFERENCE, polarity, "tt", 0.0, "its reference point")
     reference = entries[REFERENCE][polarity]
-    return Coefficients(polarity, {}, reference.strength_um, reference.cout_ff, margin(polarity, base.threshold_v),
-                        kappas=None if measured else {"all": 0.0})
+    return Coefficients(polarity, {}, reference.strength_um, reference.cout_ff + base.pin_ff,
+                        margin(polarity, base.threshold_v), kappas=None if measured else {"all": 0.0})
 
 
 def recipe(found, entries, polarity, strong="inv_4", load_ff=5.0):
@@ -289,7 +322,7 @@ def recipe(found, entries, polarity, strong="inv_4", load_ff=5.0):
     driven_1y = _one(found, strong, polarity, "tt_1y", 0.0, "k2")
     stronger = entries[strong][polarity]
     delta_s = stronger.strength_um - blank.smin
-    delta_c = stronger.cout_ff - blank.cmin
+    delta_c = stronger.cout_ff + driven.pin_ff - blank.cmin
     if delta_s == 0:
         raise WuqritError(f"{short_name(strong)} is as strong as inv_1, so it gives no a0")
     qmin0 = base.qcrit_fc
@@ -333,7 +366,7 @@ def _solve(mine, entries, blank, names, form, shifts=False):
 
     def row(point):
         entry = entries[point.driver][blank.polarity]
-        values = features(blank, entry.strength_um, entry.cout_ff + point.load_ff, point.threshold_v,
+        values = features(blank, entry.strength_um, entry.cout_ff + point.external_ff, point.threshold_v,
                           point.years, entry.depth, entry.kappa)
         return [values.get(name, 0.0) for name in names]
 
@@ -398,7 +431,7 @@ def errors(model, found):
     """Each point's error in percent of its direct Qcrit, and scaled by its allowance."""
     results = []
     for point in found:
-        value = qcrit(model, point.driver, point.polarity, point.load_ff, point.threshold_v, point.years)
+        value = qcrit(model, point.driver, point.polarity, point.external_ff, point.threshold_v, point.years)
         results.append((point, 100 * abs(value - point.qcrit_fc) / point.qcrit_fc,
                         abs(value - point.qcrit_fc) / allowance(point.qcrit_fc)))
     return results
@@ -422,6 +455,7 @@ def write(model, path):
                     for name, polarities in model.drivers.items()},
         "own": {name: {polarity: asdict(item) for polarity, item in polarities.items()}
                 for name, polarities in (model.own or {}).items()},
+        "pins": {PIN_KEY.join(key): value for key, value in (model.pins or {}).items()},
     }
     Path(path).write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
 
@@ -437,7 +471,11 @@ def load(path):
                    for name, polarities in data["drivers"].items()}
         own = {name: {polarity: Coefficients(**item) for polarity, item in polarities.items()}
                for name, polarities in data["own"].items()}
-        return Model(data["view"], data["form"], coefficients, drivers, own)
+        capacitances = {}
+        for key, value in data["pins"].items():
+            cell, pin, side, polarity = key.split(PIN_KEY)
+            capacitances[(cell, pin, side, polarity)] = float(value)
+        return Model(data["view"], data["form"], coefficients, drivers, own, capacitances)
     except (ValueError, KeyError, TypeError) as error:
         raise WuqritError(f"{path}: unreadable model ({error})") from None
 
@@ -452,6 +490,7 @@ def build(view, form=SHIPPED, folder="models", held=None, own=()):
 
     held = held_out.read() if held is None else held
     entries = drivers_file(Path(folder) / view / "drivers.csv")
+    capacitances = pins.read(Path(folder) / view / pins.FILE)
     data = held_out.fit_data(points(view, folder), held)
     missing = sorted({short_name(point.driver) for point in data if point.driver not in entries})
     if missing:
@@ -468,7 +507,7 @@ def build(view, form=SHIPPED, folder="models", held=None, own=()):
         if not mine:
             raise WuqritError(f"no points of {short_name(cell)} in the {view} tables for its own form")
         forms[cell] = {polarity: _own(mine, entries, held, coefficients[polarity]) for polarity in POLARITIES}
-    return Model(view, form, coefficients, entries, forms), data
+    return Model(view, form, coefficients, entries, forms, capacitances), data
 
 
 def _own(mine, entries, held, shared):
@@ -496,8 +535,8 @@ def cell_errors(shared, found):
         if change == 0:
             raise WuqritError(f"{short_name(aged.driver)} {aged.polarity} at {aged.load_ff:g} fF: no shift at "
                               f"{aged.corner}, so no relative error exists")
-        modelled = (qcrit(shared, aged.driver, aged.polarity, aged.load_ff, aged.threshold_v, aged.years)
-                    - qcrit(shared, fresh.driver, fresh.polarity, fresh.load_ff, fresh.threshold_v, 0))
+        modelled = (qcrit(shared, aged.driver, aged.polarity, aged.external_ff, aged.threshold_v, aged.years)
+                    - qcrit(shared, fresh.driver, fresh.polarity, fresh.external_ff, fresh.threshold_v, 0))
         entry = worst.setdefault(aged.driver, [0.0, 0.0])
         entry[1] = max(entry[1], 100 * abs(modelled - change) / abs(change))
     return {driver: tuple(values) for driver, values in worst.items()}

@@ -1,0 +1,131 @@
+# Input pin capacitance: a second simulation, the pins file and the merge of one cell's rows
+
+import pytest
+
+from wuqrit import WuqritError, cells, pins, spice
+from wuqrit.corners import CORNERS
+from wuqrit.drivers import merged
+from wuqrit.kit import short_name
+from wuqrit import testbench
+
+TT = spice.corner_conditions(CORNERS["tt"])
+# A 10 mV ramp over 10 ns at the rail: slow beside the cell's own time, so the pin's current is C dV/dt
+RAMP_V = 0.01
+RAMP_S = 10e-9
+SECOND_SIMULATION = """* inv_1 pin A: charge over a slow 10 mV ramp off each rail
+@HEADER@
+.include @NETLIST@
+
+@CIRCUIT@
+
+.control
+set num_threads=1
+set numdgt=10
+tran 0.01n @STOP@
+meas tran ilow avg @LOW@ from=@FROM@ to=@TO@
+meas tran ihigh avg @HIGH@ from=@FROM@ to=@TO@
+print ilow ihigh
+quit 0
+.endc
+
+.end
+"""
+
+
+def _ramped(cell, folder):
+    """Capacitance in F of inv_1 pin A held at each rail, from the mean current of a slow ramp off it."""
+    bench = testbench.Testbench(TT.vdd)
+    currents, slopes = {}, {}
+    for polarity, level in (("low", 0), ("high", 1)):
+        start = level * TT.vdd
+        end = start + (RAMP_V if level == 0 else -RAMP_V)
+        currents[polarity] = bench.force(f"pin{level}", f"pwl(0 {start:.10g} 1n {start:.10g} "
+                                                        f"{1e-9 + RAMP_S:.10g} {end:.10g})")
+        slopes[polarity] = (end - start) / RAMP_S
+        bench.place(f"cell{level}", cell, f"y{level}", tied={"A": f"pin{level}"})
+    deck = spice.fill(SECOND_SIMULATION, {
+        "HEADER": TT.header, "NETLIST": cell.netlist, "CIRCUIT": bench.circuit(), "LOW": currents["low"],
+        "HIGH": currents["high"], "STOP": f"{1e-9 + RAMP_S:.10g}", "FROM": f"{1e-9 + 0.2 * RAMP_S:.10g}",
+        "TO": f"{1e-9 + 0.8 * RAMP_S:.10g}"})
+    values = dict(spice.printed(spice.run(deck, folder, "ramp")))
+    # The source's current flows out of the pin, so charging it draws a negative current
+    return {polarity: -values[f"i{polarity}"] / slopes[polarity] for polarity in slopes}
+
+
+def test_inverter_pin_against_a_slow_ramp(tmp_path):
+    cell = cells.load("inv_1", "extracted")
+    measured = pins.measure(cell, TT, tmp_path / "ac")
+    assert sorted(measured) == [("A", "-", "high"), ("A", "-", "low")]
+    second = _ramped(cell, tmp_path / "ramp")
+    for polarity in ("high", "low"):
+        print(f"inv_1 A held {polarity}: {measured[('A', '-', polarity)] * 1e15:.4f} fF by AC, "
+              f"{second[polarity] * 1e15:.4f} fF over the ramp")
+        assert measured[("A", "-", polarity)] == pytest.approx(second[polarity], rel=0.02, abs=0)
+    # The pin held low takes more than held high, in both simulations
+    assert measured[("A", "-", "low")] > 1.1 * measured[("A", "-", "high")]
+    assert second["low"] > 1.1 * second["high"]
+
+
+def test_every_side_state_of_a_two_input_cell(tmp_path):
+    measured = pins.measure(cells.load("nand2_1", "plain"), TT, tmp_path)
+    assert sorted(measured) == sorted((pin, f"{other}={level}", polarity) for pin, other in (("A", "B"), ("B", "A"))
+                                      for level in (0, 1) for polarity in ("high", "low"))
+    assert all(value > 0 for value in measured.values())
+
+
+def test_side_text_as_the_tables_write_it():
+    assert pins.side_text({"D": 1, "B": 1, "C": 0}) == "B=1 C=0 D=1"
+    assert pins.side_text({}) == "-"
+    assert pins.side_text((("A", 1),)) == "A=1"
+
+
+HEADER = "# case\nview,cell,pin,side,polarity,cap_ff\n"
+ROW = "plain,sky130_fd_sc_hd__inv_1,A,-,high,1.5950\n"
+
+
+@pytest.mark.parametrize("text, message", [
+    (HEADER + ROW.replace("high", "up"), "line 3: polarity 'up'"),
+    (HEADER + ROW.replace("1.5950", "small"), "line 3: capacitance 'small' is not a number"),
+    (HEADER + ROW.replace("1.5950", "0"), "line 3: capacitance 0 fF is not positive"),
+    (HEADER + ROW + ROW, "line 4 repeats inv_1 pin A at -, high"),
+    (HEADER + ROW.replace(",high,", ",,"), "line 3 is incomplete"),
+    (HEADER.replace("cap_ff", "c_ff") + ROW, "the columns are not"),
+    (HEADER, "no pin capacitance"),
+])
+def test_garbled_pins_file_is_refused(tmp_path, text, message):
+    path = tmp_path / "pins.csv"
+    path.write_text(text)
+    with pytest.raises(WuqritError, match=message):
+        pins.read(path)
+
+
+def test_pins_file_read_back():
+    found = pins.read("models/extracted/pins.csv")
+    # Every input pin of the library at both rails and every side state: 2^inputs x inputs x 2 per cell
+    assert len(found) == 2 * sum(len(cells.load(name, "extracted").inputs) * 2 ** (len(cells.load(name, "extracted").inputs) - 1)
+                                 for name in pins.CELLS)
+    with pytest.raises(WuqritError, match="no pin capacitances; run `wuqrit drivers`"):
+        pins.read("models/extracted/none.csv")
+
+
+FIELDS = ("view", "cell", "value")
+
+
+def _rows(*names):
+    return [{"view": "plain", "cell": f"sky130_fd_sc_hd__{name}", "value": str(number)} for number, name in enumerate(names)]
+
+
+def test_merge_replaces_one_cell_in_the_library_order(tmp_path):
+    path = tmp_path / "file.csv"
+    path.write_text("# case\nview,cell,value\n" + "".join(
+        f"{row['view']},{row['cell']},{row['value']}\n" for row in _rows("nor3_1", "inv_1", "buf_4")))
+    new = [{"view": "plain", "cell": "sky130_fd_sc_hd__inv_1", "value": "new"}]
+    rows = merged(path, new, ("sky130_fd_sc_hd__inv_1",), FIELDS, "cell")
+    assert [(short_name(row["cell"]), row["value"]) for row in rows] == [("nor3_1", "0"), ("inv_1", "new"), ("buf_4", "2")]
+    # A new cell's rows go to its place in the library whichever order they come in
+    rows = merged(path, _rows("nand4_2"), ("sky130_fd_sc_hd__nand4_2",), FIELDS, "cell")
+    assert [short_name(row["cell"]) for row in rows] == ["nor3_1", "nand4_2", "inv_1", "buf_4"]
+    with pytest.raises(WuqritError, match="nokit_inv, which is not a cell of the library"):
+        merged(path, [{"view": "plain", "cell": "nokit_inv", "value": "1"}], ("nokit_inv",), FIELDS, "cell")
+    with pytest.raises(WuqritError, match="no file to keep the other cells' rows of"):
+        merged(tmp_path / "none.csv", new, ("sky130_fd_sc_hd__inv_1",), FIELDS, "cell")

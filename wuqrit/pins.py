@@ -1,0 +1,133 @@
+# Input pin capacitance of every cell, the load that a fan-out pin adds to the node that drives it
+
+from itertools import product
+from pathlib import Path
+
+from . import WuqritError, cells, progress, spice
+from .corners import corner
+from .csvfile import numbered_rows
+from .kit import CELLS, VIEWS, short_name
+from .levels import LEVEL, POLARITIES
+from .pool import run_all
+from .strike import state_text
+from .tables import RUNS, replace_file, run_folder
+from .testbench import Testbench
+
+# A pin's capacitance is dQ/dV at the rail where it is held, taken as Cout is (drivers.FREQUENCY)
+CORNER = "tt"
+FREQUENCY = 1e7
+FILE = "pins.csv"
+FIELDS = ("view", "cell", "pin", "side", "polarity", "cap_ff")
+TITLE = ("# Input pin capacitance at each rail and side state, the load that a fan-out pin adds to its "
+         "driver's node, written by `wuqrit drivers`")
+# A pin with no other input has no side state
+NO_SIDE = "-"
+
+
+def side_text(side):
+    """The side state as the tables write it: 'B=1 C=0', or '-' for a pin with no other input."""
+    return state_text(sorted(dict(side).items())) or NO_SIDE
+
+
+def measure(cell, conditions, folder):
+    """Capacitance in F of each input pin, held at each rail, at every state of the other inputs.
+
+    Each pin at each rail drives a copy of the cell of its own, tied to the shared sources of the other
+    inputs, so that one AC analysis per input vector gives every pin at both rails. Keyed by (pin, side
+    text, polarity), where polarity is the level of the node that drives the pin.
+    """
+    if not cell.inputs:
+        raise WuqritError(f"{cell.netlist}: subcircuit {cell.name} has no input")
+    bench = Testbench(conditions.vdd)
+    bench.place("cell", cell, "y")
+    shared = bench.input_nets("cell")
+
+    # One copy per pin and rail, its pin on a source that carries the AC signal
+    sources = {}
+    for pin, polarity in product(cell.inputs, POLARITIES):
+        net = f"p{pin.lower()}{LEVEL[polarity]}"
+        sources[(pin, polarity)] = bench.force(net, f"dc {LEVEL[polarity] * conditions.vdd:.10g} ac 1")
+        bench.place(net, cell, f"{net}_y", tied={**shared, pin: net})
+
+    # Set every vector of the shared sources, and print each copy's capacitance
+    vectors = list(product((0, 1), repeat=len(cell.inputs)))
+    cases = []
+    for index, vector in enumerate(vectors):
+        cases += bench.set_inputs("cell", zip(cell.inputs, vector))
+        cases.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
+        names = []
+        for number, source in enumerate(sources.values()):
+            cases.append(f"let c{index}_{number} = real(-imag({source}) / (2 * pi * frequency))")
+            names.append(f"c{index}_{number}")
+        cases += [f"print {' '.join(names)}", "destroy all"]
+    deck = spice.fill("pins.sp", {
+        "CELL": cell.name, "HEADER": conditions.header, "NETLIST": cell.netlist,
+        "CIRCUIT": bench.circuit(), "CASES": "\n".join(cases),
+    })
+    values = dict(spice.printed(spice.run_cell(deck, folder, f"pins_{cell.name}", cell)))
+
+    # Key each value by its pin, side state and rail
+    found = {}
+    for index, vector in enumerate(vectors):
+        state = dict(zip(cell.inputs, vector))
+        for number, (pin, polarity) in enumerate(sources):
+            name = f"c{index}_{number}"
+            if name not in values:
+                raise WuqritError(f"{cell.name}: no capacitance of pin {pin} printed at {state_text(state.items())}")
+            if values[name] <= 0:
+                raise WuqritError(f"{cell.name}: pin {pin} at {state_text(state.items())} held {polarity} has a "
+                                  f"capacitance of {values[name]:.4g} F, not positive")
+            side = side_text({other: level for other, level in state.items() if other != pin})
+            found.setdefault((pin, side, polarity), values[name])
+    return found
+
+
+def _measure(job):
+    record, folder = job
+    return measure(record, spice.corner_conditions(corner(CORNER)), folder)
+
+
+def build(records, invocation, folder="models", views=VIEWS, chosen=CELLS):
+    """Pin capacitances of the chosen cells in each view, one file per view, keeping the other cells' rows;
+    records are keyed by (view, name)."""
+    from .drivers import merged
+
+    keys = [(view, name) for view in views for name in chosen]
+    progress(f"pins: {len(keys)} cells at {CORNER}")
+    work = [(records[key], invocation / key[0] / short_name(key[1]) / "pins") for key in keys]
+    rows = []
+    for (view, name), found in zip(keys, run_all(_measure, work)):
+        for (pin, side, polarity), value in found.items():
+            rows.append({"view": view, "cell": name, "pin": pin, "side": side, "polarity": polarity,
+                         "cap_ff": f"{value * 1e15:.4f}"})
+    for view in views:
+        path = Path(folder) / view / FILE
+        replace_file(path, merged(path, [row for row in rows if row["view"] == view], chosen, FIELDS, "cell"), TITLE, FIELDS)
+        progress(f"pins: {path}")
+    return rows
+
+
+def read(path):
+    """Each pin's capacitance in fF, keyed by (cell, pin, side text, polarity)."""
+    path = Path(path)
+    if not path.exists():
+        raise WuqritError(f"{path}: no pin capacitances; run `wuqrit drivers`")
+    found = {}
+    for number, row in numbered_rows(path, FIELDS):
+        where = f"{path}: line {number}"
+        if row["polarity"] not in POLARITIES:
+            raise WuqritError(f"{where}: polarity '{row['polarity']}' is not one of {', '.join(POLARITIES)}")
+        try:
+            value = float(row["cap_ff"])
+        except ValueError:
+            raise WuqritError(f"{where}: capacitance '{row['cap_ff']}' is not a number") from None
+        if not value > 0:
+            raise WuqritError(f"{where}: capacitance {value:g} fF is not positive")
+        key = (row["cell"], row["pin"], row["side"], row["polarity"])
+        if key in found:
+            raise WuqritError(f"{where} repeats {short_name(row['cell'])} pin {row['pin']} at {row['side']}, "
+                              f"{row['polarity']}")
+        found[key] = value
+    if not found:
+        raise WuqritError(f"{path}: no pin capacitance")
+    return found

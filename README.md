@@ -12,7 +12,8 @@ netlists (the plain view) and on the project's own Magic extraction of the kit's
 view). This release characterises the twelve cells of the library as drivers into sky130_fd_sc_hd__inv_1
 pin A in both views, and four of them into nor3_1 pin A and nand4_2 pin A as well. Besides each output, it
 strikes the three internal nodes that drive gates inside a cell: buf_4's first stage, mux2i_2's inverted
-select and xnor2_1's NAND node.
+select and xnor2_1's NAND node. What ships for each output is the shared time-dependent model of each view
+(models/VIEW/qcrit_model.json), fitted to the tables; for each internal node it is the node's table.
 
 | Cells (sky130_fd_sc_hd) | Why they are in the library |
 |---|---|
@@ -36,7 +37,7 @@ You then have two commands:
 
 | Command | What it does |
 |---|---|
-| `make` | extracts the twelve cells into build/netlists/extracted, characterises the Qcrit tables of the library at tt, tt_1y and tt_10y into models/VIEW/qcrit_tables.csv (`make library`), measures each driver's strength, its aging, output capacitance and critical area into models/VIEW/drivers.csv (`make drivers`), and fits the shared model into models/VIEW/qcrit_model.json (`make model`) |
+| `make` | extracts the twelve cells into build/netlists/extracted, characterises the Qcrit tables of the library at tt, tt_1y and tt_10y into models/VIEW/qcrit_tables.csv (`make library`), measures each driver's strength, its aging, output capacitance and critical area into models/VIEW/drivers.csv and every input pin's capacitance into models/VIEW/pins.csv (`make drivers`), and fits the shared model into models/VIEW/qcrit_model.json (`make model`) |
 | `make test` | runs the unit tests, rebuilds the nor3_1 rows at tt and tt_10y, runs `signoff run signoff/wuqrit.toml` and `signoff run signoff/wuqrit_plain.toml`, fails if either fails, and prints signoff/pending |
 
 `make library` runs `wuqrit library`, which puts the 138 tables of both views (12 outputs and 3 internal
@@ -57,7 +58,8 @@ To call the command line yourself, activate the environment first (`. .venv/bin/
 
 `signoff` is a tool that the project needs but does not contain. It reads signoff/wuqrit.toml, which
 includes the locked specification of the extracted view (signoff/wuqrit.limits.toml,
-signoff/wuqrit_drivers.limits.toml and signoff/wuqrit_internal.limits.toml), runs the project's Qcrit benches at every corner on its own
+signoff/wuqrit_drivers.limits.toml, signoff/wuqrit_internal.limits.toml and
+signoff/wuqrit_model.limits.toml), runs the project's Qcrit benches at every corner on its own
 extraction of the cells, and plants the project's faults in a copy of the project. The plain view has its
 own configuration, signoff/wuqrit_plain.toml, with its own locked files and benches on the kit's SPICE.
 The last line it prints decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
@@ -145,18 +147,32 @@ of each cell, at tt, in both views.
 | node | the struck node: the output (Y or X) or an internal node's label |
 | area_um2 | the area of the diffusions that collect a strike's charge: n+ for a node held high, p+ for one held low, on the struck node and on every node that on devices join to it, from the extracted netlist |
 
+It also writes models/VIEW/pins.csv: the capacitance of every input pin of every cell (cap_ff), held at
+each rail (polarity: the level of the node that drives the pin) at every state of the other inputs
+(side), as dQ/dV from the imaginary part of its admittance at 10 MHz, the load that the pin adds to its
+driver's node. `wuqrit drivers --views VIEW --cells CELL ...` measures some cells again and keeps the
+other cells' rows.
+
 ## The shared model
 
 `wuqrit fit` fits the time-dependent model of equations (14) and (15), with its extensions, to the
 output tables of each view, and writes models/VIEW/qcrit_model.json. It never reads a point of
 models/held_out.csv, the fixed list of held-out points (written by `python3 scripts/held_out_list.py`):
 loads between grid points for every driver, the whole cells inv_2 and nor2_1, and their points into
-nand2_1 pin B. `python3 scripts/model_forms.py` gives each form's error on the fit's points and on the
-held-out points, whose direct values are in models/VIEW/held_out_tables.csv, and
-`python3 scripts/recipe_study.py` the reference document's own recipe. The model's candidate form,
-measured_aging, ages each driver's strength by the kappa that `wuqrit drivers` measures. It does not ship
-yet: its shifts from t = 0 miss the benches' 20% on inv_8, nand4_2 (plain view) and the held-out nor2_1
-(doc/results.md, The shared model), and the benches still judge the tables.
+nand2_1 pin B. The model takes each driver's weakest strength S, its series depth, its measured strength
+aging kappa and its Cout from drivers.csv; C is Cout plus the external load, which is every capacitance
+outside the driver: the wires and each fan-out pin's capacitance from pins.csv (wuqrit/model.py, qcrit,
+the one place where they are added). The shipped form, measured_shifts, ages each driver's strength as
+S (1 - kappa t^(1/6)) and has a constant, its aging and a strength slope for each series depth, a load
+slope and its aging, the S x C term, the fan-out's threshold margin and its product with C, and a term in
+C^2. The fit is a linear program that minimises the largest error over each point's allowance,
+max(5%, 0.3 fC), and holds each aged point's shift from t = 0 to 20% of itself on the same scale.
+
+`python3 scripts/model_forms.py` gives each form's error on the fit's points and on the held-out points,
+whose direct values are in models/VIEW/held_out_tables.csv (`make held-out`), and
+`python3 scripts/recipe_study.py` the reference document's own recipe. A fitted cell that the shared form
+misses would take a form of its own (`model.build(own=...)`), and a held-out cell never does; no cell
+takes one in this release (doc/results.md, The shared model).
 
 ## The two views side by side
 
@@ -182,8 +198,9 @@ subcircuit applies (3.0373 and 2.9953 at the cells' sizes). `wuqrit aging` print
 
 | File | Holds |
 |---|---|
-| models/VIEW/drivers.csv | the strength, series depth, Cout and critical area of every holding state |
-| models/VIEW/qcrit_model.json | the shared model that `wuqrit fit` writes, not yet judged by the benches |
+| models/VIEW/drivers.csv | the strength, series depth, aging, Cout and critical area of every holding state |
+| models/VIEW/pins.csv | the capacitance of every input pin at each rail and side state |
+| models/VIEW/qcrit_model.json | the shared model of the outputs that `wuqrit fit` writes, with the drivers' and pins' values it takes |
 | models/held_out.csv, models/VIEW/held_out_tables.csv | the held-out points, and their direct Qcrit |
 | models/left_out.csv | the internal nodes' models left out of the tables, with their measured errors |
 | models/extracted/qcrit_tables.csv, models/plain/qcrit_tables.csv | for each struck node (column node), every screened state at 5 fF (kind screen) and the worst state over the load grid (kind grid), with the fan-out pin and its side state, the threshold, the bracket and the transient count of each search |
@@ -197,13 +214,19 @@ subcircuit applies (3.0373 and 2.9953 at the cells' sizes). `wuqrit aging` print
 
 `wuqrit bench` is the command of the signoff benches, one per cell and view: qcrit_CELL in
 signoff/wuqrit.toml on signoff's own C-only extraction, and qcrit_plain_CELL in signoff/wuqrit_plain.toml
-on the kit's SPICE. At each corner it compares the committed table of its view, interpolated in load, with
-direct searches on signoff's netlist at 1, 7, 35 and 75 fF, and prints error_pct, error_fc and, at the
-aged corners, aging_shift_error_pct. For the aging figure it also runs the corner with the aging
+on the kit's SPICE. At each corner it compares the shared model of its view with direct searches on
+signoff's netlist at 1, 7, 35 and 75 fF, and prints error_pct, error_fc and, at the aged corners,
+aging_shift_error_pct. The model takes each direct point's own fan-out threshold and the capacitance of
+the fan-out pin at the side state that the search struck into. For the aging figure it also runs the corner with the aging
 parameters set to zero. It refuses a direct value under 6 fC, where the 0.3 fC arm of the bound would
 bind. The bounds are the specification's.
 
 The benches qcrit_internal and qcrit_plain_internal (`wuqrit bench --drivers buf_4 mux2i_2 xnor2_1
 --nodes internal`) do the same for the three internal nodes, found on signoff's netlist by their
-connections, at 1, 7, 35, 75 and 95 fF (95 fF lies in the last interval of the internal grid), and print
-the worst figure over the three nodes.
+connections, at 1, 7, 35, 75 and 95 fF (95 fF lies in the last interval of the internal grid), against
+the nodes' committed tables, interpolated in load, and print the worst figure over the three nodes.
+
+The benches qcrit_unseen and qcrit_plain_unseen (`wuqrit bench --unseen`) judge the shared model alone
+on every point that models/held_out.csv gives the held-out driver cells, inv_2 and nor2_1: the seven grid
+loads and the four between them into inv_1 A, and four loads into nand2_1 B, a fan-out pin that no fit
+reads. They refuse a model that gives a held-out cell a form of its own.

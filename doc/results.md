@@ -48,6 +48,12 @@ the table writes, the cell record and the incremental make. Every figure names t
 | ci-8 | `bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-20 15:54 to 16:10 UTC, commit 0ee98b3 | 8 cores |
 | make-2 | `make` on a clean clone with an empty HOME, then `git status` | 2026-12-20 16:11 to 16:33 UTC, commit 0ee98b3 | 8 cores |
 | probe-2 | a script outside the project (not committed) that searched kappa depth by depth for the least of the worse of the error over its allowance and the shift error over 20% | 2026-12-20 15:12 UTC, the same tree | one core |
+| drivers-5 | `python3 -m wuqrit drivers`, with every input pin's capacitance into models/VIEW/pins.csv | 2026-12-20 18:06 to 18:07 UTC, the uncommitted tree on 3c8928f that the next commit holds | 8 cores, 70 s |
+| forms-4 | `python3 -m wuqrit fit`, then `python3 scripts/model_forms.py` and `python3 scripts/model_forms.py cells`, with the pin's capacitance in C | 2026-12-20 18:18 to 18:20 UTC, the same tree | one core |
+| recipe-2 | `python3 scripts/recipe_study.py coefficients`, then `cells` and `corners` | 2026-12-20 18:21 UTC, the same tree | one core |
+| forms-5 | `python3 scripts/two_stage_study.py` | 2026-12-20 18:21 UTC, the same tree | one core |
+| signoff-7 | `signoff run signoff/wuqrit_plain.toml` | 2026-12-20 18:22 to 18:29 UTC, the same tree | 8 cores, beside a run of the extracted configuration's faults |
+| signoff-6 | `make rebuilt` then `signoff run signoff/wuqrit.toml` | 2026-12-20 18:36 to 18:45 UTC, the same tree | 8 cores |
 
 The benches and faults of ci-1 gave the same figures as signoff-1, to every printed digit.
 
@@ -102,6 +108,16 @@ Run: signoff-1, and ci-1 with the same figures.
 | polarity_swapped | none (command form) | the strike deck refuses: "the strike does not push the struck node toward the other rail (start 1.8 V, extreme 1.8 V)" |
 | aging_sign | nor3_1 tables at tt_10y | qcrit_nor3_1_aging at 203.7% (bound 20%) |
 | pullup_length | nor3_1 extraction and tables at tt | qcrit_nor3_1_error at 8.72% (bound 5%) |
+
+Since the shared model ships (run signoff-6), each fault's build fits the model again after the tables
+that its bug reaches, and a fourth fault drops a term of the shipped form:
+
+| Fault | Build | Caught by |
+|---|---|---|
+| polarity_swapped | none (command form) | the strike deck refuses, as above |
+| aging_sign | nor3_1 tables at tt_10y, nor3_1's drivers and pins (`wuqrit drivers --views extracted --cells nor3_1`), and the extracted model's fit | qcrit_nor3_1_aging at 77.48% (bound 20%) |
+| pullup_length | nor3_1 extraction and tables at tt, and the extracted model's fit; `wuqrit drivers` refuses the doubled pull-up length at tt_10y, where the aging parameters hold for the kit's sizes only | qcrit_nor3_1_error at 24.19% (bound 5%) |
+| sxc_dropped | the extracted model's fit, with the S x C term (d0) dropped from the shipped form | qcrit_unseen_error at 6.57% (bound 5%) |
 
 ## Time
 
@@ -289,7 +305,8 @@ The plain view's counts differ from these by at most 6 per driver.
 
 ## Benches of the twelve drivers
 
-Each bench compares its view's committed table, interpolated in load, with direct searches on signoff's
+This section holds the benches of the tables, before the shared model shipped; the benches of the model
+are in The shared model. Each bench compared its view's committed table, interpolated in load, with direct searches on signoff's
 own netlist (its C-only extraction, or the kit's SPICE for the plain view) at 1, 7, 35 and 75 fF. The
 tables give the worst figure over both polarities at each corner, in percent, from signoff's
 spec/values.csv of run signoff-3, made by `python3 scripts/results_tables.py benches VALUES.csv`. The
@@ -648,20 +665,21 @@ prints 9.26 fF for the charge of a 10 mV swing on it, within the test's 10%.
 (15) on pairs of inverters: Qmin0 from a minimum inverter into a minimum inverter, a0 from a 3X inverter
 into a minimum one, b0 from a minimum inverter into a 3X one, and k1 and k2 from the first two pairs at
 one year. Here S is the measured strength of the worst state (models/VIEW/drivers.csv), C is the driver's
-Cout plus the external load, added in one place (wuqrit/model.py), and each polarity has its own
-coefficients. The kit has no 3X inverter, so inv_4 stands in for the 3X driver (inv_2, its other
+Cout plus the external load, added in one place (wuqrit/model.py), the external load is the table's load
+plus the fan-out pin's capacitance (models/VIEW/pins.csv), and each polarity has its own coefficients. The kit has no 3X inverter, so inv_4 stands in for the 3X driver (inv_2, its other
 neighbour, is a driver cell that the model fit holds out), and an external load of 5 fF on inv_1 stands
 in for the 3X fan-out. The tables are those of runs library-1 and internal-2 (outputs only), and
 `python3 scripts/recipe_study.py coefficients`, `cells` and `corners` made the tables below (run
-recipe-1). tests/test_model.py holds the recipe to the five points it is built on, exactly, and the
+recipe-2; run recipe-1, before the pin's capacitance was in C, gave the same coefficients but Cmin and a
+worst of 32.2%). tests/test_model.py holds the recipe to the five points it is built on, exactly, and the
 evaluation to a hand calculation. The study gates nothing.
 
 | View | 3X stand-in | Polarity | Qmin0 (fC) | a0 (fC/um) | b0 (fC/fF) | k1 | k2 | Smin (um) | Cmin (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| plain | inv_4 | high | 34.574 | 30.161 | 1.5141 | 0.0517 | 0.0573 | 1.0000 | 1.2482 |
-| plain | inv_4 | low | 74.445 | 108.383 | 1.2094 | 0.0250 | 0.0243 | 0.6500 | 0.6395 |
-| extracted | inv_4 | high | 36.230 | 29.614 | 1.5141 | 0.0481 | 0.0579 | 1.0000 | 1.6755 |
-| extracted | inv_4 | low | 75.648 | 108.392 | 1.2375 | 0.0242 | 0.0245 | 0.6500 | 1.7032 |
+| plain | inv_4 | high | 34.574 | 30.161 | 1.5141 | 0.0517 | 0.0573 | 1.0000 | 2.8437 |
+| plain | inv_4 | low | 74.445 | 108.383 | 1.2094 | 0.0250 | 0.0243 | 0.6500 | 2.5571 |
+| extracted | inv_4 | high | 36.230 | 29.614 | 1.5141 | 0.0481 | 0.0579 | 1.0000 | 3.5900 |
+| extracted | inv_4 | low | 75.648 | 108.392 | 1.2375 | 0.0242 | 0.0245 | 0.6500 | 3.9399 |
 
 Worst and median error of each cell over all its points: three corners, the fan-out pins inv_1 A (every
 cell) and nor3_1 A and nand4_2 A (inv_1, inv_4, nor3_1 and nand4_2), and the seven loads. inv_1 and
@@ -669,43 +687,44 @@ inv_4 lend their own points to the recipe, and the rest are cells it never reads
 
 | Driver | plain inv_4 worst / median | extracted inv_4 worst / median |
 |---|---|---|
-| nor3_1 | 31.4% / 3.9% | 32.2% / 4.0% |
-| nand4_2 | 15.7% / 3.3% | 17.7% / 4.0% |
-| o22ai_1 | 26.5% / 4.3% | 27.2% / 4.3% |
-| mux2i_2 | 18.3% / 2.8% | 18.8% / 3.0% |
+| nor3_1 | 33.3% / 3.7% | 34.3% / 3.5% |
+| nand4_2 | 15.7% / 4.1% | 17.8% / 4.5% |
+| o22ai_1 | 26.6% / 4.2% | 27.2% / 4.5% |
+| mux2i_2 | 18.2% / 2.7% | 18.8% / 3.0% |
 | xnor2_1 | 25.8% / 4.5% | 26.4% / 4.0% |
-| inv_1 | 18.4% / 2.5% | 18.6% / 2.6% |
+| inv_1 | 19.8% / 0.7% | 20.0% / 0.7% |
 | inv_2 | 10.0% / 0.2% | 10.6% / 0.6% |
-| inv_4 | 4.1% / 0.5% | 4.0% / 0.5% |
+| inv_4 | 5.0% / 0.3% | 5.0% / 0.4% |
 | inv_8 | 0.5% / 0.1% | 1.1% / 0.1% |
-| nand2_1 | 18.1% / 1.8% | 19.1% / 2.4% |
-| nor2_1 | 26.3% / 2.5% | 27.1% / 3.1% |
+| nand2_1 | 18.0% / 2.0% | 19.1% / 2.4% |
+| nor2_1 | 26.3% / 2.6% | 27.1% / 3.0% |
 | buf_4 | 4.4% / 2.6% | 4.9% / 2.7% |
 
 | View | 3X stand-in | Corner | Points | Worst | Median | Worst error / allowance |
 |---|---|---|---|---|---|---|
-| plain | inv_4 | tt | 280 | 31.4% | 2.1% | 6.29 |
-| plain | inv_4 | tt_1y | 280 | 29.8% | 1.8% | 5.96 |
-| plain | inv_4 | tt_10y | 280 | 29.1% | 2.1% | 5.82 |
-| extracted | inv_4 | tt | 280 | 32.2% | 2.4% | 6.44 |
-| extracted | inv_4 | tt_1y | 280 | 30.9% | 1.9% | 6.17 |
-| extracted | inv_4 | tt_10y | 280 | 30.2% | 2.1% | 6.04 |
+| plain | inv_4 | tt | 280 | 33.3% | 1.8% | 6.66 |
+| plain | inv_4 | tt_1y | 280 | 31.5% | 1.4% | 6.30 |
+| plain | inv_4 | tt_10y | 280 | 30.6% | 1.7% | 6.13 |
+| extracted | inv_4 | tt | 280 | 34.3% | 2.1% | 6.87 |
+| extracted | inv_4 | tt_1y | 280 | 32.6% | 1.2% | 6.52 |
+| extracted | inv_4 | tt_10y | 280 | 31.8% | 1.5% | 6.36 |
 
 The recipe's one b0, from the first 5 fF, misses the load's effect at 100 fF on every driver weaker than
-inv_4: nor3_1 held high, the weakest pull-up, is 32% off there, and inv_1 itself 18.6%. The median, about
-2%, is near the reference document's own average of under 4%, but its worst of 7.1% is far from the 32%
-here, and the worst point misses by 6.4 times its allowance of max(5%, 0.3 fC).
+inv_4: nor3_1, the weakest pull-up, is 34% off at worst, and inv_1 itself 20.0%. The median, about
+2%, is near the reference document's own average of under 4%, but its worst of 7.1% is far from the 34%
+here, and the worst point misses by 6.9 times its allowance of max(5%, 0.3 fC).
 
 ## The shared model
 
 `wuqrit fit` fits one model per view to every point of the output tables that the held-out list does not
 hold out, each polarity on its own, by a linear program that minimises the largest error over each
-point's allowance, max(5%, 0.3 fC). S, Cout and the series depth of each driver are those of its weakest
-state in models/VIEW/drivers.csv, C is Cout plus the external load, added in one place
-(wuqrit/model.py, qcrit), and the threshold is the fan-out's own. That same function gives the fit's
-residuals and is the one that the per-net flow will call; tests/test_model.py holds it to a written
-model read back from its file, to the last bit, and to a held-out point computed from the coefficients
-term by term.
+point's allowance, max(5%, 0.3 fC). S, Cout, the series depth and the strength's aging kappa of each
+driver are those of its weakest state in models/VIEW/drivers.csv. C is Cout plus the external load, and
+the external load is every capacitance outside the driver: the table's load and the fan-out pin's own
+capacitance, from models/VIEW/pins.csv. They are added in one place (wuqrit/model.py, qcrit), and the
+threshold is the fan-out's own. That same function gives the fit's residuals and is the one that the
+benches and the per-net flow call; tests/test_model.py holds it to a written model read back from its
+file, to the last bit, and to a held-out point computed from the coefficients term by term.
 
 The held-out list, models/held_out.csv (written by `python3 scripts/held_out_list.py`), holds 70 points:
 loads of 1, 7, 35 and 75 fF into inv_1 A for every driver, every grid point of two whole driver cells,
@@ -716,113 +735,195 @@ plain, side by side on six cores), into models/VIEW/held_out_tables.csv, which n
 `wuqrit held-out` (make held-out) was written after that run: it issues the same two `wuqrit tables`
 commands per view, grouped from the list (tests/test_cli.py), and has not been run in full.
 
+### The fan-out pin's capacitance
+
+Until run forms-3 the model's C held the driver's Cout and the table's load but not the fan-out pin's
+own capacitance. inv_1 into nand4_2 A has 2.83 fC more Qcrit at +0 fF than into inv_1 A (extracted, tt,
+held high, tables of run library-1) though its threshold margin is smaller, and the fit took that up in
+the threshold margin's term with the wrong sign. `wuqrit drivers` now measures every input pin of every
+cell at each rail and every state of the other inputs, as Cout is measured (dQ/dV from the admittance at
+10 MHz), into models/VIEW/pins.csv (run drivers-5, which wrote drivers.csv back byte for byte).
+tests/test_pins.py holds inv_1 A to a second simulation, the mean current of a slow 10 mV ramp off each
+rail: 1.9145 against 1.9133 fF held high and 2.2367 against 2.2360 fF held low (extracted).
+
+| Fan-out pin (extracted, run drivers-5) | held high | held low |
+|---|---|---|
+| inv_1 A | 1.915 fF | 2.237 fF |
+| nor3_1 A, B = C = 0 | 2.042 fF | 2.372 fF |
+| nand4_2 A, B = C = D = 1 | 3.726 fF | 4.370 fF |
+| nand2_1 B, A = 1 (held out) | 1.952 fF | 2.235 fF |
+
+### Forms tried
+
 Each form tried, from the document's own to the forms after the architecture's three extensions, with
-its error on the fit's points and on every held-out point, from run forms-3 (every form before
-measured_aging gave the same figures in run forms-1). A shift is the change of
-Qcrit from tt to an aged corner at the same point, and its error is in percent of the tables' shift, as
-the benches' aging_shift_error_pct. The unseen cells are inv_2 and nor2_1, which the qcrit_unseen benches
-will judge.
+its error on the fit's points and on every held-out point, from run forms-4, with the fan-out pin's
+capacitance in C. A shift is the change of Qcrit from tt to an aged corner at the same point, and its
+error is in percent of the tables' shift, as the benches' aging_shift_error_pct. The unseen cells are
+inv_2 and nor2_1, which the qcrit_unseen benches judge.
 
 | View | Form | Coefficients | Fit worst | Fit median | Fit worst shift | Held-out worst | Held-out median | Held-out worst shift | Unseen cells worst | Unseen cells worst shift |
 |---|---|---|---|---|---|---|---|---|---|---|
-| plain | document | 10 | 8.07% | 2.73% | 129.8% | 8.13% | 2.30% | 129.8% | 7.49% | 79.3% |
-| plain | s_x_c | 14 | 7.54% | 2.34% | 166.6% | 7.50% | 1.78% | 167.3% | 5.95% | 82.2% |
-| plain | margin | 16 | 6.57% | 1.85% | 442.0% | 6.41% | 1.73% | 118.6% | 5.84% | 62.3% |
-| plain | depth | 32 | 5.62% | 1.91% | 115.3% | 5.52% | 1.76% | 114.8% | 4.89% | 30.2% |
-| plain | depth_load | 36 | 5.19% | 1.65% | 181.3% | 5.19% | 1.57% | 106.1% | 4.96% | 27.9% |
-| plain | load_aging | 34 | 5.54% | 1.81% | 234.7% | 5.57% | 1.74% | 156.0% | 4.57% | 126.3% |
-| plain | curvature | 34 | 4.05% | 1.51% | 106.6% | 4.09% | 1.37% | 106.5% | 3.48% | 25.9% |
-| plain | aged_strength | 22 | 4.08% | 1.46% | 78.6% | 4.02% | 1.36% | 49.5% | 3.52% | 20.6% |
-| plain | aged_strength_depth | 26 | 4.08% | 1.48% | 131.6% | 4.02% | 1.32% | 46.5% | 3.55% | 18.7% |
-| plain | aged_strength_shifts | 26 | 8.02% | 3.14% | 32.1% | 7.99% | 3.01% | 26.7% | 6.90% | 26.7% |
-| plain | measured_aging | 18 | 4.42% | 1.40% | 60.5% | 4.57% | 1.38% | 22.8% | 4.34% | 22.6% |
-| extracted | document | 10 | 7.76% | 2.68% | 161.8% | 8.36% | 2.30% | 161.8% | 8.36% | 71.6% |
-| extracted | s_x_c | 14 | 7.31% | 2.15% | 758.2% | 7.84% | 1.69% | 271.7% | 7.84% | 160.7% |
-| extracted | margin | 16 | 6.55% | 1.91% | 729.9% | 7.03% | 1.80% | 248.1% | 7.03% | 141.6% |
-| extracted | depth | 32 | 5.39% | 2.10% | 87.1% | 5.63% | 1.76% | 86.9% | 5.63% | 26.1% |
-| extracted | depth_load | 36 | 4.68% | 1.65% | 270.6% | 4.86% | 1.48% | 79.8% | 4.86% | 50.1% |
-| extracted | load_aging | 34 | 5.15% | 1.85% | 258.3% | 5.69% | 1.82% | 178.5% | 5.69% | 103.2% |
-| extracted | curvature | 34 | 3.94% | 1.63% | 246.7% | 4.04% | 1.41% | 67.3% | 4.04% | 40.6% |
-| extracted | aged_strength | 22 | 4.01% | 1.76% | 90.5% | 4.00% | 1.52% | 42.8% | 4.00% | 18.2% |
-| extracted | aged_strength_depth | 26 | 4.01% | 1.75% | 153.2% | 3.99% | 1.44% | 50.4% | 3.95% | 18.3% |
-| extracted | aged_strength_shifts | 26 | 7.10% | 2.94% | 28.4% | 7.65% | 2.80% | 27.0% | 7.65% | 26.6% |
-| extracted | measured_aging | 18 | 4.43% | 1.63% | 55.9% | 4.47% | 1.62% | 21.7% | 4.41% | 21.5% |
+| plain | document | 10 | 7.69% | 2.49% | 166.4% | 7.76% | 2.41% | 75.6% | 7.15% | 61.2% |
+| plain | s_x_c | 14 | 6.66% | 2.03% | 396.1% | 6.64% | 2.00% | 125.8% | 5.76% | 62.8% |
+| plain | margin | 16 | 6.64% | 1.84% | 387.3% | 6.51% | 1.81% | 120.8% | 5.74% | 61.1% |
+| plain | depth | 32 | 5.62% | 1.91% | 89.2% | 5.61% | 1.85% | 89.0% | 4.97% | 26.7% |
+| plain | depth_load | 36 | 5.19% | 1.65% | 135.4% | 5.14% | 1.52% | 92.6% | 5.04% | 73.7% |
+| plain | load_aging | 34 | 5.54% | 1.81% | 211.8% | 5.50% | 1.78% | 125.5% | 4.64% | 123.9% |
+| plain | curvature | 34 | 3.99% | 1.50% | 86.1% | 4.00% | 1.45% | 86.0% | 3.70% | 25.9% |
+| plain | aged_strength | 22 | 4.04% | 1.53% | 85.0% | 4.00% | 1.50% | 20.2% | 3.85% | 13.3% |
+| plain | aged_strength_depth | 26 | 4.02% | 1.45% | 160.8% | 4.00% | 1.48% | 30.5% | 3.83% | 18.0% |
+| plain | aged_strength_shifts | 26 | 5.85% | 2.42% | 23.4% | 5.84% | 1.82% | 22.7% | 5.77% | 21.7% |
+| plain | measured_aging | 18 | 3.99% | 1.59% | 112.3% | 4.10% | 1.62% | 42.0% | 4.10% | 34.1% |
+| plain | measured_shifts | 30 | 4.08% | 1.67% | 16.3% | 4.19% | 1.68% | 15.6% | 3.60% | 14.8% |
+| extracted | document | 10 | 7.43% | 2.38% | 219.3% | 8.04% | 2.45% | 109.3% | 8.04% | 52.0% |
+| extracted | s_x_c | 14 | 6.57% | 1.94% | 375.4% | 6.56% | 1.86% | 132.8% | 6.50% | 56.5% |
+| extracted | margin | 16 | 6.56% | 1.87% | 370.6% | 6.54% | 1.82% | 132.8% | 6.49% | 56.5% |
+| extracted | depth | 32 | 5.11% | 2.05% | 83.9% | 5.36% | 1.79% | 83.8% | 5.36% | 26.7% |
+| extracted | depth_load | 36 | 4.68% | 1.81% | 139.5% | 4.82% | 1.63% | 120.9% | 4.82% | 26.6% |
+| extracted | load_aging | 34 | 5.11% | 1.96% | 207.0% | 5.34% | 1.83% | 131.6% | 5.34% | 60.7% |
+| extracted | curvature | 34 | 3.63% | 1.53% | 188.2% | 3.72% | 1.47% | 106.8% | 3.57% | 29.4% |
+| extracted | aged_strength | 22 | 3.70% | 1.67% | 76.1% | 3.65% | 1.62% | 19.8% | 3.65% | 13.5% |
+| extracted | aged_strength_depth | 26 | 3.68% | 1.56% | 62.8% | 3.63% | 1.53% | 32.3% | 3.63% | 19.1% |
+| extracted | aged_strength_shifts | 26 | 6.13% | 2.53% | 24.5% | 6.31% | 1.58% | 24.7% | 3.78% | 18.7% |
+| extracted | measured_aging | 18 | 3.98% | 1.83% | 113.8% | 3.97% | 1.83% | 43.4% | 3.87% | 35.3% |
+| extracted | measured_shifts | 30 | 3.91% | 1.75% | 15.6% | 4.33% | 1.69% | 17.0% | 3.85% | 17.0% |
 
 - **document, s_x_c, margin, depth**: the document's form, then the architecture's three extensions in
-  its order. Each lowers the worst error, from about 8% to 5.4 to 5.6%, and none meets 5% on the fit's own
-  points.
+  its order. Each lowers the worst error on held-out points, from 7.8% to 8.0% to 5.4% to 5.6%, and none
+  meets 5% there.
 - **depth_load, load_aging, curvature**: tried after them, as the held-out error needed. The load's
   effect bends: inv_1 held high, extracted, gains 1.53 fC/fF over the first 2 fF and 1.15 fC/fF from 50
   to 100 fF in the tables of run library-1. Curvature, a term in (C - Cmin)^2, takes the worst error
-  under 4.1% in both views.
+  to 3.7% to 4.0%, but its shifts miss by up to 107%.
 - **aged_strength, aged_strength_depth, aged_strength_shifts**: the document ages the coefficients of
-  its strength terms, which gives a shift that misses the tables' by 67% to 272% on held-out points. Here
-  the strength itself ages, as S (1 - kappa t^(1/6)), before it enters every term. kappa is searched over
-  0 to 0.2 in steps of 0.005 around the linear program, once for all depths or depth by depth, and the
-  last form also holds each aged point's shift to 20% of itself in the linear program. The shifts of
-  nor3_1 held high, alone at its series depth, stay 46% to 50% off, because kappa and its strength slope
-  trade off against each other; holding the shifts in the program brings every shift to 27% but the
-  worst error to 7.65% (extracted) and 7.99% (plain).
+  its strength terms, which gives shifts 76% to 133% off the tables' on held-out points (document,
+  s_x_c and margin). Here
+  the strength itself ages, as S (1 - kappa t^(1/6)), before it enters every term, with kappa searched
+  over 0 to 0.2 in steps of 0.005 around the linear program, once for all depths or depth by depth; the
+  last form also holds each aged point's shift to 20% of itself in the linear program. A fitted kappa
+  trades off against its strength slope wherever one cell stands alone at its series depth (design
+  review, X4).
 - **measured_aging**: each driver's kappa is measured, not fitted. `wuqrit drivers` solves every state
   at tt_10y too, and aging_kappa in models/VIEW/drivers.csv is (1 - I(10 years) / I(0)) / 10^(1/6) of the
   restoring current at half supply: 0.0566 for one pfet held high and 0.0606 and 0.0621 for two and three
   in series, 0.0235 for one nfet held low and 0.0276 and 0.0304 for two and four (run drivers-4).
   tests/test_drivers.py holds inv_1's kappa from tt_10y to the one from a second simulation at tt_1y
-  (0.05657 and 0.05660), so the strength follows the t^(1/6) law. The form keeps one strength slope for
-  every depth, and adds the load's charge across the change of the fan-out's threshold, a term in
-  (C - Cmin) times the change of the threshold margin, because a node's charge moves with the whole
-  threshold swing. This is the model's candidate (models/VIEW/qcrit_model.json): 4.47% (extracted) and
-  4.57% (plain) worst on held-out points, median 1.6% and 1.4%.
+  (0.05657 and 0.05660), so the strength follows the t^(1/6) law. It adds the load's charge across the
+  change of the fan-out's threshold, a term in (C - Cmin) times the change of the threshold margin. Its
+  points come within 4.1%, but only the points are fitted, and a shift is a small part of a point's 5%:
+  its shifts miss by up to 43%.
+- **measured_shifts**, the shipped form: measured_aging with a constant, its aging and a strength slope
+  for each series depth, and the aging of the load slope, fitted with each aged point's shift held to
+  20% of itself on the same scale as each point to its allowance. Its worst error over allowance on the
+  fit's points is 0.782 (extracted) and 0.816 (plain), so it meets both bounds there with a margin, and
+  on held-out points it is 4.33% (extracted) and 4.19% (plain) at worst with shifts within 17.0% and
+  15.6%. Without the pin's capacitance the same form was 4.61% and 4.53% at worst, with shifts of 17.5%
+  and 17.6%, in a probe outside the project (not committed).
 
-Each driver's worst error and worst shift error at its held-out loads under measured_aging, made by
-`python3 scripts/model_forms.py cells` (run forms-3; inv_2 and nor2_1 here at their loads between grid
-points only):
+Before the pin's capacitance, in run forms-3, measured_aging was the candidate, at 4.47% (extracted) and
+4.57% (plain) on held-out points with shifts of 21.7% and 22.8%, over the 20% bound on inv_8, nand4_2
+(plain) and nor2_1; it did not ship.
+
+Each driver's worst error and worst shift error at its held-out loads under the shipped form, made by
+`python3 scripts/model_forms.py cells` (run forms-4; inv_2 and nor2_1 here at their loads between grid
+points only). No fitted cell misses a bound, so none takes a form of its own.
 
 | Driver | plain worst | plain worst shift | extracted worst | extracted worst shift | Misses a bound in |
 |---|---|---|---|---|---|
-| nor3_1 | 4.34% | 18.3% | 4.32% | 19.4% | - |
-| nand4_2 | 2.90% | 22.8% | 2.90% | 18.2% | plain |
-| o22ai_1 | 3.31% | 19.0% | 3.50% | 17.5% | - |
-| mux2i_2 | 4.43% | 12.5% | 4.41% | 8.9% | - |
-| xnor2_1 | 4.41% | 19.9% | 2.92% | 15.2% | - |
-| inv_1 | 2.36% | 12.7% | 2.39% | 13.3% | - |
-| inv_2 | 3.15% | 12.4% | 4.07% | 11.7% | - |
-| inv_4 | 2.11% | 17.0% | 3.31% | 16.4% | - |
-| inv_8 | 4.57% | 22.4% | 4.47% | 21.7% | plain, extracted |
-| nand2_1 | 2.36% | 18.8% | 3.75% | 14.1% | - |
-| nor2_1 | 3.76% | 22.6% | 4.41% | 21.5% | plain, extracted |
-| buf_4 | 2.29% | 16.5% | 2.56% | 15.8% | - |
+| nor3_1 | 4.19% | 14.4% | 4.33% | 14.9% | - |
+| nand4_2 | 2.78% | 6.6% | 3.18% | 7.2% | - |
+| o22ai_1 | 2.92% | 14.0% | 3.05% | 15.7% | - |
+| mux2i_2 | 3.70% | 8.6% | 3.92% | 4.5% | - |
+| xnor2_1 | 3.99% | 15.5% | 3.54% | 10.5% | - |
+| inv_1 | 3.28% | 15.6% | 2.36% | 14.5% | - |
+| inv_2 | 3.51% | 8.2% | 3.20% | 4.7% | - |
+| inv_4 | 3.20% | 6.4% | 3.10% | 7.2% | - |
+| inv_8 | 2.36% | 12.5% | 2.59% | 12.8% | - |
+| nand2_1 | 2.14% | 15.6% | 3.06% | 14.6% | - |
+| nor2_1 | 2.78% | 14.0% | 3.21% | 17.0% | - |
+| buf_4 | 4.12% | 6.5% | 3.87% | 6.6% | - |
 
-Where it stands against the reference document's model, which reached 7.1% worst and under 4% on average
-against its own simulator: this model's worst error on held-out points is under 5% in both views, its
-median 1.4% to 1.6%, and it is not under 3%. Its shifts are what it misses, by a little: inv_8 (21.7%
-extracted, 22.4% plain) and nand4_2 (22.8%, plain) would take forms of their own, which leaves every
-depth with fitted cells, but nor2_1, a held-out cell, misses too (21.5% and 22.6%), and the unseen rows
-judge the shared model alone with no form of its own. So the model does not ship in this release, and
-the benches still judge the committed tables (signoff/pending, brief:model_fit).
+### Benches of the shared model
 
-A two-stage fit (`python3 scripts/two_stage_study.py`, run forms-2) fits the fresh terms to the tt points
-alone, with one strength slope for every depth, then chooses each depth's kappa by the shifts of its own
-cells. Each driver's worst error and worst shift error at its held-out loads:
+The benches judge what ships: the shared model on every output, against direct searches on signoff's own
+netlist at the held-out loads, with each point's own fan-out threshold and the fan-out pin's capacitance
+at the side state that the search struck into. The tables give the worst figure over both polarities at
+each corner, in percent, made by `python3 scripts/results_tables.py benches VALUES.csv` from signoff's
+spec/values.csv. qcrit_internal and qcrit_plain_internal judge the internal nodes' tables, as before, and
+qcrit_unseen and qcrit_plain_unseen judge the shared model alone on every point of the held-out cells
+inv_2 and nor2_1: their seven grid loads and four loads between them into inv_1 A, and four loads into
+nand2_1 B. The bounds are 5% for error_pct and 20% for aging_shift_error_pct.
+
+Extracted view (signoff/wuqrit.toml, run signoff-6):
+
+| Bench | error_pct tt | error_pct tt_1y | error_pct tt_10y | aging_shift_error_pct tt_1y | aging_shift_error_pct tt_10y |
+|---|---|---|---|---|---|
+| qcrit_nor3_1 | 4.166 | 4.272 | 4.335 | 14.939 | 14.771 |
+| qcrit_nand4_2 | 3.095 | 3.142 | 3.175 | 6.386 | 6.628 |
+| qcrit_o22ai_1 | 2.944 | 3.004 | 3.047 | 15.645 | 15.665 |
+| qcrit_mux2i_2 | 3.494 | 3.788 | 3.924 | 4.322 | 4.682 |
+| qcrit_xnor2_1 | 3.542 | 3.468 | 3.413 | 10.461 | 10.739 |
+| qcrit_inv_1 | 2.364 | 2.217 | 2.271 | 14.290 | 14.639 |
+| qcrit_inv_2 | 3.120 | 3.183 | 3.200 | 4.735 | 4.460 |
+| qcrit_inv_4 | 2.680 | 2.967 | 3.098 | 7.076 | 6.886 |
+| qcrit_inv_8 | 2.473 | 2.542 | 2.585 | 12.748 | 12.529 |
+| qcrit_nand2_1 | 2.427 | 2.849 | 3.062 | 14.226 | 14.808 |
+| qcrit_nor2_1 | 2.829 | 2.921 | 2.964 | 15.170 | 15.661 |
+| qcrit_buf_4 | 3.453 | 3.745 | 3.873 | 6.496 | 6.135 |
+| qcrit_internal | 2.236 | 2.229 | 2.159 | 7.578 | 10.589 |
+| qcrit_unseen | 3.853 | 3.336 | 3.211 | 16.611 | 16.983 |
+
+Plain view (signoff/wuqrit_plain.toml, run signoff-7):
+
+| Bench | error_pct tt | error_pct tt_1y | error_pct tt_10y | aging_shift_error_pct tt_1y | aging_shift_error_pct tt_10y |
+|---|---|---|---|---|---|
+| qcrit_plain_nor3_1 | 4.042 | 4.137 | 4.195 | 14.306 | 14.427 |
+| qcrit_plain_nand4_2 | 2.778 | 2.775 | 2.767 | 6.548 | 6.272 |
+| qcrit_plain_o22ai_1 | 2.737 | 2.818 | 2.922 | 13.040 | 14.340 |
+| qcrit_plain_mux2i_2 | 3.704 | 3.526 | 3.450 | 8.390 | 8.599 |
+| qcrit_plain_xnor2_1 | 3.984 | 3.995 | 3.995 | 15.282 | 15.850 |
+| qcrit_plain_inv_1 | 2.368 | 2.931 | 3.278 | 15.731 | 15.791 |
+| qcrit_plain_inv_2 | 3.478 | 3.497 | 3.511 | 8.149 | 7.968 |
+| qcrit_plain_inv_4 | 2.803 | 3.074 | 3.204 | 6.279 | 6.236 |
+| qcrit_plain_inv_8 | 2.223 | 2.315 | 2.358 | 12.340 | 12.479 |
+| qcrit_plain_nand2_1 | 2.139 | 1.907 | 1.770 | 15.087 | 15.806 |
+| qcrit_plain_nor2_1 | 2.385 | 2.570 | 2.658 | 14.189 | 14.352 |
+| qcrit_plain_buf_4 | 3.939 | 4.001 | 4.124 | 6.526 | 6.317 |
+| qcrit_plain_internal | 1.926 | 0.869 | 0.927 | 5.181 | 5.950 |
+| qcrit_plain_unseen | 3.565 | 3.589 | 3.598 | 14.389 | 15.286 |
+
+Every bench met both bounds at every corner in both views. On signoff's own netlists the shared model's
+worst error is 4.34% (qcrit_nor3_1 at tt_10y, extracted) and 4.20% (qcrit_plain_nor3_1 at tt_10y, plain),
+3.85% and 3.60% on the unseen cells, and its worst shift error 16.98% (qcrit_unseen at tt_10y) and 15.85%
+(qcrit_plain_xnor2_1 at tt_10y). Against the reference document's model, which reached 7.1% worst and
+under 4% on average against its own simulator: this model is under 5% at worst in both views, on the
+fitted cells and on the unseen ones, and not under 3%, which 10 of the 13 model benches of the extracted
+view and 8 of the 13 of the plain view exceed at some corner. Its median on the held-out points is 1.69%
+(extracted) and 1.68% (plain), run forms-4, under 3%.
+
+A two-stage fit (`python3 scripts/two_stage_study.py`, run forms-5, with the pin's capacitance) fits the
+fresh terms to the tt points alone, with one strength slope for every depth, then chooses each depth's
+kappa by the shifts of its own cells. Each driver's worst error and worst shift error at its held-out
+loads:
 
 | Driver | plain worst | plain worst shift | extracted worst | extracted worst shift |
 |---|---|---|---|---|
-| nor3_1 | 5.53% | 45.3% | 4.85% | 45.0% |
-| nand4_2 | 4.42% | 23.3% | 3.43% | 22.7% |
-| o22ai_1 | 2.96% | 19.6% | 3.23% | 20.5% |
-| mux2i_2 | 3.97% | 6.8% | 4.49% | 7.1% |
-| xnor2_1 | 4.01% | 20.6% | 3.26% | 22.1% |
-| inv_1 | 2.55% | 15.0% | 2.36% | 14.8% |
-| inv_2 | 3.75% | 16.1% | 4.80% | 15.1% |
-| inv_4 | 4.20% | 17.1% | 4.72% | 16.2% |
-| inv_8 | 5.37% | 17.4% | 5.60% | 16.2% |
-| nand2_1 | 3.14% | 19.6% | 3.48% | 21.0% |
-| nor2_1 | 2.97% | 14.9% | 3.90% | 14.5% |
-| buf_4 | 2.14% | 17.6% | 2.40% | 17.0% |
+| nor3_1 | 3.49% | 18.4% | 3.92% | 11.5% |
+| nand4_2 | 4.46% | 12.1% | 2.96% | 11.5% |
+| o22ai_1 | 2.89% | 15.8% | 3.17% | 17.3% |
+| mux2i_2 | 4.60% | 12.5% | 4.89% | 14.5% |
+| xnor2_1 | 3.93% | 16.7% | 3.13% | 18.8% |
+| inv_1 | 3.48% | 17.6% | 2.58% | 11.0% |
+| inv_2 | 3.42% | 13.7% | 3.15% | 7.1% |
+| inv_4 | 3.68% | 11.5% | 3.31% | 10.8% |
+| inv_8 | 4.62% | 10.2% | 4.14% | 16.6% |
+| nand2_1 | 2.63% | 17.3% | 2.34% | 17.8% |
+| nor2_1 | 1.99% | 9.9% | 3.02% | 9.1% |
+| buf_4 | 2.57% | 12.0% | 2.84% | 10.7% |
 
-It does no better: nor3_1's shift barely grows with the load while every other shift of the model grows
-with it, and its errors reach 5.6% on inv_8. A probe that chose kappa by the worse of the two bounds
-instead of the error alone (run probe-2) left the high polarity's shifts 41% to 56% off.
+It does no better than the shipped form on the errors, which reach 4.9% on mux2i_2 (extracted), and its
+shifts reach 18.8%. A probe that chose kappa by the worse of the two bounds instead of the error alone
+(run probe-2, before the pin's capacitance) left the high polarity's shifts 41% to 56% off.
 
 ## Plain and extracted side by side
 
