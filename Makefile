@@ -25,10 +25,11 @@ LIBRARY_DONE := build/done/library
 DRIVERS := models/extracted/drivers.csv models/plain/drivers.csv models/extracted/pins.csv models/plain/pins.csv
 MODELS := models/extracted/qcrit_model.json models/plain/qcrit_model.json
 HELD_OUT_TABLES := models/extracted/held_out_tables.csv models/plain/held_out_tables.csv
+LIBERTY := $(foreach corner,tt tt_1y tt_10y,liberty/extracted/wuqrit_extracted_$(corner).lib)
 
-.PHONY: all install extract library drivers model held-out rebuilt test unit signoff pending clean
+.PHONY: all install extract library drivers model liberty held-out rebuilt test unit signoff pending clean
 
-all: library drivers model
+all: library drivers model liberty
 
 install: $(INSTALLED)
 
@@ -65,6 +66,13 @@ model: $(MODELS)
 $(MODELS) &: $(LIBRARY_DONE) $(DRIVERS) models/held_out.csv $(SOURCES) | $(INSTALLED)
 	$(STAMP)
 	$(WUQRIT) fit
+
+# The Liberty of the extracted view at every corner
+liberty: $(LIBERTY)
+
+$(LIBERTY) &: $(NETLISTS) $(DECKS) $(SOURCES) $(KIT_MODELS) | $(INSTALLED)
+	$(STAMP)
+	$(WUQRIT) liberty --view extracted
 
 # Direct searches at the held-out loads, which no fit reads
 held-out: $(HELD_OUT_TABLES)

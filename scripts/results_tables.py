@@ -13,7 +13,8 @@ USAGE = """usage: python3 scripts/results_tables.py qcrit VIEW
        python3 scripts/results_tables.py transients VIEW
        python3 scripts/results_tables.py drivers
        python3 scripts/results_tables.py aging VIEW
-       python3 scripts/results_tables.py benches VALUES.csv [VALUES.csv ...]"""
+       python3 scripts/results_tables.py benches VALUES.csv [VALUES.csv ...]
+       python3 scripts/results_tables.py arcs REPORT.json"""
 SHOWN_LOADS_FF = (0, 5, 20, 100)
 
 
@@ -128,12 +129,56 @@ def benches(paths):
         print(f"| {name} | {' | '.join(errors)} | {' | '.join(aging)} |")
 
 
+# signoff's bound on a delay or slew: 5% of ngspice's value, and never less than 2 ps
+ARC_SHARE = 0.05
+ARC_PS = 2.0
+
+
+def arc_errors(report):
+    """Each delay and slew item of signoff's arcs check: corner, kind, error in ps and in percent of the
+    nearest ngspice value, that error over its allowance, and the item's name."""
+    found = []
+    for item in report["checks"]["arcs"]["items"]:
+        parts = item["name"].split("/")
+        if len(parts) < 4 or parts[2] not in ("delay", "slew"):
+            continue
+        if "table_ps" not in item or not item.get("ngspice_ps"):
+            raise SystemExit(f"arcs item {item['name']}: no table_ps or ngspice_ps")
+        # ngspice gives a range over the side states that the arc allows, and the table may lie anywhere in it
+        low, high = min(item["ngspice_ps"]), max(item["ngspice_ps"])
+        simulated = min(max(item["table_ps"], low), high)
+        error = item["table_ps"] - simulated
+        allowance = max(ARC_SHARE * abs(simulated), ARC_PS)
+        found.append((parts[1], parts[2], error, 100 * error / simulated, abs(error) / allowance, item["name"]))
+    if not found:
+        raise SystemExit("no delay or slew item in the arcs check")
+    return found
+
+
+def arcs(path):
+    import json
+    with open(path) as handle:
+        found = arc_errors(json.load(handle))
+    print("| Corner | Kind | Items | Worst error over its allowance | Error there | Where | Median absolute error |")
+    print("|---|---|---|---|---|---|---|")
+    for corner_name in CORNERS:
+        for kind in ("delay", "slew"):
+            mine = [item for item in found if item[0] == corner_name and item[1] == kind]
+            if not mine:
+                raise SystemExit(f"no {kind} item at {corner_name}")
+            worst = max(mine, key=lambda item: item[4])
+            print(f"| {corner_name} | {kind} | {len(mine)} | {worst[4]:.2f} | {worst[2]:+.2f} ps ({worst[3]:+.2f}%) | "
+                  f"{worst[5]} | {statistics.median(abs(item[3]) for item in mine):.2f}% |")
+
+
 if __name__ == "__main__":
-    if len(sys.argv) < 2 or sys.argv[1] not in ("qcrit", "transients", "drivers", "aging", "benches"):
+    if len(sys.argv) < 2 or sys.argv[1] not in ("qcrit", "transients", "drivers", "aging", "benches", "arcs"):
         sys.exit(USAGE)
     if sys.argv[1] == "drivers":
         drivers()
     elif sys.argv[1] == "benches":
         benches(sys.argv[2:])
+    elif sys.argv[1] == "arcs":
+        arcs(sys.argv[2])
     else:
         {"qcrit": qcrit, "transients": transients, "aging": aging}[sys.argv[1]](sys.argv[2])

@@ -81,3 +81,29 @@ def test_aging_row_against_the_table():
     for column, polarity in zip(row[2:], ("high", "low")):
         change = 100 * (grid[("tt_10y", polarity)] - grid[("tt", polarity)]) / grid[("tt", polarity)]
         assert column == f"{change:+.1f}%" and change < 0
+
+
+def _arcs_report(tmp_path, items):
+    import json
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps({"checks": {"arcs": {"items": items}}}))
+    return path
+
+
+def test_arcs_table_takes_the_error_from_the_nearest_side_state(tmp_path):
+    # Delay: 52 ps against 50 ps is 2 ps, 0.8 of an allowance of 2.5 ps; slew inside its range is no error
+    delay = {"name": "c/tt/delay/A-Y/rise", "table_ps": 52.0, "ngspice_ps": [50.0, 50.0]}
+    inside = {"name": "c/tt/slew/A-Y/rise", "table_ps": 30.0, "ngspice_ps": [20.0, 40.0]}
+    # Slew 100 ps past a range that ends at 80 ps: 20 ps over an allowance of 4 ps
+    past = {"name": "c/tt/slew/A-Y/fall/between", "table_ps": 100.0, "ngspice_ps": [60.0, 80.0]}
+    others = [dict(item, name=item["name"].replace("/tt/", f"/{corner}/")) for corner in ("tt_1y", "tt_10y")
+              for item in (delay, inside)]
+    for items in ([delay, inside, past, *others], [past, inside, delay, *others][::-1]):
+        rows = {(_cells(line)[0], _cells(line)[1]): _cells(line) for line in
+                _run("arcs", str(_arcs_report(tmp_path, items))).splitlines()[2:]}
+        assert rows[("tt", "delay")][3:5] == ["0.80", "+2.00 ps (+4.00%)"]
+        assert rows[("tt", "slew")][3:6] == ["5.00", "+20.00 ps (+25.00%)", "c/tt/slew/A-Y/fall/between"]
+        assert rows[("tt_1y", "slew")][3] == "0.00"
+    garbled = subprocess.run([sys.executable, SCRIPT, "arcs", str(_arcs_report(tmp_path, [{"name": "c/tt/delay/A-Y/rise"}]))],
+                             capture_output=True, text=True)
+    assert garbled.returncode != 0 and "no table_ps or ngspice_ps" in garbled.stderr

@@ -34,6 +34,13 @@ def _drivers(arguments):
     build(runs=Path(arguments.runs), views=arguments.views, chosen=arguments.cells or CELLS)
 
 
+def _liberty(arguments):
+    from .liberty import build
+    command = "wuqrit liberty " + " ".join(sys.argv[2:]) if len(sys.argv) > 2 else "wuqrit liberty"
+    build(arguments.view, arguments.corners, arguments.cells or CELLS, runs=Path(arguments.runs),
+          jobs=arguments.jobs, command=command)
+
+
 def _fit(arguments):
     from . import progress
     from .model import MODEL, build, errors, summary, write
@@ -183,6 +190,19 @@ def parser():
                          "(default: every cell)")
     drivers.add_argument("--runs", default=str(RUNS), help="folder under which each invocation makes its run folder")
     drivers.set_defaults(run=_drivers)
+
+    liberty = commands.add_parser("liberty", help="characterise and write the Liberty of each corner",
+                                  formatter_class=formatter,
+                                  description="Every timing arc, pin capacitance, leakage state and internal energy of "
+                                              "the cells, into liberty/VIEW/wuqrit_VIEW_CORNER.lib, one library per "
+                                              "corner, written only when every measurement of every corner succeeded.")
+    liberty.add_argument("--view", default="extracted", choices=VIEWS, help="view of the cells' netlists")
+    liberty.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS),
+                         help="corners to write")
+    liberty.add_argument("--cells", nargs="+", help=f"cells of the library to write, of {cells} (default: every cell)")
+    liberty.add_argument("--jobs", type=_jobs, default=None, help="pool workers (default: one per core)")
+    liberty.add_argument("--runs", default=str(RUNS), help="folder under which each invocation makes its run folder")
+    liberty.set_defaults(run=_liberty)
 
     fit = commands.add_parser("fit", help="fit the shared Qcrit model of each view", formatter_class=formatter,
                               description="Fit the shared model of equations (14) and (15), with its extensions, "

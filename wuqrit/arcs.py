@@ -1,0 +1,226 @@
+# Timing arcs of a cell and their measurement: delay, slew and energy over a grid of input slews and loads
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import WuqritError, spice
+from .strike import state_text
+from .testbench import Testbench
+
+# The library's thresholds: delay from 50% of the input to 50% of the output, slew from 20% to 80%
+DELAY_SHARE = 0.5
+SLEW_LOW = 0.2
+SLEW_HIGH = 0.8
+# A straight ramp between the rails whose 20% to 80% time is the slew takes the slew over this share
+RAMP_SHARE = SLEW_HIGH - SLEW_LOW
+# Input slews in ns, and loads in pF of a cell of drive strength 1, scaled by the drive strength. The
+# slews are eight, not seven: between 0.35 and 1.5 ns, three intervals keep the delay between grid points
+# within 5% where two left inv_4, nor2_1 and mux2i_2 6% to 7% off
+SLEWS_NS = (0.01, 0.025, 0.06, 0.15, 0.35, 0.6, 1.0, 1.5)
+LOADS_PF = (0.0005, 0.0015, 0.004, 0.01, 0.027, 0.07, 0.2)
+# The input rises after this delay, and each edge has this time to settle after its ramp
+START_NS = 0.1
+SETTLE_NS = 4.0
+SETTLE_NS_PER_PF = 120.0
+# The transient's longest step: a twentieth of the input's ramp, and never over 5 ps, since 20 ps made
+# the slew of buf_4 into 2 fF 20% too slow (30.9 ps at 5 ps, 30.5 ps at 1 ps, 36.8 ps at 20 ps)
+STEPS_PER_RAMP = 20
+LONGEST_STEP_S = 5e-12
+# The output has settled when it lies within this share of the supply from its rail
+SETTLED_SHARE = 0.02
+# The transient runs this far past the last window, so that a measure at its end lies inside it
+END_S = 10e-12
+# The pin capacitance is the charge over the swing at this grid point (slew and load indices)
+CAPACITANCE_POINT = (2, 0)
+DRIVE = re.compile(r"_(\d+)$")
+
+
+@dataclass(frozen=True)
+class Arc:
+    """One input pin to the output, at one side state of the other inputs.
+
+    sense is 'negative_unate' when the output falls as the pin rises, 'positive_unate' when it rises.
+    """
+    pin: str
+    side: tuple
+    sense: str
+
+    @property
+    def label(self):
+        return f"{self.pin} at {state_text(self.side) or 'no side input'}"
+
+
+def drive_strength(cell):
+    """The drive strength of a cell from its name (inv_4 is 4)."""
+    match = DRIVE.search(cell.name)
+    if not match:
+        raise WuqritError(f"{cell.name}: no drive strength at the end of its name")
+    return int(match.group(1))
+
+
+def grid(cell):
+    """The input slews in ns and the loads in pF of a cell's tables."""
+    strength = drive_strength(cell)
+    return SLEWS_NS, tuple(round(load * strength, 6) for load in LOADS_PF)
+
+
+def arcs(cell, table):
+    """Every sensitised (pin, side state) of a cell, from its truth table keyed like logic.truth_table."""
+    found = []
+    for position, pin in enumerate(cell.inputs):
+        others = [name for name in cell.inputs if name != pin]
+        for vector in sorted(table):
+            if vector[position] != 0:
+                continue
+            rising = vector[:position] + (1,) + vector[position + 1:]
+            if table[vector] == table[rising]:
+                continue
+            side = tuple((name, vector[cell.inputs.index(name)]) for name in others)
+            found.append(Arc(pin, side, "positive_unate" if table[rising] else "negative_unate"))
+    if not found:
+        raise WuqritError(f"{cell.name}: no input decides the output")
+    return found
+
+
+@dataclass(frozen=True)
+class Point:
+    """What one transient gives at one input slew and load, in s, J and C."""
+    slew: float
+    load: float
+    delay_rise: float
+    delay_fall: float
+    transition_rise: float
+    transition_fall: float
+    energy_rise: float
+    energy_fall: float
+    charge_rise: float
+    charge_fall: float
+
+
+def _ramp(slew):
+    return slew / RAMP_SHARE
+
+
+def window_s(slew, load, strength):
+    """Time in s that one edge of the input takes with the output's settling after it."""
+    return _ramp(slew) + (SETTLE_NS + SETTLE_NS_PER_PF * load * 1e12 / strength) * 1e-9
+
+
+def measure(cell, arc, conditions, folder, slews_ns=None, loads_pf=None):
+    """Delay, slew, supply energy and input charge of one arc at every slew and load, in one process.
+
+    Each point is one transient: the pin rises from 0 to vdd along a straight ramp, the output settles,
+    and the pin falls back. Energy is what the supply delivers over each edge's window, and charge what
+    the pin's source moves over it (into the pin as it rises, out as it falls), both positive when they
+    flow that way. Each edge's window lasts window_s(slew, load).
+    """
+    default_slews, default_loads = grid(cell)
+    slews_ns = slews_ns or default_slews
+    loads_pf = loads_pf or default_loads
+    strength = drive_strength(cell)
+    vdd = conditions.vdd
+    bench = Testbench(vdd)
+    source = bench.force("pin", f"pulse(0 {vdd:.10g} 1n 1n 1n 1n 10n)")
+    tied = {name: ("vpwr" if level else "0") for name, level in arc.side}
+    tied[arc.pin] = "pin"
+    bench.place("cell", cell, "y", tied=tied)
+    bench.load("y")
+    supply = "i(vsupply)"
+    output_falls_first = arc.sense == "negative_unate"
+
+    # One transient per point, its measures named by its index
+    lines, points = [], []
+    for slew_ns in slews_ns:
+        for load_pf in loads_pf:
+            index = len(points)
+            slew, load = slew_ns * 1e-9, load_pf * 1e-12
+            ramp, window = _ramp(slew), window_s(slew, load, strength)
+            step = min(ramp / STEPS_PER_RAMP, LONGEST_STEP_S)
+            start = START_NS * 1e-9
+            fall = start + window
+            stop = fall + window
+            first, second = ("fall", "rise") if output_falls_first else ("rise", "fall")
+            lines += [
+                f"alter @vforce_pin[pulse] = [ 0 {vdd:.10g} {start:.6e} {ramp:.6e} {ramp:.6e} "
+                f"{window - ramp:.6e} {2 * stop:.6e} ]",
+                bench.set_load(load),
+                f"tran {step:.4e} {stop + END_S:.6e} 0 {step:.4e}",
+                f"meas tran d{index}_{first} trig v(pin) val={DELAY_SHARE * vdd:.6g} rise=1 "
+                f"targ v(y) val={DELAY_SHARE * vdd:.6g} {first}=1",
+                f"meas tran d{index}_{second} trig v(pin) val={DELAY_SHARE * vdd:.6g} fall=1 "
+                f"targ v(y) val={DELAY_SHARE * vdd:.6g} {second}=1",
+                f"meas tran t{index}_rise trig v(y) val={SLEW_LOW * vdd:.6g} rise=1 "
+                f"targ v(y) val={SLEW_HIGH * vdd:.6g} rise=1",
+                f"meas tran t{index}_fall trig v(y) val={SLEW_HIGH * vdd:.6g} fall=1 "
+                f"targ v(y) val={SLEW_LOW * vdd:.6g} fall=1",
+                f"meas tran e{index}_{first} integ {supply} from={start:.6e} to={fall:.6e}",
+                f"meas tran e{index}_{second} integ {supply} from={fall:.6e} to={stop:.6e}",
+                f"meas tran q{index}_rise integ {source} from={start:.6e} to={fall:.6e}",
+                f"meas tran q{index}_fall integ {source} from={fall:.6e} to={stop:.6e}",
+                f"meas tran v{index}_mid find v(y) at={fall:.6e}",
+                f"meas tran v{index}_end find v(y) at={stop:.6e}",
+                f"print d{index}_rise d{index}_fall t{index}_rise t{index}_fall e{index}_rise e{index}_fall "
+                f"q{index}_rise q{index}_fall v{index}_mid v{index}_end",
+                "destroy all",
+            ]
+            points.append((slew, load))
+    deck = spice.fill("arc.sp", {
+        "CELL": cell.name, "ARC": arc.label, "HEADER": conditions.header, "NETLIST": cell.netlist,
+        "CIRCUIT": bench.circuit(), "CASES": "\n".join(lines),
+    })
+    name = f"arc_{cell.name}_{arc.pin}_" + "".join(f"{pin}{level}" for pin, level in arc.side)
+    values = dict(spice.printed(spice.run_cell(deck, folder, name, cell)))
+    return [_point(values, index, slew, load, cell, arc, vdd, output_falls_first)
+            for index, (slew, load) in enumerate(points)]
+
+
+def _point(values, index, slew, load, cell, arc, vdd, output_falls_first):
+    where = f"{cell.name} arc {arc.label} at {slew * 1e9:g} ns and {load * 1e12:g} pF"
+    names = [f"{kind}{index}_{edge}" for kind in "dteq" for edge in ("rise", "fall")]
+    missing = [name for name in names + [f"v{index}_mid", f"v{index}_end"] if name not in values]
+    if missing:
+        raise WuqritError(f"{where}: no {', '.join(missing)} measured")
+
+    # Each edge must reach its rail before the next begins
+    mid, end = values[f"v{index}_mid"], values[f"v{index}_end"]
+    after_first, after_second = (0.0, vdd) if output_falls_first else (vdd, 0.0)
+    for value, rail, edge in ((mid, after_first, "first"), (end, after_second, "second")):
+        if abs(value - rail) > SETTLED_SHARE * vdd:
+            raise WuqritError(f"{where}: the output is at {value:.4g} V after the {edge} edge, not within "
+                              f"{SETTLED_SHARE:.0%} of its rail")
+    # A delay may be negative (a slow input whose output crosses half supply first), a slew may not
+    for name in names:
+        if name[0] == "t" and not values[name] > 0:
+            raise WuqritError(f"{where}: {name} is {values[name]:.4g} s, not positive")
+    return Point(slew, load, values[f"d{index}_rise"], values[f"d{index}_fall"], values[f"t{index}_rise"],
+                 values[f"t{index}_fall"], -vdd * values[f"e{index}_rise"], -vdd * values[f"e{index}_fall"],
+                 -values[f"q{index}_rise"], values[f"q{index}_fall"])
+
+
+def leakage(cell, conditions, folder):
+    """Power in W that the supply delivers at every input vector, keyed like logic.truth_table."""
+    from itertools import product
+
+    bench = Testbench(conditions.vdd)
+    bench.place("cell", cell, "y")
+    vectors = list(product((0, 1), repeat=len(cell.inputs)))
+    cases = []
+    for index, vector in enumerate(vectors):
+        cases += bench.set_inputs("cell", zip(cell.inputs, vector))
+        cases += ["op", f"let p{index} = -i(vsupply) * {conditions.vdd:.10g}", f"print p{index}"]
+    deck = spice.fill("leakage.sp", {
+        "CELL": cell.name, "HEADER": conditions.header, "NETLIST": cell.netlist,
+        "CIRCUIT": bench.circuit(), "CASES": "\n".join(cases),
+    })
+    values = dict(spice.printed(spice.run_cell(deck, folder, f"leakage_{cell.name}", cell)))
+    found = {}
+    for index, vector in enumerate(vectors):
+        value = values.get(f"p{index}")
+        if value is None:
+            raise WuqritError(f"{cell.name}: no leakage printed at {state_text(zip(cell.inputs, vector))}")
+        if not value > 0:
+            raise WuqritError(f"{cell.name}: the supply delivers {value:.4g} W at "
+                              f"{state_text(zip(cell.inputs, vector))}, not a positive leakage")
+        found[vector] = value
+    return found

@@ -1,0 +1,420 @@
+# Liberty of the library's cells, fresh and aged, from the project's own ngspice runs
+
+import os
+import re
+import statistics
+import tempfile
+from dataclasses import dataclass
+from itertools import product
+from pathlib import Path
+
+from . import WuqritError, arcs, cells, logic, progress, spice
+from .aging import check_sizes
+from .corners import CORNERS, corner
+from .kit import CELLS, KIT, LIBRARY, cell_name, check_view, kit_root, short_name
+from .pool import run_all
+from .tables import RUNS, run_folder
+
+FOLDER = Path("liberty")
+PREFIX = "wuqrit"
+# The largest output slew the library allows, in ns, and so the one that sets each output's max_capacitance
+MAX_TRANSITION_NS = 1.5
+# Each cell's function, as Liberty writes it, checked against the cell's simulated truth table
+FUNCTIONS = {
+    "nor3_1": "!(A|B|C)",
+    "nand4_2": "!(A&B&C&D)",
+    "o22ai_1": "!((A1|A2)&(B1|B2))",
+    "mux2i_2": "!((A0&!S)|(A1&S))",
+    "xnor2_1": "!(A^B)",
+    "inv_1": "!A", "inv_2": "!A", "inv_4": "!A", "inv_8": "!A",
+    "nand2_1": "!(A&B)",
+    "nor2_1": "!(A|B)",
+    "buf_4": "A",
+}
+# Units of the written numbers: ns, pF, pJ and nW
+NS, PF, PJ, NW = 1e9, 1e12, 1e12, 1e9
+
+
+def path(view, corner_name):
+    return FOLDER / check_view(view) / f"{PREFIX}_{view}_{corner_name}.lib"
+
+
+def evaluate(function, levels):
+    """The level of a Liberty function (! & | ^ and parentheses) at the given input levels."""
+    text = function
+    for name in sorted(levels, key=len, reverse=True):
+        text = re.sub(rf"\b{name}\b", "True" if levels[name] else "False", text)
+    if re.search(r"[A-Za-z_]\w*", text.replace("True", "").replace("False", "")):
+        raise WuqritError(f"function {function}: an input of it is not given a level")
+    text = text.replace("!", " not ").replace("&", " and ").replace("|", " or ").replace("^", " != ")
+    return int(eval(text, {"__builtins__": {}}))
+
+
+def check_function(cell, table):
+    """Refuse a cell whose written function differs from its simulated truth table."""
+    function = FUNCTIONS.get(cell.short)
+    if function is None:
+        raise WuqritError(f"{cell.name}: no function is written for it")
+    for vector, level in table.items():
+        if evaluate(function, dict(zip(cell.inputs, vector))) != level:
+            raise WuqritError(f"{cell.name}: function {function} gives {1 - level} at "
+                              f"{' '.join(f'{pin}={value}' for pin, value in zip(cell.inputs, vector))}, "
+                              f"where ngspice gives {level}")
+    return function
+
+
+def area(cell_name, kit=KIT):
+    """Area in um^2 of a cell's boundary in the kit's LEF."""
+    lef = kit_root(kit) / "libs.ref" / LIBRARY / "lef" / f"{LIBRARY}.lef"
+    text = lef.read_text()
+    match = re.search(rf"^MACRO {re.escape(cell_name)}\s*$.*?^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", text,
+                      re.MULTILINE | re.DOTALL)
+    if not match:
+        raise WuqritError(f"{lef}: no SIZE of {cell_name}")
+    return float(match.group(1)) * float(match.group(2))
+
+
+@dataclass
+class Characterised:
+    """One cell at one corner: its truth table, each arc's points and the leakage of every input vector."""
+    cell: cells.Cell
+    table: dict
+    points: dict
+    leakage: dict
+
+
+def _arc_job(job):
+    record, arc, corner_name, folder = job
+    points = arcs.measure(record, arc, spice.corner_conditions(corner(corner_name)), folder)
+    progress(f"liberty: {record.short} {arc.label} ({arc.sense}), {corner_name}, {record.view} view: "
+             f"{len(points)} points")
+    return points
+
+
+def _leakage_job(job):
+    record, corner_name, folder = job
+    conditions = spice.corner_conditions(corner(corner_name))
+    return logic.truth_table(record, conditions, folder), arcs.leakage(record, conditions, folder)
+
+
+def characterise(names, corner_names, view, runs=RUNS, jobs=None):
+    """Every arc and leakage state of the cells at each corner, keyed by corner then cell name.
+
+    One ngspice process per (cell, arc, corner) loads the models once and runs every point of its grid.
+    """
+    names = [cell_name(name) for name in names]
+    records = {name: cells.load(name, view) for name in names}
+    for corner_name in corner_names:
+        if corner(corner_name).years > 0:
+            for record in records.values():
+                check_sizes(record)
+    invocation = run_folder(runs)
+    folder = {(name, corner_name): invocation / view / short_name(name) / corner_name
+              for name in names for corner_name in corner_names}
+
+    # Truth tables and leakage first, then every arc that they sensitise
+    keys = [(name, corner_name) for corner_name in corner_names for name in names]
+    solved = dict(zip(keys, run_all(_leakage_job, [(records[name], corner_name, folder[(name, corner_name)])
+                                                   for name, corner_name in keys], jobs)))
+    work = []
+    for name, corner_name in keys:
+        check_function(records[name], solved[(name, corner_name)][0])
+        work += [(records[name], arc, corner_name, folder[(name, corner_name)])
+                 for arc in arcs.arcs(records[name], solved[(name, corner_name)][0])]
+    progress(f"liberty: {len(work)} arcs of {len(names)} cells at {', '.join(corner_names)}, {view} view, "
+             f"run folders in {invocation}")
+    # The longest grids first, so that the pool does not wait on them at its end
+    order = sorted(range(len(work)), key=lambda index: -arcs.drive_strength(work[index][0])
+                   * len(work[index][0].devices))
+    measured = run_all(_arc_job, [work[index] for index in order], jobs)
+    points = {}
+    for index, result in zip(order, measured):
+        record, arc, corner_name, _ = work[index]
+        points.setdefault((record.name, corner_name), {})[arc] = result
+    return {corner_name: {name: Characterised(records[name], solved[(name, corner_name)][0],
+                                              points[(name, corner_name)], solved[(name, corner_name)][1])
+                          for name in names}
+            for corner_name in corner_names}
+
+
+def when(side):
+    """A side state as a Liberty condition: A0&!A1."""
+    return "&".join(pin if level else f"!{pin}" for pin, level in side)
+
+
+def _vector(cell, arc, pin_level):
+    levels = dict(arc.side)
+    levels[arc.pin] = pin_level
+    return tuple(levels[name] for name in cell.inputs)
+
+
+@dataclass
+class Tables:
+    """The tables of one timing group, each a list of rows by slew of values by load, in s and J."""
+    cell_rise: list
+    cell_fall: list
+    rise_transition: list
+    fall_transition: list
+    rise_power: list
+    fall_power: list
+
+
+def internal_energy(characterised, arc, point, edge, vdd):
+    """Internal energy in J of one output edge: the supply's energy over the edge's window, less the
+    leakage of the state after the edge over the window and, where the output rises, the load's C x VDD^2."""
+    cell = characterised.cell
+    rises_on_pin_rise = arc.sense == "positive_unate"
+    pin_level = int(rises_on_pin_rise) if edge == "rise" else int(not rises_on_pin_rise)
+    after = characterised.leakage[_vector(cell, arc, pin_level)]
+    window = arcs.window_s(point.slew, point.load, arcs.drive_strength(cell))
+    energy = point.energy_rise if edge == "rise" else point.energy_fall
+    return energy - after * window - (point.load * vdd ** 2 if edge == "rise" else 0.0)
+
+
+def tables(characterised, chosen, vdd):
+    """The tables of a timing group over its arcs: at each point and output edge, the slowest arc's."""
+    first = characterised.points[chosen[0]]
+    rows = {name: [] for name in Tables.__dataclass_fields__}
+    slews = sorted({point.slew for point in first})
+    loads = sorted({point.load for point in first})
+    by_arc = {arc: {(point.slew, point.load): point for point in characterised.points[arc]} for arc in chosen}
+    for slew in slews:
+        row = {name: [] for name in rows}
+        for load in loads:
+            for edge in ("rise", "fall"):
+                arc = max(chosen, key=lambda item: getattr(by_arc[item][(slew, load)], f"delay_{edge}"))
+                point = by_arc[arc][(slew, load)]
+                row[f"cell_{edge}"].append(getattr(point, f"delay_{edge}"))
+                row[f"{edge}_transition"].append(getattr(point, f"transition_{edge}"))
+                row[f"{edge}_power"].append(internal_energy(characterised, arc, point, edge, vdd))
+        for name in rows:
+            rows[name].append(row[name])
+    return slews, loads, Tables(**rows)
+
+
+def groups(characterised):
+    """Timing groups of a cell: (pin, sense, when, arcs). A pin of one sense is one group without a
+    condition over all its side states; a pin of both senses has a group per side state."""
+    found = []
+    for pin in characterised.cell.inputs:
+        mine = [arc for arc in characterised.points if arc.pin == pin]
+        if not mine:
+            raise WuqritError(f"{characterised.cell.name}: pin {pin} decides the output at no side state")
+        senses = {arc.sense for arc in mine}
+        if len(senses) == 1:
+            found.append((pin, mine[0].sense, None, mine))
+        else:
+            found += [(pin, arc.sense, when(arc.side), [arc]) for arc in mine]
+    return found
+
+
+def max_capacitance(slews, loads, transitions):
+    """The load in F at which the slowest output slew reaches MAX_TRANSITION_NS at the largest input slew.
+
+    transitions is a list of tables of rows by slew; the slew rises with the load, between grid loads
+    linearly.
+    """
+    last = slews.index(max(slews))
+    worst = [max(table[last][index] for table in transitions) for index in range(len(loads))]
+    limit = MAX_TRANSITION_NS / NS
+    for index in range(1, len(loads)):
+        if worst[index] >= limit:
+            low, high = worst[index - 1], worst[index]
+            if low >= limit:
+                raise WuqritError(f"the output slew is {low * NS:.6g} ns at {loads[index - 1] * PF:g} pF, past "
+                                  f"{MAX_TRANSITION_NS:g} ns already")
+            return loads[index - 1] + (limit - low) / (high - low) * (loads[index] - loads[index - 1])
+    raise WuqritError(f"the output slew reaches only {worst[-1] * NS:.6g} ns at {loads[-1] * PF:g} pF, short of "
+                      f"{MAX_TRANSITION_NS:g} ns")
+
+
+def _numbers(values, scale):
+    return ", ".join(f"{value * scale:.6f}" for value in values)
+
+
+def _table(name, slews, loads, rows, scale, indent):
+    pad = " " * indent
+    lines = [f'{pad}{name} ("table_8x7") {{',
+             f'{pad}  index_1 ("{_numbers(slews, NS)}");',
+             f'{pad}  index_2 ("{_numbers(loads, PF)}");',
+             f'{pad}  values ( \\']
+    lines += [f'{pad}    "{_numbers(row, scale)}"' + (", \\" if index < len(rows) - 1 else " \\")
+              for index, row in enumerate(rows)]
+    lines.append(f"{pad}  );")
+    lines.append(f"{pad}}}")
+    return lines
+
+
+def cell_text(characterised, vdd):
+    """One cell's group of the library."""
+    cell = characterised.cell
+    function = check_function(cell, characterised.table)
+    leak = characterised.leakage
+    lines = [f'  cell ("{cell.name}") {{', f"    area : {area(cell.name):.4f};",
+             f"    cell_leakage_power : {statistics.mean(leak.values()) * NW:.6f};"]
+    for vector in sorted(leak):
+        condition = "&".join(pin if level else f"!{pin}" for pin, level in zip(cell.inputs, vector))
+        lines += ["    leakage_power () {", f'      when : "{condition}";', f"      value : {leak[vector] * NW:.6f};",
+                  "    }"]
+    lines += ['    pg_pin ("VGND") { pg_type : primary_ground; voltage_name : "VGND"; }',
+              '    pg_pin ("VNB") { pg_type : pwell; voltage_name : "VNB"; physical_connection : device_layer; }',
+              '    pg_pin ("VPB") { pg_type : nwell; voltage_name : "VPB"; physical_connection : device_layer; }',
+              '    pg_pin ("VPWR") { pg_type : primary_power; voltage_name : "VPWR"; }']
+
+    # Inputs: the charge over the swing at one grid point, the most over the pin's side states
+    slew_index, load_index = arcs.CAPACITANCE_POINT
+    for pin in cell.inputs:
+        charges = {"rise": [], "fall": []}
+        for arc, points in characterised.points.items():
+            if arc.pin == pin:
+                slews = sorted({point.slew for point in points})
+                loads = sorted({point.load for point in points})
+                point = next(point for point in points if point.slew == slews[slew_index]
+                             and point.load == loads[load_index])
+                charges["rise"].append(point.charge_rise / vdd)
+                charges["fall"].append(point.charge_fall / vdd)
+        rise, fall = max(charges["rise"]), max(charges["fall"])
+        if not (rise > 0 and fall > 0):
+            raise WuqritError(f"{cell.name} pin {pin}: capacitance {rise:.4g} F rising, {fall:.4g} F falling")
+        lines += [f'    pin ("{pin}") {{', "      direction : input;",
+                  f"      capacitance : {(rise + fall) / 2 * PF:.6f};",
+                  f"      rise_capacitance : {rise * PF:.6f};", f"      fall_capacitance : {fall * PF:.6f};",
+                  '      related_ground_pin : "VGND";', '      related_power_pin : "VPWR";', "    }"]
+
+    # The output: its function, max_capacitance and a timing and an internal power group per arc
+    timing, power, transitions = [], [], []
+    for pin, sense, condition, chosen in groups(characterised):
+        slews, loads, found = tables(characterised, chosen, vdd)
+        transitions += [found.rise_transition, found.fall_transition]
+        head = [f'        related_pin : "{pin}";'] + ([f'        when : "{condition}";',
+                                                       f'        sdf_cond : "{condition}";'] if condition else [])
+        timing += ["      timing () {", *head, f"        timing_sense : {sense};",
+                   "        timing_type : combinational;"]
+        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            timing += _table(name, slews, loads, getattr(found, name), NS, 8)
+        timing.append("      }")
+        power += ["      internal_power () {", *head]
+        for name in ("rise_power", "fall_power"):
+            power += _table(name, slews, loads, getattr(found, name), PJ, 8)
+        power.append("      }")
+    limit = max_capacitance(slews, loads, transitions)
+    lines += [f'    pin ("{cell.output}") {{', "      direction : output;", f'      function : "{function}";',
+              f"      max_capacitance : {limit * PF:.6f};", f"      max_transition : {MAX_TRANSITION_NS:g};",
+              '      related_ground_pin : "VGND";', '      related_power_pin : "VPWR";', *timing, *power,
+              "    }", "  }"]
+    return lines
+
+
+def library_text(characterised, view, corner_name, command):
+    """The whole library of one view and corner."""
+    spec = CORNERS[corner_name]
+    name = f"{PREFIX}_{view}_{corner_name}"
+    aged = (f"aged by BTI for {spec.years:g} year{'' if spec.years == 1 else 's'}" if spec.years else "fresh")
+    lines = [f"/* {name}: Liberty of the Wuqrit library, {view} view, corner {corner_name} ({aged}).",
+             f"   Generated by `{command}` from the project's own ngspice runs; do not edit. */",
+             f"library ({name}) {{",
+             "  technology (cmos);", "  delay_model : table_lookup;",
+             '  time_unit : "1ns";', '  voltage_unit : "1V";', '  current_unit : "1mA";',
+             '  leakage_power_unit : "1nW";', '  pulling_resistance_unit : "1kohm";',
+             "  capacitive_load_unit (1, pf);",
+             "  input_threshold_pct_rise : 50;", "  input_threshold_pct_fall : 50;",
+             "  output_threshold_pct_rise : 50;", "  output_threshold_pct_fall : 50;",
+             f"  slew_lower_threshold_pct_rise : {arcs.SLEW_LOW * 100:g};",
+             f"  slew_lower_threshold_pct_fall : {arcs.SLEW_LOW * 100:g};",
+             f"  slew_upper_threshold_pct_rise : {arcs.SLEW_HIGH * 100:g};",
+             f"  slew_upper_threshold_pct_fall : {arcs.SLEW_HIGH * 100:g};",
+             "  slew_derate_from_library : 1;",
+             f"  default_max_transition : {MAX_TRANSITION_NS:g};",
+             "  default_fanout_load : 1;", "  default_inout_pin_cap : 0;", "  default_input_pin_cap : 0;",
+             "  default_output_pin_cap : 0;", "  default_leakage_power_density : 0;",
+             "  default_cell_leakage_power : 0;",
+             "  nom_process : 1;", f"  nom_voltage : {spec.vdd:g};", f"  nom_temperature : {spec.temp:g};",
+             f'  default_operating_conditions : "{corner_name}";',
+             f'  operating_conditions ("{corner_name}") {{',
+             f"    process : 1;", f"    voltage : {spec.vdd:g};", f"    temperature : {spec.temp:g};",
+             "    tree_type : balanced_tree;", "  }",
+             '  voltage_map ("VPWR", %g);' % spec.vdd, '  voltage_map ("VPB", %g);' % spec.vdd,
+             '  voltage_map ("VGND", 0);', '  voltage_map ("VNB", 0);',
+             '  lu_table_template ("table_8x7") {', "    variable_1 : input_net_transition;",
+             "    variable_2 : total_output_net_capacitance;",
+             f'    index_1 ("{_numbers(arcs.SLEWS_NS, 1)}");', f'    index_2 ("{_numbers(arcs.LOADS_PF, 1)}");',
+             "  }",
+             '  power_lut_template ("table_8x7") {', "    variable_1 : input_transition_time;",
+             "    variable_2 : total_output_net_capacitance;",
+             f'    index_1 ("{_numbers(arcs.SLEWS_NS, 1)}");', f'    index_2 ("{_numbers(arcs.LOADS_PF, 1)}");',
+             "  }"]
+    for name in CELLS:
+        if name in characterised:
+            lines += cell_text(characterised[name], spec.vdd)
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def write_file(target, text):
+    """Write through a temporary file beside the target, renamed over it, so no reader sees half."""
+    target = Path(target)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    handle = tempfile.NamedTemporaryFile("w", dir=target.parent, prefix=target.name + ".", suffix=".tmp",
+                                         delete=False)
+    try:
+        with handle:
+            handle.write(text)
+        os.chmod(handle.name, 0o644)
+        os.replace(handle.name, target)
+    except BaseException:
+        os.unlink(handle.name)
+        raise
+
+
+CELL_START = re.compile(r'^  cell \("([^"]+)"\) \{$', re.MULTILINE)
+
+
+def cell_groups(text, source="library"):
+    """Each cell's group of a written library, by name, in order, and the text before and after them."""
+    starts = list(CELL_START.finditer(text))
+    if not starts:
+        raise WuqritError(f"{source}: no cell group")
+    groups = {}
+    for index, match in enumerate(starts):
+        end = starts[index + 1].start() if index + 1 < len(starts) else text.rindex("\n}")
+        groups[match.group(1)] = text[match.start():end].rstrip("\n") + "\n"
+    return text[:starts[0].start()], groups, text[text.rindex("\n}") + 1:]
+
+
+def sliced(existing, text, names, source):
+    """The existing library with the named cells' groups taken from text, every other group kept.
+
+    The header is text's, so that it names the command that wrote the slice.
+    """
+    head, new, tail = cell_groups(text, "new library")
+    _, old, _ = cell_groups(existing, source)
+    missing = sorted(set(CELLS) - set(old) - set(names))
+    if missing:
+        raise WuqritError(f"{source}: no group of {', '.join(short_name(name) for name in missing)} to keep")
+    return head + "".join(new[name] if name in names else old[name] for name in CELLS if name in old or name in new) + tail
+
+
+def build(view, corner_names, names=CELLS, runs=RUNS, jobs=None, folder=FOLDER, command="wuqrit liberty"):
+    """Characterise the cells at each corner and write one library per corner, only once all are measured.
+
+    With fewer than every cell, the written cells' groups replace theirs in each existing library (a
+    slice), and every other group is kept.
+    """
+    names = [cell_name(name) for name in names]
+    found = characterise(names, list(corner_names), view, runs, jobs)
+    texts = {corner_name: library_text(found[corner_name], view, corner_name, command)
+             for corner_name in corner_names}
+    if set(names) != set(CELLS):
+        for corner_name in corner_names:
+            target = Path(folder) / view / path(view, corner_name).name
+            if not target.exists():
+                raise WuqritError(f"{target}: no library to write the slice of {', '.join(map(short_name, names))} "
+                                  f"into; write every cell first")
+            texts[corner_name] = sliced(target.read_text(), texts[corner_name], names, target)
+    written = []
+    for corner_name, text in texts.items():
+        target = Path(folder) / view / path(view, corner_name).name
+        write_file(target, text)
+        progress(f"liberty: {target}")
+        written.append(target)
+    return written

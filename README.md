@@ -37,7 +37,7 @@ You then have two commands:
 
 | Command | What it does |
 |---|---|
-| `make` | extracts the twelve cells into build/netlists/extracted, characterises the Qcrit tables of the library at tt, tt_1y and tt_10y into models/VIEW/qcrit_tables.csv (`make library`), measures each driver's strength, its aging, output capacitance and critical area into models/VIEW/drivers.csv and every input pin's capacitance into models/VIEW/pins.csv (`make drivers`), and fits the shared model into models/VIEW/qcrit_model.json (`make model`) |
+| `make` | extracts the twelve cells into build/netlists/extracted, characterises the Qcrit tables of the library at tt, tt_1y and tt_10y into models/VIEW/qcrit_tables.csv (`make library`), measures each driver's strength, its aging, output capacitance and critical area into models/VIEW/drivers.csv and every input pin's capacitance into models/VIEW/pins.csv (`make drivers`), fits the shared model into models/VIEW/qcrit_model.json (`make model`), and writes the extracted view's Liberty into liberty/extracted (`make liberty`) |
 | `make test` | runs the unit tests, rebuilds the nor3_1 rows at tt and tt_10y, runs `signoff run signoff/wuqrit.toml` and `signoff run signoff/wuqrit_plain.toml`, fails if either fails, and prints signoff/pending |
 
 `make library` runs `wuqrit library`, which puts the 138 tables of both views (12 outputs and 3 internal
@@ -59,7 +59,9 @@ To call the command line yourself, activate the environment first (`. .venv/bin/
 `signoff` is a tool that the project needs but does not contain. It reads signoff/wuqrit.toml, which
 includes the locked specification of the extracted view (signoff/wuqrit.limits.toml,
 signoff/wuqrit_drivers.limits.toml, signoff/wuqrit_internal.limits.toml and
-signoff/wuqrit_model.limits.toml), runs the project's Qcrit benches at every corner on its own
+signoff/wuqrit_model.limits.toml), checks the extracted view's Liberty at each corner (its logic, its
+arcs against fresh ngspice runs and its median error against the kit's tables at tt), runs the project's
+Qcrit benches at every corner on its own
 extraction of the cells, and plants the project's faults in a copy of the project. The plain view has its
 own configuration, signoff/wuqrit_plain.toml, with its own locked files and benches on the kit's SPICE.
 The last line it prints decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
@@ -174,6 +176,32 @@ whose direct values are in models/VIEW/held_out_tables.csv (`make held-out`), an
 misses would take a form of its own (`model.build(own=...)`), and a held-out cell never does; no cell
 takes one in this release (doc/results.md, The shared model).
 
+## Liberty
+
+`wuqrit liberty --view extracted` (`make liberty`) writes the timing and power Liberty of the twelve
+cells on the project's extraction at tt, tt_1y and tt_10y, one library per corner, each with its own
+name (wuqrit_extracted_tt and so on, since OpenSTA refuses a second library of one name):
+liberty/extracted/wuqrit_extracted_CORNER.lib. Each file says in its header that it is generated and by
+which command.
+
+| Part | How it is measured |
+|---|---|
+| Arcs | every input pin and every state of the other inputs in which it decides the output, from the cell's simulated truth table; a pin of one sense is one arc without a condition, at each point the slowest of its side states; a pin of both senses (xnor2_1 A and B, mux2i_2 S) has an arc per side state with its `when` |
+| Grid | seven input slews, 0.01 to 1.5 ns, by seven loads, 0.0005 to 0.2 pF times the cell's drive strength (wuqrit/arcs.py) |
+| Tables | cell_rise, cell_fall (50% to 50%) and rise_transition, fall_transition (20% to 80%) of one transient per point: a straight ramp between the rails up, then down |
+| Input capacitance | the charge that the pin's source moves over each edge's window, over the supply, at 0.06 ns and the least load, the most over the pin's side states |
+| Leakage | the supply's power at the operating point of every input vector, with its `when`, and their mean as cell_leakage_power |
+| Internal power | the supply's energy over each edge's window, less the leakage of the state after it and, where the output rises, the load's C x VDD^2 |
+| max_capacitance | the load at which the slower output slew reaches the library's max_transition of 1.5 ns at the largest input slew |
+| Function | written per cell in wuqrit/liberty.py and checked against the simulated truth table |
+| Area | the cell's boundary in the kit's LEF |
+
+One ngspice process per (cell, arc, corner) loads the models once and runs every point of its grid by
+`alter`, on one thread in its own folder, with a pool of one worker per core and a progress line per
+arc. A point that fails (an output that does not settle at its rail, a measure that does not resolve)
+stops the run with the cell, arc, slew and load, and no library is written. `--cells` writes a slice:
+the named cells' groups replace theirs in each existing library, and the others are kept.
+
 ## The two views side by side
 
 `wuqrit report --run NAME` replaces two marked sections of doc/results.md: the plain and extracted Qcrit
@@ -201,6 +229,7 @@ subcircuit applies (3.0373 and 2.9953 at the cells' sizes). `wuqrit aging` print
 | models/VIEW/drivers.csv | the strength, series depth, aging, Cout and critical area of every holding state |
 | models/VIEW/pins.csv | the capacitance of every input pin at each rail and side state |
 | models/VIEW/qcrit_model.json | the shared model of the outputs that `wuqrit fit` writes, with the drivers' and pins' values it takes |
+| liberty/extracted/wuqrit_extracted_CORNER.lib | the Liberty of the twelve cells at each corner, that `wuqrit liberty` writes |
 | models/held_out.csv, models/VIEW/held_out_tables.csv | the held-out points, and their direct Qcrit |
 | models/left_out.csv | the internal nodes' models left out of the tables, with their measured errors |
 | models/extracted/qcrit_tables.csv, models/plain/qcrit_tables.csv | for each struck node (column node), every screened state at 5 fF (kind screen) and the worst state over the load grid (kind grid), with the fan-out pin and its side state, the threshold, the bracket and the transient count of each search |

@@ -54,6 +54,15 @@ the table writes, the cell record and the incremental make. Every figure names t
 | forms-5 | `python3 scripts/two_stage_study.py` | 2026-12-20 18:21 UTC, the same tree | one core |
 | signoff-7 | `signoff run signoff/wuqrit_plain.toml` | 2026-12-20 18:22 to 18:29 UTC, the same tree | 8 cores, beside a run of the extracted configuration's faults |
 | signoff-6 | `make rebuilt` then `signoff run signoff/wuqrit.toml` | 2026-12-20 18:36 to 18:45 UTC, the same tree | 8 cores |
+| ci-12 | `bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-20 18:47 to 19:05 UTC, commit e60d99c | 8 cores |
+| ci-13 | `taskset -c 0,1 bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-20 19:09 to 20:04 UTC, commit e60d99c | two cores, beside a clean `make` on the other six until 19:55 and the Liberty runs below, the first of which shared all eight cores for its first five minutes |
+| probe-3 | a script outside the project (not committed) that ran inv_1 A, nand2_1 A (B = 1) and nor2_1 A (B = 0) on the kit's own grid at tt, extracted, with the arc deck of wuqrit/arcs.py, and compared the four tables with the kit's | 2026-12-20 19:12 UTC, the uncommitted tree on e60d99c | 8 cores, beside ci-13 |
+| liberty-1 | `python3 -m wuqrit liberty --view extracted`, seven slews, longest step 20 ps | 2026-12-20 19:32 to 19:49 UTC, the same tree | six cores (taskset -c 2-7), beside ci-13 and the clean `make` |
+| signoff-8 | `signoff run signoff/wuqrit.toml --only logic,liberty,arcs,reference` on liberty-1's files | 2026-12-20 19:50 UTC, the same tree | 8 cores |
+| probe-4 | a script outside the project (not committed) that measured buf_4 and xnor2_1 at three points with a longest step of 20, 5 and 1 ps | 2026-12-20 19:52 UTC, the same tree | 8 cores |
+| liberty-2 | `python3 -m wuqrit liberty --view extracted`, eight slews, longest step 5 ps | 2026-12-20 19:55 to 20:05 UTC, the tree of the next commit | six cores (taskset -c 2-7), beside ci-13 |
+| signoff-9 | `signoff run signoff/wuqrit.toml --only logic,liberty,arcs,reference` on liberty-2's files | 2026-12-20 20:06 UTC, the same tree | 8 cores |
+| signoff-10 | `make rebuilt` then `signoff run signoff/wuqrit.toml`, every check | 2026-12-20 20:07 to 20:17 UTC, the same tree | 8 cores, beside the unit tests for 4 minutes |
 
 The benches and faults of ci-1 gave the same figures as signoff-1, to every printed digit.
 
@@ -118,6 +127,15 @@ that its bug reaches, and a fourth fault drops a term of the shipped form:
 | aging_sign | nor3_1 tables at tt_10y, nor3_1's drivers and pins (`wuqrit drivers --views extracted --cells nor3_1`), and the extracted model's fit | qcrit_nor3_1_aging at 77.48% (bound 20%) |
 | pullup_length | nor3_1 extraction and tables at tt, and the extracted model's fit; `wuqrit drivers` refuses the doubled pull-up length at tt_10y, where the aging parameters hold for the kit's sizes only | qcrit_nor3_1_error at 24.19% (bound 5%) |
 | sxc_dropped | the extracted model's fit, with the S x C term (d0) dropped from the shipped form | qcrit_unseen_error at 6.57% (bound 5%) |
+
+With the Liberty (run signoff-10, which caught the four faults above again with the same figures), the
+aging-sign and pull-up-length faults each have a second entry whose build writes the nor3_1 slice of the
+Liberty that their bug reaches (`wuqrit liberty --cells nor3_1`), and signoff's arcs check catches both:
+
+| Fault | Build | Caught by |
+|---|---|---|
+| aging_sign_liberty | the nor3_1 slice of wuqrit_extracted_tt_10y.lib | arcs, nor3_1 A to Y fall at tt_10y: 58.57 ps against ngspice's 64.49 ps at 150 ps and 0.5 fF (-9.2%, allowed 3.22 ps) |
+| pullup_length_liberty | nor3_1's extraction, then the nor3_1 slice of wuqrit_extracted_tt.lib | arcs, nor3_1 A to Y rise at tt: 612.1 ps against 475.1 ps at 350 ps and 10 fF (+28.8%, allowed 23.8 ps) |
 
 ## Time
 
@@ -424,6 +442,25 @@ and 2 listed misses in 206 s) and ended with SIGNOFF PASS in both configurations
 on a clean clone in 1317 s on 8 cores: the library's 138 tables in 1231 s, the drivers at tt and tt_10y
 in 52 s and the two model fits after them. It left `git status` empty, so it wrote every committed table,
 drivers file and model back byte for byte.
+
+With the shared model judged by the benches and the two qcrit_unseen benches, on commit e60d99c (runs
+ci-12, on 8 cores, and ci-13, on two cores; ci-13 shared its two cores with the first Liberty run for
+its first five minutes, and the other six cores carried a clean `make` and the Liberty runs):
+
+| Part | 8 cores (ci-12) | two cores (ci-13) |
+|---|---|---|
+| virtual environment and package install | 35 s | 32 s |
+| unit tests (235 tests and 2 listed misses) | 220 s | 213 s |
+| nor3_1 tables at tt and tt_10y rebuilt | 49 s | 85 s |
+| signoff, extracted: 14 benches at 3 corners | 333 s | 1474 s |
+| signoff, extracted: faults (4) | 139 s | 417 s |
+| signoff, plain: 14 benches at 3 corners | 296 s | 1078 s |
+| .ci/run in all | 1074 s | 3301 s (55 minutes) |
+
+Both ended with SIGNOFF PASS in both configurations. On two cores the run is 13 minutes over the plan's
+42 and within the limit of 60. It is 704 s over ci-5: the two unseen benches, each with 60 points a
+corner (two cells, 15 loads, two polarities), and the runs beside it both add to that, and this run does
+not tell them apart.
 
 ## Strength, output capacitance and critical area
 
@@ -924,6 +961,100 @@ loads:
 It does no better than the shipped form on the errors, which reach 4.9% on mux2i_2 (extracted), and its
 shifts reach 18.8%. A probe that chose kappa by the worse of the two bounds instead of the error alone
 (run probe-2, before the pin's capacitance) left the high polarity's shifts 41% to 56% off.
+
+## Liberty of the extracted view
+
+`wuqrit liberty --view extracted` wrote liberty/extracted/wuqrit_extracted_tt.lib, _tt_1y.lib and
+_tt_10y.lib (run liberty-2): the twelve cells, 38 arcs a corner, on the project's extraction, with 8 input
+slews by 7 loads per table. Run liberty-1, with seven slews and a longest transient step of 20 ps, missed
+signoff's arcs check on 10 of 907 items (run signoff-8): three slews at grid points, such as buf_4's rise
+into 2 fF at a 350 ps input, 36.84 ps against ngspice's 30.73 ps, and seven points between grid points, up
+to 6.9% on inv_4's delay at 575 ps. A 5 ps step gives buf_4 30.88 ps there, against 30.54 ps at 1 ps
+(run probe-4), and the eighth slew (0.6 and 1.0 ns in place of 0.8 ns) closed the between-point misses.
+
+signoff's Liberty checks on the three files (run signoff-9, `signoff run signoff/wuqrit.toml --only
+logic,liberty,arcs,reference`): liberty 120 of 120 items, logic 36 of 36, arcs 907 of 907 and
+reference 1 of 1 passed. The kit median at tt, an accuracy gate at 10%, is 4.35% over 5152 entries,
+with nor2_1 furthest at 10%; the aged corners are not compared, since the kit ships no aged tables.
+
+Each delay and slew item of the arcs check, at one grid point and one point between grid points of
+every table, with its error against the nearest of ngspice's values over the side states that the arc
+allows, made by `python3 scripts/results_tables.py arcs REPORT.json` from run signoff-9's report. The
+allowance is signoff's, 5% or 2 ps, whichever is more:
+
+| Corner | Kind | Items | Worst error over its allowance | Error there | Where | Median absolute error |
+|---|---|---|---|---|---|---|
+| tt | delay | 112 | 0.80 | -4.40 ps (-4.00%) | sky130_fd_sc_hd__nor2_1/tt/delay/A-Y/fall/between | 0.11% |
+| tt | slew | 112 | 0.75 | +3.22 ps (+3.75%) | sky130_fd_sc_hd__inv_8/tt/slew/A-Y/fall/between | 0.22% |
+| tt_1y | delay | 112 | 0.91 | -4.64 ps (-4.55%) | sky130_fd_sc_hd__inv_1/tt_1y/delay/A-Y/fall/between | 0.13% |
+| tt_1y | slew | 112 | 0.67 | -2.65 ps (-3.36%) | sky130_fd_sc_hd__inv_1/tt_1y/slew/A-Y/fall/between | 0.22% |
+| tt_10y | delay | 112 | 0.92 | -7.45 ps (-4.60%) | sky130_fd_sc_hd__inv_2/tt_10y/delay/A-Y/fall/between | 0.10% |
+| tt_10y | slew | 112 | 0.64 | +7.17 ps (+3.22%) | sky130_fd_sc_hd__inv_8/tt_10y/slew/A-Y/fall/between | 0.21% |
+
+The worst delays lie between grid points at the slow inputs, where the delay bends in the slew. The
+capacitance, leakage and energy items, which signoff compares within a factor of 1.35 only, are held
+tighter by tests/test_liberty_hand.py on inv_1 at tt (the files of run liberty-2): pin A's charge over the
+swing, 2.419 fF rising and 2.422 fF falling, against 2.076 fF small-signal at the rails (within the
+test's 0.8 to 1.25); its leakage in each state against the supply current of a second deck, 0.003445 nW
+at !A and 0.005948 nW at A, equal to four digits; and its rise plus fall internal energy at 0.06 ns and
+0.01 pF, 6.354 fJ, against 6.365 fJ from a second deck that integrates the supply current over one rise
+and one fall and takes the load's C x VDD^2 (32.40 fJ of the 38.76 fJ supplied) out by hand.
+
+tests/test_mapping.py maps tests/cases/mapping.v with Yosys (synth, then abc onto each file) and fails
+on any error or any instance that is not a library cell. Each of the three files gave 2 inv_1, 3
+mux2i_2, 3 nand2_1, 2 nor2_1, 1 nor3_1 and 1 xnor2_1.
+
+Before writing the library, a probe outside the project (not committed; run probe-3) set the project's
+inv_1 against the kit's tables at tt: on the kit's own grid its rises are 26% (delay) and 30% (slew)
+slower at the median and its falls 4.0% and 1.6% faster, so the kit's pull-up is stronger than the one
+that this machine's device models give; over all four tables the median was 8.9%, and 9.2% and 8.6% for
+nand2_1 A and nor2_1 A.
+
+The characterisation time of each cell and corner, from the run folder of run liberty-2, made by
+`python3 scripts/liberty_time.py build/runs/FOLDER`: the arc processes' wall time, each one process on
+one of six cores (taskset -c 2-7, beside ci-13 on the other two), and the truth table and leakage
+processes. The floor, one model load per arc plus the transients it runs, is the arc processes' own time,
+so the excess is the two model loads of the truth table and the leakage, about 10 s a cell and corner.
+The whole set took 628 s on the six cores (59 minutes of processor time).
+
+| Cell | Corner | Arcs | Arc processes | Truth table and leakage | Floor | Time / floor |
+|---|---|---|---|---|---|---|
+| nor3_1 | tt | 3 | 52.7 s | 10.4 s | 52.7 s | 1.20 |
+| nor3_1 | tt_1y | 3 | 55.9 s | 9.8 s | 55.9 s | 1.17 |
+| nor3_1 | tt_10y | 3 | 56.5 s | 10.4 s | 56.5 s | 1.18 |
+| nand4_2 | tt | 4 | 135.4 s | 11.0 s | 135.4 s | 1.08 |
+| nand4_2 | tt_1y | 4 | 136.9 s | 9.6 s | 136.9 s | 1.07 |
+| nand4_2 | tt_10y | 4 | 145.9 s | 11.4 s | 145.9 s | 1.08 |
+| o22ai_1 | tt | 12 | 377.2 s | 9.9 s | 377.2 s | 1.03 |
+| o22ai_1 | tt_1y | 12 | 303.8 s | 11.7 s | 303.8 s | 1.04 |
+| o22ai_1 | tt_10y | 12 | 267.9 s | 11.3 s | 267.9 s | 1.04 |
+| mux2i_2 | tt | 6 | 319.8 s | 9.7 s | 319.8 s | 1.03 |
+| mux2i_2 | tt_1y | 6 | 276.7 s | 11.0 s | 276.7 s | 1.04 |
+| mux2i_2 | tt_10y | 6 | 240.0 s | 9.8 s | 240.0 s | 1.04 |
+| xnor2_1 | tt | 4 | 115.0 s | 9.5 s | 115.0 s | 1.08 |
+| xnor2_1 | tt_1y | 4 | 118.2 s | 10.5 s | 118.2 s | 1.09 |
+| xnor2_1 | tt_10y | 4 | 137.2 s | 11.8 s | 137.2 s | 1.09 |
+| inv_1 | tt | 1 | 12.5 s | 9.8 s | 12.5 s | 1.79 |
+| inv_1 | tt_1y | 1 | 12.8 s | 10.7 s | 12.8 s | 1.84 |
+| inv_1 | tt_10y | 1 | 11.0 s | 11.0 s | 11.0 s | 2.01 |
+| inv_2 | tt | 1 | 21.1 s | 9.7 s | 21.1 s | 1.46 |
+| inv_2 | tt_1y | 1 | 15.3 s | 8.9 s | 15.3 s | 1.58 |
+| inv_2 | tt_10y | 1 | 14.3 s | 11.7 s | 14.3 s | 1.82 |
+| inv_4 | tt | 1 | 18.8 s | 10.6 s | 18.8 s | 1.56 |
+| inv_4 | tt_1y | 1 | 20.8 s | 10.1 s | 20.8 s | 1.48 |
+| inv_4 | tt_10y | 1 | 21.1 s | 12.2 s | 21.1 s | 1.58 |
+| inv_8 | tt | 1 | 50.3 s | 9.5 s | 50.3 s | 1.19 |
+| inv_8 | tt_1y | 1 | 48.9 s | 10.5 s | 48.9 s | 1.21 |
+| inv_8 | tt_10y | 1 | 49.9 s | 11.0 s | 49.9 s | 1.22 |
+| nand2_1 | tt | 2 | 29.8 s | 10.9 s | 29.8 s | 1.36 |
+| nand2_1 | tt_1y | 2 | 29.4 s | 9.9 s | 29.4 s | 1.34 |
+| nand2_1 | tt_10y | 2 | 33.2 s | 12.5 s | 33.2 s | 1.38 |
+| nor2_1 | tt | 2 | 27.8 s | 10.3 s | 27.8 s | 1.37 |
+| nor2_1 | tt_1y | 2 | 32.0 s | 10.6 s | 32.0 s | 1.33 |
+| nor2_1 | tt_10y | 2 | 31.2 s | 13.3 s | 31.2 s | 1.43 |
+| buf_4 | tt | 1 | 36.3 s | 9.8 s | 36.3 s | 1.27 |
+| buf_4 | tt_1y | 1 | 36.4 s | 9.5 s | 36.4 s | 1.26 |
+| buf_4 | tt_10y | 1 | 36.7 s | 11.6 s | 36.7 s | 1.32 |
 
 ## Plain and extracted side by side
 
