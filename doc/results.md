@@ -63,6 +63,7 @@ the table writes, the cell record and the incremental make. Every figure names t
 | liberty-2 | `python3 -m wuqrit liberty --view extracted`, eight slews, longest step 5 ps | 2026-12-20 19:55 to 20:05 UTC, the tree of the next commit | six cores (taskset -c 2-7), beside ci-13 |
 | signoff-9 | `signoff run signoff/wuqrit.toml --only logic,liberty,arcs,reference` on liberty-2's files | 2026-12-20 20:06 UTC, the same tree | 8 cores |
 | signoff-10 | `make rebuilt` then `signoff run signoff/wuqrit.toml`, every check | 2026-12-20 20:07 to 20:17 UTC, the same tree | 8 cores, beside the unit tests for 4 minutes |
+| ci-14 | `taskset -c 2-7 bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-20 20:19 to 20:52 UTC, commit b896c18 | six cores, beside a Liberty run of the plain view for its first 20 minutes |
 
 The benches and faults of ci-1 gave the same figures as signoff-1, to every printed digit.
 
@@ -461,6 +462,27 @@ Both ended with SIGNOFF PASS in both configurations. On two cores the run is 13 
 42 and within the limit of 60. It is 704 s over ci-5: the two unseen benches, each with 60 points a
 corner (two cells, 15 loads, two polarities), and the runs beside it both add to that, and this run does
 not tell them apart.
+
+With the Liberty of the extracted view and its checks, on commit b896c18 (run ci-14, `taskset -c 2-7
+bash .ci/run` with an empty HOME on a clean clone, 20:19 to 20:52 UTC; its six cores also carried a
+characterisation of the plain view's Liberty for its first 20 minutes, so its parts are slower than an
+idle machine gives):
+
+| Part | six cores (ci-14) |
+|---|---|
+| virtual environment and package install | 41 s |
+| unit tests (254 tests and 2 listed misses) | 302 s |
+| nor3_1 tables at tt and tt_10y rebuilt | 87 s |
+| signoff, extracted: Liberty checks (liberty, reference, logic, arcs) | 741 s |
+| signoff, extracted: 14 benches at 3 corners | 730 s |
+| signoff, extracted: faults (6) | 252 s |
+| signoff, plain: 14 benches at 3 corners | 516 s |
+| .ci/run in all | 1933 s (32 minutes) |
+
+It ended with SIGNOFF PASS in both configurations. A two-core run of the same commit (ci-15) was stopped
+after 26 minutes, in its extracted configuration, to free its cores, so this commit has no two-core time;
+the last is ci-13's 3301 s on commit e60d99c, before the Liberty checks, whose arcs check alone took 166 s
+on 8 cores in run signoff-10.
 
 ## Strength, output capacitance and critical area
 
