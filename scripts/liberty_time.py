@@ -26,8 +26,9 @@ def main(folder):
             place = folder / "extracted" / short_name(name) / corner_name
             arcs = sorted(place.glob("arc_*.sp"))
             others = sorted(place.glob("logic_*.sp")) + sorted(place.glob("leakage_*.sp"))
-            if not arcs or len(others) != 2:
-                sys.exit(f"{place}: expected arc decks and one truth table and one leakage deck")
+            # A truth table and a leakage deck, or since run liberty-2 one deck for both
+            if not arcs or len(others) not in (1, 2):
+                sys.exit(f"{place}: expected arc decks and the truth table and leakage decks")
             arc_time = sum(process_time(deck) for deck in arcs)
             other_time = sum(process_time(deck) for deck in others)
             # The floor: one model load per arc and its transients, which is what the arc processes take

@@ -4,7 +4,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import WuqritError, spice
+from . import WuqritError, logic, spice
+from .levels import logic_level
 from .strike import state_text
 from .testbench import Testbench
 
@@ -198,29 +199,19 @@ def _point(values, index, slew, load, cell, arc, vdd, output_falls_first):
                  -values[f"q{index}_rise"], values[f"q{index}_fall"])
 
 
-def leakage(cell, conditions, folder):
-    """Power in W that the supply delivers at every input vector, keyed like logic.truth_table."""
-    from itertools import product
-
+def logic_and_leakage(cell, conditions, folder):
+    """The truth table and the power in W that the supply delivers at every input vector, keyed like
+    logic.truth_table, from one operating point per vector in one process."""
     bench = Testbench(conditions.vdd)
     bench.place("cell", cell, "y")
-    vectors = list(product((0, 1), repeat=len(cell.inputs)))
-    cases = []
-    for index, vector in enumerate(vectors):
-        cases += bench.set_inputs("cell", zip(cell.inputs, vector))
-        cases += ["op", f"let p{index} = -i(vsupply) * {conditions.vdd:.10g}", f"print p{index}"]
-    deck = spice.fill("leakage.sp", {
-        "CELL": cell.name, "HEADER": conditions.header, "NETLIST": cell.netlist,
-        "CIRCUIT": bench.circuit(), "CASES": "\n".join(cases),
-    })
-    values = dict(spice.printed(spice.run_cell(deck, folder, f"leakage_{cell.name}", cell)))
-    found = {}
-    for index, vector in enumerate(vectors):
-        value = values.get(f"p{index}")
-        if value is None:
-            raise WuqritError(f"{cell.name}: no leakage printed at {state_text(zip(cell.inputs, vector))}")
-        if not value > 0:
-            raise WuqritError(f"{cell.name}: the supply delivers {value:.4g} W at "
-                              f"{state_text(zip(cell.inputs, vector))}, not a positive leakage")
-        found[vector] = value
-    return found
+    probes = {"output": "v(y)", "power": f"-i(vsupply) * {conditions.vdd:.10g}"}
+    solved = logic.solve(cell, bench, probes, conditions, folder, "leakage")
+    table, power = {}, {}
+    for vector, values in solved.items():
+        where = state_text(zip(cell.inputs, vector))
+        table[vector] = logic_level(values["output"], conditions.vdd, f"{cell.name}: output at {where}")
+        if not values["power"] > 0:
+            raise WuqritError(f"{cell.name}: the supply delivers {values['power']:.4g} W at {where}, not a "
+                              f"positive leakage")
+        power[vector] = values["power"]
+    return table, power

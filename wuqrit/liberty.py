@@ -1,19 +1,16 @@
 # Liberty of the library's cells, fresh and aged, from the project's own ngspice runs
 
-import os
 import re
 import statistics
-import tempfile
 from dataclasses import dataclass
-from itertools import product
 from pathlib import Path
 
-from . import WuqritError, arcs, cells, logic, progress, spice
+from . import WuqritError, arcs, cells, progress, spice
 from .aging import check_sizes
 from .corners import CORNERS, corner
 from .kit import CELLS, KIT, LIBRARY, cell_name, check_view, kit_root, short_name
 from .pool import run_all
-from .tables import RUNS, run_folder
+from .tables import RUNS, replace_with, run_folder
 
 FOLDER = Path("liberty")
 PREFIX = "wuqrit"
@@ -94,7 +91,7 @@ def _arc_job(job):
 def _leakage_job(job):
     record, corner_name, folder = job
     conditions = spice.corner_conditions(corner(corner_name))
-    return logic.truth_table(record, conditions, folder), arcs.leakage(record, conditions, folder)
+    return arcs.logic_and_leakage(record, conditions, folder)
 
 
 def characterise(names, corner_names, view, runs=RUNS, jobs=None):
@@ -350,22 +347,6 @@ def library_text(characterised, view, corner_name, command):
     return "\n".join(lines) + "\n"
 
 
-def write_file(target, text):
-    """Write through a temporary file beside the target, renamed over it, so no reader sees half."""
-    target = Path(target)
-    target.parent.mkdir(parents=True, exist_ok=True)
-    handle = tempfile.NamedTemporaryFile("w", dir=target.parent, prefix=target.name + ".", suffix=".tmp",
-                                         delete=False)
-    try:
-        with handle:
-            handle.write(text)
-        os.chmod(handle.name, 0o644)
-        os.replace(handle.name, target)
-    except BaseException:
-        os.unlink(handle.name)
-        raise
-
-
 CELL_START = re.compile(r'^  cell \("([^"]+)"\) \{$', re.MULTILINE)
 
 
@@ -414,7 +395,7 @@ def build(view, corner_names, names=CELLS, runs=RUNS, jobs=None, folder=FOLDER, 
     written = []
     for corner_name, text in texts.items():
         target = Path(folder) / view / path(view, corner_name).name
-        write_file(target, text)
+        replace_with(target, lambda handle, text=text: handle.write(text))
         progress(f"liberty: {target}")
         written.append(target)
     return written

@@ -7,7 +7,7 @@ from .levels import LEVEL, logic_level, read_level
 from .testbench import Testbench, describe
 
 
-def _solve(cell, bench, probes, conditions, folder, name):
+def solve(cell, bench, probes, conditions, folder, name):
     """Solve one operating point per input vector of instance xcell in a single process.
 
     probes maps a name to the vector to read, such as v(y). Returns each vector, keyed by the levels of
@@ -40,7 +40,7 @@ def truth_table(cell, conditions, folder):
         raise WuqritError(f"{cell.netlist}: subcircuit {cell.name} has no input")
     bench = Testbench(conditions.vdd)
     bench.place("cell", cell, "y")
-    solved = _solve(cell, bench, {"output": "v(y)"}, conditions, folder, "logic")
+    solved = solve(cell, bench, {"output": "v(y)"}, conditions, folder, "logic")
 
     # Read each output as a logic level
     return {vector: logic_level(values["output"], conditions.vdd,
@@ -74,7 +74,7 @@ def node_table(cell, net, conditions, folder):
 
     # Solve the free cell and the two forced copies at each vector in a single process
     probes = {"output": "v(y)", "node": "v(n)", "forced0": "v(y0)", "forced1": "v(y1)"}
-    solved = _solve(cell, bench, probes, conditions, folder, "node")
+    solved = solve(cell, bench, probes, conditions, folder, "node")
 
     # Read each voltage as a logic level
     table = {}

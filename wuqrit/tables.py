@@ -331,20 +331,28 @@ def write(handle, rows, title=TITLE, fields=FIELDS):
     writer.writerows(rows)
 
 
-def replace_file(path, rows, title=TITLE, fields=FIELDS):
-    """Write a table to a temporary file beside it and rename it over the table, so no reader sees half."""
+def replace_with(path, write_to):
+    """Write a file through a temporary file beside it, renamed over it, so no reader sees half.
+
+    write_to(handle) writes the file's content.
+    """
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     handle = tempfile.NamedTemporaryFile("w", dir=path.parent, prefix=path.name + ".", suffix=".tmp",
                                          newline="", delete=False)
     try:
         with handle:
-            write(handle, rows, title, fields)
+            write_to(handle)
         os.chmod(handle.name, 0o644)
         os.replace(handle.name, path)
     except BaseException:
         os.unlink(handle.name)
         raise
+
+
+def replace_file(path, rows, title=TITLE, fields=FIELDS):
+    """Write a table to a temporary file beside it and rename it over the table, so no reader sees half."""
+    replace_with(path, lambda handle: write(handle, rows, title, fields))
 
 
 def merge(path, rows, left=None):

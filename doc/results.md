@@ -1037,6 +1037,9 @@ The characterisation time of each cell and corner, from the run folder of run li
 one of six cores (taskset -c 2-7, beside ci-13 on the other two), and the truth table and leakage
 processes. The floor, one model load per arc plus the transients it runs, is the arc processes' own time,
 so the excess is the two model loads of the truth table and the leakage, about 10 s a cell and corner.
+Since that run the truth table and the leakage share one process, and so one model load; the leakage it
+writes is the same to the last printed digit (inv_1, nor3_1 and mux2i_2 at tt, extracted, checked against
+run liberty-2's file), and the time has not been measured again.
 The whole set took 628 s on the six cores (59 minutes of processor time).
 
 | Cell | Corner | Arcs | Arc processes | Truth table and leakage | Floor | Time / floor |
