@@ -384,7 +384,8 @@ Found while fitting the shared model
        with X5 and X6.
    * - X5
      - The model's capacitance left out the fan-out pin's own: inv_1 into nand4_2 A has 2.83 fC more Qcrit
-       at +0 fF than into inv_1 A (extracted, tt, held high), though its threshold margin is smaller, and
+       at +0 fF than into inv_1 A (extracted, tt, held high, tables of run library-1), though its threshold
+       margin is smaller, and
        the fit took that up in the margin term with the wrong sign (-77.2 fC/V held high in the extracted
        model of run forms-3; -3.7 fC/V once the pin's capacitance is in, run forms-4).
        The held-out fan-out pin, nand2_1 B, had no way in but through its threshold.

@@ -189,7 +189,7 @@ which command.
 | Part | How it is measured |
 |---|---|
 | Arcs | every input pin and every state of the other inputs in which it decides the output, from the cell's simulated truth table; a pin of one sense is one arc without a condition, at each point the slowest of its side states; a pin of both senses (xnor2_1 A and B, mux2i_2 S) has an arc per side state with its `when` |
-| Grid | seven input slews, 0.01 to 1.5 ns, by seven loads, 0.0005 to 0.2 pF times the cell's drive strength (wuqrit/arcs.py) |
+| Grid | eight input slews, 0.01 to 1.5 ns, by seven loads, 0.0005 to 0.2 pF times the cell's drive strength (wuqrit/arcs.py) |
 | Tables | cell_rise, cell_fall (50% to 50%) and rise_transition, fall_transition (20% to 80%) of one transient per point: a straight ramp between the rails up, then down |
 | Input capacitance | the charge that the pin's source moves over each edge's window, over the supply, at 0.06 ns and the least load, the most over the pin's side states |
 | Leakage | the supply's power at the operating point of every input vector, with its `when`, and their mean as cell_leakage_power |
