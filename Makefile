@@ -25,7 +25,9 @@ LIBRARY_DONE := build/done/library
 DRIVERS := models/extracted/drivers.csv models/plain/drivers.csv models/extracted/pins.csv models/plain/pins.csv
 MODELS := models/extracted/qcrit_model.json models/plain/qcrit_model.json
 HELD_OUT_TABLES := models/extracted/held_out_tables.csv models/plain/held_out_tables.csv
-LIBERTY := $(foreach corner,tt tt_1y tt_10y,liberty/extracted/wuqrit_extracted_$(corner).lib)
+CORNERS := tt tt_1y tt_10y
+LIBERTY_EXTRACTED := $(CORNERS:%=liberty/extracted/wuqrit_extracted_%.lib)
+LIBERTY_PLAIN := $(CORNERS:%=liberty/plain/wuqrit_plain_%.lib)
 
 .PHONY: all install extract library drivers model liberty held-out rebuilt test unit signoff pending clean
 
@@ -67,12 +69,16 @@ $(MODELS) &: $(LIBRARY_DONE) $(DRIVERS) models/held_out.csv $(SOURCES) | $(INSTA
 	$(STAMP)
 	$(WUQRIT) fit
 
-# The Liberty of the extracted view at every corner
-liberty: $(LIBERTY)
+# The Liberty of each view at every corner
+liberty: $(LIBERTY_EXTRACTED) $(LIBERTY_PLAIN)
 
-$(LIBERTY) &: $(NETLISTS) $(DECKS) $(SOURCES) $(KIT_MODELS) | $(INSTALLED)
+$(LIBERTY_EXTRACTED) &: $(NETLISTS) $(DECKS) $(SOURCES) $(KIT_MODELS) | $(INSTALLED)
 	$(STAMP)
 	$(WUQRIT) liberty --view extracted
+
+$(LIBERTY_PLAIN) &: $(DECKS) $(SOURCES) $(KIT_MODELS) $(LIBRARY)/spice/sky130_fd_sc_hd.spice | $(INSTALLED)
+	$(STAMP)
+	$(WUQRIT) liberty --view plain
 
 # Direct searches at the held-out loads, which no fit reads
 held-out: $(HELD_OUT_TABLES)

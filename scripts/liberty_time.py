@@ -6,7 +6,7 @@ from pathlib import Path
 from wuqrit.corners import CORNERS
 from wuqrit.kit import CELLS, short_name
 
-USAGE = "usage: python3 scripts/liberty_time.py RUN_FOLDER (build/runs/STARTED-XXXX of one `wuqrit liberty`)"
+USAGE = "usage: python3 scripts/liberty_time.py RUN_FOLDER [VIEW] (build/runs/STARTED-XXXX of one `wuqrit liberty`; view extracted by default)"
 
 
 def process_time(deck):
@@ -17,13 +17,13 @@ def process_time(deck):
     return log.stat().st_mtime - deck.stat().st_mtime
 
 
-def main(folder):
+def main(folder, view="extracted"):
     folder = Path(folder)
     print("| Cell | Corner | Arcs | Arc processes | Truth table and leakage | Floor | Time / floor |")
     print("|---|---|---|---|---|---|---|")
     for name in CELLS:
         for corner_name in CORNERS:
-            place = folder / "extracted" / short_name(name) / corner_name
+            place = folder / view / short_name(name) / corner_name
             arcs = sorted(place.glob("arc_*.sp"))
             others = sorted(place.glob("logic_*.sp")) + sorted(place.glob("leakage_*.sp"))
             # A truth table and a leakage deck, or since run liberty-2 one deck for both
@@ -38,6 +38,6 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
+    if len(sys.argv) not in (2, 3):
         sys.exit(USAGE)
-    main(sys.argv[1])
+    main(*sys.argv[1:])

@@ -36,7 +36,7 @@ def _inverter():
 def _table(block, group, name):
     """Index lists and rows of values of the first table of that name inside the first group of that kind."""
     inner = block[block.index(group):]
-    match = re.search(rf'{name} \("table_8x7"\) \{{\s*index_1 \("([^"]*)"\);\s*index_2 \("([^"]*)"\);'
+    match = re.search(rf'{name} \("{liberty.TEMPLATE}"\) \{{\s*index_1 \("([^"]*)"\);\s*index_2 \("([^"]*)"\);'
                       rf'\s*values \((.*?)\);', inner, re.DOTALL)
     numbers = [[float(value) for value in row.split(",")] for row in re.findall(r'"([^"]*)"', match.group(3))]
     return [float(value) for value in match.group(1).split(",")], [float(value) for value in match.group(2).split(",")], numbers
@@ -81,8 +81,8 @@ def test_rise_plus_fall_energy_against_the_supply_integral(tmp_path):
     block = _inverter()
     slews, loads, rise = _table(block, "internal_power", "rise_power")
     _, _, fall = _table(block, "internal_power", "fall_power")
-    # The grid point at 0.06 ns and the fourth load
-    row, column = 2, 3
+    # The grid point at 0.06 ns and 0.01 pF
+    row, column = slews.index(0.06), loads.index(0.01)
     slew, load = slews[row] * 1e-9, loads[column] * 1e-12
     written = (rise[row][column] + fall[row][column]) * 1e-12
 

@@ -10,8 +10,8 @@ from pathlib import Path
 
 import pytest
 
-LIBERTY = ["liberty/extracted/wuqrit_extracted_tt.lib", "liberty/extracted/wuqrit_extracted_tt_1y.lib",
-           "liberty/extracted/wuqrit_extracted_tt_10y.lib"]
+LIBERTY = [f"liberty/{view}/wuqrit_{view}_{corner}.lib" for view in ("extracted", "plain")
+           for corner in ("tt", "tt_1y", "tt_10y")]
 CELL = re.compile(r'^\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)', re.MULTILINE)
 
 

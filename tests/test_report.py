@@ -47,3 +47,113 @@ def test_sections_replaced_once_and_refused_otherwise():
 def test_missing_signoff_report_is_refused(tmp_path):
     with pytest.raises(WuqritError, match="report.json: no such file; run `signoff run signoff/wuqrit.toml`"):
         report.bench_errors(tmp_path)
+
+
+# Kit comparison: signoff's models/reference.tt.csv of each configuration
+
+REFERENCE = "tests/fixtures/reference_inv_1.tt.csv"
+INV_1 = "sky130_fd_sc_hd__inv_1"
+
+
+def _signoff_folder(tmp_path, text):
+    for name in report.CONFIGURATIONS.values():
+        folder = tmp_path / name / "models"
+        folder.mkdir(parents=True)
+        (folder / "reference.tt.csv").write_text(text)
+    return tmp_path
+
+
+def test_kit_table_row_against_its_csv_rows(tmp_path):
+    # The fixture is inv_1's rows of the plain configuration's reference.tt.csv, as signoff wrote them in
+    # run signoff-16
+    import csv
+    import statistics
+    text = open(REFERENCE).read()
+    entries = report.kit_errors(_signoff_folder(tmp_path, text))["plain"]
+    row = next(line for line in report.kit_table(entries, [INV_1]).splitlines() if line.startswith("| inv_1 |"))
+    print(row)
+
+    # The same figures straight from the CSV rows
+    rows = list(csv.DictReader(open(REFERENCE)))
+    expected = [str(len(rows))]
+    for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", None):
+        errors = [100 * (float(row["own_ps"]) - float(row["kit_ps"])) / abs(float(row["kit_ps"])) for row in rows
+                  if table is None or row["table"] == table]
+        far = sorted(errors, key=abs)[-1]
+        expected.append(f"{statistics.median(map(abs, errors)):.1f} / {far:+.1f}")
+    assert [cell.strip() for cell in row.strip("|").split("|")][1:] == expected
+
+
+def test_worst_error_in_both_orders():
+    assert report.worst([3.0, -5.0]) == -5.0 and report.worst([-5.0, 3.0]) == -5.0
+    assert report.worst([5.0, -5.0]) == 5.0 and report.worst([-5.0, 5.0]) == 5.0
+    assert report.worst([1.0, 2.0]) == 2.0 and report.worst([2.0, 1.0]) == 2.0
+
+
+HEAD = "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
+
+
+@pytest.mark.parametrize("text, message", [
+    ("cell,arc,table\n", "the columns are not"),
+    (HEAD + f"{INV_1},A-Y,combinational,cell_rise,0 0,x,10\n", "line 2: own_ps 'x' or kit_ps '10' is not a number"),
+    (HEAD + f"{INV_1},A-Y,combinational,setup_rising,0 0,1,10\n", "line 2: table 'setup_rising' is not one of"),
+    (HEAD + f"{INV_1},A-Y,combinational,cell_rise,0 0,1\n", "line 2: 6 values, not 7"),
+    (HEAD + f"{INV_1},A-Y,combinational,cell_rise,0 0,1,0\n", "line 2: kit_ps 0 gives no relative error"),
+    (HEAD + "sky130_fd_sc_hd__nokit_1,A-Y,combinational,cell_rise,0 0,1,2\n", "is not a cell of the library"),
+    (HEAD, "no entry"),
+])
+def test_garbled_reference_is_refused(tmp_path, text, message):
+    with pytest.raises(WuqritError, match=message):
+        report.kit_errors(_signoff_folder(tmp_path, text))
+
+
+def test_missing_reference_is_refused(tmp_path):
+    with pytest.raises(WuqritError, match="reference.tt.csv: no such file; run `signoff run signoff/wuqrit.toml`"):
+        report.kit_errors(tmp_path)
+
+
+def test_kit_table_without_a_cell_is_refused():
+    with pytest.raises(WuqritError, match="no kit comparison entry of inv_1, rise delay"):
+        report.kit_table([(INV_1, "fall delay", 1.0)], [INV_1])
+
+
+# Delay change with age, from the written Liberty
+
+def _group(pin, rise_rows, fall_rows, when=None):
+    index = ([0.01, 0.1], [0.001, 0.01])
+    return {"related_pin": pin, "when": when, "cell_rise": (*index, rise_rows), "cell_fall": (*index, fall_rows)}
+
+
+def test_delay_change_by_hand_in_both_orders():
+    # Fastest row only: A slows by 10% and 15%, B by 20% at one load and 5% at the other
+    fresh = [_group("A", [[0.10, 0.20], [9, 9]], [[1, 1], [1, 1]]), _group("B", [[0.10, 0.20], [9, 9]], [[1, 1], [1, 1]])]
+    aged = [_group("A", [[0.11, 0.23], [1, 1]], [[1, 1], [1, 1]]), _group("B", [[0.12, 0.21], [1, 1]], [[1, 1], [1, 1]])]
+    assert report.delay_change(fresh, aged, "rise") == pytest.approx(20.0)
+    assert report.delay_change(fresh[::-1], aged[::-1], "rise") == pytest.approx(20.0)
+    aged[1]["cell_rise"] = (*aged[1]["cell_rise"][:2], [[0.105, 0.21], [1, 1]])
+    assert report.delay_change(fresh, aged, "rise") == pytest.approx(15.0)
+    assert report.delay_change(fresh, aged, "fall") == pytest.approx(0.0)
+
+
+def test_delay_change_refuses_unlike_groups_and_a_zero_delay():
+    fresh = [_group("A", [[0.1, 0.2], [1, 1]], [[0.1, 0.2], [1, 1]])]
+    with pytest.raises(WuqritError, match="not in one order"):
+        report.delay_change(fresh, [_group("B", [[0.1, 0.2], [1, 1]], [[0.1, 0.2], [1, 1]])], "rise")
+    with pytest.raises(WuqritError, match="differ between the corners"):
+        report.delay_change(fresh, fresh + fresh, "rise")
+    with pytest.raises(WuqritError, match="cell_fall is 0 ns at the fastest input slew"):
+        report.delay_change([_group("A", [[0.1, 0.2], [1, 1]], [[0.0, 0.2], [1, 1]])], fresh, "fall")
+
+
+def test_delay_change_of_the_written_inv_1():
+    # The first row of inv_1's cell_rise at tt and tt_10y, read from the files as text
+    import re
+    rows = []
+    for corner_name in ("tt", "tt_10y"):
+        text = open(f"liberty/plain/wuqrit_plain_{corner_name}.lib").read()
+        block = text[text.index(f'cell ("{INV_1}")'):]
+        values = re.search(r'cell_rise \("[^"]*"\) \{.*?values \( \\\s*"([^"]*)"', block, re.DOTALL).group(1)
+        rows.append([float(value) for value in values.split(",")])
+    expected = max(100 * (aged - fresh) / fresh for fresh, aged in zip(*rows))
+    print(f"inv_1 rise delay at 0.01 ns: {expected:+.3f}% from tt to tt_10y")
+    assert report.delay_changes()[("plain", INV_1, "rise", "tt_10y")] == pytest.approx(expected, rel=1e-12)

@@ -15,14 +15,18 @@ SLEW_LOW = 0.2
 SLEW_HIGH = 0.8
 # A straight ramp between the rails whose 20% to 80% time is the slew takes the slew over this share
 RAMP_SHARE = SLEW_HIGH - SLEW_LOW
-# Input slews in ns, and loads in pF of a cell of drive strength 1, scaled by the drive strength. The
-# slews are eight, not seven: between 0.35 and 1.5 ns, three intervals keep the delay between grid points
-# within 5% where two left inv_4, nor2_1 and mux2i_2 6% to 7% off
-SLEWS_NS = (0.01, 0.025, 0.06, 0.15, 0.35, 0.6, 1.0, 1.5)
-LOADS_PF = (0.0005, 0.0015, 0.004, 0.01, 0.027, 0.07, 0.2)
-# The input rises after this delay, and each edge has this time to settle after its ramp
+# Input slews in ns, and loads in pF of a cell of drive strength 1, scaled by the drive strength. The fall
+# delay of the inverting cells bends hard at slow inputs into light loads, where the output's fall starts
+# before the input's midpoint: eight slews by seven loads left 18 of the 42 cell centres of inv_1's
+# cell_fall over 0.8 of the arcs bound, and with the light loads and slow slews added here no centre of
+# any cell's table lies over 0.72 (runs grid-1 and grid-2: plain at tt_10y, extracted at tt)
+SLEWS_NS = (0.01, 0.025, 0.06, 0.1, 0.15, 0.25, 0.35, 0.5, 0.7, 1.0, 1.25, 1.5)
+LOADS_PF = (0.0005, 0.00085, 0.0015, 0.0025, 0.004, 0.0065, 0.01, 0.016, 0.027, 0.07, 0.2)
+# The input rises after this delay, and each edge has this time to settle after its ramp. Half the load
+# part is too short for the weak pull-up of nor3_1 (1.76 V after its rise into 70 fF, run liberty-4), and
+# the settled check below refuses any point that has not settled
 START_NS = 0.1
-SETTLE_NS = 4.0
+SETTLE_NS = 1.0
 SETTLE_NS_PER_PF = 120.0
 # The transient's longest step: a twentieth of the input's ramp, and never over 5 ps, since 20 ps made
 # the slew of buf_4 into 2 fF 20% too slow (30.9 ps at 5 ps, 30.5 ps at 1 ps, 36.8 ps at 20 ps)

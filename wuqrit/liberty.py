@@ -30,6 +30,8 @@ FUNCTIONS = {
 }
 # Units of the written numbers: ns, pF, pJ and nW
 NS, PF, PJ, NW = 1e9, 1e12, 1e12, 1e9
+# The template of every table, by the size of the grid
+TEMPLATE = f"table_{len(arcs.SLEWS_NS)}x{len(arcs.LOADS_PF)}"
 
 
 def path(view, corner_name):
@@ -231,7 +233,7 @@ def _numbers(values, scale):
 
 def _table(name, slews, loads, rows, scale, indent):
     pad = " " * indent
-    lines = [f'{pad}{name} ("table_8x7") {{',
+    lines = [f'{pad}{name} ("{TEMPLATE}") {{',
              f'{pad}  index_1 ("{_numbers(slews, NS)}");',
              f'{pad}  index_2 ("{_numbers(loads, PF)}");',
              f'{pad}  values ( \\']
@@ -332,11 +334,11 @@ def library_text(characterised, view, corner_name, command):
              "    tree_type : balanced_tree;", "  }",
              '  voltage_map ("VPWR", %g);' % spec.vdd, '  voltage_map ("VPB", %g);' % spec.vdd,
              '  voltage_map ("VGND", 0);', '  voltage_map ("VNB", 0);',
-             '  lu_table_template ("table_8x7") {', "    variable_1 : input_net_transition;",
+             f'  lu_table_template ("{TEMPLATE}") {{', "    variable_1 : input_net_transition;",
              "    variable_2 : total_output_net_capacitance;",
              f'    index_1 ("{_numbers(arcs.SLEWS_NS, 1)}");', f'    index_2 ("{_numbers(arcs.LOADS_PF, 1)}");',
              "  }",
-             '  power_lut_template ("table_8x7") {', "    variable_1 : input_transition_time;",
+             f'  power_lut_template ("{TEMPLATE}") {{', "    variable_1 : input_transition_time;",
              "    variable_2 : total_output_net_capacitance;",
              f'    index_1 ("{_numbers(arcs.SLEWS_NS, 1)}");', f'    index_2 ("{_numbers(arcs.LOADS_PF, 1)}");',
              "  }"]
@@ -360,6 +362,52 @@ def cell_groups(text, source="library"):
         end = starts[index + 1].start() if index + 1 < len(starts) else text.rindex("\n}")
         groups[match.group(1)] = text[match.start():end].rstrip("\n") + "\n"
     return text[:starts[0].start()], groups, text[text.rindex("\n}") + 1:]
+
+
+TIMING = re.compile(r'^      timing \(\) \{$(.*?)^      \}$', re.MULTILINE | re.DOTALL)
+TABLE = re.compile(r'^\s*(\w+) \("[^"]*"\) \{\s*index_1 \("([^"]*)"\);\s*index_2 \("([^"]*)"\);\s*values \((.*?)\);\s*\}',
+                   re.MULTILINE | re.DOTALL)
+
+
+def _floats(text, where):
+    try:
+        return [float(value) for value in text.split(",")]
+    except ValueError:
+        raise WuqritError(f"{where}: '{text.strip()}' is not a list of numbers") from None
+
+
+def timing_tables(text, source="library"):
+    """The delay and slew tables of a written library: for each cell, a list of its timing groups, each a
+    dict of related_pin, when (or None) and every table by name as (slews, loads, rows), in ns and pF."""
+    _, cells_found, _ = cell_groups(text, source)
+    found = {}
+    for name, group in cells_found.items():
+        found[name] = []
+        for timing in TIMING.finditer(group):
+            body = timing.group(1)
+            where = f"{source}: {name} timing group {len(found[name]) + 1}"
+            pin = re.search(r'related_pin : "([^"]+)";', body)
+            if not pin:
+                raise WuqritError(f"{where}: no related_pin")
+            condition = re.search(r'\bwhen : "([^"]+)";', body)
+            entry = {"related_pin": pin.group(1), "when": condition.group(1) if condition else None}
+            for table in TABLE.finditer(body):
+                slews = _floats(table.group(2), f"{where} {table.group(1)} index_1")
+                loads = _floats(table.group(3), f"{where} {table.group(1)} index_2")
+                rows = [_floats(row, f"{where} {table.group(1)} values")
+                        for row in re.findall(r'"([^"]*)"', table.group(4))]
+                if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
+                    raise WuqritError(f"{where} {table.group(1)}: the values are not {len(slews)} rows of "
+                                      f"{len(loads)}")
+                entry[table.group(1)] = (slews, loads, rows)
+            missing = [table for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+                       if table not in entry]
+            if missing:
+                raise WuqritError(f"{where}: no {', '.join(missing)}")
+            found[name].append(entry)
+        if not found[name]:
+            raise WuqritError(f"{source}: {name} has no timing group")
+    return found
 
 
 def sliced(existing, text, names, source):

@@ -37,7 +37,7 @@ You then have two commands:
 
 | Command | What it does |
 |---|---|
-| `make` | extracts the twelve cells into build/netlists/extracted, characterises the Qcrit tables of the library at tt, tt_1y and tt_10y into models/VIEW/qcrit_tables.csv (`make library`), measures each driver's strength, its aging, output capacitance and critical area into models/VIEW/drivers.csv and every input pin's capacitance into models/VIEW/pins.csv (`make drivers`), fits the shared model into models/VIEW/qcrit_model.json (`make model`), and writes the extracted view's Liberty into liberty/extracted (`make liberty`) |
+| `make` | extracts the twelve cells into build/netlists/extracted, characterises the Qcrit tables of the library at tt, tt_1y and tt_10y into models/VIEW/qcrit_tables.csv (`make library`), measures each driver's strength, its aging, output capacitance and critical area into models/VIEW/drivers.csv and every input pin's capacitance into models/VIEW/pins.csv (`make drivers`), fits the shared model into models/VIEW/qcrit_model.json (`make model`), and writes the Liberty of both views into liberty/extracted and liberty/plain (`make liberty`) |
 | `make test` | runs the unit tests, rebuilds the nor3_1 rows at tt and tt_10y, runs `signoff run signoff/wuqrit.toml` and `signoff run signoff/wuqrit_plain.toml`, fails if either fails, and prints signoff/pending |
 
 `make library` runs `wuqrit library`, which puts the 138 tables of both views (12 outputs and 3 internal
@@ -47,7 +47,7 @@ before the pin capacitances and the Liberty, took 1317 s (run make-2 in doc/resu
 tables, 52 s for `make drivers`, which solves every state at tt and again at tt_10y, and then `make
 model`, which fits the shared model of each view. It wrote every committed file back byte for byte. A
 clean `make` of this release has not run to its end: `make drivers` now takes about 70 s with the pin
-capacitances (run drivers-5), and `make liberty` 628 s on six cores (run liberty-2). Each step depends on its
+capacitances (run drivers-5), and `make liberty` 1743 s on 8 cores for both views (run liberty-5). Each step depends on its
 inputs (the Tcl, the decks, the package's sources and the kit's GDS, SPICE and model files), so a second
 `make` with nothing changed starts no ngspice run and prints `Nothing to be done for 'all'`. A change to a
 deck or a source file runs the tables again, and a change to the Tcl, wuqrit/extract.py, wuqrit/kit.py or
@@ -62,10 +62,12 @@ To call the command line yourself, activate the environment first (`. .venv/bin/
 includes the locked specification of the extracted view (signoff/wuqrit.limits.toml,
 signoff/wuqrit_drivers.limits.toml, signoff/wuqrit_internal.limits.toml and
 signoff/wuqrit_model.limits.toml), checks the extracted view's Liberty at each corner (its logic, its
-arcs against fresh ngspice runs and its median error against the kit's tables at tt), runs the project's
-Qcrit benches at every corner on its own
-extraction of the cells, and plants the project's faults in a copy of the project. The plain view has its
-own configuration, signoff/wuqrit_plain.toml, with its own locked files and benches on the kit's SPICE.
+arcs against fresh ngspice runs and its median error against the kit's tables at tt, at most 10%), runs
+the project's Qcrit benches at every corner on its own extraction of the cells, and plants the project's
+faults in a copy of the project. The plain view has its own configuration, signoff/wuqrit_plain.toml, with
+its own locked files, which checks the plain Liberty in the same way on the kit's SPICE (its kit median at
+most 25%) and runs the plain benches. The file signoff/wuqrit_design.limits.toml holds the locked rows of
+the bundled designs, which no configuration includes until the path replay is built.
 The last line it prints decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is listed in signoff/pending. That file is the one list of what is not built or not met yet, and
 no release is cut while it holds a row.
@@ -180,16 +182,17 @@ takes one in this release (doc/results.md, The shared model).
 
 ## Liberty
 
-`wuqrit liberty --view extracted` (`make liberty`) writes the timing and power Liberty of the twelve
-cells on the project's extraction at tt, tt_1y and tt_10y, one library per corner, each with its own
-name (wuqrit_extracted_tt and so on, since OpenSTA refuses a second library of one name):
-liberty/extracted/wuqrit_extracted_CORNER.lib. Each file says in its header that it is generated and by
-which command.
+`wuqrit liberty --view VIEW` writes the timing and power Liberty of the twelve cells at tt, tt_1y and
+tt_10y, one library per corner, each with its own name (wuqrit_extracted_tt, wuqrit_plain_tt and so on,
+since OpenSTA refuses a second library of one name): liberty/VIEW/wuqrit_VIEW_CORNER.lib. The extracted
+view runs on the project's own extraction and the plain view on the kit's SPICE netlists, with the same
+arcs, grid and method. `make liberty` writes both. Each file says in its header that it is generated and
+by which command.
 
 | Part | How it is measured |
 |---|---|
 | Arcs | every input pin and every state of the other inputs in which it decides the output, from the cell's simulated truth table; a pin of one sense is one arc without a condition, at each point the slowest of its side states; a pin of both senses (xnor2_1 A and B, mux2i_2 S) has an arc per side state with its `when` |
-| Grid | eight input slews, 0.01 to 1.5 ns, by seven loads, 0.0005 to 0.2 pF times the cell's drive strength (wuqrit/arcs.py) |
+| Grid | twelve input slews, 0.01 to 1.5 ns, by eleven loads, 0.0005 to 0.2 pF times the cell's drive strength (wuqrit/arcs.py); the slow slews and light loads are close together because the fall delay of the inverting cells bends there |
 | Tables | cell_rise, cell_fall (50% to 50%) and rise_transition, fall_transition (20% to 80%) of one transient per point: a straight ramp between the rails up, then down |
 | Input capacitance | the charge that the pin's source moves over each edge's window, over the supply, at 0.06 ns and the least load, the most over the pin's side states |
 | Leakage | the supply's power at the operating point of every input vector, with its `when`, and their mean as cell_leakage_power |
@@ -206,11 +209,21 @@ the named cells' groups replace theirs in each existing library, and the others 
 
 ## The two views side by side
 
-`wuqrit report --run NAME` replaces two marked sections of doc/results.md: the plain and extracted Qcrit
-of every driver, struck node, polarity and corner next to each other at +0, +5, +20 and +100 fF, and two histograms in
-doc/figures, of the difference between the views over every grid point and of every bench's held-out
-error. It reads the committed tables and the latest reports of both signoff configurations in
-build/signoff, and NAME is the signoff run that the text names.
+`wuqrit report --run NAME` replaces four marked sections of doc/results.md:
+
+| Section | What it holds |
+|---|---|
+| side-by-side | the plain and extracted Qcrit of every driver, struck node, polarity and corner at +0, +5, +20 and +100 fF |
+| histograms | the difference between the views over every grid point, and every bench's held-out error |
+| kit-comparison | for each view, the median absolute error and the worst error of its delays and slews against the kit's tt tables, by cell and by table (rise delay, fall delay, rise slew, fall slew), and a histogram of both views' errors |
+| library-aging | for each view, each cell's worst rise and fall delay change from tt to tt_1y and tt_10y, beside its Qcrit change held high and held low at +0 fF |
+
+The figures go to doc/figures. The report reads the committed tables and Liberty files and the latest
+reports of both signoff configurations in build/signoff (report.json, spec/values.csv and
+models/reference.tt.csv), and NAME is the signoff run that the text names. A kit comparison error is
+(own - kit) / |kit|, so a positive one is slower than the kit's table. The delay change is taken at the
+fastest input slew of each table, where the delay is the cell's own and never near zero, over every load
+and timing group, and the worst is the greatest slow-down. It is a study and gates nothing.
 
 ## Corners and aging
 
@@ -231,7 +244,7 @@ subcircuit applies (3.0373 and 2.9953 at the cells' sizes). `wuqrit aging` print
 | models/VIEW/drivers.csv | the strength, series depth, aging, Cout and critical area of every holding state |
 | models/VIEW/pins.csv | the capacitance of every input pin at each rail and side state |
 | models/VIEW/qcrit_model.json | the shared model of the outputs that `wuqrit fit` writes, with the drivers' and pins' values it takes |
-| liberty/extracted/wuqrit_extracted_CORNER.lib | the Liberty of the twelve cells at each corner, that `wuqrit liberty` writes |
+| liberty/VIEW/wuqrit_VIEW_CORNER.lib | the Liberty of the twelve cells in each view at each corner, that `wuqrit liberty` writes |
 | models/held_out.csv, models/VIEW/held_out_tables.csv | the held-out points, and their direct Qcrit |
 | models/left_out.csv | the internal nodes' models left out of the tables, with their measured errors |
 | models/extracted/qcrit_tables.csv, models/plain/qcrit_tables.csv | for each struck node (column node), every screened state at 5 fF (kind screen) and the worst state over the load grid (kind grid), with the fan-out pin and its side state, the threshold, the bracket and the transient count of each search |

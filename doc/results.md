@@ -64,6 +64,17 @@ the table writes, the cell record and the incremental make. Every figure names t
 | signoff-9 | `signoff run signoff/wuqrit.toml --only logic,liberty,arcs,reference` on liberty-2's files | 2026-12-20 20:06 UTC, the same tree | 8 cores |
 | signoff-10 | `make rebuilt` then `signoff run signoff/wuqrit.toml`, every check | 2026-12-20 20:07 to 20:17 UTC, the same tree | 8 cores, beside the unit tests for 4 minutes |
 | ci-14 | `taskset -c 2-7 bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-20 20:19 to 20:52 UTC, commit b896c18 | six cores, beside a Liberty run of the plain view for its first 20 minutes |
+| liberty-3 | `python3 -m wuqrit liberty --view plain --jobs 6`, eight slews by seven loads | 2026-12-21 00:12 to 00:27 UTC, the tree of commit 1d6691f with the plain view's configuration | six workers on 8 cores |
+| signoff-14 | `signoff run signoff/wuqrit_plain.toml --only logic,liberty,arcs,reference -v` on liberty-3's files | 2026-12-21 00:29 UTC, the same tree | 8 cores |
+| grid-1 | `python3 scripts/grid_study.py plain tt,tt_1y,tt_10y inv_1 inv_2 inv_4 nand2_1 nor2_1`, eight slews by seven loads | 2026-12-21 00:32 to 00:36 UTC, the same tree | 8 cores |
+| probe-5 | a script outside the project (not committed) that measured the fall delay of inv_1 A and nor2_1 B (plain, tt), nand2_1 A (plain, tt_1y), inv_4 A (extracted, tt_10y) and nor2_1 A (extracted, tt) on 20 slews by 16 loads, and set candidate grids against a spline through those points | 2026-12-21 00:37 to 00:42 UTC, the same tree | 8 cores, its last two minutes beside the start of grid-2 |
+| grid-2 | `python3 scripts/grid_study.py plain tt_10y` and `python3 scripts/grid_study.py extracted tt` at once, twelve slews by eleven loads | 2026-12-21 00:40 to 01:06 UTC, the tree of the next commit with the old settling time | 8 cores, the two runs side by side |
+| settle-1 | a script outside the project (not committed) that measured inv_1 A and nand4_2 A (plain, tt) with 4 ns and 120 ns/pF of settling after each ramp, with 1 ns and 120 ns/pF, and with 1 ns and 60 ns/pF | 2026-12-21 01:08 UTC, the same tree | 8 cores |
+| liberty-4 | `make liberty` with 1 ns and 60 ns/pF of settling | 2026-12-21 01:09 to 01:19 UTC, the same tree | 8 cores, stopped by its own settling check |
+| liberty-5 | `make liberty`: both views, twelve slews by eleven loads, 1 ns and 120 ns/pF of settling | 2026-12-21 01:24 to 01:54 UTC, the tree of the next commit | 8 cores, quiet |
+| signoff-15 | `make rebuilt` then `signoff run signoff/wuqrit.toml` on liberty-5's files | 2026-12-21 01:54 to 02:09 UTC, the same tree | 8 cores |
+| signoff-16 | `signoff run signoff/wuqrit_plain.toml` on liberty-5's files | 2026-12-21 02:10 to 02:18 UTC, the same tree | 8 cores |
+| speed-1 | `python3 scripts/speed_study.py plain` | 2026-12-21 02:19 to 02:37 UTC, the same tree | 8 cores, quiet |
 
 The benches and faults of ci-1 gave the same figures as signoff-1, to every printed digit.
 
@@ -986,7 +997,8 @@ shifts reach 18.8%. A probe that chose kappa by the worse of the two bounds inst
 
 ## Liberty of the extracted view
 
-`wuqrit liberty --view extracted` wrote liberty/extracted/wuqrit_extracted_tt.lib, _tt_1y.lib and
+The files that this section describes were replaced in the next release by those of run liberty-5, on a
+finer grid (Liberty of both views, below). `wuqrit liberty --view extracted` wrote liberty/extracted/wuqrit_extracted_tt.lib, _tt_1y.lib and
 _tt_10y.lib (run liberty-2): the twelve cells, 38 arcs a corner, on the project's extraction, with 8 input
 slews by 7 loads per table. Run liberty-1, with seven slews and a longest transient step of 20 ps, missed
 signoff's arcs check on 10 of 907 items (run signoff-8): three slews at grid points, such as buf_4's rise
@@ -1081,13 +1093,153 @@ The whole set took 628 s on the six cores (59 minutes of processor time).
 | buf_4 | tt_1y | 1 | 36.4 s | 9.5 s | 36.4 s | 1.26 |
 | buf_4 | tt_10y | 1 | 36.7 s | 11.6 s | 36.7 s | 1.32 |
 
+## Liberty of both views
+
+`make liberty` (run liberty-5) wrote liberty/extracted/wuqrit_extracted_CORNER.lib and
+liberty/plain/wuqrit_plain_CORNER.lib at tt, tt_1y and tt_10y: the twelve cells, 38 arcs a corner, each
+table on 12 input slews by 11 loads. Both views have the same cells, arcs, power groups and grid; the
+plain view runs on the kit's SPICE netlists.
+
+### The grid
+
+The plain view's first files (run liberty-3, on the extracted view's eight slews by seven loads) passed
+signoff's liberty, logic and reference checks and missed its arcs check on 4 of 907 items (run
+signoff-14), each a fall delay between grid points:
+
+| Item | Table | ngspice | Error |
+|---|---|---|---|
+| inv_1, tt_1y, A fall, 250 ps and 7 fF | 90.55 ps | 95.46 ps | -5.1% |
+| inv_2, tt_10y, A fall, 1250 ps and 14 fF | 145.6 ps | 153.4 ps | -5.1% |
+| nand2_1, tt_1y, A fall, 1250 ps and 1 fF | 19.85 ps | 22.2 ps | -10.6% (2 ps allowed) |
+| nor2_1, tt_10y, B fall, 800 ps and 2.75 fF | 70.47 ps | 74.7 ps | -5.7% |
+
+signoff puts its point between grid points at the centre of one grid cell, in both axes, and a different
+cell in each table, so every centre has to lie within the bound. `python3 scripts/grid_study.py` measures
+a table's grid points and the centre of every grid cell in one run, interpolates each centre
+bilinearly from the grid and gives the worst error over signoff's allowance (5% or 2 ps). On the old grid
+(run grid-1: inv_1, inv_2, inv_4, nand2_1 and nor2_1, plain view, three corners) 308 of the 882 centres
+of the fall delays lay over 0.8 of the allowance, the worst inv_1's at tt, 1.25 ns and 2.75 fF, 4.63 ps
+(12.2%) under ngspice, 2.31 times the allowance. The other tables stayed under 0.83. The fall delay of
+an inverting cell bends hard in both axes where a slow input meets a light load, because the weak hvt
+pull-up lets the output start falling before the input reaches its midpoint; at 1.25 ns and 0.5 fF inv_1's
+fall delay is -42.5 ps, and it is +38.0 ps at 2.75 fF (run probe-5).
+
+Candidate grids were set against a spline through 20 slews by 16 loads (up to 27 fF) of five such tables
+(run probe-5). More slews alone left the worst centre at 1.9 to 2.0 times the allowance, since most of
+the bend lies in the load axis. The loads 0.85, 2.5, 6.5 and 16 fF brought it to 0.88, and the slews 0.1,
+0.25, 0.5, 0.7 and 1.25 ns, with 0.6 ns dropped, to 0.62. Run grid-2 measured every centre of every table of the twelve cells on
+that grid, the plain view at tt_10y and the extracted view at tt:
+
+| View, corner | Centres per table kind | Worst centre over its allowance: rise delay | fall delay | rise slew | fall slew |
+|---|---|---|---|---|---|
+| plain, tt_10y | 4180 | 0.42 | 0.69 | 0.50 | 0.63 |
+| extracted, tt | 4180 | 0.47 | 0.71 | 0.51 | 0.62 |
+
+No centre lies over 0.8 of the allowance. The worst now lie at slow inputs between the heavy loads
+(27 to 70 fF and 70 to 200 fF times the drive strength), where the delay is nearly linear in the load.
+grid-2 did not run the other corners; signoff's arcs check below takes one centre of every table at all
+three.
+
+### Time
+
+The grid has 132 points where the old one had 56. To keep the time within its budget, each edge now
+settles for 1 ns plus 120 ns/pF of load over the drive strength after its ramp, where it settled for 4 ns
+plus the same. On inv_1 and nand4_2 (plain, tt, run settle-1) the shorter settling gave every delay and
+slew to the last printed digit, energies within 0.1% and input charges within 0.35%, and took inv_1's
+arc from 23.9 s to 21.3 s and nand4_2's from 89.5 s to 64.9 s. Halving the load part as well (60 ns/pF)
+halved the time again on those two cells, but nor3_1's weak pull-up left its output at 1.76 V after a rise
+into 70 fF, and run liberty-4 stopped there on the settled check.
+
+Run liberty-5 took 1743 s on 8 cores for both views at three corners, against the plan's budget of 30
+minutes: 897 s for the extracted view and 846 s for the plain view. The arc processes' time of each cell
+over its three corners, from the run folders (`python3 scripts/liberty_time.py FOLDER VIEW`), with the
+truth table and leakage processes:
+
+| Cell | Arcs a corner | Extracted, 3 corners | Plain, 3 corners |
+|---|---|---|---|
+| nor3_1 | 3 | 412 s | 382 s |
+| nand4_2 | 4 | 1035 s | 950 s |
+| o22ai_1 | 12 | 1849 s | 1669 s |
+| mux2i_2 | 6 | 1700 s | 1593 s |
+| xnor2_1 | 4 | 738 s | 668 s |
+| inv_1 | 1 | 100 s | 103 s |
+| inv_2 | 1 | 124 s | 129 s |
+| inv_4 | 1 | 172 s | 163 s |
+| inv_8 | 1 | 262 s | 270 s |
+| nand2_1 | 2 | 230 s | 228 s |
+| nor2_1 | 2 | 216 s | 220 s |
+| buf_4 | 1 | 194 s | 202 s |
+| all | 38 | 7033 s | 6578 s |
+
+The pool kept the eight cores 98% busy in the extracted view and 97% in the plain view.
+
+The project runs every point of an arc's grid in one ngspice process, which loads the device models
+once and steps through the points by `alter`. A characteriser that runs one process per point loads the
+models at every point. `python3 scripts/speed_study.py plain` (run speed-1) characterised inv_1 and nand4_2
+at tt both ways in one run on the same 8 workers, the five arcs' 660 points each way:
+
+| Method | Processes | Wall time | Process time |
+|---|---|---|---|
+| one process per arc | 5 | 63.9 s | 245.8 s |
+| one process per point | 660 | 939.6 s | 7484.4 s |
+
+One process per point took 14.7 times the wall time and 30.5 times the process time, and every delay,
+slew, energy and charge it gave equalled the batched run's to the last bit. The batched run used only
+five of the eight workers, one per arc, so its wall time is set by nand4_2's longest arc.
+
+### Sign-off
+
+Both configurations ended with SIGNOFF PASS on liberty-5's files (runs signoff-15 and signoff-16):
+
+| Check | Extracted (signoff-15) | Plain (signoff-16) |
+|---|---|---|
+| liberty | 120 of 120 | 120 of 120 |
+| logic | 36 of 36, 93 s | 36 of 36, 161 s |
+| arcs | 907 of 907, 310 s | 907 of 907, 249 s |
+| reference: kit median at tt | 4.20% (at most 10%) | 10.39% (at most 25%) |
+| spec (Qcrit benches) | 28 of 28, 592 s | 28 of 28, 471 s |
+| faults | 6 of 6, 291 s | none configured |
+| whole run | 887 s | 473 s |
+
+Each delay and slew item of the arcs check, with its error against the nearest of ngspice's values over
+the side states that the arc allows (`python3 scripts/results_tables.py arcs REPORT.json`):
+
+| View | Corner | Kind | Items | Worst error over its allowance | Error there | Where | Median absolute error |
+|---|---|---|---|---|---|---|---|
+| extracted | tt | delay | 112 | 0.64 | -12.21 ps (-3.21%) | inv_4/tt/delay/A-Y/fall/between | 0.10% |
+| extracted | tt | slew | 112 | 0.42 | +0.84 ps (+2.47%) | xnor2_1/tt/slew/B-Y@A/fall/between | 0.27% |
+| extracted | tt_1y | delay | 112 | 0.84 | -7.75 ps (-4.21%) | nor3_1/tt_1y/delay/A-Y/rise/between | 0.08% |
+| extracted | tt_1y | slew | 112 | 0.54 | +3.12 ps (+2.71%) | nor2_1/tt_1y/slew/A-Y/rise/between | 0.21% |
+| extracted | tt_10y | delay | 112 | 0.61 | -12.03 ps (-3.04%) | inv_8/tt_10y/delay/A-Y/fall/between | 0.08% |
+| extracted | tt_10y | slew | 112 | 0.46 | +0.91 ps (+2.49%) | xnor2_1/tt_10y/slew/B-Y@A/fall/between | 0.22% |
+| plain | tt | delay | 112 | 0.65 | -12.20 ps (-3.23%) | inv_4/tt/delay/A-Y/fall/between | 0.13% |
+| plain | tt | slew | 112 | 0.39 | +0.78 ps (+3.33%) | xnor2_1/tt/slew/B-Y@A/fall/between | 0.34% |
+| plain | tt_1y | delay | 112 | 0.83 | -5.65 ps (-4.17%) | nor3_1/tt_1y/delay/A-Y/rise/between | 0.09% |
+| plain | tt_1y | slew | 112 | 0.57 | +2.75 ps (+2.86%) | nor2_1/tt_1y/slew/A-Y/rise/between | 0.21% |
+| plain | tt_10y | delay | 112 | 0.62 | -12.25 ps (-3.12%) | inv_8/tt_10y/delay/A-Y/fall/between | 0.10% |
+| plain | tt_10y | slew | 112 | 0.44 | +0.88 ps (+3.41%) | xnor2_1/tt_10y/slew/B-Y@A/fall/between | 0.28% |
+
+The worst item of both views is nor3_1's rise from A at tt_1y, at 17.5 ps and 2 fF, which interpolation
+does not explain: grid-2 found no rise delay centre over 0.47. nor3_1's rise delays lie 0.5% to 1.6% under
+ngspice at grid points too (613.9 against 621.8 ps at tt, 1 ns and 10 fF, plain view), and at tt_10y
+signoff gives A's rise at 25 ps and 0.5 fF as 96.14 to 101.4 ps, where the table has 94.99 ps. A pull-up
+of three pMOS in series holds two internal nodes whose charge depends on the inputs before the edge, and
+the table takes them as the arc's own transient leaves them. A table of the slowest history is not
+built; the margin that it leaves is the 0.17 of the allowance above.
+
+tests/test_mapping.py maps tests/cases/mapping.v onto each of the six files with Yosys; every one gave 2
+inv_1, 3 mux2i_2, 3 nand2_1, 2 nor2_1, 1 nor3_1 and 1 xnor2_1. tests/test_liberty.py reads each file in
+OpenSTA and Yosys with no warning. The hand checks of tests/test_liberty_hand.py on the extracted inv_1
+at tt gave the same figures on liberty-5's file as on liberty-2's: 2.419 fF rising, 2.422 fF falling
+against 2.076 fF small-signal, leakage equal to four digits, and 6.354 fJ against 6.365 fJ by hand.
+
 ## Plain and extracted side by side
 
 The table gives Qcrit in fC of each driver's output and internal node in the plain view and the
 extracted view, from the tables of runs library-1 and internal-2, and the histograms show the difference
 between the views over every grid point that both views ship and the held-out errors of every bench
-corner of run signoff-5. `wuqrit report --run signoff-5` wrote them from the committed tables and that
-run's signoff reports.
+corner of runs signoff-15 and signoff-16. `wuqrit report --run "signoff-15 and signoff-16"` wrote them,
+and the two sections below, from the committed tables and Liberty files and those runs' signoff reports.
 
 <!-- begin side-by-side: written by `wuqrit report`, which replaces what stands here -->
 | Driver | Node | Polarity | Corner | +0 fF plain / extracted | +5 fF plain / extracted | +20 fF plain / extracted | +100 fF plain / extracted |
@@ -1189,7 +1341,103 @@ Over the 660 grid points into inv_1 A that both views ship, the extracted Qcrit 
 
 ![Difference of the extracted Qcrit from the plain one](figures/plain_extracted_difference.png)
 
-The held-out errors of the benches come from signoff's spec/values.csv of run signoff-5 (verdicts: extracted PASS, plain PASS).
+The held-out errors of the benches come from signoff's spec/values.csv of run signoff-15 and signoff-16 (verdicts: extracted PASS, plain PASS).
 
 ![Held-out errors of the benches of both views](figures/bench_errors.png)
 <!-- end histograms -->
+
+## The Liberty against the kit's tables
+
+signoff's reference check compares the library's delay and slew tables with the kit's tt tables of the
+same cells and arcs, at every point of the library's own grid that lies inside the kit's table (the 0.2 pF
+column times the drive strength lies beyond it), and writes each pair to models/reference.tt.csv. The error
+below is (own - kit) / |kit|, so a positive one is slower than the kit. The median absolute error over all
+cells of each view equals signoff's own figure, kit_median_error_tt_VIEW_pct. The worst errors lie at
+slow inputs into light loads, where the fall delays of the inverting cells pass through zero: at 1.5 ns
+and 1.7 fF the kit gives inv_2 -1.60 ps, where the plain table has -45.0 ps and the extracted one
+-25.4 ps. tests/test_report.py checks inv_1's row against its rows of the CSV.
+
+<!-- begin kit-comparison: written by `wuqrit report`, which replaces what stands here -->
+Plain view, 13104 entries, from signoff's models/reference.tt.csv of run signoff-15 and signoff-16 (median absolute error / worst error, %):
+
+| Cell | Entries | rise delay | fall delay | rise slew | fall slew | All |
+|---|---|---|---|---|---|---|
+| nor3_1 | 1296 | 7.2 / -29.7 | 14.0 / -342.2 | 9.1 / -30.2 | 11.9 / -45.9 | 9.7 / -342.2 |
+| nand4_2 | 1920 | 8.9 / -32.3 | 13.6 / -53.7 | 11.0 / -37.8 | 11.2 / -36.7 | 11.0 / -53.7 |
+| o22ai_1 | 1920 | 4.9 / -28.3 | 10.0 / -35.6 | 7.2 / -27.2 | 8.1 / -32.0 | 7.4 / -35.6 |
+| mux2i_2 | 1728 | 22.6 / -45.0 | 16.2 / -57.5 | 26.7 / -50.5 | 20.5 / -47.8 | 21.8 / -57.5 |
+| xnor2_1 | 1920 | 14.8 / -44.7 | 13.8 / -114.6 | 10.9 / -36.8 | 10.0 / -37.2 | 12.6 / -114.6 |
+| inv_1 | 480 | 18.8 / +35.3 | 14.8 / -298.0 | 8.3 / +28.7 | 6.8 / -42.1 | 11.4 / -298.0 |
+| inv_2 | 480 | 12.6 / +20.5 | 5.9 / -2710.0 | 4.6 / +17.2 | 2.7 / -24.0 | 5.1 / -2710.0 |
+| inv_4 | 480 | 3.0 / -23.0 | 6.6 / -970.4 | 5.0 / -26.2 | 6.5 / -32.4 | 5.2 / -970.4 |
+| inv_8 | 480 | 7.6 / -30.0 | 8.5 / -286.8 | 10.3 / -33.4 | 7.4 / -36.0 | 8.7 / -286.8 |
+| nand2_1 | 960 | 10.1 / +18.3 | 6.4 / -182.5 | 6.5 / -21.7 | 3.6 / -27.9 | 6.4 / -182.5 |
+| nor2_1 | 960 | 11.5 / +22.8 | 10.1 / -830.9 | 8.9 / +23.4 | 5.5 / -37.3 | 8.7 / -830.9 |
+| buf_4 | 480 | 11.7 / -21.6 | 3.5 / -10.9 | 8.0 / -24.1 | 9.1 / -12.9 | 8.0 / -24.1 |
+| all cells | 13104 | 10.5 / -45.0 | 11.7 / -2710.0 | 10.1 / -50.5 | 9.5 / -47.8 | 10.4 / -2710.0 |
+
+Extracted view, 13104 entries, from signoff's models/reference.tt.csv of run signoff-15 and signoff-16 (median absolute error / worst error, %):
+
+| Cell | Entries | rise delay | fall delay | rise slew | fall slew | All |
+|---|---|---|---|---|---|---|
+| nor3_1 | 1296 | 14.4 / +26.2 | 2.5 / -36.7 | 17.9 / +26.6 | 1.9 / -6.0 | 9.4 / -36.7 |
+| nand4_2 | 1920 | 3.5 / +7.4 | 2.8 / +15.3 | 2.5 / +8.4 | 3.3 / -7.5 | 3.0 / +15.3 |
+| o22ai_1 | 1920 | 8.3 / +16.0 | 2.6 / +21.3 | 6.7 / +16.8 | 1.6 / -6.1 | 4.6 / +21.3 |
+| mux2i_2 | 1728 | 10.2 / -21.7 | 4.9 / +17.0 | 16.6 / -19.6 | 8.4 / -15.8 | 8.9 / -21.7 |
+| xnor2_1 | 1920 | 2.2 / +9.7 | 1.2 / -13.3 | 2.2 / +6.8 | 1.8 / +5.6 | 1.8 / -13.3 |
+| inv_1 | 480 | 26.2 / +60.1 | 4.2 / -170.5 | 11.8 / +38.9 | 3.6 / +6.7 | 10.0 / -170.5 |
+| inv_2 | 480 | 16.0 / +32.0 | 2.4 / -1486.9 | 9.0 / +27.5 | 4.0 / +11.0 | 6.7 / -1486.9 |
+| inv_4 | 480 | 4.3 / +11.5 | 4.6 / -74.8 | 1.7 / -5.7 | 3.1 / -11.9 | 3.1 / -74.8 |
+| inv_8 | 480 | 2.0 / -10.0 | 7.2 / +3099.7 | 4.5 / -11.5 | 2.3 / -13.5 | 3.8 / +3099.7 |
+| nand2_1 | 960 | 17.9 / +32.9 | 5.0 / -43.5 | 10.1 / +34.7 | 6.9 / +19.9 | 8.7 / -43.5 |
+| nor2_1 | 960 | 20.0 / +29.6 | 1.8 / -281.7 | 19.0 / +30.9 | 2.0 / +7.3 | 10.2 / -281.7 |
+| buf_4 | 480 | 1.1 / -3.3 | 7.0 / +10.6 | 1.4 / +6.5 | 4.3 / +14.0 | 2.4 / +14.0 |
+| all cells | 13104 | 7.7 / +60.1 | 3.0 / +3099.7 | 7.0 / +38.9 | 2.9 / +19.9 | 4.2 / +3099.7 |
+
+![Delay and slew entries of both views against the kit's tt tables](figures/kit_errors.png)
+<!-- end kit-comparison -->
+
+## Aging in the library
+
+Each cell's worst delay change from tt to each aged corner, beside its Qcrit change. The delay change is
+taken at the fastest input slew of each table (0.01 ns), where the delay is that of the cell's own network
+into its load, over every load and timing group of the cell, and the worst is the greatest slow-down. A
+rising output is driven by the pull-up, which NBTI weakens and which holds a node high, so the rise delay
+stands beside the Qcrit held high, and the fall delay beside the Qcrit held low; the Qcrit change is that
+of the output into inv_1 A at +0 fF. This is a study and gates nothing.
+
+<!-- begin library-aging: written by `wuqrit report`, which replaces what stands here -->
+Plain view, from liberty/plain and models/plain/qcrit_tables.csv:
+
+| Cell | rise delay, 1 y | Qcrit held high, 1 y | rise delay, 10 y | Qcrit held high, 10 y | fall delay, 1 y | Qcrit held low, 1 y | fall delay, 10 y | Qcrit held low, 10 y |
+|---|---|---|---|---|---|---|---|---|
+| nor3_1 | +6.9% | -4.5% | +10.4% | -6.5% | +2.3% | -2.5% | +3.5% | -3.6% |
+| nand4_2 | +6.0% | -5.0% | +9.0% | -7.4% | +3.2% | -2.7% | +4.7% | -4.0% |
+| o22ai_1 | +6.6% | -4.8% | +9.9% | -7.0% | +2.8% | -2.7% | +4.2% | -4.0% |
+| mux2i_2 | +6.6% | -4.9% | +9.9% | -7.1% | +4.2% | -2.8% | +6.4% | -4.1% |
+| xnor2_1 | +6.6% | -4.7% | +9.9% | -7.0% | +4.6% | -2.7% | +6.9% | -4.0% |
+| inv_1 | +6.0% | -5.2% | +9.0% | -7.6% | +2.3% | -2.5% | +3.5% | -3.7% |
+| inv_2 | +6.0% | -5.3% | +9.0% | -7.8% | +2.3% | -2.4% | +3.5% | -3.6% |
+| inv_4 | +6.0% | -5.4% | +9.0% | -7.9% | +2.3% | -2.4% | +3.5% | -3.6% |
+| inv_8 | +6.0% | -5.4% | +9.0% | -8.0% | +2.3% | -2.4% | +3.5% | -3.5% |
+| nand2_1 | +6.0% | -5.1% | +9.0% | -7.4% | +2.8% | -2.8% | +4.2% | -4.1% |
+| nor2_1 | +6.6% | -4.9% | +9.9% | -7.1% | +2.3% | -2.5% | +3.5% | -3.6% |
+| buf_4 | +5.9% | -5.3% | +8.8% | -7.8% | +5.4% | -2.2% | +8.1% | -3.3% |
+
+Extracted view, from liberty/extracted and models/extracted/qcrit_tables.csv:
+
+| Cell | rise delay, 1 y | Qcrit held high, 1 y | rise delay, 10 y | Qcrit held high, 10 y | fall delay, 1 y | Qcrit held low, 1 y | fall delay, 10 y | Qcrit held low, 10 y |
+|---|---|---|---|---|---|---|---|---|
+| nor3_1 | +6.8% | -3.8% | +10.3% | -5.6% | +2.3% | -2.4% | +3.5% | -3.5% |
+| nand4_2 | +6.0% | -4.7% | +9.0% | -6.9% | +3.2% | -2.5% | +4.7% | -3.7% |
+| o22ai_1 | +6.6% | -4.3% | +9.9% | -6.2% | +2.8% | -2.6% | +4.2% | -3.8% |
+| mux2i_2 | +6.6% | -4.4% | +9.9% | -6.5% | +4.5% | -2.6% | +6.7% | -3.8% |
+| xnor2_1 | +6.6% | -5.2% | +9.9% | -7.6% | +4.9% | -2.6% | +7.3% | -3.8% |
+| inv_1 | +6.0% | -4.8% | +9.0% | -7.1% | +2.3% | -2.4% | +3.5% | -3.5% |
+| inv_2 | +6.0% | -5.1% | +9.0% | -7.5% | +2.3% | -2.4% | +3.5% | -3.5% |
+| inv_4 | +6.0% | -5.2% | +9.0% | -7.6% | +2.3% | -2.4% | +3.5% | -3.5% |
+| inv_8 | +6.0% | -5.3% | +9.0% | -7.7% | +2.3% | -2.4% | +3.5% | -3.5% |
+| nand2_1 | +6.0% | -4.7% | +9.0% | -6.9% | +2.8% | -2.7% | +4.2% | -3.9% |
+| nor2_1 | +6.6% | -4.4% | +9.9% | -6.4% | +2.3% | -2.4% | +3.5% | -3.5% |
+| buf_4 | +5.8% | -5.1% | +8.8% | -7.5% | +5.5% | -2.2% | +8.3% | -3.2% |
+<!-- end library-aging -->
