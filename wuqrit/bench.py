@@ -6,11 +6,11 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import WuqritError, cells, held_out, left_out, model, pins
+from . import WuqritError, cells, held_out, left_out, model, pins, progress, reuse
 from .aging import check_sizes
 from .corners import CORNERS
 from .interpolate import in_load
-from .kit import cell_name, short_name
+from .kit import cell_name, short_name, subckt_text
 from .levels import POLARITIES
 from .pool import run_all
 from .spice import Conditions
@@ -20,6 +20,8 @@ from .tables import characterise, read, struck
 HELD_OUT_LOADS_FF = (1, 7, 35, 75)
 INTERNAL_HELD_OUT_LOADS_FF = (1, 7, 35, 75, 95)
 LEAST_DIRECT_FC = 6.0
+# Folder of the searches at t = 0 that the bench's corners share, beside their own folders
+KEPT = "fresh_searches"
 AGING_PARAMETER = re.compile(r"^(\.param[ \t]+sw_vth0_sky130_fd_pr__\w+_mc[ \t]*=[ \t]*)(\S+)[ \t]*$", re.IGNORECASE | re.MULTILINE)
 
 
@@ -29,6 +31,20 @@ def fresh_header(text, source="header"):
     if count != 2:
         raise WuqritError(f"{source}: expected the two aging parameters, found {count}")
     return text
+
+
+def simulated_text(text):
+    """A header as it bears on a simulation: its lines less comments, blank lines and aging parameters of 0."""
+    kept = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        match = AGING_PARAMETER.match(line)
+        if match and float(match.group(2)) == 0:
+            continue
+        kept.append(line)
+    return "\n".join(kept)
 
 
 def model_table(rows, view, driver, node, fanout, pin, corner_name, source="table", polarities=POLARITIES):
@@ -111,14 +127,46 @@ class Direct:
     side: str
 
 
-def _direct(arguments):
-    """The direct search at every point of a job, under one set of conditions."""
-    job, conditions, folder = arguments
+def _search(job, conditions, folder):
     _, grid = characterise(job.driver, job.fanout, job.pin, conditions, folder, loads_ff=job.loads_ff,
                            screen_load_ff=job.loads_ff[0], node=job.node)
     return {(*job.label, outcome.search.polarity, round(outcome.search.load * 1e15, 6)):
             Direct(outcome.qcrit * 1e15, outcome.search.threshold, pins.side_text(outcome.search.side))
             for outcome in grid}
+
+
+def search_key(job, conditions):
+    """Key of a job's direct search: the netlists of its cells, the header as simulated and the supply."""
+    return reuse.key(subckt_text(job.driver.name, job.driver.netlist), subckt_text(job.fanout.name, job.fanout.netlist),
+                     [job.driver.name, job.node, job.fanout.name, job.pin, list(job.loads_ff)],
+                     simulated_text(conditions.header), conditions.vdd)
+
+
+def _direct(arguments):
+    """The direct search at every point of a job, under one set of conditions.
+
+    With a folder of kept searches, a search at t = 0 that another corner of the bench has run on the same
+    netlists and header is taken from there, and one that none has run is kept there.
+    """
+    job, conditions, folder, kept = arguments
+    if kept is None:
+        return _search(job, conditions, folder)
+    ran = []
+
+    def run():
+        ran.append(True)
+        return _search(job, conditions, folder)
+
+    name = search_key(job, conditions)
+    found = reuse.fetch(kept, name, run,
+                        encode=lambda found: [[list(key), value.qcrit_fc, value.threshold_v, value.side]
+                                              for key, value in found.items()],
+                        decode=lambda items: {tuple(key): Direct(qcrit, threshold, side)
+                                              for key, qcrit, threshold, side in items})
+    if not ran:
+        progress(f"{' '.join(job.label)} {conditions.name}: the search at t = 0 that another corner ran, "
+                 f"from {Path(kept) / name}.json")
+    return found
 
 
 def _interpolated(rows, view, job, corner_name, source, polarities):
@@ -195,9 +243,12 @@ def _judge(jobs, context, value_of, fresh_value_of):
     def subfolder(job, name):
         return context.folder / name / "_".join(str(part) for part in job.label).replace(" ", "_")
 
-    runs = [(job, context.conditions, subfolder(job, "aged" if context.aged else "direct")) for job in jobs]
+    # The searches at t = 0 are kept beside the corners' folders, so that each runs once in the bench
+    kept = context.folder.parent / KEPT
+    runs = [(job, context.conditions, subfolder(job, "aged" if context.aged else "direct"),
+             None if context.aged else kept) for job in jobs]
     if context.aged:
-        runs += [(job, context.fresh, subfolder(job, "fresh")) for job in jobs]
+        runs += [(job, context.fresh, subfolder(job, "fresh"), kept) for job in jobs]
     results = run_all(_direct, runs)
     measured = {key: value for result in results[:len(jobs)] for key, value in result.items()}
     measured_fresh = {key: value for result in results[len(jobs):] for key, value in result.items()}

@@ -261,9 +261,18 @@ signoff/wuqrit.toml on signoff's own C-only extraction, and qcrit_plain_CELL in 
 on the kit's SPICE. At each corner it compares the shared model of its view with direct searches on
 signoff's netlist at 1, 7, 35 and 75 fF, and prints error_pct, error_fc and, at the aged corners,
 aging_shift_error_pct. The model takes each direct point's own fan-out threshold and the capacitance of
-the fan-out pin at the side state that the search struck into. For the aging figure it also runs the corner with the aging
-parameters set to zero. It refuses a direct value under 6 fC, where the 0.3 fC arm of the bound would
-bind. The bounds are the specification's.
+the fan-out pin at the side state that the search struck into. For the aging figure it also runs the corner
+with the aging parameters set to zero. It refuses a direct value under 6 fC, where the 0.3 fC arm of the
+bound would bind. The bounds are the specification's.
+
+A search at t = 0 is the same at every corner of a bench: signoff's header at tt and an aged corner's
+header with its aging set to zero differ only in comments and in parameters of 0. The bench therefore
+keeps each such search in fresh_searches/, beside the corners' folders that signoff gives it, under a key
+made from the subcircuits of the driver and the fan-out, the header as simulated (less comments and
+aging parameters of 0), the supply, the job and the package's own sources. Whichever corner asks first
+runs the search, and a corner that asks while it runs waits for it, so each point is searched at t = 0
+once in a bench, where it was searched at three corners before. A changed netlist, header, load or
+package source makes another key.
 
 The benches qcrit_internal and qcrit_plain_internal (`wuqrit bench --drivers buf_4 mux2i_2 xnor2_1
 --nodes internal`) do the same for the three internal nodes, found on signoff's netlist by their
