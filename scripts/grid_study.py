@@ -33,6 +33,11 @@ def _job(job):
     return on, between
 
 
+def bilinear(slews, loads, rows, slew, load):
+    """A table's value between grid points as a timer reads it: linear in load within each row, then in slew."""
+    return in_load(slews, [in_load(loads, row, load, "row") for row in rows], slew, "column")
+
+
 def errors(on, between):
     """Each field's error at each cell centre over its allowance: (ratio, error in s, measured, slew, load)."""
     slews = sorted({point.slew for point in on})
@@ -42,12 +47,17 @@ def errors(on, between):
     for point in between:
         for name in FIELDS:
             rows = [[getattr(table[(slew, load)], name) for load in loads] for slew in slews]
-            interpolated = in_load(slews, [in_load(loads, row, point.load) for row in rows], point.slew)
+            interpolated = bilinear(slews, loads, rows, point.slew, point.load)
             measured = getattr(point, name)
             error = interpolated - measured
             allowance = max(SHARE * abs(measured), FLOOR_S)
             found[name].append((abs(error) / allowance, error, measured, point.slew, point.load))
     return found
+
+
+def worst(found):
+    """The entry of errors() whose error is the largest share of its allowance."""
+    return max(found, key=lambda item: item[0])
 
 
 def main(view, corner_names, names):
@@ -75,7 +85,7 @@ def main(view, corner_names, names):
     print("|---|---|---|---|---|---|---|---|")
     for (record, arc, corner_name, _), (on, between) in zip(work, results):
         for name, found in errors(on, between).items():
-            ratio, error, measured, slew, load = max(found)
+            ratio, error, measured, slew, load = worst(found)
             over = sum(1 for item in found if item[0] > 0.8)
             print(f"| {record.short} | {arc.label} | {corner_name} | {name} | {over} of {len(found)} | {ratio:.2f} | "
                   f"{error * 1e12:+.2f} ps ({100 * error / measured:+.1f}%) | {slew * 1e9:g} ns, "
