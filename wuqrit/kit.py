@@ -3,6 +3,7 @@
 import os
 import re
 from dataclasses import dataclass
+from functools import lru_cache
 from pathlib import Path
 
 from . import WuqritError
@@ -57,6 +58,40 @@ def check_view(view):
 
 def model_library(kit=KIT):
     return kit_root(kit) / "libs.tech" / "combined" / "sky130.lib.spice"
+
+
+def model_section(process, kit=KIT):
+    """The lines of one process section of the kit's model library, each include with its whole path.
+
+    ngspice reads every section of a library that .lib names, which costs each process about 8 s where
+    the one section's includes take under half a second, and gives the same models.
+    """
+    return library_section(model_library(kit), process)
+
+
+@lru_cache(maxsize=None)
+def library_section(library, process):
+    """The lines between .lib PROCESS and .endl PROCESS of a library file, each include with its whole path."""
+    library = Path(library)
+    try:
+        lines = library.read_text().splitlines()
+    except OSError as error:
+        raise WuqritError(f"{library}: cannot read the model library ({error.strerror})") from None
+    section, inside = [], False
+    for number, line in enumerate(lines, start=1):
+        words = line.split()
+        if not inside:
+            inside = len(words) == 2 and words[0].lower() == ".lib" and words[1] == process
+            continue
+        if len(words) == 2 and words[0].lower() == ".endl" and words[1] == process:
+            return tuple(section)
+        if words and words[0].lower() in (".lib", ".endl"):
+            raise WuqritError(f"{library}: line {number} of section {process} holds {words[0]}, which the "
+                              f"header can't expand")
+        if words and words[0].lower() == ".include" and len(words) == 2:
+            line = f".include {(library.parent / words[1].strip(chr(34) + chr(39))).resolve()}"
+        section.append(line)
+    raise WuqritError(f"{library}: no section {process}" + (" that ends with .endl" if inside else ""))
 
 
 def spice_init(kit=KIT):

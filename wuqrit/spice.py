@@ -10,7 +10,7 @@ from importlib.resources import files
 from pathlib import Path
 
 from . import WuqritError
-from .kit import model_library, spice_init
+from .kit import model_library, model_section, spice_init
 
 DECKS = files("wuqrit") / "decks"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -30,12 +30,10 @@ class Conditions:
 
 def header(corner):
     """Model library, temperature, supply and aging parameters of a corner."""
-    lines = [
-        f"* corner {corner.name}",
-        f".lib {model_library()} {corner.process}",
-        f".temp {corner.temp:g}",
-        f".param vdd={corner.vdd:g}",
-    ]
+    lines = [f"* corner {corner.name}: section {corner.process} of {model_library()}",
+             *model_section(corner.process),
+             f".temp {corner.temp:g}",
+             f".param vdd={corner.vdd:g}"]
     lines += [f".param {name}={value:.7g}" for name, value in corner.params.items()]
     return "\n".join(lines) + "\n"
 
