@@ -75,6 +75,10 @@ the table writes, the cell record and the incremental make. Every figure names t
 | signoff-15 | `make rebuilt` then `signoff run signoff/wuqrit.toml` on liberty-5's files | 2026-12-21 01:54 to 02:09 UTC, the same tree | 8 cores |
 | signoff-16 | `signoff run signoff/wuqrit_plain.toml` on liberty-5's files | 2026-12-21 02:10 to 02:18 UTC, the same tree | 8 cores |
 | speed-1 | `python3 scripts/speed_study.py plain` | 2026-12-21 02:19 to 02:37 UTC, the same tree | 8 cores, quiet |
+| ci-20 | `taskset -c 0,1 bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-21 02:42 to @CI20END@ UTC, commit 247336a | two cores, beside ci-21 until 03:09 and other runs on cores 4 to 7 |
+| ci-21 | `taskset -c 2,3 bash .ci/run`, with an empty HOME, on a clean clone, stopped in its extracted arcs and benches | 2026-12-21 02:50 to 03:09 UTC, commit 0041d7a | two cores, beside ci-20 |
+| signoff-17 | `taskset -c 2-7 signoff run signoff/wuqrit_plain.toml --only spec`, the benches with the kept searches at t = 0 | 2026-12-21 02:42 to 02:48 UTC, the tree of commit 0041d7a | six cores, beside ci-20 |
+| header-1 | `wuqrit tables --view extracted --drivers nor3_1 --corners tt tt_10y` into a copy of the table, `wuqrit liberty --view plain --cells inv_1 nor3_1 xnor2_1 --corners tt_10y`, each on cores 4 to 7, and `taskset -c 4 python3 -m pytest`, with the section's includes in the header; and a deck of one resistor with each header on core 5 | 2026-12-21 03:06 to 03:10 UTC, the tree of commit 382c58d | beside ci-20 and ci-21 |
 
 The benches and faults of ci-1 gave the same figures as signoff-1, to every printed digit.
 
@@ -399,6 +403,14 @@ one core that other runs shared).
 The three extra model loads cost about 24 s, which is most of what a small cell's table spends above its
 floor. A larger cell spends its time in transients, whose count is set by the 12 bisections and the
 doublings from 1 fC.
+
+Most of each model load was ngspice reading every section of the model library that `.lib` names. Since
+run header-1 the header lists the includes of the corner's own process section instead, each with its
+whole path (wuqrit/kit.py, model_section), which gives the same models: a deck of one resistor took 8.1 s
+with the `.lib` line and 0.33 s with the section's includes, and signoff's bench headers, which already
+list them, load in the same time. The nor3_1 tables at tt and tt_10y and the Liberty groups of inv_1,
+nor3_1 and xnor2_1 (plain, tt_10y) came out the same to the last digit, and the unit tests took 45 s on
+one core where they took 294 s.
 
 ## Time of the library and of CI
 
