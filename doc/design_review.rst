@@ -132,7 +132,10 @@ are those of the review's probes on plain netlists, unless a run of doc/results.
      - The CI budget lines added up to more than their total.
      - Each part of CI is measured on the machine and on two cores whenever it grows.
      - The measured CI lines in doc/results.md: 1175 s on 8 cores (run signoff-3) and 2841 s on two
-       cores (run ci-3) with the benches of all twelve drivers in both views.
+       cores (run ci-3) with the benches of all twelve drivers in both views; 2495 s on two cores (run
+       ci-22) with the Liberty of both views, the benches' searches at t = 0 run once, and each deck's
+       process section read alone, and a budget line per part that sums to 48 minutes with the parts
+       still to come.
 
 Second review
 -------------

@@ -42,12 +42,11 @@ You then have two commands:
 
 `make library` runs `wuqrit library`, which puts the 138 tables of both views (12 outputs and 3 internal
 nodes into inv_1 A, and the outputs of inv_1, inv_4, nor3_1 and nand4_2 into nor3_1 A and nand4_2 A, at
-three corners) into one pool, the largest first. On a fresh clone with 8 cores, `make` of commit 0ee98b3,
-before the pin capacitances and the Liberty, took 1317 s (run make-2 in doc/results.md): 1231 s for the
-tables, 52 s for `make drivers`, which solves every state at tt and again at tt_10y, and then `make
-model`, which fits the shared model of each view. It wrote every committed file back byte for byte. A
-clean `make` of this release has not run to its end: `make drivers` now takes about 70 s with the pin
-capacitances (run drivers-5), and `make liberty` 1743 s on 8 cores for both views (run liberty-5). Each step depends on its
+three corners) into one pool, the largest first. On a fresh clone with 8 cores, `make` of commit 4aa737a
+took 2887 s (run make-3 in doc/results.md): 44 s for the virtual environment and the extraction, 1602 s
+for the tables, 9 s for `make drivers`, which solves every state at tt and again at tt_10y, 2 s for `make
+model`, which fits the shared model of each view, and 1226 s for `make liberty`, 625 s for the extracted
+view and 601 s for the plain view. It wrote every committed file back byte for byte. Each step depends on its
 inputs (the Tcl, the decks, the package's sources and the kit's GDS, SPICE and model files), so a second
 `make` with nothing changed starts no ngspice run and prints `Nothing to be done for 'all'`. A change to a
 deck or a source file runs the tables again, and a change to the Tcl, wuqrit/extract.py, wuqrit/kit.py or

@@ -75,10 +75,15 @@ the table writes, the cell record and the incremental make. Every figure names t
 | signoff-15 | `make rebuilt` then `signoff run signoff/wuqrit.toml` on liberty-5's files | 2026-12-21 01:54 to 02:09 UTC, the same tree | 8 cores |
 | signoff-16 | `signoff run signoff/wuqrit_plain.toml` on liberty-5's files | 2026-12-21 02:10 to 02:18 UTC, the same tree | 8 cores |
 | speed-1 | `python3 scripts/speed_study.py plain` | 2026-12-21 02:19 to 02:37 UTC, the same tree | 8 cores, quiet |
-| ci-20 | `taskset -c 0,1 bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-21 02:42 to @CI20END@ UTC, commit 247336a | two cores, beside ci-21 until 03:09 and other runs on cores 4 to 7 |
+| ci-20 | `taskset -c 0,1 bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-21 02:42 to 03:57 UTC, commit 247336a | two cores, beside ci-21 until 03:09, other runs on cores 4 to 7 until 03:10 and ci-22 from 03:40 |
 | ci-21 | `taskset -c 2,3 bash .ci/run`, with an empty HOME, on a clean clone, stopped in its extracted arcs and benches | 2026-12-21 02:50 to 03:09 UTC, commit 0041d7a | two cores, beside ci-20 |
 | signoff-17 | `taskset -c 2-7 signoff run signoff/wuqrit_plain.toml --only spec`, the benches with the kept searches at t = 0 | 2026-12-21 02:42 to 02:48 UTC, the tree of commit 0041d7a | six cores, beside ci-20 |
 | header-1 | `wuqrit tables --view extracted --drivers nor3_1 --corners tt tt_10y` into a copy of the table, `wuqrit liberty --view plain --cells inv_1 nor3_1 xnor2_1 --corners tt_10y`, each on cores 4 to 7, and `taskset -c 4 python3 -m pytest`, with the section's includes in the header; and a deck of one resistor with each header on core 5 | 2026-12-21 03:06 to 03:10 UTC, the tree of commit 382c58d | beside ci-20 and ci-21 |
+| ci-22 | `taskset -c 2,3 bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-21 03:40 to 04:22 UTC, commit 4aa737a | two cores, beside ci-20 until 03:57 |
+| make-3 | `make` on a clean clone with an empty HOME, then `git status` | 2026-12-21 04:26 to 05:15 UTC, commit 4aa737a | 8 cores, quiet |
+| floor-2 | `taskset -c 7 python3 scripts/table_floor.py nor3_1 extracted tt` | 2026-12-21 05:17 UTC, commit 4aa737a | one core, quiet |
+| header-2 | a script outside the project (not committed) that timed the floor deck of scripts/table_floor.py (nor3_1 into inv_1, extracted, tt) with no transient and with 100, twice with each header | 2026-12-21 05:18 UTC, commit 4aa737a | one core, quiet |
+| speed-2 | `python3 scripts/speed_study.py plain` | 2026-12-21 05:19 to 05:22 UTC, commit 4aa737a | 8 cores, quiet |
 
 The benches and faults of ci-1 gave the same figures as signoff-1, to every printed digit.
 
@@ -506,6 +511,52 @@ It ended with SIGNOFF PASS in both configurations. A two-core run of the same co
 after 26 minutes, in its extracted configuration, to free its cores, so this commit has no two-core time;
 the last is ci-13's 3301 s on commit e60d99c, before the Liberty checks, whose arcs check alone took 166 s
 on 8 cores in run signoff-10.
+
+### CI on two cores with both Liberty views
+
+signoff checks run side by side where they can: each configuration's logic, arcs and benches overlap,
+so their seconds in report.json add up to more than the configuration's wall time, which the table gives
+from the time the report was written.
+
+| Part | before: ci-20, commit 247336a | after: ci-22, commit 4aa737a |
+|---|---|---|
+| virtual environment and package install | 37 s | 61 s |
+| unit tests | 362 s (276 tests, 2 listed misses) | 114 s (296 tests, 2 listed misses) |
+| nor3_1 tables at tt and tt_10y rebuilt | 89 s | 48 s |
+| signoff, extracted: logic, liberty, reference, arcs and 14 benches | 1695 s (logic 881 s, arcs 1692 s, benches 1694 s) | 961 s (logic 476 s, arcs 952 s, benches 960 s) |
+| signoff, extracted: faults (6) | 784 s | 405 s |
+| signoff, plain: logic, liberty, reference, arcs and 14 benches | 1529 s (logic 838 s, arcs 1527 s, benches 1525 s) | 905 s (logic 438 s, arcs 904 s, benches 900 s) |
+| .ci/run in all | 4497 s (75 minutes) | 2495 s (41.6 minutes) |
+
+Both runs ended with SIGNOFF PASS in both configurations. They ran on cores 0 and 1 and on cores 2 and 3
+side by side for 17 minutes, and ci-20 also beside ci-21 and other runs for its first 28 minutes, so
+neither ran on a quiet machine. Between them, two changes took out work that CI did twice:
+
+- A bench's searches at t = 0 run once and the bench's other corners take them from fresh_searches/
+  (see the README, Benches), where each aged corner searched every point again with its aging set to
+  zero. Run signoff-17 ran the plain benches this way on six cores in 330 s, against 471 s on eight cores
+  in run signoff-16.
+- Every project deck lists the includes of its process section instead of naming the model library with
+  `.lib`, which made ngspice read every section of it: about 8 s a process (run header-1). The unit tests,
+  the rebuilt tables and the fault builds run project decks; the benches run signoff's header, which
+  already lists the includes, and the logic and arcs checks are signoff's own.
+
+Every figure and every point line (driver, node, fan-out, polarity, load, model and direct Qcrit, and
+the shifts) that the 84 bench corners printed is the same in ci-22 as in ci-20, as is each configuration's
+spec/values.csv.
+
+The budget on two cores, with the parts still to come at the plan's estimates:
+
+| Part | Two cores | Basis |
+|---|---|---|
+| install and unit tests | 3 min | 175 s in ci-22 |
+| nor3_1 tables rebuilt | 1 min | 48 s in ci-22 |
+| signoff extracted: logic, liberty, reference, arcs, benches | 16 min | 961 s in ci-22 |
+| signoff extracted: faults | 7 min | 405 s in ci-22 |
+| signoff plain: logic, liberty, reference, arcs, benches | 15 min | 905 s in ci-22 |
+| design loads, per-net report, SDF | 2 min | the plan's estimate; committed SPEF, OpenSTA runs in seconds |
+| path replay and in-context strikes | 4 min | the plan's estimate; counts to be set from a two-core run |
+| CI in all | 48 min | within the limit of 60 |
 
 ## Strength, output capacitance and critical area
 
@@ -1185,6 +1236,14 @@ truth table and leakage processes:
 
 The pool kept the eight cores 98% busy in the extracted view and 97% in the plain view.
 
+With the section's includes in the header (run header-1, under Time of one table against its floor),
+`make` on a clean clone (run make-3) wrote both views' Liberty in 1226 s, 625 s for the extracted view and
+601 s for the plain view, and wrote every file back byte for byte. The Qcrit tables of both views took
+1602 s (26.7 minutes) in the same run, against the plan's 30 minutes for them on 8 cores and 1231 s in run
+make-2. The transients, not the model loads, set that time, and they ran slower on the machine that day:
+one strike transient of nor3_1 into inv_1 (extracted, tt) took 109.3 ms in run floor-2, against 85.5 ms
+in run floor-1, and 100 of them took 10.5 to 11.7 s with either header in run header-2.
+
 The project runs every point of an arc's grid in one ngspice process, which loads the device models
 once and steps through the points by `alter`. A characteriser that runs one process per point loads the
 models at every point. `python3 scripts/speed_study.py plain` (run speed-1) characterised inv_1 and nand4_2
@@ -1198,6 +1257,18 @@ at tt both ways in one run on the same 8 workers, the five arcs' 660 points each
 One process per point took 14.7 times the wall time and 30.5 times the process time, and every delay,
 slew, energy and charge it gave equalled the batched run's to the last bit. The batched run used only
 five of the eight workers, one per arc, so its wall time is set by nand4_2's longest arc.
+
+Run speed-1 ran before the header listed the process section's includes, when a model load took about
+8 s. After that change (run speed-2, the same command on a quiet machine):
+
+| Method | Processes | Wall time | Process time |
+|---|---|---|---|
+| one process per arc | 5 | 64.1 s | 260.3 s |
+| one process per point | 660 | 73.7 s | 583.4 s |
+
+One process per point now takes 1.15 times the wall time, since it keeps all eight workers busy where the
+batched run keeps five, and 2.24 times the process time, about 0.5 s more for each point. Its values again
+equalled the batched run's to the last bit.
 
 ### Sign-off
 
