@@ -157,3 +157,19 @@ def test_delay_change_of_the_written_inv_1():
     expected = max(100 * (aged - fresh) / fresh for fresh, aged in zip(*rows))
     print(f"inv_1 rise delay at 0.01 ns: {expected:+.3f}% from tt to tt_10y")
     assert report.delay_changes()[("plain", INV_1, "rise", "tt_10y")] == pytest.approx(expected, rel=1e-12)
+
+
+def test_qcrit_change_by_hand_from_the_table():
+    rows = [row for row in tables.read("models/plain/qcrit_tables.csv")
+            if row["driver"] == INV_1 and row["node"] == "Y" and row["fanout"] == report.FANOUT
+            and row["pin"] == "A" and row["kind"] == "grid" and row["polarity"] == "high" and row["load_ff"] == "0"]
+    fresh, aged = (float(next(row["qcrit_fc"] for row in rows if row["corner"] == name)) for name in ("tt", "tt_10y"))
+    print(f"inv_1 held high, +0 fF: {fresh} fC at tt, {aged} fC at tt_10y")
+    changes = report.qcrit_changes(report.grids())
+    assert changes[("plain", INV_1, "high", "tt_10y")] == pytest.approx(100 * (aged - fresh) / fresh, rel=1e-12)
+    assert changes[("plain", INV_1, "high", "tt_10y")] < changes[("plain", INV_1, "high", "tt_1y")] < 0
+
+
+def test_missing_liberty_is_refused(tmp_path):
+    with pytest.raises(WuqritError, match="wuqrit_plain_tt.lib: no such file; run `wuqrit liberty --view plain`"):
+        report.delay_changes(tmp_path)

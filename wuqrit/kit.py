@@ -69,6 +69,9 @@ def model_section(process, kit=KIT):
     return library_section(model_library(kit), process)
 
 
+QUOTES = "\"'"
+
+
 @lru_cache(maxsize=None)
 def library_section(library, process):
     """The lines between .lib PROCESS and .endl PROCESS of a library file, each include with its whole path."""
@@ -89,7 +92,7 @@ def library_section(library, process):
             raise WuqritError(f"{library}: line {number} of section {process} holds {words[0]}, which the "
                               f"header can't expand")
         if words and words[0].lower() == ".include" and len(words) == 2:
-            line = f".include {(library.parent / words[1].strip(chr(34) + chr(39))).resolve()}"
+            line = f".include {(library.parent / words[1].strip(QUOTES)).resolve()}"
         section.append(line)
     raise WuqritError(f"{library}: no section {process}" + (" that ends with .endl" if inside else ""))
 
