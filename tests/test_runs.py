@@ -13,7 +13,7 @@ import pytest
 
 from wuqrit import WuqritError, cells, pool, tables
 
-TABLE = Path("models/extracted/qcrit_tables.csv")
+TABLE = Path("models/plain/qcrit_tables.csv")
 
 
 def _no_run(*arguments, **options):
@@ -93,7 +93,10 @@ def test_interrupt_stops_the_pool_and_writes_nothing(tmp_path):
     runs = tmp_path / "runs"
     command = [sys.executable, "-m", "wuqrit", "tables", "--view", "plain", "--drivers", "inv_1", "inv_2", "inv_4",
                "--corners", "tt", "--into", str(into), "--runs", str(runs), "--jobs", "2"]
-    process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    # Give the command SIGINT at its default, as a terminal's foreground job has it: a job started in the
+    # background of a shell script inherits SIGINT ignored, and Python then raises no KeyboardInterrupt
+    process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                               preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
     try:
         # Wait for the workers' first simulations
         deadline = time.monotonic() + 60
