@@ -62,10 +62,11 @@ $(DRIVERS) &: $(NETLISTS) $(DECKS) $(SOURCES) $(KIT_MODELS) | $(INSTALLED)
 	$(STAMP)
 	$(WUQRIT) drivers
 
-# The shared model of each view, fitted to every point that models/held_out.csv does not hold out
+# The shared model of each view, fitted to every point that models/held_out.csv does not hold out, with
+# the range of its inputs over those points and the held-out ones
 model: $(MODELS)
 
-$(MODELS) &: $(LIBRARY_DONE) $(DRIVERS) models/held_out.csv $(SOURCES) | $(INSTALLED)
+$(MODELS) &: $(LIBRARY_DONE) $(DRIVERS) $(HELD_OUT_TABLES) models/held_out.csv $(SOURCES) | $(INSTALLED)
 	$(STAMP)
 	$(WUQRIT) fit
 

@@ -13,6 +13,16 @@ PATH = "models/held_out.csv"
 DRIVERS = ("inv_2", "nor2_1")
 # A fan-out pin outside the fit's (inv_1 A, nor3_1 A, nand4_2 A), with the side state that lets it decide
 FANOUT = ("nand2_1", "B", "A=1")
+# Fan-out pins of the designs that the fit never sees, each with every side state that lets it decide
+# the output, since the search strikes into the one whose threshold lies deepest toward the held rail
+FANOUT_PINS = (
+    ("mux2i_2", "S", ("A0=0 A1=1", "A0=1 A1=0")),
+    ("xnor2_1", "B", ("A=0", "A=1")),
+    ("nor2_1", "A", ("B=0",)),
+)
+# Their drivers, fitted and held out, of one and two series devices, and their loads between grid points
+FANOUT_DRIVERS = ("inv_1", "inv_2", "inv_4", "nor2_1")
+FANOUT_LOADS_FF = (7, 35)
 TITLE = ("# Held-out points: (driver, fan-out, pin, side state, load) that no fit reads, written by "
          "`python3 scripts/held_out_list.py`")
 
@@ -26,6 +36,10 @@ def rows():
     for driver in DRIVERS:
         found += [(driver, "inv_1", "A", "-", load, "cell") for load in LOADS_FF]
         found += [(driver, *FANOUT, load, "fanout") for load in HELD_OUT_LOADS_FF]
+    # The designs' fan-out pins that the fit never sees
+    for fanout, pin, sides in FANOUT_PINS:
+        found += [(driver, fanout, pin, side, load, "fanout")
+                  for driver in FANOUT_DRIVERS for side in sides for load in FANOUT_LOADS_FF]
     return found
 
 

@@ -104,8 +104,8 @@ def test_model_value_adds_the_fan_out_pin_at_the_struck_side():
     # nor2_1 held low into nand2_1 B at side A=1, fresh
     key = ("nor2_1", "Y", "nand2_1.B", "low", 7.0)
     pin = capacitances[("sky130_fd_sc_hd__nand2_1", "B", "A=1", "low")]
-    fresh = bench._modelled(shipped, "tt")(key, bench.Direct(40.0, 0.75, "A=1"))
-    assert fresh == model.qcrit(shipped, "nor2_1", "low", 7.0 + pin, 0.75, 0)
+    fresh = bench._modelled(shipped, "tt")(key, bench.Direct(40.0, 0.79, "A=1"))
+    assert fresh == model.qcrit(shipped, "nor2_1", "low", 7.0 + pin, 0.79, 0)
     # The pin's capacitance is taken at the polarity's rail: held low, inv_1 A takes more
     low, high = (bench._modelled(shipped, "tt")(("inv_2", "Y", "inv_1.A", polarity, 0.0),
                                                    bench.Direct(40.0, 0.79, "-")) for polarity in ("low", "high"))
@@ -115,7 +115,7 @@ def test_model_value_adds_the_fan_out_pin_at_the_struck_side():
                                0.79, 0)
     # A side state that the cell has not is refused
     with pytest.raises(WuqritError, match="no capacitance of nand2_1 pin B at side C=1"):
-        bench._modelled(shipped, "tt")(key, bench.Direct(40.0, 0.75, "C=1"))
+        bench._modelled(shipped, "tt")(key, bench.Direct(40.0, 0.79, "C=1"))
 
 
 def test_unseen_bench_refuses_a_held_out_cell_with_a_form_of_its_own(tmp_path):

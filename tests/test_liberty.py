@@ -156,17 +156,24 @@ def test_slice_replaces_its_cells_and_keeps_the_others():
     every = [(name.split("__")[1], 1) for name in liberty.CELLS]
     existing = _library(*every)
     slice_text = _library(("nor3_1", 2), header="/* slice */\nlibrary (case) {\n")
-    written = liberty.sliced(existing, slice_text, ["sky130_fd_sc_hd__nor3_1"], "case.lib")
+    written = liberty.sliced(existing, slice_text, ["sky130_fd_sc_hd__nor3_1"], "case.lib", "wuqrit liberty --cells nor3_1")
     head, groups, tail = liberty.cell_groups(written)
-    assert head.startswith("/* slice */") and tail == "}\n"
+    # The header stays the library's, with a line naming the slice's command
+    assert head.startswith("/* case\n   Cells nor3_1 written again by `wuqrit liberty --cells nor3_1`. */") and tail == "}\n"
     assert list(groups) == liberty.CELLS
     assert "area : 2;" in groups["sky130_fd_sc_hd__nor3_1"]
     assert all("area : 1;" in text for name, text in groups.items() if not name.endswith("nor3_1"))
-    with pytest.raises(WuqritError, match="case.lib: no group of inv_8 to keep"):
-        liberty.sliced(_library(*[item for item in every if item[0] != "inv_8"]), slice_text,
-                       ["sky130_fd_sc_hd__nor3_1"], "case.lib")
+    # A library without a cell keeps every group it has, and gains none
+    partial = liberty.sliced(_library(*[item for item in every if item[0] != "inv_8"]), slice_text,
+                             ["sky130_fd_sc_hd__nor3_1"], "case.lib", "slice")
+    assert list(liberty.cell_groups(partial)[1]) == [name for name in liberty.CELLS if not name.endswith("inv_8")]
+    with pytest.raises(WuqritError, match="case.lib: its header .* is not the one the slice was characterised with"):
+        liberty.sliced(existing, slice_text.replace("library (case)", "library (other)"), ["sky130_fd_sc_hd__nor3_1"],
+                       "case.lib", "slice")
     with pytest.raises(WuqritError, match="no cell group"):
         liberty.cell_groups("library (case) {\n}\n", "empty.lib")
+    with pytest.raises(WuqritError, match="cut.lib: the library is cut short"):
+        liberty.cell_groups(existing[:-2], "cut.lib")
 
 
 def _measured(**change):

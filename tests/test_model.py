@@ -159,7 +159,10 @@ def test_evaluation_path_from_the_written_model(tmp_path, view):
 def test_unreadable_model_is_refused(tmp_path):
     path = tmp_path / "model.json"
     path.write_text('{"view": "plain"}')
-    with pytest.raises(WuqritError, match="unreadable model"):
+    with pytest.raises(WuqritError, match="no form, coefficients, drivers, own, pins, ranges"):
+        model.load(path)
+    path.write_text('{"view": ')
+    with pytest.raises(WuqritError, match="model.json: not JSON"):
         model.load(path)
     with pytest.raises(WuqritError, match="no model; run `wuqrit fit`"):
         model.load(tmp_path / "none.json")

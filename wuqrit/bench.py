@@ -347,9 +347,10 @@ def run_bench(drivers, fanout, pin, view, table_path, nodes="output", environmen
 
 
 def run_unseen(view, model_path=None, environment=os.environ, held=None):
-    """The figures of the shared model alone at every held-out point of the held-out driver cells.
+    """The figures of the shared model alone at every held-out point of the held-out driver cells and at
+    every point into a fan-out pin that the fit never sees.
 
-    Each cell's points into each fan-out pin are one job, at the loads that the held-out list gives them.
+    Each driver's points into each fan-out pin are one job, at the loads that the held-out list gives them.
     """
     held = held_out.read() if held is None else held
     shipped = model.load(model_path or Path("models") / view / model.MODEL)
@@ -362,7 +363,7 @@ def run_unseen(view, model_path=None, environment=os.environ, held=None):
     context = signoff_context(environment)
     groups = {}
     for point in held:
-        if point.driver in unseen:
+        if point.driver in unseen or point.why == "fanout":
             groups.setdefault((point.driver, point.fanout, point.pin), set()).add(point.load_ff)
     records = _context_cells([cell_name(name) for name, _, _ in groups] + [cell_name(name) for _, name, _ in groups],
                              context)

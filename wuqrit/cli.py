@@ -38,15 +38,20 @@ def _liberty(arguments):
     from .liberty import build
     command = "wuqrit liberty " + " ".join(sys.argv[2:]) if len(sys.argv) > 2 else "wuqrit liberty"
     build(arguments.view, arguments.corners, arguments.cells or CELLS, runs=Path(arguments.runs),
-          jobs=arguments.jobs, command=command)
+          jobs=arguments.jobs, folder=Path(arguments.out), command=command)
 
 
 def _fit(arguments):
     from . import progress
-    from .model import MODEL, build, errors, summary, write
+    from .model import MODEL, SHIPPED, build, errors, summary, write
     for view in arguments.views:
         model, data = build(view, arguments.form)
-        path = Path("models") / view / MODEL
+        # Only the shipped form writes the model that the benches and the per-net report read
+        if arguments.form == SHIPPED:
+            path = Path("models") / view / MODEL
+        else:
+            path = Path(arguments.study) / view / f"qcrit_model_{arguments.form}.json"
+            path.parent.mkdir(parents=True, exist_ok=True)
         write(model, path)
         worst, median, scaled = summary(errors(model, data))
         progress(f"fit: {path}, {model.form} form on {len(data)} points: worst {worst:.2f}%, median "
@@ -108,6 +113,16 @@ def _load(text):
         raise argparse.ArgumentTypeError(str(error)) from None
 
 
+def _runs(text):
+    path = Path(text)
+    for folder in (path, *path.parents):
+        if folder.exists():
+            if not folder.is_dir():
+                raise argparse.ArgumentTypeError(f"{folder} is a file, so no folder can be made under {text}")
+            break
+    return text
+
+
 def _jobs(text):
     try:
         count = int(text)
@@ -128,7 +143,8 @@ class _Formatter(argparse.ArgumentDefaultsHelpFormatter):
 
 def parser():
     from .model import FORMS, SHIPPED
-    from .tables import INTERNAL_LOADS_FF, LOADS_FF, NODES, RUNS
+    from .liberty import FOLDER
+    from .tables import INTERNAL_LOADS_FF, LOADS_FF, MAX_LOAD_FF, NODES, RUNS
 
     cells = ", ".join(short_name(cell) for cell in CELLS)
     formatter = _Formatter
@@ -147,7 +163,7 @@ def parser():
     pool_options = argparse.ArgumentParser(add_help=False)
     pool_options.add_argument("--corners", nargs="+", default=list(CORNERS), help="corners to characterise")
     pool_options.add_argument("--jobs", type=_jobs, default=None, help="pool workers (default: one per core)")
-    pool_options.add_argument("--runs", default=str(RUNS),
+    pool_options.add_argument("--runs", default=str(RUNS), type=_runs,
                               help="folder under which each invocation makes its run folder")
 
     tables = commands.add_parser("tables", help="characterise Qcrit tables", formatter_class=formatter,
@@ -166,7 +182,8 @@ def parser():
     tables.add_argument("--loads", nargs="+", type=_load, default=None,
                         help="external loads on the driver's output, in fF (default: the node's grid, "
                              f"{' '.join(f'{load:g}' for load in LOADS_FF)} for an output and "
-                             f"{' '.join(f'{load:g}' for load in INTERNAL_LOADS_FF)} for an internal node)")
+                             f"{' '.join(f'{load:g}' for load in INTERNAL_LOADS_FF)} for an internal node; "
+                             f"{MAX_LOAD_FF:g} fF at most)")
     tables.add_argument("--into", default=None,
                         help="CSV table into which the rows are merged, replacing only the searches run again "
                              "(default: none, and the rows go to standard output)")
@@ -188,7 +205,8 @@ def parser():
     drivers.add_argument("--views", nargs="+", default=list(VIEWS), choices=VIEWS, help="views to measure")
     drivers.add_argument("--cells", nargs="+", help=f"cells to measure again, keeping the others' rows, of {cells} "
                          "(default: every cell)")
-    drivers.add_argument("--runs", default=str(RUNS), help="folder under which each invocation makes its run folder")
+    drivers.add_argument("--runs", default=str(RUNS), type=_runs,
+                         help="folder under which each invocation makes its run folder")
     drivers.set_defaults(run=_drivers)
 
     liberty = commands.add_parser("liberty", help="characterise and write the Liberty of each corner",
@@ -201,7 +219,11 @@ def parser():
                          help="corners to write")
     liberty.add_argument("--cells", nargs="+", help=f"cells of the library to write, of {cells} (default: every cell)")
     liberty.add_argument("--jobs", type=_jobs, default=None, help="pool workers (default: one per core)")
-    liberty.add_argument("--runs", default=str(RUNS), help="folder under which each invocation makes its run folder")
+    liberty.add_argument("--runs", default=str(RUNS), type=_runs,
+                         help="folder under which each invocation makes its run folder")
+    liberty.add_argument("--out", default=str(FOLDER), type=_runs,
+                         help="folder under which the libraries go, as VIEW/wuqrit_VIEW_CORNER.lib; a slice of "
+                              "--cells merges into the library there, or is written alone where there is none")
     liberty.set_defaults(run=_liberty)
 
     fit = commands.add_parser("fit", help="fit the shared Qcrit model of each view", formatter_class=formatter,
@@ -210,7 +232,10 @@ def parser():
                                           "does not hold out, minimising the largest error over each point's "
                                           "allowance, into models/VIEW/qcrit_model.json.")
     fit.add_argument("--views", nargs="+", default=list(VIEWS), choices=VIEWS, help="views to fit")
-    fit.add_argument("--form", default=SHIPPED, choices=list(FORMS), help="form of the model")
+    fit.add_argument("--form", default=SHIPPED, choices=list(FORMS),
+                     help=f"form of the model; any form but {SHIPPED} is a study and goes under --study")
+    fit.add_argument("--study", default="build/forms", type=_runs,
+                     help="folder of the study forms' models, as VIEW/qcrit_model_FORM.json")
     fit.set_defaults(run=_fit)
 
     held = commands.add_parser("held-out", help="search the held-out points of models/held_out.csv directly",

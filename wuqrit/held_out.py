@@ -6,13 +6,15 @@ from pathlib import Path
 from . import WuqritError
 from .kit import CELLS, short_name
 from .csvfile import numbered_rows
-from .tables import check_load
+from .tables import LOADS_FF, check_load
 
 PATH = Path("models/held_out.csv")
 FIELDS = ("driver", "fanout", "pin", "side", "load_ff", "why")
 # Why a point is held out: a load between grid points, a point of a whole held-out driver cell, or a
 # point into a fan-out pin outside the fit's
 WHYS = ("between", "cell", "fanout")
+# The reasons whose points lie off the load grid and are searched by `wuqrit held-out`
+OFF_GRID = ("between", "fanout")
 
 
 @dataclass(frozen=True)
@@ -47,6 +49,9 @@ def read(path=PATH):
             load = check_load(row["load_ff"])
         except WuqritError as error:
             raise WuqritError(f"{where}: {error}") from None
+        if row["why"] in OFF_GRID and load in LOADS_FF:
+            raise WuqritError(f"{where}: {load:g} fF is a point of the load grid, which the tables hold and the "
+                              f"fit reads, and a '{row['why']}' point lies between grid points")
         point = HeldOut(row["driver"], row["fanout"], row["pin"], row["side"], load, row["why"])
         if point.key in seen:
             raise WuqritError(f"{where} repeats {row['driver']} into {row['fanout']} {row['pin']} at {load:g} fF")

@@ -1,5 +1,6 @@
 # Liberty of the library's cells, fresh and aged, from the project's own ngspice runs
 
+import contextlib
 import re
 import statistics
 from dataclasses import dataclass
@@ -10,7 +11,7 @@ from .aging import check_sizes
 from .corners import CORNERS, corner
 from .kit import CELLS, KIT, LIBRARY, cell_name, check_view, kit_root, short_name
 from .pool import run_all
-from .tables import RUNS, replace_with, run_folder
+from .tables import RUNS, locked, replace_with, run_folder
 
 FOLDER = Path("liberty")
 PREFIX = "wuqrit"
@@ -357,6 +358,8 @@ def cell_groups(text, source="library"):
     starts = list(CELL_START.finditer(text))
     if not starts:
         raise WuqritError(f"{source}: no cell group")
+    if not text.endswith("\n}\n") or "*/" not in text[:starts[0].start()]:
+        raise WuqritError(f"{source}: the library is cut short or has no header; write every cell again")
     groups = {}
     for index, match in enumerate(starts):
         end = starts[index + 1].start() if index + 1 < len(starts) else text.rindex("\n}")
@@ -410,40 +413,68 @@ def timing_tables(text, source="library"):
     return found
 
 
-def sliced(existing, text, names, source):
+def sliced(existing, text, names, source, command):
     """The existing library with the named cells' groups taken from text, every other group kept.
 
-    The header is text's, so that it names the command that wrote the slice.
+    The header stays the existing library's, with a line that names the command that wrote the slice.
     """
     head, new, tail = cell_groups(text, "new library")
-    _, old, _ = cell_groups(existing, source)
-    missing = sorted(set(CELLS) - set(old) - set(names))
-    if missing:
-        raise WuqritError(f"{source}: no group of {', '.join(short_name(name) for name in missing)} to keep")
+    old_head, old, _ = cell_groups(existing, source)
+    if _body(head) != _body(old_head):
+        raise WuqritError(f"{source}: its header (units, grid or corner) is not the one the slice was "
+                          f"characterised with; write every cell")
+    line = f"   Cells {', '.join(short_name(name) for name in names)} written again by `{command}`."
+    comment_end = old_head.index("*/")
+    kept = old_head[:comment_end].rstrip(" \n")
+    if line not in kept.splitlines():
+        kept += "\n" + line
+    head = kept + " " + old_head[comment_end:]
     return head + "".join(new[name] if name in names else old[name] for name in CELLS if name in old or name in new) + tail
+
+
+def _body(head):
+    # The header below its comment
+    return head[head.index("*/"):]
+
+
+def write_libraries(texts, names, command):
+    """Write each corner's library (texts, by target file), or with fewer than every cell merge its groups
+    into the existing one.
+
+    Every file is locked from the read of the existing libraries to the rename of the new ones, so that
+    two slices written at once both stay, and no file is written unless every slice could be made.
+    """
+    with contextlib.ExitStack() as stack:
+        for target in sorted(Path(target) for target in texts):
+            stack.enter_context(locked(target))
+        merged = {}
+        for target, text in texts.items():
+            target = Path(target)
+            if set(names) != set(CELLS) and target.exists():
+                text = sliced(target.read_text(), text, names, target, command)
+            merged[target] = text
+        for target, text in merged.items():
+            replace_with(target, lambda handle, text=text: handle.write(text))
 
 
 def build(view, corner_names, names=CELLS, runs=RUNS, jobs=None, folder=FOLDER, command="wuqrit liberty"):
     """Characterise the cells at each corner and write one library per corner, only once all are measured.
 
     With fewer than every cell, the written cells' groups replace theirs in each existing library (a
-    slice), and every other group is kept.
+    slice), and every other group is kept; where no library exists, one of those cells alone is written.
     """
     names = [cell_name(name) for name in names]
-    found = characterise(names, list(corner_names), view, runs, jobs)
-    texts = {corner_name: library_text(found[corner_name], view, corner_name, command)
-             for corner_name in corner_names}
+    targets = {corner_name: Path(folder) / view / path(view, corner_name).name for corner_name in corner_names}
+
+    # Read each library that a slice goes into before any run
     if set(names) != set(CELLS):
-        for corner_name in corner_names:
-            target = Path(folder) / view / path(view, corner_name).name
-            if not target.exists():
-                raise WuqritError(f"{target}: no library to write the slice of {', '.join(map(short_name, names))} "
-                                  f"into; write every cell first")
-            texts[corner_name] = sliced(target.read_text(), texts[corner_name], names, target)
-    written = []
-    for corner_name, text in texts.items():
-        target = Path(folder) / view / path(view, corner_name).name
-        replace_with(target, lambda handle, text=text: handle.write(text))
+        for target in targets.values():
+            if target.exists():
+                cell_groups(target.read_text(), target)
+
+    found = characterise(names, list(corner_names), view, runs, jobs)
+    write_libraries({target: library_text(found[corner_name], view, corner_name, command)
+                     for corner_name, target in targets.items()}, names, command)
+    for target in targets.values():
         progress(f"liberty: {target}")
-        written.append(target)
-    return written
+    return list(targets.values())

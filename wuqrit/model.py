@@ -2,6 +2,7 @@
 
 import csv
 import json
+import math
 import statistics
 from dataclasses import asdict, dataclass, replace
 from pathlib import Path
@@ -207,6 +208,8 @@ class Model:
 
     own holds the per-cell forms of the fitted cells that the shared form misses, by cell then polarity.
     pins holds each input pin's capacitance in fF by cell, pin, side state and polarity (pins.read).
+    ranges holds, by polarity, the least and greatest of each input over the fit's and the held-out data
+    (fitted_ranges); qcrit refuses a point outside them. A model read from its file always has them.
     """
     view: str
     form: str
@@ -214,12 +217,53 @@ class Model:
     drivers: dict
     own: dict = None
     pins: dict = None
+    ranges: dict = None
 
     def driver(self, cell, polarity):
         name = cell_name(cell)
         if name not in self.drivers or polarity not in self.drivers[name]:
             raise WuqritError(f"the {self.view} model has no {check_polarity(polarity)} entry for {short_name(name)}")
         return self.drivers[name][polarity]
+
+
+# The inputs whose range a model records: the driver's strength, the external load, the fan-out's
+# threshold margin and the age, each with its unit
+INPUTS = {"strength": "um", "load": "fF", "margin": "V", "years": "years"}
+
+
+def point_inputs(strength_um, load_ff, polarity, threshold_v, years):
+    return {"strength": strength_um, "load": load_ff, "margin": margin(polarity, threshold_v), "years": years}
+
+
+def fitted_ranges(found, entries):
+    """The least and greatest of each input, by polarity, over a list of points with their drivers' entries."""
+    ranges = {}
+    for point in found:
+        entry = entries.get(point.driver, {}).get(point.polarity)
+        if entry is None:
+            raise WuqritError(f"no weakest state of {short_name(point.driver)} {point.polarity} for the model's ranges")
+        values = point_inputs(entry.strength_um, point.external_ff, point.polarity, point.threshold_v, point.years)
+        mine = ranges.setdefault(point.polarity, {})
+        for name, value in values.items():
+            least, greatest = mine.get(name, (value, value))
+            mine[name] = (min(least, value), max(greatest, value))
+    missing = [polarity for polarity in POLARITIES if polarity not in ranges]
+    if missing:
+        raise WuqritError(f"no points held {', '.join(missing)} for the model's ranges")
+    return ranges
+
+
+def check_ranges(model, cell, polarity, values):
+    """Refuse a point whose inputs lie outside the ranges that the model was fitted and held out on."""
+    if model.ranges is None:
+        return
+    for name, value in values.items():
+        least, greatest = model.ranges[polarity][name]
+        if not least <= value <= greatest:
+            unit = INPUTS[name]
+            raise WuqritError(f"{short_name(cell)} held {polarity}: {name} {value:.6g} {unit} lies outside the "
+                              f"{model.view} model's range of {least:.6g} to {greatest:.6g} {unit}, over its fit "
+                              f"and held-out data; search that point directly")
 
 
 def pin_load(model, cell, pin, side, polarity):
@@ -239,6 +283,7 @@ def qcrit(model, cell, polarity, load_ff, threshold_v, years):
     calls. It is the one place where the driver's Cout is added to the external load.
     """
     entry = model.driver(cell, polarity)
+    check_ranges(model, cell, polarity, point_inputs(entry.strength_um, load_ff, polarity, threshold_v, years))
     coefficients = (model.own or {}).get(cell_name(cell), model.coefficients)[polarity]
     return evaluate(coefficients, polarity, entry.strength_um, entry.cout_ff + load_ff, threshold_v, years,
                     entry.depth, entry.kappa)
@@ -272,7 +317,7 @@ def points(view, folder="models", table="qcrit_tables.csv"):
     its fan-out pin's capacitance from models/VIEW/pins.csv."""
     capacitances = pins.read(Path(folder) / view / pins.FILE)
     found = []
-    for row in read(Path(folder) / view / table):
+    for row in read(Path(folder) / view / table, view):
         if row["kind"] == "grid" and row["node"] in OUTPUTS:
             key = (row["fanout"], row["pin"], row["side"], row["polarity"])
             if key not in capacitances:
@@ -456,28 +501,100 @@ def write(model, path):
         "own": {name: {polarity: asdict(item) for polarity, item in polarities.items()}
                 for name, polarities in (model.own or {}).items()},
         "pins": {PIN_KEY.join(key): value for key, value in (model.pins or {}).items()},
+        "ranges": {polarity: {name: list(pair) for name, pair in inputs.items()}
+                   for polarity, inputs in (model.ranges or {}).items()},
     }
     Path(path).write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
 
 
+def _number(value, key, path):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise WuqritError(f"{path}: {key} is {json.dumps(value)}, not a finite number")
+    return float(value)
+
+
+def _table(data, key, path):
+    if not isinstance(data, dict):
+        raise WuqritError(f"{path}: {key} is not a table of names")
+    return data
+
+
+def _coefficients(item, key, path):
+    item = _table(item, key, path)
+    terms = _table(item.get("terms"), f"{key}.terms", path)
+    for name in terms:
+        if name.split("@")[0] not in TERMS:
+            raise WuqritError(f"{path}: {key}.terms.{name} is not a term of the model")
+    kappas = item.get("kappas")
+    if kappas is not None:
+        kappas = {depth: _number(value, f"{key}.kappas.{depth}", path)
+                  for depth, value in _table(kappas, f"{key}.kappas", path).items()}
+    polarity = item.get("polarity")
+    if polarity not in POLARITIES:
+        raise WuqritError(f"{path}: {key}.polarity is {json.dumps(polarity)}, not one of {', '.join(POLARITIES)}")
+    return Coefficients(polarity, {name: _number(value, f"{key}.terms.{name}", path) for name, value in terms.items()},
+                        *(_number(item.get(name), f"{key}.{name}", path) for name in ("smin", "cmin", "mref", "vdd")),
+                        kappas=kappas)
+
+
+def _driver(entry, key, path):
+    entry = _table(entry, key, path)
+    depth = entry.get("depth")
+    if isinstance(depth, bool) or not isinstance(depth, int) or depth < 1:
+        raise WuqritError(f"{path}: {key}.depth is {json.dumps(depth)}, not a series depth of 1 or more")
+    if not isinstance(entry.get("state"), str):
+        raise WuqritError(f"{path}: {key}.state is not a state")
+    return Driver(entry["state"], _number(entry.get("strength_um"), f"{key}.strength_um", path),
+                  _number(entry.get("cout_ff"), f"{key}.cout_ff", path), depth,
+                  _number(entry.get("kappa"), f"{key}.kappa", path))
+
+
+def _ranges(data, path):
+    ranges = {}
+    for polarity in POLARITIES:
+        inputs = _table(data.get(polarity), f"ranges.{polarity}", path)
+        ranges[polarity] = {}
+        for name in INPUTS:
+            pair = inputs.get(name)
+            key = f"ranges.{polarity}.{name}"
+            if not isinstance(pair, list) or len(pair) != 2:
+                raise WuqritError(f"{path}: {key} is not a pair of least and greatest")
+            least, greatest = (_number(value, key, path) for value in pair)
+            if least > greatest:
+                raise WuqritError(f"{path}: {key} runs from {least:g} down to {greatest:g}")
+            ranges[polarity][name] = (least, greatest)
+    return ranges
+
+
 def load(path):
+    """A model file, refused with the key at fault when any part of it is missing or not a number."""
     path = Path(path)
     if not path.exists():
         raise WuqritError(f"{path}: no model; run `wuqrit fit`")
     try:
         data = json.loads(path.read_text())
-        coefficients = {polarity: Coefficients(**item) for polarity, item in data["coefficients"].items()}
-        drivers = {name: {polarity: Driver(**entry) for polarity, entry in polarities.items()}
-                   for name, polarities in data["drivers"].items()}
-        own = {name: {polarity: Coefficients(**item) for polarity, item in polarities.items()}
-               for name, polarities in data["own"].items()}
-        capacitances = {}
-        for key, value in data["pins"].items():
-            cell, pin, side, polarity = key.split(PIN_KEY)
-            capacitances[(cell, pin, side, polarity)] = float(value)
-        return Model(data["view"], data["form"], coefficients, drivers, own, capacitances)
-    except (ValueError, KeyError, TypeError) as error:
-        raise WuqritError(f"{path}: unreadable model ({error})") from None
+    except ValueError as error:
+        raise WuqritError(f"{path}: not JSON ({error})") from None
+    data = _table(data, "the file", path)
+    missing = [key for key in ("view", "form", "coefficients", "drivers", "own", "pins", "ranges") if key not in data]
+    if missing:
+        raise WuqritError(f"{path}: no {', '.join(missing)}; run `wuqrit fit`")
+    coefficients = {polarity: _coefficients(item, f"coefficients.{polarity}", path)
+                    for polarity, item in _table(data["coefficients"], "coefficients", path).items()}
+    drivers = {name: {polarity: _driver(entry, f"drivers.{name}.{polarity}", path)
+                      for polarity, entry in _table(polarities, f"drivers.{name}", path).items()}
+               for name, polarities in _table(data["drivers"], "drivers", path).items()}
+    own = {name: {polarity: _coefficients(item, f"own.{name}.{polarity}", path)
+                  for polarity, item in _table(polarities, f"own.{name}", path).items()}
+           for name, polarities in _table(data["own"], "own", path).items()}
+    capacitances = {}
+    for key, value in _table(data["pins"], "pins", path).items():
+        parts = key.split(PIN_KEY)
+        if len(parts) != 4:
+            raise WuqritError(f"{path}: pins.{key} is not cell{PIN_KEY}pin{PIN_KEY}side{PIN_KEY}polarity")
+        capacitances[tuple(parts)] = _number(value, f"pins.{key}", path)
+    return Model(data["view"], data["form"], coefficients, drivers, own, capacitances,
+                 _ranges(_table(data["ranges"], "ranges", path), path))
 
 
 def build(view, form=SHIPPED, folder="models", held=None, own=()):
@@ -507,7 +624,8 @@ def build(view, form=SHIPPED, folder="models", held=None, own=()):
         if not mine:
             raise WuqritError(f"no points of {short_name(cell)} in the {view} tables for its own form")
         forms[cell] = {polarity: _own(mine, entries, held, coefficients[polarity]) for polarity in POLARITIES}
-    return Model(view, form, coefficients, entries, forms, capacitances), data
+    ranges = fitted_ranges(points(view, folder) + points(view, folder, HELD_OUT_TABLES), entries)
+    return Model(view, form, coefficients, entries, forms, capacitances, ranges), data
 
 
 def _own(mine, entries, held, shared):

@@ -1,5 +1,6 @@
 # Qcrit tables of drivers over states, loads and corners
 
+import contextlib
 import csv
 import fcntl
 import math
@@ -25,10 +26,15 @@ LOADS_FF = (0, 2, 5, 10, 20, 50, 100)
 # 55 fC at 20 fF, 91 at 50 and 408 at 100), so its grid is 10 fF apart there (design review, W1)
 INTERNAL_LOADS_FF = (0, 2, 5, 10, 20, 30, 40, 50, 60, 70, 80, 90, 100)
 SCREEN_LOAD_FF = 5
+# The largest external load of a search: ten times the grids' last load, and a Qcrit well inside the
+# search's bracket, which doubles 14 times from 1 fC to 16 pC (inv_8 held low: 703 fC at 100 fF)
+MAX_LOAD_FF = 1000
 FIELDS = ("view", "driver", "node", "fanout", "pin", "side", "corner", "polarity", "kind", "state", "load_ff",
           "threshold_v", "qcrit_fc", "low_fc", "high_fc", "transients")
 # A row stands for one search, so a merge replaces a kept row only where the new rows hold this key
 KEY = ("view", "driver", "node", "fanout", "pin", "side", "corner", "polarity", "kind", "state", "load_ff")
+# What a row stands for: a search at the screening load, or a point of the load grid
+KINDS = ("screen", "grid")
 # The grid of a (view, driver, node, fan-out, pin, corner, polarity) is one worst state at one side state
 GRID = ("view", "driver", "node", "fanout", "pin", "corner", "polarity")
 # Which struck nodes of each driver a run takes: the output, the internal nodes, or both
@@ -53,7 +59,7 @@ class Job:
 
 
 def check_load(load):
-    """One external load in fF, refused unless it is a finite number of 0 fF or more."""
+    """One external load in fF, refused unless it is a finite number from 0 fF to MAX_LOAD_FF."""
     try:
         value = float(load)
     except (TypeError, ValueError):
@@ -62,6 +68,8 @@ def check_load(load):
         raise WuqritError(f"{load} is not a finite load in fF")
     if value < 0:
         raise WuqritError(f"{value:g} fF is negative, and a load is 0 fF or more")
+    if value > MAX_LOAD_FF:
+        raise WuqritError(f"{value:g} fF is over the largest load allowed, {MAX_LOAD_FF:g} fF")
     return value
 
 
@@ -268,7 +276,7 @@ def build(drivers, corner_names, view, fanout="inv_1", pin="A", into=None, jobs=
     Nothing is written unless every run succeeds.
     """
     if into is not None and Path(into).exists():
-        read(into)
+        read(into, view)
     left_out.read()
     rows = characterise_parts([Part(view, tuple(drivers), fanout, pin, nodes)], corner_names, jobs=jobs,
                               polarities=polarities, loads_ff=loads_ff, runs=runs)
@@ -282,9 +290,9 @@ def library(corner_names, folder="models", jobs=None, runs=RUNS):
     """Characterise the whole library in one pool, and merge each view's rows into its table."""
     parts = _library()
     paths = {view: Path(folder) / view / "qcrit_tables.csv" for view in dict.fromkeys(part.view for part in parts)}
-    for path in paths.values():
+    for view, path in paths.items():
         if path.exists():
-            read(path)
+            read(path, view)
     left_out.read()
     rows = characterise_parts(parts, corner_names, jobs=jobs, runs=runs)
     for view, path in paths.items():
@@ -294,11 +302,39 @@ def library(corner_names, folder="models", jobs=None, runs=RUNS):
     return rows
 
 
-def read(path):
+def read(path, view=None):
+    """The rows of a Qcrit table, refused with the line of a row of another view (where view is given)
+    or of a value that is not what its column holds."""
     path = Path(path)
     if not path.exists():
         raise WuqritError(f"{path}: no such Qcrit table")
-    return [row for _, row in numbered_rows(path, FIELDS)]
+    rows = []
+    for number, row in numbered_rows(path, FIELDS):
+        where = f"{path}: line {number}"
+        if row["view"] not in VIEWS:
+            raise WuqritError(f"{where}: view {row['view']} is not one of {', '.join(VIEWS)}")
+        if view is not None and row["view"] != view:
+            raise WuqritError(f"{where} is a row of the {row['view']} view, in a table that only the {view} view "
+                              f"may fill")
+        for name, allowed in (("corner", CORNERS), ("polarity", POLARITIES), ("kind", KINDS)):
+            if row[name] not in allowed:
+                raise WuqritError(f"{where}: {name} {row[name]} is not one of {', '.join(allowed)}")
+        try:
+            check_load(row["load_ff"])
+        except WuqritError as error:
+            raise WuqritError(f"{where}: load_ff {error}") from None
+        for name in ("threshold_v", "qcrit_fc", "low_fc", "high_fc"):
+            try:
+                value = float(row[name])
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value) or value <= 0:
+                raise WuqritError(f"{where}: {name} is {row[name]}, and a {name.split('_')[0]} is a finite "
+                                  f"number above 0")
+        if not row["transients"].isdigit():
+            raise WuqritError(f"{where}: transients is {row['transients']}, not a count")
+        rows.append(row)
+    return rows
 
 
 def _order(row):
@@ -355,6 +391,16 @@ def replace_file(path, rows, title=TITLE, fields=FIELDS):
     replace_with(path, lambda handle: write(handle, rows, title, fields))
 
 
+@contextlib.contextmanager
+def locked(path):
+    """Hold a file's lock (a file of its own beside it) for a read, change and write of the file."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path.with_name(path.name + ".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        yield
+
+
 def merge(path, rows, left=None):
     """Replace the rows that rows holds again, by KEY, and keep every other row of the file.
 
@@ -364,9 +410,7 @@ def merge(path, rows, left=None):
     """
     left = left_out.read() if left is None else left
     path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path.with_name(path.name + ".lock"), "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
+    with locked(path):
         kept = read(path) if path.exists() else []
         replaced = {tuple(row[name] for name in KEY) for row in rows}
         if len(replaced) != len(rows):

@@ -52,8 +52,10 @@ inputs (the Tcl, the decks, the package's sources and the kit's GDS, SPICE and m
 deck or a source file runs the tables again, and a change to the Tcl, wuqrit/extract.py, wuqrit/kit.py or
 the kit's layout runs the extraction too.
 
-To call the command line yourself, activate the environment first (`. .venv/bin/activate`) and run
-`wuqrit --help`. Every option's help gives its default.
+To call the command line yourself without running any characterisation, run `make install`, which only
+makes the environment, then activate it (`. .venv/bin/activate`) and run `wuqrit --help`. Every option's
+help gives its default. A wrong input is refused before any simulation starts, with the file and line
+or the option at fault, and no committed file is written unless every run of the command succeeded.
 
 ## Sign-off
 
@@ -163,8 +165,18 @@ other cells' rows.
 `wuqrit fit` fits the time-dependent model of equations (14) and (15), with its extensions, to the
 output tables of each view, and writes models/VIEW/qcrit_model.json. It never reads a point of
 models/held_out.csv, the fixed list of held-out points (written by `python3 scripts/held_out_list.py`):
-loads between grid points for every driver, the whole cells inv_2 and nor2_1, and their points into
-nand2_1 pin B. The model takes each driver's weakest strength S, its series depth, its measured strength
+loads between grid points for every driver, the whole cells inv_2 and nor2_1, their points into nand2_1
+pin B, and the points of inv_1, inv_2, inv_4 and nor2_1 into three more fan-out pins that the fit never
+sees, mux2i_2 S, xnor2_1 B and nor2_1 A, at 7 and 35 fF. Only the shipped form writes
+models/VIEW/qcrit_model.json; `wuqrit fit --form FORM` with any other form is a study and writes
+build/forms/VIEW/qcrit_model_FORM.json. A table row of the other view, or a value that is not a finite
+number, is refused with its file and line.
+
+The model file records, for each polarity, the least and greatest of each input over the fit's points
+and the held-out ones: the driver's strength, the external load, the fan-out's threshold margin and the
+age. The model refuses to evaluate a point outside those ranges and names the range. It refuses no
+fan-out pin by name, so a pin that the fit never saw is taken wherever its threshold and load lie in the
+ranges. The model takes each driver's weakest strength S, its series depth, its measured strength
 aging kappa and its Cout from drivers.csv; C is Cout plus the external load, which is every capacitance
 outside the driver: the wires and each fan-out pin's capacitance from pins.csv (wuqrit/model.py, qcrit,
 the one place where they are added). The shipped form, measured_shifts, ages each driver's strength as
@@ -204,7 +216,12 @@ One ngspice process per (cell, arc, corner) loads the models once and runs every
 `alter`, on one thread in its own folder, with a pool of one worker per core and a progress line per
 arc. A point that fails (an output that does not settle at its rail, a measure that does not resolve)
 stops the run with the cell, arc, slew and load, and no library is written. `--cells` writes a slice:
-the named cells' groups replace theirs in each existing library, and the others are kept.
+the named cells' groups replace theirs in each existing library, and the others are kept. The library's
+header stays the one of the command that wrote it whole, with a line that names the slice's command. A
+slice is written under a lock on the file, from the read of the existing library to the rename of the new
+one, so two slices written at once both stay. `--out FOLDER` writes the libraries under FOLDER/VIEW
+instead of liberty/VIEW, so that a slice never touches the committed files; where FOLDER holds no library,
+the slice's cells are written alone. For the plain view, run `wuqrit liberty --view plain`.
 
 ## The two views side by side
 
@@ -273,12 +290,16 @@ runs the search, and a corner that asks while it runs waits for it, so each poin
 once in a bench, where it was searched at three corners before. A changed netlist, header, load or
 package source makes another key.
 
+To run one bench at one corner while you work, give signoff its name: `signoff sim signoff/wuqrit.toml
+qcrit_nor3_1 --corner tt_10y` prints every point line and figure that the bench prints.
+
 The benches qcrit_internal and qcrit_plain_internal (`wuqrit bench --drivers buf_4 mux2i_2 xnor2_1
 --nodes internal`) do the same for the three internal nodes, found on signoff's netlist by their
 connections, at 1, 7, 35, 75 and 95 fF (95 fF lies in the last interval of the internal grid), against
 the nodes' committed tables, interpolated in load, and print the worst figure over the three nodes.
 
 The benches qcrit_unseen and qcrit_plain_unseen (`wuqrit bench --unseen`) judge the shared model alone
-on every point that models/held_out.csv gives the held-out driver cells, inv_2 and nor2_1: the seven grid
-loads and the four between them into inv_1 A, and four loads into nand2_1 B, a fan-out pin that no fit
-reads. They refuse a model that gives a held-out cell a form of its own.
+on every point that models/held_out.csv gives the held-out driver cells, inv_2 and nor2_1 (the seven grid
+loads and the four between them into inv_1 A, and four loads into nand2_1 B), and on every point into a
+fan-out pin that no fit reads: inv_1, inv_2, inv_4 and nor2_1 into mux2i_2 S, xnor2_1 B and nor2_1 A at 7
+and 35 fF, both polarities. They refuse a model that gives a held-out cell a form of its own.
