@@ -5,11 +5,11 @@ from itertools import product
 
 from wuqrit import arcs, cells, progress
 from wuqrit.corners import CORNERS, corner
+from wuqrit.files import run_folder
 from wuqrit.interpolate import in_load
 from wuqrit.kit import CELLS, VIEWS, short_name
 from wuqrit.pool import run_all
 from wuqrit.spice import corner_conditions
-from wuqrit.tables import run_folder
 
 USAGE = "usage: python3 scripts/grid_study.py VIEW CORNER[,CORNER...] [CELL ...] (default: every cell)"
 # The arcs bound that signoff holds each delay and slew to: 5% or 2 ps, whichever is more

@@ -5,10 +5,10 @@ import time
 
 from wuqrit import arcs, cells, progress
 from wuqrit.corners import corner
+from wuqrit.files import run_folder
 from wuqrit.kit import VIEWS
 from wuqrit.pool import run_all, workers
 from wuqrit.spice import corner_conditions
-from wuqrit.tables import run_folder
 
 USAGE = "usage: python3 scripts/speed_study.py VIEW [CELL ...] (default cells: inv_1 nand4_2; corner tt)"
 CELLS = ("inv_1", "nand4_2")

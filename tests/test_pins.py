@@ -1,11 +1,9 @@
-# Input pin capacitance: a second simulation, the pins file and the merge of one cell's rows
+# Input pin capacitance: a second simulation and the pins file
 
 import pytest
 
 from wuqrit import WuqritError, cells, pins, spice
 from wuqrit.corners import CORNERS
-from wuqrit.drivers import merged
-from wuqrit.kit import short_name
 from wuqrit import testbench
 
 TT = spice.corner_conditions(CORNERS["tt"])
@@ -106,26 +104,3 @@ def test_pins_file_read_back():
                                  for name in pins.CELLS)
     with pytest.raises(WuqritError, match="no pin capacitances; run `wuqrit drivers`"):
         pins.read("models/extracted/none.csv")
-
-
-FIELDS = ("view", "cell", "value")
-
-
-def _rows(*names):
-    return [{"view": "plain", "cell": f"sky130_fd_sc_hd__{name}", "value": str(number)} for number, name in enumerate(names)]
-
-
-def test_merge_replaces_one_cell_in_the_library_order(tmp_path):
-    path = tmp_path / "file.csv"
-    path.write_text("# case\nview,cell,value\n" + "".join(
-        f"{row['view']},{row['cell']},{row['value']}\n" for row in _rows("nor3_1", "inv_1", "buf_4")))
-    new = [{"view": "plain", "cell": "sky130_fd_sc_hd__inv_1", "value": "new"}]
-    rows = merged(path, new, ("sky130_fd_sc_hd__inv_1",), FIELDS, "cell")
-    assert [(short_name(row["cell"]), row["value"]) for row in rows] == [("nor3_1", "0"), ("inv_1", "new"), ("buf_4", "2")]
-    # A new cell's rows go to its place in the library whichever order they come in
-    rows = merged(path, _rows("nand4_2"), ("sky130_fd_sc_hd__nand4_2",), FIELDS, "cell")
-    assert [short_name(row["cell"]) for row in rows] == ["nor3_1", "nand4_2", "inv_1", "buf_4"]
-    with pytest.raises(WuqritError, match="nokit_inv, which is not a cell of the library"):
-        merged(path, [{"view": "plain", "cell": "nokit_inv", "value": "1"}], ("nokit_inv",), FIELDS, "cell")
-    with pytest.raises(WuqritError, match="no file to keep the other cells' rows of"):
-        merged(tmp_path / "none.csv", new, ("sky130_fd_sc_hd__inv_1",), FIELDS, "cell")

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from wuqrit import WuqritError, cells, pool, tables
+from wuqrit import WuqritError, cells, files, pool, tables
 
 TABLE = Path("models/extracted/qcrit_tables.csv")
 
@@ -46,7 +46,7 @@ def test_garbled_table_refused_before_any_run(monkeypatch, tmp_path):
 
 
 def _folder(runs, queue):
-    queue.put(str(tables.run_folder(runs)))
+    queue.put(str(files.run_folder(runs)))
 
 
 def test_each_invocation_has_its_own_run_folders(monkeypatch, tmp_path):

@@ -1,4 +1,4 @@
-# Worst state, loads, and reading and merging tables
+# Worst state, and reading and merging tables
 
 import multiprocessing
 
@@ -105,16 +105,6 @@ def test_garbled_tables_are_refused(tmp_path):
         tables.read(tmp_path / "short.csv")
     with pytest.raises(WuqritError, match="short.csv: line 4 is incomplete"):
         tables.merge(tmp_path / "short.csv", _rows("tt_1y", 15.0))
-
-
-def test_loads_checked_at_their_limits():
-    assert tables.check_loads([0, 2.5]) == (0.0, 2.5)
-    for load, message in ((-0.001, "-0.001 fF is negative"), (float("nan"), "nan is not a finite"),
-                          (float("inf"), "inf is not a finite"), ("five", "'five' is not a load")):
-        with pytest.raises(WuqritError, match=f"--loads: {message}"):
-            tables.check_loads([0, load])
-    with pytest.raises(WuqritError, match="--loads: 5 fF is given twice"):
-        tables.check_loads([5, 0, 5])
 
 
 def _writer(path, corner, start, count):

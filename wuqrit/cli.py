@@ -101,7 +101,7 @@ def _aging(arguments):
 
 
 def _load(text):
-    from .tables import check_load
+    from .files import check_load
     try:
         return check_load(text)
     except WuqritError as error:
@@ -128,7 +128,8 @@ class _Formatter(argparse.ArgumentDefaultsHelpFormatter):
 
 def parser():
     from .model import FORMS, SHIPPED
-    from .tables import INTERNAL_LOADS_FF, LOADS_FF, NODES, RUNS
+    from .files import RUNS
+    from .tables import INTERNAL_LOADS_FF, LOADS_FF, NODES
 
     cells = ", ".join(short_name(cell) for cell in CELLS)
     formatter = _Formatter

@@ -6,13 +6,12 @@ from pathlib import Path
 
 from . import WuqritError, cells, pins, progress, spice
 from .aging import check_sizes
-from .csvfile import numbered_rows
 from .corners import corner
+from .files import RUNS, merged, replace_file, run_folder
 from .kit import CELLS, SUPPLIES, VIEWS, cell_name, short_name
 from .levels import LEVEL, POLARITIES, check_polarity, logic_level
 from .pool import run_all
 from .strike import state_text
-from .tables import RUNS, replace_file, run_folder
 from .testbench import Testbench
 
 # Strength is the cell's restoring current at half supply over that of one um of the same network in inv_1
@@ -221,20 +220,6 @@ def aging_kappa(fresh, aged, years):
     if fresh <= 0 or aged <= 0 or years <= 0:
         raise WuqritError(f"no aging from currents of {fresh:.4g} and {aged:.4g} A after {years:g} years")
     return (1 - aged / fresh) / years ** (1 / 6)
-
-
-def merged(path, rows, chosen, fields, column):
-    """The rows of a file, with the chosen cells' rows (by column) replaced by rows, in the library's order."""
-    path = Path(path)
-    kept = []
-    if set(chosen) != set(CELLS):
-        if not path.exists():
-            raise WuqritError(f"{path}: no file to keep the other cells' rows of; measure every cell first")
-        kept = [row for _, row in numbered_rows(path, fields) if row[column] not in chosen]
-    strays = sorted({row[column] for row in kept + rows if row[column] not in CELLS})
-    if strays:
-        raise WuqritError(f"{path}: rows of {', '.join(strays)}, which is not a cell of the library")
-    return sorted(kept + rows, key=lambda row: CELLS.index(row[column]))
 
 
 def build(folder="models", runs=RUNS, views=VIEWS, chosen=CELLS):

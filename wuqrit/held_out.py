@@ -6,7 +6,7 @@ from pathlib import Path
 from . import WuqritError
 from .kit import CELLS, short_name
 from .csvfile import numbered_rows
-from .tables import check_load
+from .files import check_load
 
 PATH = Path("models/held_out.csv")
 FIELDS = ("driver", "fanout", "pin", "side", "load_ff", "why")

@@ -8,9 +8,9 @@ from pathlib import Path
 from . import WuqritError, arcs, cells, progress, spice
 from .aging import check_sizes
 from .corners import CORNERS, corner
+from .files import RUNS, replace_with, run_folder
 from .kit import CELLS, KIT, LIBRARY, cell_name, check_view, kit_root, short_name
 from .pool import run_all
-from .tables import RUNS, replace_with, run_folder
 
 FOLDER = Path("liberty")
 PREFIX = "wuqrit"

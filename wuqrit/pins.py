@@ -6,11 +6,11 @@ from pathlib import Path
 from . import WuqritError, cells, progress, spice
 from .corners import corner
 from .csvfile import numbered_rows
+from .files import merged, replace_file
 from .kit import CELLS, VIEWS, short_name
 from .levels import LEVEL, POLARITIES
 from .pool import run_all
 from .strike import state_text
-from .tables import RUNS, replace_file, run_folder
 from .testbench import Testbench
 
 # A pin's capacitance is dQ/dV at the rail where it is held, taken as Cout is (drivers.FREQUENCY)
@@ -90,8 +90,6 @@ def _measure(job):
 def build(records, invocation, folder="models", views=VIEWS, chosen=CELLS):
     """Pin capacitances of the chosen cells in each view, one file per view, keeping the other cells' rows;
     records are keyed by (view, name)."""
-    from .drivers import merged
-
     keys = [(view, name) for view in views for name in chosen]
     progress(f"pins: {len(keys)} cells at {CORNER}")
     work = [(records[key], invocation / key[0] / short_name(key[1]) / "pins") for key in keys]

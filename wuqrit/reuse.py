@@ -8,7 +8,7 @@ from importlib.resources import files
 from pathlib import Path
 
 from . import WuqritError
-from .tables import replace_with
+from .files import replace_with
 
 
 @lru_cache(maxsize=1)

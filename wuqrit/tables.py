@@ -1,12 +1,7 @@
 # Qcrit tables of drivers over states, loads and corners
 
-import csv
 import fcntl
-import math
-import os
 import sys
-import tempfile
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -14,6 +9,7 @@ from . import WuqritError, cells, left_out, logic, progress, threshold
 from .csvfile import numbered_rows
 from .aging import check_sizes
 from .corners import CORNERS, corner
+from .files import RUNS, check_loads, replace_file, run_folder, write
 from .kit import CELLS, VIEWS, cell_name
 from .levels import POLARITIES, check_polarity
 from .pool import run_all
@@ -34,7 +30,6 @@ GRID = ("view", "driver", "node", "fanout", "pin", "corner", "polarity")
 # Which struck nodes of each driver a run takes: the output, the internal nodes, or both
 NODES = ("all", "output", "internal")
 TITLE = "# Qcrit tables, written by `wuqrit library` or `wuqrit tables` (see the Makefile's library target)"
-RUNS = Path("build/runs")
 # The model fit's drivers and the fan-out pins, other than inv_1 A, that it needs them into
 FIT_DRIVERS = ("inv_1", "inv_4", "nor3_1", "nand4_2")
 FIT_FANOUTS = (("nor3_1", "A"), ("nand4_2", "A"))
@@ -50,35 +45,6 @@ class Job:
     polarities: tuple
     loads_ff: tuple
     folder: str
-
-
-def check_load(load):
-    """One external load in fF, refused unless it is a finite number of 0 fF or more."""
-    try:
-        value = float(load)
-    except (TypeError, ValueError):
-        raise WuqritError(f"'{load}' is not a load in fF") from None
-    if not math.isfinite(value):
-        raise WuqritError(f"{load} is not a finite load in fF")
-    if value < 0:
-        raise WuqritError(f"{value:g} fF is negative, and a load is 0 fF or more")
-    return value
-
-
-def check_loads(loads_ff, option="--loads"):
-    """External loads in fF, each checked and given once."""
-    checked = []
-    for load in loads_ff:
-        try:
-            value = check_load(load)
-        except WuqritError as error:
-            raise WuqritError(f"{option}: {error}") from None
-        if value in checked:
-            raise WuqritError(f"{option}: {value:g} fF is given twice")
-        checked.append(value)
-    if not checked:
-        raise WuqritError(f"{option}: no load given")
-    return tuple(checked)
 
 
 def searched(rows):
@@ -195,13 +161,6 @@ def _library():
     parts = [Part(view, tuple(CELLS), "inv_1", "A") for view in VIEWS]
     parts += [Part(view, FIT_DRIVERS, fanout, pin, "output") for view in VIEWS for fanout, pin in FIT_FANOUTS]
     return parts
-
-
-def run_folder(runs=RUNS):
-    """A run folder of its own for one invocation, so that two invocations never share one."""
-    runs = Path(runs)
-    runs.mkdir(parents=True, exist_ok=True)
-    return Path(tempfile.mkdtemp(prefix=time.strftime("%Y%m%d-%H%M%S-"), dir=runs))
 
 
 def struck(driver, nodes):
@@ -324,37 +283,6 @@ def _check_grids(rows, path):
                 f"load grid of that corner again")
 
 
-def write(handle, rows, title=TITLE, fields=FIELDS):
-    handle.write(title + "\n")
-    writer = csv.DictWriter(handle, fields, lineterminator="\n")
-    writer.writeheader()
-    writer.writerows(rows)
-
-
-def replace_with(path, write_to):
-    """Write a file through a temporary file beside it, renamed over it, so no reader sees half.
-
-    write_to(handle) writes the file's content.
-    """
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle = tempfile.NamedTemporaryFile("w", dir=path.parent, prefix=path.name + ".", suffix=".tmp",
-                                         newline="", delete=False)
-    try:
-        with handle:
-            write_to(handle)
-        os.chmod(handle.name, 0o644)
-        os.replace(handle.name, path)
-    except BaseException:
-        os.unlink(handle.name)
-        raise
-
-
-def replace_file(path, rows, title=TITLE, fields=FIELDS):
-    """Write a table to a temporary file beside it and rename it over the table, so no reader sees half."""
-    replace_with(path, lambda handle: write(handle, rows, title, fields))
-
-
 def merge(path, rows, left=None):
     """Replace the rows that rows holds again, by KEY, and keep every other row of the file.
 
@@ -378,9 +306,9 @@ def merge(path, rows, left=None):
                      f"(see {left_out.PATH})")
         merged = sorted(shipped, key=_order)
         _check_grids(merged, path)
-        replace_file(path, merged)
+        replace_file(path, merged, TITLE, FIELDS)
 
 
 def print_rows(rows):
     """The measured rows as CSV on standard output, for a run that merges them into no file."""
-    write(sys.stdout, sorted(rows, key=_order))
+    write(sys.stdout, sorted(rows, key=_order), TITLE, FIELDS)

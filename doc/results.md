@@ -192,7 +192,7 @@ right, the worst state in both orders, a merge of a whole corner, and a load of 
 | Case | First release | Now | Test |
 |---|---|---|---|
 | `--loads -5` into the committed table | exit 0, the 14 inv_8 grid rows at tt deleted, two rows at -5 fF added | refused before any run: "argument --loads: -5 fF is negative" | tests/test_cli.py, tests/test_runs.py |
-| `--loads nan` | 62 s of runs, then "no such vector nan" from ngspice | refused before any run | tests/test_cli.py, tests/test_tables.py |
+| `--loads nan` | 62 s of runs, then "no such vector nan" from ngspice | refused before any run | tests/test_cli.py, tests/test_files.py |
 | a run over part of the load grid | the rest of the grid lost | only the searches run again are replaced | tests/test_tables.py |
 | two merges into one table at once | rows lost, unreadable files, a traceback on the shared .tmp name | 20 trials of two writers, every row of both kept each time | tests/test_tables.py |
 | the same tables command twice at once | one run folder shared, one run failed | each invocation has its own run folder | tests/test_runs.py |
