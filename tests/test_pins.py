@@ -71,12 +71,6 @@ def test_every_side_state_of_a_two_input_cell(tmp_path):
     assert all(value > 0 for value in measured.values())
 
 
-def test_side_text_as_the_tables_write_it():
-    assert pins.side_text({"D": 1, "B": 1, "C": 0}) == "B=1 C=0 D=1"
-    assert pins.side_text({}) == "-"
-    assert pins.side_text((("A", 1),)) == "A=1"
-
-
 HEADER = "# case\nview,cell,pin,side,polarity,cap_ff\n"
 ROW = "plain,sky130_fd_sc_hd__inv_1,A,-,high,1.5950\n"
 

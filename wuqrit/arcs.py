@@ -6,7 +6,7 @@ from pathlib import Path
 
 from . import WuqritError, logic, spice
 from .levels import logic_level
-from .strike import state_text
+from .states import state_text
 from .testbench import Testbench
 
 # The library's thresholds: delay from 50% of the input to 50% of the output, slew from 20% to 80%

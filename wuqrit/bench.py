@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import WuqritError, cells, held_out, left_out, model, pins, progress, reuse
+from . import WuqritError, cells, held_out, left_out, model, progress, reuse
 from .aging import check_sizes
 from .corners import CORNERS
 from .interpolate import in_load
@@ -14,6 +14,7 @@ from .kit import cell_name, short_name, subckt_text
 from .levels import POLARITIES
 from .pool import run_all
 from .spice import Conditions
+from .states import side_text
 from .tables import characterise, read, struck
 
 # Loads between grid points, one in the last interval of each node's grid (tables.grid_loads)
@@ -131,7 +132,7 @@ def _search(job, conditions, folder):
     _, grid = characterise(job.driver, job.fanout, job.pin, conditions, folder, loads_ff=job.loads_ff,
                            screen_load_ff=job.loads_ff[0], node=job.node)
     return {(*job.label, outcome.search.polarity, round(outcome.search.load * 1e15, 6)):
-            Direct(outcome.qcrit * 1e15, outcome.search.threshold, pins.side_text(outcome.search.side))
+            Direct(outcome.qcrit * 1e15, outcome.search.threshold, side_text(outcome.search.side))
             for outcome in grid}
 
 

@@ -11,7 +11,7 @@ from .files import RUNS, merged, replace_file, run_folder
 from .kit import CELLS, SUPPLIES, VIEWS, cell_name, short_name
 from .levels import LEVEL, POLARITIES, check_polarity, logic_level
 from .pool import run_all
-from .strike import state_text
+from .states import state_text
 from .testbench import Testbench
 
 # Strength is the cell's restoring current at half supply over that of one um of the same network in inv_1

@@ -11,6 +11,7 @@ from .corners import CORNERS, corner
 from .files import RUNS, replace_with, run_folder
 from .kit import CELLS, KIT, LIBRARY, cell_name, check_view, kit_root, short_name
 from .pool import run_all
+from .states import condition, state_text
 
 FOLDER = Path("liberty")
 PREFIX = "wuqrit"
@@ -57,7 +58,7 @@ def check_function(cell, table):
     for vector, level in table.items():
         if evaluate(function, dict(zip(cell.inputs, vector))) != level:
             raise WuqritError(f"{cell.name}: function {function} gives {1 - level} at "
-                              f"{' '.join(f'{pin}={value}' for pin, value in zip(cell.inputs, vector))}, "
+                              f"{state_text(zip(cell.inputs, vector))}, "
                               f"where ngspice gives {level}")
     return function
 
@@ -136,11 +137,6 @@ def characterise(names, corner_names, view, runs=RUNS, jobs=None):
             for corner_name in corner_names}
 
 
-def when(side):
-    """A side state as a Liberty condition: A0&!A1."""
-    return "&".join(pin if level else f"!{pin}" for pin, level in side)
-
-
 def _vector(cell, arc, pin_level):
     levels = dict(arc.side)
     levels[arc.pin] = pin_level
@@ -203,7 +199,7 @@ def groups(characterised):
         if len(senses) == 1:
             found.append((pin, mine[0].sense, None, mine))
         else:
-            found += [(pin, arc.sense, when(arc.side), [arc]) for arc in mine]
+            found += [(pin, arc.sense, condition(arc.side), [arc]) for arc in mine]
     return found
 
 
@@ -252,8 +248,8 @@ def cell_text(characterised, vdd):
     lines = [f'  cell ("{cell.name}") {{', f"    area : {area(cell.name):.4f};",
              f"    cell_leakage_power : {statistics.mean(leak.values()) * NW:.6f};"]
     for vector in sorted(leak):
-        condition = "&".join(pin if level else f"!{pin}" for pin, level in zip(cell.inputs, vector))
-        lines += ["    leakage_power () {", f'      when : "{condition}";', f"      value : {leak[vector] * NW:.6f};",
+        when = condition(zip(cell.inputs, vector))
+        lines += ["    leakage_power () {", f'      when : "{when}";', f"      value : {leak[vector] * NW:.6f};",
                   "    }"]
     lines += ['    pg_pin ("VGND") { pg_type : primary_ground; voltage_name : "VGND"; }',
               '    pg_pin ("VNB") { pg_type : pwell; voltage_name : "VNB"; physical_connection : device_layer; }',

@@ -4,7 +4,8 @@ from itertools import product
 
 from . import WuqritError, spice
 from .levels import LEVEL, logic_level, read_level
-from .testbench import Testbench, describe
+from .states import describe
+from .testbench import Testbench
 
 
 def solve(cell, bench, probes, conditions, folder, name):

@@ -10,7 +10,7 @@ from .files import merged, replace_file
 from .kit import CELLS, VIEWS, short_name
 from .levels import LEVEL, POLARITIES
 from .pool import run_all
-from .strike import state_text
+from .states import side_text, state_text
 from .testbench import Testbench
 
 # A pin's capacitance is dQ/dV at the rail where it is held, taken as Cout is (drivers.FREQUENCY)
@@ -20,13 +20,6 @@ FILE = "pins.csv"
 FIELDS = ("view", "cell", "pin", "side", "polarity", "cap_ff")
 TITLE = ("# Input pin capacitance at each rail and side state, the load that a fan-out pin adds to its "
          "driver's node, written by `wuqrit drivers`")
-# A pin with no other input has no side state
-NO_SIDE = "-"
-
-
-def side_text(side):
-    """The side state as the tables write it: 'B=1 C=0', or '-' for a pin with no other input."""
-    return state_text(sorted(dict(side).items())) or NO_SIDE
 
 
 def measure(cell, conditions, folder):

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from . import WuqritError, progress
 from .levels import RAIL_MARGIN, check_polarity
 from .spice import fill, printed, run
+from .states import state_text
 from .testbench import Testbench
 
 # Impact of Bias Temperature Instability on Soft Error Susceptibility, Section II.B
@@ -50,10 +51,6 @@ class Outcome:
     @property
     def qcrit(self):
         return 0.5 * (self.low + self.high)
-
-
-def state_text(state):
-    return " ".join(f"{pin}={level}" for pin, level in state)
 
 
 def strike_sense(polarity):

@@ -14,7 +14,8 @@ from .kit import CELLS, VIEWS, cell_name
 from .levels import POLARITIES, check_polarity
 from .pool import run_all
 from .spice import corner_conditions
-from .strike import Search, search, state_text
+from .states import side_key, side_text, state_text
+from .strike import Search, search
 
 LOADS_FF = (0, 2, 5, 10, 20, 50, 100)
 # An internal node's Qcrit climbs steeply with the output's load above 20 fF (mux2i_2 int_S held high:
@@ -64,7 +65,7 @@ def _row(driver, node, fanout, pin, corner_name, kind, outcome):
     item = outcome.search
     return {
         "view": driver.view, "driver": driver.name, "node": node, "fanout": fanout.name, "pin": pin,
-        "side": state_text(item.side) or "-", "corner": corner_name, "polarity": item.polarity,
+        "side": side_text(item.side), "corner": corner_name, "polarity": item.polarity,
         "kind": kind, "state": state_text(item.state), "load_ff": f"{item.load * 1e15:g}",
         "threshold_v": f"{item.threshold:.4f}", "qcrit_fc": f"{outcome.qcrit * 1e15:.4f}",
         "low_fc": f"{outcome.low * 1e15:.4f}", "high_fc": f"{outcome.high * 1e15:.4f}",
@@ -94,7 +95,7 @@ def _screens(driver, node, results, polarities, load, conditions, folder, contex
         for vector, output in states:
             chosen = threshold.for_polarity(results, output)
             screens.append(Search(polarity, tuple(zip(driver.inputs, vector)), load * 1e-15, chosen.threshold,
-                                  tuple(sorted(chosen.side.items())), None if node == driver.output else output))
+                                  side_key(chosen.side), None if node == driver.output else output))
     return screens
 
 

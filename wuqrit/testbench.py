@@ -2,6 +2,7 @@
 
 from . import WuqritError
 from .kit import subckt_text, with_port
+from .states import describe
 
 SUPPLY = "vsupply"
 POWER = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
@@ -111,7 +112,3 @@ class Testbench:
 def _net(name, pin):
     """The net of the source on one input of an instance."""
     return f"{name}_{pin.lower()}"
-
-
-def describe(state):
-    return " ".join(f"{pin}={level}" for pin, level in dict(state).items()) or "no inputs"

@@ -9,7 +9,8 @@ import numpy as np
 from . import WuqritError, spice
 from .levels import RAIL_MARGIN, check_polarity, clear_of_rails
 from .logic import truth_table
-from .testbench import Testbench, describe
+from .states import describe
+from .testbench import Testbench
 
 STEP = 0.001
 
