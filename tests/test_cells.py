@@ -25,6 +25,14 @@ def test_output_named_x_or_y():
     assert cells.load("nand2_1", "plain").output == "Y"
 
 
+def test_struck_node_in_folder_names_and_messages():
+    buffer = cells.load("buf_4", "plain")
+    assert buffer.short + buffer.node_suffix("int_A") == "buf_4_int_A"
+    assert buffer.short + buffer.node_suffix("X") == "buf_4"
+    assert buffer.short + buffer.node_suffix(None, " node ") == "buf_4"
+    assert buffer.short + buffer.node_suffix("int_A", " node ") == "buf_4 node int_A"
+
+
 @pytest.mark.parametrize("header, message", [
     (".subckt odd A VGND VPWR Y", "odd has no port VNB, VPB"),
     (".subckt odd A VGND VNB VPB VPWR Z", "odd must have one output port, Y or X, and has none"),

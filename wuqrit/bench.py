@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import WuqritError, cells, held_out, left_out, model, progress, reuse
+from . import WuqritError, cells, held_out, left_out, model, paths, progress, reuse
 from .aging import check_sizes
 from .corners import CORNERS
 from .interpolate import in_load
@@ -317,7 +317,7 @@ def run_bench(drivers, fanout, pin, view, table_path, nodes="output", environmen
             for driver in drivers for node in struck(records[driver], nodes)]
 
     # What ships: the model on outputs, and on internal nodes the tables, less the left-out models
-    shipped = model.load(model_path or Path("models") / view / model.MODEL)
+    shipped = model.load(model_path or paths.model_path(view, paths.MODEL))
     internal = [job for job in jobs if job.node != job.driver.output]
     rows = read(table_path) if internal else []
     left = left_out.read()
@@ -353,7 +353,7 @@ def run_unseen(view, model_path=None, environment=os.environ, held=None):
     Each cell's points into each fan-out pin are one job, at the loads that the held-out list gives them.
     """
     held = held_out.read() if held is None else held
-    shipped = model.load(model_path or Path("models") / view / model.MODEL)
+    shipped = model.load(model_path or paths.model_path(view, paths.MODEL))
     unseen = held_out.cells(held)
     if not unseen:
         raise WuqritError(f"{held_out.PATH}: no driver cell is held out whole")

@@ -52,6 +52,11 @@ class Cell:
         """The output and each internal node, keyed by label: the output's is its port name."""
         return {self.output: self.output, **self.internal_nodes()}
 
+    def node_suffix(self, node, separator="_"):
+        """What a struck node adds to the cell's name in run folders, deck names and messages: nothing for
+        the output, and the separator and the node's label for an internal node."""
+        return "" if node is None or node == self.output else f"{separator}{node}"
+
     def node(self, label):
         """The net of a struck node from its label."""
         nodes = self.struck_nodes()

@@ -43,10 +43,11 @@ def _liberty(arguments):
 
 def _fit(arguments):
     from . import progress
-    from .model import MODEL, build, errors, summary, write
+    from .model import build, errors, summary, write
+    from .paths import MODEL, model_path
     for view in arguments.views:
         model, data = build(view, arguments.form)
-        path = Path("models") / view / MODEL
+        path = model_path(view, MODEL)
         write(model, path)
         worst, median, scaled = summary(errors(model, data))
         progress(f"fit: {path}, {model.form} form on {len(data)} points: worst {worst:.2f}%, median "
@@ -55,7 +56,7 @@ def _fit(arguments):
 
 def _held_out(arguments):
     from . import held_out
-    from .model import HELD_OUT_TABLES
+    from .paths import HELD_OUT_TABLES, model_path
     from .tables import LOADS_FF, build
 
     # Every point of the list off the load grid, grouped by fan-out pin: the grid points are in the tables
@@ -68,7 +69,7 @@ def _held_out(arguments):
     for view in arguments.views:
         for (fanout, pin), (drivers, loads) in sorted(groups.items()):
             build(sorted(drivers), arguments.corners, view, fanout=fanout, pin=pin,
-                  into=Path("models") / view / HELD_OUT_TABLES, jobs=arguments.jobs, loads_ff=sorted(loads),
+                  into=model_path(view, HELD_OUT_TABLES), jobs=arguments.jobs, loads_ff=sorted(loads),
                   runs=Path(arguments.runs), nodes="output")
 
 
@@ -79,6 +80,7 @@ def _report(arguments):
 
 def _bench(arguments):
     from .bench import run_bench, run_unseen
+    from .paths import TABLES, model_path
 
     # signoff judges every 'name = value' line on standard output, so only the figures go there
     if bool(arguments.drivers) == arguments.unseen:
@@ -86,7 +88,7 @@ def _bench(arguments):
     if arguments.unseen:
         figures = run_unseen(arguments.view, arguments.model)
     else:
-        table = arguments.table or f"models/{arguments.view}/qcrit_tables.csv"
+        table = arguments.table or str(model_path(arguments.view, TABLES))
         figures = run_bench(arguments.drivers, arguments.fanout, arguments.pin, arguments.view, table,
                             nodes=arguments.nodes, model_path=arguments.model)
     for name, value in figures:

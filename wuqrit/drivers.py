@@ -2,7 +2,6 @@
 
 from dataclasses import dataclass
 from itertools import product
-from pathlib import Path
 
 from . import WuqritError, cells, pins, progress, spice
 from .aging import check_sizes
@@ -10,6 +9,7 @@ from .corners import corner
 from .files import RUNS, merged, replace_file, run_folder
 from .kit import CELLS, SUPPLIES, VIEWS, cell_name, short_name
 from .levels import LEVEL, POLARITIES, check_polarity, logic_level
+from .paths import DRIVERS, FOLDER, model_path
 from .pool import run_all
 from .states import state_text
 from .testbench import Testbench
@@ -90,7 +90,7 @@ def operating_points(cell, conditions, folder, node=None):
         "CELL": cell.name, "HEADER": conditions.header, "NETLIST": cell.netlist,
         "CIRCUIT": bench.circuit(), "CASES": "\n".join(cases),
     })
-    name = f"drivers_{cell.name}" + ("" if node == cell.output else f"_{node}")
+    name = f"drivers_{cell.name}{cell.node_suffix(node)}"
     values = dict(spice.printed(spice.run_cell(deck, folder, name, cell)))
 
     # Read each output and gate as a logic level
@@ -222,7 +222,7 @@ def aging_kappa(fresh, aged, years):
     return (1 - aged / fresh) / years ** (1 / 6)
 
 
-def build(folder="models", runs=RUNS, views=VIEWS, chosen=CELLS):
+def build(folder=FOLDER, runs=RUNS, views=VIEWS, chosen=CELLS):
     """Strength, Cout and critical area of every holding state of every struck node of the chosen cells, in
     each view, one file per view, and the capacitance of every input pin (pins.build).
 
@@ -240,8 +240,7 @@ def build(folder="models", runs=RUNS, views=VIEWS, chosen=CELLS):
     progress(f"drivers: {len(keys)} struck nodes and corners of {len(records)} cells at {CORNER} and {AGED}, "
              f"run folders in {invocation}")
     work = [(records[(view, name)], node, corner_name,
-             invocation / view / (short_name(name) if node == records[(view, name)].output
-                                  else f"{short_name(name)}_{node}") / corner_name)
+             invocation / view / (short_name(name) + records[(view, name)].node_suffix(node)) / corner_name)
             for view, name, node, corner_name in keys]
     solved = dict(zip(keys, run_all(_measure, work)))
     points = {key[:3]: value for key, value in solved.items() if key[3] == CORNER}
@@ -272,7 +271,7 @@ def build(folder="models", runs=RUNS, views=VIEWS, chosen=CELLS):
                             "depth": depth, "aging_kappa": f"{kappa:.5f}", "cout_ff": f"{point.capacitance * 1e15:.4f}", "area_um2": f"{area:.5f}",
                         })
     for view in views:
-        path = Path(folder) / view / "drivers.csv"
+        path = model_path(view, DRIVERS, folder)
         replace_file(path, merged(path, [row for row in rows if row["view"] == view], chosen, FIELDS, "driver"), TITLE, FIELDS)
         progress(f"drivers: {path}")
     pins.build(records, invocation, folder, views, chosen)

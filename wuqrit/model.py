@@ -10,6 +10,7 @@ from . import WuqritError, pins
 from .corners import CORNERS
 from .kit import OUTPUTS, cell_name, short_name
 from .levels import POLARITIES, check_polarity
+from .paths import DRIVERS, FOLDER, HELD_OUT_TABLES, MODEL, PINS, TABLES, model_path
 from .tables import read
 
 # Impact of Bias Temperature Instability on Soft Error Susceptibility, Section V: the strength terms age
@@ -79,7 +80,6 @@ KAPPAS = tuple(round(0.005 * step, 3) for step in range(41))
 KAPPA_ROUNDS = 3
 # The form that `wuqrit fit` writes and the benches judge
 SHIPPED = "measured_shifts"
-MODEL = "qcrit_model.json"
 # The parts of a pin's key in the model's file: cell, pin, side state and polarity
 PIN_KEY = ";"
 
@@ -264,19 +264,17 @@ def drivers_file(path):
     return found
 
 
-HELD_OUT_TABLES = "held_out_tables.csv"
-
-
-def points(view, folder="models", table="qcrit_tables.csv"):
+def points(view, folder=FOLDER, table=TABLES):
     """Every grid point of every output's table of a view (or of its table of held-out loads), each with
     its fan-out pin's capacitance from models/VIEW/pins.csv."""
-    capacitances = pins.read(Path(folder) / view / pins.FILE)
+    source = model_path(view, PINS, folder)
+    capacitances = pins.read(source)
     found = []
-    for row in read(Path(folder) / view / table):
+    for row in read(model_path(view, table, folder)):
         if row["kind"] == "grid" and row["node"] in OUTPUTS:
             key = (row["fanout"], row["pin"], row["side"], row["polarity"])
             if key not in capacitances:
-                raise WuqritError(f"{folder}/{view}/{pins.FILE}: no capacitance of {short_name(row['fanout'])} pin "
+                raise WuqritError(f"{source}: no capacitance of {short_name(row['fanout'])} pin "
                                   f"{row['pin']} at side {row['side']}, {row['polarity']}")
             found.append(Point(view, row["driver"], row["fanout"], row["pin"], row["side"], row["corner"],
                                row["polarity"], row["state"], float(row["load_ff"]), float(row["qcrit_fc"]),
@@ -480,7 +478,7 @@ def load(path):
         raise WuqritError(f"{path}: unreadable model ({error})") from None
 
 
-def build(view, form=SHIPPED, folder="models", held=None, own=()):
+def build(view, form=SHIPPED, folder=FOLDER, held=None, own=()):
     """Fit one view's shared model on every point of its tables that the held-out list does not hold out.
 
     Each cell of own is left out of the shared fit and gets a per-cell form fitted on its own points; a
@@ -489,12 +487,12 @@ def build(view, form=SHIPPED, folder="models", held=None, own=()):
     from . import held_out
 
     held = held_out.read() if held is None else held
-    entries = drivers_file(Path(folder) / view / "drivers.csv")
-    capacitances = pins.read(Path(folder) / view / pins.FILE)
+    entries = drivers_file(model_path(view, DRIVERS, folder))
+    capacitances = pins.read(model_path(view, PINS, folder))
     data = held_out.fit_data(points(view, folder), held)
     missing = sorted({short_name(point.driver) for point in data if point.driver not in entries})
     if missing:
-        raise WuqritError(f"{folder}/{view}/drivers.csv: no weakest state of {', '.join(missing)}")
+        raise WuqritError(f"{model_path(view, DRIVERS, folder)}: no weakest state of {', '.join(missing)}")
     own = [cell_name(cell) for cell in own]
     unseen = [short_name(cell) for cell in own if short_name(cell) in held_out.cells(held)]
     if unseen:

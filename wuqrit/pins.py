@@ -9,6 +9,7 @@ from .csvfile import numbered_rows
 from .files import merged, replace_file
 from .kit import CELLS, VIEWS, short_name
 from .levels import LEVEL, POLARITIES
+from .paths import FOLDER, PINS, model_path
 from .pool import run_all
 from .states import side_text, state_text
 from .testbench import Testbench
@@ -16,7 +17,6 @@ from .testbench import Testbench
 # A pin's capacitance is dQ/dV at the rail where it is held, taken as Cout is (drivers.FREQUENCY)
 CORNER = "tt"
 FREQUENCY = 1e7
-FILE = "pins.csv"
 FIELDS = ("view", "cell", "pin", "side", "polarity", "cap_ff")
 TITLE = ("# Input pin capacitance at each rail and side state, the load that a fan-out pin adds to its "
          "driver's node, written by `wuqrit drivers`")
@@ -80,7 +80,7 @@ def _measure(job):
     return measure(record, spice.corner_conditions(corner(CORNER)), folder)
 
 
-def build(records, invocation, folder="models", views=VIEWS, chosen=CELLS):
+def build(records, invocation, folder=FOLDER, views=VIEWS, chosen=CELLS):
     """Pin capacitances of the chosen cells in each view, one file per view, keeping the other cells' rows;
     records are keyed by (view, name)."""
     keys = [(view, name) for view in views for name in chosen]
@@ -92,7 +92,7 @@ def build(records, invocation, folder="models", views=VIEWS, chosen=CELLS):
             rows.append({"view": view, "cell": name, "pin": pin, "side": side, "polarity": polarity,
                          "cap_ff": f"{value * 1e15:.4f}"})
     for view in views:
-        path = Path(folder) / view / FILE
+        path = model_path(view, PINS, folder)
         replace_file(path, merged(path, [row for row in rows if row["view"] == view], chosen, FIELDS, "cell"), TITLE, FIELDS)
         progress(f"pins: {path}")
     return rows

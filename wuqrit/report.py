@@ -11,6 +11,7 @@ from . import WuqritError, left_out, liberty, progress
 from .corners import CORNERS
 from .kit import CELLS, OUTPUTS, VIEWS, short_name
 from .levels import POLARITIES
+from .paths import FOLDER, TABLES, model_path
 from .tables import read
 
 SHOWN_LOADS_FF = (0, 5, 20, 100)
@@ -25,11 +26,11 @@ BEGIN = "<!-- begin {name}: written by `wuqrit report`, which replaces what stan
 END = "<!-- end {name} -->"
 
 
-def grids(folder="models"):
+def grids(folder=FOLDER):
     """Qcrit in fC of every grid point into inv_1 A, keyed by (view, driver, node, polarity, corner, load)."""
     found = {}
     for view in VIEWS:
-        for row in read(Path(folder) / view / "qcrit_tables.csv"):
+        for row in read(model_path(view, TABLES, folder)):
             if row["kind"] == "grid" and row["fanout"] == FANOUT and row["pin"] == "A":
                 key = (view, row["driver"], row["node"], row["polarity"], row["corner"], float(row["load_ff"]))
                 found[key] = float(row["qcrit_fc"])
@@ -320,7 +321,7 @@ def replace_sections(document, sections):
     return document
 
 
-def write(run, document="doc/results.md", models="models", signoff="build/signoff", figures="doc/figures"):
+def write(run, document="doc/results.md", models=FOLDER, signoff="build/signoff", figures="doc/figures"):
     """Write the side-by-side table and the two histograms, each naming the run that made them."""
     found = grids(models)
     left = left_out.read(Path(models) / left_out.PATH.name)

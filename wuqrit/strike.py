@@ -104,11 +104,12 @@ def search(driver, fanout, pin, searches, conditions, folder, context, node=None
     if not searches:
         raise WuqritError(f"{driver.short} {context}: no search to run")
     bench = Testbench(conditions.vdd)
+    where = driver.node_suffix(node, " node ")
     if node is None or node == driver.output:
-        struck, where = "y", ""
+        struck = "y"
         bench.place("driver", driver, "y")
     else:
-        struck, where = "s", f" node {node}"
+        struck = "s"
         bench.place("driver", driver, "y", exposed=(driver.node(node), "s"))
     bench.place("fanout", fanout, "z", tied={pin: "y"})
     bench.load("y")

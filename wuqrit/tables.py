@@ -12,6 +12,7 @@ from .corners import CORNERS, corner
 from .files import RUNS, check_loads, replace_file, run_folder, write
 from .kit import CELLS, VIEWS, cell_name
 from .levels import POLARITIES, check_polarity
+from .paths import FOLDER, TABLES, model_path
 from .pool import run_all
 from .spice import corner_conditions
 from .states import side_key, side_text, state_text
@@ -115,7 +116,7 @@ def characterise(driver, fanout, pin, conditions, folder, polarities=POLARITIES,
 
     # Screen every state that holds the struck node at each level
     screens = _screens(driver, node, results, polarities, screen_load_ff, conditions, folder, context)
-    where = "" if node == driver.output else f" node {node}"
+    where = driver.node_suffix(node, " node ")
     progress(f"{driver.short}{where} {context}: screening {len(screens)} state(s) at {screen_load_ff:g} fF")
     screened = search(driver, fanout, pin, screens, conditions, folder / "screen", context, node)
 
@@ -212,7 +213,7 @@ def characterise_parts(parts, corner_names, jobs=None, polarities=POLARITIES, lo
 
     folder = run_folder(runs)
     work = [Job(driver, node, receiver, pin, name, polarities, loads_ff or grid_loads(driver, node),
-                str(folder / driver.view / (driver.short + ("" if node == driver.output else f"_{node}"))
+                str(folder / driver.view / (driver.short + driver.node_suffix(node))
                     / f"{receiver.short}_{pin}" / name))
             for driver, node, receiver, pin in records for name in corner_names]
     progress(f"tables: {len(work)} tables, run folders in {folder}")
@@ -238,10 +239,10 @@ def build(drivers, corner_names, view, fanout="inv_1", pin="A", into=None, jobs=
     return rows
 
 
-def library(corner_names, folder="models", jobs=None, runs=RUNS):
+def library(corner_names, folder=FOLDER, jobs=None, runs=RUNS):
     """Characterise the whole library in one pool, and merge each view's rows into its table."""
     parts = _library()
-    paths = {view: Path(folder) / view / "qcrit_tables.csv" for view in dict.fromkeys(part.view for part in parts)}
+    paths = {view: model_path(view, TABLES, folder) for view in dict.fromkeys(part.view for part in parts)}
     for path in paths.values():
         if path.exists():
             read(path)

@@ -1,0 +1,15 @@
+# Files of each view under models/
+
+from pathlib import Path
+
+FOLDER = "models"
+TABLES = "qcrit_tables.csv"
+HELD_OUT_TABLES = "held_out_tables.csv"
+DRIVERS = "drivers.csv"
+PINS = "pins.csv"
+MODEL = "qcrit_model.json"
+
+
+def model_path(view, name, folder=FOLDER):
+    """A file of one view: models/VIEW/NAME."""
+    return Path(folder) / view / name
