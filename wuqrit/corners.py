@@ -35,8 +35,3 @@ def corner(name):
     if name not in CORNERS:
         raise WuqritError(f"unknown corner '{name}': the corners are {', '.join(CORNERS)}")
     return CORNERS[name]
-
-
-def fresh(aged):
-    """The same corner at t = 0."""
-    return Corner(aged.name + "_fresh", aged.process, aged.vdd, aged.temp, 0, {})
