@@ -125,7 +125,7 @@ are those of the review's probes on plain netlists, unless a run of doc/results.
        and a held-out driver never gets a per-cell form.
      - The benches qcrit_unseen and qcrit_plain_unseen with the locked rows of
        signoff/wuqrit_model.limits.toml and signoff/wuqrit_plain_model.limits.toml; the model's build and
-       the unseen bench both refuse a per-cell form of a held-out cell (tests/test_model.py,
+       the unseen bench both refuse a per-cell form of a held-out cell (tests/test_fit.py,
        tests/test_bench.py); the fault sxc_dropped is caught on qcrit_unseen_error.
    * - R17
      - medium
@@ -369,7 +369,7 @@ Found while fitting the shared model
      - The strength itself ages, S (1 - kappa t^(1/6)), before it enters every term, with kappa searched
        around the linear program. The unseen cells' shifts come within 18.3% (extracted) and 18.7%
        (plain); nor3_1 held high, alone at its series depth, stays at 50.4%.
-     - tests/test_model.py (a fit that recovers a model of known kappa from its own points). The shipped
+     - tests/test_fit.py (a fit that recovers a model of known kappa from its own points). The shipped
        form measures kappa instead (X4, X6).
    * - X3
      - A model written to JSON and read back gave a Qcrit one bit off in the last place, because the

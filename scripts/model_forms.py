@@ -2,7 +2,7 @@
 
 import sys
 
-from wuqrit import held_out, model
+from wuqrit import WuqritError, fit, held_out, model
 from wuqrit.bench import aging_figure
 from wuqrit.kit import CELLS, VIEWS, short_name
 
@@ -27,6 +27,28 @@ def shift_error(shared, found):
     return aging_figure(model_fc, model_fresh_fc, direct_fc, direct_fresh_fc)
 
 
+def cell_errors(shared, found):
+    """Each driver's worst error in percent and worst shift error in percent of the tables' shift."""
+    worst = {}
+    for point, percent, _ in fit.errors(shared, found):
+        worst.setdefault(point.driver, [0.0, 0.0])[0] = max(worst.get(point.driver, [0.0, 0.0])[0], percent)
+    for aged, fresh in fit.shift_pairs(found):
+        change = aged.qcrit_fc - fresh.qcrit_fc
+        if change == 0:
+            raise WuqritError(f"{short_name(aged.driver)} {aged.polarity} at {aged.load_ff:g} fF: no shift at "
+                              f"{aged.corner}, so no relative error exists")
+        modelled = (model.qcrit(shared, aged.driver, aged.polarity, aged.external_ff, aged.threshold_v, aged.years)
+                    - model.qcrit(shared, fresh.driver, fresh.polarity, fresh.external_ff, fresh.threshold_v, 0))
+        entry = worst.setdefault(aged.driver, [0.0, 0.0])
+        entry[1] = max(entry[1], 100 * abs(modelled - change) / abs(change))
+    return {driver: tuple(values) for driver, values in worst.items()}
+
+
+def misses(measured, bound_pct=100 * model.ALLOWANCE_SHARE, shift_pct=100 * fit.SHIFT_SHARE):
+    """The drivers whose worst error or worst shift error lies over its bound."""
+    return sorted(driver for driver, (error, shift) in measured.items() if error > bound_pct or shift > shift_pct)
+
+
 def main():
     held = held_out.read()
     print("| View | Form | Coefficients | Fit worst | Fit median | Fit worst shift | Held-out worst | "
@@ -41,17 +63,17 @@ def main():
                   and short_name(point.driver) not in held_out.cells(held)]
         if strays:
             sys.exit(f"{view}: {len(strays)} points of the held-out tables are not on the held-out list")
-        for form in [form for form in model.FORMS if form != "own"]:
-            shared, data = model.build(view, form, held=held)
-            fitted = model.summary(model.errors(shared, data))
-            judged = model.summary(model.errors(shared, out))
+        for form in [form for form in fit.FORMS if form != "own"]:
+            shared, data = fit.build(view, form, held=held)
+            fitted = fit.summary(fit.errors(shared, data))
+            judged = fit.summary(fit.errors(shared, out))
             # Coefficients: the terms, and the kappas where the form fits them
-            count = sum(len(item.terms) + (len(item.kappas) if form in model.KAPPA_FORMS else 0)
+            count = sum(len(item.terms) + (len(item.kappas) if form in fit.KAPPA_FORMS else 0)
                         for item in shared.coefficients.values())
             unseen = [point for point in out if short_name(point.driver) in held_out.cells(held)]
             print(f"| {view} | {form} | {count} | {fitted[0]:.2f}% | {fitted[1]:.2f}% | "
                   f"{shift_error(shared, data):.1f}% | {judged[0]:.2f}% | {judged[1]:.2f}% | "
-                  f"{shift_error(shared, out):.1f}% | {model.summary(model.errors(shared, unseen))[0]:.2f}% | "
+                  f"{shift_error(shared, out):.1f}% | {fit.summary(fit.errors(shared, unseen))[0]:.2f}% | "
                   f"{shift_error(shared, unseen):.1f}% |")
 
 
@@ -60,13 +82,13 @@ def cells():
     held = held_out.read()
     measured = {}
     for view in VIEWS:
-        shared, _ = model.build(view, held=held)
-        measured[view] = model.cell_errors(shared, model.points(view, table=model.HELD_OUT_TABLES))
+        shared, _ = fit.build(view, held=held)
+        measured[view] = cell_errors(shared, model.points(view, table=model.HELD_OUT_TABLES))
     print(f"| Driver | {' | '.join(f'{view} worst | {view} worst shift' for view in VIEWS)} | Misses a bound in |")
     print("|---|" + "---|---|" * len(VIEWS) + "---|")
     for cell in CELLS:
         values = [measured[view][cell] for view in VIEWS]
-        missed = [view for view in VIEWS if cell in model.misses(measured[view])]
+        missed = [view for view in VIEWS if cell in misses(measured[view])]
         print(f"| {short_name(cell)} | " + " | ".join(f"{error:.2f}% | {shift:.1f}%" for error, shift in values)
               + f" | {', '.join(missed) or '-'} |")
 

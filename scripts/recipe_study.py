@@ -3,14 +3,44 @@
 import sys
 from collections import defaultdict
 
-from wuqrit import model
+from wuqrit import WuqritError, fit, model
 from wuqrit.corners import CORNERS
-from wuqrit.kit import CELLS, VIEWS, short_name
+from wuqrit.kit import CELLS, VIEWS, cell_name, short_name
 
 USAGE = "usage: python3 scripts/recipe_study.py coefficients | cells | corners"
 # The kit has no 3X inverter, so inv_4 stands in for the stronger driver of the recipe; inv_2, the other
 # neighbour, is a driver cell that the model fit holds out, so no fit reads it
 STAND_INS = ("inv_4",)
+
+
+def recipe(found, entries, polarity, strong="inv_4", load_ff=5.0):
+    """The document's recipe (Section V) on inverter pairs, for one polarity.
+
+    Qmin0 is inv_1 into inv_1 at t = 0; a0 the slope to a stronger inverter (the document's 3X, which the
+    kit lacks: strong stands in); b0 the slope to a heavier load (the document's 3X fan-out: an external
+    load of load_ff stands in); k1 and k2 come from the same pairs at one year.
+    """
+    strong = cell_name(strong)
+    blank = fit._blank(found, entries, polarity)
+    base = fit._one(found, model.REFERENCE, polarity, "tt", 0.0, "Qmin0")
+    driven = fit._one(found, strong, polarity, "tt", 0.0, "a0")
+    loaded = fit._one(found, model.REFERENCE, polarity, "tt", load_ff, "b0")
+    base_1y = fit._one(found, model.REFERENCE, polarity, "tt_1y", 0.0, "k1")
+    driven_1y = fit._one(found, strong, polarity, "tt_1y", 0.0, "k2")
+    stronger = entries[strong][polarity]
+    delta_s = stronger.strength_um - blank.smin
+    delta_c = stronger.cout_ff + driven.pin_ff - blank.cmin
+    if delta_s == 0:
+        raise WuqritError(f"{short_name(strong)} is as strong as inv_1, so it gives no a0")
+    qmin0 = base.qcrit_fc
+    # The two drivers' Cout differ, so b0 comes first and takes that difference out of a0
+    b0 = (loaded.qcrit_fc - qmin0) / load_ff
+    a0 = (driven.qcrit_fc - qmin0 - b0 * delta_c) / delta_s
+    k1 = 1 - base_1y.qcrit_fc / qmin0
+    a_1y = (driven_1y.qcrit_fc - base_1y.qcrit_fc - b0 * delta_c) / delta_s
+    k2 = (1 - a_1y / a0) * (1 if delta_s >= 0 else -1)
+    terms = {"qmin0": qmin0, "qmin0_k1": qmin0 * k1, "a0": a0, "a0_k2": a0 * k2, "b0": b0}
+    return model.Coefficients(polarity, terms, blank.smin, blank.cmin, blank.mref, kappas={"all": 0.0})
 
 
 def _fits():
@@ -20,9 +50,9 @@ def _fits():
         found = model.points(view)
         entries = model.drivers_file(f"models/{view}/drivers.csv")
         for strong in STAND_INS:
-            coefficients = {polarity: model.recipe(found, entries, polarity, strong) for polarity in ("high", "low")}
-            recipe = model.Model(view, "recipe", coefficients, entries)
-            fits[(view, strong)] = (coefficients, model.errors(recipe, found))
+            coefficients = {polarity: recipe(found, entries, polarity, strong) for polarity in ("high", "low")}
+            followed = model.Model(view, "recipe", coefficients, entries)
+            fits[(view, strong)] = (coefficients, fit.errors(followed, found))
     return fits
 
 
@@ -44,7 +74,7 @@ def cells(fits):
         values = []
         for _, results in fits.values():
             mine = [result for result in results if result[0].driver == cell]
-            worst, median, _ = model.summary(mine)
+            worst, median, _ = fit.summary(mine)
             values.append(f"{worst:.1f}% / {median:.1f}%")
         print(f"| {short_name(cell)} | {' | '.join(values)} |")
 
@@ -58,7 +88,7 @@ def corners(fits):
         for result in results:
             grouped[result[0].corner].append(result)
         for name in CORNERS:
-            worst, median, scaled = model.summary(grouped[name])
+            worst, median, scaled = fit.summary(grouped[name])
             print(f"| {view} | {strong} | {name} | {len(grouped[name])} | {worst:.1f}% | {median:.1f}% | {scaled:.2f} |")
 
 

@@ -3,9 +3,11 @@
 import sys
 from dataclasses import replace
 
-from wuqrit import held_out, model
+from wuqrit import fit, held_out, model
 from wuqrit.kit import CELLS, VIEWS, short_name
 from wuqrit.levels import POLARITIES
+
+from model_forms import cell_errors
 
 USAGE = "usage: python3 scripts/two_stage_study.py"
 # The fresh terms: one strength slope for every depth, so that each depth's kappa alone sets its shifts
@@ -16,7 +18,7 @@ def shift_error(coefficients, entries, found):
     """Worst shift error, as a share of the tables' shift, of one polarity's coefficients over the points."""
     shared = model.Model("study", "two_stage", {coefficients.polarity: coefficients}, entries)
     worst = 0.0
-    for aged, fresh in model.shift_pairs([point for point in found if point.polarity == coefficients.polarity]):
+    for aged, fresh in fit.shift_pairs([point for point in found if point.polarity == coefficients.polarity]):
         modelled = (model.qcrit(shared, aged.driver, aged.polarity, aged.external_ff, aged.threshold_v, aged.years)
                     - model.qcrit(shared, fresh.driver, fresh.polarity, fresh.external_ff, fresh.threshold_v, 0))
         change = aged.qcrit_fc - fresh.qcrit_fc
@@ -32,14 +34,14 @@ def two_stage(view, held):
     for polarity in POLARITIES:
         mine = [point for point in data if point.polarity == polarity]
         depths = sorted({entries[point.driver][polarity].depth for point in mine})
-        blank = model._blank(mine, entries, polarity)
-        fresh, _ = model._solve([point for point in mine if point.corner == "tt"], entries, blank,
-                                model._expand(FRESH, depths), "two_stage")
+        blank = fit._blank(mine, entries, polarity)
+        fresh, _ = fit._solve([point for point in mine if point.corner == "tt"], entries, blank,
+                              fit._expand(FRESH, depths), "two_stage")
         kappas = {}
         for depth in depths:
             group = [point for point in mine if entries[point.driver][polarity].depth == depth]
             scored = [(shift_error(replace(fresh, kappas={str(depth): kappa}), entries, group), kappa)
-                      for kappa in model.KAPPAS]
+                      for kappa in fit.KAPPAS]
             kappas[str(depth)] = min(scored)[1]
         coefficients[polarity] = replace(fresh, kappas=kappas)
     return model.Model(view, "two_stage", coefficients, entries)
@@ -47,7 +49,7 @@ def two_stage(view, held):
 
 def main():
     held = held_out.read()
-    measured = {view: model.cell_errors(two_stage(view, held), model.points(view, table=model.HELD_OUT_TABLES))
+    measured = {view: cell_errors(two_stage(view, held), model.points(view, table=model.HELD_OUT_TABLES))
                 for view in VIEWS}
     print(f"| Driver | {' | '.join(f'{view} worst | {view} worst shift' for view in VIEWS)} |")
     print("|---|" + "---|---|" * len(VIEWS))

@@ -2,7 +2,7 @@
 
 import pytest
 
-from wuqrit import WuqritError, held_out, model
+from wuqrit import WuqritError, fit, held_out, model
 from wuqrit.bench import HELD_OUT_LOADS_FF
 from wuqrit.kit import CELLS, short_name
 from wuqrit.tables import FIT_DRIVERS, FIT_FANOUTS, LOADS_FF
@@ -43,13 +43,13 @@ def test_fit_refuses_data_that_overlap_the_list():
     found = model.points("plain")
     entries = model.drivers_file("models/plain/drivers.csv")
     with pytest.raises(WuqritError, match="the fit's data hold 84 held-out points, the first inv_2 into inv_1 A"):
-        model.fit(found, entries, held, "high")
+        fit.fit(found, entries, held, "high")
     # One point of a load between grid points, which the tables never hold, is refused too
     point = next(point for point in found if point.driver.endswith("nor3_1") and point.polarity == "high")
     stray = model.Point(**{**point.__dict__, "load_ff": 7.0})
     data = held_out.fit_data(found, held) + [stray]
     with pytest.raises(WuqritError, match="hold 1 held-out points, the first nor3_1 into inv_1 A at 7 fF"):
-        model.fit(data, entries, held, "high")
+        fit.fit(data, entries, held, "high")
 
 
 @pytest.mark.parametrize("text, message", [

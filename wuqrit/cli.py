@@ -43,7 +43,8 @@ def _liberty(arguments):
 
 def _fit(arguments):
     from . import progress
-    from .model import build, errors, summary, write
+    from .fit import build, errors, summary
+    from .model import write
     from .paths import MODEL, model_path
     for view in arguments.views:
         model, data = build(view, arguments.form)
@@ -129,7 +130,8 @@ class _Formatter(argparse.ArgumentDefaultsHelpFormatter):
 
 
 def parser():
-    from .model import FORMS, SHIPPED
+    from .fit import FORMS
+    from .model import SHIPPED
     from .files import RUNS
     from .tables import INTERNAL_LOADS_FF, LOADS_FF, NODES
 

@@ -804,8 +804,8 @@ neighbour, is a driver cell that the model fit holds out), and an external load 
 in for the 3X fan-out. The tables are those of runs library-1 and internal-2 (outputs only), and
 `python3 scripts/recipe_study.py coefficients`, `cells` and `corners` made the tables below (run
 recipe-2; run recipe-1, before the pin's capacitance was in C, gave the same coefficients but Cmin and a
-worst of 32.2%). tests/test_model.py holds the recipe to the five points it is built on, exactly, and the
-evaluation to a hand calculation. The study gates nothing.
+worst of 32.2%). tests/test_recipe_study.py holds the recipe to the five points it is built on, exactly, and
+tests/test_model.py holds the evaluation to a hand calculation. The study gates nothing.
 
 | View | 3X stand-in | Polarity | Qmin0 (fC) | a0 (fC/um) | b0 (fC/fF) | k1 | k2 | Smin (um) | Cmin (fF) |
 |---|---|---|---|---|---|---|---|---|---|
