@@ -170,12 +170,9 @@ def measure(cell, arc, conditions, folder, slews_ns=None, loads_pf=None):
                 "destroy all",
             ]
             points.append((slew, load))
-    deck = spice.fill("arc.sp", {
-        "CELL": cell.name, "ARC": arc.label, "HEADER": conditions.header, "NETLIST": cell.netlist,
-        "CIRCUIT": bench.circuit(), "CASES": "\n".join(lines),
-    })
+    title = f"Timing arc of {cell.name}: pin {arc.label}, over the grid of input slews and loads"
     name = f"arc_{cell.name}_{arc.pin}_" + "".join(f"{pin}{level}" for pin, level in arc.side)
-    values = dict(spice.printed(spice.run_cell(deck, folder, name, cell)))
+    values = spice.run_cases(title, cell, conditions, bench.circuit(), lines, folder, name)
     return [_point(values, index, slew, load, cell, arc, vdd, output_falls_first)
             for index, (slew, load) in enumerate(points)]
 

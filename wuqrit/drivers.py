@@ -86,12 +86,9 @@ def operating_points(cell, conditions, folder, node=None):
         for level, source in rails.items():
             cases.append(f"let capacitance{index}_{level} = real(-imag({source}) / (2 * pi * frequency))")
         cases += [f"print capacitance{index}_1 capacitance{index}_0", "destroy all"]
-    deck = spice.fill("drivers.sp", {
-        "CELL": cell.name, "HEADER": conditions.header, "NETLIST": cell.netlist,
-        "CIRCUIT": bench.circuit(), "CASES": "\n".join(cases),
-    })
+    title = f"Holding states of {cell.name}: output level, restoring current at vdd/2 and gate levels"
     name = f"drivers_{cell.name}{cell.node_suffix(node)}"
-    values = dict(spice.printed(spice.run_cell(deck, folder, name, cell)))
+    values = spice.run_cases(title, cell, conditions, bench.circuit(), cases, folder, name)
 
     # Read each output and gate as a logic level
     points = []

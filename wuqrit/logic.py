@@ -20,11 +20,8 @@ def solve(cell, bench, probes, conditions, folder, name):
         cases += bench.set_inputs("cell", zip(cell.inputs, vector))
         cases += ["op", *[f"let {probe}{index} = {value}" for probe, value in probes.items()]]
         cases.append("print " + " ".join(f"{probe}{index}" for probe in probes))
-    deck = spice.fill("logic.sp", {
-        "CELL": cell.name, "HEADER": conditions.header, "NETLIST": cell.netlist,
-        "CIRCUIT": bench.circuit(), "CASES": "\n".join(cases),
-    })
-    values = dict(spice.printed(spice.run_cell(deck, folder, f"{name}_{cell.name}", cell)))
+    values = spice.run_cases(f"Truth table of {cell.name} by DC operating points", cell, conditions,
+                             bench.circuit(), cases, folder, f"{name}_{cell.name}")
     solved = {}
     for index, vector in enumerate(vectors):
         missing = [probe for probe in probes if f"{probe}{index}" not in values]

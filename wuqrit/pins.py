@@ -53,11 +53,8 @@ def measure(cell, conditions, folder):
             cases.append(f"let c{index}_{number} = real(-imag({source}) / (2 * pi * frequency))")
             names.append(f"c{index}_{number}")
         cases += [f"print {' '.join(names)}", "destroy all"]
-    deck = spice.fill("pins.sp", {
-        "CELL": cell.name, "HEADER": conditions.header, "NETLIST": cell.netlist,
-        "CIRCUIT": bench.circuit(), "CASES": "\n".join(cases),
-    })
-    values = dict(spice.printed(spice.run_cell(deck, folder, f"pins_{cell.name}", cell)))
+    title = f"Input pin capacitance of {cell.name}: each pin held at each rail, at every state of the other inputs"
+    values = spice.run_cases(title, cell, conditions, bench.circuit(), cases, folder, f"pins_{cell.name}")
 
     # Key each value by its pin, side state and rail
     found = {}

@@ -105,6 +105,18 @@ def run_cell(deck, folder, name, cell):
         raise WuqritError(f"{cell.name} from {cell.netlist}: {error}") from None
 
 
+def run_cases(title, cell, conditions, circuit, cases, folder, name):
+    """Run control lines on a testbench of one cell and return what they printed, by name.
+
+    The deck is the one-cell template, with title as its title line.
+    """
+    deck = fill("cell.sp", {
+        "TITLE": title, "HEADER": conditions.header, "NETLIST": cell.netlist, "CIRCUIT": circuit,
+        "CASES": "\n".join(cases),
+    })
+    return dict(printed(run_cell(deck, folder, name, cell)))
+
+
 def printed(output):
     """Every 'name = value' line that a deck printed, in order."""
     found = []

@@ -1,4 +1,4 @@
-* Timing arc of @CELL@: pin @ARC@, over the grid of input slews and loads
+* @TITLE@
 @HEADER@
 .include @NETLIST@
 
