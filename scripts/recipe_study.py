@@ -4,8 +4,8 @@ import sys
 from collections import defaultdict
 
 from wuqrit import WuqritError, fit, model
-from wuqrit.corners import CORNERS
-from wuqrit.kit import CELLS, VIEWS, cell_name, short_name
+from wuqrit.corners import CORNERS, FRESH
+from wuqrit.kit import CELLS, REFERENCE, VIEWS, cell_name, short_name
 
 USAGE = "usage: python3 scripts/recipe_study.py coefficients | cells | corners"
 # The kit has no 3X inverter, so inv_4 stands in for the stronger driver of the recipe; inv_2, the other
@@ -22,10 +22,10 @@ def recipe(found, entries, polarity, strong="inv_4", load_ff=5.0):
     """
     strong = cell_name(strong)
     blank = fit._blank(found, entries, polarity)
-    base = fit._one(found, model.REFERENCE, polarity, "tt", 0.0, "Qmin0")
-    driven = fit._one(found, strong, polarity, "tt", 0.0, "a0")
-    loaded = fit._one(found, model.REFERENCE, polarity, "tt", load_ff, "b0")
-    base_1y = fit._one(found, model.REFERENCE, polarity, "tt_1y", 0.0, "k1")
+    base = fit._one(found, REFERENCE, polarity, FRESH, 0.0, "Qmin0")
+    driven = fit._one(found, strong, polarity, FRESH, 0.0, "a0")
+    loaded = fit._one(found, REFERENCE, polarity, FRESH, load_ff, "b0")
+    base_1y = fit._one(found, REFERENCE, polarity, "tt_1y", 0.0, "k1")
     driven_1y = fit._one(found, strong, polarity, "tt_1y", 0.0, "k2")
     stronger = entries[strong][polarity]
     delta_s = stronger.strength_um - blank.smin

@@ -3,14 +3,17 @@
 from . import WuqritError
 
 # Impact of Bias Temperature Instability on Soft Error Susceptibility, Sections I and II.A:
-# the threshold shift grows as t^(1/6) and the pMOS shift reaches 50 mV over ten years.
+# the threshold shift grows as t^(1/6) and the pMOS shift reaches 50 mV over ten years. Section V ages the
+# strength terms of the Qcrit model by the same law, t in years.
 DVTH_P_10Y = 0.050
 PBTI_RATIO = 0.5
 EXPONENT = 1.0 / 6.0
 
 PFET = "sky130_fd_pr__pfet_01v8_hvt"
 NFET = "sky130_fd_pr__nfet_01v8"
-PARAMETER = {PFET: f"sw_vth0_{PFET}_mc", NFET: f"sw_vth0_{NFET}_mc"}
+# The kit's threshold parameter of a device, which its subcircuit scales into delvto
+PARAMETER_NAME = "sw_vth0_{device}_mc"
+PARAMETER = {PFET: PARAMETER_NAME.format(device=PFET), NFET: PARAMETER_NAME.format(device=NFET)}
 # The one size of each device, w and l in um, at which the parameters give exactly the shift
 SIZE = {PFET: (1.0, 0.15), NFET: (0.65, 0.15)}
 

@@ -7,7 +7,7 @@ from pathlib import Path
 from . import WuqritError, logic, spice
 from .levels import logic_level
 from .states import state_text
-from .testbench import Testbench
+from .testbench import RAILS, SUPPLY_CURRENT, Testbench, forced
 
 # The library's thresholds: delay from 50% of the input to 50% of the output, slew from 20% to 80%
 DELAY_SHARE = 0.5
@@ -127,11 +127,11 @@ def measure(cell, arc, conditions, folder, slews_ns=None, loads_pf=None):
     vdd = conditions.vdd
     bench = Testbench(vdd)
     source = bench.force("pin", f"pulse(0 {vdd:.10g} 1n 1n 1n 1n 10n)")
-    tied = {name: ("vpwr" if level else "0") for name, level in arc.side}
+    tied = {name: RAILS[level] for name, level in arc.side}
     tied[arc.pin] = "pin"
     bench.place("cell", cell, "y", tied=tied)
     bench.load("y")
-    supply = "i(vsupply)"
+    supply = SUPPLY_CURRENT
     output_falls_first = arc.sense == "negative_unate"
 
     # One transient per point, its measures named by its index
@@ -147,7 +147,7 @@ def measure(cell, arc, conditions, folder, slews_ns=None, loads_pf=None):
             stop = fall + window
             first, second = ("fall", "rise") if output_falls_first else ("rise", "fall")
             lines += [
-                f"alter @vforce_pin[pulse] = [ 0 {vdd:.10g} {start:.6e} {ramp:.6e} {ramp:.6e} "
+                f"alter @{forced('pin')}[pulse] = [ 0 {vdd:.10g} {start:.6e} {ramp:.6e} {ramp:.6e} "
                 f"{window - ramp:.6e} {2 * stop:.6e} ]",
                 bench.set_load(load),
                 f"tran {step:.4e} {stop + END_S:.6e} 0 {step:.4e}",
@@ -205,7 +205,7 @@ def logic_and_leakage(cell, conditions, folder):
     logic.truth_table, from one operating point per vector in one process."""
     bench = Testbench(conditions.vdd)
     bench.place("cell", cell, "y")
-    probes = {"output": "v(y)", "power": f"-i(vsupply) * {conditions.vdd:.10g}"}
+    probes = {"output": "v(y)", "power": f"-{SUPPLY_CURRENT} * {conditions.vdd:.10g}"}
     solved = logic.solve(cell, bench, probes, conditions, folder, "leakage")
     table, power = {}, {}
     for vector, values in solved.items():

@@ -7,8 +7,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import WuqritError, cells, held_out, left_out, model, paths, progress, reuse
-from .aging import check_sizes
-from .corners import CORNERS
+from .aging import PARAMETER_NAME, check_sizes
+from .corners import CORNERS, FRESH
 from .interpolate import in_load
 from .kit import cell_name, short_name, subckt_text
 from .levels import POLARITIES
@@ -23,7 +23,9 @@ INTERNAL_HELD_OUT_LOADS_FF = (1, 7, 35, 75, 95)
 LEAST_DIRECT_FC = 6.0
 # Folder of the searches at t = 0 that the bench's corners share, beside their own folders
 KEPT = "fresh_searches"
-AGING_PARAMETER = re.compile(r"^(\.param[ \t]+sw_vth0_sky130_fd_pr__\w+_mc[ \t]*=[ \t]*)(\S+)[ \t]*$", re.IGNORECASE | re.MULTILINE)
+# The aging parameter of any device of the kit in a header line, and its value
+ANY_AGING_PARAMETER = PARAMETER_NAME.format(device=r"sky130_fd_pr__\w+")
+AGING_PARAMETER = re.compile(rf"^(\.param[ \t]+{ANY_AGING_PARAMETER}[ \t]*=[ \t]*)(\S+)[ \t]*$", re.IGNORECASE | re.MULTILINE)
 
 
 def fresh_header(text, source="header"):
@@ -179,7 +181,7 @@ def _interpolated(rows, view, job, corner_name, source, polarities):
 
 def judged(left, view, driver, node, corner_name):
     """The polarities of a node that a bench judges at a corner: those not left out there, nor at tt when aged."""
-    corners = (corner_name,) if CORNERS[corner_name].years == 0 else (corner_name, "tt")
+    corners = (corner_name,) if CORNERS[corner_name].years == 0 else (corner_name, FRESH)
     return [polarity for polarity in POLARITIES
             if not any((view, driver, node, polarity, name) in left for name in corners)]
 
@@ -327,7 +329,7 @@ def run_bench(drivers, fanout, pin, view, table_path, nodes="output", environmen
         out |= {(*item.label, polarity) for polarity in POLARITIES if polarity not in polarities}
         tabled.update(_interpolated(rows, view, item, context.corner, table_path, polarities))
         if context.aged:
-            tabled_fresh.update(_interpolated(rows, view, item, "tt", table_path, polarities))
+            tabled_fresh.update(_interpolated(rows, view, item, FRESH, table_path, polarities))
     outputs = {item.label for item in jobs if item.node == item.driver.output}
 
     def shipped_value(table, corner_name):
@@ -344,7 +346,7 @@ def run_bench(drivers, fanout, pin, view, table_path, nodes="output", environmen
             return table[key]
         return value
 
-    return _judge(jobs, context, shipped_value(tabled, context.corner), shipped_value(tabled_fresh, "tt"))
+    return _judge(jobs, context, shipped_value(tabled, context.corner), shipped_value(tabled_fresh, FRESH))
 
 
 def run_unseen(view, model_path=None, environment=os.environ, held=None):
@@ -369,4 +371,4 @@ def run_unseen(view, model_path=None, environment=os.environ, held=None):
                              context)
     jobs = [job(records[cell_name(driver)], records[cell_name(driver)].output, records[cell_name(fanout)], pin,
                 sorted(loads)) for (driver, fanout, pin), loads in sorted(groups.items())]
-    return _judge(jobs, context, _modelled(shipped, context.corner), _modelled(shipped, "tt"))
+    return _judge(jobs, context, _modelled(shipped, context.corner), _modelled(shipped, FRESH))

@@ -5,6 +5,9 @@ from dataclasses import dataclass, field
 from . import WuqritError
 from .aging import kit_parameters
 
+# The corner at t = 0, from which the shift of every aged corner is taken
+FRESH = "tt"
+
 
 @dataclass(frozen=True)
 class Corner:
@@ -24,7 +27,7 @@ def _corner(name, process, vdd, temp, years):
 CORNERS = {
     corner.name: corner
     for corner in (
-        _corner("tt", "tt", 1.8, 25, 0),
+        _corner(FRESH, "tt", 1.8, 25, 0),
         _corner("tt_1y", "tt", 1.8, 25, 1),
         _corner("tt_10y", "tt", 1.8, 25, 10),
     )

@@ -4,25 +4,19 @@ from dataclasses import dataclass
 from itertools import product
 
 from . import WuqritError, cells, pins, progress, spice
-from .aging import check_sizes
-from .corners import corner
+from .aging import EXPONENT, check_sizes
+from .corners import FRESH, corner
 from .files import RUNS, merged, replace_file, run_folder
-from .kit import CELLS, SUPPLIES, VIEWS, cell_name, short_name
+from .kit import CELLS, REFERENCE, SUPPLIES, VIEWS, cell_name, short_name
 from .levels import LEVEL, POLARITIES, check_polarity, logic_level
 from .paths import DRIVERS, FOLDER, model_path
 from .pool import run_all
 from .states import state_text
-from .testbench import Testbench
+from .testbench import FREQUENCY, Testbench
 
-# Strength is the cell's restoring current at half supply over that of one um of the same network in inv_1
-REFERENCE = "inv_1"
-CORNER = "tt"
 # The strength's aging is measured at the oldest corner, as kappa of S (1 - kappa t^(1/6)), the t^(1/6)
 # law of Impact of Bias Temperature Instability on Soft Error Susceptibility, Section II.A
 AGED = "tt_10y"
-# Output capacitance is the charge over a vanishing swing of the held output, dQ/dV at its rail, taken as
-# the imaginary part of the output's admittance at a frequency far below any of the cell's own
-FREQUENCY = 1e7
 FIELDS = ("view", "driver", "node", "polarity", "state", "current_ua", "strength_um", "weakest", "depth",
           "aging_kappa", "cout_ff", "area_um2")
 TITLE = ("# Driver strength, capacitance and critical area of every holding state of each struck node, "
@@ -216,7 +210,7 @@ def aging_kappa(fresh, aged, years):
     """kappa of S (1 - kappa t^(1/6)) from the restoring currents at t = 0 and at an age in years."""
     if fresh <= 0 or aged <= 0 or years <= 0:
         raise WuqritError(f"no aging from currents of {fresh:.4g} and {aged:.4g} A after {years:g} years")
-    return (1 - aged / fresh) / years ** (1 / 6)
+    return (1 - aged / fresh) / years ** EXPONENT
 
 
 def build(folder=FOLDER, runs=RUNS, views=VIEWS, chosen=CELLS):
@@ -227,26 +221,26 @@ def build(folder=FOLDER, runs=RUNS, views=VIEWS, chosen=CELLS):
     """
     chosen = tuple(cell_name(name) for name in chosen)
     # Read every netlist before the pool starts, so that no two workers extract one cell
-    names = list(dict.fromkeys([*chosen, cell_name(REFERENCE)]))
+    names = list(dict.fromkeys([*chosen, REFERENCE]))
     records = {(view, name): cells.load(name, view) for view in views for name in names}
     invocation = run_folder(runs)
     for record in records.values():
         check_sizes(record)
     keys = [(view, name, node, corner_name) for (view, name), record in records.items()
-            for node in record.struck_nodes() for corner_name in (CORNER, AGED)]
-    progress(f"drivers: {len(keys)} struck nodes and corners of {len(records)} cells at {CORNER} and {AGED}, "
+            for node in record.struck_nodes() for corner_name in (FRESH, AGED)]
+    progress(f"drivers: {len(keys)} struck nodes and corners of {len(records)} cells at {FRESH} and {AGED}, "
              f"run folders in {invocation}")
     work = [(records[(view, name)], node, corner_name,
              invocation / view / (short_name(name) + records[(view, name)].node_suffix(node)) / corner_name)
             for view, name, node, corner_name in keys]
     solved = dict(zip(keys, run_all(_measure, work)))
-    points = {key[:3]: value for key, value in solved.items() if key[3] == CORNER}
+    points = {key[:3]: value for key, value in solved.items() if key[3] == FRESH}
     aged = {key[:3]: {point.state: point for point in value} for key, value in solved.items() if key[3] == AGED}
 
     # Critical areas come from the extracted netlist, the only one with diffusion areas
     rows = []
     for view in views:
-        reference = records[(view, cell_name(REFERENCE))]
+        reference = records[(view, REFERENCE)]
         for name in chosen:
             layout = records[("extracted", name)]
             for node in records[(view, name)].struck_nodes():

@@ -4,10 +4,10 @@ import statistics
 from dataclasses import replace
 
 from . import WuqritError, pins
-from .kit import cell_name, short_name
+from .corners import FRESH
+from .kit import REFERENCE, cell_name, short_name
 from .levels import POLARITIES, check_polarity
-from .model import (REFERENCE, SHIPPED, Coefficients, Model, allowance, drivers_file, features, margin, points,
-                    qcrit)
+from .model import SHIPPED, Coefficients, Model, allowance, drivers_file, features, margin, points, qcrit
 from .paths import DRIVERS, FOLDER, PINS, model_path
 
 # The shift from t = 0 that a point may be off by, as a share of the shift: the specification's aging bound
@@ -66,7 +66,7 @@ def _blank(found, entries, polarity, measured=False):
 
     Unless measured, the strength does not age, and a form's own terms or kappas carry its aging.
     """
-    base = _one(found, REFERENCE, polarity, "tt", 0.0, "its reference point")
+    base = _one(found, REFERENCE, polarity, FRESH, 0.0, "its reference point")
     reference = entries[REFERENCE][polarity]
     return Coefficients(polarity, {}, reference.strength_um, reference.cout_ff + base.pin_ff,
                         margin(polarity, base.threshold_v), kappas=None if measured else {"all": 0.0})
@@ -86,7 +86,7 @@ def _expand(names, depths):
 def shift_pairs(found):
     """Each aged point with the point at t = 0 of the same driver, fan-out pin, polarity and load."""
     fresh = {(point.driver, point.fanout, point.pin, point.polarity, point.load_ff): point
-             for point in found if point.corner == "tt"}
+             for point in found if point.corner == FRESH}
     return [(point, fresh[(point.driver, point.fanout, point.pin, point.polarity, point.load_ff)])
             for point in found if point.years > 0
             and (point.driver, point.fanout, point.pin, point.polarity, point.load_ff) in fresh]

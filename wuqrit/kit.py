@@ -18,6 +18,9 @@ CELLS = [PREFIX + name for name in (
     "inv_1", "inv_2", "inv_4", "inv_8",
     "nand2_1", "nor2_1", "buf_4",
 )]
+# The minimum-sized inverter: every driver's strength is its restoring current at half supply over that
+# of one um of the same network here, and the model's reference point is this driver into its pin A
+REFERENCE = PREFIX + "inv_1"
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 # The hd cells name an inverting output Y and a non-inverting one X
 OUTPUTS = ("Y", "X")

@@ -6,7 +6,8 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from . import WuqritError, pins
-from .corners import CORNERS
+from .aging import EXPONENT
+from .corners import CORNERS, FRESH
 from .kit import OUTPUTS, cell_name, short_name
 from .levels import check_polarity
 from .paths import FOLDER, PINS, TABLES, model_path
@@ -14,15 +15,10 @@ from .paths import FOLDER, PINS, TABLES, model_path
 from .paths import HELD_OUT_TABLES, MODEL
 from .tables import read
 
-# Impact of Bias Temperature Instability on Soft Error Susceptibility, Section V: the strength terms age
-# as t^(1/6), t in years
-AGING_EXPONENT = 1 / 6
 # The least error that a point may carry: max(5%, 0.3 fC)
 ALLOWANCE_SHARE = 0.05
 ALLOWANCE_FC = 0.3
-# The minimum-sized driver and fan-out of the document's recipe, and the model's reference point
-REFERENCE = cell_name("inv_1")
-VDD = CORNERS["tt"].vdd
+VDD = CORNERS[FRESH].vdd
 
 # Terms of the model, each a coefficient times a feature of (S - Smin, C - Cmin, t^(1/6), threshold margin).
 # The aging of a strength term is a term of its own: a0 (1 - k2 t^(1/6)) (S - Smin) for S >= Smin and
@@ -137,7 +133,7 @@ def features(coefficients, strength_um, capacitance_ff, threshold_v, years, dept
     """
     if years < 0:
         raise WuqritError(f"{years:g} years: an age is 0 or more")
-    age = years ** AGING_EXPONENT
+    age = years ** EXPONENT
     ds = strength_um * (1 - coefficients.kappa(depth, kappa) * age) - coefficients.smin
     dc = capacitance_ff - coefficients.cmin
     dm = margin(coefficients.polarity, threshold_v, coefficients.vdd) - coefficients.mref

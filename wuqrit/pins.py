@@ -4,7 +4,7 @@ from itertools import product
 from pathlib import Path
 
 from . import WuqritError, cells, progress, spice
-from .corners import corner
+from .corners import FRESH, corner
 from .csvfile import numbered_rows
 from .files import merged, replace_file
 from .kit import CELLS, VIEWS, short_name
@@ -12,18 +12,16 @@ from .levels import LEVEL, POLARITIES
 from .paths import FOLDER, PINS, model_path
 from .pool import run_all
 from .states import side_text, state_text
-from .testbench import Testbench
+from .testbench import FREQUENCY, Testbench
 
-# A pin's capacitance is dQ/dV at the rail where it is held, taken as Cout is (drivers.FREQUENCY)
-CORNER = "tt"
-FREQUENCY = 1e7
 FIELDS = ("view", "cell", "pin", "side", "polarity", "cap_ff")
 TITLE = ("# Input pin capacitance at each rail and side state, the load that a fan-out pin adds to its "
          "driver's node, written by `wuqrit drivers`")
 
 
 def measure(cell, conditions, folder):
-    """Capacitance in F of each input pin, held at each rail, at every state of the other inputs.
+    """Capacitance in F of each input pin, held at each rail, at every state of the other inputs: dQ/dV at
+    the rail, taken as Cout is.
 
     Each pin at each rail drives a copy of the cell of its own, tied to the shared sources of the other
     inputs, so that one AC analysis per input vector gives every pin at both rails. Keyed by (pin, side
@@ -74,14 +72,14 @@ def measure(cell, conditions, folder):
 
 def _measure(job):
     record, folder = job
-    return measure(record, spice.corner_conditions(corner(CORNER)), folder)
+    return measure(record, spice.corner_conditions(corner(FRESH)), folder)
 
 
 def build(records, invocation, folder=FOLDER, views=VIEWS, chosen=CELLS):
     """Pin capacitances of the chosen cells in each view, one file per view, keeping the other cells' rows;
     records are keyed by (view, name)."""
     keys = [(view, name) for view in views for name in chosen]
-    progress(f"pins: {len(keys)} cells at {CORNER}")
+    progress(f"pins: {len(keys)} cells at {FRESH}")
     work = [(records[key], invocation / key[0] / short_name(key[1]) / "pins") for key in keys]
     rows = []
     for (view, name), found in zip(keys, run_all(_measure, work)):

@@ -8,7 +8,7 @@ import statistics
 from pathlib import Path
 
 from . import WuqritError, left_out, liberty, progress
-from .corners import CORNERS
+from .corners import CORNERS, FRESH
 from .kit import CELLS, OUTPUTS, VIEWS, short_name
 from .levels import POLARITIES
 from .paths import FOLDER, TABLES, model_path
@@ -200,7 +200,7 @@ def delay_changes(folder=liberty.FOLDER):
     found = {}
     for view in VIEWS:
         tables = {}
-        for corner_name in ("tt",) + AGED:
+        for corner_name in (FRESH,) + AGED:
             path = Path(folder) / view / liberty.path(view, corner_name).name
             if not path.is_file():
                 raise WuqritError(f"{path}: no such file; run `wuqrit liberty --view {view}` first")
@@ -209,8 +209,8 @@ def delay_changes(folder=liberty.FOLDER):
             for cell in CELLS:
                 for edge in ("rise", "fall"):
                     found[(view, cell, edge, corner_name)] = delay_change(
-                        tables["tt"].get(cell), tables[corner_name].get(cell), edge,
-                        f"{view} view, {short_name(cell)} at tt and {corner_name}")
+                        tables[FRESH].get(cell), tables[corner_name].get(cell), edge,
+                        f"{view} view, {short_name(cell)} at {FRESH} and {corner_name}")
     return found
 
 
@@ -222,11 +222,11 @@ def qcrit_changes(found):
         for cell in CELLS:
             output = nodes(found, cell)[0]
             for polarity in POLARITIES:
-                fresh = found.get((view, cell, output, polarity, "tt", 0.0))
+                fresh = found.get((view, cell, output, polarity, FRESH, 0.0))
                 for corner_name in AGED:
                     aged = found.get((view, cell, output, polarity, corner_name, 0.0))
                     if fresh is None or aged is None:
-                        raise WuqritError(f"no {view} grid point of {short_name(cell)} {polarity} at tt and "
+                        raise WuqritError(f"no {view} grid point of {short_name(cell)} {polarity} at {FRESH} and "
                                           f"{corner_name}, +0 fF")
                     changes[(view, cell, polarity, corner_name)] = 100 * (aged - fresh) / fresh
     return changes

@@ -5,10 +5,16 @@ from .kit import subckt_text, with_port
 from .states import describe
 
 SUPPLY = "vsupply"
+SUPPLY_CURRENT = f"i({SUPPLY})"
 POWER = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+# The net of each rail, by logic level
+RAILS = {1: POWER["VPWR"], 0: POWER["VGND"]}
 LOAD = "cload"
 # A capacitor of zero farads is refused by ngspice, so no load is this much
 LEAST_LOAD = 1e-21
+# A capacitance is the charge over a vanishing swing of a held node, dQ/dV at its rail, taken as the
+# imaginary part of the node's admittance at a frequency far below any of the cell's own
+FREQUENCY = 1e7
 
 
 class Testbench:
@@ -71,8 +77,8 @@ class Testbench:
         Returns the vector of the source's current, which flows out of the net into the source.
         """
         value = voltage if isinstance(voltage, str) else f"{voltage:.10g}"
-        self.loads.append(f"vforce_{net} {net} 0 {value}")
-        return f"i(vforce_{net})"
+        self.loads.append(f"{forced(net)} {net} 0 {value}")
+        return f"i({forced(net)})"
 
     def input_nets(self, name):
         """The nets of the sources of an instance's inputs, to tie a second instance to them."""
@@ -107,6 +113,11 @@ class Testbench:
 
     def set_load(self, load):
         return f"alter {LOAD} = {max(load, LEAST_LOAD):.6g}"
+
+
+def forced(net):
+    """The name of the source that holds a forced net."""
+    return f"vforce_{net}"
 
 
 def _net(name, pin):
