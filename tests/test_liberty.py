@@ -103,6 +103,22 @@ def test_internal_energy_by_hand():
         2e-15 - 1e-9 * window, rel=1e-12, abs=0)
 
 
+def test_cell_group_of_a_non_unate_cell():
+    cell = _cell("xnor2_1", ["A", "B"])
+    table = _table(cell, "!(A^B)")
+    slews, loads = (1e-11, 5e-11, 1.5e-9), (1e-15, 1e-13, 3e-13)
+    points = {arc: [arcs.Point(slew, load, 2e-11, 3e-11, 1e-11 + 1e4 * load, 1e-11 + 1e4 * load, 1e-14, 1e-14,
+                               2e-15, 2e-15) for slew in slews for load in loads]
+              for arc in arcs.arcs(cell, table)}
+    leakage = {vector: 1e-9 * (1 + index) for index, vector in enumerate(sorted(table))}
+    text = "\n".join(liberty.cell_text(liberty.Characterised(cell, table, points, leakage), 1.8))
+    assert re.findall(r'leakage_power \(\) \{\n\s*when : "([^"]+)";', text) == ["!A&!B", "!A&B", "A&!B", "A&B"]
+    assert 'function : "!(A^B)";' in text
+    # A pin of both senses has a timing group at each side state, each with its condition
+    assert re.findall(r'related_pin : "(\w+)";\n\s*when : "([^"]+)";\n\s*sdf_cond : "\2";', text)[:4] == [
+        ("A", "!B"), ("A", "B"), ("B", "!A"), ("B", "A")]
+
+
 def test_max_capacitance_just_either_side_of_the_limit():
     slews = [1e-11, 1.5e-9]
     loads = [1e-13, 2e-13, 3e-13]

@@ -5,13 +5,12 @@ import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import WuqritError, arcs, cells, progress, spice
+from . import WuqritError, arcs, cells, progress, spice, states
 from .aging import check_sizes
 from .corners import CORNERS, corner
 from .files import RUNS, replace_with, run_folder
 from .kit import CELLS, KIT, LIBRARY, cell_name, check_view, kit_root, short_name
 from .pool import run_all
-from .states import condition, state_text
 
 FOLDER = Path("liberty")
 PREFIX = "wuqrit"
@@ -58,7 +57,7 @@ def check_function(cell, table):
     for vector, level in table.items():
         if evaluate(function, dict(zip(cell.inputs, vector))) != level:
             raise WuqritError(f"{cell.name}: function {function} gives {1 - level} at "
-                              f"{state_text(zip(cell.inputs, vector))}, "
+                              f"{states.state_text(zip(cell.inputs, vector))}, "
                               f"where ngspice gives {level}")
     return function
 
@@ -199,7 +198,7 @@ def groups(characterised):
         if len(senses) == 1:
             found.append((pin, mine[0].sense, None, mine))
         else:
-            found += [(pin, arc.sense, condition(arc.side), [arc]) for arc in mine]
+            found += [(pin, arc.sense, states.condition(arc.side), [arc]) for arc in mine]
     return found
 
 
@@ -248,7 +247,7 @@ def cell_text(characterised, vdd):
     lines = [f'  cell ("{cell.name}") {{', f"    area : {area(cell.name):.4f};",
              f"    cell_leakage_power : {statistics.mean(leak.values()) * NW:.6f};"]
     for vector in sorted(leak):
-        when = condition(zip(cell.inputs, vector))
+        when = states.condition(zip(cell.inputs, vector))
         lines += ["    leakage_power () {", f'      when : "{when}";', f"      value : {leak[vector] * NW:.6f};",
                   "    }"]
     lines += ['    pg_pin ("VGND") { pg_type : primary_ground; voltage_name : "VGND"; }',
