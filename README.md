@@ -80,7 +80,7 @@ the least charge whose glitch at the fan-out pin crosses that pin's switching th
 
 | Step | Deck | Method |
 |---|---|---|
-| Logic | wuqrit/decks/logic.sp | DC operating point of every input vector of the driver's own netlist |
+| Logic | wuqrit/decks/cell.sp | DC operating point of every input vector of the driver's own netlist |
 | Threshold | wuqrit/decks/threshold.sp | DC sweep of the fan-out pin with its side inputs held; the input voltage at which the output crosses VDD/2, with the sense read from the sweep |
 | States | wuqrit/decks/strike.sp | every input vector that holds the output at a level is searched at 5 fF, and the least Qcrit is the worst state |
 | Search | wuqrit/decks/strike.sp | from 1 fC, doubled up to 14 times until the glitch crosses, then bisected 12 times |
@@ -176,7 +176,7 @@ max(5%, 0.3 fC), and holds each aged point's shift from t = 0 to 20% of itself o
 `python3 scripts/model_forms.py` gives each form's error on the fit's points and on the held-out points,
 whose direct values are in models/VIEW/held_out_tables.csv (`make held-out`), and
 `python3 scripts/recipe_study.py` the reference document's own recipe. A fitted cell that the shared form
-misses would take a form of its own (`model.build(own=...)`), and a held-out cell never does; no cell
+misses would take a form of its own (`fit.build(own=...)`), and a held-out cell never does; no cell
 takes one in this release (doc/results.md, The shared model).
 
 ## Liberty
