@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from wuqrit import WuqritError, cli, held_out, liberty, model, tables
+from wuqrit import WuqritError, cli, files, held_out, liberty, model, tables
 from wuqrit.kit import cell_name
 
 MODELS = Path("models")
@@ -181,7 +181,7 @@ def test_held_out_row_on_the_grid_or_too_heavy_is_refused(tmp_path, row, message
 
 def test_load_just_over_the_largest_refused_before_any_run(monkeypatch, capsys):
     monkeypatch.setattr(tables, "run_all", _no_run)
-    assert tables.check_load(tables.MAX_LOAD_FF) == tables.MAX_LOAD_FF
+    assert files.check_load(files.MAX_LOAD_FF) == files.MAX_LOAD_FF
     for load in ("1000.001", "1e6"):
         with pytest.raises(SystemExit):
             cli.main(["tables", "--drivers", "inv_1", "--loads", load])

@@ -2,12 +2,11 @@
 
 import re
 from dataclasses import dataclass
-from pathlib import Path
 
 from . import WuqritError, logic, spice
 from .levels import logic_level
-from .strike import state_text
-from .testbench import Testbench
+from .states import state_text
+from .testbench import RAILS, SUPPLY_CURRENT, Testbench, forced
 
 # The library's thresholds: delay from 50% of the input to 50% of the output, slew from 20% to 80%
 DELAY_SHARE = 0.5
@@ -127,11 +126,11 @@ def measure(cell, arc, conditions, folder, slews_ns=None, loads_pf=None):
     vdd = conditions.vdd
     bench = Testbench(vdd)
     source = bench.force("pin", f"pulse(0 {vdd:.10g} 1n 1n 1n 1n 10n)")
-    tied = {name: ("vpwr" if level else "0") for name, level in arc.side}
+    tied = {name: RAILS[level] for name, level in arc.side}
     tied[arc.pin] = "pin"
     bench.place("cell", cell, "y", tied=tied)
     bench.load("y")
-    supply = "i(vsupply)"
+    supply = SUPPLY_CURRENT
     output_falls_first = arc.sense == "negative_unate"
 
     # One transient per point, its measures named by its index
@@ -147,7 +146,7 @@ def measure(cell, arc, conditions, folder, slews_ns=None, loads_pf=None):
             stop = fall + window
             first, second = ("fall", "rise") if output_falls_first else ("rise", "fall")
             lines += [
-                f"alter @vforce_pin[pulse] = [ 0 {vdd:.10g} {start:.6e} {ramp:.6e} {ramp:.6e} "
+                f"alter @{forced('pin')}[pulse] = [ 0 {vdd:.10g} {start:.6e} {ramp:.6e} {ramp:.6e} "
                 f"{window - ramp:.6e} {2 * stop:.6e} ]",
                 bench.set_load(load),
                 f"tran {step:.4e} {stop + END_S:.6e} 0 {step:.4e}",
@@ -170,12 +169,9 @@ def measure(cell, arc, conditions, folder, slews_ns=None, loads_pf=None):
                 "destroy all",
             ]
             points.append((slew, load))
-    deck = spice.fill("arc.sp", {
-        "CELL": cell.name, "ARC": arc.label, "HEADER": conditions.header, "NETLIST": cell.netlist,
-        "CIRCUIT": bench.circuit(), "CASES": "\n".join(lines),
-    })
+    title = f"Timing arc of {cell.name}: pin {arc.label}, over the grid of input slews and loads"
     name = f"arc_{cell.name}_{arc.pin}_" + "".join(f"{pin}{level}" for pin, level in arc.side)
-    values = dict(spice.printed(spice.run_cell(deck, folder, name, cell)))
+    values = spice.run_cases(title, cell, conditions, bench.circuit(), lines, folder, name)
     return [_point(values, index, slew, load, cell, arc, vdd, output_falls_first)
             for index, (slew, load) in enumerate(points)]
 
@@ -208,7 +204,7 @@ def logic_and_leakage(cell, conditions, folder):
     logic.truth_table, from one operating point per vector in one process."""
     bench = Testbench(conditions.vdd)
     bench.place("cell", cell, "y")
-    probes = {"output": "v(y)", "power": f"-i(vsupply) * {conditions.vdd:.10g}"}
+    probes = {"output": "v(y)", "power": f"-{SUPPLY_CURRENT} * {conditions.vdd:.10g}"}
     solved = logic.solve(cell, bench, probes, conditions, folder, "leakage")
     table, power = {}, {}
     for vector, values in solved.items():

@@ -6,14 +6,15 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import WuqritError, cells, held_out, left_out, model, pins, progress, reuse
-from .aging import check_sizes
-from .corners import CORNERS
+from . import WuqritError, cells, held_out, left_out, model, paths, progress, reuse
+from .aging import PARAMETER_NAME, check_sizes
+from .corners import CORNERS, FRESH
 from .interpolate import in_load
 from .kit import cell_name, short_name, subckt_text
 from .levels import POLARITIES
 from .pool import run_all
 from .spice import Conditions
+from .states import side_text
 from .tables import characterise, read, struck
 
 # Loads between grid points, one in the last interval of each node's grid (tables.grid_loads)
@@ -22,7 +23,9 @@ INTERNAL_HELD_OUT_LOADS_FF = (1, 7, 35, 75, 95)
 LEAST_DIRECT_FC = 6.0
 # Folder of the searches at t = 0 that the bench's corners share, beside their own folders
 KEPT = "fresh_searches"
-AGING_PARAMETER = re.compile(r"^(\.param[ \t]+sw_vth0_sky130_fd_pr__\w+_mc[ \t]*=[ \t]*)(\S+)[ \t]*$", re.IGNORECASE | re.MULTILINE)
+# The aging parameter of any device of the kit in a header line, and its value
+ANY_AGING_PARAMETER = PARAMETER_NAME.format(device=r"sky130_fd_pr__\w+")
+AGING_PARAMETER = re.compile(rf"^(\.param[ \t]+{ANY_AGING_PARAMETER}[ \t]*=[ \t]*)(\S+)[ \t]*$", re.IGNORECASE | re.MULTILINE)
 
 
 def fresh_header(text, source="header"):
@@ -131,7 +134,7 @@ def _search(job, conditions, folder):
     _, grid = characterise(job.driver, job.fanout, job.pin, conditions, folder, loads_ff=job.loads_ff,
                            screen_load_ff=job.loads_ff[0], node=job.node)
     return {(*job.label, outcome.search.polarity, round(outcome.search.load * 1e15, 6)):
-            Direct(outcome.qcrit * 1e15, outcome.search.threshold, pins.side_text(outcome.search.side))
+            Direct(outcome.qcrit * 1e15, outcome.search.threshold, side_text(outcome.search.side))
             for outcome in grid}
 
 
@@ -178,7 +181,7 @@ def _interpolated(rows, view, job, corner_name, source, polarities):
 
 def judged(left, view, driver, node, corner_name):
     """The polarities of a node that a bench judges at a corner: those not left out there, nor at tt when aged."""
-    corners = (corner_name,) if CORNERS[corner_name].years == 0 else (corner_name, "tt")
+    corners = (corner_name,) if CORNERS[corner_name].years == 0 else (corner_name, FRESH)
     return [polarity for polarity in POLARITIES
             if not any((view, driver, node, polarity, name) in left for name in corners)]
 
@@ -316,7 +319,7 @@ def run_bench(drivers, fanout, pin, view, table_path, nodes="output", environmen
             for driver in drivers for node in struck(records[driver], nodes)]
 
     # What ships: the model on outputs, and on internal nodes the tables, less the left-out models
-    shipped = model.load(model_path or Path("models") / view / model.MODEL)
+    shipped = model.load(model_path or paths.model_path(view, paths.MODEL))
     internal = [job for job in jobs if job.node != job.driver.output]
     rows = read(table_path) if internal else []
     left = left_out.read()
@@ -326,7 +329,7 @@ def run_bench(drivers, fanout, pin, view, table_path, nodes="output", environmen
         out |= {(*item.label, polarity) for polarity in POLARITIES if polarity not in polarities}
         tabled.update(_interpolated(rows, view, item, context.corner, table_path, polarities))
         if context.aged:
-            tabled_fresh.update(_interpolated(rows, view, item, "tt", table_path, polarities))
+            tabled_fresh.update(_interpolated(rows, view, item, FRESH, table_path, polarities))
     outputs = {item.label for item in jobs if item.node == item.driver.output}
 
     def shipped_value(table, corner_name):
@@ -343,7 +346,7 @@ def run_bench(drivers, fanout, pin, view, table_path, nodes="output", environmen
             return table[key]
         return value
 
-    return _judge(jobs, context, shipped_value(tabled, context.corner), shipped_value(tabled_fresh, "tt"))
+    return _judge(jobs, context, shipped_value(tabled, context.corner), shipped_value(tabled_fresh, FRESH))
 
 
 def run_unseen(view, model_path=None, environment=os.environ, held=None):
@@ -353,7 +356,7 @@ def run_unseen(view, model_path=None, environment=os.environ, held=None):
     Each driver's points into each fan-out pin are one job, at the loads that the held-out list gives them.
     """
     held = held_out.read() if held is None else held
-    shipped = model.load(model_path or Path("models") / view / model.MODEL)
+    shipped = model.load(model_path or paths.model_path(view, paths.MODEL))
     unseen = held_out.cells(held)
     if not unseen:
         raise WuqritError(f"{held_out.PATH}: no driver cell is held out whole")
@@ -369,4 +372,4 @@ def run_unseen(view, model_path=None, environment=os.environ, held=None):
                              context)
     jobs = [job(records[cell_name(driver)], records[cell_name(driver)].output, records[cell_name(fanout)], pin,
                 sorted(loads)) for (driver, fanout, pin), loads in sorted(groups.items())]
-    return _judge(jobs, context, _modelled(shipped, context.corner), _modelled(shipped, "tt"))
+    return _judge(jobs, context, _modelled(shipped, context.corner), _modelled(shipped, FRESH))

@@ -43,12 +43,14 @@ def _liberty(arguments):
 
 def _fit(arguments):
     from . import progress
-    from .model import MODEL, SHIPPED, build, errors, summary, write
+    from .fit import build, errors, summary
+    from .model import SHIPPED, write
+    from .paths import MODEL, model_path
     for view in arguments.views:
         model, data = build(view, arguments.form)
         # Only the shipped form writes the model that the benches and the per-net report read
         if arguments.form == SHIPPED:
-            path = Path("models") / view / MODEL
+            path = model_path(view, MODEL)
         else:
             path = Path(arguments.study) / view / f"qcrit_model_{arguments.form}.json"
             path.parent.mkdir(parents=True, exist_ok=True)
@@ -60,7 +62,7 @@ def _fit(arguments):
 
 def _held_out(arguments):
     from . import held_out
-    from .model import HELD_OUT_TABLES
+    from .paths import HELD_OUT_TABLES, model_path
     from .tables import LOADS_FF, build
 
     # Every point of the list off the load grid, grouped by fan-out pin: the grid points are in the tables
@@ -73,7 +75,7 @@ def _held_out(arguments):
     for view in arguments.views:
         for (fanout, pin), (drivers, loads) in sorted(groups.items()):
             build(sorted(drivers), arguments.corners, view, fanout=fanout, pin=pin,
-                  into=Path("models") / view / HELD_OUT_TABLES, jobs=arguments.jobs, loads_ff=sorted(loads),
+                  into=model_path(view, HELD_OUT_TABLES), jobs=arguments.jobs, loads_ff=sorted(loads),
                   runs=Path(arguments.runs), nodes="output")
 
 
@@ -84,6 +86,7 @@ def _report(arguments):
 
 def _bench(arguments):
     from .bench import run_bench, run_unseen
+    from .paths import TABLES, model_path
 
     # signoff judges every 'name = value' line on standard output, so only the figures go there
     if bool(arguments.drivers) == arguments.unseen:
@@ -91,7 +94,7 @@ def _bench(arguments):
     if arguments.unseen:
         figures = run_unseen(arguments.view, arguments.model)
     else:
-        table = arguments.table or f"models/{arguments.view}/qcrit_tables.csv"
+        table = arguments.table or str(model_path(arguments.view, TABLES))
         figures = run_bench(arguments.drivers, arguments.fanout, arguments.pin, arguments.view, table,
                             nodes=arguments.nodes, model_path=arguments.model)
     for name, value in figures:
@@ -106,7 +109,7 @@ def _aging(arguments):
 
 
 def _load(text):
-    from .tables import check_load
+    from .files import check_load
     try:
         return check_load(text)
     except WuqritError as error:
@@ -142,9 +145,11 @@ class _Formatter(argparse.ArgumentDefaultsHelpFormatter):
 
 
 def parser():
-    from .model import FORMS, SHIPPED
+    from .files import INTERNAL_LOADS_FF, LOADS_FF, MAX_LOAD_FF, RUNS
+    from .fit import FORMS
     from .liberty import FOLDER
-    from .tables import INTERNAL_LOADS_FF, LOADS_FF, MAX_LOAD_FF, NODES, RUNS
+    from .model import SHIPPED
+    from .tables import NODES
 
     cells = ", ".join(short_name(cell) for cell in CELLS)
     formatter = _Formatter

@@ -5,6 +5,9 @@ from dataclasses import dataclass, field
 from . import WuqritError
 from .aging import kit_parameters
 
+# The corner at t = 0, from which the shift of every aged corner is taken
+FRESH = "tt"
+
 
 @dataclass(frozen=True)
 class Corner:
@@ -24,7 +27,7 @@ def _corner(name, process, vdd, temp, years):
 CORNERS = {
     corner.name: corner
     for corner in (
-        _corner("tt", "tt", 1.8, 25, 0),
+        _corner(FRESH, "tt", 1.8, 25, 0),
         _corner("tt_1y", "tt", 1.8, 25, 1),
         _corner("tt_10y", "tt", 1.8, 25, 10),
     )
@@ -35,8 +38,3 @@ def corner(name):
     if name not in CORNERS:
         raise WuqritError(f"unknown corner '{name}': the corners are {', '.join(CORNERS)}")
     return CORNERS[name]
-
-
-def fresh(aged):
-    """The same corner at t = 0."""
-    return Corner(aged.name + "_fresh", aged.process, aged.vdd, aged.temp, 0, {})

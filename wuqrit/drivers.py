@@ -2,28 +2,21 @@
 
 from dataclasses import dataclass
 from itertools import product
-from pathlib import Path
 
 from . import WuqritError, cells, pins, progress, spice
-from .aging import check_sizes
-from .csvfile import numbered_rows
-from .corners import corner
-from .kit import CELLS, SUPPLIES, VIEWS, cell_name, short_name
+from .aging import EXPONENT, check_sizes
+from .corners import FRESH, corner
+from .files import RUNS, merged, replace_file, run_folder
+from .kit import CELLS, REFERENCE, SUPPLIES, VIEWS, cell_name, short_name
 from .levels import LEVEL, POLARITIES, check_polarity, logic_level
+from .paths import DRIVERS, FOLDER, model_path
 from .pool import run_all
-from .strike import state_text
-from .tables import RUNS, replace_file, run_folder
-from .testbench import Testbench
+from .states import state_text
+from .testbench import FREQUENCY, Testbench
 
-# Strength is the cell's restoring current at half supply over that of one um of the same network in inv_1
-REFERENCE = "inv_1"
-CORNER = "tt"
 # The strength's aging is measured at the oldest corner, as kappa of S (1 - kappa t^(1/6)), the t^(1/6)
 # law of Impact of Bias Temperature Instability on Soft Error Susceptibility, Section II.A
 AGED = "tt_10y"
-# Output capacitance is the charge over a vanishing swing of the held output, dQ/dV at its rail, taken as
-# the imaginary part of the output's admittance at a frequency far below any of the cell's own
-FREQUENCY = 1e7
 FIELDS = ("view", "driver", "node", "polarity", "state", "current_ua", "strength_um", "weakest", "depth",
           "aging_kappa", "cout_ff", "area_um2")
 TITLE = ("# Driver strength, capacitance and critical area of every holding state of each struck node, "
@@ -87,12 +80,9 @@ def operating_points(cell, conditions, folder, node=None):
         for level, source in rails.items():
             cases.append(f"let capacitance{index}_{level} = real(-imag({source}) / (2 * pi * frequency))")
         cases += [f"print capacitance{index}_1 capacitance{index}_0", "destroy all"]
-    deck = spice.fill("drivers.sp", {
-        "CELL": cell.name, "HEADER": conditions.header, "NETLIST": cell.netlist,
-        "CIRCUIT": bench.circuit(), "CASES": "\n".join(cases),
-    })
-    name = f"drivers_{cell.name}" + ("" if node == cell.output else f"_{node}")
-    values = dict(spice.printed(spice.run_cell(deck, folder, name, cell)))
+    title = f"Holding states of {cell.name}: output level, restoring current at vdd/2 and gate levels"
+    name = f"drivers_{cell.name}{cell.node_suffix(node)}"
+    values = spice.run_cases(title, cell, conditions, bench.circuit(), cases, folder, name)
 
     # Read each output and gate as a logic level
     points = []
@@ -220,24 +210,10 @@ def aging_kappa(fresh, aged, years):
     """kappa of S (1 - kappa t^(1/6)) from the restoring currents at t = 0 and at an age in years."""
     if fresh <= 0 or aged <= 0 or years <= 0:
         raise WuqritError(f"no aging from currents of {fresh:.4g} and {aged:.4g} A after {years:g} years")
-    return (1 - aged / fresh) / years ** (1 / 6)
+    return (1 - aged / fresh) / years ** EXPONENT
 
 
-def merged(path, rows, chosen, fields, column):
-    """The rows of a file, with the chosen cells' rows (by column) replaced by rows, in the library's order."""
-    path = Path(path)
-    kept = []
-    if set(chosen) != set(CELLS):
-        if not path.exists():
-            raise WuqritError(f"{path}: no file to keep the other cells' rows of; measure every cell first")
-        kept = [row for _, row in numbered_rows(path, fields) if row[column] not in chosen]
-    strays = sorted({row[column] for row in kept + rows if row[column] not in CELLS})
-    if strays:
-        raise WuqritError(f"{path}: rows of {', '.join(strays)}, which is not a cell of the library")
-    return sorted(kept + rows, key=lambda row: CELLS.index(row[column]))
-
-
-def build(folder="models", runs=RUNS, views=VIEWS, chosen=CELLS):
+def build(folder=FOLDER, runs=RUNS, views=VIEWS, chosen=CELLS):
     """Strength, Cout and critical area of every holding state of every struck node of the chosen cells, in
     each view, one file per view, and the capacitance of every input pin (pins.build).
 
@@ -245,27 +221,26 @@ def build(folder="models", runs=RUNS, views=VIEWS, chosen=CELLS):
     """
     chosen = tuple(cell_name(name) for name in chosen)
     # Read every netlist before the pool starts, so that no two workers extract one cell
-    names = list(dict.fromkeys([*chosen, cell_name(REFERENCE)]))
+    names = list(dict.fromkeys([*chosen, REFERENCE]))
     records = {(view, name): cells.load(name, view) for view in views for name in names}
     invocation = run_folder(runs)
     for record in records.values():
         check_sizes(record)
     keys = [(view, name, node, corner_name) for (view, name), record in records.items()
-            for node in record.struck_nodes() for corner_name in (CORNER, AGED)]
-    progress(f"drivers: {len(keys)} struck nodes and corners of {len(records)} cells at {CORNER} and {AGED}, "
+            for node in record.struck_nodes() for corner_name in (FRESH, AGED)]
+    progress(f"drivers: {len(keys)} struck nodes and corners of {len(records)} cells at {FRESH} and {AGED}, "
              f"run folders in {invocation}")
     work = [(records[(view, name)], node, corner_name,
-             invocation / view / (short_name(name) if node == records[(view, name)].output
-                                  else f"{short_name(name)}_{node}") / corner_name)
+             invocation / view / (short_name(name) + records[(view, name)].node_suffix(node)) / corner_name)
             for view, name, node, corner_name in keys]
     solved = dict(zip(keys, run_all(_measure, work)))
-    points = {key[:3]: value for key, value in solved.items() if key[3] == CORNER}
+    points = {key[:3]: value for key, value in solved.items() if key[3] == FRESH}
     aged = {key[:3]: {point.state: point for point in value} for key, value in solved.items() if key[3] == AGED}
 
     # Critical areas come from the extracted netlist, the only one with diffusion areas
     rows = []
     for view in views:
-        reference = records[(view, cell_name(REFERENCE))]
+        reference = records[(view, REFERENCE)]
         for name in chosen:
             layout = records[("extracted", name)]
             for node in records[(view, name)].struck_nodes():
@@ -287,7 +262,7 @@ def build(folder="models", runs=RUNS, views=VIEWS, chosen=CELLS):
                             "depth": depth, "aging_kappa": f"{kappa:.5f}", "cout_ff": f"{point.capacitance * 1e15:.4f}", "area_um2": f"{area:.5f}",
                         })
     for view in views:
-        path = Path(folder) / view / "drivers.csv"
+        path = model_path(view, DRIVERS, folder)
         replace_file(path, merged(path, [row for row in rows if row["view"] == view], chosen, FIELDS, "driver"), TITLE, FIELDS)
         progress(f"drivers: {path}")
     pins.build(records, invocation, folder, views, chosen)

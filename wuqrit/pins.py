@@ -3,34 +3,25 @@
 from itertools import product
 from pathlib import Path
 
-from . import WuqritError, cells, progress, spice
-from .corners import corner
+from . import WuqritError, progress, spice
+from .corners import FRESH, corner
 from .csvfile import numbered_rows
+from .files import merged, replace_file
 from .kit import CELLS, VIEWS, short_name
 from .levels import LEVEL, POLARITIES
+from .paths import FOLDER, PINS, model_path
 from .pool import run_all
-from .strike import state_text
-from .tables import RUNS, replace_file, run_folder
-from .testbench import Testbench
+from .states import side_text, state_text
+from .testbench import FREQUENCY, Testbench
 
-# A pin's capacitance is dQ/dV at the rail where it is held, taken as Cout is (drivers.FREQUENCY)
-CORNER = "tt"
-FREQUENCY = 1e7
-FILE = "pins.csv"
 FIELDS = ("view", "cell", "pin", "side", "polarity", "cap_ff")
 TITLE = ("# Input pin capacitance at each rail and side state, the load that a fan-out pin adds to its "
          "driver's node, written by `wuqrit drivers`")
-# A pin with no other input has no side state
-NO_SIDE = "-"
-
-
-def side_text(side):
-    """The side state as the tables write it: 'B=1 C=0', or '-' for a pin with no other input."""
-    return state_text(sorted(dict(side).items())) or NO_SIDE
 
 
 def measure(cell, conditions, folder):
-    """Capacitance in F of each input pin, held at each rail, at every state of the other inputs.
+    """Capacitance in F of each input pin, held at each rail, at every state of the other inputs: dQ/dV at
+    the rail, taken as Cout is.
 
     Each pin at each rail drives a copy of the cell of its own, tied to the shared sources of the other
     inputs, so that one AC analysis per input vector gives every pin at both rails. Keyed by (pin, side
@@ -60,11 +51,8 @@ def measure(cell, conditions, folder):
             cases.append(f"let c{index}_{number} = real(-imag({source}) / (2 * pi * frequency))")
             names.append(f"c{index}_{number}")
         cases += [f"print {' '.join(names)}", "destroy all"]
-    deck = spice.fill("pins.sp", {
-        "CELL": cell.name, "HEADER": conditions.header, "NETLIST": cell.netlist,
-        "CIRCUIT": bench.circuit(), "CASES": "\n".join(cases),
-    })
-    values = dict(spice.printed(spice.run_cell(deck, folder, f"pins_{cell.name}", cell)))
+    title = f"Input pin capacitance of {cell.name}: each pin held at each rail, at every state of the other inputs"
+    values = spice.run_cases(title, cell, conditions, bench.circuit(), cases, folder, f"pins_{cell.name}")
 
     # Key each value by its pin, side state and rail
     found = {}
@@ -84,16 +72,14 @@ def measure(cell, conditions, folder):
 
 def _measure(job):
     record, folder = job
-    return measure(record, spice.corner_conditions(corner(CORNER)), folder)
+    return measure(record, spice.corner_conditions(corner(FRESH)), folder)
 
 
-def build(records, invocation, folder="models", views=VIEWS, chosen=CELLS):
+def build(records, invocation, folder=FOLDER, views=VIEWS, chosen=CELLS):
     """Pin capacitances of the chosen cells in each view, one file per view, keeping the other cells' rows;
     records are keyed by (view, name)."""
-    from .drivers import merged
-
     keys = [(view, name) for view in views for name in chosen]
-    progress(f"pins: {len(keys)} cells at {CORNER}")
+    progress(f"pins: {len(keys)} cells at {FRESH}")
     work = [(records[key], invocation / key[0] / short_name(key[1]) / "pins") for key in keys]
     rows = []
     for (view, name), found in zip(keys, run_all(_measure, work)):
@@ -101,7 +87,7 @@ def build(records, invocation, folder="models", views=VIEWS, chosen=CELLS):
             rows.append({"view": view, "cell": name, "pin": pin, "side": side, "polarity": polarity,
                          "cap_ff": f"{value * 1e15:.4f}"})
     for view in views:
-        path = Path(folder) / view / FILE
+        path = model_path(view, PINS, folder)
         replace_file(path, merged(path, [row for row in rows if row["view"] == view], chosen, FIELDS, "cell"), TITLE, FIELDS)
         progress(f"pins: {path}")
     return rows

@@ -8,9 +8,10 @@ import statistics
 from pathlib import Path
 
 from . import WuqritError, left_out, liberty, progress
-from .corners import CORNERS
+from .corners import CORNERS, FRESH
 from .kit import CELLS, OUTPUTS, VIEWS, short_name
 from .levels import POLARITIES
+from .paths import FOLDER, TABLES, model_path
 from .tables import read
 
 SHOWN_LOADS_FF = (0, 5, 20, 100)
@@ -25,11 +26,11 @@ BEGIN = "<!-- begin {name}: written by `wuqrit report`, which replaces what stan
 END = "<!-- end {name} -->"
 
 
-def grids(folder="models"):
+def grids(folder=FOLDER):
     """Qcrit in fC of every grid point into inv_1 A, keyed by (view, driver, node, polarity, corner, load)."""
     found = {}
     for view in VIEWS:
-        for row in read(Path(folder) / view / "qcrit_tables.csv"):
+        for row in read(model_path(view, TABLES, folder)):
             if row["kind"] == "grid" and row["fanout"] == FANOUT and row["pin"] == "A":
                 key = (view, row["driver"], row["node"], row["polarity"], row["corner"], float(row["load_ff"]))
                 found[key] = float(row["qcrit_fc"])
@@ -199,7 +200,7 @@ def delay_changes(folder=liberty.FOLDER):
     found = {}
     for view in VIEWS:
         tables = {}
-        for corner_name in ("tt",) + AGED:
+        for corner_name in (FRESH,) + AGED:
             path = Path(folder) / view / liberty.path(view, corner_name).name
             if not path.is_file():
                 raise WuqritError(f"{path}: no such file; run `wuqrit liberty --view {view}` first")
@@ -208,8 +209,8 @@ def delay_changes(folder=liberty.FOLDER):
             for cell in CELLS:
                 for edge in ("rise", "fall"):
                     found[(view, cell, edge, corner_name)] = delay_change(
-                        tables["tt"].get(cell), tables[corner_name].get(cell), edge,
-                        f"{view} view, {short_name(cell)} at tt and {corner_name}")
+                        tables[FRESH].get(cell), tables[corner_name].get(cell), edge,
+                        f"{view} view, {short_name(cell)} at {FRESH} and {corner_name}")
     return found
 
 
@@ -221,11 +222,11 @@ def qcrit_changes(found):
         for cell in CELLS:
             output = nodes(found, cell)[0]
             for polarity in POLARITIES:
-                fresh = found.get((view, cell, output, polarity, "tt", 0.0))
+                fresh = found.get((view, cell, output, polarity, FRESH, 0.0))
                 for corner_name in AGED:
                     aged = found.get((view, cell, output, polarity, corner_name, 0.0))
                     if fresh is None or aged is None:
-                        raise WuqritError(f"no {view} grid point of {short_name(cell)} {polarity} at tt and "
+                        raise WuqritError(f"no {view} grid point of {short_name(cell)} {polarity} at {FRESH} and "
                                           f"{corner_name}, +0 fF")
                     changes[(view, cell, polarity, corner_name)] = 100 * (aged - fresh) / fresh
     return changes
@@ -320,7 +321,7 @@ def replace_sections(document, sections):
     return document
 
 
-def write(run, document="doc/results.md", models="models", signoff="build/signoff", figures="doc/figures"):
+def write(run, document="doc/results.md", models=FOLDER, signoff="build/signoff", figures="doc/figures"):
     """Write the side-by-side table and the two histograms, each naming the run that made them."""
     found = grids(models)
     left = left_out.read(Path(models) / left_out.PATH.name)

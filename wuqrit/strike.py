@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from . import WuqritError, progress
 from .levels import RAIL_MARGIN, check_polarity
 from .spice import fill, printed, run
+from .states import state_text
 from .testbench import Testbench
 
 # Impact of Bias Temperature Instability on Soft Error Susceptibility, Section II.B
@@ -50,10 +51,6 @@ class Outcome:
     @property
     def qcrit(self):
         return 0.5 * (self.low + self.high)
-
-
-def state_text(state):
-    return " ".join(f"{pin}={level}" for pin, level in state)
 
 
 def strike_sense(polarity):
@@ -107,11 +104,12 @@ def search(driver, fanout, pin, searches, conditions, folder, context, node=None
     if not searches:
         raise WuqritError(f"{driver.short} {context}: no search to run")
     bench = Testbench(conditions.vdd)
+    where = driver.node_suffix(node, " node ")
     if node is None or node == driver.output:
-        struck, where = "y", ""
+        struck = "y"
         bench.place("driver", driver, "y")
     else:
-        struck, where = "s", f" node {node}"
+        struck = "s"
         bench.place("driver", driver, "y", exposed=(driver.node(node), "s"))
     bench.place("fanout", fanout, "z", tied={pin: "y"})
     bench.load("y")

@@ -1,13 +1,7 @@
 # Qcrit tables of drivers over states, loads and corners
 
-import contextlib
-import csv
-import fcntl
 import math
-import os
 import sys
-import tempfile
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -15,20 +9,16 @@ from . import WuqritError, cells, left_out, logic, progress, threshold
 from .csvfile import numbered_rows
 from .aging import check_sizes
 from .corners import CORNERS, corner
+from .files import INTERNAL_LOADS_FF, LOADS_FF, RUNS, check_load, check_loads, locked, replace_file, run_folder, write
 from .kit import CELLS, VIEWS, cell_name
 from .levels import POLARITIES, check_polarity
+from .paths import FOLDER, TABLES, model_path
 from .pool import run_all
 from .spice import corner_conditions
-from .strike import Search, search, state_text
+from .states import side_key, side_text, state_text
+from .strike import Search, search
 
-LOADS_FF = (0, 2, 5, 10, 20, 50, 100)
-# An internal node's Qcrit climbs steeply with the output's load above 20 fF (mux2i_2 int_S held high:
-# 55 fC at 20 fF, 91 at 50 and 408 at 100), so its grid is 10 fF apart there (design review, W1)
-INTERNAL_LOADS_FF = (0, 2, 5, 10, 20, 30, 40, 50, 60, 70, 80, 90, 100)
 SCREEN_LOAD_FF = 5
-# The largest external load of a search: ten times the grids' last load, and a Qcrit well inside the
-# search's bracket, which doubles 14 times from 1 fC to 16 pC (inv_8 held low: 703 fC at 100 fF)
-MAX_LOAD_FF = 1000
 FIELDS = ("view", "driver", "node", "fanout", "pin", "side", "corner", "polarity", "kind", "state", "load_ff",
           "threshold_v", "qcrit_fc", "low_fc", "high_fc", "transients")
 # A row stands for one search, so a merge replaces a kept row only where the new rows hold this key
@@ -40,7 +30,6 @@ GRID = ("view", "driver", "node", "fanout", "pin", "corner", "polarity")
 # Which struck nodes of each driver a run takes: the output, the internal nodes, or both
 NODES = ("all", "output", "internal")
 TITLE = "# Qcrit tables, written by `wuqrit library` or `wuqrit tables` (see the Makefile's library target)"
-RUNS = Path("build/runs")
 # The model fit's drivers and the fan-out pins, other than inv_1 A, that it needs them into
 FIT_DRIVERS = ("inv_1", "inv_4", "nor3_1", "nand4_2")
 FIT_FANOUTS = (("nor3_1", "A"), ("nand4_2", "A"))
@@ -56,37 +45,6 @@ class Job:
     polarities: tuple
     loads_ff: tuple
     folder: str
-
-
-def check_load(load):
-    """One external load in fF, refused unless it is a finite number from 0 fF to MAX_LOAD_FF."""
-    try:
-        value = float(load)
-    except (TypeError, ValueError):
-        raise WuqritError(f"'{load}' is not a load in fF") from None
-    if not math.isfinite(value):
-        raise WuqritError(f"{load} is not a finite load in fF")
-    if value < 0:
-        raise WuqritError(f"{value:g} fF is negative, and a load is 0 fF or more")
-    if value > MAX_LOAD_FF:
-        raise WuqritError(f"{value:g} fF is over the largest load allowed, {MAX_LOAD_FF:g} fF")
-    return value
-
-
-def check_loads(loads_ff, option="--loads"):
-    """External loads in fF, each checked and given once."""
-    checked = []
-    for load in loads_ff:
-        try:
-            value = check_load(load)
-        except WuqritError as error:
-            raise WuqritError(f"{option}: {error}") from None
-        if value in checked:
-            raise WuqritError(f"{option}: {value:g} fF is given twice")
-        checked.append(value)
-    if not checked:
-        raise WuqritError(f"{option}: no load given")
-    return tuple(checked)
 
 
 def searched(rows):
@@ -106,7 +64,7 @@ def _row(driver, node, fanout, pin, corner_name, kind, outcome):
     item = outcome.search
     return {
         "view": driver.view, "driver": driver.name, "node": node, "fanout": fanout.name, "pin": pin,
-        "side": state_text(item.side) or "-", "corner": corner_name, "polarity": item.polarity,
+        "side": side_text(item.side), "corner": corner_name, "polarity": item.polarity,
         "kind": kind, "state": state_text(item.state), "load_ff": f"{item.load * 1e15:g}",
         "threshold_v": f"{item.threshold:.4f}", "qcrit_fc": f"{outcome.qcrit * 1e15:.4f}",
         "low_fc": f"{outcome.low * 1e15:.4f}", "high_fc": f"{outcome.high * 1e15:.4f}",
@@ -136,7 +94,7 @@ def _screens(driver, node, results, polarities, load, conditions, folder, contex
         for vector, output in states:
             chosen = threshold.for_polarity(results, output)
             screens.append(Search(polarity, tuple(zip(driver.inputs, vector)), load * 1e-15, chosen.threshold,
-                                  tuple(sorted(chosen.side.items())), None if node == driver.output else output))
+                                  side_key(chosen.side), None if node == driver.output else output))
     return screens
 
 
@@ -156,7 +114,7 @@ def characterise(driver, fanout, pin, conditions, folder, polarities=POLARITIES,
 
     # Screen every state that holds the struck node at each level
     screens = _screens(driver, node, results, polarities, screen_load_ff, conditions, folder, context)
-    where = "" if node == driver.output else f" node {node}"
+    where = driver.node_suffix(node, " node ")
     progress(f"{driver.short}{where} {context}: screening {len(screens)} state(s) at {screen_load_ff:g} fF")
     screened = search(driver, fanout, pin, screens, conditions, folder / "screen", context, node)
 
@@ -203,13 +161,6 @@ def _library():
     parts = [Part(view, tuple(CELLS), "inv_1", "A") for view in VIEWS]
     parts += [Part(view, FIT_DRIVERS, fanout, pin, "output") for view in VIEWS for fanout, pin in FIT_FANOUTS]
     return parts
-
-
-def run_folder(runs=RUNS):
-    """A run folder of its own for one invocation, so that two invocations never share one."""
-    runs = Path(runs)
-    runs.mkdir(parents=True, exist_ok=True)
-    return Path(tempfile.mkdtemp(prefix=time.strftime("%Y%m%d-%H%M%S-"), dir=runs))
 
 
 def struck(driver, nodes):
@@ -260,7 +211,7 @@ def characterise_parts(parts, corner_names, jobs=None, polarities=POLARITIES, lo
 
     folder = run_folder(runs)
     work = [Job(driver, node, receiver, pin, name, polarities, loads_ff or grid_loads(driver, node),
-                str(folder / driver.view / (driver.short + ("" if node == driver.output else f"_{node}"))
+                str(folder / driver.view / (driver.short + driver.node_suffix(node))
                     / f"{receiver.short}_{pin}" / name))
             for driver, node, receiver, pin in records for name in corner_names]
     progress(f"tables: {len(work)} tables, run folders in {folder}")
@@ -286,10 +237,10 @@ def build(drivers, corner_names, view, fanout="inv_1", pin="A", into=None, jobs=
     return rows
 
 
-def library(corner_names, folder="models", jobs=None, runs=RUNS):
+def library(corner_names, folder=FOLDER, jobs=None, runs=RUNS):
     """Characterise the whole library in one pool, and merge each view's rows into its table."""
     parts = _library()
-    paths = {view: Path(folder) / view / "qcrit_tables.csv" for view in dict.fromkeys(part.view for part in parts)}
+    paths = {view: model_path(view, TABLES, folder) for view in dict.fromkeys(part.view for part in parts)}
     for view, path in paths.items():
         if path.exists():
             read(path, view)
@@ -360,47 +311,6 @@ def _check_grids(rows, path):
                 f"load grid of that corner again")
 
 
-def write(handle, rows, title=TITLE, fields=FIELDS):
-    handle.write(title + "\n")
-    writer = csv.DictWriter(handle, fields, lineterminator="\n")
-    writer.writeheader()
-    writer.writerows(rows)
-
-
-def replace_with(path, write_to):
-    """Write a file through a temporary file beside it, renamed over it, so no reader sees half.
-
-    write_to(handle) writes the file's content.
-    """
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle = tempfile.NamedTemporaryFile("w", dir=path.parent, prefix=path.name + ".", suffix=".tmp",
-                                         newline="", delete=False)
-    try:
-        with handle:
-            write_to(handle)
-        os.chmod(handle.name, 0o644)
-        os.replace(handle.name, path)
-    except BaseException:
-        os.unlink(handle.name)
-        raise
-
-
-def replace_file(path, rows, title=TITLE, fields=FIELDS):
-    """Write a table to a temporary file beside it and rename it over the table, so no reader sees half."""
-    replace_with(path, lambda handle: write(handle, rows, title, fields))
-
-
-@contextlib.contextmanager
-def locked(path):
-    """Hold a file's lock (a file of its own beside it) for a read, change and write of the file."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path.with_name(path.name + ".lock"), "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        yield
-
-
 def merge(path, rows, left=None):
     """Replace the rows that rows holds again, by KEY, and keep every other row of the file.
 
@@ -422,9 +332,9 @@ def merge(path, rows, left=None):
                      f"(see {left_out.PATH})")
         merged = sorted(shipped, key=_order)
         _check_grids(merged, path)
-        replace_file(path, merged)
+        replace_file(path, merged, TITLE, FIELDS)
 
 
 def print_rows(rows):
     """The measured rows as CSV on standard output, for a run that merges them into no file."""
-    write(sys.stdout, sorted(rows, key=_order))
+    write(sys.stdout, sorted(rows, key=_order), TITLE, FIELDS)
