@@ -94,9 +94,9 @@ def operating_points(cell, conditions, folder, node=None):
         if missing:
             raise WuqritError(f"{cell.name}: no {', '.join(missing)} printed at {state_text(state)}")
         gates = dict(state)
-        for number, node in enumerate(internal):
-            gates[node] = logic_level(values[f"gate{index}_{number}"], conditions.vdd,
-                                      f"{cell.name}: gate {node} at {state_text(state)}")
+        for number, gate in enumerate(internal):
+            gates[gate] = logic_level(values[f"gate{index}_{number}"], conditions.vdd,
+                                      f"{cell.name}: gate {gate} at {state_text(state)}")
         level = logic_level(values[f"level{index}"], conditions.vdd, f"{cell.name}: node {node} at {state_text(state)}")
         capacitance = values[f"capacitance{index}_{level}"]
         if capacitance <= 0:
