@@ -136,6 +136,25 @@ are those of the review's probes on plain netlists, unless a run of doc/results.
        ci-22) with the Liberty of both views, the benches' searches at t = 0 run once, and each deck's
        process section read alone, and a budget line per part that sums to 48 minutes with the parts
        still to come.
+   * - P5
+     - high
+     - `wuqrit fit` wrote the extracted model from plain rows with exit 0, `fit --form own` overwrote the
+       shipped model with an 82% worst error, and the model gave -1.1e9 fC at 1e6 fF.
+     - A table row of another view, or a value that is not a finite number, is refused with its file and
+       line; only the shipped form writes models/VIEW/qcrit_model.json; the model file records the range
+       of the driver's strength, the external load, the threshold margin and the age over its fit and
+       held-out data, and the model refuses a point outside it, naming the range.
+     - tests/test_refusals.py: every case of the trial, each failing on commit 1d6691f (run refusals-1),
+       with each range just either side of both ends.
+   * - R19
+     - high
+     - A model that refuses fan-out pins it has not seen by name refuses most of a design's nets (four
+       pins in five of a probe's alu are nor2_1, mux2i_2 or xnor2_1).
+     - The model refuses by range and never by pin. mux2i_2 S, xnor2_1 B and nor2_1 A join nand2_1 B as
+       held-out fan-out pins, with the held-out cells inv_2 and nor2_1 into each at 35 fF, searched
+       directly in run heldout-2 (with inv_1 and inv_4 and 7 fF too, which ci-29 judged).
+     - The unseen benches qcrit_unseen and qcrit_plain_unseen on those pins (doc/results.md, The model on
+       fan-out pins it never saw); tests/test_refusals.py (test_model_takes_a_fan_out_pin_that_it_never_saw).
 
 Second review
 -------------

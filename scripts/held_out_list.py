@@ -20,9 +20,10 @@ FANOUT_PINS = (
     ("xnor2_1", "B", ("A=0", "A=1")),
     ("nor2_1", "A", ("B=0",)),
 )
-# Their drivers, fitted and held out, of one and two series devices, and their loads between grid points
-FANOUT_DRIVERS = ("inv_1", "inv_2", "inv_4", "nor2_1")
-FANOUT_LOADS_FF = (7, 35)
+# Their drivers, the held-out cells, at one load between grid points, where the held-out errors were
+# largest: the set is sized to keep CI within its 60 minutes on two cores
+FANOUT_DRIVERS = ("inv_2", "nor2_1")
+FANOUT_LOADS_FF = (35,)
 TITLE = ("# Held-out points: (driver, fan-out, pin, side state, load) that no fit reads, written by "
          "`python3 scripts/held_out_list.py`")
 

@@ -88,10 +88,10 @@ def test_held_out_searches_the_list_off_the_grid(monkeypatch):
     assert calls == [
         ("plain", tuple(sorted(short_name(cell) for cell in CELLS)), "inv_1", "A", (1.0, 7.0, 35.0, 75.0),
          "models/plain/held_out_tables.csv"),
-        ("plain", ("inv_1", "inv_2", "inv_4", "nor2_1"), "mux2i_2", "S", (7.0, 35.0), "models/plain/held_out_tables.csv"),
+        ("plain", ("inv_2", "nor2_1"), "mux2i_2", "S", (35.0,), "models/plain/held_out_tables.csv"),
         ("plain", ("inv_2", "nor2_1"), "nand2_1", "B", (1.0, 7.0, 35.0, 75.0), "models/plain/held_out_tables.csv"),
-        ("plain", ("inv_1", "inv_2", "inv_4", "nor2_1"), "nor2_1", "A", (7.0, 35.0), "models/plain/held_out_tables.csv"),
-        ("plain", ("inv_1", "inv_2", "inv_4", "nor2_1"), "xnor2_1", "B", (7.0, 35.0), "models/plain/held_out_tables.csv")]
+        ("plain", ("inv_2", "nor2_1"), "nor2_1", "A", (35.0,), "models/plain/held_out_tables.csv"),
+        ("plain", ("inv_2", "nor2_1"), "xnor2_1", "B", (35.0,), "models/plain/held_out_tables.csv")]
 
 
 @pytest.mark.parametrize("arguments", [["bench"], ["bench", "--drivers", "nor3_1", "--unseen"]])

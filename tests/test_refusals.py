@@ -111,7 +111,7 @@ def test_model_range_of_strength_just_either_side(shipped, polarity):
 
 def test_model_takes_a_fan_out_pin_that_it_never_saw(shipped):
     # nor2_1 into mux2i_2 S, a held-out fan-out pin: within range, so not refused by its name
-    load = 7 + model.pin_load(shipped, "mux2i_2", "S", "A0=1 A1=0", "high")
+    load = 35 + model.pin_load(shipped, "mux2i_2", "S", "A0=1 A1=0", "high")
     assert model.qcrit(shipped, "nor2_1", "high", load, 0.7976, 0) > 0
 
 

@@ -37,19 +37,20 @@ You then have two commands:
 
 | Command | What it does |
 |---|---|
-| `make` | extracts the twelve cells into build/netlists/extracted, characterises the Qcrit tables of the library at tt, tt_1y and tt_10y into models/VIEW/qcrit_tables.csv (`make library`), measures each driver's strength, its aging, output capacitance and critical area into models/VIEW/drivers.csv and every input pin's capacitance into models/VIEW/pins.csv (`make drivers`), fits the shared model into models/VIEW/qcrit_model.json (`make model`), and writes the Liberty of both views into liberty/extracted and liberty/plain (`make liberty`) |
+| `make` | extracts the twelve cells into build/netlists/extracted, characterises the Qcrit tables of the library at tt, tt_1y and tt_10y into models/VIEW/qcrit_tables.csv (`make library`), measures each driver's strength, its aging, output capacitance and critical area into models/VIEW/drivers.csv and every input pin's capacitance into models/VIEW/pins.csv (`make drivers`), searches the held-out points directly into models/VIEW/held_out_tables.csv (`make held-out`), fits the shared model into models/VIEW/qcrit_model.json with the range of its inputs over the fit's and the held-out points (`make model`), and writes the Liberty of both views into liberty/extracted and liberty/plain (`make liberty`) |
 | `make test` | runs the unit tests, rebuilds the nor3_1 rows at tt and tt_10y, runs `signoff run signoff/wuqrit.toml` and `signoff run signoff/wuqrit_plain.toml`, fails if either fails, and prints signoff/pending |
 
 `make library` runs `wuqrit library`, which puts the 138 tables of both views (12 outputs and 3 internal
 nodes into inv_1 A, and the outputs of inv_1, inv_4, nor3_1 and nand4_2 into nor3_1 A and nand4_2 A, at
-three corners) into one pool, the largest first. On a fresh clone with 8 cores, `make` of commit 4aa737a
-took 2887 s (run make-3 in doc/results.md): 44 s for the virtual environment and the extraction, 1602 s
-for the tables, 9 s for `make drivers`, which solves every state at tt and again at tt_10y, 2 s for `make
-model`, which fits the shared model of each view, and 1226 s for `make liberty`, 625 s for the extracted
-view and 601 s for the plain view. It wrote every committed file back byte for byte. Each step depends on its
-inputs (the Tcl, the decks, the package's sources and the kit's GDS, SPICE and model files), so a second
-`make` with nothing changed starts no ngspice run and prints `Nothing to be done for 'all'`. A change to a
-deck or a source file runs the tables again, and a change to the Tcl, wuqrit/extract.py, wuqrit/kit.py or
+three corners) into one pool, the largest first. On a fresh clone with six cores, `make` of commit cd18ad2
+took 4334 s beside a CI run on the other two cores (run make-4 in doc/results.md): 73 s for the virtual
+environment and the extraction, 1762 s for the tables, 9 s for `make drivers`, which solves every state
+at tt and again at tt_10y, 1036 s for `make held-out`, 3 s for `make model`, which fits the shared model
+of each view, and 1445 s for `make liberty`, 760 s for the extracted view and 685 s for the plain view.
+It wrote every committed file back byte for byte (`git status` clean). Each step depends on its inputs
+(the Tcl, the decks, the package's sources and the kit's GDS, SPICE and model files), so a second `make`
+with nothing changed starts no ngspice run and prints `Nothing to be done for 'all'`, as it did in run
+make-4. A change to a deck or a source file runs the tables again, and a change to the Tcl, wuqrit/extract.py, wuqrit/kit.py or
 the kit's layout runs the extraction too.
 
 To call the command line yourself without running any characterisation, run `make install`, which only
@@ -166,8 +167,8 @@ other cells' rows.
 output tables of each view, and writes models/VIEW/qcrit_model.json. It never reads a point of
 models/held_out.csv, the fixed list of held-out points (written by `python3 scripts/held_out_list.py`):
 loads between grid points for every driver, the whole cells inv_2 and nor2_1, their points into nand2_1
-pin B, and the points of inv_1, inv_2, inv_4 and nor2_1 into three more fan-out pins that the fit never
-sees, mux2i_2 S, xnor2_1 B and nor2_1 A, at 7 and 35 fF. Only the shipped form writes
+pin B, and their points into three more fan-out pins that the fit never sees, mux2i_2 S, xnor2_1 B and
+nor2_1 A, at 35 fF. Only the shipped form writes
 models/VIEW/qcrit_model.json; `wuqrit fit --form FORM` with any other form is a study and writes
 build/forms/VIEW/qcrit_model_FORM.json. A table row of the other view, or a value that is not a finite
 number, is refused with its file and line.
@@ -300,6 +301,5 @@ the nodes' committed tables, interpolated in load, and print the worst figure ov
 
 The benches qcrit_unseen and qcrit_plain_unseen (`wuqrit bench --unseen`) judge the shared model alone
 on every point that models/held_out.csv gives the held-out driver cells, inv_2 and nor2_1 (the seven grid
-loads and the four between them into inv_1 A, and four loads into nand2_1 B), and on every point into a
-fan-out pin that no fit reads: inv_1, inv_2, inv_4 and nor2_1 into mux2i_2 S, xnor2_1 B and nor2_1 A at 7
-and 35 fF, both polarities. They refuse a model that gives a held-out cell a form of its own.
+loads and the four between them into inv_1 A, four loads into nand2_1 B, and 35 fF into mux2i_2 S,
+xnor2_1 B and nor2_1 A, fan-out pins that no fit reads), both polarities. They refuse a model that gives a held-out cell a form of its own.

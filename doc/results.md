@@ -84,6 +84,17 @@ the table writes, the cell record and the incremental make. Every figure names t
 | floor-2 | `taskset -c 7 python3 scripts/table_floor.py nor3_1 extracted tt` | 2026-12-21 05:17 UTC, commit 4aa737a | one core, quiet |
 | header-2 | a script outside the project (not committed) that timed the floor deck of scripts/table_floor.py (nor3_1 into inv_1, extracted, tt) with no transient and with 100, twice with each header | 2026-12-21 05:18 UTC, commit 4aa737a | one core, quiet |
 | speed-2 | `python3 scripts/speed_study.py plain` | 2026-12-21 05:19 to 05:22 UTC, commit 4aa737a | 8 cores, quiet |
+| ci-25 | `bash .ci/run`, with an empty HOME, on a clean clone, started from the background of a shell script | 2026-12-21 05:46 to 05:49 UTC, commit 8457ef0 | 8 cores, beside the runs below; stopped in the unit tests (see CI on two cores with both Liberty views) |
+| ci-26 | the same for commit 247336a | 2026-12-21 05:49 to 05:57 UTC | 8 cores; stopped in the unit tests as ci-25 |
+| heldout-2 | `python3 -m wuqrit tables --view VIEW --drivers inv_1 inv_2 inv_4 nor2_1 --fanout CELL --pin PIN --nodes output --loads 7 35 --jobs 4` for mux2i_2 S, xnor2_1 B and nor2_1 A in both views, into copies of models/VIEW/held_out_tables.csv | 2026-12-21 05:49 to 05:59 UTC, commit 8457ef0 with the new held-out list | four cores (taskset -c 2-5), beside ci-25 and ci-26 |
+| ci-27 | `bash .ci/run`, with an empty HOME and SIGINT at its default, on a clean clone | 2026-12-21 05:59 to 06:23 UTC, commit 8457ef0 | 8 cores, beside bench-1 on two cores and unit tests on two others |
+| bench-1 | `taskset -c 0,1 signoff sim signoff/wuqrit.toml qcrit_unseen --corner tt`, then `--corner tt_10y` | 2026-12-21 06:01 to 06:24 UTC, the tree of commit 6492b3f | two cores, beside ci-27 |
+| refusals-1 | tests/test_refusals.py of commit 6492b3f run against the package of commit 1d6691f | 2026-12-21 06:02 UTC | two cores, beside ci-27 |
+| ci-28 | `bash .ci/run`, with an empty HOME and SIGINT at its default, on a clean clone | 2026-12-21 06:23 to 07:02 UTC, commit 247336a | 8 cores, beside unit tests on two cores for five minutes |
+| ci-29 | `taskset -c 0,1 bash .ci/run`, with an empty HOME and SIGINT at its default, on a clean clone | 2026-12-21 07:02 to 08:16 UTC, commit cd18ad2 | two cores, beside make-4 on the other six |
+| ci-31 | `bash .ci/run`, with an empty HOME and SIGINT at its default, on a clean clone | 2026-12-21 08:19 to 08:42 UTC, commit cd18ad2 | 8 cores, quiet |
+| ci-30 | `taskset -c 0,1 bash .ci/run`, with an empty HOME and SIGINT at its default, on a clean clone, stopped in its extracted configuration after 34 minutes | 2026-12-21 08:42 to 09:21 UTC, commit cd18ad2 | two cores, quiet |
+| make-4 | `taskset -c 2-7 make` on a clean clone with an empty HOME, `git status`, then `make` again | 2026-12-21 07:02 to 08:14 UTC, commit cd18ad2 | six cores, beside ci-29 on the other two |
 
 The benches and faults of ci-1 gave the same figures as signoff-1, to every printed digit.
 
@@ -544,6 +555,28 @@ neither ran on a quiet machine. Between them, two changes took out work that CI 
 Every figure and every point line (driver, node, fan-out, polarity, load, model and direct Qcrit, and
 the shifts) that the 84 bench corners printed is the same in ci-22 as in ci-20, as is each configuration's
 spec/values.csv.
+
+On this machine's 8 cores the same two commits took 2351 s and 1432 s (runs ci-28 and ci-27, one after
+the other, each with SIGINT at its default):
+
+| Part | before: ci-28, commit 247336a | after: ci-27, commit 8457ef0 |
+|---|---|---|
+| virtual environment and package install | 78 s | 57 s |
+| unit tests | 655 s (276 tests, 2 listed misses) | 104 s (300 tests, 2 listed misses) |
+| nor3_1 tables at tt and tt_10y rebuilt | 126 s | 57 s |
+| signoff, extracted: logic, liberty, reference, arcs and 14 benches | 621 s (logic 256 s, arcs 364 s, benches 619 s) | 461 s (logic 191 s, arcs 281 s, benches 459 s) |
+| signoff, extracted: faults (6) | 312 s | 254 s |
+| signoff, plain: logic, liberty, reference, arcs and 14 benches | 559 s (logic 228 s, arcs 298 s, benches 556 s) | 498 s (logic 230 s, arcs 326 s, benches 495 s) |
+| .ci/run in all | 2351 s (39 minutes) | 1432 s (24 minutes) |
+
+Both ended with SIGNOFF PASS in both configurations. Neither had the machine to itself: ci-27 shared it
+with a bench run on two cores and with unit tests and short characterisation runs on two others, and
+ci-28 with unit tests and short runs on two cores for its first five minutes. Two earlier runs of the same commits, ci-25 and ci-26, were started from the
+background of a shell script, which leaves SIGINT ignored in every process below it, and both stopped in
+the unit tests: test_interrupt_stops_the_pool_and_writes_nothing sends SIGINT and waited 30 s for a
+command that could not take it. The test now starts its command with SIGINT at its default, as a
+terminal's foreground job has it, and with SIGINT ignored the old test fails in 30.8 s where the new one
+passes.
 
 The budget on two cores, with the parts still to come at the plan's estimates:
 
@@ -1058,6 +1091,67 @@ It does no better than the shipped form on the errors, which reach 4.9% on mux2i
 shifts reach 18.8%. A probe that chose kappa by the worse of the two bounds instead of the error alone
 (run probe-2, before the pin's capacitance) left the high polarity's shifts 41% to 56% off.
 
+### The model on fan-out pins it never saw
+
+A design's nets feed pins of every cell, while the fit sees inv_1 A, nor3_1 A and nand4_2 A only. The
+held-out list therefore also holds points into mux2i_2 S, xnor2_1 B and nor2_1 A, with every side state
+that lets the pin decide the output, because the search strikes into the one whose threshold lies
+deepest toward the held rail (mux2i_2 S: A0 = 1, A1 = 0 held high and A0 = 0, A1 = 1 held low). The model
+takes each pin through its threshold margin and its capacitance at the struck side state, and refuses no
+pin by name.
+
+Run heldout-2 searched inv_1, inv_2, inv_4 and nor2_1 into each of the three pins at 7 and 35 fF on the
+project's own netlists (10 minutes on four cores for both views), and run ci-29 judged those 48 points a
+corner in the unseen benches. Each pin's worst error and worst shift error over the three corners, from
+the benches' point lines:
+
+| Fan-out pin | Points | Extracted worst | Extracted worst shift | Plain worst | Plain worst shift |
+|---|---|---|---|---|---|
+| inv_1 A (inv_2 and nor2_1, every load) | 132 | 3.853% | 15.661% | 3.598% | 15.286% |
+| nand2_1 B | 48 | 3.211% | 16.983% | 3.354% | 13.619% |
+| mux2i_2 S | 48 | 3.183% | 14.086% | 3.455% | 16.004% |
+| xnor2_1 B | 48 | 2.945% | 11.198% | 3.177% | 12.271% |
+| nor2_1 A | 48 | 3.362% | 13.378% | 3.618% | 13.400% |
+
+The shared model met both bounds on the three new pins in both views, so no pin is listed as a miss and
+the per-net report may take the model on them wherever their inputs lie in its ranges. Every other
+figure of both configurations was the same in ci-29 as in ci-27, to the last digit.
+
+Those 48 points a corner made the unseen benches the longest part of CI on two cores: in run ci-30, on a
+quiet machine, the extracted configuration had run 34 minutes, where ci-22 took 16, and its unseen bench
+took 634 s at tt alone, of which the new pins' twelve jobs were about two thirds, so ci-30 was stopped
+there. The list now holds the held-out cells inv_2 and nor2_1 into the three pins at 35 fF, the load of
+the largest errors above, both polarities: 12 points a corner, a subset of those that ci-29 judged, whose
+direct values heldout-2 had already searched. The other points' rows left the held-out tables, and both
+models came out of `wuqrit fit` unchanged, ranges included.
+
+## Bad input to the fit, the model and the Liberty
+
+A trial of the newer commands with bad input, on the release of commit 1d6691f, found the cases below.
+Each is now a test of tests/test_refusals.py, and every one of them fails on that release's package
+(run refusals-1: 33 of its 34 tests fail there; the one that passes checks that the model takes a fan-out
+pin it never saw, which is no refusal).
+
+| Case | Commit 1d6691f | Now |
+|---|---|---|
+| plain rows copied into models/extracted/qcrit_tables.csv, then `wuqrit fit --views extracted` | the extracted model written from plain rows, exit 0 | refused with the file, the line and its view; the model file unchanged |
+| `wuqrit fit --form own` | the shipped model overwritten with a worst error of 82%, exit 0 | only the shipped form writes models/VIEW/qcrit_model.json; other forms go to build/forms/VIEW/qcrit_model_FORM.json |
+| the model at 500, 1000 and 1e6 fF and at -5 fF (inv_1 held high, tt) | 361.4, 132.7, -1.1e9 and 28.8 fC | refused with the model's range: 1.9145 to 103.726 fF held high in the extracted model |
+| a coefficient given as a string in qcrit_model.json | TypeError at evaluation | refused at load with the file and the key (coefficients.high.terms.b0); so is any other value that is not a finite number, and a file without ranges |
+| `nan` as qcrit_fc on one line of a table, then `wuqrit fit` | died inside linprog | refused at read with the file and the line; so is any row of an unknown corner, polarity or kind, a load out of range or a count that is not one |
+| a held-out row on a grid point, or at 1e6 fF | the fit dropped 6 points silently, and the big load was kept | refused with the line |
+| `wuqrit tables --loads 1e6` | passed the check, failed after 25 s of ngspice | refused before any run: "1e+06 fF is over the largest load allowed, 1000 fF" |
+| an existing Liberty file cut short, then `wuqrit liberty --cells inv_1` | ValueError: substring not found | refused before any run, with the file |
+| `--runs` under a plain file | NotADirectoryError traceback | refused by the option's check: "argument --runs: README.md is a file" |
+| two `wuqrit liberty --cells` slices at once into one file | no lock, so a lost update was possible | both slices stay: the file is locked from the read to the rename, and no corner is written unless every corner's slice could be made |
+
+The largest load is 1000 fF, ten times the grids' last load: inv_8 held low needs 703 fC at 100 fF
+(extracted, tt), so a search at 1000 fF stays well inside the bracket of 16 pC that 14 doublings from
+1 fC reach. The model's ranges are taken over the fit's points and the held-out ones, by polarity: the
+driver's strength (0.3369 to 8 um held high, extracted), the external load, the fan-out's threshold
+margin (0.9903 to 1.0205 V held high) and the age (0 to 10 years). A point outside them gets no value
+from the model, and its message names the range, so that the per-net report can search it directly.
+
 ## Liberty of the extracted view
 
 The files that this section describes were replaced in the next release by those of run liberty-5, on a
@@ -1243,6 +1337,13 @@ With the section's includes in the header (run header-1, under Time of one table
 make-2. The transients, not the model loads, set that time, and they ran slower on the machine that day:
 one strike transient of nor3_1 into inv_1 (extracted, tt) took 109.3 ms in run floor-2, against 85.5 ms
 in run floor-1, and 100 of them took 10.5 to 11.7 s with either header in run header-2.
+
+Run make-4 (`make` of commit cd18ad2 on a clean clone, on six cores beside ci-29 on the other two) wrote
+every committed file back byte for byte again, after the structure of the package had changed and the
+model had come to depend on the held-out tables: 1762 s for the tables, 1036 s for the held-out searches,
+which `make` now runs because the model's ranges take them in, and 760 s and 685 s for the Liberty of the
+extracted and the plain view. A second `make` printed "Nothing to be done for 'all'" and started no
+ngspice run.
 
 The project runs every point of an arc's grid in one ngspice process, which loads the device models
 once and steps through the points by `alter`. A characteriser that runs one process per point loads the
