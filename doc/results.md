@@ -94,6 +94,10 @@ the table writes, the cell record and the incremental make. Every figure names t
 | ci-29 | `taskset -c 0,1 bash .ci/run`, with an empty HOME and SIGINT at its default, on a clean clone | 2026-12-21 07:02 to 08:16 UTC, commit cd18ad2 | two cores, beside make-4 on the other six |
 | ci-31 | `bash .ci/run`, with an empty HOME and SIGINT at its default, on a clean clone | 2026-12-21 08:19 to 08:42 UTC, commit cd18ad2 | 8 cores, quiet |
 | ci-30 | `taskset -c 0,1 bash .ci/run`, with an empty HOME and SIGINT at its default, on a clean clone, stopped in its extracted configuration after 34 minutes | 2026-12-21 08:42 to 09:21 UTC, commit cd18ad2 | two cores, quiet |
+| ci-32 | `taskset -c 0,1 bash .ci/run`, with an empty HOME and SIGINT at its default, on a clean clone | 2026-12-21 09:23 UTC onward, commit dac7eb4 | two cores, beside ci-33 until 09:54 and bench-2 and floor-3 on one core each |
+| ci-33 | `taskset -c 2-7 bash .ci/run`, with an empty HOME and SIGINT at its default, on a clean clone | 2026-12-21 09:23 to 09:54 UTC, commit dac7eb4 | six cores, beside ci-32 |
+| bench-2 | `taskset -c N signoff sim signoff/wuqrit.toml qcrit_inv_2 --corner tt` in a clone of commit 8457ef0 (core 6) and one of dac7eb4 (core 7), at once | 2026-12-21 09:55 UTC | one core each, beside ci-32 |
+| floor-3 | `taskset -c 7 python3 scripts/table_floor.py nor3_1 extracted tt` | 2026-12-21 09:58 UTC, commit dac7eb4 | one core, beside ci-32 |
 | make-4 | `taskset -c 2-7 make` on a clean clone with an empty HOME, `git status`, then `make` again | 2026-12-21 07:02 to 08:14 UTC, commit cd18ad2 | six cores, beside ci-29 on the other two |
 
 The benches and faults of ci-1 gave the same figures as signoff-1, to every printed digit.
@@ -578,6 +582,29 @@ command that could not take it. The test now starts its command with SIGINT at i
 terminal's foreground job has it, and with SIGINT ignored the old test fails in 30.8 s where the new one
 passes.
 
+### CI with the repairs of the fit, the model and the Liberty
+
+| Part | ci-31, commit cd18ad2, 8 cores, quiet | ci-33, commit dac7eb4, six cores | ci-29, commit cd18ad2, two cores |
+|---|---|---|---|
+| virtual environment and package install | 59 s | 83 s | 75 s |
+| unit tests | 117 s (339 tests, 2 listed misses) | 140 s | 131 s |
+| nor3_1 tables at tt and tt_10y rebuilt | 62 s | 59 s | 57 s |
+| signoff, extracted: logic, liberty, reference, arcs and 14 benches | 451 s | 642 s | 1630 s |
+| signoff, extracted: faults (6) | 286 s | 373 s | 1072 s |
+| signoff, plain: logic, liberty, reference, arcs and 14 benches | 378 s | 587 s | 1484 s |
+| .ci/run in all | 1353 s (23 minutes) | 1885 s (31 minutes) | 4449 s (74 minutes) |
+
+Every run ended with SIGNOFF PASS in both configurations. ci-29 shared the machine with make-4 on the
+other six cores and judged the larger set of new fan-out points (48 a corner), ci-33 shared it with ci-32
+on the other two cores, and ci-31 had it to itself. No run of the final commit on two cores of a quiet
+machine finished in this release: ci-30 (quiet, 48 points a corner) was stopped in its extracted
+configuration after 34 minutes, and ci-32 ran beside ci-33.
+
+The machine was slower than when ci-22 ran. One strike transient of nor3_1 into inv_1 (extracted, tt)
+took 153.4 ms in run floor-3, against 109.3 ms in floor-2 and 85.5 ms in floor-1, and one bench (qcrit_inv_2
+at tt, one core each, run bench-2) took 32.5 s with the code of commit 8457ef0 and 30.7 s with that of
+commit dac7eb4, so the package's new structure costs no time and the machine accounts for the rest.
+
 The budget on two cores, with the parts still to come at the plan's estimates:
 
 | Part | Two cores | Basis |
@@ -590,6 +617,10 @@ The budget on two cores, with the parts still to come at the plan's estimates:
 | design loads, per-net report, SDF | 2 min | the plan's estimate; committed SPEF, OpenSTA runs in seconds |
 | path replay and in-context strikes | 4 min | the plan's estimate; counts to be set from a two-core run |
 | CI in all | 48 min | within the limit of 60 |
+
+These lines are ci-22's, on the machine as it was then. Since then the unseen benches judge 12 more
+points a corner in each view, and the machine's transients have grown 1.4 times slower (run floor-3);
+no quiet two-core run of the final commit has finished to replace them.
 
 ## Strength, output capacitance and critical area
 
@@ -1123,7 +1154,11 @@ took 634 s at tt alone, of which the new pins' twelve jobs were about two thirds
 there. The list now holds the held-out cells inv_2 and nor2_1 into the three pins at 35 fF, the load of
 the largest errors above, both polarities: 12 points a corner, a subset of those that ci-29 judged, whose
 direct values heldout-2 had already searched. The other points' rows left the held-out tables, and both
-models came out of `wuqrit fit` unchanged, ranges included.
+models came out of `wuqrit fit` unchanged, ranges included. With this set, run ci-33 gave qcrit_unseen
+3.853%, 3.336% and 3.362% at tt, tt_1y and tt_10y with shifts of 16.611% and 16.983%, and
+qcrit_plain_unseen 3.580%, 3.603% and 3.618% with shifts of 14.389% and 15.286%. On the new pins alone
+the worst error is 3.362% (extracted) and 3.618% (plain), both on nor2_1 A, and the worst shift error
+7.698% and 13.639%, both on mux2i_2 S.
 
 ## Bad input to the fit, the model and the Liberty
 
