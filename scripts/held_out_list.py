@@ -21,7 +21,7 @@ FANOUT_PINS = (
     ("nor2_1", "A", ("B=0",)),
 )
 # Their drivers, the held-out cells, at one load between grid points, where the held-out errors were
-# largest: the set is sized to keep CI within its 60 minutes on two cores
+# largest; a larger set made the unseen benches the longest part of CI on two cores
 FANOUT_DRIVERS = ("inv_2", "nor2_1")
 FANOUT_LOADS_FF = (35,)
 TITLE = ("# Held-out points: (driver, fan-out, pin, side state, load) that no fit reads, written by "

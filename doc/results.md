@@ -1153,7 +1153,8 @@ quiet machine, the extracted configuration had run 34 minutes, where ci-22 took 
 took 634 s at tt alone, of which the new pins' twelve jobs were about two thirds, so ci-30 was stopped
 there. The list now holds the held-out cells inv_2 and nor2_1 into the three pins at 35 fF, the load of
 the largest errors above, both polarities: 12 points a corner, a subset of those that ci-29 judged, whose
-direct values heldout-2 had already searched. The other points' rows left the held-out tables, and both
+direct values heldout-2 had already searched. The other points' rows were taken out of the held-out
+tables by their key, with no search run again (make-4 had reproduced the tables with them in), and both
 models came out of `wuqrit fit` unchanged, ranges included. With this set, run ci-33 gave qcrit_unseen
 3.853%, 3.336% and 3.362% at tt, tt_1y and tt_10y with shifts of 16.611% and 16.983%, and
 qcrit_plain_unseen 3.580%, 3.603% and 3.618% with shifts of 14.389% and 15.286%. On the new pins alone
@@ -1162,7 +1163,8 @@ the worst error is 3.362% (extracted) and 3.618% (plain), both on nor2_1 A, and 
 
 ## Bad input to the fit, the model and the Liberty
 
-A trial of the newer commands with bad input, on the release of commit 1d6691f, found the cases below.
+A trial of the newer commands with bad input, on the release of commit 1d6691f, found the cases below;
+the column of that commit gives what the trial reported, not a run of this project's table of runs.
 Each is now a test of tests/test_refusals.py, and every one of them fails on that release's package
 (run refusals-1: 33 of its 34 tests fail there; the one that passes checks that the model takes a fan-out
 pin it never saw, which is no refusal).
@@ -1181,10 +1183,10 @@ pin it never saw, which is no refusal).
 | two `wuqrit liberty --cells` slices at once into one file | no lock, so a lost update was possible | both slices stay: the file is locked from the read to the rename, and no corner is written unless every corner's slice could be made |
 
 The largest load is 1000 fF, ten times the grids' last load: inv_8 held low needs 703 fC at 100 fF
-(extracted, tt), so a search at 1000 fF stays well inside the bracket of 16 pC that 14 doublings from
+(extracted, tt, in models/extracted/qcrit_tables.csv as make-4 wrote it again), so a search at 1000 fF stays well inside the bracket of 16 pC that 14 doublings from
 1 fC reach. The model's ranges are taken over the fit's points and the held-out ones, by polarity: the
-driver's strength (0.3369 to 8 um held high, extracted), the external load, the fan-out's threshold
-margin (0.9903 to 1.0205 V held high) and the age (0 to 10 years). A point outside them gets no value
+driver's strength (0.3369 to 8 um held high in models/extracted/qcrit_model.json, which make-4 wrote
+again), the external load, the fan-out's threshold margin (0.9903 to 1.0205 V held high) and the age (0 to 10 years). A point outside them gets no value
 from the model, and its message names the range, so that the per-net report can search it directly.
 
 ## Liberty of the extracted view
