@@ -29,7 +29,10 @@ CORNERS := tt tt_1y tt_10y
 LIBERTY_EXTRACTED := $(CORNERS:%=liberty/extracted/wuqrit_extracted_%.lib)
 LIBERTY_PLAIN := $(CORNERS:%=liberty/plain/wuqrit_plain_%.lib)
 
-.PHONY: all install extract library drivers model liberty held-out rebuilt test unit signoff pending clean
+DESIGNS := b02 alu
+DESIGN_TARGETS := $(DESIGNS:%=design-%)
+
+.PHONY: all install extract library drivers model liberty held-out rebuilt test unit signoff pending clean designs $(DESIGN_TARGETS)
 
 all: library drivers model liberty
 
@@ -94,6 +97,14 @@ rebuilt: $(NETLISTS)
 	mkdir -p $(dir $(REBUILT))
 	cp $(TABLE) $(REBUILT)
 	$(WUQRIT) tables --view extracted --drivers nor3_1 --corners tt tt_10y --into $(REBUILT) --runs build/rebuilt/runs
+
+# Map each bundled design onto the fresh extracted Liberty, then place and route it with its SPEF
+designs: $(DESIGN_TARGETS)
+
+$(DESIGN_TARGETS): design-%: | $(INSTALLED)
+	$(STAMP)
+	$(WUQRIT) map $*
+	$(WUQRIT) route $*
 
 unit: $(INSTALLED)
 	$(STAMP)

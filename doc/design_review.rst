@@ -83,7 +83,11 @@ are those of the review's probes on plain netlists, unless a run of doc/results.
      - medium
      - report_net prints two decimals of a pF, so a 4 fF net reads as zero.
      - Loads are read in fF with four or more digits, or through OpenSTA's Tcl accessors.
-     - Not built: brief:per_net_report and brief:spef_fault.
+     - `wuqrit loads` reads every net through OpenSTA's Tcl accessors in farads and writes fF with six
+       decimals. tests/test_design_loads.py holds b02's net _06_ to its SPEF total plus the rise
+       capacitance of each fan-out pin (the largest total) and plus the fall capacitances (the smallest),
+       and three more nets at every age to the larger and the smaller of the two sums. The fault of the
+       SPEF capacitance read 1000 times too large is not built (brief:spef_fault).
    * - R11
      - medium
      - exp(+dQ/sigma) in place of exp(-dQ/sigma) shows Pgen falling with age and passes every check.
@@ -100,16 +104,23 @@ are those of the review's probes on plain netlists, unless a run of doc/results.
        charge than its output (48.3 against 304.7 fC in the review's probe).
      - Internal nodes of multi-stage cells are struck nodes with their own worst state, Qcrit at the
        same fan-out pin and area term. The output Qcrit stays the fitted model and the ranking key.
-     - Not built: brief:internal_struck_nodes. The buf_4 output held low measures 304.66 fC at tt and
-       +0 fF in run library-1.
+     - The rows of the internal nodes int_A (buf_4), int_S (mux2i_2) and int_A_B (xnor2_1) in
+       models/VIEW/qcrit_tables.csv, judged by the benches qcrit_internal and qcrit_plain_internal. The
+       buf_4 output held low measures 304.66 fC at tt and +0 fF in run library-1. The term in the
+       generation probability is not built (brief:per_net_report).
    * - R14
      - high
      - The installed flow scripts remove an instantiated buf_4 and insert clkdlybuf4s50_1 cells, which
        the aging code refuses and the library lacks.
      - DONT_BUFFER_PORTS, dont_touch on every mapped instance, DONT_USE_CELLS on every other hd cell, and
        no antenna repair.
-     - Not built: brief:design_flow. The aging code's refusal of other device sizes is built
-       (tests/test_aging.py on buf_1).
+     - tests/test_design_flow.py: the committed routed netlist of b02 and of alu has the mapped
+       netlist's ports, instances, masters and connections, and compare() refuses an added
+       clkdlybuf4s50_1, a lost instance, a changed master or connection, and takes tap and fill cells;
+       the committed flow configuration is what `wuqrit route` writes, with DONT_USE_CELLS on every
+       platform cell but the library's, the tap and the fills. `wuqrit route` refuses a routed netlist
+       that differs (runs route-1 and designs-1). The aging code's refusal of other device sizes is
+       tests/test_aging.py on buf_1.
    * - R15
      - medium
      - Counting off devices only drops the reverse-biased junctions of on devices, so xnor2_1 held high
@@ -146,6 +157,17 @@ are those of the review's probes on plain netlists, unless a run of doc/results.
        held-out data, and the model refuses a point outside it, naming the range.
      - tests/test_refusals.py: every case of the trial, each failing on commit 1d6691f (run refusals-1),
        with each range just either side of both ends.
+   * - P1
+     - high
+     - With dont_touch set before the flow connected power, every power pin of a 119-cell probe stayed
+       unconnected (ODB-0383, 476 times), and constants left by Yosys were tied to the flow's own power
+       nets.
+     - The pre-floorplan script runs global_connect before it marks every instance dont_touch, and the
+       designs hold no constant, since the library has no tie cell.
+     - tests/test_design_flow.py: the routed-equals-mapped test, the script's order, and `wuqrit route`'s
+       refusal of any flow log that reports ODB-0383 (none in runs route-1 and designs-1);
+       tests/test_design_mapping.py: neither mapped netlist holds a constant, and each is proved equal to
+       its RTL by Yosys's equivalence check.
    * - R19
      - high
      - A model that refuses fan-out pins it has not seen by name refuses most of a design's nets (four

@@ -144,7 +144,7 @@ class _Formatter(argparse.ArgumentDefaultsHelpFormatter):
         return super()._get_help_string(action)
 
 
-def parser():
+def parser(extend=None):
     from .files import INTERNAL_LOADS_FF, LOADS_FF, MAX_LOAD_FF, RUNS
     from .fit import FORMS
     from .liberty import FOLDER
@@ -282,11 +282,14 @@ def parser():
 
     aging = commands.add_parser("aging", help="print each corner's aging parameters", formatter_class=formatter)
     aging.set_defaults(run=_aging)
+    if extend:
+        extend(commands, formatter)
     return top
 
 
-def main(argv=None):
-    arguments = parser().parse_args(argv)
+def main(argv=None, extend=None):
+    """Run one command; extend(commands, formatter) may add the commands of the design half."""
+    arguments = parser(extend).parse_args(argv)
     try:
         arguments.run(arguments)
     except WuqritError as error:

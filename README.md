@@ -28,10 +28,12 @@ w = 0.52).
 
 ## Installing
 
-You need the machine's EDA tools on PATH (ngspice 45, Magic 8.3, OpenSTA's `sta`, Yosys and `signoff`),
-`PDK_ROOT` pointing at the folder that holds sky130A, and Python 3.11. The Makefile makes a virtual
-environment in `.venv` and installs the package into it the first time you run it. The deck templates
-(wuqrit/decks) and the Magic script (wuqrit/tcl) are package data, so a plain `pip install .` works too.
+You need the machine's EDA tools on PATH (ngspice 45, Magic 8.3, OpenSTA's `sta`, Yosys and `signoff`,
+and OpenROAD for the bundled designs' flow), `PDK_ROOT` pointing at the folder that holds sky130A,
+`FLOW_HOME` pointing at the OpenROAD flow scripts (for `make designs` and its tests), and Python 3.11.
+The Makefile makes a virtual environment in `.venv` and installs the package into it the first time you
+run it. The deck templates (wuqrit/decks) and the Tcl scripts (wuqrit/tcl and wuqrit/design/tcl) are
+package data, so a plain `pip install .` works too.
 
 You then have two commands:
 
@@ -242,6 +244,46 @@ models/reference.tt.csv), and NAME is the signoff run that the text names. A kit
 fastest input slew of each table, where the delay is the cell's own and never near zero, over every load
 and timing group, and the worst is the greatest slow-down. It is a study and gates nothing.
 
+## Bundled designs
+
+Two designs are bundled in designs/, each with its RTL, constraints and flow configuration, and with
+the mapped and routed netlists and the SPEF that the flow wrote.
+
+| Design | What it is | Cells |
+|---|---|---|
+| b02 | the next-state and output logic of the ITC'99 b02 state machine, with the state register cut, so that the present state stato[2:0] and linea come in and stato_next[2:0] and u_next go out | 21 |
+| alu | an 8-bit unit (a + b + cin, a & b, a ^ b and a masked NOR, chosen by op) that uses every cell of the library; its select net sel_n, driven by an inv_8, goes to 16 mux2i_2 S pins | 121 |
+
+The states A to G of b02 are codes 0 to 6, u_next is 1 exactly in state E, and the unused code 7 goes
+to A. Neither design holds a constant, because the library has no tie cell and the flow would tie a
+constant to its own power nets. Both are timed against a 5 ns virtual clock with 0.1 ns input
+transitions and 5 fF on every output (designs/DESIGN/constraint.sdc).
+
+| Command | What it does |
+|---|---|
+| `wuqrit map DESIGN` | maps the RTL onto liberty/extracted/wuqrit_extracted_tt.lib with Yosys and ABC into designs/DESIGN/DESIGN_mapped.v, and refuses any cell outside the library (`--liberty` maps onto another file, `--out` writes elsewhere) |
+| `wuqrit route DESIGN` | writes designs/DESIGN/config.mk, runs the flow scripts' sky130hd platform to `make finish` in build/designs/DESIGN/flow, and writes designs/DESIGN/DESIGN_routed.v and DESIGN_routed.spef |
+| `wuqrit loads DESIGN` | reads the routed netlist and SPEF into OpenSTA with the Liberty of tt, tt_1y and tt_10y as three scenes, and writes every net's driver, fan-out pins and cells, ports, wire capacitance and total capacitance in fF at each age into build/designs/DESIGN/loads.csv |
+| `wuqrit sdf DESIGN` | writes the SDF of each age into build/designs/DESIGN and reads each back, refused on any warning or any arc left without annotation |
+| `make designs` | runs `wuqrit map` and `wuqrit route` for both designs (`make -j2 designs` runs them side by side) |
+
+The flow must keep the mapped netlist whole, so the configuration copies it in place of the flow's own
+synthesis, leaves the ports unbuffered, turns off timing-driven placement, tie, antenna and timing
+repair and power recovery, and keeps every platform cell outside the library out of use. The
+pre-floorplan script (wuqrit/design/tcl/pre_floorplan.tcl) connects power and then marks every instance
+dont_touch; in the other order every power pin stays unconnected (ODB-0383), and `wuqrit route` refuses a
+flow whose logs report it. It also refuses a routed netlist whose instances, masters or connections differ
+from the mapped one. Taps and fills are placed, and the flow's 6_final.v leaves them out. Set
+`FLOW_HOME` to the flow scripts' folder; OpenROAD runs on one thread unless `--jobs` says otherwise.
+
+`wuqrit loads` reads each capacitance through OpenSTA's Tcl accessors in farads, so no report's
+rounding to a pF decimal is involved. The wire capacitance is the SPEF's total for the net. OpenSTA's
+total adds the Liberty's pin capacitances and an output port's set_load, and gives the smaller and the
+larger of the sums over the rise and the fall capacitances (total_min_ff and total_max_ff). Each age
+reads the SPEF under its own name, because scenes that share one parasitic set are reduced with the
+first scene's pin capacitances, and the aged totals then come out wrong. The constraints are read after
+the scenes are defined, since constraints read before are lost with the set_load.
+
 ## Corners and aging
 
 | Corner | Process | VDD | Temperature | Age | pMOS shift | nMOS shift |
@@ -268,6 +310,8 @@ subcircuit applies (3.0373 and 2.9953 at the cells' sizes). `wuqrit aging` print
 | build/netlists/extracted/CELL.spice | the project's flat C-only extraction of each cell (wuqrit/tcl/extract.tcl) |
 | build/runs/STARTED-XXXX/VIEW/DRIVER/FANOUT_PIN/CORNER | each ngspice run's deck and log, one folder per invocation |
 | build/done/library | the mark that `make` leaves when the tables are up to date |
+| designs/DESIGN/ | each bundled design's RTL (DESIGN.v), constraints, flow configuration (config.mk), mapped and routed netlists and SPEF |
+| build/designs/DESIGN/ | the flow's work folder, the loads and the SDF of each age |
 | doc/results.md | the measured figures, each with the run that made it |
 | doc/design_review.rst | the design review's findings and what covers each |
 
