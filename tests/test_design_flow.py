@@ -105,3 +105,13 @@ def test_spef_holds_every_net_of_the_routed_netlist(name):
     nets = {net for instance in routed.instances.values() for net in instance.pins.values()}
     assert nets <= spef_nets
     assert text.startswith(f"// Parasitics of {name} from OpenRCX")
+
+
+def test_tools_run_without_the_calling_makes_job_server(tmp_path, monkeypatch):
+    # The flow scripts' make ran its steps out of order under `make -j2 designs`
+    from wuqrit.design import tools
+    monkeypatch.setenv("MAKEFLAGS", "-j2 --jobserver-auth=fifo:/tmp/none")
+    monkeypatch.setenv("MAKELEVEL", "1")
+    text = tools.run(["env"], tmp_path / "env.log")
+    assert "MAKEFLAGS=" not in text and "MAKELEVEL=" not in text
+    assert "TMPDIR=/tmp" in text

@@ -14,6 +14,11 @@ def script(name):
     return Path(resources.files(__package__) / "tcl" / name)
 
 
+# A make that runs the tool passes its job server and options down, and the flow scripts' make then
+# runs its steps out of order
+MAKE_VARIABLES = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES", "MAKEFILES")
+
+
 def run(command, log, env=None, cwd=None, what=None):
     """Run a tool with its output in a log file, refused on a missing tool or a non-zero exit."""
     what = what or command[0]
@@ -22,9 +27,10 @@ def run(command, log, env=None, cwd=None, what=None):
     log = Path(log)
     log.parent.mkdir(parents=True, exist_ok=True)
     progress(f"{what}: {' '.join(str(part) for part in command)} (log {log})")
+    environment = {name: value for name, value in os.environ.items() if name not in MAKE_VARIABLES}
     with open(log, "w") as handle:
         done = subprocess.run([str(part) for part in command], stdout=handle, stderr=subprocess.STDOUT, cwd=cwd,
-                              env={**os.environ, "TMPDIR": "/tmp", **(env or {})}, stdin=subprocess.DEVNULL)
+                              env={**environment, "TMPDIR": "/tmp", **(env or {})}, stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace")
     if done.returncode != 0:
         tail = "\n".join(text.splitlines()[-15:])
