@@ -22,7 +22,7 @@ DECKS := $(wildcard wuqrit/decks/*.sp)
 KIT_LAYOUT := $(LIBRARY)/gds/sky130_fd_sc_hd.gds $(LIBRARY)/spice/sky130_fd_sc_hd.spice $(KIT)/libs.tech/magic/sky130A.magicrc
 KIT_MODELS := $(KIT)/libs.tech/combined/sky130.lib.spice $(KIT)/libs.tech/combined/spinit
 LIBRARY_DONE := build/done/library
-DRIVERS := models/extracted/drivers.csv models/plain/drivers.csv models/extracted/pins.csv models/plain/pins.csv
+DRIVERS := $(foreach view,extracted plain,$(foreach file,drivers pins thresholds areas,models/$(view)/$(file).csv))
 MODELS := models/extracted/qcrit_model.json models/plain/qcrit_model.json
 HELD_OUT_TABLES := models/extracted/held_out_tables.csv models/plain/held_out_tables.csv
 CORNERS := tt tt_1y tt_10y
@@ -32,9 +32,17 @@ LIBERTY_PLAIN := $(CORNERS:%=liberty/plain/wuqrit_plain_%.lib)
 DESIGNS := b02 alu
 DESIGN_TARGETS := $(DESIGNS:%=design-%)
 
-.PHONY: all install extract library drivers model liberty held-out rebuilt test unit signoff pending clean designs $(DESIGN_TARGETS)
+.PHONY: all characterise install extract library drivers model liberty held-out rebuilt test unit signoff pending clean designs reports $(DESIGN_TARGETS)
 
-all: library drivers model liberty
+# The per-net reports of the bundled designs, from the committed models, Liberty and SPEF
+all: reports
+
+reports: | $(INSTALLED)
+	$(STAMP)
+	for design in $(DESIGNS); do $(WUQRIT) nets $$design || exit 1; done
+
+# The whole characterisation of the library
+characterise: library drivers model liberty
 
 install: $(INSTALLED)
 
@@ -58,7 +66,8 @@ $(LIBRARY_DONE): $(NETLISTS) $(DECKS) $(SOURCES) $(KIT_MODELS) | $(INSTALLED)
 	mkdir -p $(dir $@)
 	touch $@
 
-# Strength and critical area of every holding state, and every input pin's capacitance, both views
+# Strength and critical area of every holding state, every input pin's capacitance and threshold, and
+# each cell's transistor area, both views
 drivers: $(DRIVERS)
 
 $(DRIVERS) &: $(NETLISTS) $(DECKS) $(SOURCES) $(KIT_MODELS) | $(INSTALLED)

@@ -37,7 +37,8 @@ are those of the review's probes on plain netlists, unless a run of doc/results.
      - OpenSTA's net capacitance holds pins and wire only, and misses about 1 fF of driver drain on nor3_1.
      - Cout of each cell and polarity is measured, stored in the model and added in one place.
      - cout_ff in models/VIEW/drivers.csv, stored in models/VIEW/qcrit_model.json and added in one place
-       (wuqrit/model.py, qcrit; tests/test_model.py). Not built: brief:per_net_report, which will call it.
+       (wuqrit/model.py, qcrit; tests/test_model.py), which the per-net report calls for every net
+       (tests/test_design_nets.py, test_model_value_is_the_models_own).
    * - R4
      - high
      - A pull-up length fault in the extraction is missed by a width-counted S and by a bench on
@@ -86,13 +87,15 @@ are those of the review's probes on plain netlists, unless a run of doc/results.
      - `wuqrit loads` reads every net through OpenSTA's Tcl accessors in farads and writes fF with six
        decimals. tests/test_design_loads.py holds b02's net _06_ to its SPEF total plus the rise
        capacitance of each fan-out pin (the largest total) and plus the fall capacitances (the smallest),
-       and three more nets at every age to the larger and the smaller of the two sums. The fault of the
-       SPEF capacitance read 1000 times too large is not built (brief:spef_fault).
+       and three more nets at every age to the larger and the smaller of the two sums. The fault
+       spef_capacitance reads the SPEF's capacitance 1000 times too large, and that test and the per-net
+       load's hand sum catch it (signoff/wuqrit.toml).
    * - R11
      - medium
      - exp(+dQ/sigma) in place of exp(-dQ/sigma) shows Pgen falling with age and passes every check.
      - One net's Pgen change and a two-net total are computed by hand in a test.
-     - Not built: brief:per_net_report.
+     - tests/test_design_nets.py: one node's 10-year change and a two-node total by hand from their Qcrit
+       values and areas, and the same nodes with their polarities' areas swapped give another total.
    * - R12
      - note
      - inv_8 at low polarity stays above 400 fC, beyond the probe's bracket.
@@ -107,7 +110,8 @@ are those of the review's probes on plain netlists, unless a run of doc/results.
      - The rows of the internal nodes int_A (buf_4), int_S (mux2i_2) and int_A_B (xnor2_1) in
        models/VIEW/qcrit_tables.csv, judged by the benches qcrit_internal and qcrit_plain_internal. The
        buf_4 output held low measures 304.66 fC at tt and +0 fF in run library-1. The term in the
-       generation probability is not built (brief:per_net_report).
+       generation probability: every buf_4, mux2i_2 and xnor2_1 instance of a design adds its internal
+       nodes' rows and terms (reports/alu/nets.csv and pgen.csv, run nets-2).
    * - R14
      - high
      - The installed flow scripts remove an instantiated buf_4 and insert clkdlybuf4s50_1 cells, which
@@ -168,6 +172,22 @@ are those of the review's probes on plain netlists, unless a run of doc/results.
        refusal of any flow log that reports ODB-0383 (none in runs route-1 and designs-1);
        tests/test_design_mapping.py: neither mapped netlist holds a constant, and each is proved equal to
        its RTL by Yosys's equivalence check.
+   * - P6
+     - medium
+     - A high-fan-out select net reached 130 fF, beyond the 100 fF grid.
+     - A net whose inputs lie outside the model's range gets a direct search on the project's netlists,
+       and its row says so.
+     - alu's sel_n (inv_8 into 16 mux2i_2 S pins, 130.25 fF at tt) is searched directly in run nets-2, and
+       its rows in reports/alu/nets.csv say direct (tests/test_design_report.py).
+   * - R18
+     - high
+     - The per-net load taken as OpenSTA's total holds the Liberty's swing capacitance, while the model
+       was fitted with each pin's capacitance at the held rail (inv_1 A held high: 2.419 against 1.9145
+       fF).
+     - The load is OpenSTA's wire capacitance plus each receiver's pins.csv value at its held level, with
+       Cout added in the model's one place.
+     - tests/test_design_nets.py: b02's _06_ held high and held low, summed by hand from its SPEF wire and
+       the pins.csv values of its two nor2_1 pins at their worst side states.
    * - R19
      - high
      - A model that refuses fan-out pins it has not seen by name refuses most of a design's nets (four
@@ -177,6 +197,14 @@ are those of the review's probes on plain netlists, unless a run of doc/results.
        directly in run heldout-2 (with inv_1 and inv_4 and 7 fF too, which ci-29 judged).
      - The unseen benches qcrit_unseen and qcrit_plain_unseen on those pins (doc/results.md, The model on
        fan-out pins it never saw); tests/test_refusals.py (test_model_takes_a_fan_out_pin_that_it_never_saw).
+   * - R21
+     - medium
+     - A mux2i_2 int_S node whose aged table is left out adds its term to the fresh total but not to the
+       aged ones, enough to turn the lifetime change negative at small 1/sigma.
+     - Every age sums the same terms; a node without a value at some age is left out at all of them, and
+       the summary prints the area left out.
+     - tests/test_design_nets.py (test_node_without_an_aged_value_is_left_out_at_every_age), and
+       reports/alu/summary.md, which states the area left out.
 
 Second review
 -------------
@@ -201,7 +229,9 @@ A second reading of the plan and the specification raised three more cases.
      - A net that drives only an output port has no fan-out pin, so the least Qcrit over its fan-out pins
        is undefined, and the minimum of an empty list could rank it as the safest net.
      - Each output port is taken as a fan-out with a stated receiver threshold and the port's load.
-     - Not built: brief:output_port_nets, which names the two tests it needs.
+     - tests/test_design_nets.py: b02's u_next, which drives only its port, is received by inv_1 A at
+       its SPEF wire plus the 5 fF set_load; alu's y[0], into its port and an inv_2, counts the set_load
+       once.
    * - S3
      - A fan-out pin whose threshold depends on its side state (xnor2_1 pin B) can be given one threshold
        by the bench and another by the per-net code, and 0.1 V moves nor3_1 at +50 fF by over 7%.

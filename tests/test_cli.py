@@ -6,11 +6,12 @@ import io
 import pytest
 
 from wuqrit import cli, tables
+from wuqrit.design.cli import add_commands
 from wuqrit.kit import CELLS, short_name
 
 
 def _options():
-    top = cli.parser()
+    top = cli.parser(add_commands)
     commands = next(action for action in top._actions if action.dest == "command")
     for name, sub in commands.choices.items():
         for action in sub._actions:

@@ -69,8 +69,8 @@ def test_net_total_with_rise_capacitances_by_hand(loads):
     row = loads["b02"]["tt", NET]
     print(f"\n{NET}: SPEF {wire:.6f} fF, with rise capacitances {rise:.6f} fF, OpenSTA {row['total_max_ff']:.6f} fF")
     assert rise > fall
-    assert row["wire_ff"] == pytest.approx(wire, abs=1e-5)
-    assert row["total_max_ff"] == pytest.approx(rise, abs=1e-5)
+    assert abs(row["wire_ff"] - wire) < 1e-5, f"{NET}: wire {row['wire_ff']:.4f} fF against {wire:.4f} fF by hand"
+    assert abs(row["total_max_ff"] - rise) < 1e-5, f"{NET}: total {row['total_max_ff']:.4f} fF against {rise:.4f} fF by hand"
 
 
 def test_net_total_with_fall_capacitances_by_hand(loads):
@@ -110,6 +110,7 @@ def test_output_port_net_holds_its_set_load(loads):
     assert f"set_load {PORT_LOAD_FF / 1000:g} [all_outputs]" in record.sdc.read_text()
     assert row["ports"] == PORT_NET and row["fanout"] == ""
     assert row["wire_ff"] == pytest.approx(spef_total_ff(record.spef, PORT_NET), abs=1e-5)
+    assert row["port_ff"] == pytest.approx(PORT_LOAD_FF, abs=1e-5)
     assert row["total_max_ff"] == pytest.approx(row["wire_ff"] + PORT_LOAD_FF, abs=1e-5)
 
 
@@ -144,7 +145,7 @@ def raw_text(rows):
     return ",".join(RAW_FIELDS) + "\n" + "".join(row + "\n" for row in rows)
 
 
-ROW = "{age},n1,u1/Y,sky130_fd_sc_hd__inv_1,u2/A,sky130_fd_sc_hd__inv_1,,1e-16,2e-15,2.1e-15,2.1e-15,2.2e-15"
+ROW = "{age},n1,u1/Y,sky130_fd_sc_hd__inv_1,u2/A,sky130_fd_sc_hd__inv_1,,1e-16,0,2e-15,2.1e-15,2.1e-15,2.2e-15"
 
 
 def test_raw_rows_read_at_every_age(tmp_path):
@@ -161,7 +162,7 @@ def test_raw_rows_read_at_every_age(tmp_path):
     ([ROW.format(age="tt").replace("1e-16", "0.1fF")] + [ROW.format(age=age) for age in AGES[1:]],
      "line 2, wire_ff: '0.1fF' is not a capacitance"),
     ([ROW.format(age="tt").replace("1e-16", "-1e-16")], "line 2, wire_ff: -1e-16 is not a capacitance"),
-    ([ROW.format(age="tt") + ",extra"], "line 2: 13 fields"),
+    ([ROW.format(age="tt") + ",extra"], "line 2: 14 fields"),
     ([ROW.format(age="ss")], "line 2: unknown age 'ss'"),
     ([ROW.format(age="tt").replace("u1/Y", "u1/Y u3/Y")], "line 2: net n1 has more than one driver"),
     ([], "no nets"),

@@ -1,9 +1,13 @@
 # Input pin capacitance: a second simulation and the pins file
 
+import csv
+import re
+
 import pytest
 
-from wuqrit import WuqritError, cells, pins, spice
+from wuqrit import WuqritError, cells, drivers, pins, spice, threshold
 from wuqrit.corners import CORNERS
+from wuqrit.kit import CELLS
 from wuqrit import testbench
 
 TT = spice.corner_conditions(CORNERS["tt"])
@@ -98,3 +102,60 @@ def test_pins_file_read_back():
                                  for name in pins.CELLS)
     with pytest.raises(WuqritError, match="no pin capacitances; run `wuqrit drivers`"):
         pins.read("models/extracted/none.csv")
+
+
+THRESHOLD_HEADER = "# thresholds\nview,cell,pin,side,corner,threshold_v,sense\n"
+
+
+@pytest.mark.parametrize("text, message", [
+    ("extracted,inv,A,-,ss,0.79,inverting\n", "line 3: corner 'ss'"),
+    ("extracted,inv,A,-,tt,0.79,upward\n", "line 3: sense 'upward'"),
+    ("extracted,inv,A,-,tt,high,inverting\n", "line 3: threshold 'high' is not a number"),
+    ("extracted,inv,A,-,tt,1.9,inverting\n", "line 3: threshold 1.9 V lies outside the rails"),
+    ("extracted,inv,A,-,tt,0.79,inverting\nextracted,inv,A,-,tt,0.8,inverting\n", "line 4 repeats inv pin A"),
+    ("", "no threshold"),
+])
+def test_garbled_thresholds_file_is_refused(tmp_path, text, message):
+    path = tmp_path / "thresholds.csv"
+    path.write_text(THRESHOLD_HEADER + text)
+    with pytest.raises(WuqritError, match=message):
+        pins.read_thresholds(path)
+
+
+def test_missing_thresholds_file_is_refused(tmp_path):
+    with pytest.raises(WuqritError, match="no thresholds; run `wuqrit drivers`"):
+        pins.read_thresholds(tmp_path / "thresholds.csv")
+
+
+def test_committed_thresholds_cover_every_pin_at_every_corner():
+    found = pins.read_thresholds("models/extracted/thresholds.csv")
+    for name in CELLS:
+        record = cells.load(name, "extracted")
+        for pin in record.inputs:
+            for corner_name in CORNERS:
+                assert any(key[:2] == (name, pin) and key[3] == corner_name for key in found), (name, pin, corner_name)
+
+
+def test_committed_inverter_threshold_is_a_new_measurement(tmp_path):
+    # A second sweep of inv_1 A at tt_10y gives the committed value
+    record = cells.load("inv_1", "extracted")
+    measured = threshold.measure_pin(record, "A", spice.corner_conditions(CORNERS["tt_10y"]), tmp_path)
+    found = pins.read_thresholds("models/extracted/thresholds.csv")
+    assert found[(record.name, "A", "-", "tt_10y")][0] == pytest.approx(measured[0].threshold, abs=1e-4)
+
+
+def test_cell_area_by_hand():
+    # Sum W L and the drain and source areas of inv_1's two devices from its netlist's own text
+    record = cells.load("inv_1", "extracted")
+    gate = junction = 0.0
+    for line in record.netlist.read_text().splitlines():
+        values = dict(re.findall(r"(\w+)=([0-9.eE+-]+)", line))
+        if line[:1] in "XxMm" and "w" in values:
+            gate += float(values["w"]) * float(values["l"])
+            junction += float(values.get("ad", 0)) + float(values.get("as", 0))
+    assert len(record.devices) == 2
+    assert drivers.cell_area(record) == pytest.approx((gate, junction), rel=1e-9)
+    with open("models/extracted/areas.csv") as handle:
+        rows = {row["cell"]: row for row in csv.DictReader(line for line in handle if not line.startswith("#"))}
+    assert float(rows[record.name]["gate_um2"]) == pytest.approx(gate, abs=1e-5)
+    assert float(rows[record.name]["junction_um2"]) == pytest.approx(junction, abs=1e-5)

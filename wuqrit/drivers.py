@@ -9,7 +9,7 @@ from .corners import FRESH, corner
 from .files import RUNS, merged, replace_file, run_folder
 from .kit import CELLS, REFERENCE, SUPPLIES, VIEWS, cell_name, short_name
 from .levels import LEVEL, POLARITIES, check_polarity, logic_level
-from .paths import DRIVERS, FOLDER, model_path
+from .paths import AREAS, DRIVERS, FOLDER, model_path
 from .pool import run_all
 from .states import state_text
 from .testbench import FREQUENCY, Testbench
@@ -21,6 +21,9 @@ FIELDS = ("view", "driver", "node", "polarity", "state", "current_ua", "strength
           "aging_kappa", "cout_ff", "area_um2")
 TITLE = ("# Driver strength, capacitance and critical area of every holding state of each struck node, "
          "written by `wuqrit drivers`")
+AREA_FIELDS = ("view", "cell", "devices", "gate_um2", "junction_um2")
+AREA_TITLE = ("# Gate and junction area of every transistor of each cell, from the extracted netlist, written by "
+              "`wuqrit drivers`")
 COLLECTING = {"high": "n", "low": "p"}
 # The network that restores a node held high is the pull-up of pfets to VPWR, and one held low the
 # pull-down of nfets to VGND
@@ -213,6 +216,17 @@ def aging_kappa(fresh, aged, years):
     return (1 - aged / fresh) / years ** EXPONENT
 
 
+def cell_area(layout):
+    """The summed gate area (W L) and junction area (drain and source) of a cell's transistors, in um^2."""
+    if not layout.devices:
+        raise WuqritError(f"{layout.netlist}: {layout.name} has no transistor")
+    gate = sum(device.width * device.length for device in layout.devices)
+    junction = sum(device.drain_area + device.source_area for device in layout.devices)
+    if junction <= 0:
+        raise WuqritError(f"{layout.netlist}: {layout.name} has no drain or source area")
+    return gate, junction
+
+
 def build(folder=FOLDER, runs=RUNS, views=VIEWS, chosen=CELLS):
     """Strength, Cout and critical area of every holding state of every struck node of the chosen cells, in
     each view, one file per view, and the capacitance of every input pin (pins.build).
@@ -265,5 +279,18 @@ def build(folder=FOLDER, runs=RUNS, views=VIEWS, chosen=CELLS):
         path = model_path(view, DRIVERS, folder)
         replace_file(path, merged(path, [row for row in rows if row["view"] == view], chosen, FIELDS, "driver"), TITLE, FIELDS)
         progress(f"drivers: {path}")
+
+    # Transistor areas of each cell, the terms of a design's total area
+    for view in views:
+        areas = []
+        for name in chosen:
+            layout = records[("extracted", name)]
+            gate, junction = cell_area(layout)
+            areas.append({"view": view, "cell": name, "devices": len(layout.devices), "gate_um2": f"{gate:.5f}",
+                          "junction_um2": f"{junction:.5f}"})
+        path = model_path(view, AREAS, folder)
+        replace_file(path, merged(path, areas, chosen, AREA_FIELDS, "cell"), AREA_TITLE, AREA_FIELDS)
+        progress(f"areas: {path}")
     pins.build(records, invocation, folder, views, chosen)
+    pins.build_thresholds(records, invocation, folder, views, chosen)
     return rows

@@ -7,6 +7,8 @@ TABLES = "qcrit_tables.csv"
 HELD_OUT_TABLES = "held_out_tables.csv"
 DRIVERS = "drivers.csv"
 PINS = "pins.csv"
+THRESHOLDS = "thresholds.csv"
+AREAS = "areas.csv"
 MODEL = "qcrit_model.json"
 
 

@@ -3,13 +3,13 @@
 from itertools import product
 from pathlib import Path
 
-from . import WuqritError, progress, spice
-from .corners import FRESH, corner
+from . import WuqritError, progress, spice, threshold
+from .corners import CORNERS, FRESH, corner
 from .csvfile import numbered_rows
 from .files import merged, replace_file
 from .kit import CELLS, VIEWS, short_name
 from .levels import LEVEL, POLARITIES
-from .paths import FOLDER, PINS, model_path
+from .paths import FOLDER, PINS, THRESHOLDS, model_path
 from .pool import run_all
 from .states import side_text, state_text
 from .testbench import FREQUENCY, Testbench
@@ -17,6 +17,9 @@ from .testbench import FREQUENCY, Testbench
 FIELDS = ("view", "cell", "pin", "side", "polarity", "cap_ff")
 TITLE = ("# Input pin capacitance at each rail and side state, the load that a fan-out pin adds to its "
          "driver's node, written by `wuqrit drivers`")
+THRESHOLD_FIELDS = ("view", "cell", "pin", "side", "corner", "threshold_v", "sense")
+THRESHOLD_TITLE = ("# Switching threshold of every input pin at each side state in which it decides the output, "
+                   "at each corner, written by `wuqrit drivers`")
 
 
 def measure(cell, conditions, folder):
@@ -91,6 +94,61 @@ def build(records, invocation, folder=FOLDER, views=VIEWS, chosen=CELLS):
         replace_file(path, merged(path, [row for row in rows if row["view"] == view], chosen, FIELDS, "cell"), TITLE, FIELDS)
         progress(f"pins: {path}")
     return rows
+
+
+def _thresholds(job):
+    record, corner_name, folder = job
+    conditions = spice.corner_conditions(corner(corner_name))
+    return [result for pin in record.inputs
+            for result in threshold.measure_pin(record, pin, conditions, folder / pin)]
+
+
+def build_thresholds(records, invocation, folder=FOLDER, views=VIEWS, chosen=CELLS):
+    """Thresholds of every input pin of the chosen cells at every corner, one file per view, keeping the
+    other cells' rows; records are keyed by (view, name)."""
+    keys = [(view, name, corner_name) for view in views for name in chosen for corner_name in CORNERS]
+    progress(f"thresholds: {len(keys)} cells and corners")
+    work = [(records[key[:2]], key[2], invocation / key[0] / short_name(key[1]) / "thresholds" / key[2])
+            for key in keys]
+    rows = []
+    for (view, name, corner_name), results in zip(keys, run_all(_thresholds, work)):
+        for result in results:
+            rows.append({"view": view, "cell": name, "pin": result.pin, "side": side_text(result.side),
+                         "corner": corner_name, "threshold_v": f"{result.threshold:.4f}", "sense": result.sense})
+    for view in views:
+        path = model_path(view, THRESHOLDS, folder)
+        replace_file(path, merged(path, [row for row in rows if row["view"] == view], chosen, THRESHOLD_FIELDS,
+                                  "cell"), THRESHOLD_TITLE, THRESHOLD_FIELDS)
+        progress(f"thresholds: {path}")
+    return rows
+
+
+def read_thresholds(path):
+    """Each pin's threshold in V and sense, keyed by (cell, pin, side text, corner)."""
+    path = Path(path)
+    if not path.exists():
+        raise WuqritError(f"{path}: no thresholds; run `wuqrit drivers`")
+    found = {}
+    for number, row in numbered_rows(path, THRESHOLD_FIELDS):
+        where = f"{path}: line {number}"
+        if row["corner"] not in CORNERS:
+            raise WuqritError(f"{where}: corner '{row['corner']}' is not one of {', '.join(CORNERS)}")
+        if row["sense"] not in ("inverting", "non-inverting"):
+            raise WuqritError(f"{where}: sense '{row['sense']}' is neither inverting nor non-inverting")
+        try:
+            value = float(row["threshold_v"])
+        except ValueError:
+            raise WuqritError(f"{where}: threshold '{row['threshold_v']}' is not a number") from None
+        if not 0 < value < corner(row["corner"]).vdd:
+            raise WuqritError(f"{where}: threshold {value:g} V lies outside the rails")
+        key = (row["cell"], row["pin"], row["side"], row["corner"])
+        if key in found:
+            raise WuqritError(f"{where} repeats {short_name(row['cell'])} pin {row['pin']} at {row['side']}, "
+                              f"{row['corner']}")
+        found[key] = (value, row["sense"])
+    if not found:
+        raise WuqritError(f"{path}: no threshold")
+    return found
 
 
 def read(path):

@@ -215,6 +215,11 @@ def characterise_parts(parts, corner_names, jobs=None, polarities=POLARITIES, lo
                     / f"{receiver.short}_{pin}" / name))
             for driver, node, receiver, pin in records for name in corner_names]
     progress(f"tables: {len(work)} tables, run folders in {folder}")
+    return run_jobs(work, jobs)
+
+
+def run_jobs(work, jobs=None):
+    """The rows of every job, in the order of the work, from one pool that takes the longest jobs first."""
     order = sorted(range(len(work)), key=lambda index: -_cost(work[index]))
     results = dict(zip(order, run_all(_job, [work[index] for index in order], jobs)))
     return [row for index in range(len(work)) for row in results[index]]

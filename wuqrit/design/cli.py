@@ -1,9 +1,11 @@
 # Commands of the design half
 
+import argparse
 import sys
 
 from .. import cli
 from .designs import NAMES
+from .pgen import SWEEP_FC
 
 
 def _map(arguments):
@@ -28,6 +30,23 @@ def _sdf(arguments):
     from .designs import design
     from .sdf import write_sdf
     write_sdf(design(arguments.design), view=arguments.view, folder=arguments.out)
+
+
+def _nets(arguments):
+    from .designs import design
+    from .report import build
+    build(design(arguments.design), inverse_sigma_fc=arguments.inverse_sigma, search=not arguments.no_search,
+          jobs=arguments.jobs)
+
+
+def _inverse_sigma(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a charge in fC") from None
+    if not value > 0 or value == float("inf"):
+        raise argparse.ArgumentTypeError(f"{text} fC: 1/sigma must be a finite charge above 0")
+    return value
 
 
 def add_commands(commands, formatter):
@@ -60,6 +79,17 @@ def add_commands(commands, formatter):
     sdf.add_argument("--view", default="extracted", choices=("extracted", "plain"), help="Liberty view")
     sdf.add_argument("--out", default=None, help="folder of the SDF files (default: build/designs/DESIGN)")
     sdf.set_defaults(run=_sdf)
+
+    nets = commands.add_parser("nets", help="Qcrit of every net and internal node of a routed design, and the "
+                               "lifetime change of its generation probability", formatter_class=formatter)
+    nets.add_argument("design", help=f"bundled design, of {names}")
+    nets.add_argument("--inverse-sigma", type=_inverse_sigma, default=None,
+                      help="1/sigma of equation (11) in fC (default: a sweep of "
+                           + ", ".join(f"{value:g}" for value in SWEEP_FC) + " fC)")
+    nets.add_argument("--no-search", action="store_true",
+                      help="refuse a point that needs a direct search instead of running it")
+    nets.add_argument("--jobs", type=cli._jobs, default=None, help="pool workers (default: one per core)")
+    nets.set_defaults(run=_nets)
 
 
 def main(argv=None):

@@ -12,8 +12,8 @@ from . import tools
 
 AGES = tuple(CORNERS)
 FF_PER_F = 1e15
-FIELDS = ["age", "net", "driver", "driver_cell", "fanout", "fanout_cells", "ports", "wire_ff", "pin_min_ff",
-          "pin_max_ff", "total_min_ff", "total_max_ff"]
+FIELDS = ["age", "net", "driver", "driver_cell", "fanout", "fanout_cells", "ports", "wire_ff", "port_ff",
+          "pin_min_ff", "pin_max_ff", "total_min_ff", "total_max_ff"]
 CAPACITANCES = FIELDS[7:]
 RAW_FIELDS = FIELDS[:7] + [name.removesuffix("_ff") + "_f" for name in CAPACITANCES]
 LISTS = ("driver", "driver_cell", "fanout", "fanout_cells", "ports")

@@ -9,7 +9,7 @@ COMMENT = re.compile(r"//[^\n]*|/\*.*?\*/", re.DOTALL)
 # An escaped name runs to the next white space; a plain one is a word with an optional bit index
 NAME = r"(?:\\\S+|[A-Za-z_][\w$]*)"
 NET = re.compile(rf"^({NAME})\s*(\[\s*\d+\s*\])?$")
-DECLARATION = re.compile(rf"^(input|output|inout|wire)\s*(\[\s*(\d+)\s*:\s*(\d+)\s*\])?\s*(.*)$", re.DOTALL)
+DECLARATION = re.compile(r"^(input|output|inout|wire)\s*(\[\s*(\d+)\s*:\s*(\d+)\s*\])?\s*(.*)$", re.DOTALL)
 INSTANCE = re.compile(rf"^({NAME})\s+({NAME})\s*\((.*)\)$", re.DOTALL)
 PIN = re.compile(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)")
 MODULE = re.compile(rf"^\s*module\s+({NAME})\s*\((.*?)\)\s*;(.*?)\bendmodule\b", re.DOTALL | re.MULTILINE)

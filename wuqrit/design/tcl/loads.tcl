@@ -15,7 +15,7 @@ foreach net [get_nets *] {
 }
 
 set out [open $::env(WUQRIT_OUT) w]
-puts $out "age,net,driver,driver_cell,fanout,fanout_cells,ports,wire_f,pin_min_f,pin_max_f,total_min_f,total_max_f"
+puts $out "age,net,driver,driver_cell,fanout,fanout_cells,ports,wire_f,port_f,pin_min_f,pin_max_f,total_min_f,total_max_f"
 foreach {scene library} $scenes {
   set found [sta::find_scene $scene]
   foreach name [lsort $names] {
@@ -25,6 +25,7 @@ foreach {scene library} $scenes {
     set fanout {}
     set fanout_cells {}
     set ports {}
+    set port_load 0.0
 
     # Sort the pins by kind
     foreach pin [sta::net_driver_pins $net] {
@@ -38,6 +39,7 @@ foreach {scene library} $scenes {
     foreach pin [sta::net_load_pins $net] {
       if {[$pin is_top_level_port]} {
         lappend ports [get_full_name $pin]
+        set port_load [expr {$port_load + [sta::port_ext_pin_cap [get_ports [get_full_name $pin]] max]}]
       } else {
         lappend fanout [get_full_name $pin]
         lappend fanout_cells [cell_of $pin]
@@ -45,7 +47,7 @@ foreach {scene library} $scenes {
     }
 
     # Write the row
-    set caps [list [farads [$net wire_capacitance $found max]] \
+    set caps [list [farads [$net wire_capacitance $found max]] [farads $port_load] \
                 [farads [$net pin_capacitance $found min]] [farads [$net pin_capacitance $found max]] \
                 [farads [$net capacitance $found min]] [farads [$net capacitance $found max]]]
     set fields [list $scene [get_full_name $net]]

@@ -1,0 +1,63 @@
+# The committed per-net reports, written again from the committed files
+
+import csv
+
+import pytest
+
+from wuqrit.design.designs import NAMES, design
+from wuqrit.design.nets import REPORTS
+from wuqrit.design.report import build
+
+FILES = ("nets.csv", "pgen.csv", "summary.md")
+
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("reports")
+    for name in NAMES:
+        build(design(name), search=False, folder=folder)
+    return folder
+
+
+@pytest.mark.parametrize("name", NAMES)
+@pytest.mark.parametrize("file", FILES)
+def test_committed_report_is_written_again_the_same(written, name, file):
+    # The direct searches are committed, so no point is searched again
+    assert (written / name / file).read_text() == (REPORTS / name / file).read_text()
+
+
+def rows(name):
+    with open(f"reports/{name}/nets.csv") as handle:
+        return list(csv.DictReader(line for line in handle if not line.startswith("#")))
+
+
+def test_primary_inputs_are_stated():
+    inputs = [row for row in rows("b02") if row["kind"] == "input"]
+    assert sorted({row["node"] for row in inputs}) == ["linea", "stato[0]", "stato[1]", "stato[2]"]
+    assert all(row["source"] == "none" and "primary input" in row["note"] for row in inputs)
+
+
+def test_every_net_has_both_polarities_at_every_age():
+    for name in NAMES:
+        for row in rows(name):
+            if row["kind"] == "net":
+                assert row["qcrit_tt_fc"] and row["qcrit_tt_1y_fc"] and row["qcrit_tt_10y_fc"], row["node"]
+
+
+def test_select_net_is_searched_directly():
+    select = [row for row in rows("alu") if row["node"] == "sel_n"]
+    assert len(select) == 2 and all(row["source"] == "direct" for row in select)
+    assert all(float(row["load_ff"]) > 100 for row in select)
+
+
+def test_left_out_internal_tables_say_so():
+    internal = [row for row in rows("alu") if row["kind"] == "internal" and row["driver_cell"] == "mux2i_2"
+                and row["polarity"] == "low"]
+    assert internal and all("left out at tt_1y, tt_10y" in row["note"] and not row["qcrit_tt_10y_fc"]
+                            for row in internal)
+
+
+def test_ranked_by_the_least_fresh_qcrit():
+    for name in NAMES:
+        values = [float(row["qcrit_tt_fc"]) for row in rows(name) if row["qcrit_tt_fc"]]
+        assert values == sorted(values)

@@ -1,0 +1,89 @@
+# Generation probability of a design's struck nodes, equations (11) to (13)
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import WuqritError
+from ..csvfile import numbered_rows
+from ..levels import POLARITIES
+from .loads import AGES
+
+# 1/sigma in fC when none is given: the reference document gives no value of its charge-collection slope
+SWEEP_FC = (1, 2, 5, 10, 20, 50, 100)
+AREA_FIELDS = ("view", "cell", "devices", "gate_um2", "junction_um2")
+
+
+@dataclass(frozen=True)
+class Term:
+    """One struck node's share of the design: its critical area and Qcrit at each polarity and age."""
+    node: str
+    areas: dict
+    qcrit: dict
+
+
+def read_areas(path):
+    """Each cell's summed gate and junction area in um^2."""
+    if not Path(path).exists():
+        raise WuqritError(f"{path}: no cell areas; run `wuqrit drivers`")
+    found = {}
+    for number, row in numbered_rows(path, AREA_FIELDS):
+        try:
+            found[row["cell"]] = float(row["gate_um2"]) + float(row["junction_um2"])
+        except ValueError:
+            raise WuqritError(f"{path}: line {number}: an area is not a number") from None
+        if found[row["cell"]] <= 0:
+            raise WuqritError(f"{path}: line {number}: {row['cell']} has no area")
+    if not found:
+        raise WuqritError(f"{path}: no cell areas")
+    return found
+
+
+def total_area(masters, areas):
+    """A_TOT: the gate and junction areas of every transistor of the design's instances."""
+    missing = sorted(set(masters) - set(areas))
+    if missing:
+        raise WuqritError(f"no transistor area of {', '.join(missing)}")
+    return sum(areas[master] for master in masters)
+
+
+def split(terms):
+    """The terms with a Qcrit at every polarity and age, and the ones left out, with their area.
+
+    A node without a value at some age is left out at every age, so that every age sums the same terms.
+    """
+    kept, left = [], []
+    for term in terms:
+        whole = all(term.qcrit.get((polarity, age)) is not None for polarity in POLARITIES for age in AGES)
+        (kept if whole else left).append(term)
+    return kept, left
+
+
+def _log_terms(term, age, inverse_sigma_fc, area_total):
+    # ln of each polarity's k_j e^(-sigma Qcrit): k of the collecting network's area, Qcrit of the other's
+    return [math.log(term.areas[polarity] / area_total) - term.qcrit[polarity, age] / inverse_sigma_fc
+            for polarity in POLARITIES if term.areas[polarity] > 0]
+
+
+def _log_sum(values):
+    if not values:
+        return -math.inf
+    top = max(values)
+    return top + math.log(sum(math.exp(value - top) for value in values))
+
+
+def log_npgen(terms, age, inverse_sigma_fc, area_total):
+    """ln of the normalised generation probability of equation (12) summed over the terms, with the
+    factor 1/2 and no flux term (phi gamma / sigma is the same at every age)."""
+    if inverse_sigma_fc <= 0:
+        raise WuqritError(f"1/sigma of {inverse_sigma_fc:g} fC: it must be above 0")
+    values = [value for term in terms for value in _log_terms(term, age, inverse_sigma_fc, area_total)]
+    return math.log(0.5) + _log_sum(values)
+
+
+def change(terms, age, inverse_sigma_fc, area_total):
+    """The relative change of the summed generation probability from the fresh age to this one."""
+    fresh = log_npgen(terms, AGES[0], inverse_sigma_fc, area_total)
+    if fresh == -math.inf:
+        raise WuqritError("no term to sum the generation probability over")
+    return math.expm1(log_npgen(terms, age, inverse_sigma_fc, area_total) - fresh)

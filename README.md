@@ -39,21 +39,24 @@ You then have two commands:
 
 | Command | What it does |
 |---|---|
-| `make` | extracts the twelve cells into build/netlists/extracted, characterises the Qcrit tables of the library at tt, tt_1y and tt_10y into models/VIEW/qcrit_tables.csv (`make library`), measures each driver's strength, its aging, output capacitance and critical area into models/VIEW/drivers.csv and every input pin's capacitance into models/VIEW/pins.csv (`make drivers`), searches the held-out points directly into models/VIEW/held_out_tables.csv (`make held-out`), fits the shared model into models/VIEW/qcrit_model.json with the range of its inputs over the fit's and the held-out points (`make model`), and writes the Liberty of both views into liberty/extracted and liberty/plain (`make liberty`) |
+| `make` | writes the per-net report of both bundled designs into reports/DESIGN from the committed models, Liberty, routed netlists and SPEF (`make reports`, see Per-net report) |
+| `make characterise` | extracts the twelve cells into build/netlists/extracted, characterises the Qcrit tables of the library at tt, tt_1y and tt_10y into models/VIEW/qcrit_tables.csv (`make library`), measures each driver's strength, its aging, output capacitance and critical area into models/VIEW/drivers.csv, every input pin's capacitance and threshold into models/VIEW/pins.csv and thresholds.csv and each cell's transistor area into models/VIEW/areas.csv (`make drivers`), searches the held-out points directly into models/VIEW/held_out_tables.csv (`make held-out`), fits the shared model into models/VIEW/qcrit_model.json with the range of its inputs over the fit's and the held-out points (`make model`), and writes the Liberty of both views into liberty/extracted and liberty/plain (`make liberty`) |
 | `make test` | runs the unit tests, rebuilds the nor3_1 rows at tt and tt_10y, runs `signoff run signoff/wuqrit.toml` and `signoff run signoff/wuqrit_plain.toml`, fails if either fails, and prints signoff/pending |
 
 `make library` runs `wuqrit library`, which puts the 138 tables of both views (12 outputs and 3 internal
 nodes into inv_1 A, and the outputs of inv_1, inv_4, nor3_1 and nand4_2 into nor3_1 A and nand4_2 A, at
-three corners) into one pool, the largest first. On a fresh clone with six cores, `make` of commit cd18ad2
-took 4334 s beside a CI run on the other two cores (run make-4 in doc/results.md): 73 s for the virtual
-environment and the extraction, 1762 s for the tables, 9 s for `make drivers`, which solves every state
-at tt and again at tt_10y, 1036 s for `make held-out`, 3 s for `make model`, which fits the shared model
-of each view, and 1445 s for `make liberty`, 760 s for the extracted view and 685 s for the plain view.
-It wrote every committed file back byte for byte (`git status` clean). Each step depends on its inputs
-(the Tcl, the decks, the package's sources and the kit's GDS, SPICE and model files), so a second `make`
-with nothing changed starts no ngspice run and prints `Nothing to be done for 'all'`, as it did in run
-make-4. A change to a deck or a source file runs the tables again, and a change to the Tcl, wuqrit/extract.py, wuqrit/kit.py or
-the kit's layout runs the extraction too.
+three corners) into one pool, the largest first. On a fresh clone with six cores, `make` of commit
+cd18ad2, which then ran what `make characterise` runs now, took 4334 s beside a CI run on the other two
+cores (run make-4 in doc/results.md): 73 s for the virtual environment and the extraction, 1762 s for the
+tables, 9 s for `make drivers`, which solves every state at tt and again at tt_10y, 1036 s for `make
+held-out`, 3 s for `make model`, which fits the shared model of each view, and 1445 s for `make liberty`,
+760 s for the extracted view and 685 s for the plain view. It wrote every committed file back byte for
+byte (`git status` clean). `make drivers` measures the thresholds and transistor areas as well since then,
+and with the thresholds it took 98 s on four cores (run drivers-1). Each step depends on its inputs (the Tcl, the decks, the package's
+sources and the kit's GDS, SPICE and model files), so a second run with nothing changed starts no ngspice
+run, as it did in run make-4. A change to a deck or a source file runs the tables again, and a change to
+the Tcl, wuqrit/extract.py, wuqrit/kit.py or the kit's layout runs the extraction too. The design half
+(wuqrit/design) is no input of any characterisation step.
 
 To call the command line yourself without running any characterisation, run `make install`, which only
 makes the environment, then activate it (`. .venv/bin/activate`) and run `wuqrit --help`. Every option's
@@ -284,6 +287,37 @@ reads the SPEF under its own name, because scenes that share one parasitic set a
 first scene's pin capacitances, and the aged totals then come out wrong. The constraints are read after
 the scenes are defined, since constraints read before are lost with the set_load.
 
+## Per-net report
+
+`wuqrit nets DESIGN` (or `make`, for both bundled designs) writes reports/DESIGN/nets.csv, pgen.csv,
+summary.md and qcrit_aging.png. nets.csv holds every struck node of the design, held high and held low,
+with its Qcrit at tt, tt_1y and tt_10y in the extracted view, ranked by the fresh value:
+
+| Node | Where its Qcrit comes from |
+|---|---|
+| a net driven by a cell's output | the shared model for each receiver at its worst side state, and the least over the receivers; a direct search where the model's inputs lie outside its recorded range |
+| an internal node of a buf_4, mux2i_2 or xnor2_1 instance | the node's table (models/extracted/qcrit_tables.csv) at the instance's output load, read between grid points; an aged table that is left out says so in the row's note |
+| a primary input | none, since the design holds no driver of it; the row says so |
+
+A net's load is the one the model was fitted with: the SPEF's wire capacitance from `wuqrit loads`, each
+receiver pin's capacitance at the held level from models/extracted/pins.csv, and an output port's
+set_load. The driver's Cout is added inside the model. An output port counts as a receiver with the
+threshold of inv_1 A. A receiver's side state is the one with the highest threshold for a net held high
+and the lowest for one held low (models/extracted/thresholds.csv), and a table's receiver decides the same
+way. Direct searches run on the project's extracted netlists with the receiver cell in the deck, and are
+kept in reports/DESIGN/direct_searches.csv, so a second run searches only what is new. `--no-search`
+refuses a point that needs one. Each row names the driver instance and cell, the weakest holding state,
+its critical area, the receiver that decided the value and its source (model, direct or table).
+
+pgen.csv gives the normalised generation probability of equation (12) of *Impact of Bias Temperature
+Instability on Soft Error Susceptibility*, summed over the nodes, and its change from tt to tt_1y and
+tt_10y, in total and for each node. A node's term pairs the critical area of each holding state with the
+Qcrit of that state, and A_TOT is the gate and junction area of every transistor of the design's
+instances (models/extracted/areas.csv). Every age sums the same nodes: a node without a value at some age
+is left out at all of them, and the summary prints its critical area. The document gives no value of
+sigma, so `--inverse-sigma FC` sets 1/sigma, and without it the report tabulates a sweep of 1, 2, 5, 10,
+20, 50 and 100 fC.
+
 ## Corners and aging
 
 | Corner | Process | VDD | Temperature | Age | pMOS shift | nMOS shift |
@@ -302,6 +336,9 @@ subcircuit applies (3.0373 and 2.9953 at the cells' sizes). `wuqrit aging` print
 |---|---|
 | models/VIEW/drivers.csv | the strength, series depth, aging, Cout and critical area of every holding state |
 | models/VIEW/pins.csv | the capacitance of every input pin at each rail and side state |
+| models/VIEW/thresholds.csv | the switching threshold of every input pin at each side state in which it decides the output, at each corner |
+| models/VIEW/areas.csv | the summed gate and junction area of each cell's transistors, from the extracted netlist |
+| reports/DESIGN/ | the per-net report of each bundled design, its summary and picture, and its direct searches |
 | models/VIEW/qcrit_model.json | the shared model of the outputs that `wuqrit fit` writes, with the drivers' and pins' values it takes |
 | liberty/VIEW/wuqrit_VIEW_CORNER.lib | the Liberty of the twelve cells in each view at each corner, that `wuqrit liberty` writes |
 | models/held_out.csv, models/VIEW/held_out_tables.csv | the held-out points, and their direct Qcrit |

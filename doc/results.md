@@ -99,6 +99,13 @@ the table writes, the cell record and the incremental make. Every figure names t
 | bench-2 | `taskset -c N signoff sim signoff/wuqrit.toml qcrit_inv_2 --corner tt` in a clone of commit 8457ef0 (core 6) and one of dac7eb4 (core 7), at once | 2026-12-21 09:55 UTC | one core each, beside ci-32 |
 | floor-3 | `taskset -c 7 python3 scripts/table_floor.py nor3_1 extracted tt` | 2026-12-21 09:58 UTC, commit dac7eb4 | one core, beside ci-32 |
 | make-4 | `taskset -c 2-7 make` on a clean clone with an empty HOME, `git status`, then `make` again | 2026-12-21 07:02 to 08:14 UTC, commit cd18ad2 | six cores, beside ci-29 on the other two |
+| flow-1 | the flow scripts' `make finish` on b02's mapped netlist by hand, with the settings of designs/b02/config.mk, and OpenSTA on its results | 2026-12-21 11:00 to 11:08 UTC, the tree before commit 08e7249 | 8 cores, quiet |
+| route-1 | `wuqrit map DESIGN`, then `wuqrit route DESIGN` for b02 and alu side by side, `wuqrit loads` and `wuqrit sdf` | 2026-12-21 11:07 to 11:12 UTC, the tree of commit 08e7249 | 8 cores, quiet |
+| designs-1 | `taskset -c 2,3 make -j2 designs` on a clean clone with an empty HOME, then `git status` | 2026-12-21 11:21 to 11:24 UTC, commit aa0de82 | two cores, beside ci-36 on two others |
+| drivers-1 | `taskset -c 4-7 wuqrit drivers`, with the thresholds of every input pin added | 2026-12-21 11:24 to 11:26 UTC (98 s), the tree after commit aa0de82 | four cores, beside ci-36 on two others |
+| drivers-2 | `taskset -c 4-7 wuqrit drivers`, with each cell's transistor area added too | 2026-12-21 11:26:38 to 11:28:15 UTC, the same tree | four cores, beside ci-36 |
+| nets-1 | `taskset -c 6,7 wuqrit nets b02 --jobs 2`, then `wuqrit nets b02` again | 2026-12-21 11:28:55 to 11:31 UTC, the same tree | two cores, beside ci-36 |
+| nets-2 | `taskset -c 6,7 wuqrit nets alu --jobs 2` | 2026-12-21 11:31:52 UTC onward, the same tree | two cores, beside ci-36 |
 
 The benches and faults of ci-1 gave the same figures as signoff-1, to every printed digit.
 
@@ -1662,3 +1669,94 @@ Extracted view, from liberty/extracted and models/extracted/qcrit_tables.csv:
 | nor2_1 | +6.6% | -4.4% | +9.9% | -6.4% | +2.3% | -2.4% | +3.5% | -3.5% |
 | buf_4 | +5.8% | -5.1% | +8.8% | -7.5% | +5.5% | -2.2% | +8.3% | -3.2% |
 <!-- end library-aging -->
+
+## Bundled designs
+
+Both designs were mapped onto liberty/extracted/wuqrit_extracted_tt.lib and placed and routed by
+`wuqrit map` and `wuqrit route` (run route-1), and written again by `make -j2 designs` on a clean clone
+(run designs-1).
+
+| Design | Cells | Nets | Ports | Die | Route, one thread (route-1) |
+|---|---|---|---|---|---|
+| b02 | 21 (inv_1 6, nand2_1 2, nor2_1 10, nor3_1 2, o22ai_1 1) | 25 | 4 in, 4 out | 50 um x 50 um | 68 s |
+| alu | 121, every cell of the library (mux2i_2 24, nor2_1 38, inv_1 15, nand2_1 12, o22ai_1 8, inv_2 8, nor3_1 7, xnor2_1 4, nand4_2 2, inv_4, inv_8 and buf_4 1 each) | 141 | 20 in, 10 out | 80 um x 80 um | 92 s |
+
+Yosys's equivalence check proves each committed mapped netlist equal to its RTL with the cells' Liberty
+functions, and b02's RTL and mapped netlist both give the state table at all 16 inputs
+(tests/test_design_mapping.py). Each routed netlist has the mapped netlist's ports, instances, masters
+and connections, no flow log reports ODB-0383, and detailed routing ended with 0 violations in both
+designs. In designs-1, `make -j2 designs` took 154 s on two cores (taskset -c 2,3) and wrote the mapped
+netlists, the flow configurations and the routed netlists of both designs byte for byte. The SPEF of
+each came back equal but for its *DATE line, which OpenRCX stamps with the time of the run.
+
+The loads of the routed designs through OpenSTA (`wuqrit loads`, run route-1's files):
+
+| Net | Driver | Fan-out | Wire | Total at tt | Total at tt_10y |
+|---|---|---|---|---|---|
+| b02 _06_ | inv_1 | nor2_1 B, nor2_1 A | 2.1994 fF | 7.1494 fF | 7.0954 fF |
+| b02 _01_ | inv_1 | nor2_1 A, nor3_1 B, nor2_1 B | 1.6212 fF | 9.2852 fF | 9.2032 fF |
+| b02 u_next | nor3_1 | output port, set_load 5 fF | 1.0353 fF | 6.0353 fF | 6.0353 fF |
+| alu sel_n | inv_8 | 16 mux2i_2 S | 18.9062 fF | 130.2502 fF | 128.8262 fF |
+| alu op1_buf | buf_4 | 8 mux2i_2 S | 13.8613 fF | 69.5333 fF | 68.8213 fF |
+| alu m_n | inv_4 | 8 o22ai_1 B1 | 17.1306 fF | 38.2026 fF | 37.9786 fF |
+
+The totals are OpenSTA's larger sum, over the rise or over the fall pin capacitances. For _06_ at tt the
+SPEF's 2.199431 fF plus the rise capacitances of nor2_1 B (2.508 fF) and nor2_1 A (2.442 fF) is
+7.149431 fF, and OpenSTA gives 7.149431 fF; with the fall capacitances it is 7.141431 fF, OpenSTA's
+smaller total (tests/test_design_loads.py). The aged totals are lower because the aged Liberty's pin
+capacitances are.
+
+Two ways of reading the ages into one OpenSTA run gave wrong totals, both seen on the first hand run of
+the flow on b02 (run flow-1). With one SPEF read once and shared by the three scenes, net _05_ at tt_1y
+came out at 2.7546 fF against its SPEF's 0.2446 fF plus the 1-year rise capacitance of nor2_1 B,
+2.7366 fF, and the delay calculation's pi model was the same in every scene. With the SPEF read under a
+name of its own for each scene, every scene's total is the hand sum. The constraints read before the
+scenes were defined were lost: u_next came out at 1.0353 fF with no set_load. OpenSTA counts an output
+port's set_load in the net's pin capacitance, not in its wire capacitance.
+
+`wuqrit sdf` wrote the SDF of each design at each age and read each back with every arc annotated: 84
+delay arcs of b02 and 576 of alu, with no warning, in both views (tests/test_design_sdf.py).
+
+## Per-net report of the bundled designs
+
+`wuqrit nets` wrote reports/b02 and reports/alu from the extracted view's model, tables, thresholds and
+transistor areas (runs nets-1 and nets-2). Each receiver's threshold at its worst side state comes from
+models/extracted/thresholds.csv, which `wuqrit drivers` measured for every input pin at each side state
+and corner (run drivers-1), and each cell's gate and junction area from models/extracted/areas.csv (run
+drivers-2).
+
+| Design | Struck nodes | Node and polarity rows | From the model | Direct searches | From a table | Aged table left out | A_TOT |
+|---|---|---|---|---|---|---|---|
+| b02 | 21 nets, 4 primary inputs | 42 | 26 | 17 | 0 | 0 | 35.947 um^2 |
+| alu | 121 nets, 29 internal nodes, 20 primary inputs | 300 | 174 | 68 | 58 | 24 | 387.230 um^2 |
+
+A direct search was needed wherever an input lay outside the model's recorded range. In every direct
+row but sel_n's, that input was the threshold margin of the deciding receiver, nor2_1 B, nor3_1 B or
+nor3_1 C, which lay 0.5 mV to 10.3 mV outside the margins that the fit and the held-out points span
+(0.9903 to 1.0205 V held high, 0.7795 to 0.8097 V held low), as each row's note states for its first
+direct age. nor2_1 B switches at 0.7790 V at tt, for one. alu's select net sel_n, an inv_8 into 16 mux2i_2 S
+pins, loads its driver with 106.32 fF held high and 120.76 fF held low, past the model's 103.73 and
+104.37 fF, and was searched directly: 415.72 fC held high and 724.94 fC held low at tt, 395.97 and
+703.81 fC at tt_10y. The searches took 2 minutes for b02's 60 points and 14 minutes for alu's 282 on two
+cores, and are kept in reports/DESIGN/direct_searches.csv, so that the report is written again in about
+3 s a design (tests/test_design_report.py writes both and compares them with the committed files).
+
+The total change of the normalised generation probability, from reports/DESIGN/pgen.csv:
+
+| 1/sigma | b02, 1 year | b02, 10 years | alu, 1 year | alu, 10 years |
+|---|---|---|---|---|
+| 1 fC | +115.99% | +211.81% | +118.62% | +215.94% |
+| 2 fC | +54.67% | +90.18% | +54.94% | +90.45% |
+| 5 fC | +21.41% | +33.02% | +22.62% | +34.97% |
+| 10 fC | +11.22% | +16.93% | +12.82% | +19.43% |
+| 20 fC | +6.21% | +9.27% | +7.57% | +11.34% |
+| 50 fC | +2.81% | +4.17% | +3.51% | +5.21% |
+| 100 fC | +1.47% | +2.17% | +1.86% | +2.75% |
+
+The reference document gives b02's change as over 11% at one year and over 17% at ten (its Fig. 5), on
+its own process and at a sigma that it does not give. Here 1/sigma = 10 fC gives +11.22% and +16.93%.
+Its NOR gates lose 17.8% to 21.3% of their Qcrit in ten years, where nor3_1 held high into inv_1 A loses
+5.6% here, and the b02 nodes lose 5.1% to 7.0% held high and 3.0% to 4.1% held low. The change follows sigma times each node's
+loss in fC, and the document gives neither sigma nor b02's Qcrit in fC, so the two meet only through the
+choice of 1/sigma. alu's 24 mux2i_2 int_S nodes have no value held low at tt_1y and tt_10y, whose tables
+are left out, so they are left out at every age: 10.296 um^2 of critical area.
