@@ -120,6 +120,7 @@ unit: $(INSTALLED)
 	python3 -m pytest -q
 
 # Run both configurations, and fail when either fails
+signoff: export WUQRIT_KEPT := $(CURDIR)/build/kept_searches
 signoff: $(INSTALLED)
 	$(STAMP)
 	status=0; \

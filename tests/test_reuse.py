@@ -1,5 +1,9 @@
-# Searches at t = 0 kept by content and shared by a bench's corners
+# Searches kept by content and shared by a bench's corners and the runs of signoff's faults
 
+import os
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -74,3 +78,38 @@ def test_garbled_kept_result_is_refused(tmp_path):
 def test_key_follows_the_package_sources():
     assert reuse.key("x") == reuse.key("x") and reuse.key("x") != reuse.key("y")
     assert len(reuse.source_digest()) == 64
+
+
+def _bench_digest(package):
+    # The digest that a bench's process computes, with the package at package
+    script = "import wuqrit.bench; from wuqrit import reuse; print(reuse.source_digest())"
+    run = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True,
+                         env={**os.environ, "PYTHONPATH": str(package)}, cwd=package)
+    assert run.returncode == 0, run.stderr
+    return run.stdout.strip()
+
+
+def test_digest_follows_the_modules_a_bench_loads(tmp_path):
+    # A change to the search changes the key, and a change to the fit, which a bench never loads, keeps it
+    copy = tmp_path / "package"
+    shutil.copytree(Path("wuqrit"), copy / "wuqrit", ignore=shutil.ignore_patterns("__pycache__"))
+    first = _bench_digest(copy)
+    assert _bench_digest(copy) == first
+    fit = copy / "wuqrit" / "fit.py"
+    fit.write_text(fit.read_text() + "\n# changed\n")
+    assert _bench_digest(copy) == first
+    strike = copy / "wuqrit" / "strike.py"
+    strike.write_text(strike.read_text() + "\n# changed\n")
+    second = _bench_digest(copy)
+    assert second != first
+    deck = copy / "wuqrit" / "decks" / "strike.sp"
+    deck.write_text(deck.read_text() + "\n* changed\n")
+    assert _bench_digest(copy) not in (first, second)
+
+
+def test_kept_folder_is_shared_only_by_an_absolute_path(tmp_path):
+    context = bench.Signoff("tt", "netlist", None, None, tmp_path / "spec" / "qcrit_nor3_1" / "tt")
+    assert bench.kept_folder(context, {}) == tmp_path / "spec" / "qcrit_nor3_1" / bench.KEPT
+    assert bench.kept_folder(context, {bench.KEPT_VARIABLE: str(tmp_path / "kept")}) == tmp_path / "kept"
+    with pytest.raises(WuqritError, match="must be an absolute path"):
+        bench.kept_folder(context, {bench.KEPT_VARIABLE: "build/kept"})

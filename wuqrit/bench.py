@@ -21,8 +21,9 @@ from .tables import characterise, read, struck
 HELD_OUT_LOADS_FF = (1, 7, 35, 75)
 INTERNAL_HELD_OUT_LOADS_FF = (1, 7, 35, 75, 95)
 LEAST_DIRECT_FC = 6.0
-# Folder of the searches at t = 0 that the bench's corners share, beside their own folders
-KEPT = "fresh_searches"
+# Folder of the searches that the bench's corners share, beside their own folders
+KEPT = "kept_searches"
+KEPT_VARIABLE = "WUQRIT_KEPT"
 # The aging parameter of any device of the kit in a header line, and its value
 ANY_AGING_PARAMETER = PARAMETER_NAME.format(device=r"sky130_fd_pr__\w+")
 AGING_PARAMETER = re.compile(rf"^(\.param[ \t]+{ANY_AGING_PARAMETER}[ \t]*=[ \t]*)(\S+)[ \t]*$", re.IGNORECASE | re.MULTILINE)
@@ -148,8 +149,9 @@ def search_key(job, conditions):
 def _direct(arguments):
     """The direct search at every point of a job, under one set of conditions.
 
-    With a folder of kept searches, a search at t = 0 that another corner of the bench has run on the same
-    netlists and header is taken from there, and one that none has run is kept there.
+    With a folder of kept searches, a search that another corner of the bench, or signoff's own run before
+    a fault's, has run on the same netlists and header with the same methods is taken from there, and one
+    that none has run is kept there.
     """
     job, conditions, folder, kept = arguments
     if kept is None:
@@ -167,7 +169,7 @@ def _direct(arguments):
                         decode=lambda items: {tuple(key): Direct(qcrit, threshold, side)
                                               for key, qcrit, threshold, side in items})
     if not ran:
-        progress(f"{' '.join(job.label)} {conditions.name}: the search at t = 0 that another corner ran, "
+        progress(f"{' '.join(job.label)} {conditions.name}: the search that another run made, "
                  f"from {Path(kept) / name}.json")
     return found
 
@@ -237,6 +239,18 @@ def signoff_context(environment):
                    Path(environment["SIGNOFF_DIR"]))
 
 
+def kept_folder(context, environment=os.environ):
+    """Where searches are kept: KEPT_VARIABLE's folder, which the Makefile shares between signoff's own run
+    and the runs of its faults in their copies of the project, or else beside the bench's corners."""
+    shared = environment.get(KEPT_VARIABLE)
+    if shared:
+        if not Path(shared).is_absolute():
+            raise WuqritError(f"{KEPT_VARIABLE}={shared}: the folder of kept searches must be an absolute path, "
+                              f"since a fault's run starts in a copy of the project")
+        return Path(shared)
+    return context.folder.parent / KEPT
+
+
 def _judge(jobs, context, value_of, fresh_value_of):
     """Run every job directly, at the corner and with its aging set to zero, and judge what ships there.
 
@@ -246,10 +260,9 @@ def _judge(jobs, context, value_of, fresh_value_of):
     def subfolder(job, name):
         return context.folder / name / "_".join(str(part) for part in job.label).replace(" ", "_")
 
-    # The searches at t = 0 are kept beside the corners' folders, so that each runs once in the bench
-    kept = context.folder.parent / KEPT
-    runs = [(job, context.conditions, subfolder(job, "aged" if context.aged else "direct"),
-             None if context.aged else kept) for job in jobs]
+    # Every search is kept by its content, so that each runs once in the bench and in the faults' runs
+    kept = kept_folder(context)
+    runs = [(job, context.conditions, subfolder(job, "aged" if context.aged else "direct"), kept) for job in jobs]
     if context.aged:
         runs += [(job, context.fresh, subfolder(job, "fresh"), kept) for job in jobs]
     results = run_all(_direct, runs)

@@ -3,6 +3,7 @@
 import fcntl
 import hashlib
 import json
+import sys
 from functools import lru_cache
 from importlib.resources import files
 from pathlib import Path
@@ -11,13 +12,24 @@ from . import WuqritError
 from .files import replace_with
 
 
-@lru_cache(maxsize=1)
 def source_digest():
-    """Digest of the package's sources and deck templates, so that a changed method never reuses a result."""
+    """Digest of the package's modules that this process has loaded and of the deck templates, so that a
+    changed method never reuses a result.
+
+    A module that the process never loaded (the fit, in a bench) made none of its results, so a change to
+    it alone keeps them.
+    """
+    loaded = sorted((name, str(Path(module.__file__).resolve())) for name, module in list(sys.modules.items())
+                    if (name == "wuqrit" or name.startswith("wuqrit.")) and getattr(module, "__file__", None))
+    decks = sorted((f"decks/{path.name}", str(path)) for path in (files("wuqrit") / "decks").glob("*.sp"))
+    return _digest(tuple(loaded + decks))
+
+
+@lru_cache(maxsize=8)
+def _digest(sources):
     digest = hashlib.sha256()
-    package = files("wuqrit")
-    for path in sorted([*package.glob("*.py"), *(package / "decks").glob("*.sp")], key=lambda item: item.name):
-        digest.update(path.name.encode() + b"\0" + path.read_bytes() + b"\0")
+    for name, path in sources:
+        digest.update(name.encode() + b"\0" + Path(path).read_bytes() + b"\0")
     return digest.hexdigest()
 
 

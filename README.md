@@ -39,7 +39,7 @@ You then have two commands:
 
 | Command | What it does |
 |---|---|
-| `make` | writes the per-net report of both bundled designs into reports/DESIGN from the committed models, Liberty, routed netlists and SPEF (`make reports`, see Per-net report) |
+| `make` | writes the per-net report of both bundled designs into reports/DESIGN from the committed models, routed netlists, SPEF and direct searches (`make reports`, see Per-net report); 72 s on two cores on a clean clone, most of it the virtual environment (run main-1) |
 | `make characterise` | extracts the twelve cells into build/netlists/extracted, characterises the Qcrit tables of the library at tt, tt_1y and tt_10y into models/VIEW/qcrit_tables.csv (`make library`), measures each driver's strength, its aging, output capacitance and critical area into models/VIEW/drivers.csv, every input pin's capacitance and threshold into models/VIEW/pins.csv and thresholds.csv and each cell's transistor area into models/VIEW/areas.csv (`make drivers`), searches the held-out points directly into models/VIEW/held_out_tables.csv (`make held-out`), fits the shared model into models/VIEW/qcrit_model.json with the range of its inputs over the fit's and the held-out points (`make model`), and writes the Liberty of both views into liberty/extracted and liberty/plain (`make liberty`) |
 | `make test` | runs the unit tests, rebuilds the nor3_1 rows at tt and tt_10y, runs `signoff run signoff/wuqrit.toml` and `signoff run signoff/wuqrit_plain.toml`, fails if either fails, and prints signoff/pending |
 
@@ -365,12 +365,16 @@ bound would bind. The bounds are the specification's.
 
 A search at t = 0 is the same at every corner of a bench: signoff's header at tt and an aged corner's
 header with its aging set to zero differ only in comments and in parameters of 0. The bench therefore
-keeps each such search in fresh_searches/, beside the corners' folders that signoff gives it, under a key
-made from the subcircuits of the driver and the fan-out, the header as simulated (less comments and
-aging parameters of 0), the supply, the job and the package's own sources. Whichever corner asks first
-runs the search, and a corner that asks while it runs waits for it, so each point is searched at t = 0
-once in a bench, where it was searched at three corners before. A changed netlist, header, load or
-package source makes another key.
+keeps every search under a key made from the subcircuits of the driver and the fan-out, the header as
+simulated (less comments and aging parameters of 0), the supply, the job, and the sources of the
+package's modules that the bench has loaded and its deck templates. Whichever corner asks first runs the
+search, and a corner that asks while it runs waits for it, so each point is searched at t = 0 once in a
+bench, where it was searched at three corners before. `make signoff` sets WUQRIT_KEPT to
+build/kept_searches, which signoff's own run and the runs of its faults share: a fault that changes the
+fit (sxc_dropped) finds every search of the unseen bench there, while a fault that changes a netlist, the
+aging or the search itself makes other keys and searches again. The bench never loads wuqrit/fit.py, so a
+change to the fit alone keeps the searches. Without WUQRIT_KEPT, the searches are kept in kept_searches/
+beside the corners' folders that signoff gives the bench.
 
 To run one bench at one corner while you work, give signoff its name: `signoff sim signoff/wuqrit.toml
 qcrit_nor3_1 --corner tt_10y` prints every point line and figure that the bench prints.

@@ -105,7 +105,8 @@ the table writes, the cell record and the incremental make. Every figure names t
 | drivers-1 | `taskset -c 4-7 wuqrit drivers`, with the thresholds of every input pin added | 2026-12-21 11:24 to 11:26 UTC (98 s), the tree after commit aa0de82 | four cores, beside ci-36 on two others |
 | drivers-2 | `taskset -c 4-7 wuqrit drivers`, with each cell's transistor area added too | 2026-12-21 11:26:38 to 11:28:15 UTC, the same tree | four cores, beside ci-36 |
 | nets-1 | `taskset -c 6,7 wuqrit nets b02 --jobs 2`, then `wuqrit nets b02` again | 2026-12-21 11:28:55 to 11:31 UTC, the same tree | two cores, beside ci-36 |
-| nets-2 | `taskset -c 6,7 wuqrit nets alu --jobs 2` | 2026-12-21 11:31:52 UTC onward, the same tree | two cores, beside ci-36 |
+| nets-2 | `taskset -c 6,7 wuqrit nets alu --jobs 2` | 2026-12-21 11:31:52 to 11:46:05 UTC, the same tree | two cores, beside ci-36 |
+| main-1 | `taskset -c 2,3 make` on a clean clone with an empty HOME, then `git status` | 2026-12-21 11:48 to 11:49 UTC, commit 8ea4da4 | two cores, beside ci-36 on two others |
 
 The benches and faults of ci-1 gave the same figures as signoff-1, to every printed digit.
 
@@ -1739,7 +1740,9 @@ pins, loads its driver with 106.32 fF held high and 120.76 fF held low, past the
 104.37 fF, and was searched directly: 415.72 fC held high and 724.94 fC held low at tt, 395.97 and
 703.81 fC at tt_10y. The searches took 2 minutes for b02's 60 points and 14 minutes for alu's 282 on two
 cores, and are kept in reports/DESIGN/direct_searches.csv, so that the report is written again in about
-3 s a design (tests/test_design_report.py writes both and compares them with the committed files).
+3 s a design (tests/test_design_report.py writes both and compares them with the committed files). On
+a clean clone, `make` made the virtual environment and wrote both reports in 72 s on two cores, and
+`git status` was clean afterwards, the pictures included (run main-1).
 
 The total change of the normalised generation probability, from reports/DESIGN/pgen.csv:
 
