@@ -1,6 +1,8 @@
 # The committed per-net reports, written again from the committed files
 
 import csv
+import math
+import re
 
 import pytest
 
@@ -61,3 +63,22 @@ def test_ranked_by_the_least_fresh_qcrit():
     for name in NAMES:
         values = [float(row["qcrit_tt_fc"]) for row in rows(name) if row["qcrit_tt_fc"]]
         assert values == sorted(values)
+
+
+def test_one_committed_nodes_change_by_hand():
+    # b02's _13_ at 1/sigma = 10 fC, from its two rows of nets.csv and A_TOT in pgen.csv's title
+    found = {row["polarity"]: row for row in rows("b02") if row["node"] == "_13_"}
+    area = {polarity: float(row["area_um2"]) for polarity, row in found.items()}
+    qcrit = {(polarity, age): float(row[f"qcrit_{age}_fc"]) for polarity, row in found.items()
+             for age in ("tt", "tt_10y")}
+    with open("reports/b02/pgen.csv") as handle:
+        title = handle.readline()
+        table = {(row["inverse_sigma_fc"], row["node"]): row
+                 for row in csv.DictReader(handle)}
+    area_total = float(re.search(r"A_TOT ([0-9.]+) um\^2", title).group(1))
+    fresh = area["high"] * math.exp(-qcrit["high", "tt"] / 10) + area["low"] * math.exp(-qcrit["low", "tt"] / 10)
+    aged = area["high"] * math.exp(-qcrit["high", "tt_10y"] / 10) + area["low"] * math.exp(-qcrit["low", "tt_10y"] / 10)
+    row = table["10", "_13_"]
+    print(f"\n_13_: {100 * (aged / fresh - 1):.4f}% by hand, {row['change_tt_10y_pct']}% in pgen.csv")
+    assert float(row["change_tt_10y_pct"]) == pytest.approx(100 * (aged / fresh - 1), abs=2e-4)
+    assert float(row["log10_npgen_tt"]) == pytest.approx(math.log10(0.5 * fresh / area_total), abs=2e-4)

@@ -51,12 +51,12 @@ cores (run make-4 in doc/results.md): 73 s for the virtual environment and the e
 tables, 9 s for `make drivers`, which solves every state at tt and again at tt_10y, 1036 s for `make
 held-out`, 3 s for `make model`, which fits the shared model of each view, and 1445 s for `make liberty`,
 760 s for the extracted view and 685 s for the plain view. It wrote every committed file back byte for
-byte (`git status` clean). `make drivers` measures the thresholds and transistor areas as well since then,
-and with the thresholds it took 98 s on four cores (run drivers-1). Each step depends on its inputs (the Tcl, the decks, the package's
-sources and the kit's GDS, SPICE and model files), so a second run with nothing changed starts no ngspice
-run, as it did in run make-4. A change to a deck or a source file runs the tables again, and a change to
-the Tcl, wuqrit/extract.py, wuqrit/kit.py or the kit's layout runs the extraction too. The design half
-(wuqrit/design) is no input of any characterisation step.
+byte (`git status` clean). `make drivers` measures the thresholds and transistor areas as well since
+then, and with the thresholds it took 98 s on four cores (run drivers-1). Each step depends on its inputs
+(the Tcl, the decks, the package's sources and the kit's GDS, SPICE and model files), so a second run
+with nothing changed starts no ngspice run, as it did in run make-4. A change to a deck or a source file
+runs the tables again, and a change to the Tcl, wuqrit/extract.py, wuqrit/kit.py or the kit's layout runs
+the extraction too. The design half (wuqrit/design) is no input of any characterisation step.
 
 To call the command line yourself without running any characterisation, run `make install`, which only
 makes the environment, then activate it (`. .venv/bin/activate`) and run `wuqrit --help`. Every option's
@@ -384,7 +384,8 @@ The benches qcrit_internal and qcrit_plain_internal (`wuqrit bench --drivers buf
 connections, at 1, 7, 35, 75 and 95 fF (95 fF lies in the last interval of the internal grid), against
 the nodes' committed tables, interpolated in load, and print the worst figure over the three nodes.
 
-The benches qcrit_unseen and qcrit_plain_unseen (`wuqrit bench --unseen`) judge the shared model alone
-on every point that models/held_out.csv gives the held-out driver cells, inv_2 and nor2_1 (the seven grid
+The benches qcrit_unseen and qcrit_plain_unseen (`wuqrit bench --unseen`) judge the shared model alone on
+every point that models/held_out.csv gives the held-out driver cells, inv_2 and nor2_1 (the seven grid
 loads and the four between them into inv_1 A, four loads into nand2_1 B, and 35 fF into mux2i_2 S,
-xnor2_1 B and nor2_1 A, fan-out pins that no fit reads), both polarities. They refuse a model that gives a held-out cell a form of its own.
+xnor2_1 B and nor2_1 A, fan-out pins that no fit reads), both polarities. They refuse a model that gives
+a held-out cell a form of its own.
