@@ -11,7 +11,7 @@ from .nets import DIRECT, LEFT_OUT, MODEL_SOURCE, TABLE  # noqa: E402
 
 SUMMARY_ROWS = 20
 
-# The reference document's Fig. 5(b), on its own 32 nm process
+# The reference document's Fig. 5(b), on its own process
 FIGURE_5 = "over 11% at one year and over 17% at ten"
 FIGURE_5_TEN_YEARS_PCT = 17
 # The 10-year Qcrit loss of a NOR gate in its Section III, and of nor3_1 held high here (doc/results.md,
@@ -82,7 +82,7 @@ def text(design, rows, prows, kept, left, area_total, command, nor_loss_pct=None
         near = min(totals, key=lambda row: abs(float(row[f"change_{AGES[-1]}_pct"]) - FIGURE_5_TEN_YEARS_PCT))
         lines += [
             "",
-            f"The reference document gives b02's change as {FIGURE_5} (its Fig. 5), on its own 32 nm process and "
+            f"The reference document gives b02's change as {FIGURE_5} (its Fig. 5), on its own process and "
             f"at a charge-collection slope sigma that it does not give. Here the change at ten years is nearest "
             f"{FIGURE_5_TEN_YEARS_PCT:g}% at 1/sigma = {near['inverse_sigma_fc']} fC "
             f"({float(near[f'change_{AGES[1]}_pct']):+.2f}% at one year, "

@@ -18,7 +18,7 @@ The total area A_TOT is 35.947 um^2. 21 nodes enter the sum at every age; 0 node
 | 50 | +2.81% | +4.17% |
 | 100 | +1.47% | +2.17% |
 
-The reference document gives b02's change as over 11% at one year and over 17% at ten (its Fig. 5), on its own 32 nm process and at a charge-collection slope sigma that it does not give. Here the change at ten years is nearest 17% at 1/sigma = 10 fC (+11.22% at one year, +16.93% at ten). The document's NOR gates lose 17.8% (two inputs) to 21.3% (four inputs) of their Qcrit in ten years, where nor3_1 held high loses 5.6% here on sky130's 50 mV pMOS shift. The change of equation (13) follows sigma times each node's loss in fC, and the document gives neither sigma nor b02's Qcrit in fC, so the two changes meet only through the choice of 1/sigma.
+The reference document gives b02's change as over 11% at one year and over 17% at ten (its Fig. 5), on its own process and at a charge-collection slope sigma that it does not give. Here the change at ten years is nearest 17% at 1/sigma = 10 fC (+11.22% at one year, +16.93% at ten). The document's NOR gates lose 17.8% (two inputs) to 21.3% (four inputs) of their Qcrit in ten years, where nor3_1 held high loses 5.6% here on sky130's 50 mV pMOS shift. The change of equation (13) follows sigma times each node's loss in fC, and the document gives neither sigma nor b02's Qcrit in fC, so the two changes meet only through the choice of 1/sigma.
 
 ## The 20 nodes of least Qcrit
 
