@@ -82,15 +82,22 @@ def test_key_follows_the_package_sources():
 
 def _bench_digest(package):
     # The digest that a bench's process computes, with the package at package
-    script = "import wuqrit.bench; from wuqrit import reuse; print(reuse.source_digest())"
+    script = "from wuqrit import cli, reuse; cli.parser(); print(reuse.source_digest())"
     run = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True,
                          env={**os.environ, "PYTHONPATH": str(package)}, cwd=package)
     assert run.returncode == 0, run.stderr
     return run.stdout.strip()
 
 
-def test_digest_follows_the_modules_a_bench_loads(tmp_path):
-    # A change to the search changes the key, and a change to the fit, which a bench never loads, keeps it
+def test_bench_closure_holds_the_search_and_not_the_fit():
+    # The command line imports the fit to list its forms, so the closure is read from the sources
+    found = reuse.closure("wuqrit.bench")
+    assert {"wuqrit.strike", "wuqrit.tables", "wuqrit.threshold", "wuqrit.spice", "wuqrit.aging"} <= set(found)
+    assert "wuqrit.fit" not in found and "wuqrit.cli" not in found
+
+
+def test_digest_follows_the_modules_a_bench_imports(tmp_path):
+    # A change to the search changes the key, and a change to the fit, which a bench never imports, keeps it
     copy = tmp_path / "package"
     shutil.copytree(Path("wuqrit"), copy / "wuqrit", ignore=shutil.ignore_patterns("__pycache__"))
     first = _bench_digest(copy)

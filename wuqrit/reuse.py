@@ -1,9 +1,9 @@
 # Results kept by the content of what made them, for work that two runs would repeat
 
+import ast
 import fcntl
 import hashlib
 import json
-import sys
 from functools import lru_cache
 from importlib.resources import files
 from pathlib import Path
@@ -12,17 +12,55 @@ from . import WuqritError
 from .files import replace_with
 
 
-def source_digest():
-    """Digest of the package's modules that this process has loaded and of the deck templates, so that a
-    changed method never reuses a result.
+def _module_path(package, name):
+    """The source file of a module of the package, named from the package down."""
+    parts = name.split(".")[1:]
+    folder = package.joinpath(*parts)
+    if folder.is_dir():
+        return folder / "__init__.py"
+    return package.joinpath(*parts[:-1], parts[-1] + ".py")
 
-    A module that the process never loaded (the fit, in a bench) made none of its results, so a change to
-    it alone keeps them.
+
+def closure(root):
+    """The package's modules that root imports, itself and through them, read from their sources, with
+    each module's path: the code that can change what root computes."""
+    package = Path(files("wuqrit"))
+    found = {}
+    waiting = [root]
+    while waiting:
+        name = waiting.pop()
+        if name in found:
+            continue
+        path = _module_path(package, name)
+        if not path.exists():
+            continue
+        found[name] = path
+        base = name if path.name == "__init__.py" else name.rsplit(".", 1)[0]
+        for node in ast.walk(ast.parse(path.read_text())):
+            if isinstance(node, ast.Import):
+                waiting += [alias.name for alias in node.names if alias.name.startswith("wuqrit")]
+            elif isinstance(node, ast.ImportFrom):
+                if node.level:
+                    module = ".".join(base.split(".")[:len(base.split(".")) - node.level + 1])
+                    module = ".".join(filter(None, [module, node.module]))
+                else:
+                    module = node.module or ""
+                if module.startswith("wuqrit"):
+                    waiting.append(module)
+                    waiting += [f"{module}.{alias.name}" for alias in node.names]
+    return found
+
+
+def source_digest(root="wuqrit.bench"):
+    """Digest of the sources of root and every package module it imports, and of the deck templates, so
+    that a changed method never reuses a result.
+
+    A module outside that closure (the fit, for a bench) takes no part in what root computes, so a change to
+    it alone keeps the results.
     """
-    loaded = sorted((name, str(Path(module.__file__).resolve())) for name, module in list(sys.modules.items())
-                    if (name == "wuqrit" or name.startswith("wuqrit.")) and getattr(module, "__file__", None))
+    modules = sorted((name, str(path)) for name, path in closure(root).items())
     decks = sorted((f"decks/{path.name}", str(path)) for path in (files("wuqrit") / "decks").glob("*.sp"))
-    return _digest(tuple(loaded + decks))
+    return _digest(tuple(modules + decks))
 
 
 @lru_cache(maxsize=8)

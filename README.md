@@ -366,15 +366,16 @@ bound would bind. The bounds are the specification's.
 A search at t = 0 is the same at every corner of a bench: signoff's header at tt and an aged corner's
 header with its aging set to zero differ only in comments and in parameters of 0. The bench therefore
 keeps every search under a key made from the subcircuits of the driver and the fan-out, the header as
-simulated (less comments and aging parameters of 0), the supply, the job, and the sources of the
-package's modules that the bench has loaded and its deck templates. Whichever corner asks first runs the
-search, and a corner that asks while it runs waits for it, so each point is searched at t = 0 once in a
-bench, where it was searched at three corners before. `make signoff` sets WUQRIT_KEPT to
-build/kept_searches, which signoff's own run and the runs of its faults share: a fault that changes the
-fit (sxc_dropped) finds every search of the unseen bench there, while a fault that changes a netlist, the
-aging or the search itself makes other keys and searches again. The bench never loads wuqrit/fit.py, so a
-change to the fit alone keeps the searches. Without WUQRIT_KEPT, the searches are kept in kept_searches/
-beside the corners' folders that signoff gives the bench.
+simulated (less comments and aging parameters of 0), the supply, the job, and the sources of
+wuqrit/bench.py, of every package module that it imports, directly or through others, and of the deck
+templates. Whichever corner asks first runs the search, and a corner that asks while it runs waits for
+it, so each point is searched at t = 0 once in a bench, where it was searched at three corners before.
+`make signoff` sets WUQRIT_KEPT to build/kept_searches, which signoff's own run and the runs of its
+faults share: a fault that changes the fit (sxc_dropped) finds every search of the unseen bench there,
+while a fault that changes a netlist, the aging or the search itself makes other keys and searches again.
+No module that the bench imports imports wuqrit/fit.py, so a change to the fit alone keeps the searches.
+Without WUQRIT_KEPT, the searches are kept in kept_searches/ beside the corners' folders that signoff
+gives the bench.
 
 To run one bench at one corner while you work, give signoff its name: `signoff sim signoff/wuqrit.toml
 qcrit_nor3_1 --corner tt_10y` prints every point line and figure that the bench prints.
