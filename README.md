@@ -373,7 +373,7 @@ it, so each point is searched at t = 0 once in a bench, where it was searched at
 `make signoff` sets WUQRIT_KEPT to build/kept_searches, which signoff's own run and the runs of its
 faults share: a fault that changes the fit (sxc_dropped) finds every search of the unseen bench there,
 while a fault that changes a netlist, the aging or the search itself makes other keys and searches again.
-No module that the bench imports imports wuqrit/fit.py, so a change to the fit alone keeps the searches.
+wuqrit/fit.py lies outside those modules, so a change to the fit alone keeps the searches.
 Without WUQRIT_KEPT, the searches are kept in kept_searches/ beside the corners' folders that signoff
 gives the bench.
 
