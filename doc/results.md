@@ -107,6 +107,9 @@ the table writes, the cell record and the incremental make. Every figure names t
 | nets-1 | `taskset -c 6,7 wuqrit nets b02 --jobs 2`, then `wuqrit nets b02` again | 2026-12-21 11:28:55 to 11:31 UTC, the same tree | two cores, beside ci-36 |
 | nets-2 | `taskset -c 6,7 wuqrit nets alu --jobs 2` | 2026-12-21 11:31:52 to 11:46:05 UTC, the same tree | two cores, beside ci-36 |
 | main-1 | `taskset -c 2,3 make` on a clean clone with an empty HOME, then `git status` | 2026-12-21 11:48 to 11:49 UTC, commit 8ea4da4 | two cores, beside ci-36 on two others |
+| ci-36 | `taskset -c 0,1 bash .ci/run`, with an empty HOME and SIGINT at its default, on a clean clone | 2026-12-21 11:16 to 12:20 UTC, commit 08e7249 | two cores, beside designs-1, drivers-1, drivers-2, nets-1, nets-2 and main-1 on others, and ci-37 from 11:59 |
+| ci-37 | `taskset -c 2-7 bash .ci/run`, with an empty HOME and SIGINT at its default, on a clean clone | 2026-12-21 11:59 to 12:24 UTC, commit b023ca1 | six cores, beside ci-36 |
+| ci-38 | `taskset -c 0,1 bash .ci/run`, with an empty HOME and SIGINT at its default, on a clean clone | 2026-12-21 12:27 UTC onward, commit eaedf7b | two cores, quiet |
 
 The benches and faults of ci-1 gave the same figures as signoff-1, to every printed digit.
 
@@ -180,6 +183,13 @@ Liberty that their bug reaches (`wuqrit liberty --cells nor3_1`), and signoff's 
 |---|---|---|
 | aging_sign_liberty | the nor3_1 slice of wuqrit_extracted_tt_10y.lib | arcs, nor3_1 A to Y fall at tt_10y: 58.57 ps against ngspice's 64.49 ps at 150 ps and 0.5 fF (-9.2%, allowed 3.22 ps) |
 | pullup_length_liberty | nor3_1's extraction, then the nor3_1 slice of wuqrit_extracted_tt.lib | arcs, nor3_1 A to Y rise at tt: 612.1 ps against 475.1 ps at 350 ps and 10 fF (+28.8%, allowed 23.8 ps) |
+
+With the per-net loads (run ci-37), a seventh fault reads the SPEF's wire capacitance 1000 times too large
+in the conversion of OpenSTA's figures to fF. It is given as a command, the two hand sums of the loads:
+
+| Fault | Build | Caught by |
+|---|---|---|
+| spef_capacitance | none (command form) | tests/test_design_loads.py and tests/test_design_nets.py fail: "_06_: wire 2199.4307 fF against 2.1994 fF by hand" and "_06_ held high: load 2203.3414 fF against 6.1101 fF by hand" |
 
 ## Time
 
@@ -629,6 +639,31 @@ The budget on two cores, with the parts still to come at the plan's estimates:
 These lines are ci-22's, on the machine as it was then. Since then the unseen benches judge 12 more
 points a corner in each view, and the machine's transients have grown 1.4 times slower (run floor-3);
 no quiet two-core run of the final commit has finished to replace them.
+
+### CI with the bundled designs and the per-net report
+
+| Part | ci-36, commit 08e7249, two cores | ci-37, commit b023ca1, six cores | ci-38, commit eaedf7b, two cores, quiet |
+|---|---|---|---|
+| virtual environment and package install | 55 s | 63 s | CI38_INSTALL |
+| unit tests | 115 s | 132 s | CI38_UNIT |
+| nor3_1 tables at tt and tt_10y rebuilt | 48 s | 56 s | CI38_REBUILT |
+| signoff, extracted: logic, liberty, reference, arcs and 14 benches | 1360 s | 523 s | CI38_SPEC |
+| signoff, extracted: faults | 878 s (6) | 292 s (7) | CI38_FAULTS (7) |
+| signoff, plain: logic, liberty, reference, arcs and 14 benches | 1402 s | 423 s | CI38_PLAIN |
+| .ci/run in all | 3862 s (64.4 minutes) | 1492 s (24.9 minutes) | CI38_TOTAL |
+
+Every run ended with SIGNOFF PASS in both configurations. ci-36 ran the bundled designs' tests of issue
+20 (mapping, flow, loads and SDF, 86 tests that took 11.4 s on two cores) and ci-37 the per-net report
+and its fault (spef_capacitance) too. ci-36 shared the machine with short runs on two other cores until
+11:46 (drivers-1, drivers-2, nets-1 and nets-2) and with ci-37 on the other six from 11:59, and ci-37
+shared it with ci-36. ci-36 took 64.4 minutes, past the 60 that CI may take on two cores. Its fault
+sxc_dropped, which plants a fault in the fit and is caught on the unseen bench, searched every point of
+that bench again at three corners, about 500 s of the 878 s of faults, although the fault changes no
+search. Since commit b023ca1 the benches keep every search in build/kept_searches, which `make signoff`
+shares between signoff's run and its faults' runs, under a key taken over the bench's own modules. In
+ci-37 the key still took in every module that the process had loaded, the fit among them (the command
+line lists the fit's forms), so the fault's bench searched again. Commit 7ce16e6 takes the key over the
+modules that bench.py imports, read from their sources, which leave the fit out.
 
 ## Strength, output capacitance and critical area
 
