@@ -155,7 +155,9 @@ def test_internal_node_between_grid_points(data):
     grid.sort(key=lambda row: float(row["load_ff"]))
     points = [(float(row["load_ff"]), float(row["qcrit_fc"])) for row in grid]
     assert len({value for _, value in points}) == len(points)
-    reference = data.pins[(REFERENCE, "A", "-", "high")]
+    # buf_4's first stage held high is A = 0, so its output and the table's inv_1 A are held low
+    assert grid[0]["state"] == "A=0"
+    reference = data.pins[(REFERENCE, "A", "-", "low")]
     for (low, low_value), (high, high_value) in (points[3:5], points[-2:]):
         middle = (low + high) / 2
         output_row = {"wire_ff": middle + reference, "port_ff": 0.0, "fanout": "", "fanout_cells": "",
@@ -168,6 +170,14 @@ def test_internal_node_between_grid_points(data):
     with pytest.raises(WuqritError, match="outside the grid"):
         nets.internal_values(data, nets.Node("u:int_A", "internal", "u", "sky130_fd_sc_hd__buf_4", "int_A"),
                              beyond, "high", "tt")
+
+
+@pytest.mark.parametrize("cell, state, level", [
+    ("sky130_fd_sc_hd__buf_4", "A=0", "low"), ("sky130_fd_sc_hd__buf_4", "A=1", "high"),
+    ("sky130_fd_sc_hd__mux2i_2", "A0=1 A1=0 S=0", "low"), ("sky130_fd_sc_hd__mux2i_2", "A0=1 A1=0 S=1", "high"),
+])
+def test_output_level_of_a_state(cell, state, level):
+    assert nets.output_level(cell, state) == level
 
 
 def test_left_out_aged_table_says_so(data):

@@ -14,6 +14,8 @@ from ..files import check_loads, run_folder
 from ..interpolate import in_load
 from ..kit import OUTPUTS, REFERENCE, cell_name, short_name
 from ..left_out import read as read_left_out
+from ..liberty import FUNCTIONS
+from ..liberty import evaluate as function_level
 from ..levels import POLARITIES
 from ..paths import DRIVERS, MODEL, PINS, TABLES, THRESHOLDS, model_path
 from ..pins import read as read_pins
@@ -184,8 +186,15 @@ def output_values(data, node, row, polarity, age, direct, wanted):
     return least(values) if len(values) == len(found) else None
 
 
+def output_level(cell, state):
+    """The level of a cell's output, high or low, in an input state given as text ('A=0 B=1')."""
+    levels = {pin: int(level) for pin, level in (item.split("=") for item in state.split())}
+    return "high" if function_level(FUNCTIONS[short_name(cell)], levels) else "low"
+
+
 def internal_values(data, node, output_row, polarity, age):
-    """An internal node's Qcrit from its table, at the instance's output load, or None where it is left out."""
+    """An internal node's Qcrit from its table at the instance's output load, or a left-out Value where the
+    table is left out."""
     grid = [row for row in data.tables if row["kind"] == "grid" and row["driver"] == node.cell
             and row["node"] == node.label and row["corner"] == age and row["polarity"] == polarity
             and row["fanout"] == REFERENCE and row["pin"] == "A"]
@@ -194,9 +203,12 @@ def internal_values(data, node, output_row, polarity, age):
             return Value(None, LEFT_OUT)
         raise WuqritError(f"no table of {short_name(node.cell)} node {node.label} held {polarity} at {age}")
     grid.sort(key=lambda row: float(row["load_ff"]))
-    output_load, _ = external_load(data, output_row, polarity, age)
+
+    # The output's receivers are held at the output's own level in the node's worst state
+    level = output_level(node.cell, grid[0]["state"])
+    output_load, _ = external_load(data, output_row, level, age)
     # The table's load is the capacitor beside inv_1 A, whose own pin adds its held capacitance
-    load = output_load - data.pins[(REFERENCE, "A", "-", polarity)]
+    load = output_load - data.pins[(REFERENCE, "A", "-", level)]
     qcrit = in_load([float(row["load_ff"]) for row in grid], [float(row["qcrit_fc"]) for row in grid], max(load, 0.0),
                     f"{short_name(node.cell)} node {node.label} held {polarity} at {age}")
     return Value(qcrit, TABLE, None, grid[0]["side"], float(grid[0]["threshold_v"]), output_load)
@@ -236,9 +248,7 @@ def evaluate(design, data, loads, direct):
                     node.values[polarity, age] = value
 
         # Internal nodes of the driving instance
-        for (cell, label, polarity), _ in sorted(data.drivers.items()):
-            if cell != node.cell or label in OUTPUTS or polarity != POLARITIES[0]:
-                continue
+        for label in sorted({label for cell, label, _ in data.drivers if cell == node.cell and label not in OUTPUTS}):
             inner = Node(f"{node.driver}:{label}", "internal", node.driver, node.cell, label)
             for inner_polarity in POLARITIES:
                 for age in AGES:
