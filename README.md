@@ -296,7 +296,7 @@ with its Qcrit at tt, tt_1y and tt_10y in the extracted view, ranked by the fres
 | Node | Where its Qcrit comes from |
 |---|---|
 | a net driven by a cell's output | the shared model for each receiver at its worst side state, and the least over the receivers; a direct search where the model's inputs lie outside its recorded range |
-| an internal node of a buf_4, mux2i_2 or xnor2_1 instance | the node's table (models/extracted/qcrit_tables.csv) at the instance's output load, read between grid points; an aged table that is left out says so in the row's note |
+| an internal node of a buf_4, mux2i_2 or xnor2_1 instance | the node's table (models/extracted/qcrit_tables.csv) at the instance's output load, less the table's own inv_1 A, with the output's receivers held at the output's level in the node's worst state, read between grid points; an aged table that is left out says so in the row's note |
 | a primary input | none, since the design holds no driver of it; the row says so |
 
 A net's load is the one the model was fitted with: the SPEF's wire capacitance from `wuqrit loads`, each
