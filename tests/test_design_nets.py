@@ -3,6 +3,8 @@
 import csv
 import math
 import re
+import shutil
+from pathlib import Path
 
 import pytest
 
@@ -249,3 +251,16 @@ def test_missing_and_garbled_files_refused(tmp_path):
 
 def test_total_area_sums_every_instance():
     assert pgen.total_area(["a", "b", "a"], {"a": 1.5, "b": 2.0}) == pytest.approx(5.0)
+
+
+def test_missing_and_garbled_model_refused(tmp_path, monkeypatch):
+    # The report reads the model where the project keeps it, so a copy of models/ stands in
+    shutil.copytree("models", tmp_path / "models")
+    monkeypatch.chdir(tmp_path)
+    path = Path("models/extracted/qcrit_model.json")
+    path.write_text(path.read_text()[:200])
+    with pytest.raises(WuqritError, match="models/extracted/qcrit_model.json: not JSON"):
+        nets.read_data()
+    path.unlink()
+    with pytest.raises(WuqritError, match="models/extracted/qcrit_model.json: no model"):
+        nets.read_data()

@@ -316,8 +316,8 @@ def _check_grids(rows, path):
                 f"load grid of that corner again")
 
 
-def merge(path, rows, left=None):
-    """Replace the rows that rows holds again, by KEY, and keep every other row of the file.
+def merge(path, rows, left=None, title=TITLE):
+    """Replace the rows that rows holds again, by KEY, and keep every other row of the file, under title.
 
     Rows of a left-out model (left, by default models/left_out.csv) are not written. The file is locked
     for the whole merge, and the merged table goes to a temporary file of this process that is then
@@ -337,7 +337,7 @@ def merge(path, rows, left=None):
                      f"(see {left_out.PATH})")
         merged = sorted(shipped, key=_order)
         _check_grids(merged, path)
-        replace_file(path, merged, TITLE, FIELDS)
+        replace_file(path, merged, title, FIELDS)
 
 
 def print_rows(rows):

@@ -292,5 +292,6 @@ def search_direct(design, wanted, jobs=None, runs=None):
     progress(f"nets: {len(wanted)} direct searches in {len(work)} jobs, run folders in {folder}")
     rows = tables.run_jobs(work, jobs)
     path = direct_path(design)
-    tables.merge(path, rows)
+    tables.merge(path, rows, title=f"# Direct Qcrit searches of {design.name}'s points outside the model's range, "
+                                   f"written by `wuqrit nets {design.name}`")
     progress(f"nets: {path}")
