@@ -5,15 +5,14 @@ from pathlib import Path
 
 from .. import WuqritError, progress
 from ..files import replace_with, write
-from ..kit import short_name
+from ..kit import REFERENCE, cell_name, short_name
 from ..levels import POLARITIES
 from ..paths import AREAS, model_path
-from ..kit import REFERENCE, cell_name
 from . import netlist, pgen
-from .summary import write_summary
 from .loads import AGES, measure
 from .nets import (DIRECT, FIELDS, LEFT_OUT, NONE, REPORTS, VIEW, direct_path, evaluate, read_data, read_direct,
                    search_direct)
+from .summary import write_summary
 
 PGEN_FIELDS = ["inverse_sigma_fc", "node", "kind", "log10_npgen_tt"] + [f"change_{age}_pct" for age in AGES[1:]]
 
@@ -30,7 +29,7 @@ def _sources(node, polarity):
     return "; ".join(f"{age} {source}" for age, source in found.items())
 
 
-def net_rows(design, nodes, data):
+def net_rows(nodes, data):
     """The rows of nets.csv, one for each struck node and polarity, ranked by their least fresh Qcrit."""
     rows = []
     for node in nodes:
@@ -132,7 +131,7 @@ def build(design, inverse_sigma_fc=None, search=True, jobs=None, folder=REPORTS)
 
     # Qcrit of every node
     out = Path(folder) / design.name
-    rows = net_rows(design, nodes, data)
+    rows = net_rows(nodes, data)
     command = f"wuqrit nets {design.name}"
     title = (f"# Qcrit of every struck node of {design.name} in fC, from the {VIEW} model, tables and direct "
              f"searches, ranked by the fresh value, written by `{command}`")
