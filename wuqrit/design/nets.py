@@ -227,7 +227,7 @@ def nodes_of(loads):
     return found
 
 
-def evaluate(design, data, loads, direct):
+def evaluate(data, loads, direct):
     """Every struck node's values at every polarity and age, and the direct searches still wanted."""
     rows = {(row["age"], row["net"]): row for row in loads}
     nodes = nodes_of(loads)

@@ -118,21 +118,21 @@ def build(design, inverse_sigma_fc=None, search=True, jobs=None, folder=REPORTS)
     data = read_data()
     loads = measure(design, VIEW)
     direct = read_direct(direct_path(design))
-    nodes, wanted = evaluate(design, data, loads, direct)
+    nodes, wanted = evaluate(data, loads, direct)
     if wanted:
         if not search:
             first = next(iter(wanted.values()))
             raise WuqritError(f"{design.name}: {len(wanted)} points need a direct search ({first})")
         search_direct(design, wanted, jobs)
         direct = read_direct(direct_path(design))
-        nodes, wanted = evaluate(design, data, loads, direct)
+        nodes, wanted = evaluate(data, loads, direct)
         if wanted:
             raise WuqritError(f"{design.name}: {len(wanted)} direct searches gave no row in {direct_path(design)}")
 
     # Qcrit of every node
     out = Path(folder) / design.name
     rows = net_rows(nodes, data)
-    command = f"wuqrit nets {design.name}"
+    command = f"wuqrit nets {design.name}" + (f" --inverse-sigma {inverse_sigma_fc:g}" if inverse_sigma_fc else "")
     title = (f"# Qcrit of every struck node of {design.name} in fC, from the {VIEW} model, tables and direct "
              f"searches, ranked by the fresh value, written by `{command}`")
     replace_with(out / "nets.csv", lambda handle: write(handle, rows, title, FIELDS))
