@@ -65,20 +65,23 @@ def test_ranked_by_the_least_fresh_qcrit():
         assert values == sorted(values)
 
 
-def test_one_committed_nodes_change_by_hand():
-    # b02's _13_ at 1/sigma = 10 fC, from its two rows of nets.csv and A_TOT in pgen.csv's title
-    found = {row["polarity"]: row for row in rows("b02") if row["node"] == "_13_"}
+@pytest.mark.parametrize("name, node", [("b02", "_13_"), ("alu", "second_driver:int_A")])
+def test_one_committed_nodes_change_by_hand(name, node):
+    # A net of b02 and buf_4's first stage in alu at 1/sigma = 10 fC, from the node's two rows of
+    # nets.csv and A_TOT in pgen.csv's title
+    found = {row["polarity"]: row for row in rows(name) if row["node"] == node}
     area = {polarity: float(row["area_um2"]) for polarity, row in found.items()}
     qcrit = {(polarity, age): float(row[f"qcrit_{age}_fc"]) for polarity, row in found.items()
              for age in ("tt", "tt_10y")}
-    with open("reports/b02/pgen.csv") as handle:
+    with open(f"reports/{name}/pgen.csv") as handle:
         title = handle.readline()
         table = {(row["inverse_sigma_fc"], row["node"]): row
                  for row in csv.DictReader(handle)}
     area_total = float(re.search(r"A_TOT ([0-9.]+) um\^2", title).group(1))
     fresh = area["high"] * math.exp(-qcrit["high", "tt"] / 10) + area["low"] * math.exp(-qcrit["low", "tt"] / 10)
     aged = area["high"] * math.exp(-qcrit["high", "tt_10y"] / 10) + area["low"] * math.exp(-qcrit["low", "tt_10y"] / 10)
-    row = table["10", "_13_"]
-    print(f"\n_13_: {100 * (aged / fresh - 1):.4f}% by hand, {row['change_tt_10y_pct']}% in pgen.csv")
-    assert float(row["change_tt_10y_pct"]) == pytest.approx(100 * (aged / fresh - 1), abs=2e-4)
+    row = table["10", node]
+    print(f"\n{node}: {100 * (aged / fresh - 1):.4f}% by hand, {row['change_tt_10y_pct']}% in pgen.csv")
+    # nets.csv keeps 0.0001 fC, which moves a change at 1/sigma = 10 fC by up to about 0.0005 points
+    assert float(row["change_tt_10y_pct"]) == pytest.approx(100 * (aged / fresh - 1), abs=1e-3)
     assert float(row["log10_npgen_tt"]) == pytest.approx(math.log10(0.5 * fresh / area_total), abs=2e-4)
