@@ -82,6 +82,7 @@ def test_one_committed_nodes_change_by_hand(name, node):
     aged = area["high"] * math.exp(-qcrit["high", "tt_10y"] / 10) + area["low"] * math.exp(-qcrit["low", "tt_10y"] / 10)
     row = table["10", node]
     print(f"\n{node}: {100 * (aged / fresh - 1):.4f}% by hand, {row['change_tt_10y_pct']}% in pgen.csv")
-    # nets.csv keeps 0.0001 fC, which moves a change at 1/sigma = 10 fC by up to about 0.0005 points
-    assert float(row["change_tt_10y_pct"]) == pytest.approx(100 * (aged / fresh - 1), abs=1e-3)
+    # nets.csv keeps 0.0001 fC, and at 1/sigma = 10 fC each value's rounding moves a change of 1.3 times
+    # by up to 0.00065 points, so the two ages' together by up to 0.0013
+    assert float(row["change_tt_10y_pct"]) == pytest.approx(100 * (aged / fresh - 1), abs=2e-3)
     assert float(row["log10_npgen_tt"]) == pytest.approx(math.log10(0.5 * fresh / area_total), abs=2e-4)
