@@ -111,7 +111,8 @@ are those of the review's probes on plain netlists, unless a run of doc/results.
        models/VIEW/qcrit_tables.csv, judged by the benches qcrit_internal and qcrit_plain_internal. The
        buf_4 output held low measures 304.66 fC at tt and +0 fF in run library-1. The term in the
        generation probability: every buf_4, mux2i_2 and xnor2_1 instance of a design adds its internal
-       nodes' rows and terms (reports/alu/nets.csv and pgen.csv, run nets-2).
+       nodes' rows and terms (reports/alu/nets.csv and pgen.csv, run nets-2), and
+       tests/test_design_report.py holds the term of alu's buf_4 first stage to a hand calculation.
    * - R14
      - high
      - The installed flow scripts remove an instantiated buf_4 and insert clkdlybuf4s50_1 cells, which
