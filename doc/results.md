@@ -109,7 +109,8 @@ the table writes, the cell record and the incremental make. Every figure names t
 | main-1 | `taskset -c 2,3 make` on a clean clone with an empty HOME, then `git status` | 2026-12-21 11:48 to 11:49 UTC, commit 8ea4da4 | two cores, beside ci-36 on two others |
 | ci-36 | `taskset -c 0,1 bash .ci/run`, with an empty HOME and SIGINT at its default, on a clean clone | 2026-12-21 11:16 to 12:20 UTC, commit 08e7249 | two cores, beside designs-1, drivers-1, drivers-2, nets-1, nets-2 and main-1 on others, and ci-37 from 11:59 |
 | ci-37 | `taskset -c 2-7 bash .ci/run`, with an empty HOME and SIGINT at its default, on a clean clone | 2026-12-21 11:59 to 12:24 UTC, commit b023ca1 | six cores, beside ci-36 |
-| ci-38 | `taskset -c 0,1 bash .ci/run`, with an empty HOME and SIGINT at its default, on a clean clone | 2026-12-21 12:27 UTC onward, commit eaedf7b | two cores, quiet |
+| ci-38 | `taskset -c 0,1 bash .ci/run`, with an empty HOME and SIGINT at its default, on a clean clone | 2026-12-21 12:27 to 13:22 UTC, commit eaedf7b | two cores, quiet |
+| designtests-1 | `taskset -c 0,1 python3 -m pytest -q` on the seven test files of the designs | 2026-12-21 13:24 UTC, the tree of commit 1cecd1f | two cores, quiet |
 
 The benches and faults of ci-1 gave the same figures as signoff-1, to every printed digit.
 
@@ -644,13 +645,13 @@ no quiet two-core run of the final commit has finished to replace them.
 
 | Part | ci-36, commit 08e7249, two cores | ci-37, commit b023ca1, six cores | ci-38, commit eaedf7b, two cores, quiet |
 |---|---|---|---|
-| virtual environment and package install | 55 s | 63 s | CI38_INSTALL |
-| unit tests | 115 s | 132 s | CI38_UNIT |
-| nor3_1 tables at tt and tt_10y rebuilt | 48 s | 56 s | CI38_REBUILT |
-| signoff, extracted: logic, liberty, reference, arcs and 14 benches | 1360 s | 523 s | CI38_SPEC |
-| signoff, extracted: faults | 878 s (6) | 292 s (7) | CI38_FAULTS (7) |
-| signoff, plain: logic, liberty, reference, arcs and 14 benches | 1402 s | 423 s | CI38_PLAIN |
-| .ci/run in all | 3862 s (64.4 minutes) | 1492 s (24.9 minutes) | CI38_TOTAL |
+| virtual environment and package install | 55 s | 63 s | 61 s |
+| unit tests | 115 s | 132 s | 137 s |
+| nor3_1 tables at tt and tt_10y rebuilt | 48 s | 56 s | 63 s |
+| signoff, extracted: logic, liberty, reference, arcs and 14 benches | 1360 s | 523 s | 1554 s |
+| signoff, extracted: faults | 878 s (6) | 292 s (7) | 317 s (7) |
+| signoff, plain: logic, liberty, reference, arcs and 14 benches | 1402 s | 423 s | 1205 s |
+| .ci/run in all | 3862 s (64.4 minutes) | 1492 s (24.9 minutes) | 3340 s (55.7 minutes) |
 
 Every run ended with SIGNOFF PASS in both configurations. ci-36 ran the bundled designs' tests of issue
 20 (mapping, flow, loads and SDF, 86 tests that took 11.4 s on two cores) and ci-37 the per-net report
@@ -663,7 +664,25 @@ search. Since commit b023ca1 the benches keep every search in build/kept_searche
 shares between signoff's run and its faults' runs, under a key taken over the bench's own modules. In
 ci-37 the key still took in every module that the process had loaded, the fit among them (the command
 line lists the fit's forms), so the fault's bench searched again. Commit 7ce16e6 takes the key over the
-modules that bench.py imports, read from their sources, which leave the fit out.
+modules that bench.py imports, read from their sources, which leave the fit out. In ci-38, on two quiet
+cores, sxc_dropped took every search of the unseen bench from there and ran in 12 s, the faults took
+317 s, and CI ended in 55.7 minutes.
+
+The budget on two cores, from ci-38's measured lines and the plan's estimate for the part still to come:
+
+| Part | Two cores | Basis |
+|---|---|---|
+| install and unit tests | 3.3 min | 198 s in ci-38; the designs' 126 tests of mapping, flow, loads, SDF, report and layout took 18.8 s alone on two quiet cores (run designtests-1) |
+| nor3_1 tables rebuilt | 1.1 min | 63 s in ci-38 |
+| signoff extracted: logic, liberty, reference, arcs, benches | 25.9 min | 1554 s in ci-38 |
+| signoff extracted: faults | 5.3 min | 317 s in ci-38, the SPEF fault included |
+| signoff plain: logic, liberty, reference, arcs, benches | 20.1 min | 1205 s in ci-38 |
+| path replay and in-context strikes | 4 min | the plan's estimate; counts to be set from a two-core run |
+| CI in all | 59.7 min | within the limit of 60, with 0.3 minutes to spare once the path benches come |
+
+The two path benches leave almost no room, so the counts of paths and struck nets in them must be set
+from a two-core run, and the Liberty's side-state arcs, which add arcs to signoff's check, need room of
+their own.
 
 ## Strength, output capacitance and critical area
 
