@@ -10,7 +10,7 @@ the table writes, the cell record and the incremental make. Every figure names t
 ## Runs
 
 | Run | Command | Date and commit | Machine |
-|---|---|---|---|
+|---|---|---|---|---|
 | tables-1 | `make tables` | 2026-12-19 21:03 UTC, commit 32eb943 | 8 cores, one ngspice process per core |
 | signoff-1 | `make rebuilt` then `signoff run signoff/wuqrit.toml` | 2026-12-19 21:07 UTC, commit e9d452e | 8 cores |
 | timing-1 | `taskset -c 7 python3 -m wuqrit tables --view extracted --drivers nor3_1 --corners tt --jobs 1`, and the same for inv_8 on core 6 | 2026-12-19 21:16 UTC, commit ea0e55b | one core each |
@@ -111,6 +111,7 @@ the table writes, the cell record and the incremental make. Every figure names t
 | ci-37 | `taskset -c 2-7 bash .ci/run`, with an empty HOME and SIGINT at its default, on a clean clone | 2026-12-21 11:59 to 12:24 UTC, commit b023ca1 | six cores, beside ci-36 |
 | ci-38 | `taskset -c 0,1 bash .ci/run`, with an empty HOME and SIGINT at its default, on a clean clone | 2026-12-21 12:27 to 13:22 UTC, commit eaedf7b | two cores, quiet |
 | designtests-1 | `taskset -c 0,1 python3 -m pytest -q` on the seven test files of the designs | 2026-12-21 13:24 UTC, the tree of commit 1cecd1f | two cores, quiet |
+| ci-39 | `bash .ci/run`, with an empty HOME and SIGINT at its default, on a clean clone | 2026-12-21 13:24 to 13:43 UTC, commit 9406113 | 8 cores, quiet |
 
 The benches and faults of ci-1 gave the same figures as signoff-1, to every printed digit.
 
@@ -122,7 +123,7 @@ tt_10y). The load is the external load on the struck node. The full grid (0, 2, 
 100 fF) is in models/extracted/qcrit_tables.csv. Run: tables-1.
 
 | Driver | Polarity | Worst state | +0 fF | +5 fF | +20 fF | +100 fF |
-|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|
 | nor3_1 | high | A=0 B=0 C=0 | 18.70 / 17.98 / 17.65 | 25.28 / 24.55 / 24.21 | 43.25 / 42.45 / 42.08 | 130.05 / 129.17 / 128.77 |
 | nor3_1 | low | A=0 B=0 C=1 | 77.10 / 75.27 / 74.43 | 83.30 / 81.49 / 80.63 | 101.34 / 99.46 / 98.59 | 185.14 / 182.80 / 181.67 |
 | inv_8 | high | A=0 | 261.28 / 247.55 / 241.17 | 268.84 / 255.27 / 248.95 | 292.34 / 279.03 / 272.78 | 410.84 / 397.41 / 391.09 |
@@ -144,7 +145,7 @@ extraction at 1, 7, 35 and 75 fF. The table gives the worst figure over both pol
 Run: signoff-1.
 
 | Bench | Corner | error_pct | error_fc | aging_shift_error_pct |
-|---|---|---|---|---|
+|---|---|---|---|---|---|
 | qcrit_nor3_1 | tt | 0.380 | 0.500 | |
 | qcrit_nor3_1 | tt_1y | 0.372 | 0.516 | 0.938 |
 | qcrit_nor3_1 | tt_10y | 0.368 | 0.500 | 0.955 |
@@ -198,7 +199,7 @@ One table of one driver, fan-out and corner on one core (run timing-1) takes fou
 threshold, screening and grid) and the transients below.
 
 | Table | Searches | Transients | Wall time |
-|---|---|---|---|
+|---|---|---|---|---|
 | nor3_1 into inv_1, tt | 20 | 398 | 68.6 s |
 | inv_8 into inv_1, tt | 14 | 315 | 83.8 s |
 
@@ -224,7 +225,7 @@ tests in those four files fail on the first release, and the 3 that pass check w
 right, the worst state in both orders, a merge of a whole corner, and a load of 0 fF).
 
 | Case | First release | Now | Test |
-|---|---|---|---|
+|---|---|---|---|---|
 | `--loads -5` into the committed table | exit 0, the 14 inv_8 grid rows at tt deleted, two rows at -5 fF added | refused before any run: "argument --loads: -5 fF is negative" | tests/test_cli.py, tests/test_runs.py |
 | `--loads nan` | 62 s of runs, then "no such vector nan" from ngspice | refused before any run | tests/test_cli.py, tests/test_files.py |
 | a run over part of the load grid | the rest of the grid lost | only the searches run again are replaced | tests/test_tables.py |
@@ -274,7 +275,7 @@ grids are in models/extracted/qcrit_tables.csv and models/plain/qcrit_tables.csv
 Extracted view:
 
 | Driver | Polarity | Worst state | +0 fF | +5 fF | +20 fF | +100 fF |
-|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|
 | nor3_1 | high | A=0 B=0 C=0 | 18.70 / 17.98 / 17.65 | 25.28 / 24.55 / 24.21 | 43.25 / 42.45 / 42.08 | 130.05 / 129.17 / 128.77 |
 | nor3_1 | low | A=0 B=0 C=1 | 77.10 / 75.27 / 74.43 | 83.30 / 81.49 / 80.63 | 101.34 / 99.46 / 98.59 | 185.14 / 182.80 / 181.67 |
 | nand4_2 | high | A=0 B=1 C=1 D=1 | 72.48 / 69.07 / 67.49 | 80.23 / 76.88 / 75.30 | 102.16 / 98.77 / 97.20 | 203.52 / 199.70 / 197.95 |
@@ -303,7 +304,7 @@ Extracted view:
 Plain view:
 
 | Driver | Polarity | Worst state | +0 fF | +5 fF | +20 fF | +100 fF |
-|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|
 | nor3_1 | high | A=0 B=0 C=0 | 16.14 / 15.42 / 15.08 | 22.97 / 22.24 / 21.90 | 41.16 / 40.37 / 40.00 | 128.14 / 127.26 / 126.87 |
 | nor3_1 | low | A=0 B=0 C=1 | 75.05 / 73.21 / 72.34 | 81.16 / 79.34 / 78.48 | 99.29 / 97.41 / 96.54 | 183.39 / 181.08 / 179.95 |
 | nand4_2 | high | A=0 B=1 C=1 D=1 | 68.43 / 64.98 / 63.36 | 76.21 / 72.82 / 71.26 | 98.46 / 95.07 / 93.49 | 200.36 / 196.58 / 194.83 |
@@ -342,7 +343,7 @@ pin A (side state B = C = 0, threshold 0.7830 V at tt) and nand4_2 pin A (B = C 
 table gives Qcrit in fC at tt and +0 fF, extracted view, run library-1.
 
 | Driver | Polarity | inv_1 A | nor3_1 A | nand4_2 A |
-|---|---|---|---|---|
+|---|---|---|---|---|---|
 | inv_1 | high | 36.23 | 36.46 | 39.06 |
 | inv_1 | low | 75.65 | 75.27 | 78.79 |
 | inv_4 | high | 132.23 | 132.70 | 134.61 |
@@ -360,7 +361,7 @@ three corners and the inv_1 tables (the grid row at the screening load repeats t
 and is not counted), were made by `python3 scripts/results_tables.py transients extracted`:
 
 | Driver | Searches | Transients | Least | Median | Greatest |
-|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|
 | nor3_1 | 60 | 1194 | 18 | 20 | 21 |
 | nand4_2 | 84 | 1714 | 19 | 20.5 | 22 |
 | o22ai_1 | 84 | 1610 | 18 | 19 | 21 |
@@ -388,7 +389,7 @@ bounds are 5% for error_pct and 20% for aging_shift_error_pct, and every bench m
 Extracted view (signoff/wuqrit.toml):
 
 | Bench | error_pct tt | error_pct tt_1y | error_pct tt_10y | aging_shift_error_pct tt_1y | aging_shift_error_pct tt_10y |
-|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|
 | qcrit_nor3_1 | 0.380 | 0.372 | 0.368 | 0.938 | 0.955 |
 | qcrit_nand4_2 | 0.379 | 0.384 | 0.396 | 1.317 | 0.673 |
 | qcrit_o22ai_1 | 0.445 | 0.452 | 0.444 | 1.299 | 0.474 |
@@ -405,7 +406,7 @@ Extracted view (signoff/wuqrit.toml):
 Plain view (signoff/wuqrit_plain.toml):
 
 | Bench | error_pct tt | error_pct tt_1y | error_pct tt_10y | aging_shift_error_pct tt_1y | aging_shift_error_pct tt_10y |
-|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|
 | qcrit_plain_nor3_1 | 0.426 | 0.412 | 0.408 | 1.398 | 1.526 |
 | qcrit_plain_nand4_2 | 0.423 | 0.443 | 0.442 | 0.558 | 0.589 |
 | qcrit_plain_o22ai_1 | 0.473 | 0.488 | 0.486 | 1.471 | 0.446 |
@@ -435,7 +436,7 @@ deck that only loads the models and one that adds 100 strike transients (run flo
 one core that other runs shared).
 
 | Table | Transients | Table | Model load | One transient | Floor | Table / floor |
-|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|
 | nor3_1 into inv_1 | 398 | 74.6 s | 7.65 s | 85.5 ms | 41.7 s | 1.79 |
 | nand4_2 into inv_1 | 572 | 148.8 s | 8.28 s | 217.2 ms | 132.5 s | 1.12 |
 
@@ -604,7 +605,7 @@ passes.
 ### CI with the repairs of the fit, the model and the Liberty
 
 | Part | ci-31, commit cd18ad2, 8 cores, quiet | ci-33, commit dac7eb4, six cores | ci-29, commit cd18ad2, two cores |
-|---|---|---|---|
+|---|---|---|---|---|
 | virtual environment and package install | 59 s | 83 s | 75 s |
 | unit tests | 117 s (339 tests, 2 listed misses) | 140 s | 131 s |
 | nor3_1 tables at tt and tt_10y rebuilt | 62 s | 59 s | 57 s |
@@ -643,15 +644,15 @@ no quiet two-core run of the final commit has finished to replace them.
 
 ### CI with the bundled designs and the per-net report
 
-| Part | ci-36, commit 08e7249, two cores | ci-37, commit b023ca1, six cores | ci-38, commit eaedf7b, two cores, quiet |
-|---|---|---|---|
-| virtual environment and package install | 55 s | 63 s | 61 s |
-| unit tests | 115 s | 132 s | 137 s |
-| nor3_1 tables at tt and tt_10y rebuilt | 48 s | 56 s | 63 s |
-| signoff, extracted: logic, liberty, reference, arcs and 14 benches | 1360 s | 523 s | 1554 s |
-| signoff, extracted: faults | 878 s (6) | 292 s (7) | 317 s (7) |
-| signoff, plain: logic, liberty, reference, arcs and 14 benches | 1402 s | 423 s | 1205 s |
-| .ci/run in all | 3862 s (64.4 minutes) | 1492 s (24.9 minutes) | 3340 s (55.7 minutes) |
+| Part | ci-36, commit 08e7249, two cores | ci-37, commit b023ca1, six cores | ci-38, commit eaedf7b, two cores, quiet | ci-39, commit 9406113, 8 cores, quiet |
+|---|---|---|---|---|
+| virtual environment and package install | 55 s | 63 s | 61 s | 61 s |
+| unit tests | 115 s | 132 s | 137 s | 143 s |
+| nor3_1 tables at tt and tt_10y rebuilt | 48 s | 56 s | 63 s | 59 s |
+| signoff, extracted: logic, liberty, reference, arcs and 14 benches | 1360 s | 523 s | 1554 s | 418 s |
+| signoff, extracted: faults | 878 s (6) | 292 s (7) | 317 s (7) | 157 s (7) |
+| signoff, plain: logic, liberty, reference, arcs and 14 benches | 1402 s | 423 s | 1205 s | 329 s |
+| .ci/run in all | 3862 s (64.4 minutes) | 1492 s (24.9 minutes) | 3340 s (55.7 minutes) | 1169 s (19.5 minutes) |
 
 Every run ended with SIGNOFF PASS in both configurations. ci-36 ran the bundled designs' tests of issue
 20 (mapping, flow, loads and SDF, 86 tests that took 11.4 s on two cores) and ci-37 the per-net report
@@ -703,7 +704,7 @@ adds capacitance only. It was made by `python3 scripts/results_tables.py drivers
 drivers-1.
 
 | Driver | Polarity | Worst state | S (um) | Cout extracted (fF) | Cout plain (fF) | Area (um^2) |
-|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|
 | nor3_1 | high | A=0 B=0 C=0 | 0.3369 | 4.2552 | 2.6425 | 0.34450 |
 | nor3_1 | low | A=0 B=0 C=1 | 0.6500 | 2.8169 | 1.4783 | 0.26000 |
 | nand4_2 | high | A=0 B=1 C=1 D=1 | 2.0000 | 6.9736 | 4.0487 | 0.17550 |
@@ -755,7 +756,7 @@ tables of run library-1 (outputs) and run internal-2 (internal nodes), made by
 `python3 scripts/results_tables.py aging extracted`. "left out" marks a model of models/left_out.csv.
 
 | Driver | Node | Held high (pull-up, NBTI) | Held low (pull-down, PBTI) |
-|---|---|---|---|
+|---|---|---|---|---|
 | nor3_1 | output | -5.6% | -3.5% |
 | nand4_2 | output | -6.9% | -3.7% |
 | o22ai_1 | output | -6.2% | -3.8% |
@@ -814,7 +815,7 @@ Qcrit in fC into inv_1 A, tt / tt_1y / tt_10y, from the tables of run internal-2
 Extracted view:
 
 | Driver | Node | Polarity | Worst state | +0 fF | +5 fF | +20 fF | +100 fF |
-|---|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|---|
 | mux2i_2 | int_S | high | A0=1 A1=0 S=0 | 47.04 / 45.40 / 44.63 | 49.04 / 47.38 / 46.61 | 55.43 / 53.85 / 53.11 | 407.72 / 466.78 / 500.28 |
 | mux2i_2 | int_S | low | A0=1 A1=0 S=1 | 88.77 / left out / left out | 90.82 / left out / left out | 95.93 / left out / left out | 168.02 / left out / left out |
 | xnor2_1 | int_A_B | high | A=1 B=0 | 41.71 / 40.09 / 39.34 | 44.53 / 42.83 / 42.04 | 49.86 / 48.02 / 47.15 | 119.70 / 120.73 / 121.23 |
@@ -825,7 +826,7 @@ Extracted view:
 Plain view:
 
 | Driver | Node | Polarity | Worst state | +0 fF | +5 fF | +20 fF | +100 fF |
-|---|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|---|
 | mux2i_2 | int_S | high | A0=1 A1=0 S=0 | 42.72 / left out / left out | 44.76 / left out / left out | 50.90 / left out / left out | 400.53 / left out / left out |
 | mux2i_2 | int_S | low | A0=1 A1=0 S=1 | 84.63 / left out / left out | 86.84 / left out / left out | 91.85 / left out / left out | 170.55 / left out / left out |
 | xnor2_1 | int_A_B | high | A=1 B=0 | 38.07 / 36.42 / 35.64 | 40.89 / 39.14 / 38.32 | 45.86 / 43.98 / 43.10 | 128.23 / 130.23 / 131.27 |
@@ -858,7 +859,7 @@ spec/values.csv of run signoff-5. The bounds are the specification's: 5% for err
 aging_shift_error_pct.
 
 | Bench | error_pct tt | error_pct tt_1y | error_pct tt_10y | aging_shift_error_pct tt_1y | aging_shift_error_pct tt_10y |
-|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|
 | qcrit_internal | 2.236 | 2.229 | 2.159 | 7.578 | 10.589 |
 | qcrit_plain_internal | 1.926 | 0.869 | 0.927 | 5.181 | 5.950 |
 
@@ -881,7 +882,7 @@ extracted view about the 0.016 fC resolution of one search, while the Qcrit itse
 those points.
 
 | View | Node | Polarity | Corner | aging_shift_error_pct | At | Direct shift |
-|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|
 | extracted | mux2i_2 int_S | low | tt_1y | 50.08% | 75 fF | -0.016 of 127.711 fC |
 | extracted | mux2i_2 int_S | low | tt_10y | 74.88% | 75 fF | +0.031 of 127.758 fC |
 | plain | mux2i_2 int_S | high | tt_1y | 44.80% | 35 fF | -0.375 of 60.355 fC |
@@ -910,7 +911,7 @@ mostly the gates of the output stage's eight devices, and test_capacitance_again
 prints 9.26 fF for the charge of a 10 mV swing on it, within the test's 10%.
 
 | Driver | Node | Polarity | Worst state | S (um) | Cout extracted (fF) | Cout plain (fF) | Area (um^2) |
-|---|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|---|
 | mux2i_2 | int_S | high | A0=1 A1=0 S=0 | 1.0000 | 5.4623 | 4.4166 | 0.16900 |
 | mux2i_2 | int_S | low | A0=1 A1=0 S=1 | 0.6500 | 5.8432 | 4.5910 | 0.26000 |
 | xnor2_1 | int_A_B | high | A=1 B=0 | 1.0000 | 4.7409 | 3.1817 | 0.16900 |
@@ -934,7 +935,7 @@ worst of 32.2%). tests/test_recipe_study.py holds the recipe to the five points 
 tests/test_model.py holds the evaluation to a hand calculation. The study gates nothing.
 
 | View | 3X stand-in | Polarity | Qmin0 (fC) | a0 (fC/um) | b0 (fC/fF) | k1 | k2 | Smin (um) | Cmin (fF) |
-|---|---|---|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|---|---|---|---|
 | plain | inv_4 | high | 34.574 | 30.161 | 1.5141 | 0.0517 | 0.0573 | 1.0000 | 2.8437 |
 | plain | inv_4 | low | 74.445 | 108.383 | 1.2094 | 0.0250 | 0.0243 | 0.6500 | 2.5571 |
 | extracted | inv_4 | high | 36.230 | 29.614 | 1.5141 | 0.0481 | 0.0579 | 1.0000 | 3.5900 |
@@ -960,7 +961,7 @@ inv_4 lend their own points to the recipe, and the rest are cells it never reads
 | buf_4 | 4.4% / 2.6% | 4.9% / 2.7% |
 
 | View | 3X stand-in | Corner | Points | Worst | Median | Worst error / allowance |
-|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|
 | plain | inv_4 | tt | 280 | 33.3% | 1.8% | 6.66 |
 | plain | inv_4 | tt_1y | 280 | 31.5% | 1.4% | 6.30 |
 | plain | inv_4 | tt_10y | 280 | 30.6% | 1.7% | 6.13 |
@@ -1021,7 +1022,7 @@ error is in percent of the tables' shift, as the benches' aging_shift_error_pct.
 inv_2 and nor2_1, which the qcrit_unseen benches judge.
 
 | View | Form | Coefficients | Fit worst | Fit median | Fit worst shift | Held-out worst | Held-out median | Held-out worst shift | Unseen cells worst | Unseen cells worst shift |
-|---|---|---|---|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | plain | document | 10 | 7.69% | 2.49% | 166.4% | 7.76% | 2.41% | 75.6% | 7.15% | 61.2% |
 | plain | s_x_c | 14 | 6.66% | 2.03% | 396.1% | 6.64% | 2.00% | 125.8% | 5.76% | 62.8% |
 | plain | margin | 16 | 6.64% | 1.84% | 387.3% | 6.51% | 1.81% | 120.8% | 5.74% | 61.1% |
@@ -1088,7 +1089,7 @@ Each driver's worst error and worst shift error at its held-out loads under the 
 points only). No fitted cell misses a bound, so none takes a form of its own.
 
 | Driver | plain worst | plain worst shift | extracted worst | extracted worst shift | Misses a bound in |
-|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|
 | nor3_1 | 4.19% | 14.4% | 4.33% | 14.9% | - |
 | nand4_2 | 2.78% | 6.6% | 3.18% | 7.2% | - |
 | o22ai_1 | 2.92% | 14.0% | 3.05% | 15.7% | - |
@@ -1116,7 +1117,7 @@ nand2_1 B. The bounds are 5% for error_pct and 20% for aging_shift_error_pct.
 Extracted view (signoff/wuqrit.toml, run signoff-6):
 
 | Bench | error_pct tt | error_pct tt_1y | error_pct tt_10y | aging_shift_error_pct tt_1y | aging_shift_error_pct tt_10y |
-|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|
 | qcrit_nor3_1 | 4.166 | 4.272 | 4.335 | 14.939 | 14.771 |
 | qcrit_nand4_2 | 3.095 | 3.142 | 3.175 | 6.386 | 6.628 |
 | qcrit_o22ai_1 | 2.944 | 3.004 | 3.047 | 15.645 | 15.665 |
@@ -1135,7 +1136,7 @@ Extracted view (signoff/wuqrit.toml, run signoff-6):
 Plain view (signoff/wuqrit_plain.toml, run signoff-7):
 
 | Bench | error_pct tt | error_pct tt_1y | error_pct tt_10y | aging_shift_error_pct tt_1y | aging_shift_error_pct tt_10y |
-|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|
 | qcrit_plain_nor3_1 | 4.042 | 4.137 | 4.195 | 14.306 | 14.427 |
 | qcrit_plain_nand4_2 | 2.778 | 2.775 | 2.767 | 6.548 | 6.272 |
 | qcrit_plain_o22ai_1 | 2.737 | 2.818 | 2.922 | 13.040 | 14.340 |
@@ -1166,7 +1167,7 @@ kappa by the shifts of its own cells. Each driver's worst error and worst shift 
 loads:
 
 | Driver | plain worst | plain worst shift | extracted worst | extracted worst shift |
-|---|---|---|---|---|
+|---|---|---|---|---|---|
 | nor3_1 | 3.49% | 18.4% | 3.92% | 11.5% |
 | nand4_2 | 4.46% | 12.1% | 2.96% | 11.5% |
 | o22ai_1 | 2.89% | 15.8% | 3.17% | 17.3% |
@@ -1199,7 +1200,7 @@ corner in the unseen benches. Each pin's worst error and worst shift error over 
 the benches' point lines:
 
 | Fan-out pin | Points | Extracted worst | Extracted worst shift | Plain worst | Plain worst shift |
-|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|
 | inv_1 A (inv_2 and nor2_1, every load) | 132 | 3.853% | 15.661% | 3.598% | 15.286% |
 | nand2_1 B | 48 | 3.211% | 16.983% | 3.354% | 13.619% |
 | mux2i_2 S | 48 | 3.183% | 14.086% | 3.455% | 16.004% |
@@ -1273,7 +1274,7 @@ allows, made by `python3 scripts/results_tables.py arcs REPORT.json` from run si
 allowance is signoff's, 5% or 2 ps, whichever is more:
 
 | Corner | Kind | Items | Worst error over its allowance | Error there | Where | Median absolute error |
-|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|
 | tt | delay | 112 | 0.80 | -4.40 ps (-4.00%) | sky130_fd_sc_hd__nor2_1/tt/delay/A-Y/fall/between | 0.11% |
 | tt | slew | 112 | 0.75 | +3.22 ps (+3.75%) | sky130_fd_sc_hd__inv_8/tt/slew/A-Y/fall/between | 0.22% |
 | tt_1y | delay | 112 | 0.91 | -4.64 ps (-4.55%) | sky130_fd_sc_hd__inv_1/tt_1y/delay/A-Y/fall/between | 0.13% |
@@ -1311,7 +1312,7 @@ run liberty-2's file), and the time has not been measured again.
 The whole set took 628 s on the six cores (59 minutes of processor time).
 
 | Cell | Corner | Arcs | Arc processes | Truth table and leakage | Floor | Time / floor |
-|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|
 | nor3_1 | tt | 3 | 52.7 s | 10.4 s | 52.7 s | 1.20 |
 | nor3_1 | tt_1y | 3 | 55.9 s | 9.8 s | 55.9 s | 1.17 |
 | nor3_1 | tt_10y | 3 | 56.5 s | 10.4 s | 56.5 s | 1.18 |
@@ -1363,7 +1364,7 @@ signoff's liberty, logic and reference checks and missed its arcs check on 4 of 
 signoff-14), each a fall delay between grid points:
 
 | Item | Table | ngspice | Error |
-|---|---|---|---|
+|---|---|---|---|---|
 | inv_1, tt_1y, A fall, 250 ps and 7 fF | 90.55 ps | 95.46 ps | -5.1% |
 | inv_2, tt_10y, A fall, 1250 ps and 14 fF | 145.6 ps | 153.4 ps | -5.1% |
 | nand2_1, tt_1y, A fall, 1250 ps and 1 fF | 19.85 ps | 22.2 ps | -10.6% (2 ps allowed) |
@@ -1387,7 +1388,7 @@ the bend lies in the load axis. The loads 0.85, 2.5, 6.5 and 16 fF brought it to
 that grid, the plain view at tt_10y and the extracted view at tt:
 
 | View, corner | Centres per table kind | Worst centre over its allowance: rise delay | fall delay | rise slew | fall slew |
-|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|
 | plain, tt_10y | 4180 | 0.42 | 0.69 | 0.50 | 0.63 |
 | extracted, tt | 4180 | 0.47 | 0.71 | 0.51 | 0.62 |
 
@@ -1412,7 +1413,7 @@ over its three corners, from the run folders (`python3 scripts/liberty_time.py F
 truth table and leakage processes:
 
 | Cell | Arcs a corner | Extracted, 3 corners | Plain, 3 corners |
-|---|---|---|---|
+|---|---|---|---|---|
 | nor3_1 | 3 | 412 s | 382 s |
 | nand4_2 | 4 | 1035 s | 950 s |
 | o22ai_1 | 12 | 1849 s | 1669 s |
@@ -1450,7 +1451,7 @@ models at every point. `python3 scripts/speed_study.py plain` (run speed-1) char
 at tt both ways in one run on the same 8 workers, the five arcs' 660 points each way:
 
 | Method | Processes | Wall time | Process time |
-|---|---|---|---|
+|---|---|---|---|---|
 | one process per arc | 5 | 63.9 s | 245.8 s |
 | one process per point | 660 | 939.6 s | 7484.4 s |
 
@@ -1462,7 +1463,7 @@ Run speed-1 ran before the header listed the process section's includes, when a 
 8 s. After that change (run speed-2, the same command on a quiet machine):
 
 | Method | Processes | Wall time | Process time |
-|---|---|---|---|
+|---|---|---|---|---|
 | one process per arc | 5 | 64.1 s | 260.3 s |
 | one process per point | 660 | 73.7 s | 583.4 s |
 
@@ -1488,7 +1489,7 @@ Each delay and slew item of the arcs check, with its error against the nearest o
 the side states that the arc allows (`python3 scripts/results_tables.py arcs REPORT.json`):
 
 | View | Corner | Kind | Items | Worst error over its allowance | Error there | Where | Median absolute error |
-|---|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|---|
 | extracted | tt | delay | 112 | 0.64 | -12.21 ps (-3.21%) | inv_4/tt/delay/A-Y/fall/between | 0.10% |
 | extracted | tt | slew | 112 | 0.42 | +0.84 ps (+2.47%) | xnor2_1/tt/slew/B-Y@A/fall/between | 0.27% |
 | extracted | tt_1y | delay | 112 | 0.84 | -7.75 ps (-4.21%) | nor3_1/tt_1y/delay/A-Y/rise/between | 0.08% |
@@ -1526,7 +1527,7 @@ and the two sections below, from the committed tables and Liberty files and thos
 
 <!-- begin side-by-side: written by `wuqrit report`, which replaces what stands here -->
 | Driver | Node | Polarity | Corner | +0 fF plain / extracted | +5 fF plain / extracted | +20 fF plain / extracted | +100 fF plain / extracted |
-|---|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|---|
 | nor3_1 | output | high | tt | 16.14 / 18.70 | 22.97 / 25.28 | 41.16 / 43.25 | 128.14 / 130.05 |
 | nor3_1 | output | high | tt_1y | 15.42 / 17.98 | 22.24 / 24.55 | 40.37 / 42.45 | 127.26 / 129.17 |
 | nor3_1 | output | high | tt_10y | 15.08 / 17.65 | 21.90 / 24.21 | 40.00 / 42.08 | 126.87 / 128.77 |
@@ -1644,7 +1645,7 @@ and 1.7 fF the kit gives inv_2 -1.60 ps, where the plain table has -45.0 ps and 
 Plain view, 13104 entries, from signoff's models/reference.tt.csv of run signoff-15 and signoff-16 (median absolute error / worst error, %):
 
 | Cell | Entries | rise delay | fall delay | rise slew | fall slew | All |
-|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|
 | nor3_1 | 1296 | 7.2 / -29.7 | 14.0 / -342.2 | 9.1 / -30.2 | 11.9 / -45.9 | 9.7 / -342.2 |
 | nand4_2 | 1920 | 8.9 / -32.3 | 13.6 / -53.7 | 11.0 / -37.8 | 11.2 / -36.7 | 11.0 / -53.7 |
 | o22ai_1 | 1920 | 4.9 / -28.3 | 10.0 / -35.6 | 7.2 / -27.2 | 8.1 / -32.0 | 7.4 / -35.6 |
@@ -1662,7 +1663,7 @@ Plain view, 13104 entries, from signoff's models/reference.tt.csv of run signoff
 Extracted view, 13104 entries, from signoff's models/reference.tt.csv of run signoff-15 and signoff-16 (median absolute error / worst error, %):
 
 | Cell | Entries | rise delay | fall delay | rise slew | fall slew | All |
-|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|
 | nor3_1 | 1296 | 14.4 / +26.2 | 2.5 / -36.7 | 17.9 / +26.6 | 1.9 / -6.0 | 9.4 / -36.7 |
 | nand4_2 | 1920 | 3.5 / +7.4 | 2.8 / +15.3 | 2.5 / +8.4 | 3.3 / -7.5 | 3.0 / +15.3 |
 | o22ai_1 | 1920 | 8.3 / +16.0 | 2.6 / +21.3 | 6.7 / +16.8 | 1.6 / -6.1 | 4.6 / +21.3 |
@@ -1693,7 +1694,7 @@ of the output into inv_1 A at +0 fF. This is a study and gates nothing.
 Plain view, from liberty/plain and models/plain/qcrit_tables.csv:
 
 | Cell | rise delay, 1 y | Qcrit held high, 1 y | rise delay, 10 y | Qcrit held high, 10 y | fall delay, 1 y | Qcrit held low, 1 y | fall delay, 10 y | Qcrit held low, 10 y |
-|---|---|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|---|---|---|
 | nor3_1 | +6.9% | -4.5% | +10.4% | -6.5% | +2.3% | -2.5% | +3.5% | -3.6% |
 | nand4_2 | +6.0% | -5.0% | +9.0% | -7.4% | +3.2% | -2.7% | +4.7% | -4.0% |
 | o22ai_1 | +6.6% | -4.8% | +9.9% | -7.0% | +2.8% | -2.7% | +4.2% | -4.0% |
@@ -1710,7 +1711,7 @@ Plain view, from liberty/plain and models/plain/qcrit_tables.csv:
 Extracted view, from liberty/extracted and models/extracted/qcrit_tables.csv:
 
 | Cell | rise delay, 1 y | Qcrit held high, 1 y | rise delay, 10 y | Qcrit held high, 10 y | fall delay, 1 y | Qcrit held low, 1 y | fall delay, 10 y | Qcrit held low, 10 y |
-|---|---|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|---|---|---|
 | nor3_1 | +6.8% | -3.8% | +10.3% | -5.6% | +2.3% | -2.4% | +3.5% | -3.5% |
 | nand4_2 | +6.0% | -4.7% | +9.0% | -6.9% | +3.2% | -2.5% | +4.7% | -3.7% |
 | o22ai_1 | +6.6% | -4.3% | +9.9% | -6.2% | +2.8% | -2.6% | +4.2% | -3.8% |
@@ -1732,7 +1733,7 @@ Both designs were mapped onto liberty/extracted/wuqrit_extracted_tt.lib and plac
 (run designs-1).
 
 | Design | Cells | Nets | Ports | Die | Route, one thread (route-1) |
-|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|
 | b02 | 21 (inv_1 6, nand2_1 2, nor2_1 10, nor3_1 2, o22ai_1 1) | 25 | 4 in, 4 out | 50 um x 50 um | 68 s |
 | alu | 121, every cell of the library (mux2i_2 24, nor2_1 38, inv_1 15, nand2_1 12, o22ai_1 8, inv_2 8, nor3_1 7, xnor2_1 4, nand4_2 2, inv_4, inv_8 and buf_4 1 each) | 141 | 20 in, 10 out | 80 um x 80 um | 92 s |
 
@@ -1747,7 +1748,7 @@ each came back equal but for its *DATE line, which OpenRCX stamps with the time 
 The loads of the routed designs through OpenSTA (`wuqrit loads`, run route-1's files):
 
 | Net | Driver | Fan-out | Wire | Total at tt | Total at tt_10y |
-|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|
 | b02 _06_ | inv_1 | nor2_1 B, nor2_1 A | 2.1994 fF | 7.1494 fF | 7.0954 fF |
 | b02 _01_ | inv_1 | nor2_1 A, nor3_1 B, nor2_1 B | 1.6212 fF | 9.2852 fF | 9.2032 fF |
 | b02 u_next | nor3_1 | output port, set_load 5 fF | 1.0353 fF | 6.0353 fF | 6.0353 fF |
@@ -1781,7 +1782,7 @@ and corner (run drivers-1), and each cell's gate and junction area from models/e
 drivers-2).
 
 | Design | Struck nodes | Node and polarity rows | From the model | Direct searches | From a table | Aged table left out | A_TOT |
-|---|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|---|
 | b02 | 21 nets, 4 primary inputs | 42 | 26 | 17 | 0 | 0 | 35.947 um^2 |
 | alu | 121 nets, 29 internal nodes, 20 primary inputs | 300 | 174 | 68 | 58 | 24 | 387.230 um^2 |
 
@@ -1801,7 +1802,7 @@ a clean clone, `make` made the virtual environment and wrote both reports in 72 
 The total change of the normalised generation probability, from reports/DESIGN/pgen.csv:
 
 | 1/sigma | b02, 1 year | b02, 10 years | alu, 1 year | alu, 10 years |
-|---|---|---|---|---|
+|---|---|---|---|---|---|
 | 1 fC | +115.99% | +211.81% | +118.62% | +215.94% |
 | 2 fC | +54.67% | +90.18% | +54.94% | +90.45% |
 | 5 fC | +21.41% | +33.02% | +22.62% | +34.97% |
