@@ -10,6 +10,7 @@ from .. import tables
 from ..aging import check_sizes
 from ..corners import CORNERS, FRESH
 from ..csvfile import numbered_rows
+from ..drivers import FIELDS as DRIVER_FIELDS
 from ..files import check_loads, run_folder
 from ..interpolate import in_load
 from ..kit import OUTPUTS, REFERENCE, cell_name, short_name
@@ -81,9 +82,7 @@ def read_drivers(path):
     if not Path(path).exists():
         raise WuqritError(f"{path}: no drivers file; run `wuqrit drivers`")
     found = {}
-    for number, row in numbered_rows(path, ("view", "driver", "node", "polarity", "state", "current_ua",
-                                            "strength_um", "weakest", "depth", "aging_kappa", "cout_ff",
-                                            "area_um2")):
+    for number, row in numbered_rows(path, DRIVER_FIELDS):
         if row["weakest"] == "1":
             try:
                 area = float(row["area_um2"])

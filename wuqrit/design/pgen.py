@@ -6,12 +6,12 @@ from pathlib import Path
 
 from .. import WuqritError
 from ..csvfile import numbered_rows
+from ..drivers import AREA_FIELDS
 from ..levels import POLARITIES
 from .loads import AGES
 
 # 1/sigma in fC when none is given: the reference document gives no value of its charge-collection slope
 SWEEP_FC = (1, 2, 5, 10, 20, 50, 100)
-AREA_FIELDS = ("view", "cell", "devices", "gate_um2", "junction_um2")
 
 
 @dataclass(frozen=True)
