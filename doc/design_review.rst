@@ -162,6 +162,24 @@ are those of the review's probes on plain netlists, unless a run of doc/results.
        held-out data, and the model refuses a point outside it, naming the range.
      - tests/test_refusals.py: every case of the trial, each failing on commit 1d6691f (run refusals-1),
        with each range just either side of both ends.
+   * - P4
+     - high
+     - mux2i_2 A0 was one arc with no condition, taken at the slowest side state: timed in chains, STA was
+       14% to 20% slow for the faster state. Its one energy table gave 20.14 fJ rising and 6.035 fJ falling
+       at 0.06 ns and 8 fF, where the states give 21.51 and 6.02 fJ (A1 = 0) and 24.62 and 2.35 fJ (A1 = 1).
+       No input pin had internal power, and every max_capacitance lay below its table's last load.
+     - Where a pin's side states of one sense differ by more than the arcs bound in delay or slew, each
+       state gets its own timing group with `when` and `sdf_cond` beside the slowest one; where their
+       energies differ by more than 5%, each gets its own internal_power group. Input pins carry
+       internal_power for the edges that leave the output still. Each cell's tables stop at the load where
+       its slowest arc's output slew reaches 1.5 ns, which is max_capacitance, and the output's
+       max_transition is the slowest slew in its tables.
+     - tests/test_liberty_hand.py: mux2i_2 A0's two `when` groups, delay and energy, against second
+       simulations at both side states, and mux2i_2 S's output-still energy against a hand calculation
+       from its supply charge; tests/test_liberty.py: each split just either side of its bound, the groups
+       of every written file against their spread notes at every age, the limits of every written file
+       against its tables, and OpenSTA picking the held state's group; signoff's arcs check judges every
+       `when` group at its own side state (doc/results.md, Liberty by side state).
    * - P1
      - high
      - With dont_touch set before the flow connected power, every power pin of a 119-cell probe stayed

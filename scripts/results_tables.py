@@ -1,20 +1,23 @@
 # Markdown tables of doc/results.md from the committed tables and signoff's values
 
 import csv
+import re
 import statistics
 import sys
 from collections import defaultdict
 
-from wuqrit import left_out, tables
+from wuqrit import left_out, liberty, tables
 from wuqrit.corners import CORNERS
-from wuqrit.kit import CELLS, OUTPUTS, short_name
+from wuqrit.kit import CELLS, OUTPUTS, VIEWS, short_name
 
 USAGE = """usage: python3 scripts/results_tables.py qcrit VIEW
        python3 scripts/results_tables.py transients VIEW
        python3 scripts/results_tables.py drivers
        python3 scripts/results_tables.py aging VIEW
        python3 scripts/results_tables.py benches VALUES.csv [VALUES.csv ...]
-       python3 scripts/results_tables.py arcs REPORT.json"""
+       python3 scripts/results_tables.py arcs REPORT.json
+       python3 scripts/results_tables.py side_states
+       python3 scripts/results_tables.py limits"""
 SHOWN_LOADS_FF = (0, 5, 20, 100)
 
 
@@ -171,11 +174,62 @@ def arcs(path):
                   f"{worst[5]} | {statistics.median(abs(item[3]) for item in mine):.2f}% |")
 
 
+def side_states():
+    """Each pin's worst spread between its side states over the three ages, in both views, and the groups it
+    decided, from the notes of the written Liberty."""
+    worst = defaultdict(dict)
+    for view in VIEWS:
+        for corner_name in CORNERS:
+            path = liberty.path(view, corner_name)
+            for name, notes in liberty.spread_notes(path.read_text(), str(path)).items():
+                for pin, kind, ratio, split in notes:
+                    old = worst[(name, pin, kind)].get(view, (0.0, split))
+                    if old[1] != split:
+                        sys.exit(f"{path}: {short_name(name)} pin {pin} {kind} splits at one age and not another")
+                    worst[(name, pin, kind)][view] = (max(old[0], ratio), split)
+    kinds = {"timing": "Delay and slew", "energy": "Output energy", "still": "Energy, output still"}
+    print("| Cell | Pin | Spread of | Extracted | Plain |")
+    print("|---|---|---|---|---|")
+    for (name, pin, kind), views in worst.items():
+        if set(views) != set(VIEWS):
+            sys.exit(f"{short_name(name)} pin {pin} {kind}: a spread in one view only")
+        shown = [f"{views[view][0]:.3g}, {liberty.SPLIT if views[view][1] else liberty.ONE}"
+                 for view in ("extracted", "plain")]
+        print(f"| {short_name(name)} | {pin} | {kinds[kind]} | {' | '.join(shown)} |")
+
+
+def limits():
+    """Each output's max_capacitance and max_transition at every age in both views, from the written Liberty."""
+    found = defaultdict(dict)
+    for view in ("extracted", "plain"):
+        for corner_name in CORNERS:
+            path = liberty.path(view, corner_name)
+            _, groups, _ = liberty.cell_groups(path.read_text(), str(path))
+            for name, group in groups.items():
+                output = group[group.index("direction : output;"):]
+                values = [re.search(rf"{key} : ([\d.]+);", output) for key in ("max_capacitance", "max_transition")]
+                if not all(values):
+                    sys.exit(f"{path}: {short_name(name)} has no max_capacitance or max_transition on its output")
+                found[name][(view, corner_name)] = [float(value.group(1)) for value in values]
+    ages = " | ".join(f"{view} {corner_name}" for view in ("extracted", "plain") for corner_name in CORNERS)
+    print(f"| Cell | {ages} |")
+    print("|---|" + "---|" * (2 * len(CORNERS)))
+    for name, values in found.items():
+        shown = [f"{values[(view, corner_name)][0] * 1000:.2f} fF, {values[(view, corner_name)][1]:.4f} ns"
+                 for view in ("extracted", "plain") for corner_name in CORNERS]
+        print(f"| {short_name(name)} | {' | '.join(shown)} |")
+
+
 if __name__ == "__main__":
-    if len(sys.argv) < 2 or sys.argv[1] not in ("qcrit", "transients", "drivers", "aging", "benches", "arcs"):
+    if len(sys.argv) < 2 or sys.argv[1] not in ("qcrit", "transients", "drivers", "aging", "benches", "arcs",
+                                                 "side_states", "limits"):
         sys.exit(USAGE)
     if sys.argv[1] == "drivers":
         drivers()
+    elif sys.argv[1] == "side_states":
+        side_states()
+    elif sys.argv[1] == "limits":
+        limits()
     elif sys.argv[1] == "benches":
         benches(sys.argv[2:])
     elif sys.argv[1] == "arcs":

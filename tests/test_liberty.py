@@ -44,16 +44,96 @@ def test_arcs_of_unate_and_non_unate_pins():
 def test_groups_and_conditions():
     xnor = _cell("xnor2_1", ["A", "B"])
     found = arcs.arcs(xnor, _table(xnor, "!(A^B)"))
-    record = liberty.Characterised(xnor, {}, {arc: [] for arc in found}, {})
-    groups = liberty.groups(record)
-    assert [(pin, sense, condition) for pin, sense, condition, _ in groups] == [
+    record = liberty.Characterised(xnor, {}, {arc: [] for arc in found}, {}, {})
+    timing, power = liberty.groups(record, {})
+    assert [(group.pin, group.sense, group.when) for group in timing] == [
         ("A", "negative_unate", "!B"), ("A", "positive_unate", "B"),
         ("B", "negative_unate", "!A"), ("B", "positive_unate", "A")]
+    assert power == timing
     mux = _cell("mux2i_2", ["A0", "A1", "S"])
     found = arcs.arcs(mux, _table(mux, liberty.FUNCTIONS["mux2i_2"]))
-    groups = liberty.groups(liberty.Characterised(mux, {}, {arc: [] for arc in found}, {}))
-    assert [(pin, condition, len(chosen)) for pin, _, condition, chosen in groups] == [
+    record = liberty.Characterised(mux, {}, {arc: [] for arc in found}, {}, {})
+    timing, power = liberty.groups(record, {})
+    assert [(group.pin, group.when, len(group.arcs)) for group in timing] == [
         ("A0", None, 2), ("A1", None, 2), ("S", "!A0&A1", 1), ("S", "A0&!A1", 1)]
+    # A0's delays split and its energies do not; A1's energies split and its delays do not
+    timing, power = liberty.groups(record, {("A0", "timing"): True, ("A0", "energy"): False,
+                                            ("A1", "timing"): False, ("A1", "energy"): True})
+    assert [(group.pin, group.when) for group in timing] == [
+        ("A0", None), ("A0", "!A1&!S"), ("A0", "A1&!S"), ("A1", None), ("S", "!A0&A1"), ("S", "A0&!A1")]
+    assert [(group.pin, group.when) for group in power] == [
+        ("A0", None), ("A1", "!A0&S"), ("A1", "A0&S"), ("S", "!A0&A1"), ("S", "A0&!A1")]
+
+
+def test_spread_just_either_side_of_its_bound_in_both_orders():
+    # 5% of the smaller value, or the 2 ps floor where that is larger
+    for first, second in ((100e-12, 105.01e-12), (105.01e-12, 100e-12)):
+        ratio, where = liberty.spread([[1e-12, first], [1e-12, second]], 0.05, 2e-12)
+        assert ratio == pytest.approx(5.01 / 5, rel=1e-9) and ratio > 1 and where == 1
+    assert liberty.spread([[100e-12], [104.99e-12]], 0.05, 2e-12)[0] < 1
+    assert liberty.spread([[10e-12], [11.99e-12]], 0.05, 2e-12)[0] == pytest.approx(1.99 / 2, rel=1e-9)
+    assert liberty.spread([[10e-12], [12.01e-12]], 0.05, 2e-12)[0] > 1
+    # Energies near zero have no floor, and a zero bound with any difference is infinitely over
+    assert liberty.spread([[-1e-15], [1e-15]], 0.05)[0] == pytest.approx(2 / 0.05, rel=1e-9)
+    assert liberty.spread([[0.0], [1e-18]], 0.05)[0] == float("inf")
+    assert liberty.spread([[0.0], [0.0]], 0.05)[0] == 0.0
+    with pytest.raises(WuqritError, match="two or more side states of equal length"):
+        liberty.spread([[1.0, 2.0], [1.0]], 0.05)
+    with pytest.raises(WuqritError, match="two or more side states"):
+        liberty.spread([[1.0]], 0.05)
+
+
+def _still(cell, state, rise, fall):
+    return {state: [arcs.StillPoint(slew, rise, fall) for slew in (1e-11, 1e-10)]}
+
+
+def test_input_pin_groups_merge_within_the_bound_and_split_past_it():
+    cell = _cell("nand2_1", ["A", "B"])
+    leakage = {vector: 1e-9 for vector in ((0, 0), (0, 1), (1, 0), (1, 1))}
+    one, other = arcs.Still("A", (("B", 0),)), arcs.Still("B", (("A", 0),))
+    record = liberty.Characterised(cell, {}, {}, leakage, {**_still(cell, one, 2e-15, 3e-15),
+                                                            **_still(cell, other, 4e-15, 5e-15)})
+    (when, slews, rise, fall), = liberty.input_groups(record, "A", 1.8, {})
+    window = arcs.window_s(1e-11, arcs.grid(cell)[1][0] * 1e-12, 1)
+    assert when == "!B" and slews == [1e-11, 1e-10]
+    assert rise[0] == pytest.approx(2e-15 - 1e-9 * window, rel=1e-12, abs=0)
+    assert fall[0] == pytest.approx(3e-15 - 1e-9 * window, rel=1e-12, abs=0)
+    assert liberty.input_groups(record, "B", 1.8, {})[0][0] == "!A"
+    # Two states of one pin: one group at their mean, or one each
+    nor = _cell("nor2_1", ["A", "B"])
+    first, second = arcs.Still("A", (("B", 1),)), arcs.Still("A", (("B", 0),))
+    record = liberty.Characterised(nor, {}, {}, {vector: 0.0 for vector in ((0, 0), (0, 1), (1, 0), (1, 1))},
+                                   {**_still(nor, first, 2e-15, 4e-15), **_still(nor, second, 2.06e-15, 4.1e-15)})
+    ratio = liberty.spreads(record, 1.8)[("A", "still")]
+    assert ratio == pytest.approx(0.06 / 0.1, rel=1e-9)
+    (when, _, rise, fall), = liberty.input_groups(record, "A", 1.8, {("A", "still"): False})
+    assert when == "(B)|(!B)" and rise == pytest.approx([2.03e-15] * 2) and fall == pytest.approx([4.05e-15] * 2)
+    split = liberty.input_groups(record, "A", 1.8, {("A", "still"): True})
+    assert [group[0] for group in split] == ["B", "!B"] and split[0][2] == pytest.approx([2e-15] * 2)
+
+
+def test_splits_are_taken_over_every_corner():
+    cell = _cell("nor2_1", ["A", "B"])
+    first, second = arcs.Still("A", (("B", 1),)), arcs.Still("A", (("B", 0),))
+    leakage = {vector: 0.0 for vector in ((0, 0), (0, 1), (1, 0), (1, 1))}
+    close = liberty.Characterised(cell, {}, {}, leakage, {**_still(cell, first, 2e-15, 4e-15),
+                                                          **_still(cell, second, 2.01e-15, 4e-15)})
+    apart = liberty.Characterised(cell, {}, {}, leakage, {**_still(cell, first, 2e-15, 4e-15),
+                                                          **_still(cell, second, 3e-15, 4e-15)})
+    assert liberty.splits([(close, 1.8)]) == {("A", "still"): False}
+    for order in ([(close, 1.8), (apart, 1.8)], [(apart, 1.8), (close, 1.8)]):
+        assert liberty.splits(order) == {("A", "still"): True}
+
+
+def test_still_states_from_the_truth_table():
+    nand = _cell("nand2_1", ["A", "B"])
+    assert arcs.still(nand, _table(nand, "!(A&B)")) == [arcs.Still("A", (("B", 0),)), arcs.Still("B", (("A", 0),))]
+    xnor = _cell("xnor2_1", ["A", "B"])
+    assert arcs.still(xnor, _table(xnor, "!(A^B)")) == []
+    mux = _cell("mux2i_2", ["A0", "A1", "S"])
+    found = arcs.still(mux, _table(mux, liberty.FUNCTIONS["mux2i_2"]))
+    assert [(state.pin, state.side) for state in found if state.pin == "S"] == [
+        ("S", (("A0", 0), ("A1", 0))), ("S", (("A0", 1), ("A1", 1)))]
 
 
 def test_function_against_the_truth_table():
@@ -81,7 +161,7 @@ def test_slowest_side_state_at_each_point_in_both_orders():
               slow: [_point(1e-11, 1e-15, 6e-11, 2e-11, rise=2.0), _point(1e-11, 2e-15, 8e-11, 9e-11)]}
     leakage = {vector: 0.0 for vector in ((0, 0), (0, 1), (1, 0), (1, 1))}
     for order in ([fast, slow], [slow, fast]):
-        record = liberty.Characterised(cell, {}, points, leakage)
+        record = liberty.Characterised(cell, {}, points, leakage, {})
         slews, loads, found = liberty.tables(record, order, 1.8)
         assert found.cell_rise == [[6e-11, 9e-11]]
         assert found.cell_fall == [[3e-11, 9e-11]]
@@ -94,7 +174,7 @@ def test_internal_energy_by_hand():
     cell = _cell("inv_1", ["A"])
     arc = arcs.Arc("A", (), "negative_unate")
     point = arcs.Point(1e-10, 1e-14, 0, 0, 1e-11, 1e-11, 5e-14, 2e-15, 0, 0)
-    record = liberty.Characterised(cell, {}, {arc: [point]}, {(0,): 2e-9, (1,): 1e-9})
+    record = liberty.Characterised(cell, {}, {arc: [point]}, {(0,): 2e-9, (1,): 1e-9}, {})
     window = arcs.window_s(1e-10, 1e-14, 1)
     # The output rises when A falls: the supply's 50 fJ, less A=0's leakage over the window and C VDD^2
     assert liberty.internal_energy(record, arc, point, "rise", 1.8) == pytest.approx(
@@ -107,30 +187,43 @@ def test_cell_group_of_a_non_unate_cell():
     cell = _cell("xnor2_1", ["A", "B"])
     table = _table(cell, "!(A^B)")
     slews, loads = (1e-11, 5e-11, 1.5e-9), (1e-15, 1e-13, 3e-13)
-    points = {arc: [arcs.Point(slew, load, 2e-11, 3e-11, 1e-11 + 1e4 * load, 1e-11 + 1e4 * load, 1e-14, 1e-14,
+    points = {arc: [arcs.Point(slew, load, 2e-11, 3e-11, 1e-11 + 4e3 * load, 1e-11 + 4.5e3 * load, 1e-14, 1e-14,
                                2e-15, 2e-15) for slew in slews for load in loads]
               for arc in arcs.arcs(cell, table)}
     leakage = {vector: 1e-9 * (1 + index) for index, vector in enumerate(sorted(table))}
-    text = "\n".join(liberty.cell_text(liberty.Characterised(cell, table, points, leakage), 1.8))
+    text = "\n".join(liberty.cell_text(liberty.Characterised(cell, table, points, leakage, {}), 1.8))
     assert re.findall(r'leakage_power \(\) \{\n\s*when : "([^"]+)";', text) == ["!A&!B", "!A&B", "A&!B", "A&B"]
     assert 'function : "!(A^B)";' in text
     # A pin of both senses has a timing group at each side state, each with its condition
     assert re.findall(r'related_pin : "(\w+)";\n\s*when : "([^"]+)";\n\s*sdf_cond : "\2";', text)[:4] == [
         ("A", "!B"), ("A", "B"), ("B", "!A"), ("B", "A")]
+    # The tables stop at max_capacitance, and max_transition is their slowest slew
+    assert "max_capacitance : 0.300000;" in text and "max_transition : 1.360000;" in text
+    assert "internal_power" not in text.split('pin ("Y")')[0]
 
 
-def test_max_capacitance_just_either_side_of_the_limit():
+def test_output_limits_take_the_slowest_slew_in_both_orders():
     slews = [1e-11, 1.5e-9]
     loads = [1e-13, 2e-13, 3e-13]
-    # The larger of rise and fall at the largest slew reaches 1.5 ns a quarter of the way past 0.2 pF
-    rise = [[0, 0, 0], [1.0e-9, 1.4e-9, 1.8e-9]]
-    fall = [[0, 0, 0], [0.5e-9, 0.6e-9, 0.7e-9]]
+    rise = [[0, 0, 0], [1.0e-9, 1.4e-9, 1.49e-9]]
+    fall = [[0, 0, 1.495e-9], [0.5e-9, 0.6e-9, 0.7e-9]]
     for order in ([rise, fall], [fall, rise]):
-        assert liberty.max_capacitance(slews, loads, order) == pytest.approx(2.25e-13, rel=1e-9, abs=0)
-    with pytest.raises(WuqritError, match="reaches only 1.4999 ns"):
-        liberty.max_capacitance(slews, loads, [[[0, 0, 0], [1.0e-9, 1.2e-9, 1.4999e-9]]])
-    with pytest.raises(WuqritError, match="past 1.5 ns already"):
-        liberty.max_capacitance(slews, loads, [[[0, 0, 0], [1.5001e-9, 1.6e-9, 1.7e-9]]])
+        assert liberty.output_limits(slews, loads, order) == (3e-13, 1.495e-9)
+    assert liberty.output_limits(slews, loads, [[[0, 0, 0], [1.0e-9, 1.2e-9, 1.5e-9]]])[1] == 1.5e-9
+    with pytest.raises(WuqritError, match=r"reaches 1.5001 ns at 1.5 ns and 0.3 pF, past the library's "
+                                          r"max_transition of 1.5 ns"):
+        liberty.output_limits(slews, loads, [[[0, 0, 0], [1.0e-9, 1.2e-9, 1.5001e-9]]])
+
+
+def test_grid_cut_at_the_largest_load():
+    inverter = _cell("inv_2", ["A"])
+    slews, loads = arcs.grid(inverter, 0.05)
+    assert slews == arcs.SLEWS_NS and loads == (0.001, 0.0017, 0.003, 0.005, 0.008, 0.013, 0.02, 0.032, 0.05)
+    assert arcs.grid(inverter, 0.054)[1][-2:] == (0.032, 0.054)
+    assert arcs.grid(inverter, 0.4)[1] == arcs.grid(inverter)[1]
+    for largest in (0.001, 0.4001):
+        with pytest.raises(WuqritError, match="lies outside the grid's 0.001 to 0.4 pF"):
+            arcs.grid(inverter, largest)
 
 
 def test_grid_scales_with_drive_strength():
@@ -254,3 +347,158 @@ def test_timing_tables_of_the_written_files():
         xnor = found["sky130_fd_sc_hd__xnor2_1"]
         assert [(group["related_pin"], group["when"]) for group in xnor] == [("A", "!B"), ("A", "B"), ("B", "!A"),
                                                                             ("B", "A")]
+
+
+def test_largest_load_against_a_second_run_just_either_side(tmp_path):
+    from wuqrit import cells, spice
+    cell = cells.load("inv_1", "plain")
+    conditions = spice.corner_conditions(CORNERS["tt"])
+    found = arcs.arcs(cell, {(0,): 1, (1,): 0})
+    largest = arcs.largest_load(cell, found, conditions, tmp_path / "search")
+
+    # The slower slew at the largest input slew: within the limit there, past it 1% further
+    points = arcs.measure(cell, found[0], conditions, tmp_path / "check", slews_ns=[arcs.SLEWS_NS[-1]],
+                          loads_pf=[largest, round(largest * 1.01, 6)])
+    slowest = [max(point.transition_rise, point.transition_fall) * 1e9 for point in points]
+    print(f"inv_1 at tt, plain: tables stop at {largest:g} pF; slowest slew {slowest[0]:.5f} ns there and "
+          f"{slowest[1]:.5f} ns 1% further")
+    assert slowest[0] <= arcs.MAX_TRANSITION_NS < slowest[1]
+    assert slowest[0] > 0.99 * arcs.MAX_TRANSITION_NS
+
+
+def test_largest_load_is_the_least_over_the_arcs_in_both_orders(tmp_path):
+    from wuqrit import cells, spice
+    cell = cells.load("nand2_1", "plain")
+    conditions = spice.corner_conditions(CORNERS["tt"])
+    found = arcs.arcs(cell, _table(cell, "!(A&B)"))
+    each = [arcs.largest_load(cell, [arc], conditions, tmp_path / f"one{index}") for index, arc in enumerate(found)]
+    both = [arcs.largest_load(cell, order, conditions, tmp_path / f"both{index}")
+            for index, order in enumerate((found, found[::-1]))]
+    print(f"nand2_1 at tt, plain: {each} pF alone, {both} pF together")
+    assert each[0] != each[1] and both == [min(each)] * 2
+
+
+def test_largest_load_refuses_a_cell_too_slow_at_the_least_load(tmp_path, monkeypatch):
+    from wuqrit import cells, spice
+    cell = cells.load("inv_1", "plain")
+    monkeypatch.setattr(arcs, "MAX_TRANSITION_NS", 0.001)
+    with pytest.raises(WuqritError, match=r"inv_1 arc A at no side input: the output slew is past 0.001 ns at "
+                                          r"1.5 ns and the least load of 0.0005 pF already"):
+        arcs.largest_load(cell, arcs.arcs(cell, {(0,): 1, (1,): 0}), spice.corner_conditions(CORNERS["tt"]),
+                          tmp_path)
+
+
+def _output_pins(text):
+    """Each cell's output pin group of a written library, by cell name."""
+    _, groups, _ = liberty.cell_groups(text)
+    return {name: group[group.index("direction : output;"):] for name, group in groups.items()}
+
+
+@pytest.mark.parametrize("view", VIEWS)
+@pytest.mark.parametrize("corner_name", list(CORNERS))
+def test_written_limits_agree_with_the_tables(view, corner_name):
+    text = liberty.path(view, corner_name).read_text()
+    found = liberty.timing_tables(text)
+    for name, pin in _output_pins(text).items():
+        capacitance = float(re.search(r"max_capacitance : ([\d.]+);", pin).group(1))
+        transition = float(re.search(r"max_transition : ([\d.]+);", pin).group(1))
+        slews = [value for group in found[name] for kind in ("rise_transition", "fall_transition")
+                 for row in group[kind][2] for value in row]
+        loads = {group[kind][1][-1] for group in found[name] for kind in group if kind not in ("related_pin", "when")}
+        # Every table stops at max_capacitance, and max_transition is the slowest slew in them
+        assert loads == {capacitance}, f"{name}: tables stop at {loads}, max_capacitance {capacitance}"
+        assert max(slews) == transition <= arcs.MAX_TRANSITION_NS, f"{name}: {max(slews)} against {transition}"
+        assert max(group[kind][0][-1] for group in found[name] for kind in ("cell_rise",)) == arcs.MAX_TRANSITION_NS
+    assert f"default_max_transition : {arcs.MAX_TRANSITION_NS:g};" in text
+
+
+@pytest.mark.parametrize("view", VIEWS)
+def test_written_groups_follow_their_spreads_at_every_age(view):
+    keys = {}
+    for corner_name in CORNERS:
+        text = liberty.path(view, corner_name).read_text()
+        _, groups, _ = liberty.cell_groups(text)
+        for name, group in groups.items():
+            # Each pin's notes, its timing groups and its power groups
+            notes = {(pin, kind): (float(ratio), split == "a group per state") for pin, kind, ratio, split in
+                     re.findall(rf"/\* {liberty.SPREAD} (\w+) (\w+): ([\d.e+inf]+) of its bound here; ([^*]+) \*/",
+                                group)}
+            timing = re.findall(r'timing \(\) \{\s*related_pin : "(\w+)";(?:\s*when : "([^"]+)";\s*sdf_cond : "\2";)?',
+                                group)
+            output = group[group.index("direction : output;"):]
+            power = re.findall(r'internal_power \(\) \{\s*related_pin : "(\w+)";(?:\s*when : "([^"]+)";)?', output)
+            for (pin, kind), (ratio, split) in notes.items():
+                if kind == "timing":
+                    whens = [when for related, when in timing if related == pin]
+                    assert whens[0] == "" and (len(whens) > 1) == split, f"{name} {pin}: {whens}"
+                if kind == "energy":
+                    whens = [when for related, when in power if related == pin]
+                    assert ("" in whens) != split, f"{name} {pin}: {whens}"
+            keys.setdefault(name, []).append((sorted(notes), [value[1] for _, value in sorted(notes.items())],
+                                              timing, power))
+    # The same groups at every age, so that the ages read as scenes of one run
+    for name, ages in keys.items():
+        assert all(age[0] == ages[0][0] and age[2:] == ages[0][2:] for age in ages), name
+        assert all(age[1] == ages[0][1] for age in ages), name
+
+
+def test_every_pin_with_still_edges_has_their_energy():
+    text = liberty.path("extracted", "tt").read_text()
+    _, groups, _ = liberty.cell_groups(text)
+    mux = groups["sky130_fd_sc_hd__mux2i_2"]
+    pin_s = mux[mux.index('pin ("S")'):mux.index('pin ("Y")')]
+    assert re.findall(r'when : "([^"]+)";\s*rise_power \("input_12"\)', pin_s) == ["!A0&!A1", "A0&A1"]
+    inverter = groups["sky130_fd_sc_hd__inv_1"]
+    assert "internal_power" not in inverter[:inverter.index('pin ("Y")')]
+
+
+def test_opensta_takes_the_slowest_state_until_a_side_input_is_held(tmp_path):
+    # mux2i_2 A0 rising: every group when the side inputs are free, the state's own group when held
+    netlist = tmp_path / "top.v"
+    netlist.write_text("module top (a0, a1, s, y);\n  input a0, a1, s;\n  output y;\n"
+                       "  sky130_fd_sc_hd__mux2i_2 u (.A0(a0), .A1(a1), .S(s), .Y(y));\nendmodule\n")
+    script = tmp_path / "run.tcl"
+    script.write_text(f"read_liberty {liberty.path('extracted', 'tt').resolve()}\nread_verilog {netlist}\n"
+                      "link_design top\nset_input_transition 1.25 [all_inputs]\nset_load 0.005 [get_ports y]\n"
+                      "proc fall {} { report_checks -unconstrained -rise_from [get_ports a0] -to [get_ports y] "
+                      "-digits 6 -format end }\n"
+                      "puts free\nfall\nset_case_analysis 0 [get_ports s]\n"
+                      "set_case_analysis 0 [get_ports a1]\nputs low\nfall\n"
+                      "set_case_analysis 1 [get_ports a1]\nputs high\nfall\n")
+    run = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=120)
+    arrival = dict(re.findall(r"^(free|low|high)\n.*?^y \(output\)\s+\S+\s+([\d.]+)", run.stdout,
+                              re.MULTILINE | re.DOTALL))
+    assert sorted(arrival) == ["free", "high", "low"], run.stdout + run.stderr
+    arrival = {key: float(value) for key, value in arrival.items()}
+    print(f"mux2i_2 A0 rising, Y falling: {arrival}")
+    assert arrival["free"] == max(arrival["low"], arrival["high"])
+    assert abs(arrival["low"] - arrival["high"]) > 0.1 * min(arrival.values())
+
+
+def test_spread_notes_read_back_and_garbled_ones_refused():
+    note = f"      /* {liberty.SPREAD} A0 timing: 24.3 of its bound here; {liberty.SPLIT} */\n"
+    other = f"      /* {liberty.SPREAD} A1 energy: 0.5 of its bound here; {liberty.ONE} */\n"
+    text = _library(("mux2i_2", 1)).replace("    area : 1;\n", "    area : 1;\n" + note + other)
+    assert liberty.spread_notes(text, "case.lib") == {
+        "sky130_fd_sc_hd__mux2i_2": [("A0", "timing", 24.3, True), ("A1", "energy", 0.5, False)]}
+    with pytest.raises(WuqritError, match="case.lib: sky130_fd_sc_hd__mux2i_2 pin A0: the timing spread '2x' is not"):
+        liberty.spread_notes(text.replace("24.3", "2x"), "case.lib")
+    with pytest.raises(WuqritError, match="has a spread note that does not read"):
+        liberty.spread_notes(text.replace("timing:", "delay:"), "case.lib")
+
+
+def test_still_edges_that_did_not_settle_or_measure_are_refused():
+    cell = _cell("nand2_1", ["A", "B"])
+    table = _table(cell, "!(A&B)")
+    state = arcs.Still("A", (("B", 0),))
+    values = {"e0_rise": 1e-15 / 1.8, "e0_fall": -2e-15 / 1.8, "v0_rise_start": 1.8, "v0_rise_end": 1.79,
+              "v0_fall_start": 1.78, "v0_fall_end": 1.8}
+    found = arcs._still_points(values, [(state, 1e-11)], cell, table, 1.8)
+    # The supply's energy comes out positive as the supply delivers it
+    assert found == {state: [arcs.StillPoint(1e-11, -1e-15, 2e-15)]}
+    with pytest.raises(WuqritError, match=r"nand2_1 pin A at B=0 at 0.01 ns: the output is at 1.7 V at the end of "
+                                          r"the rise, not within 2% of its rail"):
+        arcs._still_points(dict(values, v0_rise_end=1.7), [(state, 1e-11)], cell, table, 1.8)
+    del values["e0_fall"]
+    with pytest.raises(WuqritError, match="no e0_fall measured"):
+        arcs._still_points(values, [(state, 1e-11)], cell, table, 1.8)

@@ -1,4 +1,4 @@
-# Liberty of inv_1 at tt against second simulations: pin capacitance, leakage and internal energy
+# Liberty at tt against second simulations: pin capacitance, leakage, delay and internal energy
 
 import re
 
@@ -9,7 +9,12 @@ from wuqrit.corners import CORNERS
 
 TT = spice.corner_conditions(CORNERS["tt"])
 PATH = liberty.path("extracted", "tt")
-DECK = """* inv_1: @WHAT@
+# The input starts to move here, as the project's does
+START = arcs.START_NS * 1e-9
+# How near a conditional table's value lies to its own side state's second simulation
+DELAY_TOLERANCE = 0.02
+ENERGY_TOLERANCE = 0.05
+DECK = """* @CELL@: @WHAT@
 @HEADER@
 .include @NETLIST@
 
@@ -26,24 +31,92 @@ quit 0
 """
 
 
-def _inverter():
-    """inv_1's group of the written library at tt."""
+def _cell(name):
+    """A cell's group of the written library at tt."""
     text = PATH.read_text()
-    start = text.index('cell ("sky130_fd_sc_hd__inv_1")')
-    return text[start:text.index("\n  cell (", start + 1)]
+    start = text.index(f'cell ("sky130_fd_sc_hd__{name}")')
+    end = text.find("\n  cell (", start + 1)
+    return text[start:end if end > 0 else len(text)]
 
 
 def _table(block, group, name):
     """Index lists and rows of values of the first table of that name inside the first group of that kind."""
-    inner = block[block.index(group):]
-    match = re.search(rf'{name} \("{liberty.TEMPLATE}"\) \{{\s*index_1 \("([^"]*)"\);\s*index_2 \("([^"]*)"\);'
-                      rf'\s*values \((.*?)\);', inner, re.DOTALL)
+    return _values(block[block.index(group):], name)
+
+
+def _values(text, name):
+    """Index lists and rows of values of the first table of that name in the text, index_2 empty where
+    the table has one index."""
+    match = re.search(rf'{name} \("[^"]*"\) \{{\s*index_1 \("([^"]*)"\);\s*(?:index_2 \("([^"]*)"\);)?'
+                      rf'\s*values \((.*?)\);', text, re.DOTALL)
     numbers = [[float(value) for value in row.split(",")] for row in re.findall(r'"([^"]*)"', match.group(3))]
-    return [float(value) for value in match.group(1).split(",")], [float(value) for value in match.group(2).split(",")], numbers
+    indices = [[float(value) for value in (listed or "").split(",") if value.strip()] for listed in match.group(1, 2)]
+    return indices[0], indices[1], numbers
+
+
+def _groups(block, pin, kind, related=None):
+    """Each group of that kind in a pin's group, keyed by its condition (None for none), only those of the
+    related pin if one is given."""
+    start = block.index(f'pin ("{pin}") {{')
+    inner = block[start:block.index("\n    }", start)]
+    found = {}
+    for group in re.findall(rf"\n      {kind} \(\) \{{\n(.*?)\n      \}}", inner, re.DOTALL):
+        if related is None or f'related_pin : "{related}";' in group:
+            when = re.search(r'when : "([^"]*)";', group)
+            found[when.group(1) if when else None] = group
+    return found
+
+
+def _pin_deck(cell, pin, side, load, source, lines, what, folder):
+    """Run a deck of one cell whose pin follows source, its other inputs tied to the rails as side says,
+    into a load, with lines as its control, and return what it printed."""
+    bench = testbench.Testbench(TT.vdd)
+    bench.force("pin", source)
+    tied = {other: testbench.RAILS[level] for other, level in side.items()}
+    bench.place("cell", cell, "y", tied={**tied, pin: "pin"})
+    bench.load("y")
+    state = " ".join(f"{other}={level}" for other, level in side.items())
+    deck = spice.fill(DECK, {"CELL": cell.name, "WHAT": f"{what} of {pin} at {state}", "HEADER": TT.header,
+                             "NETLIST": cell.netlist, "CIRCUIT": bench.circuit(),
+                             "CASES": "\n".join([bench.set_load(load), *lines])})
+    name = f"{pin}_{what.replace(' ', '_')}_{state.replace(' ', '_').replace('=', '')}"
+    return dict(spice.printed(spice.run(deck, folder, name)))
+
+
+def _rise_then_fall(cell, pin, side, slew, load, window, cases, folder):
+    """Run one rise then one fall of a pin of a cell, each edge window seconds long, its other inputs tied
+    to the rails as side says, into a load; the deck's own measures are cases.
+
+    Beside what the cases print, current_low and current_high are the supply's current at the operating
+    points with the pin low and high.
+    """
+    ramp = slew / arcs.RAMP_SHARE
+    vdd = TT.vdd
+    # The source's DC level sets the operating points, 0 V before the ramp and raised for the leakage after it
+    source = (f"dc 0 pwl(0 0 {START:.6e} 0 {START + ramp:.6e} {vdd:.6g} {START + window:.6e} {vdd:.6g} "
+              f"{START + window + ramp:.6e} 0)")
+    lines = [f"tran 1p {START + 2 * window + arcs.END_S:.6e} 0 1p", *cases,
+             "let current_low = i(vsupply)[0]", "print current_low",
+             f"alter @{testbench.forced('pin')}[dc] = {vdd:.10g}", "op", "let current_high = i(vsupply)",
+             "print current_high"]
+    return _pin_deck(cell, pin, side, load, source, lines, "a rise and a fall", folder)
+
+
+def _one_edge(cell, pin, side, slew, load, window, edge, cases, folder):
+    """Run one edge of a pin from the operating point before it, its other inputs tied to the rails as side
+    says, into a load; the deck's own measures are cases, and current_after is the supply's current at the
+    operating point after the edge."""
+    ramp = slew / arcs.RAMP_SHARE
+    before, after = (0.0, TT.vdd) if edge == "rise" else (TT.vdd, 0.0)
+    source = f"dc {before:.6g} pwl(0 {before:.6g} {START:.6e} {before:.6g} {START + ramp:.6e} {after:.6g})"
+    lines = [f"tran 1p {START + window + arcs.END_S:.6e} 0 1p", *cases,
+             f"alter @{testbench.forced('pin')}[dc] = {after:.10g}", "op", "let current_after = i(vsupply)",
+             "print current_after"]
+    return _pin_deck(cell, pin, side, load, source, lines, f"a {edge}", folder)
 
 
 def test_pin_capacitance_against_the_small_signal_run(tmp_path):
-    block = _inverter()
+    block = _cell("inv_1")
     written = {name: float(re.search(rf"{name} : ([\d.]+);", block).group(1)) * 1e-12
                for name in ("rise_capacitance", "fall_capacitance")}
     small = pins.measure(cells.load("inv_1", "extracted"), TT, tmp_path)
@@ -56,7 +129,7 @@ def test_pin_capacitance_against_the_small_signal_run(tmp_path):
 
 
 def test_leakage_in_each_state_against_the_supply_current(tmp_path):
-    block = _inverter()
+    block = _cell("inv_1")
     written = {when: float(value) * 1e-9 for when, value in
                re.findall(r'leakage_power \(\) \{\s*when : "([^"]+)";\s*value : ([\d.]+);', block)}
     assert sorted(written) == ["!A", "A"]
@@ -67,7 +140,7 @@ def test_leakage_in_each_state_against_the_supply_current(tmp_path):
     cases = []
     for level in (0, 1):
         cases += [f"alter vforce_a = {level * TT.vdd:.10g}", "op", f"let i{level} = i(vsupply)", f"print i{level}"]
-    deck = spice.fill(DECK, {"WHAT": "supply current at each input level", "HEADER": TT.header,
+    deck = spice.fill(DECK, {"CELL": "inv_1", "WHAT": "supply current at each input level", "HEADER": TT.header,
                              "NETLIST": cell.netlist, "CIRCUIT": bench.circuit(), "CASES": "\n".join(cases)})
     values = dict(spice.printed(spice.run(deck, tmp_path, "leakage")))
     for level, when in ((0, "!A"), (1, "A")):
@@ -78,7 +151,7 @@ def test_leakage_in_each_state_against_the_supply_current(tmp_path):
 
 
 def test_rise_plus_fall_energy_against_the_supply_integral(tmp_path):
-    block = _inverter()
+    block = _cell("inv_1")
     slews, loads, rise = _table(block, "internal_power", "rise_power")
     _, _, fall = _table(block, "internal_power", "fall_power")
     # The grid point at 0.06 ns and 0.01 pF
@@ -98,7 +171,7 @@ def test_rise_plus_fall_energy_against_the_supply_integral(tmp_path):
     stop = 0.1e-9 + 2 * ramp + 2 * settle
     cases = [bench.set_load(load), f"tran 1p {stop:.6e}", f"meas tran charge integ i(vsupply) from=0 to={stop:.6e}",
              "let ileak = i(vsupply)[0]", "print charge ileak"]
-    deck = spice.fill(DECK, {"WHAT": "supply energy over a rise and a fall of A", "HEADER": TT.header,
+    deck = spice.fill(DECK, {"CELL": "inv_1", "WHAT": "supply energy over a rise and a fall of A", "HEADER": TT.header,
                              "NETLIST": cell.netlist, "CIRCUIT": bench.circuit(), "CASES": "\n".join(cases)})
     values = dict(spice.printed(spice.run(deck, tmp_path, "energy")))
     # The load's C x VDD^2 and the leakage over the run, both taken out by hand
@@ -109,3 +182,109 @@ def test_rise_plus_fall_energy_against_the_supply_integral(tmp_path):
           f"{by_hand * 1e15:.4f} fJ by hand ({supplied * 1e15:.4f} fJ supplied, {load * TT.vdd ** 2 * 1e15:.4f} fJ "
           f"in the load)")
     assert written == pytest.approx(by_hand, rel=0.1, abs=0)
+
+
+def test_conditional_delay_against_each_side_state(tmp_path):
+    timing = _groups(_cell("mux2i_2"), "Y", "timing", related="A0")
+    assert set(timing) == {None, "!A1&!S", "A1&!S"}
+    # The grid point at 1 ns and the least load, where A1 moves the fall by two thirds
+    slews, loads, _ = _values(timing[None], "cell_fall")
+    row, column = slews.index(1.0), 0
+    slew, load = slews[row] * 1e-9, loads[column] * 1e-12
+    written = {when: _values(group, "cell_fall")[2][row][column] * 1e-9 for when, group in timing.items()}
+
+    # A second deck per side state: A0 rises, Y falls
+    cell = cells.load("mux2i_2", "extracted")
+    window = arcs.window_s(slew, load, arcs.drive_strength(cell))
+    half = TT.vdd / 2
+    cases = [f"meas tran delay trig v(pin) val={half:.6g} rise=1 targ v(y) val={half:.6g} fall=1", "print delay"]
+    simulated = {}
+    for when, side in (("!A1&!S", {"A1": 0, "S": 0}), ("A1&!S", {"A1": 1, "S": 0})):
+        simulated[when] = _rise_then_fall(cell, "A0", side, slew, load, window, cases, tmp_path)["delay"]
+        print(f"mux2i_2 A0 at {when}, {slews[row]} ns and {loads[column]} pF: cell_fall {written[when] * 1e12:.3f} ps "
+              f"written, {simulated[when] * 1e12:.3f} ps simulated")
+        assert written[when] == pytest.approx(simulated[when], rel=DELAY_TOLERANCE, abs=0)
+    # Far enough apart that the two groups swapped would fail
+    low, high = sorted(simulated.values())
+    assert high - low > 5 * DELAY_TOLERANCE * low
+    print(f"mux2i_2 A0 without a condition: {written[None] * 1e12:.3f} ps written")
+    assert written[None] == pytest.approx(max(written["!A1&!S"], written["A1&!S"]), rel=0.005, abs=0)
+
+
+def test_conditional_energy_against_each_side_state(tmp_path):
+    power = _groups(_cell("mux2i_2"), "Y", "internal_power", related="A0")
+    assert set(power) == {"!A1&!S", "A1&!S"}
+    # The grid point at 0.7 ns and the least load, where A1 moves the fall by over a quarter
+    slews, loads, _ = _values(power["!A1&!S"], "fall_power")
+    row, column = slews.index(0.7), 0
+    slew, load = slews[row] * 1e-9, loads[column] * 1e-12
+
+    # A second deck per side state: A0 rises (Y falls), then falls (Y rises)
+    cell = cells.load("mux2i_2", "extracted")
+    window = arcs.window_s(slew, load, arcs.drive_strength(cell))
+    middle, stop = START + window, START + 2 * window
+    cases = [f"meas tran charge_fall integ i(vsupply) from={START:.6e} to={middle:.6e}",
+             f"meas tran charge_rise integ i(vsupply) from={middle:.6e} to={stop:.6e}",
+             "print charge_fall charge_rise"]
+    by_hand = {}
+    for when, side in (("!A1&!S", {"A1": 0, "S": 0}), ("A1&!S", {"A1": 1, "S": 0})):
+        values = _rise_then_fall(cell, "A0", side, slew, load, window, cases, tmp_path)
+        for edge in ("rise", "fall"):
+            # The leakage after the edge over its window, and a rising output's C x VDD^2, taken out by hand
+            supplied = -values[f"charge_{edge}"] * TT.vdd
+            leakage = -values["current_high" if edge == "fall" else "current_low"] * TT.vdd * window
+            load_energy = load * TT.vdd ** 2 if edge == "rise" else 0.0
+            by_hand[(when, edge)] = supplied - leakage - load_energy
+            written = _values(power[when], f"{edge}_power")[2][row][column] * 1e-12
+            print(f"mux2i_2 A0 at {when}, {slews[row]} ns and {loads[column]} pF, Y {edge}: {written * 1e15:.4f} fJ "
+                  f"written, {by_hand[(when, edge)] * 1e15:.4f} fJ by hand ({supplied * 1e15:.4f} fJ supplied, "
+                  f"{leakage * 1e15:.6f} fJ leaked, {load_energy * 1e15:.4f} fJ in the load)")
+            assert written == pytest.approx(by_hand[(when, edge)], rel=ENERGY_TOLERANCE, abs=0)
+    # The fall's two states far enough apart that the two groups swapped would fail
+    low, high = sorted(by_hand[(when, "fall")] for when in power)
+    assert high - low > 4 * ENERGY_TOLERANCE * low
+
+
+def test_still_energy_of_an_input_against_its_supply_charge(tmp_path):
+    block = _cell("mux2i_2")
+    group = _groups(block, "S", "internal_power")["!A0&!A1"]
+    slews, _, rise = _values(group, "rise_power")
+    _, _, fall = _values(group, "fall_power")
+    # The slew at 0.25 ns into the grid's least load
+    index = slews.index(0.25)
+    slew, load = slews[index] * 1e-9, _table(block, "timing ()", "cell_rise")[1][0] * 1e-12
+
+    # A second deck per edge, each from the operating point before it, while Y stays high
+    cell = cells.load("mux2i_2", "extracted")
+    window = arcs.window_s(slew, load, arcs.drive_strength(cell))
+    cases = [f"meas tran charge integ i(vsupply) from={START:.6e} to={START + window:.6e}",
+             f"meas tran lowest min v(y) from={START:.6e} to={START + window:.6e}", "print charge lowest"]
+    for edge, table in (("rise", rise), ("fall", fall)):
+        values = _one_edge(cell, "S", {"A0": 0, "A1": 0}, slew, load, window, edge, cases, tmp_path)
+        # S's edges couple a dip of a few hundredths into Y, no more
+        assert values["lowest"] > 0.9 * TT.vdd
+        # E = VDD x Q less the leakage after the edge over its window
+        delivered = -values["charge"]
+        leak = -values["current_after"] * TT.vdd
+        by_hand = TT.vdd * delivered - leak * window
+        written = table[0][index] * 1e-12
+        print(f"mux2i_2 S at !A0&!A1, {slews[index]} ns, S {edge}: {written * 1e15:.4f} fJ written, "
+              f"{by_hand * 1e15:.4f} fJ by hand ({delivered * 1e15:.4f} fC delivered, {leak * 1e9:.6f} nW leaking "
+              f"over {window * 1e9:.4f} ns, Y no lower than {values['lowest']:.4f} V)")
+        assert written == pytest.approx(by_hand, rel=ENERGY_TOLERANCE, abs=0)
+
+
+@pytest.mark.xfail(strict=True, reason="mux2i_2 at A1=0 S=0 still draws 56 nA at the end of Y's fall window, "
+                                       "where the state leaks 0.017 nA, so about 6% of that edge's energy is "
+                                       "counted in the next edge's window")
+def test_supply_settles_within_each_edge_window(tmp_path):
+    # A0 rises at 0.7 ns into the least load; the current at the end of Y's fall window against the leakage
+    cell = cells.load("mux2i_2", "extracted")
+    slew, load = 0.7e-9, arcs.grid(cell)[1][0] * 1e-12
+    window = arcs.window_s(slew, load, arcs.drive_strength(cell))
+    cases = [f"meas tran current_end find i(vsupply) at={START + window - 1e-12:.6e}", "print current_end"]
+    values = _rise_then_fall(cell, "A0", {"A1": 0, "S": 0}, slew, load, window, cases, tmp_path)
+    end, leakage = -values["current_end"], -values["current_high"]
+    print(f"mux2i_2 A0 at A1=0 S=0: {end * 1e9:.4f} nA at the end of Y's fall window, {leakage * 1e9:.4f} nA "
+          f"leakage after it")
+    assert end < 2 * leakage

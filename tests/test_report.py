@@ -145,16 +145,35 @@ def test_delay_change_refuses_unlike_groups_and_a_zero_delay():
         report.delay_change([_group("A", [[0.1, 0.2], [1, 1]], [[0.0, 0.2], [1, 1]])], fresh, "fall")
 
 
-def test_delay_change_of_the_written_inv_1():
-    # The first row of inv_1's cell_rise at tt and tt_10y, read from the files as text
+def test_delay_change_over_the_loads_both_corners_hold():
+    # Each corner's tables stop at its own largest load, and only the loads of both are compared
+    fresh = [_group("A", [[0.10, 0.20], [9, 9]], [[1, 1], [1, 1]])]
+    aged = [_group("A", [[0.11, 0.90], [9, 9]], [[1, 1], [1, 1]])]
+    aged[0]["cell_rise"] = ([0.01, 0.1], [0.001, 0.008], aged[0]["cell_rise"][2])
+    assert report.delay_change(fresh, aged, "rise") == pytest.approx(10.0)
+    assert report.delay_change(aged, fresh, "rise") == pytest.approx(100 * (0.10 - 0.11) / 0.11)
+    aged[0]["cell_rise"] = ([0.01, 0.1], [0.002, 0.008], aged[0]["cell_rise"][2])
+    with pytest.raises(WuqritError, match="no common load"):
+        report.delay_change(fresh, aged, "rise")
+
+
+def _index_and_row(block, name, which):
     import re
+    match = re.search(rf'{name} \("[^"]*"\) \{{\s*index_1 \("[^"]*"\);\s*index_2 \("([^"]*)"\);\s*values \( \\\s*"([^"]*)"',
+                      block, re.DOTALL)
+    return [float(value) for value in match.group(which).split(",")]
+
+
+def test_delay_change_of_the_written_inv_1():
+    # The first row of inv_1's cell_rise at tt and tt_10y, read from the files as text, at their common loads
     rows = []
     for corner_name in ("tt", "tt_10y"):
         text = open(f"liberty/plain/wuqrit_plain_{corner_name}.lib").read()
         block = text[text.index(f'cell ("{INV_1}")'):]
-        values = re.search(r'cell_rise \("[^"]*"\) \{.*?values \( \\\s*"([^"]*)"', block, re.DOTALL).group(1)
-        rows.append([float(value) for value in values.split(",")])
-    expected = max(100 * (aged - fresh) / fresh for fresh, aged in zip(*rows))
+        rows.append(dict(zip(_index_and_row(block, "cell_rise", 1), _index_and_row(block, "cell_rise", 2))))
+    common = [load for load in rows[0] if load in rows[1]]
+    assert len(common) >= len(rows[0]) - 1
+    expected = max(100 * (rows[1][load] - rows[0][load]) / rows[0][load] for load in common)
     print(f"inv_1 rise delay at 0.01 ns: {expected:+.3f}% from tt to tt_10y")
     assert report.delay_changes()[("plain", INV_1, "rise", "tt_10y")] == pytest.approx(expected, rel=1e-12)
 

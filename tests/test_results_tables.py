@@ -107,3 +107,16 @@ def test_arcs_table_takes_the_error_from_the_nearest_side_state(tmp_path):
     garbled = subprocess.run([sys.executable, SCRIPT, "arcs", str(_arcs_report(tmp_path, [{"name": "c/tt/delay/A-Y/rise"}]))],
                              capture_output=True, text=True)
     assert garbled.returncode != 0 and "no table_ps or ngspice_ps" in garbled.stderr
+
+
+def test_side_state_row_against_the_written_notes():
+    from wuqrit import liberty
+    from wuqrit.corners import CORNERS
+    out = _run("side_states")
+    row = next(_cells(line) for line in out.splitlines() if line.startswith("| mux2i_2 | A0 | Delay and slew |"))
+    print(row)
+    for column, view in zip(row[3:], ("extracted", "plain")):
+        ratios = [ratio for corner_name in CORNERS for pin, kind, ratio, _ in
+                  liberty.spread_notes(liberty.path(view, corner_name).read_text())["sky130_fd_sc_hd__mux2i_2"]
+                  if (pin, kind) == ("A0", "timing")]
+        assert len(ratios) == len(CORNERS) and column.startswith(f"{max(ratios):.3g}, ")

@@ -1,5 +1,6 @@
 # Timing arcs of a cell and their measurement: delay, slew and energy over a grid of input slews and loads
 
+import math
 import re
 from dataclasses import dataclass
 
@@ -38,6 +39,11 @@ END_S = 10e-12
 # The pin capacitance is the charge over the swing at this grid point (slew and load indices)
 CAPACITANCE_POINT = (2, 0)
 DRIVE = re.compile(r"_(\d+)$")
+# The largest output slew that the library allows, in ns, is its largest input slew, so that every slew
+# it allows lies on the tables. Each cell's tables stop at the load where the slowest of its arcs reaches
+# it at that input slew, bisected this many times on a log scale between the grid's least and largest load
+MAX_TRANSITION_NS = SLEWS_NS[-1]
+LOAD_BISECTIONS = 12
 
 
 @dataclass(frozen=True)
@@ -63,10 +69,19 @@ def drive_strength(cell):
     return int(match.group(1))
 
 
-def grid(cell):
-    """The input slews in ns and the loads in pF of a cell's tables."""
+def grid(cell, largest=None):
+    """The input slews in ns and the loads in pF of a cell's tables, the loads cut at largest (pF) if given.
+
+    A cut grid holds every load under largest and then largest itself.
+    """
     strength = drive_strength(cell)
-    return SLEWS_NS, tuple(round(load * strength, 6) for load in LOADS_PF)
+    loads = tuple(round(load * strength, 6) for load in LOADS_PF)
+    if largest is not None:
+        if not loads[0] < largest <= loads[-1]:
+            raise WuqritError(f"{cell.name}: a largest load of {largest:g} pF lies outside the grid's "
+                              f"{loads[0]:g} to {loads[-1]:g} pF")
+        loads = tuple(load for load in loads if load < largest) + (largest,)
+    return SLEWS_NS, loads
 
 
 def arcs(cell, table):
@@ -84,6 +99,29 @@ def arcs(cell, table):
             found.append(Arc(pin, side, "positive_unate" if table[rising] else "negative_unate"))
     if not found:
         raise WuqritError(f"{cell.name}: no input decides the output")
+    return found
+
+
+@dataclass(frozen=True)
+class Still:
+    """One input pin at one side state of the other inputs in which its edges leave the output still."""
+    pin: str
+    side: tuple
+
+    @property
+    def label(self):
+        return f"{self.pin} at {state_text(self.side)}"
+
+
+def still(cell, table):
+    """Every (pin, side state) whose edges leave the output still, from the truth table."""
+    found = []
+    for position, pin in enumerate(cell.inputs):
+        others = [name for name in cell.inputs if name != pin]
+        for vector in sorted(table):
+            rising = vector[:position] + (1,) + vector[position + 1:]
+            if vector[position] == 0 and table[vector] == table[rising]:
+                found.append(Still(pin, tuple((name, vector[cell.inputs.index(name)]) for name in others)))
     return found
 
 
@@ -197,6 +235,147 @@ def _point(values, index, slew, load, cell, arc, vdd, output_falls_first):
     return Point(slew, load, values[f"d{index}_rise"], values[f"d{index}_fall"], values[f"t{index}_rise"],
                  values[f"t{index}_fall"], -vdd * values[f"e{index}_rise"], -vdd * values[f"e{index}_fall"],
                  -values[f"q{index}_rise"], values[f"q{index}_fall"])
+
+
+def largest_load(cell, found, conditions, folder):
+    """The largest load in pF of a cell's tables: the least over its arcs of the load at which the slower
+    output slew at the largest input slew reaches MAX_TRANSITION_NS, or the grid's largest load where no
+    arc reaches it there.
+
+    Every arc is an instance of its own in one testbench, with its own load, and all are driven by one
+    ramp up and down. Each instance's load is bisected on its own, and the lower end of its bracket is a
+    load whose slew was measured within the limit.
+    """
+    _, loads_pf = grid(cell)
+    least, largest = loads_pf[0] * 1e-12, loads_pf[-1] * 1e-12
+    vdd = conditions.vdd
+    limit = MAX_TRANSITION_NS * 1e-9
+    slew = SLEWS_NS[-1] * 1e-9
+    ramp, window = _ramp(slew), window_s(slew, largest, drive_strength(cell))
+    start = START_NS * 1e-9
+    stop = start + 2 * window
+    step = min(ramp / STEPS_PER_RAMP, LONGEST_STEP_S)
+    bench = Testbench(vdd)
+    bench.force("pin", f"pulse(0 {vdd:.10g} {start:.6e} {ramp:.6e} {ramp:.6e} {window - ramp:.6e} {2 * stop:.6e})")
+    for index, arc in enumerate(found):
+        tied = {name: RAILS[level] for name, level in arc.side}
+        tied[arc.pin] = "pin"
+        bench.place(f"arc{index}", cell, f"y{index}", tied=tied)
+        bench.load(f"y{index}", f"cload{index}")
+
+    # Try the largest load first, then bisect each bracket
+    lines = ["setplot const"]
+    lines += [line for index in range(len(found))
+              for line in (f"let lo{index} = {least:.10g}", f"let hi{index} = {largest:.10g}")]
+    for run in range(LOAD_BISECTIONS + 1):
+        for index in range(len(found)):
+            value = f"hi{index}" if run == 0 else f"sqrt(lo{index} * hi{index})"
+            lines += [f"let c{index} = {value}", f"alter cload{index} = $&c{index}"]
+        lines.append(f"tran {step:.4e} {stop + END_S:.6e} 0 {step:.4e}")
+        for index in range(len(found)):
+            net = f"v(y{index})"
+            lines += [f"meas tran r{index} trig {net} val={SLEW_LOW * vdd:.6g} rise=1 targ {net} "
+                      f"val={SLEW_HIGH * vdd:.6g} rise=1",
+                      f"meas tran f{index} trig {net} val={SLEW_HIGH * vdd:.6g} fall=1 targ {net} "
+                      f"val={SLEW_LOW * vdd:.6g} fall=1",
+                      f"let w{index} = r{index}", f"if f{index} > r{index}", f"let w{index} = f{index}", "end",
+                      f"if w{index} > {limit:.10g}", f"let hi{index} = c{index}", "else",
+                      f"let lo{index} = c{index}", "end"]
+        lines.append("destroy all")
+    lines += ["setplot const"] + [f"print lo{index}" for index in range(len(found))]
+    title = f"Largest load of {cell.name}: each arc's load where its output slew reaches {MAX_TRANSITION_NS:g} ns"
+    values = spice.run_cases(title, cell, conditions, bench.circuit(), lines, folder, f"load_{cell.name}")
+
+    # The least of the arcs' loads, refused where the least load is already too slow
+    ends = {}
+    for index, arc in enumerate(found):
+        if f"lo{index}" not in values:
+            raise WuqritError(f"{cell.name} arc {arc.label}: no largest load printed")
+        if values[f"lo{index}"] <= least * (1 + 1e-9):
+            raise WuqritError(f"{cell.name} arc {arc.label}: the output slew is past {MAX_TRANSITION_NS:g} ns at "
+                              f"{SLEWS_NS[-1]:g} ns and the least load of {loads_pf[0]:g} pF already")
+        ends[arc] = values[f"lo{index}"]
+    return math.floor(min(ends.values()) * 1e18) / 1e6
+
+
+@dataclass(frozen=True)
+class StillPoint:
+    """What the supply delivers over each edge of a pin that leaves the output still, in J, at one slew."""
+    slew: float
+    energy_rise: float
+    energy_fall: float
+
+
+def measure_still(cell, pin, table, conditions, folder):
+    """Supply energy of each edge of one pin at every side state in which it leaves the output still, over
+    every input slew, into the grid's least load, in one process.
+
+    Each edge is a transient of its own from the operating point before it, so a floating internal node
+    starts where leakage leaves it, as it does for an edge that comes long after the last. Returns the
+    points of each state, keyed by its Still. The output must stay within SETTLED_SHARE of its rail at the
+    start and the end of each edge.
+    """
+    states = [found for found in still(cell, table) if found.pin == pin]
+    if not states:
+        raise WuqritError(f"{cell.name} pin {pin}: no side state leaves the output still")
+    _, loads_pf = grid(cell)
+    load = loads_pf[0] * 1e-12
+    strength = drive_strength(cell)
+    vdd = conditions.vdd
+    bench = Testbench(vdd)
+    bench.force("pin", f"pulse(0 {vdd:.10g} 1n 1n 1n 1n 10n)")
+    bench.place("cell", cell, "y", tied={pin: "pin"})
+    bench.load("y")
+
+    # One transient per state, slew and edge, its measures named by its index
+    lines, cases = [bench.set_load(load)], []
+    for state in states:
+        lines += bench.set_inputs("cell", state.side)
+        for slew_ns in SLEWS_NS:
+            index = len(cases)
+            slew = slew_ns * 1e-9
+            ramp, window = _ramp(slew), window_s(slew, load, strength)
+            step = min(ramp / STEPS_PER_RAMP, LONGEST_STEP_S)
+            start = START_NS * 1e-9
+            stop = start + window
+            for edge, (before, after) in (("rise", (0, vdd)), ("fall", (vdd, 0))):
+                lines += [
+                    f"alter @{forced('pin')}[pulse] = [ {before:.10g} {after:.10g} {start:.6e} {ramp:.6e} "
+                    f"{ramp:.6e} {2 * stop:.6e} {4 * stop:.6e} ]",
+                    f"tran {step:.4e} {stop + END_S:.6e} 0 {step:.4e}",
+                    f"meas tran e{index}_{edge} integ {SUPPLY_CURRENT} from={start:.6e} to={stop:.6e}",
+                    f"meas tran v{index}_{edge}_start find v(y) at={start:.6e}",
+                    f"meas tran v{index}_{edge}_end find v(y) at={stop:.6e}",
+                    f"print e{index}_{edge} v{index}_{edge}_start v{index}_{edge}_end",
+                    "destroy all",
+                ]
+            cases.append((state, slew))
+    title = f"Edges of {cell.name} pin {pin} that leave the output still, over the input slews"
+    values = spice.run_cases(title, cell, conditions, bench.circuit(), lines, folder, f"still_{cell.name}_{pin}")
+    return _still_points(values, cases, cell, table, vdd)
+
+
+def _still_points(values, cases, cell, table, vdd):
+    # Each edge must leave the output at its rail
+    found = {state: [] for state, _ in cases}
+    for index, (state, slew) in enumerate(cases):
+        where = f"{cell.name} pin {state.label} at {slew * 1e9:g} ns"
+        names = [name for edge in ("rise", "fall")
+                 for name in (f"e{index}_{edge}", f"v{index}_{edge}_start", f"v{index}_{edge}_end")]
+        missing = [name for name in names if name not in values]
+        if missing:
+            raise WuqritError(f"{where}: no {', '.join(missing)} measured")
+        vector = dict(state.side)
+        vector[state.pin] = 0
+        rail = table[tuple(vector[name] for name in cell.inputs)] * vdd
+        for edge in ("rise", "fall"):
+            for moment in ("start", "end"):
+                value = values[f"v{index}_{edge}_{moment}"]
+                if abs(value - rail) > SETTLED_SHARE * vdd:
+                    raise WuqritError(f"{where}: the output is at {value:.4g} V at the {moment} of the {edge}, "
+                                      f"not within {SETTLED_SHARE:.0%} of its rail")
+        found[state].append(StillPoint(slew, -vdd * values[f"e{index}_rise"], -vdd * values[f"e{index}_fall"]))
+    return found
 
 
 def logic_and_leakage(cell, conditions, folder):

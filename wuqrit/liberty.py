@@ -1,6 +1,7 @@
 # Liberty of the library's cells, fresh and aged, from the project's own ngspice runs
 
 import contextlib
+import math
 import re
 import statistics
 from dataclasses import dataclass
@@ -15,8 +16,12 @@ from .pool import run_all
 
 FOLDER = Path("liberty")
 PREFIX = "wuqrit"
-# The largest output slew the library allows, in ns, and so the one that sets each output's max_capacitance
-MAX_TRANSITION_NS = 1.5
+# Side states of one pin and sense whose delays or slews differ anywhere on the grid by more than this
+# share of the smaller, and by more than the floor, get a timing group each beside the slowest; energies
+# that differ by more than their share get a power group each
+TIMING_SHARE = 0.05
+TIMING_FLOOR_S = 2e-12
+ENERGY_SHARE = 0.05
 # Each cell's function, as Liberty writes it, checked against the cell's simulated truth table
 FUNCTIONS = {
     "nor3_1": "!(A|B|C)",
@@ -31,8 +36,21 @@ FUNCTIONS = {
 }
 # Units of the written numbers: ns, pF, pJ and nW
 NS, PF, PJ, NW = 1e9, 1e12, 1e12, 1e9
-# The template of every table, by the size of the grid
-TEMPLATE = f"table_{len(arcs.SLEWS_NS)}x{len(arcs.LOADS_PF)}"
+# Each pin's spread between its side states over the bounds is written beside its groups after this word
+SPREAD = "side-state spread"
+# The template of an input pin's energy by input slew
+LOAD_COUNTS = range(2, len(arcs.LOADS_PF) + 1)
+
+
+def template(loads):
+    """The template of a table with this many loads. A cell's tables stop at its own largest load, and
+    Yosys's ABC refuses a table whose index has another size than its template's."""
+    if loads not in LOAD_COUNTS:
+        raise WuqritError(f"no table template has {loads} loads")
+    return f"table_{len(arcs.SLEWS_NS)}x{loads}"
+
+
+INPUT_TEMPLATE = f"input_{len(arcs.SLEWS_NS)}"
 
 
 def path(view, corner_name):
@@ -76,19 +94,36 @@ def area(cell_name, kit=KIT):
 
 @dataclass
 class Characterised:
-    """One cell at one corner: its truth table, each arc's points and the leakage of every input vector."""
+    """One cell at one corner: its truth table, each arc's points, the leakage of every input vector and
+    the supply energy of every edge that leaves the output still, by its Still."""
     cell: cells.Cell
     table: dict
     points: dict
     leakage: dict
+    still: dict
 
 
 def _arc_job(job):
-    record, arc, corner_name, folder = job
-    points = arcs.measure(record, arc, spice.corner_conditions(corner(corner_name)), folder)
+    record, arc, corner_name, folder, largest = job
+    _, loads = arcs.grid(record, largest)
+    points = arcs.measure(record, arc, spice.corner_conditions(corner(corner_name)), folder, loads_pf=loads)
     progress(f"liberty: {record.short} {arc.label} ({arc.sense}), {corner_name}, {record.view} view: "
              f"{len(points)} points")
     return points
+
+
+def _edge_job(job):
+    # The largest load of a cell's tables, or the edges of one pin that leave the output still
+    kind, record, table, corner_name, folder, pin = job
+    conditions = spice.corner_conditions(corner(corner_name))
+    if kind == "load":
+        largest = arcs.largest_load(record, arcs.arcs(record, table), conditions, folder)
+        progress(f"liberty: {record.short}, {corner_name}, {record.view} view: tables stop at {largest:g} pF")
+        return largest
+    found = arcs.measure_still(record, pin, table, conditions, folder)
+    progress(f"liberty: {record.short} pin {pin}, {corner_name}, {record.view} view: {len(found)} side states "
+             f"that leave the output still")
+    return found
 
 
 def _leakage_job(job):
@@ -112,14 +147,35 @@ def characterise(names, corner_names, view, runs=RUNS, jobs=None):
     folder = {(name, corner_name): invocation / view / short_name(name) / corner_name
               for name in names for corner_name in corner_names}
 
-    # Truth tables and leakage first, then every arc that they sensitise
+    # Truth tables and leakage first
     keys = [(name, corner_name) for corner_name in corner_names for name in names]
     solved = dict(zip(keys, run_all(_leakage_job, [(records[name], corner_name, folder[(name, corner_name)])
                                                    for name, corner_name in keys], jobs)))
-    work = []
     for name, corner_name in keys:
         check_function(records[name], solved[(name, corner_name)][0])
-        work += [(records[name], arc, corner_name, folder[(name, corner_name)])
+
+    # Then each cell's largest load and the edges that leave its output still
+    edges = []
+    for name, corner_name in keys:
+        table = solved[(name, corner_name)][0]
+        edges.append(("load", records[name], table, corner_name, folder[(name, corner_name)], None))
+        edges += [("still", records[name], table, corner_name, folder[(name, corner_name)], pin)
+                  for pin in dict.fromkeys(found.pin for found in arcs.still(records[name], table))]
+    # The largest loads' searches first, since they take longest
+    edges.sort(key=lambda job: (job[0] != "load", -len(job[1].devices)))
+    measured = run_all(_edge_job, edges, jobs)
+    largest, still = {}, {key: {} for key in keys}
+    for job, result in zip(edges, measured):
+        key = (job[1].name, job[3])
+        if job[0] == "load":
+            largest[key] = result
+        else:
+            still[key].update(result)
+
+    # Then every arc that the truth tables sensitise, on grids cut at the largest load
+    work = []
+    for name, corner_name in keys:
+        work += [(records[name], arc, corner_name, folder[(name, corner_name)], largest[(name, corner_name)])
                  for arc in arcs.arcs(records[name], solved[(name, corner_name)][0])]
     progress(f"liberty: {len(work)} arcs of {len(names)} cells at {', '.join(corner_names)}, {view} view, "
              f"run folders in {invocation}")
@@ -129,10 +185,11 @@ def characterise(names, corner_names, view, runs=RUNS, jobs=None):
     measured = run_all(_arc_job, [work[index] for index in order], jobs)
     points = {}
     for index, result in zip(order, measured):
-        record, arc, corner_name, _ = work[index]
+        record, arc, corner_name, _, _ = work[index]
         points.setdefault((record.name, corner_name), {})[arc] = result
     return {corner_name: {name: Characterised(records[name], solved[(name, corner_name)][0],
-                                              points[(name, corner_name)], solved[(name, corner_name)][1])
+                                              points[(name, corner_name)], solved[(name, corner_name)][1],
+                                              still[(name, corner_name)])
                           for name in names}
             for corner_name in corner_names}
 
@@ -187,40 +244,155 @@ def tables(characterised, chosen, vdd):
     return slews, loads, Tables(**rows)
 
 
-def groups(characterised):
-    """Timing groups of a cell: (pin, sense, when, arcs). A pin of one sense is one group without a
-    condition over all its side states; a pin of both senses has a group per side state."""
-    found = []
+def spread(series, share, floor=0.0):
+    """The worst difference between side states over their bound, and its position.
+
+    series holds one list of values per state, all in one order. At each position the difference between
+    the largest and the least value is set against the larger of share times the least magnitude and the
+    floor; where both are zero, any difference is infinitely over.
+    """
+    if len(series) < 2 or len({len(values) for values in series}) != 1:
+        raise WuqritError(f"a spread needs two or more side states of equal length, not {len(series)}")
+    worst, where = 0.0, None
+    for position, values in enumerate(zip(*series)):
+        difference = max(values) - min(values)
+        bound = max(share * min(abs(value) for value in values), floor)
+        ratio = difference / bound if bound > 0 else (math.inf if difference > 0 else 0.0)
+        if where is None or ratio > worst:
+            worst, where = ratio, position
+    return worst, where
+
+
+def _timing_series(characterised, arc):
+    return [getattr(point, name) for point in characterised.points[arc]
+            for name in ("delay_rise", "delay_fall", "transition_rise", "transition_fall")]
+
+
+def _energy_series(characterised, arc, vdd):
+    return [internal_energy(characterised, arc, point, edge, vdd) for point in characterised.points[arc]
+            for edge in ("rise", "fall")]
+
+
+@dataclass(frozen=True)
+class Group:
+    """A timing or power group of the output: its pin, sense, condition (None for none) and arcs."""
+    pin: str
+    sense: str
+    when: str
+    arcs: tuple
+
+
+def spreads(characterised, vdd):
+    """Each pin's spread between its side states over the bounds, keyed by (pin, kind): 'timing' and
+    'energy' over the states of one sense that sensitise it, 'still' over the states whose edges leave the
+    output still. A pin with one such state or with both senses has none of that kind."""
+    found = {}
+    for pin in characterised.cell.inputs:
+        mine = [arc for arc in characterised.points if arc.pin == pin]
+        if len(mine) > 1 and len({arc.sense for arc in mine}) == 1:
+            found[(pin, "timing")], _ = spread([_timing_series(characterised, arc) for arc in mine], TIMING_SHARE,
+                                               TIMING_FLOOR_S)
+            found[(pin, "energy")], _ = spread([_energy_series(characterised, arc, vdd) for arc in mine],
+                                               ENERGY_SHARE)
+        quiet = [state for state in characterised.still if state.pin == pin]
+        if len(quiet) > 1:
+            found[(pin, "still")], _ = spread([_still_series(characterised, state, vdd) for state in quiet],
+                                              ENERGY_SHARE)
+    return found
+
+
+def splits(corners):
+    """Which groups of one cell get a group per side state, keyed like spreads: where any of the cell's
+    corners, each given as (characterised, vdd), spreads past its bound, so that every corner's library
+    has the same groups."""
+    found = {}
+    for characterised, vdd in corners:
+        for key, ratio in spreads(characterised, vdd).items():
+            found[key] = found.get(key, False) or ratio > 1
+    return found
+
+
+def groups(characterised, split):
+    """The timing and power groups of a cell's output, given which pins' groups split (see splits).
+
+    A pin of one sense has one group without a condition, at each point the slowest state's. Where its
+    delays or slews split, that group stays and each state gets its own timing group with its condition
+    too; where its energies split, each state gets its own power group in place of the one. A pin of both
+    senses has a group of each kind per side state.
+    """
+    timing, power = [], []
     for pin in characterised.cell.inputs:
         mine = [arc for arc in characterised.points if arc.pin == pin]
         if not mine:
             raise WuqritError(f"{characterised.cell.name}: pin {pin} decides the output at no side state")
-        senses = {arc.sense for arc in mine}
-        if len(senses) == 1:
-            found.append((pin, mine[0].sense, None, mine))
-        else:
-            found += [(pin, arc.sense, states.condition(arc.side), [arc]) for arc in mine]
-    return found
+        own = [Group(pin, arc.sense, states.condition(arc.side), (arc,)) for arc in mine]
+        if len({arc.sense for arc in mine}) > 1:
+            timing += own
+            power += own
+            continue
+        every = Group(pin, mine[0].sense, None, tuple(mine))
+        timing += [every] + (own if split.get((pin, "timing")) else [])
+        power += own if split.get((pin, "energy")) else [every]
+    return timing, power
 
 
-def max_capacitance(slews, loads, transitions):
-    """The load in F at which the slowest output slew reaches MAX_TRANSITION_NS at the largest input slew.
+def _still_series(characterised, state, vdd):
+    return [still_energy(characterised, state, point, edge, vdd) for point in characterised.still[state]
+            for edge in ("rise", "fall")]
 
-    transitions is a list of tables of rows by slew; the slew rises with the load, between grid loads
-    linearly.
+
+def still_energy(characterised, found, point, edge, vdd):
+    """Internal energy in J of one edge that leaves the output still: the supply's energy over the edge's
+    window less the leakage of the state after it over the window."""
+    cell = characterised.cell
+    levels = dict(found.side)
+    levels[found.pin] = int(edge == "rise")
+    after = characterised.leakage[tuple(levels[name] for name in cell.inputs)]
+    least = arcs.grid(cell)[1][0] * 1e-12
+    window = arcs.window_s(point.slew, least, arcs.drive_strength(cell))
+    energy = point.energy_rise if edge == "rise" else point.energy_fall
+    return energy - after * window
+
+
+def input_groups(characterised, pin, vdd, split):
+    """The input pin's power groups for edges that leave the output still, as (when, slews, rise, fall) in
+    s and J.
+
+    Where the pin's states split (see splits), each has its own group; otherwise they share one whose
+    condition is any of them, at their mean.
     """
-    last = slews.index(max(slews))
-    worst = [max(table[last][index] for table in transitions) for index in range(len(loads))]
-    limit = MAX_TRANSITION_NS / NS
-    for index in range(1, len(loads)):
-        if worst[index] >= limit:
-            low, high = worst[index - 1], worst[index]
-            if low >= limit:
-                raise WuqritError(f"the output slew is {low * NS:.6g} ns at {loads[index - 1] * PF:g} pF, past "
-                                  f"{MAX_TRANSITION_NS:g} ns already")
-            return loads[index - 1] + (limit - low) / (high - low) * (loads[index] - loads[index - 1])
-    raise WuqritError(f"the output slew reaches only {worst[-1] * NS:.6g} ns at {loads[-1] * PF:g} pF, short of "
-                      f"{MAX_TRANSITION_NS:g} ns")
+    mine = [found for found in characterised.still if found.pin == pin]
+    tables = {}
+    for found in mine:
+        points = characterised.still[found]
+        tables[found] = ([point.slew for point in points],
+                         [still_energy(characterised, found, point, "rise", vdd) for point in points],
+                         [still_energy(characterised, found, point, "fall", vdd) for point in points])
+    if len(mine) < 2 or split.get((pin, "still")):
+        return [(states.condition(found.side), *tables[found]) for found in mine]
+    slews = tables[mine[0]][0]
+    if any(tables[found][0] != slews for found in mine):
+        raise WuqritError(f"{characterised.cell.name} pin {pin}: the side states have other input slews")
+    mean = [[sum(tables[found][kind][index] for found in mine) / len(mine) for index in range(len(slews))]
+            for kind in (1, 2)]
+    return [("|".join(f"({states.condition(found.side)})" for found in mine), slews, *mean)]
+
+
+def output_limits(slews, loads, transitions):
+    """max_capacitance in F and max_transition in s of an output whose tables stop at their largest load:
+    that load, and the slowest slew anywhere in its transition tables, refused past the library's
+    max_transition.
+
+    transitions is a list of tables of rows by slew of values by load.
+    """
+    worst = max(value for table in transitions for row in table for value in row)
+    if worst > arcs.MAX_TRANSITION_NS / NS:
+        where = next((slews[row], loads[column]) for table in transitions for row, values in enumerate(table)
+                     for column, value in enumerate(values) if value == worst)
+        raise WuqritError(f"the output slew reaches {worst * NS:.6g} ns at {where[0] * NS:g} ns and "
+                          f"{where[1] * PF:g} pF, past the library's max_transition of "
+                          f"{arcs.MAX_TRANSITION_NS:g} ns")
+    return max(loads), worst
 
 
 def _numbers(values, scale):
@@ -229,7 +401,7 @@ def _numbers(values, scale):
 
 def _table(name, slews, loads, rows, scale, indent):
     pad = " " * indent
-    lines = [f'{pad}{name} ("{TEMPLATE}") {{',
+    lines = [f'{pad}{name} ("{template(len(loads))}") {{',
              f'{pad}  index_1 ("{_numbers(slews, NS)}");',
              f'{pad}  index_2 ("{_numbers(loads, PF)}");',
              f'{pad}  values ( \\']
@@ -240,9 +412,37 @@ def _table(name, slews, loads, rows, scale, indent):
     return lines
 
 
-def cell_text(characterised, vdd):
-    """One cell's group of the library."""
+SPLIT, ONE = "a group per state", "one group"
+NOTE = re.compile(rf"/\* {SPREAD} (\w+) (timing|energy|still): (\S+) of its bound here; ({SPLIT}|{ONE}) \*/")
+
+
+def _note(pin, kind, ratio, split, indent):
+    return f"{' ' * indent}/* {SPREAD} {pin} {kind}: {ratio:.4g} of its bound here; {SPLIT if split else ONE} */"
+
+
+def spread_notes(text, source="library"):
+    """Each cell's spread notes of a written library, by cell name: (pin, kind, ratio, split) each."""
+    _, found, _ = cell_groups(text, source)
+    notes = {}
+    for name, group in found.items():
+        notes[name] = []
+        for pin, kind, ratio, split in NOTE.findall(group):
+            try:
+                value = float(ratio)
+            except ValueError:
+                raise WuqritError(f"{source}: {name} pin {pin}: the {kind} spread '{ratio}' is not a number") from None
+            notes[name].append((pin, kind, value, split == SPLIT))
+        if group.count(f"/* {SPREAD}") != len(notes[name]):
+            raise WuqritError(f"{source}: {name} has a spread note that does not read")
+    return notes
+
+
+def cell_text(characterised, vdd, split=None):
+    """One cell's group of the library, its groups split as split says (by default, as this corner's own
+    spreads say; see splits)."""
     cell = characterised.cell
+    spread_here = spreads(characterised, vdd)
+    split = split if split is not None else {key: ratio > 1 for key, ratio in spread_here.items()}
     function = check_function(cell, characterised.table)
     leak = characterised.leakage
     lines = [f'  cell ("{cell.name}") {{', f"    area : {area(cell.name):.4f};",
@@ -274,34 +474,68 @@ def cell_text(characterised, vdd):
         lines += [f'    pin ("{pin}") {{', "      direction : input;",
                   f"      capacitance : {(rise + fall) / 2 * PF:.6f};",
                   f"      rise_capacitance : {rise * PF:.6f};", f"      fall_capacitance : {fall * PF:.6f};",
-                  '      related_ground_pin : "VGND";', '      related_power_pin : "VPWR";', "    }"]
+                  '      related_ground_pin : "VGND";', '      related_power_pin : "VPWR";']
 
-    # The output: its function, max_capacitance and a timing and an internal power group per arc
+        # Edges of the pin that leave the output still
+        if (pin, "still") in spread_here:
+            lines.append(_note(pin, "still", spread_here[(pin, "still")], split.get((pin, "still")), 6))
+        for when, slews, rise_energy, fall_energy in input_groups(characterised, pin, vdd, split):
+            lines += ["      internal_power () {", f'        when : "{when}";']
+            for name, values in (("rise_power", rise_energy), ("fall_power", fall_energy)):
+                lines += [f'        {name} ("{INPUT_TEMPLATE}") {{', f'          index_1 ("{_numbers(slews, NS)}");',
+                          f'          values ("{_numbers(values, PJ)}");', "        }"]
+            lines.append("      }")
+        lines.append("    }")
+
+    # The output: its function, limits, and the timing and power groups of its arcs
+    timing_groups, power_groups = groups(characterised, split)
     timing, power, transitions = [], [], []
-    for pin, sense, condition, chosen in groups(characterised):
-        slews, loads, found = tables(characterised, chosen, vdd)
-        transitions += [found.rise_transition, found.fall_transition]
-        head = [f'        related_pin : "{pin}";'] + ([f'        when : "{condition}";',
-                                                       f'        sdf_cond : "{condition}";'] if condition else [])
-        timing += ["      timing () {", *head, f"        timing_sense : {sense};",
-                   "        timing_type : combinational;"]
-        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-            timing += _table(name, slews, loads, getattr(found, name), NS, 8)
-        timing.append("      }")
-        power += ["      internal_power () {", *head]
-        for name in ("rise_power", "fall_power"):
-            power += _table(name, slews, loads, getattr(found, name), PJ, 8)
-        power.append("      }")
-    limit = max_capacitance(slews, loads, transitions)
+    for kind, group in [("timing", group) for group in timing_groups] + [("power", group) for group in power_groups]:
+        slews, loads, found = tables(characterised, list(group.arcs), vdd)
+        head = [f'        related_pin : "{group.pin}";'] + ([f'        when : "{group.when}";']
+                                                          if group.when else [])
+        if kind == "timing":
+            transitions += [found.rise_transition, found.fall_transition]
+            timing += ["      timing () {", *head, *([f'        sdf_cond : "{group.when}";'] if group.when else []),
+                       f"        timing_sense : {group.sense};", "        timing_type : combinational;"]
+            for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                timing += _table(name, slews, loads, getattr(found, name), NS, 8)
+            timing.append("      }")
+        else:
+            power += ["      internal_power () {", *head]
+            for name in ("rise_power", "fall_power"):
+                power += _table(name, slews, loads, getattr(found, name), PJ, 8)
+            power.append("      }")
+    rounded = [[[float(f"{value * NS:.6f}") / NS for value in row] for row in table] for table in transitions]
+    try:
+        capacitance, transition = output_limits(slews, loads, rounded)
+    except WuqritError as error:
+        raise WuqritError(f"{cell.name}: {error}") from None
+    notes = [_note(pin, kind, ratio, split.get((pin, kind)), 6) for (pin, kind), ratio in spread_here.items()
+             if kind != "still"]
     lines += [f'    pin ("{cell.output}") {{', "      direction : output;", f'      function : "{function}";',
-              f"      max_capacitance : {limit * PF:.6f};", f"      max_transition : {MAX_TRANSITION_NS:g};",
-              '      related_ground_pin : "VGND";', '      related_power_pin : "VPWR";', *timing, *power,
+              f"      max_capacitance : {capacitance * PF:.6f};", f"      max_transition : {transition * NS:.6f};",
+              '      related_ground_pin : "VGND";', '      related_power_pin : "VPWR";', *notes, *timing, *power,
               "    }", "  }"]
     return lines
 
 
-def library_text(characterised, view, corner_name, command):
-    """The whole library of one view and corner."""
+def _templates():
+    # One delay and one energy template per count of loads, with the grid's first loads and its last
+    lines = []
+    for count in LOAD_COUNTS:
+        loads = arcs.LOADS_PF[:count - 1] + arcs.LOADS_PF[-1:]
+        for kind, variable in (("lu_table_template", "input_net_transition"),
+                               ("power_lut_template", "input_transition_time")):
+            lines += [f'  {kind} ("{template(count)}") {{', f"    variable_1 : {variable};",
+                      "    variable_2 : total_output_net_capacitance;",
+                      f'    index_1 ("{_numbers(arcs.SLEWS_NS, 1)}");', f'    index_2 ("{_numbers(loads, 1)}");',
+                      "  }"]
+    return lines
+
+
+def library_text(characterised, view, corner_name, command, split=None):
+    """The whole library of one view and corner, each cell's groups split as split says by cell name."""
     spec = CORNERS[corner_name]
     name = f"{PREFIX}_{view}_{corner_name}"
     aged = (f"aged by BTI for {spec.years:g} year{'' if spec.years == 1 else 's'}" if spec.years else "fresh")
@@ -319,7 +553,7 @@ def library_text(characterised, view, corner_name, command):
              f"  slew_upper_threshold_pct_rise : {arcs.SLEW_HIGH * 100:g};",
              f"  slew_upper_threshold_pct_fall : {arcs.SLEW_HIGH * 100:g};",
              "  slew_derate_from_library : 1;",
-             f"  default_max_transition : {MAX_TRANSITION_NS:g};",
+             f"  default_max_transition : {arcs.MAX_TRANSITION_NS:g};",
              "  default_fanout_load : 1;", "  default_inout_pin_cap : 0;", "  default_input_pin_cap : 0;",
              "  default_output_pin_cap : 0;", "  default_leakage_power_density : 0;",
              "  default_cell_leakage_power : 0;",
@@ -330,17 +564,12 @@ def library_text(characterised, view, corner_name, command):
              "    tree_type : balanced_tree;", "  }",
              '  voltage_map ("VPWR", %g);' % spec.vdd, '  voltage_map ("VPB", %g);' % spec.vdd,
              '  voltage_map ("VGND", 0);', '  voltage_map ("VNB", 0);',
-             f'  lu_table_template ("{TEMPLATE}") {{', "    variable_1 : input_net_transition;",
-             "    variable_2 : total_output_net_capacitance;",
-             f'    index_1 ("{_numbers(arcs.SLEWS_NS, 1)}");', f'    index_2 ("{_numbers(arcs.LOADS_PF, 1)}");',
-             "  }",
-             f'  power_lut_template ("{TEMPLATE}") {{', "    variable_1 : input_transition_time;",
-             "    variable_2 : total_output_net_capacitance;",
-             f'    index_1 ("{_numbers(arcs.SLEWS_NS, 1)}");', f'    index_2 ("{_numbers(arcs.LOADS_PF, 1)}");',
-             "  }"]
+             *_templates(),
+             f'  power_lut_template ("{INPUT_TEMPLATE}") {{', "    variable_1 : input_transition_time;",
+             f'    index_1 ("{_numbers(arcs.SLEWS_NS, 1)}");', "  }"]
     for name in CELLS:
         if name in characterised:
-            lines += cell_text(characterised[name], spec.vdd)
+            lines += cell_text(characterised[name], spec.vdd, (split or {}).get(name))
     lines.append("}")
     return "\n".join(lines) + "\n"
 
@@ -468,7 +697,10 @@ def build(view, corner_names, names=CELLS, runs=RUNS, jobs=None, folder=FOLDER, 
                 cell_groups(target.read_text(), target)
 
     found = characterise(names, list(corner_names), view, runs, jobs)
-    write_libraries({target: library_text(found[corner_name], view, corner_name, command)
+    # One set of groups per cell over every corner written together
+    split = {name: splits([(found[corner_name][name], CORNERS[corner_name].vdd) for corner_name in corner_names])
+             for name in names}
+    write_libraries({target: library_text(found[corner_name], view, corner_name, command, split)
                      for corner_name, target in targets.items()}, names, command)
     for target in targets.values():
         progress(f"liberty: {target}")

@@ -174,8 +174,9 @@ def delay_change(fresh, aged, edge, what="cell"):
     """Worst change in percent of one cell's rise or fall delay between two corners' timing groups.
 
     The change is taken at the fastest input slew of each table, where the delay is that of the cell's
-    own network into its load and never near zero, over every load and timing group, and the worst is
-    the greatest slow-down.
+    own network into its load and never near zero, over every load that both corners' tables hold (each
+    corner's tables stop at its own largest load) and every timing group, and the worst is the greatest
+    slow-down.
     """
     if not fresh or len(fresh) != len(aged):
         raise WuqritError(f"{what}: the timing groups differ between the corners")
@@ -184,10 +185,13 @@ def delay_change(fresh, aged, edge, what="cell"):
         if (before["related_pin"], before["when"]) != (after["related_pin"], after["when"]):
             raise WuqritError(f"{what}: the timing groups are not in one order at both corners")
         slews, loads, rows = before[f"cell_{edge}"]
-        if (slews, loads) != tuple(after[f"cell_{edge}"][:2]):
-            raise WuqritError(f"{what}: cell_{edge} has other indexes at the two corners")
+        aged_slews, aged_loads, aged_rows = after[f"cell_{edge}"]
+        common = [load for load in loads if load in aged_loads]
+        if slews != aged_slews or not common:
+            raise WuqritError(f"{what}: cell_{edge} has other input slews or no common load at the two corners")
         fastest = slews.index(min(slews))
-        for old, new in zip(rows[fastest], after[f"cell_{edge}"][2][fastest]):
+        for load in common:
+            old, new = rows[fastest][loads.index(load)], aged_rows[fastest][aged_loads.index(load)]
             if not old > 0:
                 raise WuqritError(f"{what}: cell_{edge} is {old:g} ns at the fastest input slew")
             changes.append(100 * (new - old) / old)

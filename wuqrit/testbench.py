@@ -68,8 +68,8 @@ class Testbench:
         self.sources.append(f"v{net} {net} 0 0")
         return net
 
-    def load(self, net):
-        self.loads.append(f"{LOAD} {net} 0 {LEAST_LOAD:g}")
+    def load(self, net, name=LOAD):
+        self.loads.append(f"{name} {net} 0 {LEAST_LOAD:g}")
 
     def force(self, net, voltage):
         """Hold a net at a voltage, or at a waveform given as SPICE text, through a source of its own.
@@ -111,8 +111,8 @@ class Testbench:
             raise WuqritError(f"x{name} has no source on pin {pin}")
         return f"dc v{_net(name, pin)} 0 {self.vdd:.10g} {step:g}"
 
-    def set_load(self, load):
-        return f"alter {LOAD} = {max(load, LEAST_LOAD):.6g}"
+    def set_load(self, load, name=LOAD):
+        return f"alter {name} = {max(load, LEAST_LOAD):.6g}"
 
 
 def forced(net):

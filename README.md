@@ -43,20 +43,22 @@ You then have two commands:
 | `make characterise` | extracts the twelve cells into build/netlists/extracted, characterises the Qcrit tables of the library at tt, tt_1y and tt_10y into models/VIEW/qcrit_tables.csv (`make library`), measures each driver's strength, its aging, output capacitance and critical area into models/VIEW/drivers.csv, every input pin's capacitance and threshold into models/VIEW/pins.csv and thresholds.csv and each cell's transistor area into models/VIEW/areas.csv (`make drivers`), searches the held-out points directly into models/VIEW/held_out_tables.csv (`make held-out`), fits the shared model into models/VIEW/qcrit_model.json with the range of its inputs over the fit's and the held-out points (`make model`), and writes the Liberty of both views into liberty/extracted and liberty/plain (`make liberty`) |
 | `make test` | runs the unit tests, rebuilds the nor3_1 rows at tt and tt_10y, runs `signoff run signoff/wuqrit.toml` and `signoff run signoff/wuqrit_plain.toml`, fails if either fails, and prints signoff/pending |
 
-`make library` runs `wuqrit library`, which puts the 138 tables of both views (12 outputs and 3 internal
-nodes into inv_1 A, and the outputs of inv_1, inv_4, nor3_1 and nand4_2 into nor3_1 A and nand4_2 A, at
-three corners) into one pool, the largest first. On a fresh clone with six cores, `make` of commit
-cd18ad2, which then ran what `make characterise` runs now, took 4334 s beside a CI run on the other two
-cores (run make-4 in doc/results.md): 73 s for the virtual environment and the extraction, 1762 s for the
-tables, 9 s for `make drivers`, which solves every state at tt and again at tt_10y, 1036 s for `make
-held-out`, 3 s for `make model`, which fits the shared model of each view, and 1445 s for `make liberty`,
-760 s for the extracted view and 685 s for the plain view. It wrote every committed file back byte for
-byte (`git status` clean). `make drivers` measures the thresholds and transistor areas as well since
-then, and with the thresholds it took 98 s on four cores (run drivers-1). Each step depends on its inputs
-(the Tcl, the decks, the package's sources and the kit's GDS, SPICE and model files), so a second run
-with nothing changed starts no ngspice run, as it did in run make-4. A change to a deck or a source file
-runs the tables again, and a change to the Tcl, wuqrit/extract.py, wuqrit/kit.py or the kit's layout runs
-the extraction too. The design half (wuqrit/design) is no input of any characterisation step.
+`make library` runs `wuqrit library`, which puts the 138 tables of both views (12 outputs and 3 internal nodes
+into inv_1 A, and the outputs of inv_1, inv_4, nor3_1 and nand4_2 into nor3_1 A and nand4_2 A, at three
+corners) into one pool, the largest first. On a fresh clone with six cores, `make` of commit cd18ad2, which
+then ran what `make characterise` runs now, took 4334 s beside a CI run on the other two cores (run make-4 in
+doc/results.md): 73 s for the virtual environment and the extraction, 1762 s for the tables, 9 s for `make
+drivers`, which solves every state at tt and again at tt_10y, 1036 s for `make held-out`, 3 s for `make
+model`, which fits the shared model of each view, and 1445 s for `make liberty`, 760 s for the extracted view
+and 685 s for the plain view. It wrote every committed file back byte for byte (`git status` clean). `make
+drivers` measures the thresholds and transistor areas as well since then, and with the thresholds it took 98 s
+on four cores (run drivers-1). `make liberty`, which writes the arcs and power of each side state and cuts
+each cell's tables at its largest load since then, took 1217 s on 8 cores, 608 s for the extracted view and
+606 s for the plain view (run liberty-7). Each step depends on its inputs (the Tcl, the decks, the package's
+sources and the kit's GDS, SPICE and model files), so a second run with nothing changed starts no ngspice run,
+as it did in run make-4. A change to a deck or a source file runs the tables again, and a change to the Tcl,
+wuqrit/extract.py, wuqrit/kit.py or the kit's layout runs the extraction too. The design half (wuqrit/design)
+is no input of any characterisation step.
 
 To call the command line yourself without running any characterisation, run `make install`, which only
 makes the environment, then activate it (`. .venv/bin/activate`) and run `wuqrit --help`. Every option's
@@ -208,15 +210,32 @@ by which command.
 
 | Part | How it is measured |
 |---|---|
-| Arcs | every input pin and every state of the other inputs in which it decides the output, from the cell's simulated truth table; a pin of one sense is one arc without a condition, at each point the slowest of its side states; a pin of both senses (xnor2_1 A and B, mux2i_2 S) has an arc per side state with its `when` |
-| Grid | twelve input slews, 0.01 to 1.5 ns, by eleven loads, 0.0005 to 0.2 pF times the cell's drive strength (wuqrit/arcs.py); the slow slews and light loads are close together because the fall delay of the inverting cells bends there |
+| Arcs | every input pin and every state of the other inputs in which it decides the output, from the cell's simulated truth table; a pin of one sense has an arc without a condition, at each point the slowest of its side states; a pin of both senses (xnor2_1 A and B, mux2i_2 S) has an arc per side state with its `when` |
+| Side states | where a pin's side states of one sense differ anywhere on the grid by more than the arcs bound (5% of the faster, or 2 ps where that is larger) in delay or slew, each state also gets its own timing group with `when` and `sdf_cond`, and the arc without a condition stays the slowest; where their energies differ by more than 5%, each state gets its own internal_power group with `when` in place of the one |
+| Grid | twelve input slews, 0.01 to 1.5 ns, by up to eleven loads, 0.0005 to 0.2 pF times the cell's drive strength (wuqrit/arcs.py), cut at the cell's largest load; the slow slews and light loads are close together because the fall delay of the inverting cells bends there |
+| Largest load | the load at which the slowest of the cell's arcs, driven at the largest input slew, gives an output slew of 1.5 ns, bisected twelve times between the grid's least and largest load, or the grid's largest load where no arc reaches 1.5 ns there |
 | Tables | cell_rise, cell_fall (50% to 50%) and rise_transition, fall_transition (20% to 80%) of one transient per point: a straight ramp between the rails up, then down |
 | Input capacitance | the charge that the pin's source moves over each edge's window, over the supply, at 0.06 ns and the least load, the most over the pin's side states |
 | Leakage | the supply's power at the operating point of every input vector, with its `when`, and their mean as cell_leakage_power |
 | Internal power | the supply's energy over each edge's window, less the leakage of the state after it and, where the output rises, the load's C x VDD^2 |
-| max_capacitance | the load at which the slower output slew reaches the library's max_transition of 1.5 ns at the largest input slew |
+| Input-pin power | for every side state in which the pin's edges leave the output still, the supply's energy over each edge's window at the least load, less the leakage of the state after it, over the input slews, each edge a transient of its own from the operating point before it; with its `when`, one group per state where the states differ by more than 5%, otherwise one group whose `when` is any of them, at their mean |
+| max_capacitance, max_transition | max_capacitance is the largest load, where every table stops; the output's max_transition is the slowest slew in its tables, never over the library's default_max_transition of 1.5 ns, which is also the largest input slew of every table |
 | Function | written per cell in wuqrit/liberty.py and checked against the simulated truth table |
 | Area | the cell's boundary in the kit's LEF |
+
+The limits follow one rule: a load up to max_capacitance and a slew up to max_transition never leave a
+table, so OpenSTA interpolates and never extrapolates within them. Because the aged cells are slower, each
+corner has its own largest load, and the tables of an aged corner stop a little short of the fresh ones.
+
+A split is decided over every corner that one run writes, so that the three ages of a view have the same
+groups and OpenSTA can read them as scenes of one run. Beside each pin, a comment in the library gives the
+pin's spread at that corner as a share of its bound (for example `side-state spread A0 timing: 24.3 of its
+bound here; a group per state`), so you can see what decided it. OpenSTA times with every group of a pin,
+so a path through a split pin takes its slowest state unless you hold the side inputs with
+`set_case_analysis`, which disables the groups whose `when` is false. The input-pin energy of an edge that
+leaves the output still is measured from the operating point before the edge, as for an edge that comes
+long after the last one. A floating internal node then starts where leakage leaves it, so an edge that
+charges it is given that charge even where a pin that toggles fast would find it charged already.
 
 One ngspice process per (cell, arc, corner) loads the models once and runs every point of its grid by
 `alter`, on one thread in its own folder, with a pool of one worker per core and a progress line per

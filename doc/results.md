@@ -112,6 +112,10 @@ the table writes, the cell record and the incremental make. Every figure names t
 | ci-38 | `taskset -c 0,1 bash .ci/run`, with an empty HOME and SIGINT at its default, on a clean clone | 2026-12-21 12:27 to 13:22 UTC, commit eaedf7b | two cores, quiet |
 | designtests-1 | `taskset -c 0,1 python3 -m pytest -q` on the seven test files of the designs | 2026-12-21 13:24 UTC, the tree of commit 1cecd1f | two cores, quiet |
 | ci-39 | `bash .ci/run`, with an empty HOME and SIGINT at its default, on a clean clone | 2026-12-21 13:24 to 13:43 UTC, commit 9406113 | 8 cores, quiet |
+| liberty-6 | `make liberty`: both views with the side states' groups, the input pins' edges back to back and the grids cut at each cell's largest load | 2026-12-21 16:16 to 16:35 UTC, the tree of the next commit before the input-pin edges ran from their operating points | 8 cores, beside short unit tests |
+| signoff-18 | `make signoff` on liberty-6's files, without `make rebuilt` | 2026-12-21 16:38 to 16:49 UTC, the same tree | 8 cores, beside the unit tests on two cores |
+| liberty-7 | `make liberty`, each input-pin edge from its own operating point | 2026-12-21 16:49 to 17:09 UTC, the tree of the next commit | 8 cores, beside short unit tests on one core |
+| signoff-19 | `make rebuilt` then `make signoff` on liberty-7's files | 2026-12-21 17:10 to 17:15 UTC, the same tree | 8 cores |
 
 The benches and faults of ci-1 gave the same figures as signoff-1, to every printed digit.
 
@@ -1517,6 +1521,209 @@ OpenSTA and Yosys with no warning. The hand checks of tests/test_liberty_hand.py
 at tt gave the same figures on liberty-5's file as on liberty-2's: 2.419 fF rising, 2.422 fF falling
 against 2.076 fF small-signal, leakage equal to four digits, and 6.354 fJ against 6.365 fJ by hand.
 
+## Liberty by side state
+
+`make liberty` (run liberty-7) wrote both views at the three ages with the arcs and power of each side
+state, the input pins' power for the edges that leave the output still, and tables that stop at each
+cell's largest load. The arcs measured are those of run liberty-5, 38 a corner; what changed is how the
+groups are written and where each grid ends.
+
+| Per corner, each view | Before (liberty-5) | Now (liberty-7) |
+|---|---|---|
+| timing groups | 28 | 44 |
+| output internal_power groups | 28 | 38 |
+| input-pin internal_power groups | none | 55 extracted, 61 plain |
+| loads per table | 11 | 10 or 11, ending at the cell's largest load |
+
+### The spread that decided each pin
+
+A pin whose side states of one sense differ anywhere on its grid by more than the arcs bound (5% of the
+faster, or 2 ps) gets a timing group per state beside the slowest, and one whose energies differ by more
+than 5% gets a power group per state in place of the one. The figure below is the worst difference over
+the grid and the three ages, as a multiple of its bound, read from the notes that each library carries
+beside the pin (`python3 scripts/results_tables.py side_states`, on liberty-7's files). A figure over 1
+splits the pin; the decision is taken over the three ages at once, so every age has the same groups.
+
+| Cell | Pin | Spread of | Extracted | Plain |
+|---|---|---|---|---|
+| nor3_1 | A | Energy, output still | 1.65, a group per state | 3.12, a group per state |
+| nor3_1 | B | Energy, output still | 22.4, a group per state | 25.9, a group per state |
+| nor3_1 | C | Energy, output still | 13.1, a group per state | 13.2, a group per state |
+| nand4_2 | A | Energy, output still | 412, a group per state | 103, a group per state |
+| nand4_2 | B | Energy, output still | 82.3, a group per state | 29.1, a group per state |
+| nand4_2 | C | Energy, output still | 0.261, one group | 3.5, a group per state |
+| nand4_2 | D | Energy, output still | 0.0563, one group | 0.00564, one group |
+| o22ai_1 | A1 | Energy, output still | 1.85, a group per state | 2.13, a group per state |
+| o22ai_1 | A2 | Energy, output still | 24.8, a group per state | 32.2, a group per state |
+| o22ai_1 | B1 | Energy, output still | 93.7, a group per state | 14.2, a group per state |
+| o22ai_1 | B2 | Energy, output still | 131, a group per state | 39.2, a group per state |
+| o22ai_1 | A1 | Delay and slew | 8.15, a group per state | 14.9, a group per state |
+| o22ai_1 | A1 | Output energy | 12.7, a group per state | 20.5, a group per state |
+| o22ai_1 | A2 | Delay and slew | 16.3, a group per state | 32.1, a group per state |
+| o22ai_1 | A2 | Output energy | 29.3, a group per state | 65.9, a group per state |
+| o22ai_1 | B1 | Delay and slew | 19, a group per state | 33.7, a group per state |
+| o22ai_1 | B1 | Output energy | 17.6, a group per state | 4.87e+04, a group per state |
+| o22ai_1 | B2 | Delay and slew | 37.5, a group per state | 40.2, a group per state |
+| o22ai_1 | B2 | Output energy | 1.78e+04, a group per state | 1.25e+04, a group per state |
+| mux2i_2 | A0 | Energy, output still | 18.4, a group per state | 30.4, a group per state |
+| mux2i_2 | A1 | Energy, output still | 18.6, a group per state | 29.5, a group per state |
+| mux2i_2 | S | Energy, output still | 198, a group per state | 16.4, a group per state |
+| mux2i_2 | A0 | Delay and slew | 24.3, a group per state | 32.6, a group per state |
+| mux2i_2 | A0 | Output energy | 6.33, a group per state | 9.95e+03, a group per state |
+| mux2i_2 | A1 | Delay and slew | 25.6, a group per state | 32.6, a group per state |
+| mux2i_2 | A1 | Output energy | 2.76, a group per state | 6.36e+03, a group per state |
+
+Every other pin has nothing to decide. Each pin of nor3_1, nand4_2, inv_1 to inv_8, nand2_1, nor2_1 and
+buf_4 sensitises the output in one side state only, and the pins of xnor2_1 and mux2i_2 S have both
+senses, each sense in one state, so they had a group per state before as well. The input-pin energy
+splits only where a pin has more than one side state that leaves the output still. nand2_1 and nor2_1
+have one such state per pin and one group with its `when`, and inv_1 to inv_8, buf_4 and xnor2_1 have
+none. nand4_2 D keeps one group whose `when` is any of its seven states in both views, and nand4_2 C in
+the extracted view only (0.261 of its bound there, 3.5 in the plain view).
+
+Every delay-and-slew spread lies far over its bound: mux2i_2 A0's fall delay at 1 ns and 1 fF is
+111.8 ps with A1 = 0 and 66.6 ps with A1 = 1 (extracted, tt). The output energies split too, and so do
+almost all input-pin energies, since the energy of an edge that leaves the output still is small and its
+states differ by the internal nodes that the edge charges. The largest output-energy spreads (o22ai_1 B2,
+mux2i_2 A0 in the plain view) come from a fall energy near zero in one state, where 5% of it is a few
+attojoules.
+
+### Limits
+
+Each cell's tables stop at the load where its slowest arc, driven by a 1.5 ns ramp, gives a 1.5 ns output
+slew (bisected twelve times on a log scale), which is the output's max_capacitance; the output's
+max_transition is the slowest slew anywhere in its tables (`python3 scripts/results_tables.py limits`):
+
+| Cell | extracted tt | extracted tt_1y | extracted tt_10y | plain tt | plain tt_1y | plain tt_10y |
+|---|---|---|---|---|---|---|
+| nor3_1 | 44.39 fF, 1.4985 ns | 41.81 fF, 1.4992 ns | 40.55 fF, 1.4981 ns | 45.91 fF, 1.4991 ns | 43.30 fF, 1.4991 ns | 42.06 fF, 1.4986 ns |
+| nand4_2 | 213.25 fF, 1.4987 ns | 207.71 fF, 1.4991 ns | 204.99 fF, 1.4986 ns | 215.76 fF, 1.4990 ns | 210.16 fF, 1.4991 ns | 207.41 fF, 1.4983 ns |
+| o22ai_1 | 66.09 fF, 1.4990 ns | 62.24 fF, 1.4979 ns | 60.45 fF, 1.4978 ns | 67.85 fF, 1.4994 ns | 64.00 fF, 1.4985 ns | 62.24 fF, 1.4994 ns |
+| mux2i_2 | 134.32 fF, 1.4992 ns | 126.69 fF, 1.4990 ns | 123.04 fF, 1.4985 ns | 137.50 fF, 1.4978 ns | 129.88 fF, 1.4979 ns | 126.32 fF, 1.4984 ns |
+| xnor2_1 | 68.15 fF, 1.4992 ns | 64.28 fF, 1.4990 ns | 62.42 fF, 1.4984 ns | 69.46 fF, 1.4995 ns | 65.61 fF, 1.4999 ns | 63.72 fF, 1.4986 ns |
+| inv_1 | 140.17 fF, 1.4982 ns | 132.79 fF, 1.4983 ns | 129.34 fF, 1.4988 ns | 140.99 fF, 1.4980 ns | 133.76 fF, 1.4997 ns | 130.29 fF, 1.4999 ns |
+| inv_2 | 281.16 fF, 1.4981 ns | 266.35 fF, 1.4981 ns | 259.43 fF, 1.4984 ns | 281.99 fF, 1.4980 ns | 267.52 fF, 1.4997 ns | 260.57 fF, 1.4999 ns |
+| inv_4 | 562.33 fF, 1.4984 ns | 532.70 fF, 1.4983 ns | 518.86 fF, 1.4986 ns | 563.98 fF, 1.4980 ns | 535.05 fF, 1.4997 ns | 521.14 fF, 1.4999 ns |
+| inv_8 | 1124.66 fF, 1.4986 ns | 1065.41 fF, 1.4986 ns | 1037.72 fF, 1.4989 ns | 1127.95 fF, 1.4980 ns | 1070.09 fF, 1.4997 ns | 1042.28 fF, 1.4999 ns |
+| nand2_1 | 139.15 fF, 1.4994 ns | 131.63 fF, 1.4980 ns | 128.21 fF, 1.4987 ns | 140.17 fF, 1.4991 ns | 132.79 fF, 1.4992 ns | 129.34 fF, 1.4996 ns |
+| nor2_1 | 69.36 fF, 1.4991 ns | 65.51 fF, 1.4999 ns | 63.62 fF, 1.4987 ns | 70.28 fF, 1.4990 ns | 66.38 fF, 1.4987 ns | 64.56 fF, 1.4991 ns |
+| buf_4 | 566.46 fF, 1.4989 ns | 535.83 fF, 1.4994 ns | 521.14 fF, 1.4987 ns | 568.12 fF, 1.4986 ns | 537.40 fF, 1.4987 ns | 522.67 fF, 1.4979 ns |
+
+Before, every max_capacitance lay below its table's last load (nor3_1: 43.6 fF against 200 fF at tt), and
+the tables past it reached 6.33 ns. Now no load up to max_capacitance and no slew up to 1.5 ns leaves a
+table. An aged cell is slower, so its tables stop 3.9% (nand4_2) to 8.7% (nor3_1) short of the fresh
+ones after ten years, extracted view. tests/test_liberty.py holds every written file to this rule, and
+holds inv_1's largest load (plain, tt) to a second run: 1.49796 ns of output slew there and 1.51202 ns
+1% further.
+
+### Second simulations
+
+signoff compares energy only within 1.35 times, so tests/test_liberty_hand.py holds the new groups to
+decks of its own, written apart from wuqrit/arcs.py, on the extracted files at tt:
+
+| What | Point | Written | Second simulation |
+|---|---|---|---|
+| mux2i_2 A0 cell_fall, `when : "!A1&!S"` | 1 ns, 1 fF | 111.767 ps | 111.883 ps |
+| mux2i_2 A0 cell_fall, `when : "A1&!S"` | 1 ns, 1 fF | 66.592 ps | 66.504 ps |
+| mux2i_2 A0 cell_fall, no condition | 1 ns, 1 fF | 111.767 ps | the slower of the two |
+| mux2i_2 A0 fall_power, `when : "!A1&!S"` | 0.7 ns, 1 fF | 4.928 fJ | 4.935 fJ |
+| mux2i_2 A0 fall_power, `when : "A1&!S"` | 0.7 ns, 1 fF | 6.326 fJ | 6.326 fJ |
+| mux2i_2 A0 rise_power, `when : "!A1&!S"` | 0.7 ns, 1 fF | 21.674 fJ | 21.670 fJ |
+| mux2i_2 A0 rise_power, `when : "A1&!S"` | 0.7 ns, 1 fF | 19.819 fJ | 19.828 fJ |
+| mux2i_2 S rise_power, `when : "!A0&!A1"` (input pin) | 0.25 ns | -0.736 fJ | -0.739 fJ by hand |
+| mux2i_2 S fall_power, `when : "!A0&!A1"` (input pin) | 0.25 ns | 20.200 fJ | 20.198 fJ by hand |
+
+The delays of the two states differ by 68% and their fall energies by 28%, against test tolerances of 2%
+and 5%, so the two groups swapped would fail. The input pin's figure is worked by hand from its deck's
+supply charge: 11.2213 fC delivered as S falls, times 1.8 V, less 0.017 nW of leakage over the
+1.4767 ns window. At 0.06 ns and 8 fF the issue's probe gave 21.51 and 6.02 fJ (rise and fall) with A1 = 0
+and 24.62 and 2.35 fJ with A1 = 1. The tables give 21.43 and 5.87 fJ, and 20.03 and 7.00 fJ, and the
+same second deck, run once there and not kept as a test, gave 21.43, 5.88, 20.04 and 7.02 fJ. Both
+states' sums agree with the probe's within 1%, so the probe split the energy between the two edges
+otherwise.
+
+One weakness was found by that deck and stays as a listed miss
+(test_supply_settles_within_each_edge_window). With A1 = 0 and S = 0, mux2i_2 still draws 56 nA at the
+end of Y's fall window after A0 rises, where the state leaks 0.017 nA, so about 6% of that edge's energy
+(4.94 against 5.26 fJ over a long window, at 0.7 ns and 1 fF) is counted in the next edge's window.
+The sum of the two edges, which signoff checks, is not changed by it.
+
+### Sign-off
+
+Both configurations ended with SIGNOFF PASS on liberty-7's files (run signoff-19), and signoff-18 on
+liberty-6's files, whose input-pin edges ran back to back, found the one miss that led to liberty-7:
+
+| Check | Extracted (signoff-19) | Plain (signoff-19) |
+|---|---|---|
+| liberty | 120 of 120 | 120 of 120 |
+| logic | 36 of 36 | 36 of 36 |
+| arcs | 1345 of 1345 | 1345 of 1345 |
+| reference: kit median at tt | 5.31% (at most 10%) | 11.01% (at most 25%) |
+| spec (Qcrit benches) | 28 of 28 | 28 of 28 |
+| faults | 7 of 7 | none configured |
+
+signoff's arcs check judges each `when` group at its own side state, and the group without a condition
+at the slowest state it allows. The check has 176 delay and 176 slew items a corner in each view, where
+it had 112 (run signoff-15), besides the energy, capacitance and leakage items. Each delay and slew item
+with its error against ngspice (`python3 scripts/results_tables.py arcs REPORT.json`):
+
+| View | Corner | Kind | Items | Worst error over its allowance | Error there | Where | Median absolute error |
+|---|---|---|---|---|---|---|---|
+| extracted | tt | delay | 176 | 0.64 | -12.21 ps (-3.21%) | inv_4/tt/delay/A-Y/fall/between | 0.11% |
+| extracted | tt | slew | 176 | 0.88 | -5.60 ps (-4.39%) | o22ai_1/tt/slew/A1-Y@!A2&B1&!B2/rise | 0.26% |
+| extracted | tt_1y | delay | 176 | 0.56 | -7.48 ps (-2.81%) | nor3_1/tt_1y/delay/A-Y/rise/between | 0.10% |
+| extracted | tt_1y | slew | 176 | 0.89 | -5.37 ps (-4.47%) | o22ai_1/tt_1y/slew/B2-Y@A1&!A2&!B1/rise | 0.22% |
+| extracted | tt_10y | delay | 176 | 0.61 | -12.03 ps (-3.04%) | inv_8/tt_10y/delay/A-Y/fall/between | 0.09% |
+| extracted | tt_10y | slew | 176 | 0.90 | -5.88 ps (-4.48%) | o22ai_1/tt_10y/slew/A1-Y@!A2&B1&!B2/rise/between | 0.26% |
+| plain | tt | delay | 176 | 0.65 | -12.20 ps (-3.23%) | inv_4/tt/delay/A-Y/fall/between | 0.14% |
+| plain | tt | slew | 176 | 0.92 | -4.18 ps (-4.61%) | o22ai_1/tt/slew/A1-Y@!A2&B1&!B2/rise | 0.31% |
+| plain | tt_1y | delay | 176 | 0.50 | -5.48 ps (-2.51%) | nor3_1/tt_1y/delay/A-Y/rise/between | 0.12% |
+| plain | tt_1y | slew | 176 | 0.82 | -4.05 ps (-4.12%) | o22ai_1/tt_1y/slew/B2-Y@A1&!A2&!B1/rise | 0.24% |
+| plain | tt_10y | delay | 176 | 0.62 | -12.25 ps (-3.12%) | inv_8/tt_10y/delay/A-Y/fall/between | 0.11% |
+| plain | tt_10y | slew | 176 | 0.95 | -3.81 ps (-4.76%) | mux2i_2/tt_10y/slew/A0-Y@!A1&!S/rise/between | 0.29% |
+
+The worst slew items are rising outputs of single side states, some of them on a grid point, where the
+table holds the arc's own transient and should agree with ngspice to the digit. The pull-ups of o22ai_1
+and mux2i_2 hold series nodes whose charge depends on what came before the edge: the project's arc deck
+runs the pin's rise and fall back to back, and signoff starts each edge from its operating point. The
+unconditional groups hid this, since their slowest state is the one signoff takes. The items pass, with
+0.05 of the allowance to spare at worst; characterising each edge of the output arcs from its operating
+point, as the input-pin edges are, is the change that would close the gap, and it is not made here.
+
+In signoff-18, the input pin A1 of mux2i_2 (`when : "A0&!S"`, tt_1y) gave 0.084 fJ for its rise plus fall,
+where signoff's simulation gave 2.532 fJ. With A0 = 1 and S = 0, A1's edges charge a floating node that
+holds its charge from one edge to the next, so the two edges run back to back moved almost no charge
+between them, where signoff starts each from its operating point. liberty-7 runs each input-pin edge
+from its own operating point, and gives 2.59 fJ there.
+
+tests/test_design_mapping.py maps both bundled designs onto each of the six files with Yosys, and ABC
+took every table after the templates were given one size per count of loads (ABC refuses a table whose
+index differs in size from its template's, which the first cut grids did). The committed mapped netlists
+came back the same. tests/test_design_sdf.py reads every file with each design's SPEF in OpenSTA and
+writes and reads back the SDF of every age with the conditional arcs, with no warning and no arc left
+without annotation.
+
+### Time
+
+`make liberty` took 1217 s on 8 cores for both views at three ages (run liberty-7): 608 s for the
+extracted view and 606 s for the plain view, beside short unit tests on one core. Run liberty-5, on the
+same arcs with eleven loads each, took 1743 s on 8 cores (897 s and 846 s), and run make-4 took 760 s and
+685 s on six. Each view's run now has three parts, read from its run folder:
+
+| Part | Processes a view | Extracted, wall / process time | Plain, wall / process time |
+|---|---|---|---|
+| truth tables and leakage | 36 | 1 s | 2 s |
+| largest loads, one search per cell and corner | 36 | 227 s / 1454 s | 230 s / 1517 s |
+| input-pin edges that leave the output still | 54 | 71 s / 350 s | 60 s / 326 s |
+| arcs, on the cut grids | 114 | 378 s / 2988 s | 372 s / 2896 s |
+
+The arcs took 7033 s of process time in the extracted view of liberty-5 and 2988 s now, since the heavy
+loads past each cell's largest load, whose settling windows were the longest, are gone. The largest-load
+searches cost about half of that again: each runs thirteen transients with every arc of the cell as an
+instance of its own, each transient long enough for the grid's largest load, and o22ai_1's twelve arcs
+set the part's wall time. A search whose window shrank with its brackets would cost less; it is not
+built. liberty-6, with the input-pin edges back to back, took 1147 s (641 s and 502 s).
+
 ## Plain and extracted side by side
 
 The table gives Qcrit in fC of each driver's output and internal node in the plain view and the
@@ -1527,7 +1734,7 @@ and the two sections below, from the committed tables and Liberty files and thos
 
 <!-- begin side-by-side: written by `wuqrit report`, which replaces what stands here -->
 | Driver | Node | Polarity | Corner | +0 fF plain / extracted | +5 fF plain / extracted | +20 fF plain / extracted | +100 fF plain / extracted |
-|---|---|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|
 | nor3_1 | output | high | tt | 16.14 / 18.70 | 22.97 / 25.28 | 41.16 / 43.25 | 128.14 / 130.05 |
 | nor3_1 | output | high | tt_1y | 15.42 / 17.98 | 22.24 / 24.55 | 40.37 / 42.45 | 127.26 / 129.17 |
 | nor3_1 | output | high | tt_10y | 15.08 / 17.65 | 21.90 / 24.21 | 40.00 / 42.08 | 126.87 / 128.77 |
@@ -1625,7 +1832,7 @@ Over the 660 grid points into inv_1 A that both views ship, the extracted Qcrit 
 
 ![Difference of the extracted Qcrit from the plain one](figures/plain_extracted_difference.png)
 
-The held-out errors of the benches come from signoff's spec/values.csv of run signoff-15 and signoff-16 (verdicts: extracted PASS, plain PASS).
+The held-out errors of the benches come from signoff's spec/values.csv of run signoff-19 (verdicts: extracted PASS, plain PASS).
 
 ![Held-out errors of the benches of both views](figures/bench_errors.png)
 <!-- end histograms -->
@@ -1633,50 +1840,55 @@ The held-out errors of the benches come from signoff's spec/values.csv of run si
 ## The Liberty against the kit's tables
 
 signoff's reference check compares the library's delay and slew tables with the kit's tt tables of the
-same cells and arcs, at every point of the library's own grid that lies inside the kit's table (the 0.2 pF
-column times the drive strength lies beyond it), and writes each pair to models/reference.tt.csv. The error
+same cells and arcs, at every point of the library's own grid that lies inside the kit's table (the largest
+load of some cells lies beyond it), and writes each pair to models/reference.tt.csv. The error
 below is (own - kit) / |kit|, so a positive one is slower than the kit. The median absolute error over all
 cells of each view equals signoff's own figure, kit_median_error_tt_VIEW_pct. The worst errors lie at
 slow inputs into light loads, where the fall delays of the inverting cells pass through zero: at 1.5 ns
 and 1.7 fF the kit gives inv_2 -1.60 ps, where the plain table has -45.0 ps and the extracted one
 -25.4 ps. tests/test_report.py checks inv_1's row against its rows of the CSV.
 
+Since run liberty-7, each side state of o22ai_1 and of mux2i_2 A0 and A1 has a timing group of its own,
+and signoff sets each of them against the kit's one table of that pin. That quadruples o22ai_1's entries
+and doubles mux2i_2's, and a state other than the one the kit's table describes lies off it, so the median of the extracted view went from 4.20% (run signoff-15) to 5.31% (run signoff-19) and that of
+the plain view from 10.39% (signoff-16) to 11.01% (signoff-19), against bounds of 10% and 25%.
+
 <!-- begin kit-comparison: written by `wuqrit report`, which replaces what stands here -->
-Plain view, 13104 entries, from signoff's models/reference.tt.csv of run signoff-15 and signoff-16 (median absolute error / worst error, %):
+Plain view, 21072 entries, from signoff's models/reference.tt.csv of run signoff-19 (median absolute error / worst error, %):
 
 | Cell | Entries | rise delay | fall delay | rise slew | fall slew | All |
-|---|---|---|---|---|---|---|---|
-| nor3_1 | 1296 | 7.2 / -29.7 | 14.0 / -342.2 | 9.1 / -30.2 | 11.9 / -45.9 | 9.7 / -342.2 |
+|---|---|---|---|---|---|---|
+| nor3_1 | 1440 | 8.3 / -29.7 | 12.1 / -342.2 | 9.7 / -30.2 | 10.4 / -45.9 | 9.6 / -342.2 |
 | nand4_2 | 1920 | 8.9 / -32.3 | 13.6 / -53.7 | 11.0 / -37.8 | 11.2 / -36.7 | 11.0 / -53.7 |
-| o22ai_1 | 1920 | 4.9 / -28.3 | 10.0 / -35.6 | 7.2 / -27.2 | 8.1 / -32.0 | 7.4 / -35.6 |
-| mux2i_2 | 1728 | 22.6 / -45.0 | 16.2 / -57.5 | 26.7 / -50.5 | 20.5 / -47.8 | 21.8 / -57.5 |
+| o22ai_1 | 7680 | 5.2 / -32.5 | 15.8 / -141.0 | 7.7 / -53.3 | 10.5 / -65.2 | 9.3 / -141.0 |
+| mux2i_2 | 3456 | 22.9 / -61.9 | 19.2 / -112.6 | 25.5 / -50.5 | 17.8 / -47.8 | 21.5 / -112.6 |
 | xnor2_1 | 1920 | 14.8 / -44.7 | 13.8 / -114.6 | 10.9 / -36.8 | 10.0 / -37.2 | 12.6 / -114.6 |
-| inv_1 | 480 | 18.8 / +35.3 | 14.8 / -298.0 | 8.3 / +28.7 | 6.8 / -42.1 | 11.4 / -298.0 |
-| inv_2 | 480 | 12.6 / +20.5 | 5.9 / -2710.0 | 4.6 / +17.2 | 2.7 / -24.0 | 5.1 / -2710.0 |
-| inv_4 | 480 | 3.0 / -23.0 | 6.6 / -970.4 | 5.0 / -26.2 | 6.5 / -32.4 | 5.2 / -970.4 |
+| inv_1 | 528 | 20.1 / +35.3 | 12.7 / -298.0 | 9.6 / +29.6 | 6.4 / -42.1 | 11.4 / -298.0 |
+| inv_2 | 528 | 12.8 / +20.5 | 4.2 / -2710.0 | 5.1 / +17.7 | 2.4 / -24.0 | 5.1 / -2710.0 |
+| inv_4 | 528 | 2.7 / -23.0 | 6.2 / -970.4 | 4.5 / -26.2 | 7.2 / -32.4 | 5.0 / -970.4 |
 | inv_8 | 480 | 7.6 / -30.0 | 8.5 / -286.8 | 10.3 / -33.4 | 7.4 / -36.0 | 8.7 / -286.8 |
-| nand2_1 | 960 | 10.1 / +18.3 | 6.4 / -182.5 | 6.5 / -21.7 | 3.6 / -27.9 | 6.4 / -182.5 |
-| nor2_1 | 960 | 11.5 / +22.8 | 10.1 / -830.9 | 8.9 / +23.4 | 5.5 / -37.3 | 8.7 / -830.9 |
+| nand2_1 | 1056 | 10.4 / +19.3 | 5.2 / -182.5 | 7.9 / -21.7 | 3.8 / -27.9 | 6.4 / -182.5 |
+| nor2_1 | 1056 | 12.0 / +22.8 | 7.6 / -830.9 | 10.5 / +23.4 | 4.8 / -37.3 | 8.7 / -830.9 |
 | buf_4 | 480 | 11.7 / -21.6 | 3.5 / -10.9 | 8.0 / -24.1 | 9.1 / -12.9 | 8.0 / -24.1 |
-| all cells | 13104 | 10.5 / -45.0 | 11.7 / -2710.0 | 10.1 / -50.5 | 9.5 / -47.8 | 10.4 / -2710.0 |
+| all cells | 21072 | 10.1 / -61.9 | 13.9 / -2710.0 | 10.7 / -53.3 | 10.1 / -65.2 | 11.0 / -2710.0 |
 
-Extracted view, 13104 entries, from signoff's models/reference.tt.csv of run signoff-15 and signoff-16 (median absolute error / worst error, %):
+Extracted view, 21024 entries, from signoff's models/reference.tt.csv of run signoff-19 (median absolute error / worst error, %):
 
 | Cell | Entries | rise delay | fall delay | rise slew | fall slew | All |
-|---|---|---|---|---|---|---|---|
-| nor3_1 | 1296 | 14.4 / +26.2 | 2.5 / -36.7 | 17.9 / +26.6 | 1.9 / -6.0 | 9.4 / -36.7 |
+|---|---|---|---|---|---|---|
+| nor3_1 | 1440 | 14.7 / +26.2 | 2.4 / -36.7 | 18.0 / +26.6 | 1.9 / -6.0 | 9.4 / -36.7 |
 | nand4_2 | 1920 | 3.5 / +7.4 | 2.8 / +15.3 | 2.5 / +8.4 | 3.3 / -7.5 | 3.0 / +15.3 |
-| o22ai_1 | 1920 | 8.3 / +16.0 | 2.6 / +21.3 | 6.7 / +16.8 | 1.6 / -6.1 | 4.6 / +21.3 |
-| mux2i_2 | 1728 | 10.2 / -21.7 | 4.9 / +17.0 | 16.6 / -19.6 | 8.4 / -15.8 | 8.9 / -21.7 |
+| o22ai_1 | 7680 | 6.5 / +16.0 | 6.3 / -78.8 | 7.8 / +36.5 | 3.1 / -43.1 | 6.1 / -78.8 |
+| mux2i_2 | 3456 | 11.9 / -39.8 | 5.9 / -59.4 | 15.7 / -19.6 | 7.8 / +24.6 | 9.7 / -59.4 |
 | xnor2_1 | 1920 | 2.2 / +9.7 | 1.2 / -13.3 | 2.2 / +6.8 | 1.8 / +5.6 | 1.8 / -13.3 |
-| inv_1 | 480 | 26.2 / +60.1 | 4.2 / -170.5 | 11.8 / +38.9 | 3.6 / +6.7 | 10.0 / -170.5 |
-| inv_2 | 480 | 16.0 / +32.0 | 2.4 / -1486.9 | 9.0 / +27.5 | 4.0 / +11.0 | 6.7 / -1486.9 |
-| inv_4 | 480 | 4.3 / +11.5 | 4.6 / -74.8 | 1.7 / -5.7 | 3.1 / -11.9 | 3.1 / -74.8 |
+| inv_1 | 528 | 26.6 / +60.1 | 3.8 / -170.5 | 12.3 / +38.9 | 3.9 / +6.7 | 10.0 / -170.5 |
+| inv_2 | 528 | 16.1 / +32.0 | 2.3 / -1486.9 | 9.2 / +27.5 | 3.7 / +11.0 | 6.7 / -1486.9 |
+| inv_4 | 528 | 3.4 / +11.5 | 4.6 / -74.8 | 1.4 / -5.7 | 3.4 / -11.9 | 3.0 / -74.8 |
 | inv_8 | 480 | 2.0 / -10.0 | 7.2 / +3099.7 | 4.5 / -11.5 | 2.3 / -13.5 | 3.8 / +3099.7 |
-| nand2_1 | 960 | 17.9 / +32.9 | 5.0 / -43.5 | 10.1 / +34.7 | 6.9 / +19.9 | 8.7 / -43.5 |
+| nand2_1 | 1056 | 17.9 / +32.9 | 5.1 / -43.5 | 11.0 / +34.7 | 6.6 / +19.9 | 8.7 / -43.5 |
 | nor2_1 | 960 | 20.0 / +29.6 | 1.8 / -281.7 | 19.0 / +30.9 | 2.0 / +7.3 | 10.2 / -281.7 |
-| buf_4 | 480 | 1.1 / -3.3 | 7.0 / +10.6 | 1.4 / +6.5 | 4.3 / +14.0 | 2.4 / +14.0 |
-| all cells | 13104 | 7.7 / +60.1 | 3.0 / +3099.7 | 7.0 / +38.9 | 2.9 / +19.9 | 4.2 / +3099.7 |
+| buf_4 | 528 | 1.1 / -3.3 | 6.6 / +10.6 | 1.4 / +6.5 | 4.9 / +14.0 | 2.3 / +14.0 |
+| all cells | 21024 | 7.1 / +60.1 | 4.0 / +3099.7 | 8.2 / +38.9 | 3.4 / -43.1 | 5.3 / +3099.7 |
 
 ![Delay and slew entries of both views against the kit's tt tables](figures/kit_errors.png)
 <!-- end kit-comparison -->
@@ -1694,36 +1906,36 @@ of the output into inv_1 A at +0 fF. This is a study and gates nothing.
 Plain view, from liberty/plain and models/plain/qcrit_tables.csv:
 
 | Cell | rise delay, 1 y | Qcrit held high, 1 y | rise delay, 10 y | Qcrit held high, 10 y | fall delay, 1 y | Qcrit held low, 1 y | fall delay, 10 y | Qcrit held low, 10 y |
-|---|---|---|---|---|---|---|---|---|---|---|
-| nor3_1 | +6.9% | -4.5% | +10.4% | -6.5% | +2.3% | -2.5% | +3.5% | -3.6% |
-| nand4_2 | +6.0% | -5.0% | +9.0% | -7.4% | +3.2% | -2.7% | +4.7% | -4.0% |
-| o22ai_1 | +6.6% | -4.8% | +9.9% | -7.0% | +2.8% | -2.7% | +4.2% | -4.0% |
-| mux2i_2 | +6.6% | -4.9% | +9.9% | -7.1% | +4.2% | -2.8% | +6.4% | -4.1% |
-| xnor2_1 | +6.6% | -4.7% | +9.9% | -7.0% | +4.6% | -2.7% | +6.9% | -4.0% |
-| inv_1 | +6.0% | -5.2% | +9.0% | -7.6% | +2.3% | -2.5% | +3.5% | -3.7% |
-| inv_2 | +6.0% | -5.3% | +9.0% | -7.8% | +2.3% | -2.4% | +3.5% | -3.6% |
-| inv_4 | +6.0% | -5.4% | +9.0% | -7.9% | +2.3% | -2.4% | +3.5% | -3.6% |
-| inv_8 | +6.0% | -5.4% | +9.0% | -8.0% | +2.3% | -2.4% | +3.5% | -3.5% |
-| nand2_1 | +6.0% | -5.1% | +9.0% | -7.4% | +2.8% | -2.8% | +4.2% | -4.1% |
-| nor2_1 | +6.6% | -4.9% | +9.9% | -7.1% | +2.3% | -2.5% | +3.5% | -3.6% |
-| buf_4 | +5.9% | -5.3% | +8.8% | -7.8% | +5.4% | -2.2% | +8.1% | -3.3% |
+|---|---|---|---|---|---|---|---|---|
+| nor3_1 | +6.9% | -4.5% | +10.4% | -6.5% | +2.2% | -2.5% | +3.3% | -3.6% |
+| nand4_2 | +5.9% | -5.0% | +8.9% | -7.4% | +3.2% | -2.7% | +4.7% | -4.0% |
+| o22ai_1 | +6.5% | -4.8% | +9.8% | -7.0% | +2.7% | -2.7% | +4.0% | -4.0% |
+| mux2i_2 | +6.5% | -4.9% | +9.8% | -7.1% | +4.2% | -2.8% | +6.4% | -4.1% |
+| xnor2_1 | +6.5% | -4.7% | +9.8% | -7.0% | +4.6% | -2.7% | +6.9% | -4.0% |
+| inv_1 | +5.9% | -5.2% | +9.0% | -7.6% | +2.3% | -2.5% | +3.4% | -3.7% |
+| inv_2 | +5.9% | -5.3% | +9.0% | -7.8% | +2.3% | -2.4% | +3.4% | -3.6% |
+| inv_4 | +5.9% | -5.4% | +9.0% | -7.9% | +2.3% | -2.4% | +3.4% | -3.6% |
+| inv_8 | +5.9% | -5.4% | +9.0% | -8.0% | +2.3% | -2.4% | +3.4% | -3.5% |
+| nand2_1 | +5.9% | -5.1% | +8.9% | -7.4% | +2.8% | -2.8% | +4.1% | -4.1% |
+| nor2_1 | +6.5% | -4.9% | +9.8% | -7.1% | +2.2% | -2.5% | +3.3% | -3.6% |
+| buf_4 | +5.7% | -5.3% | +8.5% | -7.8% | +5.4% | -2.2% | +8.1% | -3.3% |
 
 Extracted view, from liberty/extracted and models/extracted/qcrit_tables.csv:
 
 | Cell | rise delay, 1 y | Qcrit held high, 1 y | rise delay, 10 y | Qcrit held high, 10 y | fall delay, 1 y | Qcrit held low, 1 y | fall delay, 10 y | Qcrit held low, 10 y |
-|---|---|---|---|---|---|---|---|---|---|---|
-| nor3_1 | +6.8% | -3.8% | +10.3% | -5.6% | +2.3% | -2.4% | +3.5% | -3.5% |
-| nand4_2 | +6.0% | -4.7% | +9.0% | -6.9% | +3.2% | -2.5% | +4.7% | -3.7% |
-| o22ai_1 | +6.6% | -4.3% | +9.9% | -6.2% | +2.8% | -2.6% | +4.2% | -3.8% |
-| mux2i_2 | +6.6% | -4.4% | +9.9% | -6.5% | +4.5% | -2.6% | +6.7% | -3.8% |
-| xnor2_1 | +6.6% | -5.2% | +9.9% | -7.6% | +4.9% | -2.6% | +7.3% | -3.8% |
-| inv_1 | +6.0% | -4.8% | +9.0% | -7.1% | +2.3% | -2.4% | +3.5% | -3.5% |
-| inv_2 | +6.0% | -5.1% | +9.0% | -7.5% | +2.3% | -2.4% | +3.5% | -3.5% |
-| inv_4 | +6.0% | -5.2% | +9.0% | -7.6% | +2.3% | -2.4% | +3.5% | -3.5% |
-| inv_8 | +6.0% | -5.3% | +9.0% | -7.7% | +2.3% | -2.4% | +3.5% | -3.5% |
-| nand2_1 | +6.0% | -4.7% | +9.0% | -6.9% | +2.8% | -2.7% | +4.2% | -3.9% |
-| nor2_1 | +6.6% | -4.4% | +9.9% | -6.4% | +2.3% | -2.4% | +3.5% | -3.5% |
-| buf_4 | +5.8% | -5.1% | +8.8% | -7.5% | +5.5% | -2.2% | +8.3% | -3.2% |
+|---|---|---|---|---|---|---|---|---|
+| nor3_1 | +6.8% | -3.8% | +10.3% | -5.6% | +2.2% | -2.4% | +3.3% | -3.5% |
+| nand4_2 | +5.9% | -4.7% | +8.9% | -6.9% | +3.2% | -2.5% | +4.7% | -3.7% |
+| o22ai_1 | +6.5% | -4.3% | +9.8% | -6.2% | +2.7% | -2.6% | +4.0% | -3.8% |
+| mux2i_2 | +6.5% | -4.4% | +9.8% | -6.5% | +4.5% | -2.6% | +6.7% | -3.8% |
+| xnor2_1 | +6.5% | -5.2% | +9.8% | -7.6% | +4.9% | -2.6% | +7.3% | -3.8% |
+| inv_1 | +5.9% | -4.8% | +9.0% | -7.1% | +2.3% | -2.4% | +3.4% | -3.5% |
+| inv_2 | +5.9% | -5.1% | +9.0% | -7.5% | +2.3% | -2.4% | +3.4% | -3.5% |
+| inv_4 | +5.9% | -5.2% | +9.0% | -7.6% | +2.3% | -2.4% | +3.4% | -3.5% |
+| inv_8 | +5.9% | -5.3% | +9.0% | -7.7% | +2.3% | -2.4% | +3.4% | -3.5% |
+| nand2_1 | +5.9% | -4.7% | +8.9% | -6.9% | +2.8% | -2.7% | +4.2% | -3.9% |
+| nor2_1 | +6.5% | -4.4% | +9.8% | -6.4% | +2.2% | -2.4% | +3.3% | -3.5% |
+| buf_4 | +5.6% | -5.1% | +8.5% | -7.5% | +5.5% | -2.2% | +8.3% | -3.2% |
 <!-- end library-aging -->
 
 ## Bundled designs
