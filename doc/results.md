@@ -116,6 +116,8 @@ the table writes, the cell record and the incremental make. Every figure names t
 | signoff-18 | `make signoff` on liberty-6's files, without `make rebuilt` | 2026-12-21 16:38 to 16:49 UTC, the same tree | 8 cores, beside the unit tests on two cores |
 | liberty-7 | `make liberty`, each input-pin edge from its own operating point | 2026-12-21 16:49 to 17:09 UTC, the tree of the next commit | 8 cores, beside short unit tests on one core |
 | signoff-19 | `make rebuilt` then `make signoff` on liberty-7's files | 2026-12-21 17:10 to 17:15 UTC, the same tree | 8 cores |
+| ci-42 | `taskset -c 0,1 bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-21 17:21 to 18:16 UTC, commit e2183fb | two cores, beside ci-43 on six others until 17:41 |
+| ci-43 | `taskset -c 2-7 bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-21 17:21 to 17:41 UTC, commit e2183fb | six cores, beside ci-42 |
 
 The benches and faults of ci-1 gave the same figures as signoff-1, to every printed digit.
 
@@ -1701,7 +1703,9 @@ took every table after the templates were given one size per count of loads (ABC
 index differs in size from its template's, which the first cut grids did). The committed mapped netlists
 came back the same. tests/test_design_sdf.py reads every file with each design's SPEF in OpenSTA and
 writes and reads back the SDF of every age with the conditional arcs, with no warning and no arc left
-without annotation.
+without annotation. Written once more from the extracted files by `write_sdf` of wuqrit/design/sdf.py, outside
+the tests, b02's SDF at tt holds 12 COND entries among 52 IOPATH entries and alu's 256 among 491, and OpenSTA
+annotates 96 and 768 delay arcs on reading them back, where it annotated 84 and 576 before.
 
 ### Time
 
@@ -1723,6 +1727,28 @@ searches cost about half of that again: each runs thirteen transients with every
 instance of its own, each transient long enough for the grid's largest load, and o22ai_1's twelve arcs
 set the part's wall time. A search whose window shrank with its brackets would cost less; it is not
 built. liberty-6, with the input-pin edges back to back, took 1147 s (641 s and 502 s).
+
+CI ran on clean clones of commit e2183fb with an empty HOME, on two cores (run ci-42) and, at the same
+time, on six others (run ci-43). Both ended with SIGNOFF PASS in both configurations:
+
+| Part | ci-38, before, two cores, quiet | ci-42, two cores, beside ci-43 for 19 minutes | ci-43, six cores |
+|---|---|---|---|
+| virtual environment and package install | 61 s | 65 s | 69 s |
+| unit tests | 137 s | 162 s (503 tests, 3 listed misses) | 162 s |
+| nor3_1 tables at tt and tt_10y rebuilt | 63 s | 32 s | 32 s |
+| signoff, extracted: logic, liberty, reference, arcs and 14 benches | 1554 s | 1230 s | 348 s |
+| signoff, extracted: faults | 317 s (7) | 416 s (7) | 146 s (7) |
+| signoff, plain: logic, liberty, reference, arcs and 14 benches | 1205 s | 1389 s | 407 s |
+| .ci/run in all | 3340 s (55.7 minutes) | 3294 s (54.9 minutes) | 1165 s (19.4 minutes) |
+
+The arcs check has 1345 items a view where it had 907, but its points now stop at each cell's largest
+load, where they reached 0.2 pF times the drive strength, and the extracted line came out shorter than
+before. The two Liberty faults now search nor3_1's largest load and its input-pin edges too, and each
+runs the larger arcs check on its copy, so the faults took 99 s more. The budget on two cores, with the
+plan's 4 minutes still to come for path replay and in-context strikes, is 3294 s plus 240 s, 58.9
+minutes, which leaves 1.1 minutes. Path replay will need room of its own, which a largest-load search
+whose window shrank with its brackets (it runs in both Liberty faults) and the split of the Liberty
+sign-off that the plan sets for the flip-flops' release can give.
 
 ## Plain and extracted side by side
 
