@@ -502,3 +502,28 @@ def test_still_edges_that_did_not_settle_or_measure_are_refused():
     del values["e0_fall"]
     with pytest.raises(WuqritError, match="no e0_fall measured"):
         arcs._still_points(values, [(state, 1e-11)], cell, table, 1.8)
+
+
+def test_a_slice_of_fewer_ages_keeps_the_groups_of_the_others(tmp_path):
+    # tt_1y and tt_10y already hold nor2_1 with A's output-still energy split and B's in one group
+    name = "sky130_fd_sc_hd__nor2_1"
+    notes = (f"      /* {liberty.SPREAD} A still: 3 of its bound here; {liberty.SPLIT} */\n"
+             f"      /* {liberty.SPREAD} B still: 0.5 of its bound here; {liberty.ONE} */\n")
+    for corner_name in ("tt_1y", "tt_10y"):
+        target = tmp_path / "extracted" / liberty.path("extracted", corner_name).name
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text(_library(("nor2_1", 1)).replace("    area : 1;\n", "    area : 1;\n" + notes))
+    # A split there splits here, and agreement stands
+    merged = liberty.with_other_ages({name: {("A", "still"): False, ("B", "still"): False}}, "extracted", ["tt"],
+                                     tmp_path)
+    assert merged == {name: {("A", "still"): True, ("B", "still"): False}}
+    # A split here that the others lack is refused, and every age written together reads none of them
+    with pytest.raises(WuqritError, match=r"nor2_1 pin B has one still group there but splits at tt; write every "
+                                          r"corner of it together"):
+        liberty.with_other_ages({name: {("A", "still"): True, ("B", "still"): True}}, "extracted", ["tt"], tmp_path)
+    every = {name: {("A", "still"): False, ("B", "still"): True}}
+    assert liberty.with_other_ages(every, "extracted", list(CORNERS), tmp_path) == every
+    # A garbled note in another age is refused before any run
+    target.write_text(target.read_text().replace("0.5 of", "x of"))
+    with pytest.raises(WuqritError, match="the still spread 'x' is not a number"):
+        liberty.other_ages("extracted", ["tt"], tmp_path)

@@ -681,6 +681,35 @@ def write_libraries(texts, names, command):
             replace_with(target, lambda handle, text=text: handle.write(text))
 
 
+def other_ages(view, corner_names, folder=FOLDER):
+    """The spread notes of each library of the view whose age is not among corner_names, by its path."""
+    found = {}
+    for corner_name in CORNERS:
+        other = Path(folder) / view / path(view, corner_name).name
+        if corner_name not in corner_names and other.exists():
+            found[other] = spread_notes(other.read_text(), str(other))
+    return found
+
+
+def with_other_ages(split, view, corner_names, folder=FOLDER):
+    """The splits of the cells written at corner_names (see splits), with those that the view's libraries of
+    its other ages carry, so that every age keeps the same groups.
+
+    A group that splits there splits here too. One that splits here and not there is refused, since that
+    age would have to be characterised again.
+    """
+    merged = {name: dict(found) for name, found in split.items()}
+    for other, notes in other_ages(view, corner_names, folder).items():
+        for name in merged:
+            there = {(pin, kind): split_there for pin, kind, _, split_there in notes.get(name, [])}
+            for key, split_here in merged[name].items():
+                if split_here and there.get(key) is False:
+                    raise WuqritError(f"{other}: {short_name(name)} pin {key[0]} has one {key[1]} group there but "
+                                      f"splits at {', '.join(corner_names)}; write every corner of it together")
+            merged[name].update({key: True for key, split_there in there.items() if split_there})
+    return merged
+
+
 def build(view, corner_names, names=CELLS, runs=RUNS, jobs=None, folder=FOLDER, command="wuqrit liberty"):
     """Characterise the cells at each corner and write one library per corner, only once all are measured.
 
@@ -696,10 +725,14 @@ def build(view, corner_names, names=CELLS, runs=RUNS, jobs=None, folder=FOLDER, 
             if target.exists():
                 cell_groups(target.read_text(), target)
 
+    # Read the spread notes of every age not written here before any run
+    other_ages(view, corner_names, folder)
+
     found = characterise(names, list(corner_names), view, runs, jobs)
-    # One set of groups per cell over every corner written together
+    # One set of groups per cell over every corner written together, and the ages not written here
     split = {name: splits([(found[corner_name][name], CORNERS[corner_name].vdd) for corner_name in corner_names])
              for name in names}
+    split = with_other_ages(split, view, corner_names, folder)
     write_libraries({target: library_text(found[corner_name], view, corner_name, command, split)
                      for corner_name, target in targets.items()}, names, command)
     for target in targets.values():

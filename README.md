@@ -228,7 +228,9 @@ table, so OpenSTA interpolates and never extrapolates within them. Because the a
 corner has its own largest load, and the tables of an aged corner stop a little short of the fresh ones.
 
 A split is decided over every corner that one run writes, so that the three ages of a view have the same
-groups and OpenSTA can read them as scenes of one run. Beside each pin, a comment in the library gives the
+groups and OpenSTA can read them as scenes of one run. A run of fewer corners (`--corners`) also takes
+every split that the view's libraries of the other ages carry, and is refused where it would split a group
+that one of them holds as one. Beside each pin, a comment in the library gives the
 pin's spread at that corner as a share of its bound (for example `side-state spread A0 timing: 24.3 of its
 bound here; a group per state`), so you can see what decided it. OpenSTA times with every group of a pin,
 so a path through a split pin takes its slowest state unless you hold the side inputs with
