@@ -527,3 +527,13 @@ def test_a_slice_of_fewer_ages_keeps_the_groups_of_the_others(tmp_path):
     target.write_text(target.read_text().replace("0.5 of", "x of"))
     with pytest.raises(WuqritError, match="the still spread 'x' is not a number"):
         liberty.other_ages("extracted", ["tt"], tmp_path)
+
+
+def test_largest_load_is_the_grid_s_own_where_no_arc_reaches_the_limit(tmp_path, monkeypatch):
+    from wuqrit import cells, spice
+    cell = cells.load("inv_1", "plain")
+    monkeypatch.setattr(arcs, "MAX_TRANSITION_NS", 100.0)
+    largest = arcs.largest_load(cell, arcs.arcs(cell, {(0,): 1, (1,): 0}), spice.corner_conditions(CORNERS["tt"]),
+                                tmp_path)
+    print(f"inv_1 at tt, plain, with a limit of 100 ns: tables stop at {largest:g} pF")
+    assert largest == arcs.grid(cell)[1][-1] and arcs.grid(cell, largest) == arcs.grid(cell)

@@ -102,6 +102,11 @@ def arcs(cell, table):
     return found
 
 
+def still_load(cell):
+    """The load in F of the edges that leave the output still: the grid's least."""
+    return grid(cell)[1][0] * 1e-12
+
+
 @dataclass(frozen=True)
 class Still:
     """One input pin at one side state of the other inputs in which its edges leave the output still."""
@@ -295,6 +300,9 @@ def largest_load(cell, found, conditions, folder):
             raise WuqritError(f"{cell.name} arc {arc.label}: the output slew is past {MAX_TRANSITION_NS:g} ns at "
                               f"{SLEWS_NS[-1]:g} ns and the least load of {loads_pf[0]:g} pF already")
         ends[arc] = values[f"lo{index}"]
+    # Round down to the attofarad, and give the grid's own largest load where no arc reaches the limit
+    if min(ends.values()) >= largest:
+        return loads_pf[-1]
     return math.floor(min(ends.values()) * 1e18) / 1e6
 
 
@@ -318,8 +326,7 @@ def measure_still(cell, pin, table, conditions, folder):
     states = [found for found in still(cell, table) if found.pin == pin]
     if not states:
         raise WuqritError(f"{cell.name} pin {pin}: no side state leaves the output still")
-    _, loads_pf = grid(cell)
-    load = loads_pf[0] * 1e-12
+    load = still_load(cell)
     strength = drive_strength(cell)
     vdd = conditions.vdd
     bench = Testbench(vdd)

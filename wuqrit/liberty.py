@@ -38,7 +38,7 @@ FUNCTIONS = {
 NS, PF, PJ, NW = 1e9, 1e12, 1e12, 1e9
 # Each pin's spread between its side states over the bounds is written beside its groups after this word
 SPREAD = "side-state spread"
-# The template of an input pin's energy by input slew
+# A table holds two loads or more, and up to the whole grid's
 LOAD_COUNTS = range(2, len(arcs.LOADS_PF) + 1)
 
 
@@ -50,6 +50,7 @@ def template(loads):
     return f"table_{len(arcs.SLEWS_NS)}x{loads}"
 
 
+# The template of an input pin's energy by input slew
 INPUT_TEMPLATE = f"input_{len(arcs.SLEWS_NS)}"
 
 
@@ -348,8 +349,7 @@ def still_energy(characterised, found, point, edge, vdd):
     levels = dict(found.side)
     levels[found.pin] = int(edge == "rise")
     after = characterised.leakage[tuple(levels[name] for name in cell.inputs)]
-    least = arcs.grid(cell)[1][0] * 1e-12
-    window = arcs.window_s(point.slew, least, arcs.drive_strength(cell))
+    window = arcs.window_s(point.slew, arcs.still_load(cell), arcs.drive_strength(cell))
     energy = point.energy_rise if edge == "rise" else point.energy_fall
     return energy - after * window
 

@@ -118,6 +118,8 @@ the table writes, the cell record and the incremental make. Every figure names t
 | signoff-19 | `make rebuilt` then `make signoff` on liberty-7's files | 2026-12-21 17:10 to 17:15 UTC, the same tree | 8 cores |
 | ci-42 | `taskset -c 0,1 bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-21 17:21 to 18:16 UTC, commit e2183fb | two cores, beside ci-43 on six others until 17:41 |
 | ci-43 | `taskset -c 2-7 bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-21 17:21 to 17:41 UTC, commit e2183fb | six cores, beside ci-42 |
+| hand-1 | `python3 -m pytest -s tests/test_liberty_hand.py`, and `python3 -m pytest -s tests/test_liberty.py -k largest` | 2026-12-21 19:05 to 19:10 UTC, the tree of commit 59dca67 with the next commit's changes, on liberty-7's files | 8 cores, quiet |
+| probe-6 | a deck outside the project (not committed) that simulated mux2i_2 A0's rise and fall at 0.06 ns and 8 fF at A1 = 0 and A1 = 1, and its fall at 0.7 ns and 1 fF at A1 = 0 over a window long enough to settle, extracted, tt, as tests/test_liberty_hand.py does at 0.7 ns | 2026-12-21 16:30 UTC, the tree before commit e2183fb, on liberty-6's files, whose output energies liberty-7 wrote again to the digit | 8 cores, beside liberty-6 |
 
 The benches and faults of ci-1 gave the same figures as signoff-1, to every printed digit.
 
@@ -1616,12 +1618,12 @@ the tables past it reached 6.33 ns. Now no load up to max_capacitance and no sle
 table. An aged cell is slower, so its tables stop 3.9% (nand4_2) to 8.7% (nor3_1) short of the fresh
 ones after ten years, extracted view. tests/test_liberty.py holds every written file to this rule, and
 holds inv_1's largest load (plain, tt) to a second run: 1.49796 ns of output slew there and 1.51202 ns
-1% further.
+1% further (run hand-1).
 
 ### Second simulations
 
 signoff compares energy only within 1.35 times, so tests/test_liberty_hand.py holds the new groups to
-decks of its own, written apart from wuqrit/arcs.py, on the extracted files at tt:
+decks of its own, written apart from wuqrit/arcs.py, on the extracted files at tt (run hand-1):
 
 | What | Point | Written | Second simulation |
 |---|---|---|---|
@@ -1640,14 +1642,15 @@ and 5%, so the two groups swapped would fail. The input pin's figure is worked b
 supply charge: 11.2213 fC delivered as S falls, times 1.8 V, less 0.017 nW of leakage over the
 1.4767 ns window. At 0.06 ns and 8 fF the issue's probe gave 21.51 and 6.02 fJ (rise and fall) with A1 = 0
 and 24.62 and 2.35 fJ with A1 = 1. The tables give 21.43 and 5.87 fJ, and 20.03 and 7.00 fJ, and the
-same second deck, run once there and not kept as a test, gave 21.43, 5.88, 20.04 and 7.02 fJ. Both
+same second deck, run once there and not kept as a test (run probe-6), gave 21.43, 5.88, 20.04 and 7.02 fJ. Both
 states' sums agree with the probe's within 1%, so the probe split the energy between the two edges
 otherwise.
 
 One weakness was found by that deck and stays as a listed miss
 (test_supply_settles_within_each_edge_window). With A1 = 0 and S = 0, mux2i_2 still draws 56 nA at the
-end of Y's fall window after A0 rises, where the state leaks 0.017 nA, so about 6% of that edge's energy
-(4.94 against 5.26 fJ over a long window, at 0.7 ns and 1 fF) is counted in the next edge's window.
+end of Y's fall window after A0 rises, where the state leaks 0.017 nA (run hand-1), so about 6% of that
+edge's energy (4.94 against 5.26 fJ over a long window, at 0.7 ns and 1 fF, run probe-6) is counted in
+the next edge's window.
 The sum of the two edges, which signoff checks, is not changed by it.
 
 ### Sign-off
