@@ -58,8 +58,14 @@ are those of the review's probes on plain netlists, unless a run of doc/results.
      - In an in-context deck the o22ai_1 driver sits in the state its path needs, not its worst state,
        so the direct value is about 1.3 times the model's.
      - The struck driver's side inputs are forced to its worst state, and the model is taken at the
-       deck's own fan-out pin and capacitance.
-     - Not built: brief:path_validation.
+       deck's own fan-out pin and capacitance. The worst state is the one that the driver's table searched
+       (the least Qcrit of every holding state), which the model was fitted on: for o22ai_1 held high,
+       drivers.csv marks A1=0 A2=0 B1=0 B2=1 weakest, of the same strength as the table's A1=0 A2=1 B1=0
+       B2=0, and on alu's masked[4] it gives 28.35 fC in context against the model's 26.55 fC (6.4%), where
+       the table's state gives 26.22 fC (1.3%).
+     - tests/test_incontext.py: test_the_driver_takes_its_tables_worst_state, and
+       test_o22ai_1_struck_in_context_in_its_tables_state_meets_the_model_where_the_other_state_does_not;
+       the bench qcrit_incontext at every corner (doc/results.md, Path replay and strikes in context).
    * - R7
      - high
      - A constant 16.30 fC model of nor3_1 passes the 5% bound at every corner while it shows no aging.
@@ -191,6 +197,25 @@ are those of the review's probes on plain netlists, unless a run of doc/results.
        refusal of any flow log that reports ODB-0383 (none in runs route-1 and designs-1);
        tests/test_design_mapping.py: neither mapped netlist holds a constant, and each is proved equal to
        its RTL by Yosys's equivalence check.
+   * - P2
+     - high
+     - write_path_spice failed with error 1605 on the kit's device calls, and it tied xnor2_1's A to 0 on
+       every path, so a path timed through the `when : "A"` arc was replayed through the inverting one.
+     - Wrapper subcircuits per device size and geometry with a naming comment after each device call;
+       each stage's side inputs set from the arc STA reported, and each stage's edge checked before delays
+       are compared.
+     - tests/test_paths.py: write_path_spice refuses the plain netlist with 1605 and reads the wrapped one;
+       the timing group whose delay is the stage's, in either order, sets the side state; on alu's worst
+       path, xnor2_1 _073_ with B tied to 0 as write_path_spice writes it switches Y the wrong way, and with
+       B = 1 from `when : "B"` it switches as STA timed it; a path with a stage on the wrong edge fails the
+       bench. The bench paths at every corner.
+   * - P3
+     - medium
+     - OpenSTA merged the slew of an xnor2_1 arc that it had disabled by a constant, so the next stage came
+       out up to 60% slow while the Liberty's own table matched ngspice within 3%.
+     - The path bench prints every stage's error beside the path's.
+     - The bench paths' printout, each stage's delay and output slew against STA's (doc/results.md, Path
+       replay and strikes in context, where a merged slew shows as a stage slew error of about 30%).
    * - P6
      - medium
      - A high-fan-out select net reached 130 fF, beyond the 100 fF grid.
@@ -216,6 +241,14 @@ are those of the review's probes on plain netlists, unless a run of doc/results.
        directly in run heldout-2 (with inv_1 and inv_4 and 7 fF too, which ci-29 judged).
      - The unseen benches qcrit_unseen and qcrit_plain_unseen on those pins (doc/results.md, The model on
        fan-out pins it never saw); tests/test_refusals.py (test_model_takes_a_fan_out_pin_that_it_never_saw).
+   * - R20
+     - high
+     - An in-context search of about 18 transients on a whole path deck at 1 to 4 minutes a transient takes
+       18 to 72 minutes a net; two designs at three ages do not fit CI on two cores.
+     - In-context strikes run on a cut of the routed design (driver, the net's RC, the fan-out cells) over a
+       few nanoseconds; path decks replay at 1 ps; the counts are set from a two-core measurement.
+     - The benches' times on two cores and CI's in doc/results.md (Path replay and strikes in context);
+       tests/test_paths.py holds the 1 ps step within 0.5% of 0.1 ps on b02's worst path.
    * - R21
      - medium
      - A mux2i_2 int_S node whose aged table is left out adds its term to the fresh total but not to the

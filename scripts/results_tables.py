@@ -17,7 +17,8 @@ USAGE = """usage: python3 scripts/results_tables.py qcrit VIEW
        python3 scripts/results_tables.py benches VALUES.csv [VALUES.csv ...]
        python3 scripts/results_tables.py arcs REPORT.json
        python3 scripts/results_tables.py side_states
-       python3 scripts/results_tables.py limits"""
+       python3 scripts/results_tables.py limits
+       python3 scripts/results_tables.py validation SIGNOFF_FOLDER"""
 SHOWN_LOADS_FF = (0, 5, 20, 100)
 
 
@@ -132,6 +133,69 @@ def benches(paths):
         print(f"| {name} | {' | '.join(errors)} | {' | '.join(aging)} |")
 
 
+PATH_LINE = re.compile(r"^(\w+) path (\d+) at (\w+): .*: STA ([\d.]+) ps, ngspice ([\d.]+) ps, error ([-+][\d.]+)%$")
+STAGE_LINE = re.compile(r"^  (\S+) +(\w+) +(\S+) +(\S+(?: \S+=\d)*) +([\d.]+) +([\d.]+) +([-+][\d.]+) +([\d.]+) +([\d.]+) "
+                        r"+([-+][\d.]+)$")
+STRIKE_LINE = re.compile(r"^(\w+):(\S+) +(\w+) +.* (high|low) +([\d.]+) +([\d.]+) +([\d.]+) +([\d.]+)"
+                         r"(?: +([-+][\d.]+) +([-+][\d.]+) +([\d.]+))?$")
+
+
+def _log(folder, bench, corner_name):
+    path = f"{folder}/spec/{bench}/{corner_name}/command.log"
+    try:
+        with open(path) as handle:
+            return path, handle.read().splitlines()
+    except OSError as error:
+        raise SystemExit(f"{path}: {error.strerror}")
+
+
+def validation(folder):
+    """Per design and age: the worst path and stage errors of the bench paths, and the worst in-context errors of
+    qcrit_incontext, from the printout of a signoff run's two benches."""
+    print("| Design | Corner | Paths | Worst path error | Worst stage delay error | Worst stage slew error |")
+    print("|---|---|---|---|---|---|")
+    for design in ("b02", "alu"):
+        for corner_name in CORNERS:
+            path, lines = _log(folder, "paths", corner_name)
+            paths, stages, current = [], [], None
+            for line in lines:
+                match = PATH_LINE.match(line)
+                if match:
+                    current = match.group(1)
+                    if current == design:
+                        paths.append(float(match.group(6)))
+                    continue
+                match = STAGE_LINE.match(line)
+                if match and current == design:
+                    stages.append((float(match.group(7)), float(match.group(10))))
+            if not paths or not stages:
+                raise SystemExit(f"{path}: no path of {design}")
+            worst = max(paths, key=abs)
+            delay = max((stage[0] for stage in stages), key=abs)
+            slew = max((stage[1] for stage in stages), key=abs)
+            print(f"| {design} | {corner_name} | {len(paths)} | {worst:+.2f}% | {delay:+.2f}% | {slew:+.2f}% |")
+    print()
+    print("| Design | Corner | Strikes | Worst error | Where | Worst aging shift error | Where |")
+    print("|---|---|---|---|---|---|---|")
+    for design in ("b02", "alu"):
+        for corner_name in CORNERS:
+            path, lines = _log(folder, "qcrit_incontext", corner_name)
+            rows = [match for match in map(STRIKE_LINE.match, lines) if match and match.group(1) == design]
+            if not rows:
+                raise SystemExit(f"{path}: no strike on {design}")
+            worst = max(rows, key=lambda match: float(match.group(8)))
+            cells = [f"| {design} | {corner_name} | {len(rows)} | {float(worst.group(8)):.2f}% | "
+                     f"{worst.group(2)} {worst.group(4)} |"]
+            if CORNERS[corner_name].years > 0:
+                if any(match.group(11) is None for match in rows):
+                    raise SystemExit(f"{path}: an aged strike without its shift")
+                shift = max(rows, key=lambda match: float(match.group(11)))
+                cells.append(f" {float(shift.group(11)):.2f}% | {shift.group(2)} {shift.group(4)} |")
+            else:
+                cells.append(" none at t = 0 | |")
+            print("".join(cells))
+
+
 # signoff's bound on a delay or slew: 5% of ngspice's value, and never less than 2 ps
 ARC_SHARE = 0.05
 ARC_PS = 2.0
@@ -221,7 +285,7 @@ def limits():
 
 
 if __name__ == "__main__":
-    if len(sys.argv) < 2 or sys.argv[1] not in ("qcrit", "transients", "drivers", "aging", "benches", "arcs",
+    if len(sys.argv) < 2 or sys.argv[1] not in ("qcrit", "transients", "drivers", "aging", "benches", "arcs", "validation",
                                                  "side_states", "limits"):
         sys.exit(USAGE)
     if sys.argv[1] == "drivers":
@@ -234,5 +298,7 @@ if __name__ == "__main__":
         benches(sys.argv[2:])
     elif sys.argv[1] == "arcs":
         arcs(sys.argv[2])
+    elif sys.argv[1] == "validation":
+        validation(sys.argv[2])
     else:
         {"qcrit": qcrit, "transients": transients, "aging": aging}[sys.argv[1]](sys.argv[2])

@@ -120,3 +120,57 @@ def test_side_state_row_against_the_written_notes():
                   liberty.spread_notes(liberty.path(view, corner_name).read_text())["sky130_fd_sc_hd__mux2i_2"]
                   if (pin, kind) == ("A0", "timing")]
         assert len(ratios) == len(CORNERS) and column.startswith(f"{max(ratios):.3g}, ")
+
+
+PATH_LOG = """d path 1 at {corner}: a to y (rise): STA 500.0 ps, ngspice 490.0 ps, error -2.00%
+  stage                        cell      arc        side             STA ps  ngspice  error % slew STA  ngspice  error %
+  u1                           nor2_1    BvY^       A=0               100.0    103.0    +3.00    100.0     70.0   -30.00
+  u2                           inv_1     A^Yv       -                 100.0     95.0    -5.00    100.0    110.0   +10.00
+d path 2 at {corner}: a to z (fall): STA 400.0 ps, ngspice 412.0 ps, error +3.00%
+  stage                        cell      arc        side             STA ps  ngspice  error % slew STA  ngspice  error %
+  u3                           inv_1     A^Yv       -                 400.0    412.0    +3.00    100.0    101.0   +1.00
+"""
+STRIKE_LOG = """net                    driver     receivers                          polarity  load fF  model fC direct fC  error %
+d:n1                   nor2_1     u1/A(inv_1)                        high        4.000    25.000    26.000    3.846
+d:n2                   nor2_1     u2/A(inv_1)                        low         4.000    80.000    79.000    1.266
+"""
+AGED = """net                    driver     receivers                          polarity  load fF  model fC direct fC  error %  model dQ direct dQ dQ error %
+d:n1                   nor2_1     u1/A(inv_1)                        high        4.000    25.000    26.000    3.846    -1.600    -1.500      6.667
+d:n2                   nor2_1     u2/A(inv_1)                        low         4.000    80.000    79.000    1.266    -2.000    -2.600     23.077
+"""
+
+
+def _validation(tmp_path, design, paths, strikes):
+    from wuqrit.corners import CORNERS
+    for corner, years in ((name, corner.years) for name, corner in CORNERS.items()):
+        for bench, text in (("paths", paths.format(corner=corner)), ("qcrit_incontext", strikes if not years else AGED)):
+            folder = tmp_path / "spec" / bench / corner
+            folder.mkdir(parents=True)
+            (folder / "command.log").write_text(text.replace("d ", f"{design} ", 1).replace("d path 2", f"{design} path 2")
+                                                .replace("d:n", f"{design}:n"))
+    return subprocess.run([sys.executable, SCRIPT, "validation", str(tmp_path)], capture_output=True, text=True)
+
+
+def test_validation_takes_the_worst_of_each_design_and_age_by_size(tmp_path):
+    # The worst path error is +3.00% over -2.00%, the worst stage delay -5.00% over +3.00%, and the slew -30%
+    done = _validation(tmp_path, "b02", PATH_LOG, STRIKE_LOG)
+    assert done.returncode != 0 and "no path of alu" in done.stderr
+    (tmp_path / "spec").rename(tmp_path / "b02")
+    for corner in ("tt", "tt_1y", "tt_10y"):
+        for bench in ("paths", "qcrit_incontext"):
+            source = tmp_path / "b02" / bench / corner / "command.log"
+            target = tmp_path / "spec" / bench / corner
+            target.mkdir(parents=True)
+            text = source.read_text()
+            (target / "command.log").write_text(text + text.replace("b02", "alu"))
+    out = _run("validation", str(tmp_path))
+    rows = [_cells(line) for line in out.splitlines() if line.startswith("| b02 |") or line.startswith("| alu |")]
+    assert rows[0] == ["b02", "tt", "2", "+3.00%", "-5.00%", "-30.00%"]
+    strikes = [row for row in rows if len(row) == 7]
+    assert strikes[0][3:5] == ["3.85%", "n1 high"] and strikes[0][5] == "none at t = 0"
+    assert strikes[1][5:7] == ["23.08%", "n2 low"]
+
+
+def test_validation_refuses_a_missing_log(tmp_path):
+    done = subprocess.run([sys.executable, SCRIPT, "validation", str(tmp_path)], capture_output=True, text=True)
+    assert done.returncode != 0 and "command.log" in done.stderr

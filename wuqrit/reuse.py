@@ -71,9 +71,9 @@ def _digest(sources):
     return digest.hexdigest()
 
 
-def key(*parts):
-    """Key of a result from the text of everything that made it, and the package's own sources."""
-    digest = hashlib.sha256(source_digest().encode())
+def key(*parts, root="wuqrit.bench"):
+    """Key of a result from the text of everything that made it, and the sources of root and what it imports."""
+    digest = hashlib.sha256(source_digest(root).encode())
     for part in parts:
         digest.update(b"\0" + json.dumps(part, sort_keys=True).encode())
     return digest.hexdigest()

@@ -39,6 +39,39 @@ def _nets(arguments):
           jobs=arguments.jobs)
 
 
+def _paths(arguments):
+    from .replay import run_bench
+    # signoff judges every 'name = value' line on standard output, so only the figures go there
+    for name, value in run_bench(arguments.designs, arguments.count, step_s=arguments.step_ps * 1e-12):
+        print(f"{name} = {value:.4f}", flush=True)
+
+
+def _incontext(arguments):
+    from .incontext import run_bench
+    for name, value in run_bench(arguments.nets):
+        print(f"{name} = {value:.4f}", flush=True)
+
+
+def _count(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{value}: a count is 1 or more")
+    return value
+
+
+def _step(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a step in ps") from None
+    if not 0 < value <= 5:
+        raise argparse.ArgumentTypeError(f"{text} ps: the step lies above 0 and at most 5 ps")
+    return value
+
+
 def _inverse_sigma(text):
     try:
         value = float(text)
@@ -90,6 +123,21 @@ def add_commands(commands, formatter):
                       help="refuse a point that needs a direct search instead of running it")
     nets.add_argument("--jobs", type=cli._jobs, default=None, help="pool workers (default: one per core)")
     nets.set_defaults(run=_nets)
+
+    under = ("Run by signoff (signoff run signoff/wuqrit.toml), which sets SIGNOFF_CORNER, SIGNOFF_HEADER, "
+             "SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_DIR. Figures go to standard output, the rest to standard error.")
+    paths = commands.add_parser("paths", help="signoff bench: the worst paths of each design replayed in ngspice "
+                                "from OpenSTA's write_path_spice decks", formatter_class=formatter, description=under)
+    paths.add_argument("--designs", nargs="+", default=list(NAMES), help=f"bundled designs, of {names}")
+    paths.add_argument("--count", type=_count, required=True, help="worst paths of each design, each to its own "
+                       "endpoint")
+    paths.add_argument("--step-ps", type=_step, default=1.0, help="longest step of the replay in ps")
+    paths.set_defaults(run=_paths)
+
+    incontext = commands.add_parser("incontext", help="signoff bench: strikes on routed nets in context against "
+                                    "the model", formatter_class=formatter, description=under)
+    incontext.add_argument("--nets", nargs="+", required=True, help="struck nets, each as DESIGN:NET")
+    incontext.set_defaults(run=_incontext)
 
 
 def main(argv=None):

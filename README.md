@@ -75,8 +75,9 @@ arcs against fresh ngspice runs and its median error against the kit's tables at
 the project's Qcrit benches at every corner on its own extraction of the cells, and plants the project's
 faults in a copy of the project. The plain view has its own configuration, signoff/wuqrit_plain.toml, with
 its own locked files, which checks the plain Liberty in the same way on the kit's SPICE (its kit median at
-most 25%) and runs the plain benches. The file signoff/wuqrit_design.limits.toml holds the locked rows of
-the bundled designs, which no configuration includes until the path replay is built.
+most 25%) and runs the plain benches. signoff/wuqrit.toml also includes signoff/wuqrit_design.limits.toml,
+the locked rows of the bundled designs: whole timed paths within 10% of OpenSTA, and strikes on routed nets
+in context within the model's bounds (see Path replay and strikes in context).
 The last line it prints decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is listed in signoff/pending. That file is the one list of what is not built or not met yet, and
 no release is cut while it holds a row.
@@ -338,6 +339,52 @@ instances (models/extracted/areas.csv). Every age sums the same nodes: a node wi
 is left out at all of them, and the summary prints its critical area. The document gives no value of
 sigma, so `--inverse-sigma FC` sets 1/sigma, and without it the report tabulates a sweep of 1, 2, 5, 10,
 20, 50 and 100 fC.
+
+## Path replay and strikes in context
+
+Two benches of signoff/wuqrit.toml judge the library on the bundled designs, on signoff's own netlist of
+the cells and with the corner's header, at tt, tt_1y and tt_10y.
+
+`wuqrit paths --count N` (the bench paths) runs OpenSTA on each routed design with the corner's written
+Liberty, its SPEF and its constraints, takes the N worst paths, each to its own endpoint, and has
+write_path_spice write a deck of each (wuqrit/design/tcl/paths.tcl). write_path_spice reads the last word
+of the line after each X line of the subcircuit file as the name of a subcircuit that the file must
+define, and the kit's device calls end in parameters (error 1605). The bench therefore writes the cells'
+netlist view that it reads, cells_wrapped.spice in its run folder (wuqrit/design/wrappers.py): each
+device call goes through a wrapper of its model, size and diffusion geometry, defined before the cells,
+with a comment line after every X line that names the subcircuit it calls. write_path_spice ties each
+side input from the cell's function alone, which holds xnor2_1 _073_'s B at 0 on alu's worst path,
+where STA timed A falling to Y falling through the group `when : "B"`. At each stage the bench takes the
+timing group whose delay is the stage's (to 1.5e-6 ns, OpenSTA's printed digits), sets the side inputs
+from its condition, and, where only the group without a condition gives that delay, from the first side
+state that sensitises the pin with the stage's sense, since the pin's states then agree within the arcs
+bound. It adds each output port's set_load, which the deck leaves out, and replays the deck at a 1 ps
+step. Every point of the path must start at one rail and end at the other as STA times it before any
+delay is compared; a path with a stage on the wrong edge fails the bench. The bench prints each path's
+delay against OpenSTA's, and under it each stage's delay and output slew with their errors, so a stage
+whose slew STA merged from another arc is seen; the figures are error_pct (the worst path), and
+stage_delay_error_pct, stage_slew_error_pct and paths, which are printed and bound nothing.
+
+`wuqrit incontext --nets DESIGN:NET ...` (the bench qcrit_incontext) strikes each listed net, held high
+and held low, on a cut of the routed design: the driving cell in the state of its table's search (the
+least Qcrit of every holding state into inv_1 A, which the model was fitted on), the net's RC network
+from the SPEF (wuqrit/design/spef.py; a coupling capacitance is grounded at the net's own node), every
+receiving cell with its other inputs at the side state whose threshold a strike must reach, and at an
+output port an inv_1 and the port's set_load. The current of equation (4) goes into the driver's output
+pin, and a strike is critical when the glitch at any receiving pin crosses that pin's threshold, measured
+on signoff's netlist. The search is the tables' own: doublings from 1 fC, then 12 bisections. The model
+is evaluated for the same circuit: OpenSTA's wire capacitance of the net, the port's set_load and each
+receiving pin's capacitance from models/extracted/pins.csv, at each receiver's threshold, the least over
+the receivers. The bench prints error_pct and error_fc, and at the aged corners aging_shift_error_pct
+against the same cuts with the aging set to zero, whose searches are kept with the other benches'.
+
+signoff/wuqrit.toml replays the worst path of each design (`--count 1`), and strikes the nets of those
+paths whose every receiver lies inside the model's range at both polarities and every age: b02's
+stato_next[1], and alu's _003_, sum[7], first_n[7], y[7], y_n[7] and zero. Three of them drive an output
+port, and the others drive xnor2_1 A, mux2i_2 A1, mux2i_2 A0, inv_2 A and nand4_2 D. Most nets of those
+paths drive a nor2_1 B or nor3_1 B or C pin, whose threshold lies outside the model's recorded range,
+and take a direct search in the per-net report instead. The counts are set from the benches' time on two
+cores (doc/results.md, Path replay and strikes in context).
 
 ## Corners and aging
 
