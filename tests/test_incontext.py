@@ -242,3 +242,23 @@ def test_the_listed_nets_wire_as_opensta_reads_it_is_their_spef_network(tmp_path
             if net.design == name:
                 for age in CORNERS:
                     incontext.check_loads_row(net, rows[age, net.name])
+
+
+def test_a_search_at_t_0_has_one_key_at_every_corner(combined, tmp_path):
+    # signoff gives each corner its own netlist file and a header whose aging is set to zero
+    from wuqrit.bench import fresh_header
+    from wuqrit.spice import Conditions
+    net = incontext.read(design("b02"), "_10_")
+    other = tmp_path / "copy.spice"
+    other.write_text(combined.read_text())
+    keys = []
+    for path, conditions in ((combined, TT), (other, Conditions("tt_1y with aging set to zero",
+                                                               fresh_header(spice.header(CORNERS["tt_1y"])), 1.8))):
+        records = {name: cells.read(name, path, "extracted") for name in (net.driver_cell, "sky130_fd_sc_hd__inv_1")}
+        setting = incontext.Setting("high", (("A", 1), ("B", 1)), ((),), (0.79,), (0.0,))
+        text, _ = incontext.deck(net, records, setting, conditions, path)
+        keys.append(incontext.search_key(text, path, net, records))
+    assert keys[0] == keys[1]
+    aged = Conditions("tt_1y", spice.header(CORNERS["tt_1y"]), 1.8)
+    text, _ = incontext.deck(net, records, setting, aged, other)
+    assert incontext.search_key(text, other, net, records) != keys[0]

@@ -12,7 +12,7 @@ from .. import paths
 from ..aging import check_sizes
 from ..bench import aging_figure, check_floor, error_figures, kept_folder, signoff_context, simulated_text
 from ..corners import CORNERS, FRESH
-from ..kit import OUTPUTS, REFERENCE, cell_name, short_name
+from ..kit import OUTPUTS, REFERENCE, cell_name, short_name, subckt_text
 from ..levels import POLARITIES, RAIL_MARGIN, check_polarity
 from ..pool import run_all
 from ..spice import fill, printed, run
@@ -187,6 +187,14 @@ def qcrit_of(output, label, where):
     return 0.5 * (low + high) * 1e15
 
 
+def search_key(text, netlist, net, records):
+    """Key of a kept search: the deck as simulated and the cells' subcircuits, not the netlist's path, which
+    is each corner's own under signoff."""
+    used = sorted({net.driver_cell, *(receiver.cell for receiver in net.receivers)})
+    return reuse.key(simulated_text(text.replace(f".include {netlist}", "")),
+                     [subckt_text(name, records[name].netlist) for name in used], root="wuqrit.design.incontext")
+
+
 def _search(job):
     text, label, folder, kept, key = job
 
@@ -268,7 +276,7 @@ def strike_all(nets, records, conditions, netlist, states, port_loads_f, folder,
     for net in nets:
         for setting in settings(net, states, thresholds, port_loads_f, polarities):
             text, label = deck(net, records, setting, conditions, netlist)
-            key = reuse.key(simulated_text(text), root="wuqrit.design.incontext")
+            key = search_key(text, netlist, net, records)
             jobs.append((text, label, folder / f"{net.design}_{safe_node(net.name)}_{setting.polarity}", kept, key))
             keys.append((net, setting))
     progress(f"incontext: {len(jobs)} strikes at {conditions.name}")
