@@ -193,9 +193,16 @@ def test_o22ai_1_struck_in_context_in_its_tables_state_meets_the_model_where_the
     table_states = incontext.worst_states(rows, "tt")
     weakest = {**table_states, (net.driver_cell, "high"): shipped.driver(net.driver_cell, "high").state}
     assert weakest[(net.driver_cell, "high")] != table_states[(net.driver_cell, "high")]
-    found = {}
+    # Both strikes in one pool
+    from wuqrit.pool import run_all
+    jobs = []
+    thresholds = incontext.measure_thresholds([net], records, TT, tmp_path / "thresholds")
     for name, states in (("table", table_states), ("weakest", weakest)):
-        found[name], = incontext.strike_all([net], records, TT, combined, states, {}, tmp_path / name, None, ("high",))
+        setting, = incontext.settings(net, states, thresholds, {}, ("high",))
+        text, label = incontext.deck(net, records, setting, TT, combined)
+        jobs.append((name, setting, (text, label, tmp_path / name, None, None)))
+    values = run_all(incontext._search, [job for _, _, job in jobs])
+    found = {name: incontext.Strike(net, setting, value) for (name, setting, _), value in zip(jobs, values)}
     row = {"wire_ff": net.network.capacitance_f * 1e15, "port_ff": 0.0}
     model, _ = incontext.modelled(shipped, net, found["table"].setting, row, 0)
     errors = {name: 100 * abs(model - strike.qcrit_fc) / strike.qcrit_fc for name, strike in found.items()}
@@ -205,19 +212,32 @@ def test_o22ai_1_struck_in_context_in_its_tables_state_meets_the_model_where_the
     assert errors["table"] < 5 < errors["weakest"]
 
 
+def _crosses(net, records, setting, charge_fc, folder):
+    """Whether a strike of the charge, in fC, makes some receiver cross its threshold: a search that starts
+    there with no bisection, whose bracket starts at zero only where the first strike crosses."""
+    text, label = incontext.deck(net, records, setting, TT, records[net.driver_cell].netlist, start=charge_fc * 1e-15,
+                                 bisections=0)
+    values = dict(spice.printed(spice.run(text, folder, "crosses").split("\ndone 0", 1)[1]))
+    return values["lo"] == 0
+
+
 @pytest.mark.xfail(strict=True, reason="alu's op1_buf (buf_4 into eight mux2i_2 S pins, 57.6 fF) held high at tt: "
-                   "model 207.9 fC, in context 221.0 fC (5.93%); the same cut with every wire resistor shorted gives "
-                   "219.6 fC, so the miss is the model's at that load of select pins, not the wire's")
+                   "model 207.9 fC, in context 221.0 fC (5.93%, run probe-8); the same cut with every wire resistor "
+                   "shorted gives 219.6 fC, so the miss is the model's at that load of select pins, not the wire's")
 def test_a_net_of_eight_select_pins_struck_in_context_meets_the_model(combined, tmp_path):
+    # A strike 5% over the model's Qcrit must cross and one 5% under must not, which spares the search
     net = incontext.read(design("alu"), "op1_buf")
     records = {name: cells.read(name, combined, "extracted") for name in (net.driver_cell, "sky130_fd_sc_hd__mux2i_2")}
     shipped = qmodel.load(model_path("extracted", MODEL))
     states = incontext.worst_states(tables.read(model_path("extracted", TABLES), "extracted"), "tt")
-    strike, = incontext.strike_all([net], records, TT, combined, states, {}, tmp_path, None, ("high",))
+    thresholds = incontext.measure_thresholds([net], records, TT, tmp_path / "thresholds")
+    setting, = incontext.settings(net, states, thresholds, {}, ("high",))
     from wuqrit.design.loads import measure
     row = [row for row in measure(design("alu"), runs=tmp_path / "loads") if row["age"] == "tt" and row["net"] == "op1_buf"][0]
-    model, _ = incontext.modelled(shipped, net, strike.setting, row, 0)
-    assert abs(model - strike.qcrit_fc) / strike.qcrit_fc < qmodel.ALLOWANCE_SHARE
+    model, _ = incontext.modelled(shipped, net, setting, row, 0)
+    share = qmodel.ALLOWANCE_SHARE
+    assert not _crosses(net, records, setting, model * (1 - share), tmp_path / "under")
+    assert _crosses(net, records, setting, model * (1 + share), tmp_path / "over")
 
 
 def _bench_nets():

@@ -9,7 +9,7 @@ import pytest
 
 from wuqrit import WuqritError, spice
 from wuqrit.corners import CORNERS
-from wuqrit.design import replay, tools
+from wuqrit.design import replay
 from wuqrit.design.designs import design
 from wuqrit.design.wrappers import wrapped, wrapper_name
 from wuqrit.kit import CELLS
@@ -312,9 +312,10 @@ def test_the_side_inputs_that_write_path_spice_ties_switch_an_xnor2_1_stage_the_
     assert "v1 _073__B 0 1.800" in text
     stage = path.stages[0]
     assert (stage.instance, stage.when, stage.before.edge, stage.after.edge) == ("_073_", "B", "fall", "fall")
-    kept = replay.replay_deck((path, text, VDD, tmp_path / "kept"))
-    tied = replay.replay_deck((path, text.replace("v1 _073__B 0 1.800", "v1 _073__B 0 0.000"), VDD,
-                               tmp_path / "tied"))
+    from wuqrit.pool import run_all
+    kept, tied = run_all(replay.replay_deck, [(path, text, VDD, tmp_path / "kept"),
+                                              (path, text.replace("v1 _073__B 0 1.800", "v1 _073__B 0 0.000"), VDD,
+                                               tmp_path / "tied")])
     assert kept.points[2].wrong is None
     assert "where STA times a fall" in tied.points[2].wrong
 
@@ -328,3 +329,14 @@ def test_the_deck_holds_the_output_ports_load_and_its_names_read_as_nodes(b02_pa
     assert nodes[0] == "linea" and nodes[-1] == "stato_next_1_"
     assert "/" not in " ".join(nodes) and ".tran" not in text and ".print" not in text
     assert f'.include "{(path.deck.parent / "path_1_1.subckt").resolve()}"' in text
+
+
+def test_the_paths_command_runs_outside_signoff_at_a_corner(tmp_path):
+    from wuqrit.design.cli import main
+    done = subprocess.run(["python3", "-m", "wuqrit", "paths", "--count", "1", "--designs", "b02", "--corner", "tt",
+                           "--runs", str(tmp_path)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(figures["paths"]) == 1 and float(figures["error_pct"]) < 10
+    assert "b02 path 1 at tt: linea to stato_next[1]" in done.stderr
+    assert main(["paths", "--count", "1", "--corner", "nocorner"]) == 2

@@ -42,7 +42,8 @@ def _nets(arguments):
 def _paths(arguments):
     from .replay import run_bench
     # signoff judges every 'name = value' line on standard output, so only the figures go there
-    for name, value in run_bench(arguments.designs, arguments.count, step_s=arguments.step_ps * 1e-12):
+    for name, value in run_bench(arguments.designs, arguments.count, step_s=arguments.step_ps * 1e-12,
+                                 corner_name=arguments.corner, runs=arguments.runs):
         print(f"{name} = {value:.4f}", flush=True)
 
 
@@ -127,11 +128,15 @@ def add_commands(commands, formatter):
     under = ("Run by signoff (signoff run signoff/wuqrit.toml), which sets SIGNOFF_CORNER, SIGNOFF_HEADER, "
              "SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_DIR. Figures go to standard output, the rest to standard error.")
     paths = commands.add_parser("paths", help="signoff bench: the worst paths of each design replayed in ngspice "
-                                "from OpenSTA's write_path_spice decks", formatter_class=formatter, description=under)
+                                "from OpenSTA's write_path_spice decks", formatter_class=formatter,
+                                description=under + " With --corner it runs outside signoff.")
     paths.add_argument("--designs", nargs="+", default=list(NAMES), help=f"bundled designs, of {names}")
     paths.add_argument("--count", type=_count, required=True, help="worst paths of each design, each to its own "
                        "endpoint")
     paths.add_argument("--step-ps", type=_step, default=1.0, help="longest step of the replay in ps")
+    paths.add_argument("--corner", default=None, help="replay outside signoff at this corner, on the project's "
+                       "extracted netlists (default: signoff's corner, netlist and header)")
+    paths.add_argument("--runs", default="build/runs", help="folder of the run folders, with --corner")
     paths.set_defaults(run=_paths)
 
     incontext = commands.add_parser("incontext", help="signoff bench: strikes on routed nets in context against "

@@ -13,7 +13,7 @@ from ..aging import check_sizes
 from ..bench import aging_figure, check_floor, error_figures, kept_folder, signoff_context, simulated_text
 from ..corners import CORNERS, FRESH
 from ..kit import OUTPUTS, REFERENCE, cell_name, short_name, subckt_text
-from ..levels import POLARITIES, RAIL_MARGIN, check_polarity
+from ..levels import POLARITIES, RAIL_MARGIN
 from ..pool import run_all
 from ..spice import fill, printed, run
 from ..states import side_text
@@ -133,7 +133,7 @@ def circuit(net, records, setting, vdd):
     return bench, alters, driver_node, nodes
 
 
-def search_block(index, label, setting, alters, struck, nodes, vdd):
+def search_block(index, label, setting, alters, struck, nodes, vdd, start=START_CHARGE, bisections=BISECTIONS):
     high = setting.polarity == "high"
     sign = "" if high else "-"
     extreme = "min" if high else "max"
@@ -152,22 +152,23 @@ def search_block(index, label, setting, alters, struck, nodes, vdd):
         measures += [f"  if d{number} < least", f"    let least = d{number}", "  end"]
     return fill("strike_net_search.sp", {
         "ID": index, "LABEL": label, "ALTERS": "\n".join(alters),
-        "START": f"{START_CHARGE:g}", "GAIN": f"{injected_current(1.0, strike_sense(setting.polarity)):.17g}",
+        "START": f"{start:g}", "GAIN": f"{injected_current(1.0, strike_sense(setting.polarity)):.17g}",
         "STEP": f"{STEP:g}", "STOP": f"{DELAY + STOP:g}", "DELAY": f"{DELAY:g}", "STRUCK": struck,
         "PUSHED": "min" if high else "max", "RAIL": setting.polarity, "MARGIN": f"{RAIL_MARGIN:.0%}",
         "NOT_HELD": f"vstart < {(1 - RAIL_MARGIN) * vdd:g}" if high else f"vstart > {RAIL_MARGIN * vdd:g}",
         "NOT_PUSHED": (f"vstart - vpushed < {LEAST_PUSH:g}" if high else f"vpushed - vstart < {LEAST_PUSH:g}"),
         "START_MEASURES": "\n".join(start_measures), "START_CHECKS": "\n".join(start_checks),
-        "MEASURES": "\n".join(measures), "DOUBLINGS": DOUBLINGS, "BISECTIONS": BISECTIONS,
+        "MEASURES": "\n".join(measures), "DOUBLINGS": DOUBLINGS, "BISECTIONS": bisections,
     })
 
 
-def deck(net, records, setting, conditions, netlist):
-    """The search deck of one strike on a net, and its label."""
+def deck(net, records, setting, conditions, netlist, start=START_CHARGE, bisections=BISECTIONS):
+    """The search deck of one strike on a net, and its label: doublings of the charge from start, then the
+    bisections of the bracket."""
     # The label leaves the conditions out, so that a search at t = 0 has one text at every corner
     label = f"{net.label} held {setting.polarity}"
     bench, alters, struck, nodes = circuit(net, records, setting, conditions.vdd)
-    block = search_block(0, label, setting, alters, struck, nodes, conditions.vdd)
+    block = search_block(0, label, setting, alters, struck, nodes, conditions.vdd, start, bisections)
     return fill("strike_net.sp", {
         "NET": net.name, "DESIGN": net.design, "DRIVER": f"{net.driver} ({short_name(net.driver_cell)})",
         "LABEL": conditions.name, "HEADER": conditions.header, "NETLIST": netlist, "CIRCUIT": bench.circuit(),

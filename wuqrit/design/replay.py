@@ -1,6 +1,7 @@
 # Whole timed paths replayed in ngspice from OpenSTA's write_path_spice decks
 
 import csv
+import os
 import re
 import sys
 from dataclasses import dataclass, field
@@ -9,14 +10,19 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import WuqritError, progress, spice
+from .. import WuqritError, netlists, progress, spice
 from ..arcs import DELAY_SHARE, SLEW_HIGH, SLEW_LOW
-from ..kit import SUPPLIES, short_name
+from ..bench import signoff_context
+from ..corners import corner
+from ..files import RUNS, run_folder
+from ..kit import CELLS, SUPPLIES, short_name
 from ..levels import RAIL_MARGIN
 from ..liberty import FUNCTIONS
+from ..liberty import path as liberty_path
 from ..liberty import evaluate as function_level
 from ..pool import run_all
 from . import tools
+from .designs import design as bundled
 from .wrappers import wrapped
 
 # The replay's step: 1 ps, no coarser than the Liberty's (a twentieth of the input ramp, at most 5 ps)
@@ -548,27 +554,32 @@ def figures(outcomes):
             ("paths", float(len(outcomes)))]
 
 
-def run_bench(names, count, environment=None, step_s=STEP_S):
-    """Print the figures of the count worst paths of each named design at one corner of signoff, replayed on
-    signoff's netlist with its header as the model file and the corner's written Liberty."""
-    import os
+def run_bench(names, count, environment=None, step_s=STEP_S, corner_name=None, runs=RUNS):
+    """The figures of the count worst paths of each named design at one corner, each path printed.
 
-    from ..bench import signoff_context
-    from ..liberty import path as liberty_path
-    from .designs import design
-    context = signoff_context(os.environ if environment is None else environment)
+    Under signoff the paths are replayed on signoff's netlist, with its header as the model file. With a
+    corner instead, they are replayed on the project's extracted netlists with the corner's own header, in a
+    run folder of their own.
+    """
     if count < 1:
         raise WuqritError(f"--count {count}: a bench replays one path or more of each design")
-    outcomes = replay([design(name) for name in dict.fromkeys(names)], context.corner, context.netlist,
-                      environment_header(context), liberty_path("extracted", context.corner), context.conditions.vdd,
-                      count, context.folder, step_s)
+    designs = [bundled(name) for name in dict.fromkeys(names)]
+    if corner_name is None:
+        context = signoff_context(os.environ if environment is None else environment)
+        corner_name, netlist, vdd, folder = context.corner, context.netlist, context.conditions.vdd, context.folder
+        header_text = context.conditions.header
+    else:
+        chosen = corner(corner_name)
+        folder = run_folder(runs)
+        netlist = folder / "cells.spice"
+        netlist.write_text("".join(Path(netlists.netlist(name, "extracted")).read_text() for name in CELLS))
+        header_text, vdd = spice.header(chosen), chosen.vdd
+        progress(f"paths: run folder {folder}")
+    header_path = Path(folder) / "header.spice"
+    header_path.parent.mkdir(parents=True, exist_ok=True)
+    header_path.write_text(header_text)
+    outcomes = replay(designs, corner_name, netlist, header_path, liberty_path("extracted", corner_name), vdd, count,
+                      folder, step_s)
     print_outcomes(outcomes)
     return figures(outcomes)
 
-
-def environment_header(context):
-    """The corner's header as a file that write_path_spice can include: signoff's own, written beside the runs."""
-    path = Path(context.folder) / "header.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(context.conditions.header)
-    return path

@@ -3,7 +3,6 @@
 import re
 
 from .. import WuqritError
-from ..kit import ports
 
 # write_path_spice takes the last word of the line after each X line as the name of a subcircuit that the
 # file must define (error 1605 otherwise), and the kit's device calls end in parameters. So every device
@@ -92,13 +91,3 @@ def wrapped(text, source):
         lines += [f".subckt {name} {' '.join(WRAPPER_PORTS)}", call, f"* {name}", ".ends"]
     return TITLE.format(source=source) + "\n".join(lines + body) + "\n"
 
-
-def subckt_ports(text):
-    """The ports of every subcircuit of a netlist, by name."""
-    found = {}
-    lines = _joined(text)
-    for index, line in enumerate(lines):
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            found[words[1]] = ports(line)
-    return found

@@ -363,7 +363,9 @@ step. Every point of the path must start at one rail and end at the other as STA
 delay is compared; a path with a stage on the wrong edge fails the bench. The bench prints each path's
 delay against OpenSTA's, and under it each stage's delay and output slew with their errors, so a stage
 whose slew STA merged from another arc is seen; the figures are error_pct (the worst path), and
-stage_delay_error_pct, stage_slew_error_pct and paths, which are printed and bound nothing.
+stage_delay_error_pct, stage_slew_error_pct and paths, which are printed and bound nothing. Outside
+signoff, `wuqrit paths --count N --corner CORNER` replays the same paths on the project's extracted
+netlists with the corner's own header, in a run folder under build/runs.
 
 `wuqrit incontext --nets DESIGN:NET ...` (the bench qcrit_incontext) strikes each listed net, held high
 and held low, on a cut of the routed design: the driving cell in the state of its table's search (the

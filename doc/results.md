@@ -7,6 +7,69 @@ each part. The first
 sections keep the figures of the first release (nor3_1 and inv_8, extracted view) and the runs that show
 the table writes, the cell record and the incremental make. Every figure names the run that made it.
 
+## Current figures
+
+The tables below give the figures that stand for the library now, each from the newest run that measured
+it. You can find how each was measured, and the runs before it, in the section named after each table.
+
+| Figure | Extracted | Plain | Run |
+|---|---|---|---|
+| **Qcrit benches, worst over both polarities and the three ages** | | | |
+| twelve drivers at held-out loads, error_pct | 4.335% (qcrit_nor3_1, tt_10y) | 4.195% (qcrit_plain_nor3_1, tt_10y) | signoff-6, signoff-7 |
+| twelve drivers at held-out loads, aging_shift_error_pct | 15.665% (qcrit_o22ai_1, tt_10y) | 15.850% (qcrit_plain_xnor2_1, tt_10y) | signoff-6, signoff-7 |
+| unseen cells inv_2 and nor2_1, error_pct | 3.853% (tt) | 3.618% (tt_10y) | ci-33 |
+| unseen cells inv_2 and nor2_1, aging_shift_error_pct | 16.983% (tt_10y) | 15.286% (tt_10y) | ci-33 |
+| internal nodes, error_pct | 2.236% (tt) | 1.926% (tt) | signoff-6, signoff-7 |
+| internal nodes, aging_shift_error_pct | 10.589% (tt_10y) | 5.950% (tt_10y) | signoff-6, signoff-7 |
+| shared model, median error on the held-out points | 1.69% | 1.68% | forms-4 |
+| **Liberty sign-off, on the files of run liberty-7** | | | |
+| liberty, logic and arcs items passed | 120 of 120, 36 of 36, 1345 of 1345 | 120 of 120, 36 of 36, 1345 of 1345 | signoff-19 |
+| worst delay item over its allowance | 0.64 (inv_4 A fall, tt) | 0.65 (inv_4 A fall, tt) | signoff-19 |
+| worst slew item over its allowance | 0.90 (o22ai_1 A1 rise, tt_10y) | 0.95 (mux2i_2 A0 rise, tt_10y) | signoff-19 |
+| kit median error at tt | 5.31% (at most 10%) | 11.01% (at most 25%) | signoff-19 |
+| Qcrit benches and faults | 28 of 28, faults 7 of 7 | 28 of 28, no faults configured | signoff-19 |
+| **Path replay and strikes in context** | | | |
+| worst path against OpenSTA, paths.error_pct (at most 10%) | 1.82% (b02, tt) | not run | signoff-20 |
+| strikes in context, error_pct (at most 5%) | 4.70% (alu y[7] held high, tt_10y) | not run | signoff-20 |
+| strikes in context, aging_shift_error_pct (at most 20%) | 12.82% (alu sum[7] held high, tt_1y) | not run | signoff-20 |
+
+The bounds of the Qcrit benches are 5% for error_pct and 20% for aging_shift_error_pct, and the arcs
+allowance is 5% or 2 ps, whichever is more. The details are in Benches of the shared model, The model on
+fan-out pins it never saw and Liberty by side state.
+
+Eight models (node, polarity and aged corner) stay out of the committed tables, because aging moves
+Qcrit there by less than 0.5 fC and the shift's error is a large share of so small a shift. The table
+gives each one's aging_shift_error_pct at tt_1y and tt_10y in run signoff-4, before it was left out
+(Models left out). Because of them, the per-net report leaves alu's 24 mux2i_2 int_S nodes out at every
+age.
+
+| View | Node | Polarity | tt_1y / tt_10y | At |
+|---|---|---|---|---|
+| extracted | mux2i_2 int_S | low | 50.08% / 74.88% | 75 fF |
+| plain | mux2i_2 int_S | high | 44.80% / 42.74% | 35 fF |
+| plain | mux2i_2 int_S | low | 22.24% / 23.56% | 75 fF |
+| plain | xnor2_1 int_A_B | low | 24.96% / 66.61% | 95 fF |
+
+| Job | Machine | Time | Run |
+|---|---|---|---|
+| `make` on a clean clone, both per-net reports from the kept searches | two cores | 72 s | main-1 |
+| `make liberty`, both views at the three ages | 8 cores | 1217 s | liberty-7 |
+| Qcrit tables of both views, then the held-out searches | six cores | 1762 s, then 1036 s | make-4 |
+| .ci/run, commit e2183fb | two cores, beside ci-43 for 19 minutes | 3294 s (54.9 minutes) | ci-42 |
+| .ci/run, commit e2183fb | six cores | 1165 s (19.4 minutes) | ci-43 |
+
+With the plan's 4 minutes for path replay and in-context strikes, CI on two cores comes to 58.9 minutes,
+1.1 minutes under its limit of 60 (Liberty by side state, Time).
+
+The per-net report gives the total change of the normalised generation probability of each bundled
+design over its lifetime (runs nets-1 for b02 and nets-2 for alu, Per-net report of the bundled designs).
+
+| 1/sigma | b02, 1 year | b02, 10 years | alu, 1 year | alu, 10 years |
+|---|---|---|---|---|
+| 1 fC | +115.99% | +211.81% | +118.62% | +215.94% |
+| 10 fC | +11.22% | +16.93% | +12.82% | +19.43% |
+| 100 fC | +1.47% | +2.17% | +1.86% | +2.75% |
+
 ## Runs
 
 | Run | Command | Date and commit | Machine |
@@ -120,6 +183,12 @@ the table writes, the cell record and the incremental make. Every figure names t
 | ci-43 | `taskset -c 2-7 bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-21 17:21 to 17:41 UTC, commit e2183fb | six cores, beside ci-42 |
 | hand-1 | `python3 -m pytest -s tests/test_liberty_hand.py`, and `python3 -m pytest -s tests/test_liberty.py -k largest` | 2026-12-21 19:05 to 19:10 UTC, the tree of commit 59dca67 with the next commit's changes, on liberty-7's files | 8 cores, quiet |
 | probe-6 | a deck outside the project (not committed) that simulated mux2i_2 A0's rise and fall at 0.06 ns and 8 fF at A1 = 0 and A1 = 1, and its fall at 0.7 ns and 1 fF at A1 = 0 over a window long enough to settle, extracted, tt, as tests/test_liberty_hand.py does at 0.7 ns | 2026-12-21 16:30 UTC, the tree before commit e2183fb, on liberty-6's files, whose output energies liberty-7 wrote again to the digit | 8 cores, beside liberty-6 |
+| probe-7 | a script outside the project (not committed) that replayed the worst path of b02 and of alu at tt with `wuqrit.design.replay` on the project's extracted netlists, at a 1 ps and a 0.1 ps step | 2026-12-21 20:05 to 20:08 UTC, the uncommitted tree on d247a5d | 8 cores |
+| probe-8 | a script outside the project (not committed) that ran `wuqrit.design.incontext.run_bench` with the SIGNOFF_ variables set to the project's extracted netlists and headers, on 24 nets of both designs at tt and tt_10y, first with the drivers.csv state and then with the table's, and the op1_buf cut again with its wire resistors shorted | 2026-12-21 20:06 to 20:13 UTC, the same tree | 8 cores |
+| fault-1 | `signoff run` of a configuration outside the project (not committed) that held only qcrit_incontext and the fault spef_capacitance_incontext with `fails = "spec:qcrit_incontext_error"`, `--only faults` | 2026-12-21 20:27 to 20:30 UTC, the same tree | 8 cores |
+| time-2 | `taskset -c 0,1 signoff sim signoff/wuqrit.toml BENCH --corner CORNER` for paths and qcrit_incontext at each corner, one after the other, with an empty folder of kept searches | 2026-12-21 20:37 to 20:45 UTC, the tree of commit 495d03a | two cores, beside the unit tests and signoff-20 on six others |
+| hand-2 | `python3 -m pytest -s tests/test_paths.py tests/test_incontext.py` | 2026-12-21 20:38 UTC, the tree of commit 495d03a | six cores |
+| signoff-20 | `make signoff` | 2026-12-21 20:42 to 21:05 UTC, commit 495d03a | six cores (taskset -c 2-7), beside time-2 and ci-48 |
 
 The benches and faults of ci-1 gave the same figures as signoff-1, to every printed digit.
 
@@ -2059,3 +2128,97 @@ Its NOR gates lose 17.8% to 21.3% of their Qcrit in ten years, where nor3_1 held
 loss in fC, and the document gives neither sigma nor b02's Qcrit in fC, so the two meet only through the
 choice of 1/sigma. alu's 24 mux2i_2 int_S nodes have no value held low at tt_1y and tt_10y, whose tables
 are left out, so they are left out at every age: 10.296 um^2 of critical area.
+
+## Path replay and strikes in context
+
+The bench paths replays the worst path of each bundled design, timed by OpenSTA with the corner's Liberty
+and the routed SPEF, from a write_path_spice deck on signoff's netlist at a 1 ps step. The bench
+qcrit_incontext strikes the nets of those paths whose every receiver lies in the model's range, held high
+and held low, each on a cut of the routed design, and sets the model against them. Run signoff-20 ended
+with SIGNOFF PASS in both configurations, with 31 of 31 spec items and 8 of 8 faults in the extracted
+one. The bound of paths.error_pct is 10%, and those of qcrit_incontext are 5% for error_pct and 20% for
+aging_shift_error_pct. `python3 scripts/results_tables.py validation build/signoff/wuqrit` wrote both
+tables from the benches' printout.
+
+| Design | Corner | Paths | Worst path error | Worst stage delay error | Worst stage slew error |
+|---|---|---|---|---|---|
+| b02 | tt | 1 | -1.82% | -4.25% | -31.94% |
+| b02 | tt_1y | 1 | -1.72% | -4.17% | -30.28% |
+| b02 | tt_10y | 1 | -1.66% | -4.13% | -29.28% |
+| alu | tt | 1 | -1.49% | +7.53% | -31.83% |
+| alu | tt_1y | 1 | -1.47% | +7.39% | -32.22% |
+| alu | tt_10y | 1 | -1.52% | +7.31% | -32.39% |
+
+| Design | Corner | Strikes | Worst error | Where | Worst aging shift error | Where |
+|---|---|---|---|---|---|---|
+| b02 | tt | 2 | 0.03% | stato_next[1] high | none at t = 0 | |
+| b02 | tt_1y | 2 | 0.39% | stato_next[1] high | 12.19% | stato_next[1] high |
+| b02 | tt_10y | 2 | 0.54% | stato_next[1] high | 11.43% | stato_next[1] high |
+| alu | tt | 12 | 4.62% | sum[7] high | none at t = 0 | |
+| alu | tt_1y | 12 | 4.64% | y[7] high | 12.82% | sum[7] high |
+| alu | tt_10y | 12 | 4.70% | y[7] high | 12.47% | sum[7] high |
+
+Every replayed path lies within 2% of OpenSTA, slower in STA at every corner. A stage's own delay lies
+within 7.5%, and a stage's output slew can lie 30% off, as b02's worst path at tt shows (signoff-20):
+
+| Stage | Cell | Arc | Side | STA ps | ngspice ps | Error | Slew STA ps | ngspice ps | Error |
+|---|---|---|---|---|---|---|---|---|---|
+| _18_ | inv_1 | A fall, Y rise | | 82.5 | 79.5 | -3.67% | 48.8 | 49.8 | +2.11% |
+| _23_ | nor2_1 | B rise, Y fall | A=0 | 36.5 | 35.1 | -3.85% | 35.0 | 23.8 | -31.94% |
+| _24_ | nor2_1 | B fall, Y rise | A=0 | 163.2 | 156.3 | -4.25% | 184.4 | 203.0 | +10.05% |
+| _36_ | nor2_1 | A rise, Y fall | B=0 | 70.5 | 72.7 | +3.17% | 49.1 | 53.8 | +9.70% |
+| _37_ | nor2_1 | B fall, Y rise | A=0 | 195.7 | 194.8 | -0.42% | 221.3 | 228.3 | +3.16% |
+
+OpenSTA keeps one slew a pin and edge, the slowest over every arc into it, so _23_/Y carries the 35.0 ps
+of its A arc while the path's B edge gives 23.8 ps, and the next stage is timed from the slower slew.
+The path's errors partly cancel, and that is why the printout gives each stage beside the path.
+
+On alu's worst path, write_path_spice tied xnor2_1 _073_'s B to 0 from the cell's function, where STA
+took A falling to Y falling through the group `when : "B"`. With B = 0, Y rose in the replay, and the
+bench would fail the path; with B = 1 from the group's condition, Y falls as STA timed it
+(tests/test_paths.py, run hand-2).
+
+The strikes in context agree with the model within 0.54% on b02's port and within 4.70% on alu's nets.
+The worst points are weak drivers held high into mux2i_2 data pins (xnor2_1 into A1 at sum[7], mux2i_2
+into inv_2 A and the port y[7]), where the model lies under the strike, as it does on the unseen bench's
+mux2i_2 S points. Three figures come from second simulations and a hand sum in the tests (run hand-2):
+
+| Check | Figure | Against | Difference |
+|---|---|---|---|
+| b02's worst path at a 1 ps step and at 0.1 ps, tt | 539.16 ps | 539.15 ps | 0.00% |
+| alu's worst path at a 1 ps step and at 0.1 ps, tt (run probe-7) | 3060.0 ps | 3060.0 ps | 0.00% |
+| _37_ (nor2_1 B fall into stato_next[1]) replayed, against the cell alone with the replay's input slew and a lumped load | 194.84 ps | 197.41 ps | 1.3% |
+| b02's _10_ (nand2_1 into inv_1 A) held high in context, against the tables' search at the SPEF's wire | 37.191 fC | 37.184 fC | 0.02% |
+| stato_next[1]'s model load, against the SPEF's wire, the set_load and inv_1 A held low from pins.csv | hand sum | | exact |
+
+The driver of a cut sits in the state that its table searched, the least Qcrit of every holding state
+into inv_1 A, which the model was fitted on. drivers.csv marks another state weakest for o22ai_1 held
+high, of the same strength. On alu's masked[4] (o22ai_1 into mux2i_2 A0), that state gives 28.354 fC in
+context and the table's 26.217 fC, against the model's 26.549 fC, 6.36% and 1.27% (run hand-2). The first
+probes of the bench used the drivers.csv state and missed on every o22ai_1 held high (probe-8).
+
+Probe-8 also struck alu's op1_buf, a buf_4 into eight mux2i_2 S pins, which lies on no replayed path.
+Held high at tt, the model gives 207.87 fC and the strike 220.98 fC, 5.93% (and 5.69% at tt_10y). With
+every wire resistor shorted, the same cut gives 219.59 fC, so the miss is the model's, at a load of
+57.6 fF of which 43.7 fF are select pins, not the wire's. The case stays in tests/test_incontext.py as a
+listed miss (test_a_net_of_eight_select_pins_struck_in_context_meets_the_model): a strike 5% over the
+model's Qcrit must cross, and it does not. The per-net report still takes the model for op1_buf.
+
+A SPEF read 1000 times too large (tests/faults/spef_capacitance.patch) stops the in-context bench on its
+first net, where OpenSTA's wire no longer equals the SPEF network that the bench strikes. signoff counts a
+bench that stops as an error, not as a failed item, and so did not count the fault caught in run fault-1.
+The fault's entry spef_capacitance_incontext is therefore the test that runs the bench's check on every
+listed net at every age, which fails with "its SPEF network sums to".
+
+### Time
+
+| Part | Two cores (run time-2) |
+|---|---|
+| paths, one corner, through `signoff sim` | 38 s, 47 s and 35 s at tt, tt_1y and tt_10y |
+| qcrit_incontext at tt, through `signoff sim` | 65 s |
+
+A deck of alu's worst path, 19 stages and their receivers over 3.74 ns, takes 18 s at a 1 ps step, and
+b02's 1.2 s. The two worst paths of each design doubled the paths bench's time, and the nets of the
+second paths added two strikes a net, so the benches take one path of each design. An aged corner
+strikes each net once more than tt, since its searches with the aging set to zero are tt's, kept by the
+deck as simulated and the cells' subcircuits.
