@@ -197,6 +197,7 @@ def test_garbled_spef_refused(tmp_path):
     moved = type(record)(record.name, tmp_path, record.die_um, record.core_um)
     (tmp_path / "b02_routed.v").write_text(record.routed.read_text())
     (tmp_path / "constraint.sdc").write_text(record.sdc.read_text())
+    # The cut falls in the name map, so the SPEF's own check finds every net left out before OpenSTA runs
     (tmp_path / "b02_routed.spef").write_text(record.spef.read_text()[:4000])
-    with pytest.raises(WuqritError, match=r"b02_routed.spef line \d+, syntax error"):
+    with pytest.raises(WuqritError, match=r"b02_routed.spef: no \*D_NET of nets _00_, _01_, .*, u_next of the routed"):
         measure(moved, runs=tmp_path / "runs")

@@ -8,7 +8,7 @@ from .. import WuqritError, progress
 from ..corners import CORNERS
 from ..files import replace_with, write
 from ..liberty import path as liberty_path
-from . import tools
+from . import netlist, spef, tools
 
 AGES = tuple(CORNERS)
 FF_PER_F = 1e15
@@ -30,11 +30,19 @@ def scenes(view):
     return chosen
 
 
+def check_spef(design):
+    """Refuse a routed SPEF that OpenSTA would read wrongly, before OpenSTA runs and anything is written."""
+    routed = netlist.read(design.routed)
+    nets = {net for instance in routed.instances.values() for net in instance.pins.values() if net}
+    return spef.check(design.spef, nets | set(routed.ports))
+
+
 def run_sta(design, script, view, runs, env=None):
     """Run one of the package's OpenSTA scripts on the routed design at every age, refused on any warning."""
     for source in (design.routed, design.spef, design.sdc):
         if not source.is_file():
             raise WuqritError(f"{source} is missing: run `wuqrit route {design.name}` first")
+    check_spef(design)
     log = Path(runs) / (Path(script).stem + ".log")
     text = tools.run(["sta", "-no_init", "-no_splash", "-exit", tools.script(script)], log,
                      what=f"{Path(script).stem} {design.name}",

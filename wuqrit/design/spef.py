@@ -1,7 +1,8 @@
-# One net's RC network from a SPEF file
+# RC networks of a SPEF file, and its checks before OpenSTA reads it
 
 import math
 import re
+import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -12,6 +13,29 @@ C_UNITS = {"FF": 1e-15, "PF": 1e-12, "NF": 1e-9}
 R_UNITS = {"OHM": 1.0, "KOHM": 1e3}
 # A net's *D_NET total agrees with the sum of its capacitances to this share
 TOTAL_SHARE = 1e-4
+
+# Capacitance in pF/um and resistance in kohm/um of each routing layer, from the OpenROAD flow scripts'
+# sky130hd platform, its set_layer_rc values, which are in the Liberty's units of pF and kohm
+LAYERS = {
+    "li1": (1.499e-4, 7.176e-2),
+    "met1": (1.72375e-4, 8.929e-4),
+    "met2": (1.36233e-4, 8.929e-4),
+    "met3": (2.14962e-4, 1.567e-4),
+    "met4": (1.48128e-4, 1.567e-4),
+    "met5": (1.54087e-4, 1.781e-5),
+}
+# Capacitance over resistance of each layer in F/ohm, the same for any length of wire
+LAYER_RATIOS = {layer: capacitance * 1e-12 / (resistance * 1e3)
+                for layer, (capacitance, resistance) in LAYERS.items()}
+# The unit rule: the median over the nets with a resistance above 0 of each net's total capacitance over its
+# total resistance lies within the span of the layers' ratios. Vias and couplings move a net's ratio a little,
+# and a *C_UNIT that is wrong by a factor of 1000 moves the median out of the span.
+RATIO_SPAN = (min(LAYER_RATIOS.values()), max(LAYER_RATIOS.values()))
+
+# Keywords of a SPEF's header
+HEADER = {"*SPEF", "*DESIGN", "*DATE", "*VENDOR", "*PROGRAM", "*VERSION", "*DESIGN_FLOW", "*DIVIDER", "*DELIMITER",
+          "*BUS_DELIMITER", "*T_UNIT", "*C_UNIT", "*R_UNIT", "*L_UNIT", "*NAME_MAP", "*PORTS", "*POWER_NETS",
+          "*GROUND_NETS"}
 
 
 @dataclass(frozen=True)
@@ -69,13 +93,13 @@ def _unit(words, units, where):
     return float(words[1]) * units[words[2].upper()]
 
 
-def _value(text, where):
+def _value(text, where, what="value"):
     try:
         value = float(text)
     except ValueError:
         raise WuqritError(f"{where}: '{text}' is not a number") from None
     if not math.isfinite(value) or value < 0:
-        raise WuqritError(f"{where}: {text} is not a value of 0 or more")
+        raise WuqritError(f"{where}: {text} is not a {what} of 0 or more")
     return value
 
 
@@ -133,6 +157,108 @@ def read_net(path, name):
     if found is None:
         raise WuqritError(f"{path}: no *D_NET of net {name}")
     return _network(name, found, path)
+
+
+@dataclass(frozen=True)
+class Totals:
+    """One net of a SPEF: its *D_NET total and the sums of its capacitances in F and its resistances in ohms."""
+    name: str
+    line: int
+    total_f: float
+    capacitance_f: float = 0.0
+    resistance_ohm: float = 0.0
+
+
+def read_totals(path):
+    """Every net of a SPEF file by name, refused at the first line that can't be read or holds a negative value."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise WuqritError(f"can't read {path}: {error.strerror}") from None
+    names, c_unit, r_unit = {}, None, None
+    nets, section, net = {}, "header", None
+    for number, line in enumerate(lines, start=1):
+        where = f"{path}, line {number}"
+        words = line.split()
+        if not words or words[0].startswith("//"):
+            continue
+        head = words[0]
+
+        # Header, name map and ports
+        if net is None and head in HEADER and not nets:
+            section = head
+            if head == "*C_UNIT":
+                c_unit = _unit(words, C_UNITS, where)
+            elif head == "*R_UNIT":
+                r_unit = _unit(words, R_UNITS, where)
+        elif net is None and section == "*NAME_MAP" and head.startswith("*") and head[1:].isdigit():
+            if len(words) != 2:
+                raise WuqritError(f"{where}: a name map line holds an index and a name")
+            names[head] = words[1]
+        elif net is None and section in ("*PORTS", "*POWER_NETS", "*GROUND_NETS") and not head.startswith("*"):
+            continue
+
+        # Nets
+        elif net is None and head == "*D_NET":
+            if c_unit is None or r_unit is None:
+                raise WuqritError(f"{where}: the SPEF gives no *C_UNIT or *R_UNIT before its nets")
+            if len(words) != 3:
+                raise WuqritError(f"{where}: a *D_NET line holds a net and its total")
+            name = _name(words[1], names, where).replace("\\", "")
+            if name in nets:
+                raise WuqritError(f"{where}: net {name} is given twice (first on line {nets[name].line})")
+            net = {"name": name, "line": number, "total_f": _value(words[2], where, "*D_NET total") * c_unit,
+                   "capacitance_f": 0.0, "resistance_ohm": 0.0}
+            section = head
+        elif net is not None and head in ("*CONN", "*CAP", "*RES"):
+            section = head
+        elif net is not None and head == "*END":
+            nets[net["name"]] = Totals(**net)
+            net, section = None, None
+        elif section == "*CONN" and head in ("*I", "*P", "*N") and len(words) >= 3:
+            continue
+        elif section == "*CAP" and len(words) in (3, 4) and head.isdigit():
+            net["capacitance_f"] += _value(words[-1], where, "capacitance") * c_unit
+        elif section == "*RES" and len(words) == 4 and head.isdigit():
+            net["resistance_ohm"] += _value(words[-1], where, "resistance") * r_unit
+        else:
+            place = f"net {net['name']}" if net else f"the {section} section" if section else "a SPEF between nets"
+            raise WuqritError(f"{where}: '{line.strip()}' is not a line of {place}")
+    if net is not None:
+        raise WuqritError(f"{path}, line {net['line']}: net {net['name']} has no *END before the file ends")
+    return nets
+
+
+def check(path, nets):
+    """Refuse a SPEF that OpenSTA would read without a word but wrongly: a net of the netlist left out, a
+    negative value, a *D_NET total that its capacitances don't sum to, or a *C_UNIT against the unit rule.
+    Returns the median ratio of the unit rule in F/ohm."""
+    found = read_totals(path)
+
+    # Every net of the netlist
+    missing = sorted(set(nets) - set(found))
+    if missing:
+        raise WuqritError(f"{path}: no *D_NET of {'net' if len(missing) == 1 else 'nets'} {', '.join(missing)} "
+                          f"of the routed netlist, which OpenSTA would take as a net without wire")
+
+    # Totals against their sums
+    for net in found.values():
+        if not math.isclose(net.capacitance_f, net.total_f, rel_tol=TOTAL_SHARE, abs_tol=1e-21):
+            raise WuqritError(f"{path}, line {net.line}: the capacitances of net {net.name} sum to "
+                              f"{net.capacitance_f:.6g} F, and its *D_NET total is {net.total_f:.6g} F")
+
+    # Units against the routing layers
+    ratios = [net.total_f / net.resistance_ohm for net in found.values() if net.resistance_ohm > 0]
+    if not ratios:
+        raise WuqritError(f"{path}: no net has a resistance above 0, so its *C_UNIT can't be judged")
+    median = statistics.median(ratios)
+    low, high = RATIO_SPAN
+    if not low <= median <= high:
+        raise WuqritError(f"{path}: the median over its nets of total capacitance over total resistance is "
+                          f"{median * 1e12:.3g} pF/ohm, outside the routing layers' {low * 1e12:.3g} to "
+                          f"{high * 1e12:.3g} pF/ohm, so its *C_UNIT or *R_UNIT disagrees with its values")
+    return median
 
 
 def _name(word, names, where):

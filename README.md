@@ -309,6 +309,17 @@ reads the SPEF under its own name, because scenes that share one parasitic set a
 first scene's pin capacitances, and the aged totals then come out wrong. The constraints are read after
 the scenes are defined, since constraints read before are lost with the set_load.
 
+`wuqrit loads`, `wuqrit nets` and `wuqrit sdf` check the routed SPEF before OpenSTA reads it, and refuse
+it before anything is written. Every net of the routed netlist must have a *D_NET, because OpenSTA reads
+a net without one as a net without wire. No capacitance, resistance or *D_NET total may be negative, the
+capacitances of each net must sum to its total, and a line that can't be read is refused with its file
+and line. The units are judged against the routing layers. The median over the nets with a resistance
+above 0 of each net's total capacitance over its total resistance must lie within the span of capacitance
+over resistance per micron of the routing layers that the OpenROAD flow scripts' sky130hd platform gives
+in its set_layer_rc values. The span runs from 2.09e-6 pF/ohm (li1) to 8.65e-3 pF/ohm (met5). The medians
+of b02 and alu are 1.98e-5 and 2.86e-5 pF/ohm, so a *C_UNIT that is wrong by a factor of 1000 either way
+(pF values under `*C_UNIT 1 FF`, or fF values under `*C_UNIT 1 PF`) is refused on both designs.
+
 ## Per-net report
 
 `wuqrit nets DESIGN` (or `make`, for both bundled designs) writes reports/DESIGN/nets.csv, pgen.csv,
