@@ -3,9 +3,9 @@
 import argparse
 import sys
 
-from .. import cli
+from .. import WuqritError, cli
 from .designs import NAMES
-from .pgen import SWEEP_FC
+from .pgen import INVERSE_SIGMA_FC, SWEEP_FC, check_inverse_sigma
 
 
 def _map(arguments):
@@ -78,9 +78,10 @@ def _inverse_sigma(text):
         value = float(text)
     except ValueError:
         raise argparse.ArgumentTypeError(f"'{text}' is not a charge in fC") from None
-    if not value > 0 or value == float("inf"):
-        raise argparse.ArgumentTypeError(f"{text} fC: 1/sigma must be a finite charge above 0")
-    return value
+    try:
+        return check_inverse_sigma(value)
+    except WuqritError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
 
 
 def add_commands(commands, formatter):
@@ -118,8 +119,8 @@ def add_commands(commands, formatter):
                                "lifetime change of its generation probability", formatter_class=formatter)
     nets.add_argument("design", help=f"bundled design, of {names}")
     nets.add_argument("--inverse-sigma", type=_inverse_sigma, default=None,
-                      help="1/sigma of equation (11) in fC (default: a sweep of "
-                           + ", ".join(f"{value:g}" for value in SWEEP_FC) + " fC)")
+                      help="1/sigma of equation (11) in fC, from {:g} to {:g} fC (default: a sweep of ".format(
+                          *INVERSE_SIGMA_FC) + ", ".join(f"{value:g}" for value in SWEEP_FC) + " fC)")
     nets.add_argument("--no-search", action="store_true",
                       help="refuse a point that needs a direct search instead of running it")
     nets.add_argument("--jobs", type=cli._jobs, default=None, help="pool workers (default: one per core)")

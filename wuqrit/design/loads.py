@@ -6,7 +6,7 @@ from pathlib import Path
 
 from .. import WuqritError, progress
 from ..corners import CORNERS
-from ..files import replace_with, write
+from ..files import replace_with, run_folder, write
 from ..liberty import path as liberty_path
 from . import tools
 
@@ -95,8 +95,12 @@ def read_raw(path):
 
 
 def measure(design, view="extracted", runs=None):
-    """Every net of a routed design at every age: driver, fan-out pins and cells, ports and capacitances in fF."""
-    runs = Path(runs or design.build / "loads")
+    """Every net of a routed design at every age: driver, fan-out pins and cells, ports and capacitances in fF.
+
+    Without runs, each call takes a run folder of its own under build/designs/DESIGN/loads, so two runs at
+    once never share the raw file.
+    """
+    runs = Path(runs) if runs else run_folder(design.build / "loads")
     raw = runs / "loads_raw.csv"
     run_sta(design, "loads.tcl", view, runs, env={"WUQRIT_OUT": str(raw)})
     return read_raw(raw)

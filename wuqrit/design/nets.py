@@ -4,7 +4,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import WuqritError, cells, progress
+from .. import WuqritError, cells, left_out, progress
 from .. import model as qmodel
 from .. import tables
 from ..aging import check_sizes
@@ -261,18 +261,74 @@ def direct_path(design):
     return REPORTS / design.name / "direct_searches.csv"
 
 
-def read_direct(path, view=VIEW):
-    """The direct searches done for a design, keyed as direct_key keys them; none when the file is absent."""
+def _direct_rows(path, view):
+    """The rows of a design's direct searches, each as (line, row); none when the file is absent."""
     if not Path(path).exists():
-        return {}
-    return {(row["driver"], row["node"], row["fanout"], row["pin"], row["corner"], row["polarity"],
-             round(float(row["load_ff"]), 3)): float(row["qcrit_fc"])
-            for row in tables.read(path, view) if row["kind"] == "grid"}
+        return []
+    numbers = [number for number, _ in numbered_rows(path, tables.FIELDS)]
+    return list(zip(numbers, tables.read(path, view)))
+
+
+def _direct_values(path, found):
+    """The Qcrit of each searched point of (line, row) pairs, checked as read_direct states."""
+    values, lines = {}, {}
+    for number, row in found:
+        if row["kind"] != "grid":
+            continue
+        where = f"line {number}" if number else "a new search"
+        qcrit, low, high = (float(row[name]) for name in ("qcrit_fc", "low_fc", "high_fc"))
+        if not low <= qcrit <= high:
+            raise WuqritError(f"{path}: {where}: qcrit_fc {row['qcrit_fc']} fC lies outside its own bracket, "
+                              f"{row['low_fc']} to {row['high_fc']} fC")
+        key = (row["driver"], row["node"], row["fanout"], row["pin"], row["corner"], row["polarity"],
+               round(float(row["load_ff"]), 3))
+        if key in values and values[key] != qcrit:
+            first = f"line {lines[key]}" if lines[key] else "a new search"
+            raise WuqritError(f"{path}: {first} and {where} search one point ({short_name(key[0])} {key[1]} into "
+                              f"{short_name(key[2])} {key[3]} at {key[4]}, held {key[5]}, {key[6]:g} fF) and give "
+                              f"{values[key]:.4f} and {qcrit:.4f} fC")
+        values[key], lines[key] = qcrit, number
+    return values
+
+
+def read_direct(path, view=VIEW):
+    """The direct searches done for a design, keyed as direct_key keys them; none when the file is absent.
+
+    A row whose qcrit_fc lies outside its own low_fc to high_fc is refused with its line, and so are two
+    rows of one point that give two values, with both lines. Two rows of one point that give exactly one
+    value are taken as one.
+    """
+    return _direct_values(path, _direct_rows(path, view))
+
+
+def merge_direct(path, added, view=VIEW):
+    """The direct searches of read_direct with the rows of new searches in place of the file's rows of the
+    same search, and the merged table's rows in the table's order, which nothing has written yet.
+
+    As tables.merge does, rows of a left-out model are dropped and a grid of two states is refused.
+    """
+    replaced = {tuple(row[name] for name in tables.KEY) for row in added}
+    if len(replaced) != len(added):
+        raise WuqritError(f"{path}: the rows to merge hold one search twice")
+    found = [(number, row) for number, row in _direct_rows(path, view)
+             if tuple(row[name] for name in tables.KEY) not in replaced] + [(None, row) for row in added]
+    left = left_out.read()
+    found = sorted(((number, row) for number, row in found if left_out.key(row) not in left),
+                   key=lambda item: tables._order(item[1]))
+    rows = [row for _, row in found]
+    tables._check_grids(rows, path)
+    return _direct_values(path, found), rows
+
+
+def direct_title(design):
+    return (f"# Direct Qcrit searches of {design.name}'s points outside the model's range, written by "
+            f"`wuqrit nets {design.name}`")
 
 
 def search_direct(design, wanted, jobs=None, runs=None):
     """Search every wanted point directly on the project's netlists, one table job for each driver,
-    receiver, age and polarity with its own loads, and merge the rows into the design's direct searches."""
+    receiver, age and polarity with its own loads, and return the searches' rows, which merge_direct adds
+    to the design's direct searches."""
     groups = {}
     for driver, node, cell, pin, age, polarity, load in wanted:
         groups.setdefault((driver, node, cell, pin, age, polarity), set()).add(load)
@@ -289,8 +345,4 @@ def search_direct(design, wanted, jobs=None, runs=None):
                        str(folder / f"{short_name(driver)}_{short_name(cell)}_{pin}" / age / polarity))
             for (driver, node, cell, pin, age, polarity), loads in sorted(groups.items())]
     progress(f"nets: {len(wanted)} direct searches in {len(work)} jobs, run folders in {folder}")
-    rows = tables.run_jobs(work, jobs)
-    path = direct_path(design)
-    tables.merge(path, rows, title=f"# Direct Qcrit searches of {design.name}'s points outside the model's range, "
-                                   f"written by `wuqrit nets {design.name}`")
-    progress(f"nets: {path}")
+    return tables.run_jobs(work, jobs)

@@ -1,6 +1,7 @@
 # Generation probability of a design's struck nodes, equations (11) to (13)
 
 import math
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -12,6 +13,11 @@ from .loads import AGES
 
 # 1/sigma in fC when none is given: the reference document gives no value of its charge-collection slope
 SWEEP_FC = (1, 2, 5, 10, 20, 50, 100)
+# The 1/sigma a run takes, in fC: a decade past each end of the sweep. At 0.1 fC a node may lose up to
+# 70 fC with age before its change in % leaves a double.
+INVERSE_SIGMA_FC = (0.1, 1000)
+# The largest change in % that a double holds, as ln(1 + change)
+LARGEST_GROWTH = math.log(sys.float_info.max / 100)
 
 
 @dataclass(frozen=True)
@@ -47,6 +53,16 @@ def total_area(masters, areas):
     return sum(areas[master] for master in masters)
 
 
+def check_inverse_sigma(inverse_sigma_fc):
+    """1/sigma in fC, refused outside INVERSE_SIGMA_FC."""
+    low, high = INVERSE_SIGMA_FC
+    if not inverse_sigma_fc > 0:
+        raise WuqritError(f"1/sigma of {inverse_sigma_fc:g} fC: it must be above 0, from {low:g} to {high:g} fC")
+    if not low <= inverse_sigma_fc <= high:
+        raise WuqritError(f"1/sigma of {inverse_sigma_fc:g} fC lies outside {low:g} to {high:g} fC")
+    return inverse_sigma_fc
+
+
 def split(terms):
     """The terms with a Qcrit at every polarity and age, and the ones left out, with their area.
 
@@ -75,15 +91,19 @@ def _log_sum(values):
 def log_npgen(terms, age, inverse_sigma_fc, area_total):
     """ln of the normalised generation probability of equation (12) summed over the terms, with the
     factor 1/2 and no flux term (phi gamma / sigma is the same at every age)."""
-    if inverse_sigma_fc <= 0:
-        raise WuqritError(f"1/sigma of {inverse_sigma_fc:g} fC: it must be above 0")
+    check_inverse_sigma(inverse_sigma_fc)
     values = [value for term in terms for value in _log_terms(term, age, inverse_sigma_fc, area_total)]
     return math.log(0.5) + _log_sum(values)
 
 
 def change(terms, age, inverse_sigma_fc, area_total):
-    """The relative change of the summed generation probability from the fresh age to this one."""
+    """The relative change of the summed generation probability from the fresh age to this one, from the
+    two sums' logarithms."""
     fresh = log_npgen(terms, AGES[0], inverse_sigma_fc, area_total)
     if fresh == -math.inf:
         raise WuqritError("no term to sum the generation probability over")
-    return math.expm1(log_npgen(terms, age, inverse_sigma_fc, area_total) - fresh)
+    growth = log_npgen(terms, age, inverse_sigma_fc, area_total) - fresh
+    if growth > LARGEST_GROWTH:
+        raise WuqritError(f"at 1/sigma = {inverse_sigma_fc:g} fC the generation probability grows by e^{growth:.1f} "
+                          f"from {AGES[0]} to {age}, more than a change in % that a double holds")
+    return math.expm1(growth)

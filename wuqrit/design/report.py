@@ -1,18 +1,21 @@
 # Per-net report of a design: Qcrit of every struck node, and the lifetime change of its generation probability
 
+import io
 import math
+import os
+import tempfile
 from pathlib import Path
 
-from .. import WuqritError, progress
-from ..files import replace_with, write
+from .. import WuqritError, progress, tables
+from ..files import locked, write
 from ..kit import REFERENCE, cell_name, short_name
 from ..levels import POLARITIES
 from ..paths import AREAS, model_path
-from . import netlist, pgen
+from . import netlist, pgen, summary
+from .flow import compare
 from .loads import AGES, measure
-from .nets import (DIRECT, FIELDS, LEFT_OUT, NONE, REPORTS, VIEW, direct_path, evaluate, read_data, read_direct,
-                   search_direct)
-from .summary import write_summary
+from .nets import (DIRECT, FIELDS, LEFT_OUT, NONE, REPORTS, VIEW, direct_path, direct_title, evaluate, merge_direct,
+                   read_data, read_direct, search_direct)
 
 PGEN_FIELDS = ["inverse_sigma_fc", "node", "kind", "log10_npgen_tt"] + [f"change_{age}_pct" for age in AGES[1:]]
 
@@ -112,42 +115,106 @@ def nor_loss(data):
     return 100 * (1 - found[AGES[-1]] / found[AGES[0]])
 
 
-def build(design, inverse_sigma_fc=None, search=True, jobs=None, folder=REPORTS):
-    """Write reports/DESIGN/nets.csv and pgen.csv for a routed design, searching directly what the model
-    may not give."""
+def check_routed(design):
+    """The routed netlist, refused where it differs from the mapped one as `wuqrit route` refuses it."""
+    routed = netlist.read(design.routed)
+    compare(netlist.read(design.mapped), routed, str(design.routed))
+    return routed
+
+
+def table_text(rows, title, fields):
+    buffer = io.StringIO()
+    write(buffer, rows, title, fields)
+    return buffer.getvalue()
+
+
+def replace_together(files):
+    """Write each file's content (text or bytes) to a temporary file beside it, and only once every one is
+    written rename each over its own file, so that a failure while writing leaves every old file."""
+    staged = []
+    try:
+        for path, content in files.items():
+            path.parent.mkdir(parents=True, exist_ok=True)
+            mode = "wb" if isinstance(content, bytes) else "w"
+            with tempfile.NamedTemporaryFile(mode, dir=path.parent, prefix=path.name + ".", suffix=".tmp",
+                                             newline=None if mode == "wb" else "", delete=False) as handle:
+                staged.append((handle.name, path))
+                handle.write(content)
+            os.chmod(handle.name, 0o644)
+        for temporary, path in staged:
+            os.replace(temporary, path)
+    except BaseException:
+        for temporary, _ in staged:
+            if os.path.exists(temporary):
+                os.unlink(temporary)
+        raise
+
+
+def build(design, inverse_sigma_fc=None, search=True, jobs=None, folder=REPORTS, direct=None):
+    """Write reports/DESIGN/nets.csv, pgen.csv, summary.md and the picture for a routed design, searching
+    directly what the model may not give, and merge the new searches into its direct searches (direct,
+    by default reports/DESIGN/direct_searches.csv).
+
+    Every value is computed before any file is written, and the files, direct searches included, are then
+    replaced together, so a run that fails leaves the old report whole. A lock in the design's build folder,
+    held from reading the merged direct searches to the last rename, keeps two runs of one design apart.
+    """
+    if inverse_sigma_fc is not None:
+        pgen.check_inverse_sigma(inverse_sigma_fc)
+    routed = check_routed(design)
     data = read_data()
     loads = measure(design, VIEW)
-    direct = read_direct(direct_path(design))
-    nodes, wanted = evaluate(data, loads, direct)
+    direct = Path(direct or direct_path(design))
+
+    # Search what the model may not give
+    _, wanted = evaluate(data, loads, read_direct(direct))
+    added = []
     if wanted:
         if not search:
             first = next(iter(wanted.values()))
             raise WuqritError(f"{design.name}: {len(wanted)} points need a direct search ({first})")
-        search_direct(design, wanted, jobs)
-        direct = read_direct(direct_path(design))
-        nodes, wanted = evaluate(data, loads, direct)
+        added = search_direct(design, wanted, jobs)
+
+    with locked(design.build / "report"):
+        files = {}
+        if added:
+            values, merged = merge_direct(direct, added)
+            files[direct] = table_text(merged, direct_title(design), tables.FIELDS)
+        else:
+            values = read_direct(direct)
+        nodes, wanted = evaluate(data, loads, values)
         if wanted:
-            raise WuqritError(f"{design.name}: {len(wanted)} direct searches gave no row in {direct_path(design)}")
+            raise WuqritError(f"{design.name}: {len(wanted)} direct searches gave no row in {direct}")
 
-    # Qcrit of every node
-    out = Path(folder) / design.name
-    rows = net_rows(nodes, data)
-    command = f"wuqrit nets {design.name}" + (f" --inverse-sigma {inverse_sigma_fc:g}" if inverse_sigma_fc else "")
-    title = (f"# Qcrit of every struck node of {design.name} in fC, from the {VIEW} model, tables and direct "
-             f"searches, ranked by the fresh value, written by `{command}`")
-    replace_with(out / "nets.csv", lambda handle: write(handle, rows, title, FIELDS))
+        # Qcrit of every node
+        out = Path(folder) / design.name
+        rows = net_rows(nodes, data)
+        command = f"wuqrit nets {design.name}" + (f" --inverse-sigma {inverse_sigma_fc:g}" if inverse_sigma_fc else "")
+        title = (f"# Qcrit of every struck node of {design.name} in fC, from the {VIEW} model, tables and direct "
+                 f"searches, ranked by the fresh value, written by `{command}`")
+        files[out / "nets.csv"] = table_text(rows, title, FIELDS)
 
-    # Generation probability
-    masters = [instance.master for instance in netlist.read(design.routed).instances.values()]
-    area_total = pgen.total_area(masters, pgen.read_areas(model_path(VIEW, AREAS)))
-    kept, left = pgen.split(terms(nodes, data))
-    sweep = (inverse_sigma_fc,) if inverse_sigma_fc else pgen.SWEEP_FC
-    prows = pgen_rows(kept, area_total, sweep)
-    title = (f"# Normalised generation probability of {design.name} and its change with age, A_TOT "
-             f"{area_total:.4f} um^2, {len(left)} nodes left out at every age, written by `{command}`")
-    replace_with(out / "pgen.csv", lambda handle: write(handle, prows, title, PGEN_FIELDS))
-    summary = write_summary(design, Path(folder), rows, prows, kept, left, area_total, command, nor_loss(data))
+        # Generation probability
+        masters = [instance.master for instance in routed.instances.values()]
+        area_total = pgen.total_area(masters, pgen.read_areas(model_path(VIEW, AREAS)))
+        kept, left = pgen.split(terms(nodes, data))
+        sweep = (inverse_sigma_fc,) if inverse_sigma_fc else pgen.SWEEP_FC
+        prows = pgen_rows(kept, area_total, sweep)
+        title = (f"# Normalised generation probability of {design.name} and its change with age, A_TOT "
+                 f"{area_total:.4f} um^2, {len(left)} nodes left out at every age, written by `{command}`")
+        files[out / "pgen.csv"] = table_text(prows, title, PGEN_FIELDS)
+
+        # Summary and picture
+        files[out / "summary.md"] = summary.text(design, rows, prows, kept, left, area_total, command,
+                                                 nor_loss(data))
+        picture = io.BytesIO()
+        summary.picture(rows, picture, design.name)
+        files[out / summary.PICTURE] = picture.getvalue()
+
+        # Replace every file at once
+        replace_together(files)
     direct_count = sum(1 for row in rows if DIRECT in row["source"])
+    merged_note = f", and {direct} with {len(added)} new rows" if added else ""
     progress(f"nets: {out / 'nets.csv'}, {len(rows)} rows ({direct_count} with direct searches), "
-             f"{out / 'pgen.csv'} and {summary}")
+             f"{out / 'pgen.csv'}, {out / 'summary.md'} and {out / summary.PICTURE}{merged_note}")
     return rows, prows, kept, left, area_total

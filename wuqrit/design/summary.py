@@ -5,11 +5,13 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from ..files import replace_with  # noqa: E402
+from .. import WuqritError  # noqa: E402
 from .loads import AGES  # noqa: E402
 from .nets import DIRECT, LEFT_OUT, MODEL_SOURCE, TABLE  # noqa: E402
 
 SUMMARY_ROWS = 20
+PICTURE = "qcrit_aging.png"
+MIXED = "mixed"
 
 # The reference document's Fig. 5(b), on its own process
 FIGURE_5 = "over 11% at one year and over 17% at ten"
@@ -19,8 +21,8 @@ FIGURE_5_TEN_YEARS_PCT = 17
 REFERENCE_NOR_LOSS = "17.8% (two inputs) to 21.3% (four inputs)"
 
 
-def picture(rows, path, name):
-    """Each node's fresh Qcrit against its 10-year Qcrit, both polarities."""
+def picture(rows, handle, name):
+    """Each node's fresh Qcrit against its 10-year Qcrit, both polarities, as PNG into a binary handle."""
     figure, axes = plt.subplots(figsize=(5.5, 5))
     for polarity, marker in (("high", "o"), ("low", "s")):
         pairs = [(float(row[f"qcrit_{AGES[0]}_fc"]), float(row[f"qcrit_{AGES[-1]}_fc"])) for row in rows
@@ -39,16 +41,30 @@ def picture(rows, path, name):
     axes.set_title(f"{name}: every struck node, fresh and after 10 years")
     axes.legend()
     figure.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=110, metadata={"Software": None})
+    figure.savefig(handle, format="png", dpi=110, metadata={"Software": None})
     plt.close(figure)
+
+
+def source_counts(rows):
+    """The node and polarity rows, each counted once: under its one source, or as mixed where its ages take
+    their values from different sources."""
+    found = {source: 0 for source in (MODEL_SOURCE, DIRECT, TABLE, LEFT_OUT, MIXED)}
+    for row in rows:
+        if row["kind"] == "input":
+            continue
+        source = MIXED if ";" in row["source"] else row["source"]
+        if source not in found:
+            raise WuqritError(f"node {row['node']} held {row['polarity']}: source '{row['source']}' is none "
+                              f"of {', '.join(found)}")
+        found[source] += 1
+    return found
 
 
 def text(design, rows, prows, kept, left, area_total, command, nor_loss_pct=None):
     """The Markdown summary of one design."""
     counted = [row for row in rows if row["kind"] != "input"]
-    sources = {source: sum(1 for row in counted if source in row["source"])
-               for source in (MODEL_SOURCE, DIRECT, TABLE, LEFT_OUT)}
+    sources = source_counts(rows)
+    aged_left = sum(1 for row in counted if LEFT_OUT in row["source"])
     nets = {row["node"] for row in rows if row["kind"] == "net"}
     internal = {row["node"] for row in rows if row["kind"] == "internal"}
     inputs = {row["node"] for row in rows if row["kind"] == "input"}
@@ -60,9 +76,11 @@ def text(design, rows, prows, kept, left, area_total, command, nor_loss_pct=None
         f"{len(nets)} nets driven by cells, {len(internal)} internal nodes of buf_4, mux2i_2 and xnor2_1 "
         f"instances and {len(inputs)} primary inputs, which have no driver in the design and no value.",
         "",
-        f"Of the {len(counted)} node and polarity rows, {sources[MODEL_SOURCE]} take a value from the model, "
-        f"{sources[DIRECT]} from a direct search where the model's inputs lay outside its range, "
-        f"{sources[TABLE]} from an internal node's table, and {sources[LEFT_OUT]} have an aged table left out.",
+        f"Each of the {len(counted)} node and polarity rows is counted once: {sources[MODEL_SOURCE]} with every "
+        f"age from the model, {sources[DIRECT]} with every age from a direct search where the model's inputs lay "
+        f"outside its range, {sources[TABLE]} with every age from an internal node's table, {sources[LEFT_OUT]} "
+        f"with every table left out, and {sources[MIXED]} with ages from different sources (mixed, the row's "
+        f"source naming each age's). An aged table is left out in {aged_left} of them.",
         "",
         "## Generation probability",
         "",
@@ -106,13 +124,5 @@ def text(design, rows, prows, kept, left, area_total, command, nor_loss_pct=None
         lines.append(f"| {row['rank']} | {row['node']} | {row['polarity']} | {row['driver_cell']} | {receiver} | "
                      f"{row['load_ff'] or '-'} | {row[f'qcrit_{AGES[0]}_fc'] or '-'} | "
                      f"{row[f'qcrit_{AGES[-1]}_fc'] or '-'} | {change} | {row['source']} |")
-    lines += ["", f"![Fresh against 10-year Qcrit of every node of {design.name}](qcrit_aging.png)", ""]
+    lines += ["", f"![Fresh against 10-year Qcrit of every node of {design.name}]({PICTURE})", ""]
     return "\n".join(lines)
-
-
-def write_summary(design, folder, rows, prows, kept, left, area_total, command, nor_loss_pct=None):
-    out = folder / design.name
-    picture(rows, out / "qcrit_aging.png", design.name)
-    body = text(design, rows, prows, kept, left, area_total, command, nor_loss_pct)
-    replace_with(out / "summary.md", lambda handle: handle.write(body))
-    return out / "summary.md"

@@ -340,6 +340,20 @@ is left out at all of them, and the summary prints its critical area. The docume
 sigma, so `--inverse-sigma FC` sets 1/sigma, and without it the report tabulates a sweep of 1, 2, 5, 10,
 20, 50 and 100 fC.
 
+`wuqrit nets` compares the routed netlist with the mapped one as `wuqrit route` does, and refuses an
+instance whose master, connections or presence differ. A kept direct search whose qcrit_fc lies outside its
+own low_fc to high_fc is refused with its file and line, and so are two rows of one point that give two
+values, with both lines. Two rows of one point that give exactly one value are read as one.
+`--inverse-sigma` refuses a value more than a decade past either end of the sweep (its help gives the
+range). The generation probability is summed in logarithms, so no sum in that range overflows or underflows,
+and a change in % too large for a double (a node losing over 70 fC at the lowest 1/sigma) is refused. Every
+value of the report is computed before any file is written, and then nets.csv, pgen.csv, summary.md, the
+picture and direct_searches.csv (where new searches were run) are replaced together, so a run that fails
+leaves the old report whole. Each run measures its loads in a run folder of its own under
+build/designs/DESIGN/loads, and two runs of one design take turns over the report through
+build/designs/DESIGN/report.lock. The summary counts each node and polarity row once, and a row whose ages
+take values from different sources counts as mixed.
+
 ## Path replay and strikes in context
 
 Two benches of signoff/wuqrit.toml judge the library on the bundled designs, on signoff's own netlist of

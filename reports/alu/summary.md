@@ -2,7 +2,7 @@
 
 This summary was written by `wuqrit nets alu` from reports/alu/nets.csv and pgen.csv. It covers 121 nets driven by cells, 29 internal nodes of buf_4, mux2i_2 and xnor2_1 instances and 20 primary inputs, which have no driver in the design and no value.
 
-Of the 300 node and polarity rows, 174 take a value from the model, 68 from a direct search where the model's inputs lay outside its range, 58 from an internal node's table, and 24 have an aged table left out.
+Each of the 300 node and polarity rows is counted once: 174 with every age from the model, 68 with every age from a direct search where the model's inputs lay outside its range, 34 with every age from an internal node's table, 0 with every table left out, and 24 with ages from different sources (mixed, the row's source naming each age's). An aged table is left out in 24 of them.
 
 ## Generation probability
 

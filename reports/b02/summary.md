@@ -2,7 +2,7 @@
 
 This summary was written by `wuqrit nets b02` from reports/b02/nets.csv and pgen.csv. It covers 21 nets driven by cells, 0 internal nodes of buf_4, mux2i_2 and xnor2_1 instances and 4 primary inputs, which have no driver in the design and no value.
 
-Of the 42 node and polarity rows, 26 take a value from the model, 17 from a direct search where the model's inputs lay outside its range, 0 from an internal node's table, and 0 have an aged table left out.
+Each of the 42 node and polarity rows is counted once: 25 with every age from the model, 16 with every age from a direct search where the model's inputs lay outside its range, 0 with every age from an internal node's table, 0 with every table left out, and 1 with ages from different sources (mixed, the row's source naming each age's). An aged table is left out in 0 of them.
 
 ## Generation probability
 
