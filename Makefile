@@ -8,8 +8,12 @@ REBUILT := build/rebuilt/$(TABLE)
 INSTALLED := $(VENV)/installed
 STAMP = @echo "== $@ $$(date +%T)"
 
+# The main job reads only committed files; every target that reads the kit needs PDK_ROOT
+KIT_GOALS := characterise extract library drivers model liberty held-out rebuilt test unit signoff
 ifeq ($(PDK_ROOT),)
-$(error PDK_ROOT is not set: point it at the folder that holds sky130A)
+ifneq ($(filter $(KIT_GOALS) build/% models/% liberty/%,$(MAKECMDGOALS)),)
+$(error PDK_ROOT is not set: point it at the folder that holds sky130A, which `make $(MAKECMDGOALS)` reads)
+endif
 endif
 KIT := $(PDK_ROOT)/sky130A
 LIBRARY := $(KIT)/libs.ref/sky130_fd_sc_hd

@@ -154,3 +154,19 @@ def test_unknown_design_and_missing_rtl_refused(tmp_path):
         design("nodesign")
     with pytest.raises(WuqritError, match="b02.v is missing"):
         design("b02", folder=tmp_path)
+
+
+@pytest.mark.parametrize("name", ["b02_routed.v", "b02_routed.spef", "b02.v", "constraint.sdc", "config.mk"])
+def test_map_refuses_an_out_that_names_another_steps_file(name, tmp_path):
+    target = Path("designs/b02") / name
+    before = target.read_bytes()
+    with pytest.raises(WuqritError, match=f"--out designs/b02/{name}: .* is a file of design b02"):
+        map_design(design("b02"), out=f"designs/b02/{name}", runs=tmp_path)
+    assert target.read_bytes() == before
+    assert not (tmp_path / "yosys.log").exists()
+
+
+def test_loads_refuses_an_out_that_names_the_spef(tmp_path):
+    from wuqrit.design.loads import write_loads
+    with pytest.raises(WuqritError, match="is a file of design b02"):
+        write_loads(design("b02"), out="designs/b02/./b02_routed.spef")

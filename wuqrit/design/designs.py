@@ -46,6 +46,16 @@ class Design:
     def build(self):
         return BUILD / self.name
 
+    def check_out(self, out, own, option="--out"):
+        """Refuse an output path that names one of the design's files other than the step's own."""
+        others = {path.resolve(): path for path in (self.rtl, self.sdc, self.config, self.mapped, self.routed, self.spef)
+                  if path.resolve() != Path(own).resolve()}
+        found = others.get(Path(out).resolve())
+        if found is not None:
+            raise WuqritError(f"{option} {out}: {found} is a file of design {self.name} that another step writes or "
+                              f"reads; write elsewhere")
+        return Path(out)
+
 
 # Die and core of each design in um
 # b02's 21 cells would fit a smaller core, but the platform's met4 straps need about 30 um of width.

@@ -103,7 +103,7 @@ def measure(design, view="extracted", runs=None):
 
 
 def write_loads(design, view="extracted", out=None):
-    out = Path(out or design.build / "loads.csv")
+    out = design.check_out(out or design.build / "loads.csv", design.build / "loads.csv")
     rows = measure(design, view)
     title = (f"# Nets of {design.name} at every age with the {view} Liberty and the routed SPEF, capacitances in fF, "
              f"written by `wuqrit loads {design.name}`")

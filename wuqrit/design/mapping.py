@@ -30,7 +30,7 @@ def check(mapped, source, cells=CELLS):
 def map_design(design, liberty=None, out=None, runs=None, command=None):
     """Map a design onto one Liberty file with ABC, and write the netlist with the command that wrote it."""
     liberty = Path(liberty or liberty_path(VIEW, FRESH))
-    out = Path(out or design.mapped)
+    out = design.check_out(out or design.mapped, design.mapped)
     runs = Path(runs or design.build / "map")
     if not liberty.is_file():
         raise WuqritError(f"{liberty} is missing: map onto a written Liberty file")

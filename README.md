@@ -29,7 +29,8 @@ w = 0.52).
 ## Installing
 
 You need the machine's EDA tools on PATH (ngspice 45, Magic 8.3, OpenSTA's `sta`, Yosys and `signoff`,
-and OpenROAD for the bundled designs' flow), `PDK_ROOT` pointing at the folder that holds sky130A,
+and OpenROAD for the bundled designs' flow), `PDK_ROOT` pointing at the folder that holds sky130A (every
+target but the main job reads the kit, and names PDK_ROOT when it is missing),
 `FLOW_HOME` pointing at the OpenROAD flow scripts (for `make designs` and its tests), and Python 3.11.
 The Makefile makes a virtual environment in `.venv` and installs the package into it the first time you
 run it. The deck templates (wuqrit/decks) and the Tcl scripts (wuqrit/tcl and wuqrit/design/tcl) are
