@@ -22,6 +22,7 @@ from ..liberty import path as liberty_path
 from ..liberty import evaluate as function_level
 from ..pool import run_all
 from . import tools
+from .loads import check_spef
 from .designs import design as bundled
 from .wrappers import wrapped
 
@@ -466,6 +467,7 @@ def write_decks(design, liberty, cells_netlist, header_path, count, folder, corn
     for source in (design.routed, design.spef, design.sdc, Path(liberty)):
         if not Path(source).is_file():
             raise WuqritError(f"{source} is missing: path replay reads it")
+    check_spef(design)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     log = folder / "paths.log"
