@@ -282,8 +282,8 @@ A second reading of the plan and the specification raised three more cases.
        is undefined, and the minimum of an empty list could rank it as the safest net.
      - Each output port is taken as a fan-out with a stated receiver threshold and the port's load.
      - tests/test_design_nets.py: b02's u_next, which drives only its port, is received by inv_1 A at
-       its SPEF wire plus the 5 fF set_load; alu's y[0], into its port and an inv_2, counts the set_load
-       once.
+       its SPEF wire plus the 5 fF set_load and inv_1 A's own pin, on the model and the direct path;
+       alu's y[0], into its port and an inv_2, counts the set_load once.
    * - S3
      - A fan-out pin whose threshold depends on its side state (xnor2_1 pin B) can be given one threshold
        by the bench and another by the per-net code, and 0.1 V moves nor3_1 at +50 fF by over 7%.

@@ -1,6 +1,7 @@
 # Per-net Qcrit of the bundled designs, held to hand sums of the SPEF and the characterised pins
 
 import csv
+import dataclasses
 import math
 import re
 import shutil
@@ -10,7 +11,7 @@ import pytest
 
 from wuqrit import WuqritError
 from wuqrit import model as qmodel
-from wuqrit.design import nets, pgen
+from wuqrit.design import nets, pgen, report
 from wuqrit.design.designs import design
 from wuqrit.design.loads import measure
 from wuqrit.kit import REFERENCE
@@ -34,6 +35,42 @@ def loads(tmp_path_factory):
         for row in measure(design(name), runs=tmp_path_factory.mktemp(name)):
             found[name, row["age"], row["net"]] = row
     return found
+
+
+@pytest.fixture(scope="module")
+def rows(data, loads):
+    """nets.csv's rows of both designs from the committed direct searches, by design, node and polarity."""
+    found = {}
+    for name in ("b02", "alu"):
+        path = nets.direct_path(design(name))
+        nodes, wanted = nets.evaluate(data, [row for (owner, *_), row in loads.items() if owner == name],
+                                      nets.read_direct(path), nets.direct_states(path))
+        assert not wanted, f"{name}: {len(wanted)} points without a direct search"
+        for row in report.net_rows(nodes, data):
+            found[name, row["node"], row["polarity"]] = row
+    return found
+
+
+def csv_rows(path):
+    with open(path) as handle:
+        return list(csv.DictReader(line for line in handle if not line.startswith("#")))
+
+
+def weakest_csv(cell, node, polarity):
+    """The state that drivers.csv marks weakest, and its critical area, from the file's own text."""
+    found = [(row["state"], row["area_um2"]) for row in csv_rows("models/extracted/drivers.csv")
+             if (row["driver"], row["node"], row["polarity"], row["weakest"]) == (cell, node, polarity, "1")]
+    assert len(found) == 1, f"{cell} {node} {polarity}: {len(found)} weakest states"
+    return found[0]
+
+
+def grid_state_csv(path, cell, node, fanout, pin, polarity, corner="tt"):
+    """The one state of a grid's rows from a Qcrit table's own text."""
+    found = {row["state"] for row in csv_rows(path)
+             if row["kind"] == "grid" and (row["driver"], row["node"], row["fanout"], row["pin"], row["polarity"],
+                                            row["corner"]) == (cell, node, fanout, pin, polarity, corner)}
+    assert len(found) == 1, f"{cell} {node} into {fanout} {pin} {polarity}: states {sorted(found)}"
+    return found.pop()
 
 
 def spef_wire_ff(name, net):
@@ -80,7 +117,8 @@ def test_port_only_net_is_received_by_inv_1(data, loads):
     row = loads["b02", "tt", PORT_ONLY]
     load, found = nets.external_load(data, row, "high", "tt")
     assert [(receiver.cell, receiver.pin) for receiver, *_ in found] == [(REFERENCE, "A")]
-    assert load == pytest.approx(spef_wire_ff("b02", PORT_ONLY) + PORT_LOAD_FF, abs=1e-4)
+    hand = spef_wire_ff("b02", PORT_ONLY) + PORT_LOAD_FF + pins_csv(REFERENCE, "A", "-", "high")
+    assert load == pytest.approx(hand, abs=1e-4)
     threshold = thresholds_csv(REFERENCE, "A", "tt")["-"]
     assert found[0][2] == pytest.approx(threshold)
 
@@ -90,7 +128,8 @@ def test_port_and_pin_net_counts_the_set_load_once(data, loads):
     load, found = nets.external_load(data, row, "low", "tt")
     cells = sorted(receiver.cell for receiver, *_ in found)
     assert cells == sorted([REFERENCE, "sky130_fd_sc_hd__inv_2"])
-    hand = spef_wire_ff("alu", PORT_AND_PIN) + PORT_LOAD_FF + pins_csv("sky130_fd_sc_hd__inv_2", "A", "-", "low")
+    hand = (spef_wire_ff("alu", PORT_AND_PIN) + PORT_LOAD_FF + pins_csv(REFERENCE, "A", "-", "low")
+            + pins_csv("sky130_fd_sc_hd__inv_2", "A", "-", "low"))
     assert load == pytest.approx(hand, abs=1e-4)
 
 
@@ -133,10 +172,84 @@ def test_model_value_is_the_models_own(data, loads):
     node = nets.Node(PORT_ONLY, "net", "_26_", "sky130_fd_sc_hd__nor3_1", "Y")
     row = loads["b02", "tt", PORT_ONLY]
     value = nets.output_values(data, node, row, "high", "tt", direct, {})
-    load = spef_wire_ff("b02", PORT_ONLY) + PORT_LOAD_FF
+    load = spef_wire_ff("b02", PORT_ONLY) + PORT_LOAD_FF + pins_csv(REFERENCE, "A", "-", "high")
     threshold = thresholds_csv(REFERENCE, "A", "tt")["-"]
     assert value.source == "model"
     assert value.qcrit_fc == pytest.approx(qmodel.qcrit(data.model, node.cell, "high", load, threshold, 0), rel=1e-5)
+
+
+@pytest.mark.parametrize("path", ["model", "direct"])
+def test_port_net_counts_inv_1_on_each_path(data, loads, path):
+    # u_next lies in the model's range, so the direct path takes a model whose load range ends below it
+    row = loads["b02", "tt", PORT_ONLY]
+    node = nets.Node(PORT_ONLY, "net", "_26_", "sky130_fd_sc_hd__nor3_1", "Y")
+    deck_ff = spef_wire_ff("b02", PORT_ONLY) + PORT_LOAD_FF
+    hand = deck_ff + pins_csv(REFERENCE, "A", "-", "high")
+    if path == "direct":
+        ranges = {polarity: {**inputs, "load": (0.0, 1.0)} for polarity, inputs in data.model.ranges.items()}
+        data = dataclasses.replace(data, model=dataclasses.replace(data.model, ranges=ranges))
+    wanted = {}
+    value = nets.output_values(data, node, row, "high", "tt", {}, wanted)
+    if path == "model":
+        assert not wanted and value.source == "model"
+        assert value.load_ff == pytest.approx(hand, abs=1e-4)
+        threshold = thresholds_csv(REFERENCE, "A", "tt")["-"]
+        assert value.qcrit_fc == pytest.approx(qmodel.qcrit(data.model, node.cell, "high", hand, threshold, 0),
+                                               rel=1e-5)
+        return
+
+    # The deck's capacitor leaves out the inv_1 that the deck holds, and the row's load counts it
+    assert value is None
+    (key, _), = wanted.items()
+    assert key[2:4] == (REFERENCE, "A") and key[-1] == pytest.approx(deck_ff, abs=1e-3)
+    value = nets.output_values(data, node, row, "high", "tt", {key: 30.0}, {}, {key[:-1]: "A=0 B=0 C=0"})
+    assert (value.source, value.qcrit_fc, value.state) == ("direct", 30.0, "A=0 B=0 C=0")
+    assert value.load_ff == pytest.approx(hand, abs=1e-4)
+
+
+def test_direct_value_without_its_state_refused(data, loads):
+    row = loads["alu", "tt", "sel_n"]
+    node = nets.Node("sel_n", "net", "select_driver", "sky130_fd_sc_hd__inv_8", "Y")
+    wanted = {}
+    nets.output_values(data, node, row, "high", "tt", {}, wanted)
+    (key, _), = wanted.items()
+    with pytest.raises(WuqritError, match="no state of the direct search of inv_8 into mux2i_2 pin S"):
+        nets.output_values(data, node, row, "high", "tt", {key: 400.0}, {})
+
+
+def test_internal_row_names_its_tables_state(rows):
+    # drivers.csv marks A0=0 A1=0 S=0 weakest, and the table searched another state of equal strength
+    mux = "sky130_fd_sc_hd__mux2i_2"
+    row = next(row for (name, _, polarity), row in sorted(rows.items())
+               if name == "alu" and row["kind"] == "internal" and row["node"].endswith(":int_S") and polarity == "high")
+    searched = grid_state_csv("models/extracted/qcrit_tables.csv", mux, "int_S", REFERENCE, "A", "high")
+    weakest, area = weakest_csv(mux, "int_S", "high")
+    assert searched != weakest
+    assert row["source"] == "table" and row["state"] == searched and row["area_um2"] == area
+
+
+def test_direct_row_names_the_searched_state(rows):
+    # b02's nor2_1 held low: drivers.csv marks A=1 B=0, and the direct search ran A=0 B=1
+    nor = "sky130_fd_sc_hd__nor2_1"
+    row = next(row for (name, _, polarity), row in sorted(rows.items())
+               if name == "b02" and row["driver_cell"] == "nor2_1" and polarity == "low" and row["source"] == "direct")
+    pin = row["fanout_pin"].rsplit("/", 1)[1]
+    searched = grid_state_csv("reports/b02/direct_searches.csv", nor, "Y", f"sky130_fd_sc_hd__{row['fanout_cell']}",
+                              pin, "low")
+    weakest, area = weakest_csv(nor, "Y", "low")
+    assert searched != weakest
+    assert row["state"] == searched and row["area_um2"] == area
+
+
+def test_model_row_names_the_tables_state(rows):
+    # o22ai_1 held high: drivers.csv marks A1=0 A2=0 B1=0 B2=1, and the model's table searched another state
+    cell = "sky130_fd_sc_hd__o22ai_1"
+    row = next(row for (name, _, polarity), row in sorted(rows.items())
+               if row["driver_cell"] == "o22ai_1" and polarity == "high" and row["source"] == "model")
+    searched = grid_state_csv("models/extracted/qcrit_tables.csv", cell, "Y", REFERENCE, "A", "high")
+    weakest, area = weakest_csv(cell, "Y", "high")
+    assert searched != weakest
+    assert row["state"] == searched and row["area_um2"] == area
 
 
 def test_point_outside_the_range_is_wanted_for_a_direct_search(data, loads):

@@ -25,7 +25,7 @@ from .loads import AGES
 
 VIEW = "extracted"
 REPORTS = Path("reports")
-# A port is received by the library's reference pin, inv_1 A, at the port's own set_load
+# A port is received by the library's reference pin, inv_1 A, whose pin adds to the port's set_load
 RECEIVER = (REFERENCE, "A", "-")
 # Where a value comes from
 MODEL_SOURCE, DIRECT, TABLE, LEFT_OUT, NONE = "model", "direct", "table", "left out", "none"
@@ -44,7 +44,8 @@ class Fanout:
 
 @dataclass
 class Value:
-    """A struck node's Qcrit at one age and polarity, with the receiver that decided it and its source."""
+    """A struck node's Qcrit at one age and polarity, with the receiver that decided it, its source and the
+    driver's state that the value was computed in."""
     qcrit_fc: float
     source: str
     fanout: Fanout = None
@@ -52,6 +53,7 @@ class Value:
     threshold_v: float = None
     load_ff: float = None
     note: str = ""
+    state: str = ""
 
 
 @dataclass
@@ -124,10 +126,8 @@ def worst_side(data, receiver, polarity, age):
     return pick(sides, key=lambda item: item[1])
 
 
-def pin_capacitance(data, receiver, side, polarity, row):
-    """What a receiver adds to the net: its pin's pins.csv value, or a port's set_load."""
-    if receiver.name in row["ports"].split():
-        return 0.0
+def pin_capacitance(data, receiver, side, polarity):
+    """What a receiver's pin adds to the net, held at a polarity: its pins.csv value, inv_1 A's at a port."""
     key = (receiver.cell, receiver.pin, side, polarity)
     if key not in data.pins:
         raise WuqritError(f"no capacitance of {short_name(receiver.cell)} pin {receiver.pin} at side {side}, "
@@ -137,12 +137,12 @@ def pin_capacitance(data, receiver, side, polarity, row):
 
 def external_load(data, row, polarity, age):
     """The net's load as the model was fitted with it: the SPEF's wire, each pin's held capacitance at its
-    worst side state, and the ports' set_load; with each receiver's side state and threshold."""
+    worst side state, and each port's set_load and inv_1 A; with each receiver's side state and threshold."""
     found = []
     load = row["wire_ff"] + row["port_ff"]
     for receiver in receivers(row):
         side, value = worst_side(data, receiver, polarity, age)
-        capacitance = pin_capacitance(data, receiver, side, polarity, row)
+        capacitance = pin_capacitance(data, receiver, side, polarity)
         load += capacitance
         found.append((receiver, side, value, capacitance))
     return load, found
@@ -166,22 +166,56 @@ def direct_key(driver, node, receiver, age, polarity, load_ff):
     return (cell_name(driver), node, receiver.cell, receiver.pin, age, polarity, round(load_ff, 3))
 
 
-def output_values(data, node, row, polarity, age, direct, wanted):
+def direct_states(path, view=VIEW):
+    """The state that each direct search ran in, keyed as direct_key keys it without the load; none when the
+    file is absent."""
+    if not Path(path).exists():
+        return {}
+    return {(row["driver"], row["node"], row["fanout"], row["pin"], row["corner"], row["polarity"]): row["state"]
+            for row in tables.read(path, view) if row["kind"] == "grid"}
+
+
+def grid_rows(data, cell, label, polarity, age):
+    """The grid rows of a node's table into inv_1 A at one polarity and age, by load."""
+    found = [row for row in data.tables if row["kind"] == "grid" and row["driver"] == cell and row["node"] == label
+             and row["corner"] == age and row["polarity"] == polarity and row["fanout"] == REFERENCE
+             and row["pin"] == "A"]
+    return sorted(found, key=lambda row: float(row["load_ff"]))
+
+
+def table_state(data, cell, label, polarity, age):
+    """The state that a node's table into inv_1 A was searched in at one polarity and age."""
+    grid = grid_rows(data, cell, label, polarity, age)
+    if not grid:
+        raise WuqritError(f"no table of {short_name(cell)} node {label} held {polarity} at {age}")
+    return grid[0]["state"]
+
+
+def output_values(data, node, row, polarity, age, direct, wanted, states=None):
     """The net's Qcrit at one polarity and age: the least over its receivers, by the model where its inputs
-    lie in the model's range and from a direct search where they do not."""
+    lie in the model's range and from a direct search where they do not.
+
+    Each value names the state it stands for: the output table's, which the model was fitted on, or the
+    direct search's own from states (direct_states).
+    """
     load, found = external_load(data, row, polarity, age)
     values = []
     for receiver, side, threshold_v, capacitance in found:
         try:
             qcrit = qmodel.qcrit(data.model, node.cell, polarity, load, threshold_v, CORNERS[age].years)
-            values.append(Value(qcrit, MODEL_SOURCE, receiver, side, threshold_v, load))
+            values.append(Value(qcrit, MODEL_SOURCE, receiver, side, threshold_v, load,
+                                state=table_state(data, node.cell, node.label, polarity, age)))
         except WuqritError as refusal:
             # The deck holds the receiver itself, so its own capacitance leaves the external capacitor
             key = direct_key(node.cell, node.label, receiver, age, polarity, load - capacitance)
             if key not in direct:
                 wanted.setdefault(key, str(refusal))
                 continue
-            values.append(Value(direct[key], DIRECT, receiver, side, threshold_v, load, _outside(refusal)))
+            if key[:-1] not in (states or {}):
+                raise WuqritError(f"no state of the direct search of {short_name(node.cell)} into "
+                                  f"{short_name(receiver.cell)} pin {receiver.pin} held {polarity} at {age}")
+            values.append(Value(direct[key], DIRECT, receiver, side, threshold_v, load, _outside(refusal),
+                                states[key[:-1]]))
     return least(values) if len(values) == len(found) else None
 
 
@@ -194,14 +228,11 @@ def output_level(cell, state):
 def internal_values(data, node, output_row, polarity, age):
     """An internal node's Qcrit from its table at the instance's output load, or a left-out Value where the
     table is left out."""
-    grid = [row for row in data.tables if row["kind"] == "grid" and row["driver"] == node.cell
-            and row["node"] == node.label and row["corner"] == age and row["polarity"] == polarity
-            and row["fanout"] == REFERENCE and row["pin"] == "A"]
+    grid = grid_rows(data, node.cell, node.label, polarity, age)
     if not grid:
         if (VIEW, node.cell, node.label, polarity, age) in data.left_out:
             return Value(None, LEFT_OUT)
         raise WuqritError(f"no table of {short_name(node.cell)} node {node.label} held {polarity} at {age}")
-    grid.sort(key=lambda row: float(row["load_ff"]))
 
     # The output's receivers are held at the output's own level in the node's worst state
     level = output_level(node.cell, grid[0]["state"])
@@ -210,7 +241,8 @@ def internal_values(data, node, output_row, polarity, age):
     load = output_load - data.pins[(REFERENCE, "A", "-", level)]
     qcrit = in_load([float(row["load_ff"]) for row in grid], [float(row["qcrit_fc"]) for row in grid], max(load, 0.0),
                     f"{short_name(node.cell)} node {node.label} held {polarity} at {age}")
-    return Value(qcrit, TABLE, None, grid[0]["side"], float(grid[0]["threshold_v"]), output_load)
+    return Value(qcrit, TABLE, None, grid[0]["side"], float(grid[0]["threshold_v"]), output_load,
+                 state=grid[0]["state"])
 
 
 def nodes_of(loads):
@@ -226,8 +258,11 @@ def nodes_of(loads):
     return found
 
 
-def evaluate(data, loads, direct):
-    """Every struck node's values at every polarity and age, and the direct searches still wanted."""
+def evaluate(data, loads, direct, states=None):
+    """Every struck node's values at every polarity and age, and the direct searches still wanted.
+
+    states holds the state of each direct search in direct (direct_states).
+    """
     rows = {(row["age"], row["net"]): row for row in loads}
     nodes = nodes_of(loads)
     wanted = {}
@@ -242,7 +277,7 @@ def evaluate(data, loads, direct):
         # The output's own rows
         for polarity in POLARITIES:
             for age in AGES:
-                value = output_values(data, node, rows[age, node.name], polarity, age, direct, wanted)
+                value = output_values(data, node, rows[age, node.name], polarity, age, direct, wanted, states)
                 if value is not None:
                     node.values[polarity, age] = value
 

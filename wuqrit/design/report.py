@@ -10,8 +10,8 @@ from ..levels import POLARITIES
 from ..paths import AREAS, model_path
 from . import netlist, pgen
 from .loads import AGES, measure
-from .nets import (DIRECT, FIELDS, LEFT_OUT, NONE, REPORTS, VIEW, direct_path, evaluate, read_data, read_direct,
-                   search_direct)
+from .nets import (DIRECT, FIELDS, LEFT_OUT, NONE, REPORTS, VIEW, direct_path, direct_states, evaluate, read_data,
+                   read_direct, search_direct)
 from .summary import write_summary
 
 PGEN_FIELDS = ["inverse_sigma_fc", "node", "kind", "log10_npgen_tt"] + [f"change_{age}_pct" for age in AGES[1:]]
@@ -29,6 +29,15 @@ def _sources(node, polarity):
     return "; ".join(f"{age} {source}" for age, source in found.items())
 
 
+def _states(node, polarity):
+    """The state that each age's value was computed in, once where every age shares it."""
+    found = {age: node.values[polarity, age].state for age in AGES
+             if (polarity, age) in node.values and node.values[polarity, age].state}
+    if len(set(found.values())) <= 1:
+        return next(iter(found.values()), "")
+    return "; ".join(f"{age} {state}" for age, state in found.items())
+
+
 def net_rows(nodes, data):
     """The rows of nets.csv, one for each struck node and polarity, ranked by their least fresh Qcrit."""
     rows = []
@@ -42,8 +51,10 @@ def net_rows(nodes, data):
                 row["source"] = NONE
                 rows.append(row)
                 continue
-            state, area = data.drivers[(node.cell, node.label, polarity)]
-            row.update({"state": state, "area_um2": f"{area:.5f}", "source": _sources(node, polarity)})
+            # The critical area stays the weakest state's, which the generation probability takes
+            _, area = data.drivers[(node.cell, node.label, polarity)]
+            row.update({"state": _states(node, polarity), "area_um2": f"{area:.5f}",
+                        "source": _sources(node, polarity)})
             fresh = node.values.get((polarity, AGES[0]))
             reasons = [f"direct at {age}: {node.values[polarity, age].note}" for age in AGES
                        if (polarity, age) in node.values and node.values[polarity, age].note]
@@ -118,14 +129,14 @@ def build(design, inverse_sigma_fc=None, search=True, jobs=None, folder=REPORTS)
     data = read_data()
     loads = measure(design, VIEW)
     direct = read_direct(direct_path(design))
-    nodes, wanted = evaluate(data, loads, direct)
+    nodes, wanted = evaluate(data, loads, direct, direct_states(direct_path(design)))
     if wanted:
         if not search:
             first = next(iter(wanted.values()))
             raise WuqritError(f"{design.name}: {len(wanted)} points need a direct search ({first})")
         search_direct(design, wanted, jobs)
         direct = read_direct(direct_path(design))
-        nodes, wanted = evaluate(data, loads, direct)
+        nodes, wanted = evaluate(data, loads, direct, direct_states(direct_path(design)))
         if wanted:
             raise WuqritError(f"{design.name}: {len(wanted)} direct searches gave no row in {direct_path(design)}")
 

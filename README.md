@@ -324,12 +324,18 @@ with its Qcrit at tt, tt_1y and tt_10y in the extracted view, ranked by the fres
 A net's load is the one the model was fitted with: the SPEF's wire capacitance from `wuqrit loads`, each
 receiver pin's capacitance at the held level from models/extracted/pins.csv, and an output port's
 set_load. The driver's Cout is added inside the model. An output port counts as a receiver with the
-threshold of inv_1 A. A receiver's side state is the one with the highest threshold for a net held high
-and the lowest for one held low (models/extracted/thresholds.csv), and a table's receiver decides the same
-way. Direct searches run on the project's extracted netlists with the receiver cell in the deck, and are
-kept in reports/DESIGN/direct_searches.csv, so a second run searches only what is new. `--no-search`
-refuses a point that needs one. Each row names the driver instance and cell, the weakest holding state,
-its critical area, the receiver that decided the value and its source (model, direct or table).
+threshold of inv_1 A, and its inv_1 A pin capacitance at the held level is added to the port's set_load
+on both the model and the direct path (the direct search's deck holds that inv_1 itself). A receiver's
+side state is the one with the highest threshold for a net held high and the lowest for one held low
+(models/extracted/thresholds.csv), and a table's receiver decides the same way. Direct searches run on
+the project's extracted netlists with the receiver cell in the deck, and are kept in
+reports/DESIGN/direct_searches.csv, so a second run searches only what is new. `--no-search` refuses a
+point that needs one. Each row names the driver instance and cell, the state that its value was computed
+in, the receiver that decided the value and its source (model, direct or table). The state is the grid's
+own: the output table's into inv_1 A for a model value, since the model was fitted on it, the direct
+search's for a direct value and the node's table's for an internal node. Where the ages differ, each
+age's state is named. The critical area is that of the weakest holding state of
+models/extracted/drivers.csv, which can be another state of equal strength.
 
 pgen.csv gives the normalised generation probability of equation (12) of *Impact of Bias Temperature
 Instability on Soft Error Susceptibility*, summed over the nodes, and its change from tt to tt_1y and

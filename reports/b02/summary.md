@@ -10,15 +10,15 @@ The total area A_TOT is 35.947 um^2. 21 nodes enter the sum at every age; 0 node
 
 | 1/sigma (fC) | change at 1 year | change at 10 years |
 |---|---|---|
-| 1 | +115.99% | +211.81% |
-| 2 | +54.67% | +90.18% |
-| 5 | +21.41% | +33.02% |
-| 10 | +11.22% | +16.93% |
-| 20 | +6.21% | +9.27% |
+| 1 | +115.78% | +211.41% |
+| 2 | +54.81% | +90.47% |
+| 5 | +21.50% | +33.18% |
+| 10 | +11.26% | +17.00% |
+| 20 | +6.22% | +9.29% |
 | 50 | +2.81% | +4.17% |
 | 100 | +1.47% | +2.17% |
 
-The reference document gives b02's change as over 11% at one year and over 17% at ten (its Fig. 5), on its own process and at a charge-collection slope sigma that it does not give. Here the change at ten years is nearest 17% at 1/sigma = 10 fC (+11.22% at one year, +16.93% at ten). The document's NOR gates lose 17.8% (two inputs) to 21.3% (four inputs) of their Qcrit in ten years, where nor3_1 held high loses 5.6% here on sky130's 50 mV pMOS shift. The change of equation (13) follows sigma times each node's loss in fC, and the document gives neither sigma nor b02's Qcrit in fC, so the two changes meet only through the choice of 1/sigma.
+The reference document gives b02's change as over 11% at one year and over 17% at ten (its Fig. 5), on its own process and at a charge-collection slope sigma that it does not give. Here the change at ten years is nearest 17% at 1/sigma = 10 fC (+11.26% at one year, +17.00% at ten). The document's NOR gates lose 17.8% (two inputs) to 21.3% (four inputs) of their Qcrit in ten years, where nor3_1 held high loses 5.6% here on sky130's 50 mV pMOS shift. The change of equation (13) follows sigma times each node's loss in fC, and the document gives neither sigma nor b02's Qcrit in fC, so the two changes meet only through the choice of 1/sigma.
 
 ## The 20 nodes of least Qcrit
 
@@ -30,13 +30,13 @@ The reference document gives b02's change as over 11% at one year and over 17% a
 | 4 | _03_ | high | nor2_1 | nor2_1 _22_/B | 2.3889 | 22.9551 | 21.5137 | -6.28% | direct |
 | 5 | _14_ | high | nor2_1 | nor2_1 _36_/B | 2.4284 | 23.0137 | 21.5723 | -6.26% | direct |
 | 6 | _12_ | high | nor2_1 | nor3_1 _33_/C | 2.5283 | 23.2051 | 21.7520 | -6.26% | direct |
-| 7 | u_next | high | nor3_1 | inv_1 u_next | 6.0353 | 23.4748 | 22.2704 | -5.13% | model |
-| 8 | _04_ | high | nor2_1 | nor2_1 _25_/A | 2.3328 | 23.5747 | 21.9304 | -6.97% | model |
-| 9 | _09_ | high | o22ai_1 | nand2_1 _30_/B | 2.2008 | 24.0440 | 22.3987 | -6.84% | model |
-| 10 | stato_next[2] | high | nor2_1 | inv_1 stato_next[2] | 5.7863 | 28.0258 | 26.3808 | -5.87% | model |
-| 11 | _06_ | high | nor2_1 | nor2_1 _25_/B | 6.1101 | 28.3184 | 26.8068 | -5.34% | tt direct; tt_1y direct; tt_10y model |
-| 12 | stato_next[1] | high | nor2_1 | inv_1 stato_next[1] | 8.9313 | 32.0444 | 30.3989 | -5.13% | model |
-| 13 | stato_next[0] | high | nor2_1 | inv_1 stato_next[0] | 9.3497 | 32.5774 | 30.9318 | -5.05% | model |
+| 7 | _04_ | high | nor2_1 | nor2_1 _25_/A | 2.3328 | 23.5747 | 21.9304 | -6.97% | model |
+| 8 | _09_ | high | o22ai_1 | nand2_1 _30_/B | 2.2008 | 24.0440 | 22.3987 | -6.84% | model |
+| 9 | u_next | high | nor3_1 | inv_1 u_next | 7.9498 | 25.9007 | 24.6973 | -4.65% | model |
+| 10 | _06_ | high | nor2_1 | nor2_1 _25_/B | 6.1101 | 28.3184 | 26.8068 | -5.34% | tt direct; tt_1y direct; tt_10y model |
+| 11 | stato_next[2] | high | nor2_1 | inv_1 stato_next[2] | 7.7008 | 30.4747 | 28.8294 | -5.40% | model |
+| 12 | stato_next[1] | high | nor2_1 | inv_1 stato_next[1] | 10.8458 | 34.4800 | 32.8341 | -4.77% | model |
+| 13 | stato_next[0] | high | nor2_1 | inv_1 stato_next[0] | 11.2642 | 35.0111 | 33.3652 | -4.70% | model |
 | 14 | _00_ | high | inv_1 | nor2_1 _23_/B | 2.1543 | 36.6992 | 34.1133 | -7.05% | direct |
 | 15 | _02_ | high | inv_1 | nor2_1 _24_/A | 2.3917 | 37.4141 | 35.0596 | -6.29% | model |
 | 16 | _11_ | high | inv_1 | nor2_1 _34_/A | 2.4079 | 37.4355 | 35.0810 | -6.29% | model |
