@@ -14,8 +14,8 @@ from ..paths import AREAS, model_path
 from . import netlist, pgen, summary
 from .flow import compare
 from .loads import AGES, measure
-from .nets import (DIRECT, FIELDS, LEFT_OUT, NONE, REPORTS, VIEW, direct_path, direct_title, evaluate, merge_direct,
-                   read_data, read_direct, search_direct)
+from .nets import (DIRECT, FIELDS, LEFT_OUT, NONE, REPORTS, VIEW, direct_path, direct_states, direct_title, evaluate,
+                   merge_direct, read_data, read_direct, search_direct, states_of)
 
 PGEN_FIELDS = ["inverse_sigma_fc", "node", "kind", "log10_npgen_tt"] + [f"change_{age}_pct" for age in AGES[1:]]
 
@@ -32,6 +32,15 @@ def _sources(node, polarity):
     return "; ".join(f"{age} {source}" for age, source in found.items())
 
 
+def _states(node, polarity):
+    """The state that each age's value was computed in, once where every age shares it."""
+    found = {age: node.values[polarity, age].state for age in AGES
+             if (polarity, age) in node.values and node.values[polarity, age].state}
+    if len(set(found.values())) <= 1:
+        return next(iter(found.values()), "")
+    return "; ".join(f"{age} {state}" for age, state in found.items())
+
+
 def net_rows(nodes, data):
     """The rows of nets.csv, one for each struck node and polarity, ranked by their least fresh Qcrit."""
     rows = []
@@ -45,8 +54,10 @@ def net_rows(nodes, data):
                 row["source"] = NONE
                 rows.append(row)
                 continue
-            state, area = data.drivers[(node.cell, node.label, polarity)]
-            row.update({"state": state, "area_um2": f"{area:.5f}", "source": _sources(node, polarity)})
+            # The critical area stays the weakest state's, which the generation probability takes
+            _, area = data.drivers[(node.cell, node.label, polarity)]
+            row.update({"state": _states(node, polarity), "area_um2": f"{area:.5f}",
+                        "source": _sources(node, polarity)})
             fresh = node.values.get((polarity, AGES[0]))
             reasons = [f"direct at {age}: {node.values[polarity, age].note}" for age in AGES
                        if (polarity, age) in node.values and node.values[polarity, age].note]
@@ -167,7 +178,7 @@ def build(design, inverse_sigma_fc=None, search=True, jobs=None, folder=REPORTS,
     direct = Path(direct or direct_path(design))
 
     # Search what the model may not give
-    _, wanted = evaluate(data, loads, read_direct(direct))
+    _, wanted = evaluate(data, loads, read_direct(direct), direct_states(direct))
     added = []
     if wanted:
         if not search:
@@ -179,10 +190,11 @@ def build(design, inverse_sigma_fc=None, search=True, jobs=None, folder=REPORTS,
         files = {}
         if added:
             values, merged = merge_direct(direct, added)
+            states = states_of(merged)
             files[direct] = table_text(merged, direct_title(design), tables.FIELDS)
         else:
-            values = read_direct(direct)
-        nodes, wanted = evaluate(data, loads, values)
+            values, states = read_direct(direct), direct_states(direct)
+        nodes, wanted = evaluate(data, loads, values, states)
         if wanted:
             raise WuqritError(f"{design.name}: {len(wanted)} direct searches gave no row in {direct}")
 
