@@ -19,7 +19,7 @@ from wuqrit.design.designs import design
 from wuqrit.design.nets import FIELDS, REPORTS
 from wuqrit.design.report import build
 
-REPORT_FILES = ("nets.csv", "pgen.csv", "summary.md", summary.PICTURE, "direct_searches.csv")
+REPORT_FILES = ("nets.csv", "pgen.csv", "summary.md", "qcrit_aging.png", "direct_searches.csv")
 # The first row of b02's direct searches: inv_1 into nor2_1 B, held high at tt, 0.202 fF, 36.6992 fC
 FIRST_LINE = 3
 

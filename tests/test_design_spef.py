@@ -6,15 +6,19 @@ import shutil
 import pytest
 
 from wuqrit import WuqritError
-from wuqrit.design import spef
 from wuqrit.design.designs import FOLDER, NAMES, design
-from wuqrit.design.loads import check_spef, measure, write_loads
+from wuqrit.design.loads import measure, write_loads
 from wuqrit.design.report import build
 from wuqrit.design.sdf import write_sdf
 
 # A b02 net into two pins, and its lines in the SPEF
 NET = "_06_"
-LOW, HIGH = spef.RATIO_SPAN
+
+
+def span():
+    """The span of the routing layers' capacitance over resistance, in F/ohm."""
+    from wuqrit.design import spef
+    return spef.RATIO_SPAN
 
 
 def copied(tmp_path, name, change=None):
@@ -62,6 +66,8 @@ def changed_line(text, old, new):
 
 @pytest.mark.parametrize("name", NAMES)
 def test_bundled_spef_passes_with_margin_both_ways(name):
+    from wuqrit.design.loads import check_spef
+    LOW, HIGH = span()
     median = check_spef(design(name))
     print(f"\n{name}: median {median * 1e12:.3g} pF/ohm in {LOW * 1e12:.3g} to {HIGH * 1e12:.3g} pF/ohm")
     assert LOW < median < HIGH
@@ -94,10 +100,12 @@ def network(path, ratios):
     return path, {f"n{index}" for index in range(1, len(ratios) + 1)}
 
 
-@pytest.mark.parametrize("limit, factor, refused", [
-    (LOW, 0.999, True), (LOW, 1.001, False), (HIGH, 0.999, False), (HIGH, 1.001, True),
+@pytest.mark.parametrize("end, factor, refused", [
+    (0, 0.999, True), (0, 1.001, False), (1, 0.999, False), (1, 1.001, True),
 ])
-def test_median_just_past_each_limit(tmp_path, limit, factor, refused):
+def test_median_just_past_each_limit(tmp_path, end, factor, refused):
+    from wuqrit.design import spef
+    limit = span()[end]
     # Three nets, the middle one on the median
     median = limit * factor
     path, nets = network(tmp_path / "case.spef", [median / 3, median, median * 3])
@@ -109,6 +117,8 @@ def test_median_just_past_each_limit(tmp_path, limit, factor, refused):
 
 
 def test_layer_span_from_the_platform():
+    from wuqrit.design import spef
+    LOW, HIGH = span()
     assert LOW == pytest.approx(2.089e-18, rel=1e-3) and spef.LAYER_RATIOS["li1"] == LOW
     assert HIGH == pytest.approx(8.652e-15, rel=1e-3) and spef.LAYER_RATIOS["met5"] == HIGH
 
