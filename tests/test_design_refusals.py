@@ -193,8 +193,9 @@ def exact_sum(terms, age, inverse_sigma, area_total):
                for term in terms for polarity in ("high", "low")) / 2
 
 
-@pytest.mark.parametrize("inverse_sigma", pgen.INVERSE_SIGMA_FC)
-def test_generation_probability_at_each_end_of_the_range(inverse_sigma):
+@pytest.mark.parametrize("end", [0, 1])
+def test_generation_probability_at_each_end_of_the_range(end):
+    inverse_sigma = pgen.INVERSE_SIGMA_FC[end]
     getcontext().prec = 40
     kept, area_total = committed_terms("alu")
     found = report.pgen_rows(kept, area_total, (inverse_sigma,))
