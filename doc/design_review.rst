@@ -529,3 +529,56 @@ Found while fitting the shared model
        slope. Worst on held-out points 4.33% (extracted) and 4.19% (plain), shifts 17.0% and 15.6% (run
        forms-4).
      - The benches qcrit_CELL, qcrit_unseen and their plain twins, and the fault sxc_dropped.
+
+Found by a bad-input trial of the design commands
+-------------------------------------------------
+
+The design commands of commit f2dd319 were run as a new user would run them and given wrong input. Each
+test named below fails against that commit's package and passes now (run old-1 in doc/results.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - Q2
+     - high
+     - A SPEF with one net's parasitics removed gave that net 0 fF of wire; fF values under a
+       `*C_UNIT 1 PF` label made every wire 1000 times larger and pF values under `1 FF` 1000 times
+       smaller, each with a whole report written. A negative capacitance was summed. A routed netlist with
+       one master changed was reported on. `wuqrit map --out` overwrote the committed routed netlist.
+     - The routed SPEF is checked before OpenSTA reads it, in `wuqrit loads`, `nets`, `sdf` and path
+       replay: every net of the routed netlist has a \*D_NET, no value is negative, each total is its sum,
+       and the median of capacitance over resistance lies within the span of the sky130hd platform's
+       routing layers (2.09e-6 to 8.65e-3 pF/ohm; b02 1.98e-5, alu 2.86e-5). `wuqrit nets` compares the
+       routed netlist with the mapped one as `wuqrit route` does, and an --out that names another file of
+       the design is refused.
+     - tests/test_design_spef.py (each case, both thousandfold errors on both designs, the median just
+       either side of each end); tests/test_design_refusals.py (the changed master);
+       tests/test_design_mapping.py (map and loads refuse the design's other files).
+   * - Q3
+     - high
+     - A kept direct search of 3.6992 fC inside a bracket of 36.6953 to 36.7031 fC was taken and ranked
+       first, with a ten-year change of +822%; of two rows for one point, the later won.
+       `--inverse-sigma 0.001` crashed with OverflowError after nets.csv was rewritten.
+     - A kept search is refused outside its bracket or when a second row gives the point another value;
+       1/sigma lies between 0.1 and 1000 fC; every file of the report is written to a temporary file and
+       all are renamed once every value exists; each run measures its loads in a folder of its own, with the
+       report's lock in the build folder.
+     - tests/test_design_refusals.py (each end of the bracket and just past it, two rows that disagree, each
+       end of 1/sigma and just past it against exact sums, a run that fails after its values leaves every
+       old file byte for byte, two runs at once).
+   * - Q4
+     - medium
+     - An internal node's row named the weakest state of drivers.csv (A0=0 A1=0 S=0) while its value came
+       from the table's worst state (A0=1 A1=0 S=0), at which a strike on !S cannot move Y; b02's nor2_1
+       rows held low named A=1 B=0 where the search ran A=0 B=1. An output port added inv_1's pin (about
+       2 fF) on the direct path and not on the model path.
+     - Each row names the state its value was computed in: the table's for a model or internal value, the
+       search's for a direct one. The port's receiving inv_1 A is counted on both paths.
+     - tests/test_design_nets.py (one internal row, one direct row, one o22ai_1 model row, and u_next
+       summed by hand on each path).

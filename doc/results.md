@@ -62,12 +62,12 @@ With the plan's 4 minutes for path replay and in-context strikes, CI on two core
 1.1 minutes under its limit of 60 (Liberty by side state, Time).
 
 The per-net report gives the total change of the normalised generation probability of each bundled
-design over its lifetime (runs nets-1 for b02 and nets-2 for alu, Per-net report of the bundled designs).
+design over its lifetime (run nets-3, Per-net report: refusals and labels).
 
 | 1/sigma | b02, 1 year | b02, 10 years | alu, 1 year | alu, 10 years |
 |---|---|---|---|---|
-| 1 fC | +115.99% | +211.81% | +118.62% | +215.94% |
-| 10 fC | +11.22% | +16.93% | +12.82% | +19.43% |
+| 1 fC | +115.78% | +211.41% | +118.61% | +215.92% |
+| 10 fC | +11.26% | +17.00% | +12.79% | +19.38% |
 | 100 fC | +1.47% | +2.17% | +1.86% | +2.75% |
 
 ## Runs
@@ -189,6 +189,8 @@ design over its lifetime (runs nets-1 for b02 and nets-2 for alu, Per-net report
 | time-2 | `taskset -c 0,1 signoff sim signoff/wuqrit.toml BENCH --corner CORNER` for paths and qcrit_incontext at each corner, one after the other, with an empty folder of kept searches | 2026-12-21 20:37 to 20:45 UTC, the tree of commit 495d03a | two cores, beside the unit tests and signoff-20 on six others |
 | hand-2 | `python3 -m pytest -s tests/test_paths.py tests/test_incontext.py` | 2026-12-21 20:38 UTC, the tree of commit 495d03a | six cores |
 | signoff-20 | `make signoff` | 2026-12-21 20:42 to 21:05 UTC, commit 495d03a | six cores (taskset -c 2-7), beside time-2 and ci-48 |
+| old-1 | the tests of tests/test_design_spef.py, test_design_refusals.py, test_design_mapping.py, test_make.py and test_design_nets.py run against the package of commit f2dd319, one file at a time | 2026-12-21 21:17 to 21:20 UTC, tests of the next commit | six cores |
+| nets-3 | `python3 -m wuqrit nets b02`, then `alu`, with every repair of the per-net report, and both again with `--no-search` on the merged tree, which wrote every file byte for byte | 2026-12-21 21:05 to 21:17 UTC, the tree of the next commit | six cores |
 
 The benches and faults of ci-1 gave the same figures as signoff-1, to every printed digit.
 
@@ -2222,3 +2224,45 @@ b02's 1.2 s. The two worst paths of each design doubled the paths bench's time, 
 second paths added two strikes a net, so the benches take one path of each design. An aged corner
 strikes each net once more than tt, since its searches with the aging set to zero are tt's, kept by the
 deck as simulated and the cells' subcircuits.
+
+## Per-net report: refusals and labels
+
+The design commands refuse the wrong inputs of a bad-input trial of commit f2dd319, write a report whole
+or not at all, and name in each row the state that its value was computed in. Run old-1 ran the new tests
+against the package of commit f2dd319, and every case fails there:
+
+| Tests | Cases | Fail on f2dd319 |
+|---|---|---|
+| tests/test_design_spef.py | a net without its \*D_NET, negative values, a thousandfold *C_UNIT either way on both designs, the median at each end of the span, `wuqrit sdf` with a net missing | 21 of 21 |
+| tests/test_design_refusals.py | a changed master, a direct search outside its bracket and two that disagree, 1/sigma past each end, a failed run that leaves every old file, a run folder of each run, each row counted once | 24 of 36 |
+| tests/test_design_mapping.py | `wuqrit map --out` and `wuqrit loads --out` on another file of the design | 6 of 6 |
+| tests/test_make.py | the main job without PDK_ROOT | 3 of 3 |
+| tests/test_design_nets.py | the state of an internal, a direct and a model row, and a port's inv_1 on each path | 9 of 9 (3 of them at setup) |
+
+The 12 tests of tests/test_design_refusals.py that pass on f2dd319 hold what it already did right: it read
+the committed direct searches, took the ends of each bracket and a 1/sigma inside the range, and refused
+a garbled row. On f2dd319, `wuqrit map --out` overwrote the b02 folder's RTL, constraints, flow
+configuration, routed netlist and SPEF in the run's own copy, and the failed-run test left its nets.csv
+rewritten. tests/test_make.py's nine targets that read the kit named PDK_ROOT there too.
+
+Run nets-3 wrote both reports again with every repair. The model values of a port net now hold the
+receiving inv_1 A's pin capacitance as the direct searches did, and no point needed a new search.
+
+| Design | Rows | State named anew | Load and Qcrit changed | Rows changed in all |
+|---|---|---|---|---|
+| b02 | 50 | 16 | 8 | 20 |
+| alu | 340 | 155 | 36 | 165 |
+
+The state changes are the rows whose table or search ran in another state than the one that drivers.csv
+marks weakest: b02's nor2_1 held low (A=1 B=0 before, A=0 B=1 now, ten rows, six of them direct), nor3_1
+held low, nand2_1 held high and both o22ai_1 rows, and in alu the 48 mux2i_2 int_S rows (A0=0 A1=0 S=0
+before, A0=1 A1=0 S=0 now) and the rows of the same cells. The critical area of each row is still that of
+the drivers.csv state. Whether it should follow the named state is open: equation (12) pairs each
+state's area with that state's own Qcrit, and in nine cell, node and polarity pairs the two areas differ
+(o22ai_1 held high: 0.754 um^2 shown, 0.185 um^2 for the table's state). The load changes are
+the four port nets of b02 and the ten of alu, held high and held low, and in alu the 16 int_S rows of
+the muxes that drive y[k], whose output load the port's pin now raises. b02's u_next held high moved from
+6.0353 fF and 23.4748 fC to 7.9498 fF and 25.9007 fC, and from rank 7 to 9. The change of the generation
+probability moved by less than 0.1 point (Current figures). The summary now counts each row once, and a
+row whose ages come from different sources as mixed: b02 25 model, 16 direct and 1 mixed of 42 rows, where
+it gave 26 and 17 before.
