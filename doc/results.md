@@ -188,7 +188,7 @@ design over its lifetime (run nets-3, Per-net report: refusals and labels).
 | fault-1 | `signoff run` of a configuration outside the project (not committed) that held only qcrit_incontext and the fault spef_capacitance_incontext with `fails = "spec:qcrit_incontext_error"`, `--only faults` | 2026-12-21 20:27 to 20:30 UTC, the same tree | 8 cores |
 | time-2 | `taskset -c 0,1 signoff sim signoff/wuqrit.toml BENCH --corner CORNER` for paths and qcrit_incontext at each corner, one after the other, with an empty folder of kept searches | 2026-12-21 20:37 to 20:45 UTC, the tree of commit 495d03a | two cores, beside the unit tests and signoff-20 on six others |
 | hand-2 | `python3 -m pytest -s tests/test_paths.py tests/test_incontext.py` | 2026-12-21 20:38 UTC, the tree of commit 495d03a | six cores |
-| signoff-20 | `make signoff` | 2026-12-21 20:42 to 21:05 UTC, commit 495d03a | six cores (taskset -c 2-7), beside time-2 and ci-48 |
+| signoff-20 | `make signoff` | 2026-12-21 20:42 to 20:56 UTC, commit 495d03a | six cores (taskset -c 2-7), beside time-2 and ci-48 |
 | old-1 | the tests of tests/test_design_spef.py, test_design_refusals.py, test_design_mapping.py, test_make.py and test_design_nets.py run against the package of commit f2dd319, one file at a time | 2026-12-21 21:17 to 21:20 UTC, tests of the next commit | six cores |
 | nets-3 | `python3 -m wuqrit nets b02`, then `alu`, with every repair of the per-net report, and both again with `--no-search` on the merged tree, which wrote every file byte for byte | 2026-12-21 21:05 to 21:17 UTC, the tree of the next commit | six cores |
 
