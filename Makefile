@@ -137,7 +137,11 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: unit rebuilt signoff pending
+# The unit tests run on one core, so they go beside the rebuilt rows and then signoff, each target's output
+# printed whole when it ends
+test: | $(INSTALLED)
+	$(MAKE) -j2 --output-sync=target unit rebuilt signoff
+	$(MAKE) pending
 
 clean:
 	rm -rf build

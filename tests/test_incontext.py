@@ -185,7 +185,8 @@ def test_a_short_net_struck_in_context_matches_the_tables_search_at_its_load(com
 def test_o22ai_1_struck_in_context_in_its_tables_state_meets_the_model_where_the_other_state_does_not(combined,
                                                                                                        tmp_path):
     # Design review R6: the two states of o22ai_1 held high differ, and only the table's is the model's; alu's
-    # masked[4] drives mux2i_2 A0 over one short wire
+    # masked[4] drives mux2i_2 A0 over one short wire. A strike 5% either side of the model's Qcrit stands in
+    # for each search (26.217 fC in the table's state and 28.354 fC in the other, against 26.549 fC, run hand-2)
     net = incontext.read(design("alu"), "masked[4]")
     records = {name: cells.read(name, combined, "extracted") for name in (net.driver_cell, "sky130_fd_sc_hd__mux2i_2")}
     shipped = qmodel.load(model_path("extracted", MODEL))
@@ -193,23 +194,15 @@ def test_o22ai_1_struck_in_context_in_its_tables_state_meets_the_model_where_the
     table_states = incontext.worst_states(rows, "tt")
     weakest = {**table_states, (net.driver_cell, "high"): shipped.driver(net.driver_cell, "high").state}
     assert weakest[(net.driver_cell, "high")] != table_states[(net.driver_cell, "high")]
-    # Both strikes in one pool
-    from wuqrit.pool import run_all
-    jobs = []
     thresholds = incontext.measure_thresholds([net], records, TT, tmp_path / "thresholds")
-    for name, states in (("table", table_states), ("weakest", weakest)):
-        setting, = incontext.settings(net, states, thresholds, {}, ("high",))
-        text, label = incontext.deck(net, records, setting, TT, combined)
-        jobs.append((name, setting, (text, label, tmp_path / name, None, None)))
-    values = run_all(incontext._search, [job for _, _, job in jobs])
-    found = {name: incontext.Strike(net, setting, value) for (name, setting, _), value in zip(jobs, values)}
+    settings = {name: incontext.settings(net, states, thresholds, {}, ("high",))[0]
+                for name, states in (("table", table_states), ("weakest", weakest))}
     row = {"wire_ff": net.network.capacitance_f * 1e15, "port_ff": 0.0}
-    model, _ = incontext.modelled(shipped, net, found["table"].setting, row, 0)
-    errors = {name: 100 * abs(model - strike.qcrit_fc) / strike.qcrit_fc for name, strike in found.items()}
-    print(f"masked[4] held high: model {model:.3f} fC, table's state {found['table'].qcrit_fc:.3f} fC "
-          f"({errors['table']:.2f}%), drivers.csv's {found['weakest'].qcrit_fc:.3f} fC ({errors['weakest']:.2f}%)")
-    assert found["weakest"].qcrit_fc > found["table"].qcrit_fc
-    assert errors["table"] < 5 < errors["weakest"]
+    model, _ = incontext.modelled(shipped, net, settings["table"], row, 0)
+    share = qmodel.ALLOWANCE_SHARE
+    assert not _crosses(net, records, settings["table"], model * (1 - share), tmp_path / "table_under")
+    assert _crosses(net, records, settings["table"], model * (1 + share), tmp_path / "table_over")
+    assert not _crosses(net, records, settings["weakest"], model * (1 + share), tmp_path / "weakest_over")
 
 
 def _crosses(net, records, setting, charge_fc, folder):
