@@ -52,7 +52,7 @@ age.
 
 | Job | Machine | Time | Run |
 |---|---|---|---|
-| `make` on a clean clone, both per-net reports from the kept searches | two cores | 72 s | main-1 |
+| `make` on a clean clone without PDK_ROOT, both per-net reports from the kept searches | two cores | 66 s | make-5 |
 | `make liberty`, both views at the three ages | 8 cores | 1217 s | liberty-7 |
 | Qcrit tables of both views, then the held-out searches | six cores | 1762 s, then 1036 s | make-4 |
 | .ci/run, commit e2183fb | two cores, beside ci-43 for 19 minutes | 3294 s (54.9 minutes) | ci-42 |
