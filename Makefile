@@ -137,10 +137,11 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# The unit tests run on one core, so they go beside the rebuilt rows and then signoff, each target's output
-# printed whole when it ends
+# The rebuilt rows come first, since signoff compares them; the unit tests run on one core, so they go
+# beside signoff, each target's output printed whole when it ends
 test: | $(INSTALLED)
-	$(MAKE) -j2 --output-sync=target unit rebuilt signoff
+	$(MAKE) rebuilt
+	$(MAKE) -j2 --output-sync=target unit signoff
 	$(MAKE) pending
 
 clean:

@@ -247,7 +247,8 @@ are those of the review's probes on plain netlists, unless a run of doc/results.
        18 to 72 minutes a net; two designs at three ages do not fit CI on two cores.
      - In-context strikes run on a cut of the routed design (driver, the net's RC, the fan-out cells) over a
        few nanoseconds; path decks replay at 1 ps; the counts are set from a two-core measurement.
-     - The benches' times on two cores and CI's in doc/results.md (Path replay and strikes in context);
+     - The benches' times on two cores in doc/results.md (Path replay and strikes in context, Time) and CI's (CI with
+       path replay, strikes in context and the per-net report's repairs);
        tests/test_paths.py holds the 1 ps step within 0.5% of 0.1 ps on b02's worst path.
    * - R21
      - medium

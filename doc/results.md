@@ -55,11 +55,8 @@ age.
 | `make` on a clean clone without PDK_ROOT, both per-net reports from the kept searches | two cores | 66 s | make-5 |
 | `make liberty`, both views at the three ages | 8 cores | 1217 s | liberty-7 |
 | Qcrit tables of both views, then the held-out searches | six cores | 1762 s, then 1036 s | make-4 |
-| .ci/run, commit e2183fb | two cores, beside ci-43 for 19 minutes | 3294 s (54.9 minutes) | ci-42 |
-| .ci/run, commit e2183fb | six cores | 1165 s (19.4 minutes) | ci-43 |
-
-With the plan's 4 minutes for path replay and in-context strikes, CI on two cores comes to 58.9 minutes,
-1.1 minutes under its limit of 60 (Liberty by side state, Time).
+| .ci/run, commit 8414de0, every part | two cores, quiet | 56.5 minutes, with its rebuilt check failed by the order of `make test` (Path replay and strikes in context, CI) | ci-52 |
+| .ci/run, commit 2dc8a03 | six cores, beside ci-49 | 1681 s (28.0 minutes) | ci-50 |
 
 The per-net report gives the total change of the normalised generation probability of each bundled
 design over its lifetime (run nets-3, Per-net report: refusals and labels).
@@ -191,6 +188,12 @@ design over its lifetime (run nets-3, Per-net report: refusals and labels).
 | signoff-20 | `make signoff` | 2026-12-21 20:42 to 20:56 UTC, commit 495d03a | six cores (taskset -c 2-7), beside time-2 and ci-48 |
 | old-1 | the tests of tests/test_design_spef.py, test_design_refusals.py, test_design_mapping.py, test_make.py and test_design_nets.py run against the package of commit f2dd319, one file at a time | 2026-12-21 21:17 to 21:20 UTC, tests of the next commit | six cores |
 | nets-3 | `python3 -m wuqrit nets b02`, then `alu`, with every repair of the per-net report, and both again with `--no-search` on the merged tree, which wrote every file byte for byte | 2026-12-21 21:05 to 21:17 UTC, the tree of the next commit | six cores |
+| ci-49 | `taskset -c 0,1 bash .ci/run`, with an empty HOME, on a clean clone, stopped in the plain configuration after SIGNOFF PASS of the extracted one | 2026-12-21 21:25 to 22:16 UTC, commit 2dc8a03 | two cores, beside ci-50 until 21:53 and make-5 |
+| ci-50 | `taskset -c 2-7 bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-21 21:26 to 21:54 UTC, commit 2dc8a03 | six cores, beside ci-49 |
+| make-5 | `taskset -c 2,3 make` on a clean clone with an empty HOME and no PDK_ROOT, then `git status` | 2026-12-21 21:54 to 21:55 UTC, commit 2dc8a03 | two cores, beside ci-49 |
+| ci-51 | `taskset -c 0,1 bash .ci/run`, with an empty HOME, on a clean clone, stopped in the extracted faults | 2026-12-21 22:16 to 22:53 UTC, commit 291d784 | two cores, quiet |
+| ci-52 | `taskset -c 0,1 bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-21 22:55 to 23:52 UTC, commit 8414de0 | two cores, quiet |
+| ci-53 | `bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-21 23:58 UTC onward, the commit that records it | 8 cores, quiet |
 
 The benches and faults of ci-1 gave the same figures as signoff-1, to every printed digit.
 
@@ -2266,3 +2269,26 @@ the muxes that drive y[k], whose output load the port's pin now raises. b02's u_
 probability moved by less than 0.1 point (Current figures). The summary now counts each row once, and a
 row whose ages come from different sources as mixed: b02 25 model, 16 direct and 1 mixed of 42 rows, where
 it gave 26 and 17 before.
+
+## CI with path replay, strikes in context and the per-net report's repairs
+
+| Part | ci-42, before, two cores | ci-52, two cores, quiet | ci-50, six cores, beside ci-49 |
+|---|---|---|---|
+| virtual environment and package install | 65 s | 59 s | 56 s |
+| unit tests | 162 s (503 tests) | 233 s (637 tests, 4 listed misses), beside the extracted signoff | 272 s |
+| nor3_1 tables at tt and tt_10y rebuilt | 32 s | beside the extracted signoff | 57 s |
+| signoff, extracted: logic, liberty, reference, arcs and 16 benches | 1230 s | 1636 s, with the unit tests and the rebuilt rows beside it | |
+| signoff, extracted: faults | 416 s (7) | 262 s (8) | |
+| signoff, plain | 1389 s | 1425 s | |
+| .ci/run in all | 3294 s (54.9 minutes) | 3390 s (56.5 minutes) | 1681 s (28.0 minutes) |
+
+ci-52 ran `make test` as unit tests, rebuilt rows and signoff at once on two make jobs, and signoff's
+rebuilt check ran before the rebuilt rows existed, so its extracted configuration ended SIGNOFF FAIL on
+that check alone (every other check passed, and the plain configuration passed). `make test` now builds
+the rebuilt rows first, 32 s on two cores in ci-42, and then runs the unit tests beside signoff, which
+puts two-core CI at about 57 minutes, an estimate from ci-52's lines that no run measured whole. Beyond
+the unit tests and the rebuilt rows that it now holds, the extracted line grew by 3.5 minutes on two
+cores with the two new benches and the new tests, and the two Liberty faults gave back 2.6 minutes now
+that signoff judges only their nor3_1 slice (104 arcs items, 5 s on 8 cores, where the whole arcs check
+took 91 s). ci-51, the same tree before that, reached the extracted faults 32.6 minutes after it started,
+where ci-52 reached them 28.5 minutes in. ci-53 ran the commit that records these figures on 8 cores.
