@@ -193,7 +193,7 @@ design over its lifetime (run nets-3, Per-net report: refusals and labels).
 | make-5 | `taskset -c 2,3 make` on a clean clone with an empty HOME and no PDK_ROOT, then `git status` | 2026-12-21 21:54 to 21:55 UTC, commit 2dc8a03 | two cores, beside ci-49 |
 | ci-51 | `taskset -c 0,1 bash .ci/run`, with an empty HOME, on a clean clone, stopped in the extracted faults | 2026-12-21 22:16 to 22:53 UTC, commit 291d784 | two cores, quiet |
 | ci-52 | `taskset -c 0,1 bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-21 22:55 to 23:52 UTC, commit 8414de0 | two cores, quiet |
-| ci-53 | `bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-21 23:58 UTC onward, the commit that records it | 8 cores, quiet |
+| ci-53 | `bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-21 23:54 UTC onward, the commit that records it | 8 cores, quiet |
 
 The benches and faults of ci-1 gave the same figures as signoff-1, to every printed digit.
 
