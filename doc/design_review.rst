@@ -555,7 +555,7 @@ test named below fails against that commit's package and passes now (run old-1 i
      - The routed SPEF is checked before OpenSTA reads it, in `wuqrit loads`, `nets`, `sdf` and path
        replay: every net of the routed netlist has a \*D_NET, no value is negative, each total is its sum,
        and the median of capacitance over resistance lies within the span of the sky130hd platform's
-       routing layers (2.09e-6 to 8.65e-3 pF/ohm; b02 1.98e-5, alu 2.86e-5). `wuqrit nets` compares the
+       routing layers (2.09e-6 to 8.65e-3 pF/ohm; b02 1.98e-5, alu 2.86e-5, run spef-1). `wuqrit nets` compares the
        routed netlist with the mapped one as `wuqrit route` does, and an --out that names another file of
        the design is refused.
      - tests/test_design_spef.py (each case, both thousandfold errors on both designs, the median just

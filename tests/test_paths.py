@@ -89,7 +89,6 @@ write_path_spice -path_args {{-sort_by_slack}} -spice_file {folder / 'path'} -li
     return subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
 
 
-@pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA is not on PATH")
 def test_write_path_spice_reads_the_wrapped_cells_and_refuses_the_kits_calls(cells_file):
     # The kit's calls end in parameters, which write_path_spice takes for subcircuit names (error 1605)
     refused = _write_path_spice(cells_file, cells_file / "plain.spice")

@@ -318,7 +318,7 @@ and line. The units are judged against the routing layers. The median over the n
 above 0 of each net's total capacitance over its total resistance must lie within the span of capacitance
 over resistance per micron of the routing layers that the OpenROAD flow scripts' sky130hd platform gives
 in its set_layer_rc values. The span runs from 2.09e-6 pF/ohm (li1) to 8.65e-3 pF/ohm (met5). The medians
-of b02 and alu are 1.98e-5 and 2.86e-5 pF/ohm, so a *C_UNIT that is wrong by a factor of 1000 either way
+of b02 and alu are 1.98e-5 and 2.86e-5 pF/ohm (run spef-1), so a *C_UNIT that is wrong by a factor of 1000 either way
 (pF values under `*C_UNIT 1 FF`, or fF values under `*C_UNIT 1 PF`) is refused on both designs.
 
 ## Per-net report

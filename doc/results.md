@@ -194,6 +194,7 @@ design over its lifetime (run nets-3, Per-net report: refusals and labels).
 | ci-51 | `taskset -c 0,1 bash .ci/run`, with an empty HOME, on a clean clone, stopped in the extracted faults | 2026-12-21 22:16 to 22:53 UTC, commit 291d784 | two cores, quiet |
 | ci-52 | `taskset -c 0,1 bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-21 22:55 to 23:52 UTC, commit 8414de0 | two cores, quiet |
 | ci-53 | `bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-21 23:54 UTC onward, the commit that records it | 8 cores, quiet |
+| spef-1 | `check_spef` of wuqrit/design/loads.py on each bundled design, printing its median capacitance over resistance | 2026-12-22 00:18 UTC, commit b1b24e3 | one core |
 
 The benches and faults of ci-1 gave the same figures as signoff-1, to every printed digit.
 
