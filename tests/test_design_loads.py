@@ -1,5 +1,6 @@
 # Per-net loads of the routed designs, held to sums of the SPEF and the Liberty
 
+import dataclasses
 import re
 from pathlib import Path
 
@@ -185,7 +186,8 @@ def test_raw_header_and_missing_file_refused(tmp_path):
 
 def test_missing_spef_refused(tmp_path):
     record = design("b02")
-    moved = type(record)(record.name, tmp_path, record.die_um, record.core_um)
+    moved = dataclasses.replace(record, folder=tmp_path, routed=tmp_path / "b02_routed.v",
+                                spef=tmp_path / "b02_routed.spef", bundled=False)
     (tmp_path / "b02_routed.v").write_text(record.routed.read_text())
     (tmp_path / "constraint.sdc").write_text(record.sdc.read_text())
     with pytest.raises(WuqritError, match="b02_routed.spef is missing"):
@@ -194,7 +196,8 @@ def test_missing_spef_refused(tmp_path):
 
 def test_garbled_spef_refused(tmp_path):
     record = design("b02")
-    moved = type(record)(record.name, tmp_path, record.die_um, record.core_um)
+    moved = dataclasses.replace(record, folder=tmp_path, routed=tmp_path / "b02_routed.v",
+                                spef=tmp_path / "b02_routed.spef", bundled=False)
     (tmp_path / "b02_routed.v").write_text(record.routed.read_text())
     (tmp_path / "constraint.sdc").write_text(record.sdc.read_text())
     # The cut falls in the name map, so the SPEF's own check finds every net left out before OpenSTA runs

@@ -1,6 +1,7 @@
 # The bundled designs mapped onto the written Liberty
 
 import os
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -46,17 +47,23 @@ def test_b02_holds_the_state_table(source):
         assert (values[2 * index], values[2 * index + 1]) == expected, f"state {state}, linea {linea}"
 
 
-@pytest.mark.parametrize("name", NAMES)
-def test_mapped_netlist_equals_its_rtl(name):
-    # Prove the committed mapping equal to the RTL with the cells' Liberty functions
-    record = design(name)
-    print(f"\nequivalence of {record.mapped} and {record.rtl}")
-    code, text = yosys(
-        f"read_liberty {FRESH}; read_verilog {record.rtl}; hierarchy -top {name}; proc; flatten; opt_clean; "
-        f"rename {name} gold; design -stash gold; read_liberty {FRESH}; read_verilog {record.mapped}; flatten; "
-        f"rename {name} gate; design -stash gate; design -copy-from gold -as gold gold; "
+def equivalence(rtl, mapped, top):
+    """Yosys's proof that a mapped netlist equals its RTL with the cells' Liberty functions."""
+    sources = " ".join(str(path) for path in rtl)
+    return yosys(
+        f"read_liberty {FRESH}; read_verilog {sources}; hierarchy -top {top}; proc; flatten; opt_clean; "
+        f"rename {top} gold; design -stash gold; read_liberty {FRESH}; read_verilog {mapped}; flatten; "
+        f"rename {top} gate; design -stash gate; design -copy-from gold -as gold gold; "
         f"design -copy-from gate -as gate gate; equiv_make gold gate equiv; hierarchy -top equiv; flatten; "
         f"equiv_simple; equiv_induct; equiv_status -assert")
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_mapped_netlist_equals_its_rtl(name):
+    # Prove the committed mapping equal to the RTL
+    record = design(name)
+    print(f"\nequivalence of {record.mapped} and {', '.join(str(path) for path in record.rtl)}")
+    code, text = equivalence(record.rtl, record.mapped, name)
     assert code == 0, text[-2000:]
 
 
@@ -67,12 +74,7 @@ def test_equivalence_catches_swapped_mux_inputs(tmp_path):
     body = text[start:].replace(".A0(", ".SWAP(", 1).replace(".A1(", ".A0(", 1).replace(".SWAP(", ".A1(", 1)
     broken = tmp_path / "alu_mapped.v"
     broken.write_text(text[:start] + body)
-    code, output = yosys(
-        f"read_liberty {FRESH}; read_verilog designs/alu/alu.v; hierarchy -top alu; proc; flatten; opt_clean; "
-        f"rename alu gold; design -stash gold; read_liberty {FRESH}; read_verilog {broken}; flatten; "
-        f"rename alu gate; design -stash gate; design -copy-from gold -as gold gold; "
-        f"design -copy-from gate -as gate gate; equiv_make gold gate equiv; hierarchy -top equiv; flatten; "
-        f"equiv_simple; equiv_induct; equiv_status -assert")
+    code, output = equivalence(["designs/alu/alu.v"], broken, "alu")
     assert code != 0 and "unproven" in output
 
 
@@ -152,8 +154,10 @@ def test_netlist_refuses_a_missing_file_and_a_cut_file(tmp_path):
 def test_unknown_design_and_missing_rtl_refused(tmp_path):
     with pytest.raises(WuqritError, match="unknown design 'nodesign'"):
         design("nodesign")
-    with pytest.raises(WuqritError, match="b02.v is missing"):
-        design("b02", folder=tmp_path)
+    shutil.copytree("designs/b02", tmp_path / "b02")
+    (tmp_path / "b02" / "b02.v").unlink()
+    with pytest.raises(WuqritError, match=r"design\.toml, line 3: rtl file b02\.v is missing"):
+        design(tmp_path / "b02")
 
 
 @pytest.mark.parametrize("name", ["b02_routed.v", "b02_routed.spef", "b02.v", "constraint.sdc", "config.mk"])

@@ -27,7 +27,7 @@ FIRST_LINE = 3
 def copied_design(tmp_path, name="b02"):
     """A bundled design's folder copied, with the copy's record."""
     shutil.copytree(f"designs/{name}", tmp_path / "designs" / name)
-    return design(name, folder=tmp_path / "designs")
+    return design(tmp_path / "designs" / name)
 
 
 def copied_reports(tmp_path, name="b02"):

@@ -6,7 +6,7 @@ import shutil
 import pytest
 
 from wuqrit import WuqritError
-from wuqrit.design.designs import FOLDER, NAMES, design
+from wuqrit.design.designs import BUNDLED, NAMES, design
 from wuqrit.design.loads import measure, write_loads
 from wuqrit.design.report import build
 from wuqrit.design.sdf import write_sdf
@@ -23,8 +23,8 @@ def span():
 
 def copied(tmp_path, name, change=None):
     """A bundled design copied into a temporary folder, its SPEF's text passed through change."""
-    shutil.copytree(FOLDER / name, tmp_path / name)
-    record = design(name, folder=tmp_path)
+    shutil.copytree(BUNDLED / name, tmp_path / name)
+    record = design(tmp_path / name)
     if change:
         record.spef.write_text(change(record.spef.read_text()))
     return record

@@ -2,6 +2,8 @@
 
 from pathlib import Path
 
+# The checkout that the package runs from, which holds models/, liberty/ and designs/
+HOME = Path(__file__).resolve().parent.parent
 FOLDER = "models"
 TABLES = "qcrit_tables.csv"
 HELD_OUT_TABLES = "held_out_tables.csv"

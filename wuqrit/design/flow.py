@@ -8,6 +8,7 @@ from .. import WuqritError, progress
 from ..files import replace_with
 from ..kit import CELLS, PREFIX
 from . import netlist, tools
+from .designs import floorplan
 from .mapping import check
 
 PLATFORM = "sky130hd"
@@ -43,13 +44,17 @@ def flow_home():
     return Path(home)
 
 
-def platform_cells(home):
-    """Every cell of the platform's merged LEF."""
+def platform_lef(home):
     lef = home / "platforms" / PLATFORM / "lef" / "sky130_fd_sc_hd_merged.lef"
     try:
-        text = lef.read_text()
+        return lef, lef.read_text()
     except OSError as error:
         raise WuqritError(f"can't read the platform's cells from {lef}: {error.strerror}") from None
+
+
+def platform_cells(home):
+    """Every cell of the platform's merged LEF."""
+    lef, text = platform_lef(home)
     cells = re.findall(r"^MACRO\s+(\S+)", text, re.MULTILINE)
     missing = sorted(set(CELLS + list(PHYSICAL)) - set(cells))
     if missing:
@@ -57,21 +62,46 @@ def platform_cells(home):
     return cells
 
 
+def cell_areas(home):
+    """The area in um^2 of every cell of the platform's merged LEF, from its SIZE."""
+    lef, text = platform_lef(home)
+    found = {}
+    for match in re.finditer(r"^MACRO\s+(\S+)(.*?)^END\s+\1\b", text, re.MULTILINE | re.DOTALL):
+        size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", match.group(2), re.MULTILINE)
+        if size:
+            found[match.group(1)] = float(size.group(1)) * float(size.group(2))
+    missing = sorted(set(CELLS) - set(found))
+    if missing:
+        raise WuqritError(f"{lef} gives no SIZE of {', '.join(missing)}")
+    return found
+
+
+def design_floorplan(design, home):
+    """Die and core of a mapped design from its cells' area, utilisation and aspect ratio."""
+    mapped = netlist.read(design.mapped)
+    areas = cell_areas(home)
+    area = sum(areas[instance.master] for instance in mapped.instances.values())
+    return floorplan(area, design.utilisation, design.aspect_ratio)
+
+
 def config_text(design, home, command):
     """The flow configuration of a design, with every platform cell outside the library kept out of use."""
     dont_use = [cell for cell in platform_cells(home) if cell not in CELLS and cell not in PHYSICAL]
-    tcl = os.path.relpath(tools.script("pre_floorplan.tcl"), design.folder.resolve())
+    die, core = design_floorplan(design, home)
+    # Name the script relative to a bundled design, so that its committed configuration holds no checkout path
+    tcl = tools.script("pre_floorplan.tcl").resolve()
+    tcl = "$(HERE)" + os.path.relpath(tcl, design.folder) if design.bundled else str(tcl)
     lines = [
         f"# Flow configuration of {design.name} for the flow scripts' {PLATFORM} platform, written by `{command}`",
         "HERE := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))",
         f"export DESIGN_NAME = {design.name}",
         f"export PLATFORM = {PLATFORM}",
-        f"export VERILOG_FILES = $(HERE){design.rtl.name}",
+        "export VERILOG_FILES = " + " ".join(f"$(HERE){os.path.relpath(path, design.folder)}" for path in design.rtl),
         f"export SYNTH_NETLIST_FILES = $(HERE){design.mapped.name}",
         f"export SDC_FILE = $(HERE){design.sdc.name}",
-        f"export PRE_FLOORPLAN_TCL = $(HERE){tcl}",
-        "export DIE_AREA = " + " ".join(str(value) for value in design.die_um),
-        "export CORE_AREA = " + " ".join(str(value) for value in design.core_um),
+        f"export PRE_FLOORPLAN_TCL = {tcl}",
+        "export DIE_AREA = " + " ".join(str(value) for value in die),
+        "export CORE_AREA = " + " ".join(str(value) for value in core),
     ]
     lines += [f"export {name} = {value}" for name, value in SETTINGS.items()]
     lines.append("export DONT_USE_CELLS = \\")
@@ -115,12 +145,13 @@ def check_power(logs, name):
 def route(design, jobs=1, command=None):
     """Place and route a mapped design, and write its routed netlist, SPEF and flow configuration."""
     home = flow_home()
-    command = command or f"wuqrit route {design.name}"
+    command = command or f"wuqrit route {design.argument}"
     mapped = netlist.read(design.mapped)
     check(mapped, str(design.mapped))
 
-    # Write the configuration
+    # Write the configuration and constraints
     replace_with(design.config, lambda handle: handle.write(config_text(design, home, command)))
+    design.write_constraints()
 
     # Run the flow from its start
     work = (design.build / "flow").resolve()

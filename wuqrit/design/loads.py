@@ -39,9 +39,10 @@ def check_spef(design):
 
 def run_sta(design, script, view, runs, env=None):
     """Run one of the package's OpenSTA scripts on the routed design at every age, refused on any warning."""
-    for source in (design.routed, design.spef, design.sdc):
+    design.write_constraints()
+    for source in (design.routed, design.spef):
         if not source.is_file():
-            raise WuqritError(f"{source} is missing: run `wuqrit route {design.name}` first")
+            raise WuqritError(f"{source} is missing: run `wuqrit route {design.argument}` first")
     check_spef(design)
     log = Path(runs) / (Path(script).stem + ".log")
     text = tools.run(["sta", "-no_init", "-no_splash", "-exit", tools.script(script)], log,
@@ -118,7 +119,7 @@ def write_loads(design, view="extracted", out=None):
     out = design.check_out(out or design.build / "loads.csv", design.build / "loads.csv")
     rows = measure(design, view)
     title = (f"# Nets of {design.name} at every age with the {view} Liberty and the routed SPEF, capacitances in fF, "
-             f"written by `wuqrit loads {design.name}`")
+             f"written by `wuqrit loads {design.argument}`")
     formatted = [{**row, **{name: f"{row[name]:.6f}" for name in CAPACITANCES}} for row in rows]
     replace_with(out, lambda handle: write(handle, formatted, title, FIELDS))
     progress(f"loads: {out}, {len(rows) // len(AGES)} nets at {len(AGES)} ages")

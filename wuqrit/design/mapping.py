@@ -38,17 +38,18 @@ def map_design(design, liberty=None, out=None, runs=None, command=None):
 
     # Synthesise and map
     log = tools.run(["yosys", "-c", tools.script("map.tcl")], runs / "yosys.log", what=f"map {design.name}",
-                    env={"WUQRIT_LIBERTY": str(liberty), "WUQRIT_TOP": design.name, "WUQRIT_RTL": str(design.rtl),
-                         "WUQRIT_NETLIST": str(raw), "YOSYS_MAX_THREADS": "1"})
+                    env={"WUQRIT_LIBERTY": str(liberty), "WUQRIT_TOP": design.name,
+                         "WUQRIT_RTL": "\n".join(str(path) for path in design.rtl), "WUQRIT_NETLIST": str(raw),
+                         "YOSYS_MAX_THREADS": "1"})
     bad = tools.warnings(log, EXPECTED)
     if bad:
-        raise WuqritError(f"yosys mapping {design.rtl} onto {liberty} (log {runs / 'yosys.log'}):\n" + "\n".join(bad))
+        raise WuqritError(f"yosys mapping {', '.join(str(path) for path in design.rtl)} onto {liberty} (log {runs / 'yosys.log'}):\n" + "\n".join(bad))
 
     # Check and write
     text = raw.read_text()
     mapped = netlist.parse(text, str(raw))
     check(mapped, str(raw))
-    command = command or f"wuqrit map {design.name}"
+    command = command or f"wuqrit map {design.argument}"
     replace_with(out, lambda handle: handle.write(f"// Mapped netlist of {design.name} onto {liberty}, written by "
                                                   f"`{command}`\n" + text))
     progress(f"map: {out}, {len(mapped.instances)} cells")

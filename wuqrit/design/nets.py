@@ -18,13 +18,13 @@ from ..left_out import read as read_left_out
 from ..liberty import FUNCTIONS
 from ..liberty import evaluate as function_level
 from ..levels import POLARITIES
-from ..paths import DRIVERS, MODEL, PINS, TABLES, THRESHOLDS, model_path
+from ..paths import DRIVERS, HOME, MODEL, PINS, TABLES, THRESHOLDS, model_path
 from ..pins import read as read_pins
 from ..pins import read_thresholds
 from .loads import AGES
 
 VIEW = "extracted"
-REPORTS = Path("reports")
+REPORTS = HOME / "reports"
 # A port is received by the library's reference pin, inv_1 A, whose pin adds to the port's set_load
 RECEIVER = (REFERENCE, "A", "-")
 # Where a value comes from
@@ -297,7 +297,7 @@ def evaluate(data, loads, direct, states=None):
 
 
 def direct_path(design):
-    return REPORTS / design.name / "direct_searches.csv"
+    return design.reports / "direct_searches.csv"
 
 
 def _direct_rows(path, view):
@@ -361,7 +361,7 @@ def merge_direct(path, added, view=VIEW):
 
 def direct_title(design):
     return (f"# Direct Qcrit searches of {design.name}'s points outside the model's range, written by "
-            f"`wuqrit nets {design.name}`")
+            f"`wuqrit nets {design.argument}`")
 
 
 def search_direct(design, wanted, jobs=None, runs=None):

@@ -4,17 +4,18 @@ import io
 import math
 import os
 import tempfile
+from collections import Counter
 from pathlib import Path
 
 from .. import WuqritError, progress, tables
 from ..files import locked, write
-from ..kit import REFERENCE, cell_name, short_name
+from ..kit import CELLS, REFERENCE, cell_name, short_name
 from ..levels import POLARITIES
 from ..paths import AREAS, model_path
 from . import netlist, pgen, summary
-from .flow import compare
+from .flow import PHYSICAL, compare
 from .loads import AGES, measure
-from .nets import (DIRECT, FIELDS, LEFT_OUT, NONE, REPORTS, VIEW, direct_path, direct_states, direct_title, evaluate,
+from .nets import (DIRECT, FIELDS, LEFT_OUT, NONE, VIEW, direct_path, direct_states, direct_title, evaluate,
                    merge_direct, read_data, read_direct, search_direct, states_of)
 
 PGEN_FIELDS = ["inverse_sigma_fc", "node", "kind", "log10_npgen_tt"] + [f"change_{age}_pct" for age in AGES[1:]]
@@ -127,9 +128,20 @@ def nor_loss(data):
 
 
 def check_routed(design):
-    """The routed netlist, refused where it differs from the mapped one as `wuqrit route` refuses it."""
+    """The routed netlist, refused where it differs from the mapped one as `wuqrit route` refuses it, or, from
+    the user's own flow, where a master is not a library cell."""
     routed = netlist.read(design.routed)
-    compare(netlist.read(design.mapped), routed, str(design.routed))
+    if not design.external:
+        compare(netlist.read(design.mapped), routed, str(design.routed))
+        return routed
+    counts = Counter(instance.master for instance in routed.instances.values()
+                     if instance.master not in CELLS and instance.master not in PHYSICAL)
+    if counts:
+        listed = ", ".join(f"{master} ({count})" for master, count in sorted(counts.items()))
+        raise WuqritError(f"{design.routed}: masters that are not library cells: {listed}; the library holds "
+                          f"{', '.join(short_name(cell) for cell in CELLS)}")
+    if not routed.instances:
+        raise WuqritError(f"{design.routed}: no cells")
     return routed
 
 
@@ -161,10 +173,10 @@ def replace_together(files):
         raise
 
 
-def build(design, inverse_sigma_fc=None, search=True, jobs=None, folder=REPORTS, direct=None):
-    """Write reports/DESIGN/nets.csv, pgen.csv, summary.md and the picture for a routed design, searching
-    directly what the model may not give, and merge the new searches into its direct searches (direct,
-    by default reports/DESIGN/direct_searches.csv).
+def build(design, inverse_sigma_fc=None, search=True, jobs=None, folder=None, direct=None):
+    """Write nets.csv, pgen.csv, summary.md and the picture into the report folder of a routed design (or
+    FOLDER/DESIGN), searching directly what the model may not give, and merge the new searches into its
+    direct searches (direct, by default the report folder's direct_searches.csv).
 
     Every value is computed before any file is written, and the files, direct searches included, are then
     replaced together, so a run that fails leaves the old report whole. A lock in the design's build folder,
@@ -199,15 +211,20 @@ def build(design, inverse_sigma_fc=None, search=True, jobs=None, folder=REPORTS,
             raise WuqritError(f"{design.name}: {len(wanted)} direct searches gave no row in {direct}")
 
         # Qcrit of every node
-        out = Path(folder) / design.name
+        out = Path(folder) / design.name if folder else design.reports
         rows = net_rows(nodes, data)
-        command = f"wuqrit nets {design.name}" + (f" --inverse-sigma {inverse_sigma_fc:g}" if inverse_sigma_fc else "")
+        command = f"wuqrit nets {design.argument}"
+        if design.external:
+            command += f" --netlist {design.routed} --spef {design.spef}"
+        if inverse_sigma_fc:
+            command += f" --inverse-sigma {inverse_sigma_fc:g}"
         title = (f"# Qcrit of every struck node of {design.name} in fC, from the {VIEW} model, tables and direct "
                  f"searches, ranked by the fresh value, written by `{command}`")
         files[out / "nets.csv"] = table_text(rows, title, FIELDS)
 
         # Generation probability
-        masters = [instance.master for instance in routed.instances.values()]
+        # Count no tap or fill, which hold no transistor
+        masters = [instance.master for instance in routed.instances.values() if instance.master not in PHYSICAL]
         area_total = pgen.total_area(masters, pgen.read_areas(model_path(VIEW, AREAS)))
         kept, left = pgen.split(terms(nodes, data))
         sweep = (inverse_sigma_fc,) if inverse_sigma_fc else pgen.SWEEP_FC

@@ -6,7 +6,9 @@ set top $::env(WUQRIT_TOP)
 # The SCL cache is off because the Liberty files are rewritten in place.
 yosys libcache -scl -disable
 yosys read_liberty -lib $liberty
-yosys read_verilog $::env(WUQRIT_RTL)
+foreach source [split $::env(WUQRIT_RTL) "\n"] {
+    yosys read_verilog $source
+}
 
 # Synthesise flat
 yosys synth -top $top -flatten
