@@ -1,7 +1,10 @@
 # The bundled designs mapped onto the written Liberty
 
+import json
 import os
+import re
 import subprocess
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -10,7 +13,7 @@ from wuqrit import WuqritError
 from wuqrit.corners import CORNERS
 from wuqrit.design import netlist
 from wuqrit.design.designs import NAMES, design
-from wuqrit.design.mapping import check, map_design
+from wuqrit.design.mapping import check, classify, map_design
 from wuqrit.kit import CELLS
 from wuqrit.liberty import path as liberty_path
 
@@ -19,6 +22,16 @@ FRESH = liberty_path("extracted", "tt")
 # The state table of b02: present state to the next state at linea = 0 and 1, and the next u
 STATES = {0: (1, 1, 0), 1: (2, 5, 0), 2: (3, 6, 0), 3: (4, 4, 0), 4: (1, 1, 1), 5: (6, 6, 0), 6: (4, 0, 0),
           7: (0, 0, 0)}
+CASES = Path("tests/cases")
+HEADER = ("needs cells that the library does not hold. The library holds combinational cells only, with no "
+          "flip-flop, latch or tie cell")
+# Each refused case's lines, as patterns, since Yosys numbers its own cell names
+REFUSED = {
+    "map_latch": [r"latch \S+ \(\$_DLATCH_P_, output q, src tests/cases/map_latch\.v:3\)"],
+    "map_constant": [r"constant at output k\[0\] \(1'b0\)", r"constant at output k\[1\] \(1'b1\)",
+                     r"constant at output u \(1'bx, undriven or don't care\)"],
+    "map_wire": [r"output y wired to input a", r"output w wired to output z"],
+}
 
 
 def yosys(script, quiet=True):
@@ -170,3 +183,152 @@ def test_loads_refuses_an_out_that_names_the_spef(tmp_path):
     from wuqrit.design.loads import write_loads
     with pytest.raises(WuqritError, match="is a file of design b02"):
         write_loads(design("b02"), out="designs/b02/./b02_routed.spef")
+
+
+# Designs that need a cell the library lacks
+
+def case(name):
+    """A design record for one of the test cases, whose RTL is tests/cases/NAME.v."""
+    return replace(design("b02"), name=name, folder=CASES)
+
+
+def refusal(name, tmp_path, out=None):
+    """The message of a refused mapping, checked to name the RTL and to have written nothing at out."""
+    out = out or tmp_path / f"{name}_mapped.v"
+    before = out.read_bytes() if out.exists() else None
+    print(f"\nmapping {CASES / name}.v, expected to be refused")
+    with pytest.raises(WuqritError) as caught:
+        map_design(case(name), out=out, runs=tmp_path / "runs")
+    message = str(caught.value)
+    print(message)
+    assert message.startswith(f"{CASES / name}.v: design {name} {HEADER}"), message
+    assert (out.read_bytes() if out.exists() else None) == before
+    assert (tmp_path / "runs" / f"{name}.json").is_file()
+    return message
+
+
+def lines_match(message, patterns):
+    lines = message.splitlines()[1:]
+    assert len(lines) == len(patterns), message
+    for line, pattern in zip(lines, patterns):
+        assert re.fullmatch("  " + pattern, line), f"'{line}' is not '{pattern}'"
+
+
+@pytest.mark.parametrize("name", sorted(REFUSED))
+def test_design_with_a_missing_cell_is_refused(name, tmp_path):
+    message = refusal(name, tmp_path)
+    lines_match(message, REFUSED[name])
+    assert not (tmp_path / f"{name}_mapped.v").exists()
+
+
+def test_both_flipflops_are_named(tmp_path):
+    message = refusal("map_flipflop", tmp_path)
+    lines_match(message, [r"flip-flop (\S+) \(\$_DFF_P_, output q, src tests/cases/map_flipflop\.v:3\)",
+                          r"flip-flop (\S+) \(\$_DFFE_PP0P_, output r, src tests/cases/map_flipflop\.v:6\)"])
+    names = [line.split()[1] for line in message.splitlines()[1:]]
+    assert names[0] != names[1]
+
+
+def test_every_kind_is_named_in_one_refusal(tmp_path):
+    # Leave an earlier netlist at out, which the refusal must not touch
+    out = tmp_path / "earlier.v"
+    out.write_text("// an earlier netlist\nmodule map_everything();\nendmodule\n")
+    message = refusal("map_everything", tmp_path, out=out)
+    lines_match(message, [
+        r"flip-flop \S+ \(\$_DFF_P_, output q, src tests/cases/map_everything\.v:3\)",
+        r"latch \S+ \(\$_DLATCH_P_, output l, src tests/cases/map_everything\.v:6\)",
+        r"constant at output k \(1'b1\)",
+        r"output y wired to input b",
+        r"output w wired to output z",
+    ])
+
+
+def test_refusal_survives_a_failed_check(tmp_path):
+    # A flip-flop and a NAND gate both drive y, which check -assert refuses after the JSON is written
+    message = refusal("map_conflict", tmp_path)
+    assert "ERROR: Found 1 problems in 'check -assert'" in (tmp_path / "runs" / "yosys.log").read_text()
+    assert re.search(r"\n  flip-flop \S+ \(\$_DFF_P_, output y, src tests/cases/map_conflict\.v:4\)\n"
+                     r"Yosys failed as well \(log .*yosys\.log\)\.$", message), message
+
+
+def test_yosys_failure_before_the_json_is_its_own(tmp_path):
+    # Leave a JSON with a flip-flop where the broken design's run writes its own
+    folder = tmp_path / "designs" / "broken"
+    folder.mkdir(parents=True)
+    (folder / "broken.v").write_text("module broken(input a, output y);\n  assign y = ;\nendmodule\n")
+    runs = tmp_path / "runs"
+    runs.mkdir()
+    (runs / "broken.json").write_text(json.dumps({"modules": {"broken": NETLIST["modules"]["top"]}}))
+    record = replace(design("b02"), name="broken", folder=folder.parent)
+    print("\nmapping a design that Yosys can't read")
+    with pytest.raises(WuqritError, match=r"map broken exited with 1 \(log .*yosys\.log\)"):
+        map_design(record, out=tmp_path / "broken_mapped.v", runs=runs)
+    assert not (runs / "broken.json").exists()
+    assert not (tmp_path / "broken_mapped.v").exists()
+
+
+# The classifier on a hand-written Yosys netlist
+
+NETLIST = {"modules": {"top": {
+    "ports": {
+        "a": {"direction": "input", "bits": [2]},
+        "v": {"direction": "output", "bits": [3, "z"]},
+        "u": {"direction": "output", "bits": [4]},
+        "p": {"direction": "output", "bits": [2]},
+        "w": {"direction": "output", "bits": [3]},
+        "n": {"direction": "output", "bits": [7]},
+    },
+    "cells": {
+        "mystery": {"type": "$_MUX_", "attributes": {"src": "top.v:7.3-7.20"},
+                    "connections": {"A": [2], "B": [2], "S": [2], "Y": [3]}},
+        "word": {"type": "$dff", "attributes": {"src": "top.v:12.3-14.6|top.v:9.1-9.8"},
+                 "port_directions": {"CLK": "input", "D": "input", "Q": "output"},
+                 "connections": {"CLK": [2], "D": [2, 2], "Q": [5, 6]}},
+        "hold": {"type": "$_SR_PP_", "connections": {"S": [2], "R": [2], "Q": [4]}},
+        "one": {"type": "sky130_fd_sc_hd__nand2_1",
+                "port_directions": {"A": "input", "B": "input", "Y": "output"},
+                "connections": {"A": [5], "B": ["1"], "Y": [7]}},
+    },
+    "netnames": {
+        "a": {"hide_name": 0, "bits": [2]},
+        "v": {"hide_name": 0, "bits": [3, "z"], "offset": 4},
+        "u": {"hide_name": 0, "bits": [4]},
+        "p": {"hide_name": 0, "bits": [2]},
+        "w": {"hide_name": 0, "bits": [3]},
+        "n": {"hide_name": 0, "bits": [7]},
+        "$auto$hidden": {"hide_name": 1, "bits": [5, 6]},
+        "state": {"hide_name": 0, "bits": [5, 6], "upto": 1},
+    },
+}}}
+
+
+def test_classify_names_every_kind_in_a_written_netlist(tmp_path):
+    path = tmp_path / "top.json"
+    path.write_text(json.dumps(NETLIST))
+    print(f"\nclassifying {path}")
+    assert classify(path, "top") == [
+        "flip-flop word ($dff, output state[1], state[0], src top.v:12, top.v:9)",
+        "latch hold ($_SR_PP_, output u)",
+        "cell mystery ($_MUX_, not a library cell, src top.v:7)",
+        "constant at pin one/B (1'b1)",
+        "constant at output v[5] (1'bz)",
+        "output p wired to input a",
+        "output w wired to output v[4]",
+    ]
+
+
+def test_classify_refuses_a_missing_or_garbled_netlist(tmp_path):
+    with pytest.raises(WuqritError, match=r"can't read the Yosys netlist .*missing\.json"):
+        classify(tmp_path / "missing.json", "top")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text(json.dumps(NETLIST)[:200])
+    with pytest.raises(WuqritError, match=r"garbled\.json is not JSON"):
+        classify(garbled, "top")
+    other = tmp_path / "other.json"
+    other.write_text(json.dumps(NETLIST))
+    with pytest.raises(WuqritError, match=r"other\.json holds no module b02"):
+        classify(other, "b02")
+    shapeless = tmp_path / "shapeless.json"
+    shapeless.write_text(json.dumps({"modules": {"top": {"ports": {"a": {"bits": [2]}}}}}))
+    with pytest.raises(WuqritError, match=r"shapeless\.json is not a Yosys netlist of module top"):
+        classify(shapeless, "top")

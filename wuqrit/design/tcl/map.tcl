@@ -18,6 +18,11 @@ yosys opt_clean -purge
 # Give plain names
 # A generate block's instances are named like slice[0].first, which every later tool must escape.
 yosys rename -unescape
+
+# Write the cells as JSON
+# The JSON is written ahead of the check, so a design that fails the check can still be
+# refused cell by cell.
+yosys write_json $::env(WUQRIT_JSON)
 yosys check -assert
 yosys stat -liberty $liberty
 yosys write_verilog -noattr -noexpr $::env(WUQRIT_NETLIST)

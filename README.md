@@ -293,6 +293,12 @@ transitions and 5 fF on every output (designs/DESIGN/constraint.sdc).
 | `wuqrit sdf DESIGN` | writes the SDF of each age into build/designs/DESIGN and reads each back, refused on any warning or any arc left without annotation |
 | `make designs` | runs `wuqrit map` and `wuqrit route` for both designs (`make -j2 designs` runs them side by side) |
 
+The library holds combinational cells only. `wuqrit map` therefore refuses a design that needs a
+flip-flop, a latch, a tie cell for a constant, or a buffer between an output and an input or another
+output, and writes nothing. The message lists every such instance or port bit with what it is, and for a
+flip-flop or latch gives its cell type, output net and the RTL line that Yosys recorded. You must change
+the design to do without them until the library grows.
+
 The flow must keep the mapped netlist whole, so the configuration copies it in place of the flow's own
 synthesis, leaves the ports unbuffered, turns off timing-driven placement, tie, antenna and timing
 repair and power recovery, and keeps every platform cell outside the library out of use. The
