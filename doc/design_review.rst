@@ -546,6 +546,24 @@ test named below fails against that commit's package and passes now (run old-1 i
      - Failing case
      - Fix
      - Covered by
+   * - Q1
+     - high
+     - `wuqrit map cmp4` was refused ("unknown design 'cmp4'"): the design commands knew only b02 and alu, with
+       their floorplans fixed in the code, so a design of your own ran only by overwriting b02's folder.
+       A flip-flop, a constant and a port wired to a port were all refused as "an assign statement joins two
+       nets outside any cell".
+     - A design is a folder anywhere with its RTL and design.toml, which `wuqrit new` writes. Every design
+       command takes a bundled name or a folder, reads the design's files from the folder and the models,
+       Liberty and cell netlists from the checkout, and writes only into the folder. The floorplan comes from
+       the cells' area, the utilisation and the aspect ratio. Mapping names every flip-flop, latch, constant
+       and wired port. `wuqrit nets --netlist --spef` takes another flow's routed files when every master is
+       a library cell. The Fig. 5 paragraph is written for the bundled b02 only.
+     - tests/test_design_own.py (cmp4, 29 cells, from `wuqrit new` to its report from a working folder
+       outside the checkout, proved equal to its RTL by Yosys, a second working folder, another flow's files
+       and their foreign masters); tests/test_design_folders.py (the bundled folders are what `wuqrit new`
+       writes, the floorplan by hand and either side of the least core, each refusal of design.toml with
+       its line, a missing and a garbled design.toml); tests/test_design_mapping.py (each kind of cell
+       the library lacks, every instance named).
    * - Q2
      - high
      - A SPEF with one net's parasitics removed gave that net 0 fF of wire; fF values under a

@@ -34,7 +34,9 @@ target but the main job reads the kit, and names PDK_ROOT when it is missing),
 `FLOW_HOME` pointing at the OpenROAD flow scripts (for `make designs` and its tests), and Python 3.11.
 The Makefile makes a virtual environment in `.venv` and installs the package into it the first time you
 run it. The deck templates (wuqrit/decks) and the Tcl scripts (wuqrit/tcl and wuqrit/design/tcl) are
-package data, so a plain `pip install .` works too.
+package data. The design commands read the models, the Liberty, the cell netlists and the bundled designs
+from the checkout that the package runs from, so install it editable (`pip install -e .`, as the Makefile
+does).
 
 You then have two commands:
 
@@ -272,8 +274,9 @@ and timing group, and the worst is the greatest slow-down. It is a study and gat
 
 ## Bundled designs
 
-Two designs are bundled in designs/, each with its RTL, constraints and flow configuration, and with
-the mapped and routed netlists and the SPEF that the flow wrote.
+Two designs are bundled in designs/. Each is a design folder like one of your own (see Your own design),
+with its RTL and design.toml, and with the constraints, flow configuration, mapped and routed netlists and
+SPEF that the steps wrote.
 
 | Design | What it is | Cells |
 |---|---|---|
@@ -283,21 +286,16 @@ the mapped and routed netlists and the SPEF that the flow wrote.
 The states A to G of b02 are codes 0 to 6, u_next is 1 exactly in state E, and the unused code 7 goes
 to A. Neither design holds a constant, because the library has no tie cell and the flow would tie a
 constant to its own power nets. Both are timed against a 5 ns virtual clock with 0.1 ns input
-transitions and 5 fF on every output (designs/DESIGN/constraint.sdc).
+transitions and 5 fF on every output (designs/DESIGN/constraint.sdc). b02's 21 cells (83.8 um^2) sit in
+the least core, 40 um square, and alu's 774.5 um^2 at a utilisation of 0.16 give a core of 70 um.
 
 | Command | What it does |
 |---|---|
 | `wuqrit map DESIGN` | maps the RTL onto liberty/extracted/wuqrit_extracted_tt.lib with Yosys and ABC into designs/DESIGN/DESIGN_mapped.v, and refuses any cell outside the library (`--liberty` maps onto another file, `--out` writes elsewhere) |
-| `wuqrit route DESIGN` | writes designs/DESIGN/config.mk, runs the flow scripts' sky130hd platform to `make finish` in build/designs/DESIGN/flow, and writes designs/DESIGN/DESIGN_routed.v and DESIGN_routed.spef |
+| `wuqrit route DESIGN` | writes designs/DESIGN/config.mk and constraint.sdc, runs the flow scripts' sky130hd platform to `make finish` in build/designs/DESIGN/flow, and writes designs/DESIGN/DESIGN_routed.v and DESIGN_routed.spef |
 | `wuqrit loads DESIGN` | reads the routed netlist and SPEF into OpenSTA with the Liberty of tt, tt_1y and tt_10y as three scenes, and writes every net's driver, fan-out pins and cells, ports, wire capacitance and total capacitance in fF at each age into build/designs/DESIGN/loads.csv |
 | `wuqrit sdf DESIGN` | writes the SDF of each age into build/designs/DESIGN and reads each back, refused on any warning or any arc left without annotation |
 | `make designs` | runs `wuqrit map` and `wuqrit route` for both designs (`make -j2 designs` runs them side by side) |
-
-The library holds combinational cells only. `wuqrit map` therefore refuses a design that needs a
-flip-flop, a latch, a tie cell for a constant, or a buffer between an output and an input or another
-output, and writes nothing. The message lists every such instance or port bit with what it is, and for a
-flip-flop or latch gives its cell type, output net and the RTL line that Yosys recorded. You must change
-the design to do without them until the library grows.
 
 The flow must keep the mapped netlist whole, so the configuration copies it in place of the flow's own
 synthesis, leaves the ports unbuffered, turns off timing-driven placement, tie, antenna and timing
@@ -377,6 +375,69 @@ leaves the old report whole. Each run measures its loads in a run folder of its 
 build/designs/DESIGN/loads, and two runs of one design take turns over the report through
 build/designs/DESIGN/report.lock. The summary counts each node and polarity row once, and a row whose ages
 take values from different sources counts as mixed.
+
+## Your own design
+
+A design is a folder anywhere on disk that holds its Verilog and a design.toml. `wuqrit new` writes one
+from your Verilog files and the top module's name, and the other steps take it from there:
+
+```
+wuqrit new cmp4 --rtl ~/rtl/cmp4.v --top cmp4
+wuqrit map cmp4
+wuqrit route cmp4
+wuqrit nets cmp4
+```
+
+The report is then in cmp4/report/summary.md, with nets.csv, pgen.csv and the picture beside it (see
+Per-net report). `wuqrit route` needs `FLOW_HOME`, and `wuqrit nets` needs `PDK_ROOT` where a point needs a
+direct search. tests/cases/cmp4 holds a 4-bit comparator of 29 cells that the tests take through every
+step from a working folder outside the checkout.
+
+| Setting of design.toml | What it is | Option of `wuqrit new` | Default |
+|---|---|---|---|
+| top | the top module | `--top` | none |
+| rtl | the Verilog files, named relative to the folder | `--rtl` (each file is copied in) | none |
+| clock | the clock port, if there is one; without it the design is timed against a 5 ns virtual clock | `--clock` | none |
+| utilisation | the cells' share of the core's area, 0.01 to 0.5 | `--utilisation` | 0.3 |
+| aspect_ratio | the core's height over its width, 0.25 to 4 | `--aspect-ratio` | 1 |
+| output_load_ff | the set_load of every output port in fF, 0 to 1000 | `--output-load` | 5 |
+
+Every path is relative to the design's folder, so you can move the folder. Each design command (`map`,
+`route`, `loads`, `sdf` and `nets`) takes a bundled name or the path of a folder. It reads the design's
+files from its folder, and the models, the Liberty and the cell netlists from the checkout that Wuqrit
+runs from, never from your working folder, so two working folders give the same files. It writes only
+into the design's folder: the steps' files at its top, scratch under build/ and the report under
+report/. A bare name such as b02 means the bundled design, and is refused when your working folder also
+holds a design folder of that name (write ./b02 for yours).
+
+| Step | Reads | Writes |
+|---|---|---|
+| `wuqrit new FOLDER` | your Verilog files | FOLDER with the Verilog copied in, design.toml and constraint.sdc |
+| `wuqrit map` | the Verilog and the fresh extracted Liberty | TOP_mapped.v |
+| `wuqrit route` | TOP_mapped.v and design.toml | config.mk, constraint.sdc, TOP_routed.v and TOP_routed.spef, with the flow's own files in build/flow |
+| `wuqrit loads` | TOP_routed.v, TOP_routed.spef, constraint.sdc and the Liberty of every age | build/loads.csv, which is for you to read, since no later step reads it |
+| `wuqrit sdf` | the same files | build/TOP_extracted_AGE.sdf for each age, read back by OpenSTA to check it and read by no other step |
+| `wuqrit nets` | TOP_routed.v, TOP_mapped.v (to compare), TOP_routed.spef, constraint.sdc, the models and report/direct_searches.csv | everything in report/, with the direct searches kept for the next run |
+
+`wuqrit nets` measures the loads itself through OpenSTA, as `wuqrit loads` does, and does not read
+loads.csv. constraint.sdc is written from design.toml by `wuqrit new` and again by any step that reads it
+when the two differ, so change design.toml and not the SDC. The floorplan is written into config.mk at
+each route. The core holds the mapped cells' area (from the platform's LEF) at the utilisation, in whole
+microns, inside a margin of 5 um. No side is under 40 um, because the platform's met4 straps need about 30
+um of core width.
+
+The library holds combinational cells only. `wuqrit map` therefore refuses a design that needs a
+flip-flop, a latch, a tie cell for a constant, or a buffer between an output and an input or another
+output, and writes nothing. The message lists every such instance or port bit with what it is, and for a
+flip-flop or latch gives its cell type, output net and the RTL line that Yosys recorded. You must change
+the design to do without them until the library grows.
+
+Where you route the design with your own flow, `wuqrit nets FOLDER --netlist ROUTED.v --spef ROUTED.spef`
+takes its routed netlist and SPEF in place of the folder's own. Every master must be a library cell (taps
+and fills are let through), and the refusal lists each master that is not, with its count. The mapped
+netlist is then not compared, and the SPEF is checked as it always is. The SDC is still the folder's.
+
+On a two-core machine, the 29 cells of cmp4 took STEP_TIMES (run own-1).
 
 ## Path replay and strikes in context
 
