@@ -31,7 +31,7 @@ RECEIVER = (REFERENCE, "A", "-")
 MODEL_SOURCE, DIRECT, TABLE, LEFT_OUT, NONE = "model", "direct", "table", "left out", "none"
 FIELDS = ["rank", "node", "kind", "driver", "driver_cell", "polarity", "state", "area_um2", "fanout_pin",
           "fanout_cell", "side", "threshold_v", "load_ff"] + [f"qcrit_{age}_fc" for age in AGES] + [
-          "change_10y_pct", "source", "note"]
+          "change_10y_pct", "share_pct", "share_rank", "source", "note"]
 
 
 @dataclass

@@ -13,6 +13,9 @@ from .loads import AGES
 
 # 1/sigma in fC when none is given: the reference document gives no value of its charge-collection slope
 SWEEP_FC = (1, 2, 5, 10, 20, 50, 100)
+# Nodes are ranked by share at 10 fC when no 1/sigma is given. The reference document gives none, and 10 fC
+# is the sweep value at which b02's change at ten years lies nearest its Fig. 5.
+RANKING_FC = 10
 # The 1/sigma a run takes, in fC: a decade past each end of the sweep. At 0.1 fC a node may lose up to
 # 70 fC with age before its change in % leaves a double.
 INVERSE_SIGMA_FC = (0.1, 1000)
@@ -107,3 +110,31 @@ def change(terms, age, inverse_sigma_fc, area_total):
         raise WuqritError(f"at 1/sigma = {inverse_sigma_fc:g} fC the generation probability grows by e^{growth:.1f} "
                           f"from {AGES[0]} to {age}, more than a change in % that a double holds")
     return math.expm1(growth)
+
+
+def log_shares(terms, age, inverse_sigma_fc, area_total):
+    """ln of each node's share of the summed generation probability of equation (12), by node."""
+    check_inverse_sigma(inverse_sigma_fc)
+    found = {}
+    for term in terms:
+        if term.node in found:
+            raise WuqritError(f"node {term.node} holds two terms")
+        for polarity in POLARITIES:
+            if term.qcrit.get((polarity, age)) is None:
+                raise WuqritError(f"node {term.node} has no Qcrit held {polarity} at {age}, so it has no share")
+        found[term.node] = _log_sum(_log_terms(term, age, inverse_sigma_fc, area_total))
+
+    # Sum in a fixed order so that every order of the terms gives the same shares
+    total = _log_sum(sorted(found.values()))
+    if total == -math.inf:
+        raise WuqritError("no term to share the generation probability among")
+    return {node: value - total for node, value in found.items()}
+
+
+def ranked(terms, age, inverse_sigma_fc, area_total):
+    """Each node and its share as a fraction, largest share first and equal shares by node name.
+
+    The order is taken from the shares' logarithms, which do not underflow where a share itself would.
+    """
+    logs = log_shares(terms, age, inverse_sigma_fc, area_total)
+    return [(node, math.exp(logs[node])) for node in sorted(logs, key=lambda node: (-logs[node], node))]

@@ -89,6 +89,16 @@ def net_rows(nodes, data):
     return rows
 
 
+def add_shares(rows, ranking):
+    """Each ranked node's share in % and its rank by share, written into both of its rows of nets.csv."""
+    places = {node: (rank, share) for rank, (node, share) in enumerate(ranking, start=1)}
+    for row in rows:
+        if row["node"] in places:
+            rank, share = places[row["node"]]
+            row.update({"share_pct": f"{100 * share:.4g}", "share_rank": rank})
+    return rows
+
+
 def terms(nodes, data):
     """Each struck node's areas and Qcrit for the generation probability."""
     found = []
@@ -198,15 +208,9 @@ def build(design, inverse_sigma_fc=None, search=True, jobs=None, folder=REPORTS,
         if wanted:
             raise WuqritError(f"{design.name}: {len(wanted)} direct searches gave no row in {direct}")
 
-        # Qcrit of every node
-        out = Path(folder) / design.name
-        rows = net_rows(nodes, data)
-        command = f"wuqrit nets {design.name}" + (f" --inverse-sigma {inverse_sigma_fc:g}" if inverse_sigma_fc else "")
-        title = (f"# Qcrit of every struck node of {design.name} in fC, from the {VIEW} model, tables and direct "
-                 f"searches, ranked by the fresh value, written by `{command}`")
-        files[out / "nets.csv"] = table_text(rows, title, FIELDS)
-
         # Generation probability
+        out = Path(folder) / design.name
+        command = f"wuqrit nets {design.name}" + (f" --inverse-sigma {inverse_sigma_fc:g}" if inverse_sigma_fc else "")
         masters = [instance.master for instance in routed.instances.values()]
         area_total = pgen.total_area(masters, pgen.read_areas(model_path(VIEW, AREAS)))
         kept, left = pgen.split(terms(nodes, data))
@@ -216,9 +220,18 @@ def build(design, inverse_sigma_fc=None, search=True, jobs=None, folder=REPORTS,
                  f"{area_total:.4f} um^2, {len(left)} nodes left out at every age, written by `{command}`")
         files[out / "pgen.csv"] = table_text(prows, title, PGEN_FIELDS)
 
+        # Qcrit and share of every node
+        ranking_fc = inverse_sigma_fc or pgen.RANKING_FC
+        rows = add_shares(net_rows(nodes, data), pgen.ranked(kept, AGES[0], ranking_fc, area_total))
+        title = (f"# Qcrit of every struck node of {design.name} in fC, from the {VIEW} model, tables and direct "
+                 f"searches, ranked by the least fresh value, with each node's share in % of the generation "
+                 f"probability at {AGES[0]} and 1/sigma = {ranking_fc:g} fC and its rank by share, written by "
+                 f"`{command}`")
+        files[out / "nets.csv"] = table_text(rows, title, FIELDS)
+
         # Summary and picture
         files[out / "summary.md"] = summary.text(design, rows, prows, kept, left, area_total, command,
-                                                 nor_loss(data))
+                                                 nor_loss(data), ranking_fc)
         picture = io.BytesIO()
         summary.picture(rows, picture, design.name)
         files[out / summary.PICTURE] = picture.getvalue()

@@ -1,15 +1,25 @@
 # Summary of a design's per-net report, in Markdown with one picture
 
+import math
+from dataclasses import dataclass
+
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.text import Text  # noqa: E402
+from matplotlib.ticker import FuncFormatter, LogLocator, MaxNLocator, NullFormatter  # noqa: E402
+from matplotlib.transforms import Bbox  # noqa: E402
 
 from .. import WuqritError  # noqa: E402
+from ..levels import POLARITIES  # noqa: E402
+from . import pgen  # noqa: E402
 from .loads import AGES  # noqa: E402
 from .nets import DIRECT, LEFT_OUT, MODEL_SOURCE, TABLE  # noqa: E402
 
 SUMMARY_ROWS = 20
+# Nodes labelled in the picture and followed over the sweep
+TOP = 10
 PICTURE = "qcrit_aging.png"
 MIXED = "mixed"
 
@@ -21,26 +31,155 @@ FIGURE_5_TEN_YEARS_PCT = 17
 REFERENCE_NOR_LOSS = "17.8% (two inputs) to 21.3% (four inputs)"
 
 
-def picture(rows, handle, name):
-    """Each node's fresh Qcrit against its 10-year Qcrit, both polarities, as PNG into a binary handle."""
-    figure, axes = plt.subplots(figsize=(5.5, 5))
-    for polarity, marker in (("high", "o"), ("low", "s")):
-        pairs = [(float(row[f"qcrit_{AGES[0]}_fc"]), float(row[f"qcrit_{AGES[-1]}_fc"])) for row in rows
-                 if row["polarity"] == polarity and row[f"qcrit_{AGES[0]}_fc"] and row[f"qcrit_{AGES[-1]}_fc"]]
-        if pairs:
-            axes.scatter(*zip(*pairs), s=14, marker=marker, label=f"held {polarity}", alpha=0.7)
-    values = [float(row[f"qcrit_{age}_fc"]) for row in rows for age in (AGES[0], AGES[-1])
-              if row[f"qcrit_{age}_fc"]]
-    if values:
-        axes.plot([min(values), max(values)], [min(values), max(values)], color="grey", linewidth=0.8,
-                  label="no change")
-    axes.set_xscale("log")
-    axes.set_yscale("log")
-    axes.set_xlabel("Qcrit at tt (fC)")
-    axes.set_ylabel("Qcrit at tt_10y (fC)")
-    axes.set_title(f"{name}: every struck node, fresh and after 10 years")
-    axes.legend()
+@dataclass(frozen=True)
+class Ranked:
+    """One node of nets.csv ranked by share, with its least Qcrit over both polarities at each end of life."""
+    node: str
+    rank: int
+    share_pct: float
+    driver_cell: str
+    held: str
+    fresh_fc: float
+    aged_held: str
+    aged_fc: float
+    change_pct: float
+    qcrit_rank: int
+
+
+def ranked_nodes(rows):
+    """The nodes of nets.csv rows that carry a share rank, once each and in the order of that rank."""
+    found = {}
+    for row in rows:
+        if str(row["share_rank"]) == "":
+            continue
+        where = f"node {row['node']} held {row['polarity']}"
+        try:
+            values = (int(row["share_rank"]), float(row["share_pct"]), float(row[f"qcrit_{AGES[0]}_fc"]),
+                      float(row[f"qcrit_{AGES[-1]}_fc"]), int(row["rank"]), float(row["change_10y_pct"]))
+        except ValueError:
+            raise WuqritError(f"{where}: its share, share rank, rank, change or Qcrit at {AGES[0]} or {AGES[-1]} "
+                              f"is not a number") from None
+        found.setdefault(row["node"], {})[row["polarity"]] = (row["driver_cell"],) + values
+
+    # Check each node's two rows against each other
+    nodes = []
+    for node, sides in found.items():
+        if set(sides) != set(POLARITIES):
+            raise WuqritError(f"node {node} carries a share rank held {', '.join(sides)} only")
+        if len({sides[polarity][:3] for polarity in POLARITIES}) > 1:
+            raise WuqritError(f"node {node}: its two rows give different shares or share ranks")
+        held = min(POLARITIES, key=lambda polarity: sides[polarity][3])
+        aged_held = min(POLARITIES, key=lambda polarity: sides[polarity][4])
+        driver_cell, rank, share, fresh, _, _, change = sides[held]
+        aged = sides[aged_held][4]
+
+        # The row's own change, unless the least Qcrit changes polarity with age
+        if aged_held != held:
+            change = 100 * (aged / fresh - 1)
+        nodes.append(Ranked(node, rank, share, driver_cell, held, fresh, aged_held, aged, change,
+                            min(sides[polarity][5] for polarity in POLARITIES)))
+    nodes.sort(key=lambda item: item.rank)
+    if [item.rank for item in nodes] != list(range(1, len(nodes) + 1)):
+        raise WuqritError(f"the share ranks of {len(nodes)} nodes do not run from 1 to {len(nodes)}")
+    return nodes
+
+
+def _log_ticks(axis, values):
+    # Fewer subdivisions over a wider span keep the tick labels apart
+    decades = math.log10(max(values) / min(values)) if values else 1
+    subs = "auto" if decades < 1 else (1, 2, 5) if decades < 2.5 else (1, 3) if decades < 4 else (1,)
+    axis.set_major_locator(LogLocator(base=10, subs=subs, numticks=8))
+    axis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
+    axis.set_minor_locator(LogLocator(base=10, subs=range(2, 10), numticks=8))
+    axis.set_minor_formatter(NullFormatter())
+
+
+def _offsets():
+    """Label offsets in points around a point, nearest first, each with its text alignment."""
+    found = []
+    for radius in (7, 14, 22, 32, 44, 58, 74):
+        for angle in (0, 180, 45, 315, 135, 225, 90, 270):
+            dx, dy = (round(radius * function(math.radians(angle)), 1) for function in (math.cos, math.sin))
+            found.append((dx, dy, "left" if dx > 1 else "right" if dx < -1 else "center",
+                          "bottom" if dy > 1 else "top" if dy < -1 else "center"))
+    return found
+
+
+def _overlap(box, others):
+    total = 0.0
+    for other in others:
+        common = Bbox.intersection(box, other)
+        if common is not None:
+            total += common.width * common.height
+    return total
+
+
+def _place_labels(figure, axes, points):
+    """Label each point with its name at the nearest offset whose text stays in the axes and clear of the
+    labelled points and of the labels already placed, or else at the offset that covers them least."""
+    renderer = figure.canvas.get_renderer()
+    frame = axes.get_window_extent(renderer)
+    marks = []
+    for _, x, y in points:
+        centre_x, centre_y = axes.transData.transform((x, y))
+        marks.append(Bbox.from_bounds(centre_x - 3, centre_y - 3, 6, 6))
+    placed = []
+    for name, x, y in points:
+        best = None
+        for dx, dy, across, up in _offsets():
+            leader = {"arrowstyle": "-", "color": "grey", "linewidth": 0.5, "shrinkA": 1, "shrinkB": 3}
+            label = axes.annotate(name, (x, y), xytext=(dx, dy), textcoords="offset points", fontsize=7,
+                                  ha=across, va=up, arrowprops=leader if math.hypot(dx, dy) > 10 else None)
+            # The annotation's own extent takes in its leader, so measure the text alone
+            label.update_positions(renderer)
+            box = Text.get_window_extent(label, renderer)
+            inside = frame.x0 <= box.x0 and box.x1 <= frame.x1 and frame.y0 <= box.y0 and box.y1 <= frame.y1
+            cost = (not inside, _overlap(box, placed + marks))
+            if best is None or cost < best[0]:
+                if best is not None:
+                    best[1].remove()
+                best = (cost, label, box)
+            else:
+                label.remove()
+            if cost == (False, 0.0):
+                break
+        placed.append(best[2])
+
+
+def figure_of(rows, name):
+    """Each ranked node's least fresh Qcrit against its change in ten years, the first nodes by share
+    labelled, as a Matplotlib figure."""
+    nodes = ranked_nodes(rows)
+    top = nodes[:TOP]
+    figure, axes = plt.subplots(figsize=(6, 5))
+    if nodes:
+        axes.scatter([item.fresh_fc for item in nodes[TOP:]], [item.change_pct for item in nodes[TOP:]], s=12,
+                     color="tab:blue", alpha=0.6, label="ranked by share")
+        axes.scatter([item.fresh_fc for item in top], [item.change_pct for item in top], s=22, color="tab:red",
+                     edgecolors="black", linewidths=0.5, label=f"first {len(top)} by share", zorder=3)
+        axes.set_xscale("log")
+        _log_ticks(axes.xaxis, [item.fresh_fc for item in nodes])
+    else:
+        axes.text(0.5, 0.5, "no node is ranked", ha="center", va="center", transform=axes.transAxes)
+    axes.yaxis.set_major_locator(MaxNLocator(nbins=6, steps=(1, 2, 2.5, 5, 10)))
+    axes.yaxis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
+    axes.set_xlabel(f"Least Qcrit at {AGES[0]} (fC)")
+    axes.set_ylabel(f"Change of least Qcrit, {AGES[0]} to {AGES[-1]} (%)")
+    figure.suptitle(f"{name}: {len(nodes)} nodes ranked by share, least Qcrit fresh and its 10-year change",
+                    fontsize=10)
+    # Keep the legend above the axes, clear of the labels
+    if nodes:
+        axes.legend(loc="lower center", bbox_to_anchor=(0.5, 1.0), ncol=2, frameon=False, fontsize=8)
     figure.tight_layout()
+
+    # Label after the layout, which moves the axes
+    _place_labels(figure, axes, [(item.node, item.fresh_fc, item.change_pct) for item in top])
+    return figure
+
+
+def picture(rows, handle, name):
+    """figure_of's figure as PNG into a binary handle."""
+    figure = figure_of(rows, name)
     figure.savefig(handle, format="png", dpi=110, metadata={"Software": None})
     plt.close(figure)
 
@@ -60,8 +199,77 @@ def source_counts(rows):
     return found
 
 
-def text(design, rows, prows, kept, left, area_total, command, nor_loss_pct=None):
-    """The Markdown summary of one design."""
+def _ranking_reason(inverse_sigma_fc):
+    reason = (f"the reference document gives no sigma, and {pgen.RANKING_FC:g} fC is the value of the sweep at "
+              f"which b02's change at ten years lies nearest the {FIGURE_5_TEN_YEARS_PCT:g}% of its Fig. 5")
+    if inverse_sigma_fc == pgen.RANKING_FC:
+        return f"The nodes are ranked at 1/sigma = {inverse_sigma_fc:g} fC, because {reason}."
+    return (f"The nodes are ranked at 1/sigma = {inverse_sigma_fc:g} fC, the value given to `wuqrit nets`. "
+            f"Without it they are ranked at {pgen.RANKING_FC:g} fC, because {reason}.")
+
+
+def ranking_lines(rows, kept, left, inputs, area_total, inverse_sigma_fc):
+    """The summary's ranking by share and its movement over the sweep, as Markdown lines."""
+    nodes = ranked_nodes(rows)
+    ranking = pgen.ranked(kept, AGES[0], inverse_sigma_fc, area_total) if kept else []
+    if [node for node, _ in ranking] != [item.node for item in nodes]:
+        raise WuqritError(f"the share ranks of nets.csv are not the ranking of its {len(kept)} kept nodes at "
+                          f"1/sigma = {inverse_sigma_fc:g} fC")
+    lines = [
+        "",
+        "## Ranking by share",
+        "",
+        f"Each node is ranked once by its share of the design's generation probability at {AGES[0]}, which is its "
+        f"term of equation (12), both polarities together, over the sum of the terms. The share weighs each "
+        f"polarity's Qcrit by its critical area, so it tells you which node to harden first where the least "
+        f"Qcrit alone does not. {_ranking_reason(inverse_sigma_fc)}",
+        "",
+        f"The {len(kept)} nodes with a value at every polarity and age are ranked. The {len(left)} nodes left out "
+        f"of the sum and the {len(inputs)} primary inputs are not ranked, and their share columns in nets.csv are "
+        f"empty. A node's least Qcrit is the lesser of its two polarities at each age (Held names the polarity at "
+        f"{AGES[0]}), the change is that of the least Qcrit from {AGES[0]} to {AGES[-1]}, and the Qcrit rank is "
+        f"the node's rank in nets.csv by least fresh Qcrit.",
+    ]
+    if not nodes:
+        return lines + ["", "No node is ranked."]
+    lines += [
+        "",
+        f"| Rank | Node | Driver | Share | Held | Least Qcrit {AGES[0]} (fC) | Least Qcrit {AGES[-1]} (fC) | "
+        f"Change | Qcrit rank |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for item in nodes[:SUMMARY_ROWS]:
+        held = item.held if item.aged_held == item.held else f"{item.held} ({item.aged_held} at {AGES[-1]})"
+        lines.append(f"| {item.rank} | {item.node} | {item.driver_cell} | {item.share_pct:#.3g}% | {held} | "
+                     f"{item.fresh_fc:.4f} | {item.aged_fc:.4f} | {item.change_pct:+.2f}% | {item.qcrit_rank} |")
+
+    # Rank the first nodes at every 1/sigma of the sweep
+    places = {inverse_sigma: {node: rank for rank, (node, _) in
+                              enumerate(pgen.ranked(kept, AGES[0], inverse_sigma, area_total), start=1)}
+              for inverse_sigma in pgen.SWEEP_FC}
+    top = nodes[:TOP]
+    lines += [
+        "",
+        "## Ranking over the sweep",
+        "",
+        f"The first {len(top)} nodes at {inverse_sigma_fc:g} fC take the ranks below over the sweep of 1/sigma. A "
+        f"small 1/sigma favours the nodes of least Qcrit, and a large one the nodes of largest critical area. The "
+        f"last row counts the nodes of these {len(top)} that stay in the first {len(top)}.",
+        "",
+        "| Node | " + " | ".join(f"{value:g} fC" for value in pgen.SWEEP_FC) + " |",
+        "|---" * (len(pgen.SWEEP_FC) + 1) + "|",
+    ]
+    for item in top:
+        lines.append(f"| {item.node} | " + " | ".join(str(places[value][item.node]) for value in pgen.SWEEP_FC)
+                     + " |")
+    lines.append(f"| In the first {len(top)} | " + " | ".join(
+        str(sum(1 for item in top if places[value][item.node] <= len(top))) for value in pgen.SWEEP_FC) + " |")
+    return lines
+
+
+def text(design, rows, prows, kept, left, area_total, command, nor_loss_pct=None,
+         inverse_sigma_fc=pgen.RANKING_FC):
+    """The Markdown summary of one design, its nodes ranked by share at inverse_sigma_fc."""
     counted = [row for row in rows if row["kind"] != "input"]
     sources = source_counts(rows)
     aged_left = sum(1 for row in counted if LEFT_OUT in row["source"])
@@ -111,18 +319,7 @@ def text(design, rows, prows, kept, left, area_total, command, nor_loss_pct=None
             "loss in fC, and the document gives neither sigma nor b02's Qcrit in fC, so the two changes meet only "
             "through the choice of 1/sigma.",
         ]
-    lines += [
-        "",
-        f"## The {SUMMARY_ROWS} nodes of least Qcrit",
-        "",
-        "| Rank | Node | Held | Driver | Worst receiver | Load (fF) | Qcrit tt (fC) | Qcrit tt_10y (fC) | Change | Source |",
-        "|---|---|---|---|---|---|---|---|---|---|",
-    ]
-    for row in rows[:SUMMARY_ROWS]:
-        receiver = f"{row['fanout_cell']} {row['fanout_pin']}".strip() or "-"
-        change = f"{float(row['change_10y_pct']):+.2f}%" if row["change_10y_pct"] else "-"
-        lines.append(f"| {row['rank']} | {row['node']} | {row['polarity']} | {row['driver_cell']} | {receiver} | "
-                     f"{row['load_ff'] or '-'} | {row[f'qcrit_{AGES[0]}_fc'] or '-'} | "
-                     f"{row[f'qcrit_{AGES[-1]}_fc'] or '-'} | {change} | {row['source']} |")
-    lines += ["", f"![Fresh against 10-year Qcrit of every node of {design.name}]({PICTURE})", ""]
+    lines += ranking_lines(rows, kept, left, inputs, area_total, inverse_sigma_fc)
+    lines += ["", f"![Least fresh Qcrit of every ranked node of {design.name} against its change in ten years, "
+              f"the first {TOP} by share labelled]({PICTURE})", ""]
     return "\n".join(lines)

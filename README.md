@@ -325,7 +325,7 @@ of b02 and alu are 1.98e-5 and 2.86e-5 pF/ohm (run spef-1), so a *C_UNIT that is
 
 `wuqrit nets DESIGN` (or `make`, for both bundled designs) writes reports/DESIGN/nets.csv, pgen.csv,
 summary.md and qcrit_aging.png. nets.csv holds every struck node of the design, held high and held low,
-with its Qcrit at tt, tt_1y and tt_10y in the extracted view, ranked by the fresh value:
+with its Qcrit at tt, tt_1y and tt_10y in the extracted view, ranked by the fresh value (column rank):
 
 | Node | Where its Qcrit comes from |
 |---|---|
@@ -357,6 +357,18 @@ instances (models/extracted/areas.csv). Every age sums the same nodes: a node wi
 is left out at all of them, and the summary prints its critical area. The document gives no value of
 sigma, so `--inverse-sigma FC` sets 1/sigma, and without it the report tabulates a sweep of 1, 2, 5, 10,
 20, 50 and 100 fC.
+
+The summary ranks each node once by its share of the generation probability at tt, which is its term of
+equation (12) over the sum of every node's term, and that ranking is the one to harden by. The least
+Qcrit alone can mislead, because a node's term weighs each polarity by its critical area (b02's _09_ is
+first by share and eighth by least Qcrit). The ranking is taken at the 1/sigma of `--inverse-sigma`, or
+else at 10 fC, the sweep value at which b02's change at ten years lies nearest the 17% of the document's
+Fig. 5. Only the nodes that enter the sum are ranked. For each ranked node the summary gives its share,
+its least Qcrit over both polarities at tt and tt_10y with the change between them, and its rank by least
+Qcrit. A second table follows the first ten nodes over the whole sweep, which is ranked even when
+`--inverse-sigma` is given. nets.csv holds the share in % and the share rank on both rows of each
+ranked node (share_pct and share_rank), and leaves them empty for the rest. qcrit_aging.png plots each
+ranked node's least fresh Qcrit against its change in ten years and labels the first ten by share.
 
 `wuqrit nets` compares the routed netlist with the mapped one as `wuqrit route` does, and refuses an
 instance whose master, connections or presence differ. A kept direct search whose qcrit_fc lies outside its

@@ -18,29 +18,51 @@ The total area A_TOT is 387.230 um^2. 126 nodes enter the sum at every age; 24 n
 | 50 | +3.51% | +5.21% |
 | 100 | +1.86% | +2.75% |
 
-## The 20 nodes of least Qcrit
+## Ranking by share
 
-| Rank | Node | Held | Driver | Worst receiver | Load (fF) | Qcrit tt (fC) | Qcrit tt_10y (fC) | Change | Source |
-|---|---|---|---|---|---|---|---|---|---|
-| 1 | _004_ | high | nor3_1 | nor2_1 _109_/B | 2.9153 | 20.1309 | 19.0605 | -5.32% | direct |
-| 2 | _005_ | high | nor3_1 | nor2_1 _113_/B | 2.9543 | 20.1855 | 19.1113 | -5.32% | direct |
-| 3 | _040_ | high | nor3_1 | nor2_1 _120_/A | 4.4020 | 21.4084 | 20.2032 | -5.63% | model |
-| 4 | _036_ | high | nor3_1 | nor2_1 _122_/A | 4.7001 | 21.7897 | 20.5846 | -5.53% | model |
-| 5 | _048_ | high | nor3_1 | nor2_1 _116_/A | 4.7553 | 21.8602 | 20.6552 | -5.51% | model |
-| 6 | _044_ | high | nor3_1 | nor2_1 _118_/A | 5.0296 | 22.2108 | 21.0059 | -5.42% | model |
-| 7 | _010_ | high | nor2_1 | nor2_1 _124_/B | 2.1572 | 22.6074 | 21.1660 | -6.38% | direct |
-| 8 | _007_ | high | nor2_1 | nor2_1 _118_/B | 2.2064 | 22.6816 | 21.2402 | -6.36% | direct |
-| 9 | _001_ | high | nor2_1 | nor2_1 _106_/B | 2.2668 | 22.7715 | 21.3301 | -6.33% | direct |
-| 10 | _006_ | high | nor2_1 | nor2_1 _116_/B | 2.3899 | 22.9590 | 21.5137 | -6.29% | direct |
-| 11 | _009_ | high | nor2_1 | nor2_1 _122_/B | 2.4271 | 23.0137 | 21.5684 | -6.28% | direct |
-| 12 | _008_ | high | nor2_1 | nor2_1 _120_/B | 2.4881 | 23.1035 | 21.6621 | -6.24% | direct |
-| 13 | _042_ | high | nor2_1 | nor3_1 _098_/C | 2.8748 | 23.7285 | 22.2676 | -6.16% | direct |
-| 14 | _046_ | high | nor2_1 | nor3_1 _102_/C | 3.0990 | 24.0645 | 22.5996 | -6.09% | direct |
-| 15 | _038_ | high | nor2_1 | nor3_1 _094_/C | 4.1203 | 25.5684 | 24.0957 | -5.76% | direct |
-| 16 | sum[6] | high | nor2_1 | mux2i_2 slice_6__first/A1 | 3.8749 | 25.5696 | 23.9256 | -6.43% | model |
-| 17 | sum[1] | high | nor2_1 | mux2i_2 slice_1__first/A1 | 3.9508 | 25.6677 | 24.0235 | -6.41% | model |
-| 18 | sum[2] | high | nor2_1 | mux2i_2 slice_2__first/A1 | 4.0113 | 25.7457 | 24.1015 | -6.39% | model |
-| 19 | sum[0] | high | nor2_1 | mux2i_2 slice_0__first/A1 | 4.0596 | 25.8082 | 24.1639 | -6.37% | model |
-| 20 | _029_ | high | nor2_1 | nor2_1 _082_/B | 4.4219 | 25.9355 | 24.4746 | -5.63% | direct |
+Each node is ranked once by its share of the design's generation probability at tt, which is its term of equation (12), both polarities together, over the sum of the terms. The share weighs each polarity's Qcrit by its critical area, so it tells you which node to harden first where the least Qcrit alone does not. The nodes are ranked at 1/sigma = 10 fC, because the reference document gives no sigma, and 10 fC is the value of the sweep at which b02's change at ten years lies nearest the 17% of its Fig. 5.
 
-![Fresh against 10-year Qcrit of every node of alu](qcrit_aging.png)
+The 126 nodes with a value at every polarity and age are ranked. The 24 nodes left out of the sum and the 20 primary inputs are not ranked, and their share columns in nets.csv are empty. A node's least Qcrit is the lesser of its two polarities at each age (Held names the polarity at tt), the change is that of the least Qcrit from tt to tt_10y, and the Qcrit rank is the node's rank in nets.csv by least fresh Qcrit.
+
+| Rank | Node | Driver | Share | Held | Least Qcrit tt (fC) | Least Qcrit tt_10y (fC) | Change | Qcrit rank |
+|---|---|---|---|---|---|---|---|---|
+| 1 | masked[4] | o22ai_1 | 3.61% | high | 26.5489 | 24.9038 | -6.20% | 27 |
+| 2 | masked[2] | o22ai_1 | 3.51% | high | 26.8251 | 25.1798 | -6.13% | 31 |
+| 3 | masked[1] | o22ai_1 | 3.47% | high | 26.9389 | 25.2934 | -6.11% | 33 |
+| 4 | masked[7] | o22ai_1 | 3.41% | high | 27.1101 | 25.4645 | -6.07% | 34 |
+| 5 | masked[3] | o22ai_1 | 3.34% | high | 27.3386 | 25.6927 | -6.02% | 37 |
+| 6 | masked[0] | o22ai_1 | 3.26% | high | 27.5760 | 25.9299 | -5.97% | 40 |
+| 7 | masked[5] | o22ai_1 | 3.16% | high | 27.8840 | 26.2376 | -5.91% | 41 |
+| 8 | masked[6] | o22ai_1 | 3.04% | high | 28.2987 | 26.6519 | -5.82% | 42 |
+| 9 | _004_ | nor3_1 | 2.86% | high | 20.1309 | 19.0605 | -5.32% | 1 |
+| 10 | _005_ | nor3_1 | 2.85% | high | 20.1855 | 19.1113 | -5.32% | 2 |
+| 11 | sum[7] | xnor2_1 | 2.66% | high | 26.1241 | 24.4795 | -6.29% | 23 |
+| 12 | _040_ | nor3_1 | 2.52% | high | 21.4084 | 20.2032 | -5.63% | 3 |
+| 13 | sum[5] | xnor2_1 | 2.49% | high | 26.8035 | 25.1582 | -6.14% | 30 |
+| 14 | _036_ | nor3_1 | 2.42% | high | 21.7897 | 20.5846 | -5.53% | 4 |
+| 15 | _048_ | nor3_1 | 2.41% | high | 21.8602 | 20.6552 | -5.51% | 5 |
+| 16 | _025_ | xnor2_1 | 2.38% | high | 27.2231 | 25.5782 | -6.04% | 35 |
+| 17 | _044_ | nor3_1 | 2.33% | high | 22.2108 | 21.0059 | -5.42% | 6 |
+| 18 | _021_ | xnor2_1 | 1.93% | high | 29.3820 | 27.7369 | -5.60% | 43 |
+| 19 | _000_ | nor3_1 | 1.53% | high | 26.4238 | 25.2988 | -4.26% | 26 |
+| 20 | _010_ | nor2_1 | 1.15% | high | 22.6074 | 21.1660 | -6.38% | 7 |
+
+## Ranking over the sweep
+
+The first 10 nodes at 10 fC take the ranks below over the sweep of 1/sigma. A small 1/sigma favours the nodes of least Qcrit, and a large one the nodes of largest critical area. The last row counts the nodes of these 10 that stay in the first 10.
+
+| Node | 1 fC | 2 fC | 5 fC | 10 fC | 20 fC | 50 fC | 100 fC |
+|---|---|---|---|---|---|---|---|
+| masked[4] | 16 | 13 | 7 | 1 | 1 | 1 | 19 |
+| masked[2] | 17 | 16 | 8 | 2 | 2 | 2 | 20 |
+| masked[1] | 18 | 17 | 9 | 3 | 3 | 3 | 21 |
+| masked[7] | 21 | 19 | 10 | 4 | 4 | 4 | 22 |
+| masked[3] | 27 | 20 | 11 | 5 | 5 | 5 | 23 |
+| masked[0] | 32 | 22 | 12 | 6 | 6 | 6 | 24 |
+| masked[5] | 35 | 23 | 14 | 7 | 7 | 7 | 25 |
+| masked[6] | 38 | 26 | 15 | 8 | 8 | 8 | 26 |
+| _004_ | 1 | 1 | 1 | 9 | 13 | 39 | 39 |
+| _005_ | 2 | 2 | 2 | 10 | 14 | 40 | 40 |
+| In the first 10 | 2 | 2 | 6 | 10 | 8 | 8 | 0 |
+
+![Least fresh Qcrit of every ranked node of alu against its change in ten years, the first 10 by share labelled](qcrit_aging.png)

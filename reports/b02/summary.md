@@ -20,29 +20,51 @@ The total area A_TOT is 35.947 um^2. 21 nodes enter the sum at every age; 0 node
 
 The reference document gives b02's change as over 11% at one year and over 17% at ten (its Fig. 5), on its own process and at a charge-collection slope sigma that it does not give. Here the change at ten years is nearest 17% at 1/sigma = 10 fC (+11.26% at one year, +17.00% at ten). The document's NOR gates lose 17.8% (two inputs) to 21.3% (four inputs) of their Qcrit in ten years, where nor3_1 held high loses 5.6% here on sky130's 50 mV pMOS shift. The change of equation (13) follows sigma times each node's loss in fC, and the document gives neither sigma nor b02's Qcrit in fC, so the two changes meet only through the choice of 1/sigma.
 
-## The 20 nodes of least Qcrit
+## Ranking by share
 
-| Rank | Node | Held | Driver | Worst receiver | Load (fF) | Qcrit tt (fC) | Qcrit tt_10y (fC) | Change | Source |
-|---|---|---|---|---|---|---|---|---|---|
-| 1 | _13_ | high | nor3_1 | nor2_1 _34_/B | 2.5847 | 19.6777 | 18.6074 | -5.44% | direct |
-| 2 | _15_ | high | nor2_1 | nor2_1 _37_/B | 2.1357 | 22.5723 | 21.1348 | -6.37% | direct |
-| 3 | _05_ | high | nor2_1 | nor2_1 _24_/B | 2.1967 | 22.6660 | 21.2246 | -6.36% | direct |
-| 4 | _03_ | high | nor2_1 | nor2_1 _22_/B | 2.3889 | 22.9551 | 21.5137 | -6.28% | direct |
-| 5 | _14_ | high | nor2_1 | nor2_1 _36_/B | 2.4284 | 23.0137 | 21.5723 | -6.26% | direct |
-| 6 | _12_ | high | nor2_1 | nor3_1 _33_/C | 2.5283 | 23.2051 | 21.7520 | -6.26% | direct |
-| 7 | _04_ | high | nor2_1 | nor2_1 _25_/A | 2.3328 | 23.5747 | 21.9304 | -6.97% | model |
-| 8 | _09_ | high | o22ai_1 | nand2_1 _30_/B | 2.2008 | 24.0440 | 22.3987 | -6.84% | model |
-| 9 | u_next | high | nor3_1 | inv_1 u_next | 7.9498 | 25.9007 | 24.6973 | -4.65% | model |
-| 10 | _06_ | high | nor2_1 | nor2_1 _25_/B | 6.1101 | 28.3184 | 26.8068 | -5.34% | tt direct; tt_1y direct; tt_10y model |
-| 11 | stato_next[2] | high | nor2_1 | inv_1 stato_next[2] | 7.7008 | 30.4747 | 28.8294 | -5.40% | model |
-| 12 | stato_next[1] | high | nor2_1 | inv_1 stato_next[1] | 10.8458 | 34.4800 | 32.8341 | -4.77% | model |
-| 13 | stato_next[0] | high | nor2_1 | inv_1 stato_next[0] | 11.2642 | 35.0111 | 33.3652 | -4.70% | model |
-| 14 | _00_ | high | inv_1 | nor2_1 _23_/B | 2.1543 | 36.6992 | 34.1133 | -7.05% | direct |
-| 15 | _02_ | high | inv_1 | nor2_1 _24_/A | 2.3917 | 37.4141 | 35.0596 | -6.29% | model |
-| 16 | _11_ | high | inv_1 | nor2_1 _34_/A | 2.4079 | 37.4355 | 35.0810 | -6.29% | model |
-| 17 | _08_ | high | inv_1 | nor2_1 _37_/A | 2.5461 | 37.6181 | 35.2633 | -6.26% | model |
-| 18 | _10_ | high | nand2_1 | inv_1 _31_/A | 2.1706 | 38.2773 | 35.9216 | -6.15% | model |
-| 19 | _16_ | high | inv_1 | nor3_1 _26_/A | 4.7867 | 40.5716 | 38.2125 | -5.82% | model |
-| 20 | _07_ | high | nand2_1 | inv_1 _28_/A | 4.3803 | 41.1753 | 38.8150 | -5.73% | model |
+Each node is ranked once by its share of the design's generation probability at tt, which is its term of equation (12), both polarities together, over the sum of the terms. The share weighs each polarity's Qcrit by its critical area, so it tells you which node to harden first where the least Qcrit alone does not. The nodes are ranked at 1/sigma = 10 fC, because the reference document gives no sigma, and 10 fC is the value of the sweep at which b02's change at ten years lies nearest the 17% of its Fig. 5.
 
-![Fresh against 10-year Qcrit of every node of b02](qcrit_aging.png)
+The 21 nodes with a value at every polarity and age are ranked. The 0 nodes left out of the sum and the 4 primary inputs are not ranked, and their share columns in nets.csv are empty. A node's least Qcrit is the lesser of its two polarities at each age (Held names the polarity at tt), the change is that of the least Qcrit from tt to tt_10y, and the Qcrit rank is the node's rank in nets.csv by least fresh Qcrit.
+
+| Rank | Node | Driver | Share | Held | Least Qcrit tt (fC) | Least Qcrit tt_10y (fC) | Change | Qcrit rank |
+|---|---|---|---|---|---|---|---|---|
+| 1 | _09_ | o22ai_1 | 23.0% | high | 24.0440 | 22.3987 | -6.84% | 8 |
+| 2 | _13_ | nor3_1 | 14.9% | high | 19.6777 | 18.6074 | -5.44% | 1 |
+| 3 | u_next | nor3_1 | 8.01% | high | 25.9007 | 24.6973 | -4.65% | 9 |
+| 4 | _15_ | nor2_1 | 5.73% | high | 22.5723 | 21.1348 | -6.37% | 2 |
+| 5 | _05_ | nor2_1 | 5.67% | high | 22.6660 | 21.2246 | -6.36% | 3 |
+| 6 | _03_ | nor2_1 | 5.51% | high | 22.9551 | 21.5137 | -6.28% | 4 |
+| 7 | _14_ | nor2_1 | 5.48% | high | 23.0137 | 21.5723 | -6.26% | 5 |
+| 8 | _12_ | nor2_1 | 5.38% | high | 23.2051 | 21.7520 | -6.26% | 6 |
+| 9 | _04_ | nor2_1 | 5.18% | high | 23.5747 | 21.9304 | -6.97% | 7 |
+| 10 | _06_ | nor2_1 | 3.23% | high | 28.3184 | 26.8068 | -5.34% | 10 |
+| 11 | _10_ | nand2_1 | 2.97% | high | 38.2773 | 35.9216 | -6.15% | 18 |
+| 12 | stato_next[2] | nor2_1 | 2.60% | high | 30.4747 | 28.8294 | -5.40% | 11 |
+| 13 | _07_ | nand2_1 | 2.23% | high | 41.1753 | 38.8150 | -5.73% | 20 |
+| 14 | stato_next[1] | nor2_1 | 1.74% | high | 34.4800 | 32.8341 | -4.77% | 12 |
+| 15 | stato_next[0] | nor2_1 | 1.65% | high | 35.0111 | 33.3652 | -4.70% | 13 |
+| 16 | _00_ | inv_1 | 1.37% | high | 36.6992 | 34.1133 | -7.05% | 14 |
+| 17 | _02_ | inv_1 | 1.27% | high | 37.4141 | 35.0596 | -6.29% | 15 |
+| 18 | _11_ | inv_1 | 1.27% | high | 37.4355 | 35.0810 | -6.29% | 16 |
+| 19 | _08_ | inv_1 | 1.24% | high | 37.6181 | 35.2633 | -6.26% | 17 |
+| 20 | _16_ | inv_1 | 0.926% | high | 40.5716 | 38.2125 | -5.82% | 19 |
+
+## Ranking over the sweep
+
+The first 10 nodes at 10 fC take the ranks below over the sweep of 1/sigma. A small 1/sigma favours the nodes of least Qcrit, and a large one the nodes of largest critical area. The last row counts the nodes of these 10 that stay in the first 10.
+
+| Node | 1 fC | 2 fC | 5 fC | 10 fC | 20 fC | 50 fC | 100 fC |
+|---|---|---|---|---|---|---|---|
+| _09_ | 3 | 2 | 2 | 1 | 1 | 1 | 1 |
+| _13_ | 1 | 1 | 1 | 2 | 2 | 2 | 2 |
+| u_next | 9 | 9 | 3 | 3 | 3 | 3 | 3 |
+| _15_ | 2 | 3 | 4 | 4 | 5 | 6 | 6 |
+| _05_ | 4 | 4 | 5 | 5 | 6 | 7 | 7 |
+| _03_ | 5 | 5 | 6 | 6 | 7 | 8 | 9 |
+| _14_ | 6 | 6 | 7 | 7 | 8 | 10 | 10 |
+| _12_ | 7 | 7 | 8 | 8 | 9 | 9 | 8 |
+| _04_ | 8 | 8 | 9 | 9 | 11 | 11 | 11 |
+| _06_ | 10 | 10 | 10 | 10 | 12 | 12 | 12 |
+| In the first 10 | 10 | 10 | 10 | 10 | 8 | 8 | 8 |
+
+![Least fresh Qcrit of every ranked node of b02 against its change in ten years, the first 10 by share labelled](qcrit_aging.png)
