@@ -68,6 +68,22 @@ def test_a_copy_of_a_bundled_folder_is_a_design_of_its_own(tmp_path):
     assert record.reports == (tmp_path / "b02" / "report").resolve()
 
 
+def test_only_the_bundled_b02_is_set_beside_the_document(tmp_path):
+    # Report on a copy of b02, a design of its own that is also called b02
+    from wuqrit.design.report import build
+    shutil.copytree(BUNDLED / "b02", tmp_path / "b02")
+    (tmp_path / "b02" / "report").mkdir()
+    shutil.copyfile(HOME / "reports" / "b02" / "direct_searches.csv", tmp_path / "b02" / "report" / "direct_searches.csv")
+    record = design(tmp_path / "b02")
+    build(record, search=False)
+    copy = (tmp_path / "b02" / "report" / "summary.md").read_text()
+    bundled = (HOME / "reports" / "b02" / "summary.md").read_text()
+    paragraph = "The reference document gives b02's change as over 11% at one year and over 17% at ten"
+    assert paragraph in bundled and paragraph not in copy
+    assert (tmp_path / "b02" / "report" / "nets.csv").read_text().splitlines()[1:] == \
+        (HOME / "reports" / "b02" / "nets.csv").read_text().splitlines()[1:]
+
+
 def test_a_bundled_name_beside_a_folder_of_that_name_is_refused(tmp_path, monkeypatch):
     shutil.copytree(BUNDLED / "b02", tmp_path / "b02")
     monkeypatch.chdir(tmp_path)

@@ -89,7 +89,7 @@ def test_report_covers_every_driven_net(own):
     assert all(row["qcrit_tt_fc"] for row in rows if row["kind"] == "net")
     summary = (folder / "report" / "summary.md").read_text()
     assert "wuqrit nets cmp4" in summary
-    assert "Fig. 5" not in summary
+    assert "The reference document gives b02's change" not in summary
 
 
 def test_a_second_working_folder_gives_the_same_files(own, tmp_path):

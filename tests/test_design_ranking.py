@@ -177,11 +177,11 @@ def test_summary_refuses_share_ranks_that_are_not_the_ranking():
                 row[f"qcrit_{age}_fc"] = f"{item.qcrit[polarity, age]:.4f}"
             rows.append(row)
     add_shares(rows, pgen.ranked([NEAR, WIDE], "tt", 10.0, AREA_TOTAL))
-    body = summary.text(SimpleNamespace(name="pair"), rows, [], [NEAR, WIDE], [], AREA_TOTAL, "wuqrit nets pair")
+    body = summary.text(SimpleNamespace(name="pair", bundled=False), rows, [], [NEAR, WIDE], [], AREA_TOTAL, "wuqrit nets pair")
     assert "| 1 | wide |" in body and "| 2 | near |" in body
     add_shares(rows, pgen.ranked([NEAR, WIDE], "tt", 1.0, AREA_TOTAL))
     with pytest.raises(WuqritError, match="the share ranks of nets.csv are not the ranking of its 2 kept nodes"):
-        summary.text(SimpleNamespace(name="pair"), rows, [], [NEAR, WIDE], [], AREA_TOTAL, "wuqrit nets pair")
+        summary.text(SimpleNamespace(name="pair", bundled=False), rows, [], [NEAR, WIDE], [], AREA_TOTAL, "wuqrit nets pair")
 
 
 # Picture

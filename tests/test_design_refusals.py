@@ -329,7 +329,7 @@ def small_rows():
 def test_mixed_row_is_counted_once():
     counts = summary.source_counts(small_rows())
     assert counts == {"model": 1, "direct": 1, "table": 1, "left out": 0, "mixed": 2}
-    body = summary.text(SimpleNamespace(name="small"), small_rows(), [], [], [], 1.0, "wuqrit nets small")
+    body = summary.text(SimpleNamespace(name="small", bundled=False), small_rows(), [], [], [], 1.0, "wuqrit nets small")
     print("\n" + body.splitlines()[4])
     assert ("Each of the 5 node and polarity rows is counted once: 1 with every age from the model, 1 with every "
             "age from a direct search") in body
