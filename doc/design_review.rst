@@ -601,3 +601,16 @@ test named below fails against that commit's package and passes now (run old-1 i
        search's for a direct one. The port's receiving inv_1 A is counted on both paths.
      - tests/test_design_nets.py (one internal row, one direct row, one o22ai_1 model row, and u_next
        summed by hand on each path).
+   * - Q5
+     - medium
+     - Each node appeared twice and the report ranked by least Qcrit, while the node's term of equation (12)
+       ranks b02's _09_ first where its least Qcrit ranks it eighth. The picture named no node, and alu's
+       tick labels overlapped.
+     - The summary ranks each node once by its share of the generation probability at tt at a stated
+       1/sigma (the option's, or 10 fC, where b02's ten-year change lies nearest the document's Fig. 5),
+       with its least Qcrit, its ten-year change and its least-Qcrit rank beside it, and follows the first
+       ten over the sweep. nets.csv keeps both polarities, every age and the least-Qcrit rank, and adds the
+       share and its rank. The picture plots one point per node and labels the first ten.
+     - tests/test_design_ranking.py (a two-node design whose two orders differ, by hand, in both input
+       orders; ties; the committed reports' _09_ first by share; 400 nodes and both bundled designs drawn
+       with no two tick labels overlapping and the first ten labelled); run nets-4.

@@ -327,8 +327,9 @@ of b02 and alu are 1.98e-5 and 2.86e-5 pF/ohm (run spef-1), so a *C_UNIT that is
 
 ## Per-net report
 
-`wuqrit nets DESIGN` (or `make`, for both bundled designs) writes reports/DESIGN/nets.csv, pgen.csv,
-summary.md and qcrit_aging.png. nets.csv holds every struck node of the design, held high and held low,
+`wuqrit nets DESIGN` (or `make`, for both bundled designs) writes nets.csv, pgen.csv, summary.md and
+qcrit_aging.png into the design's report folder, reports/DESIGN for a bundled design and report/ inside
+the folder of your own. nets.csv holds every struck node of the design, held high and held low,
 with its Qcrit at tt, tt_1y and tt_10y in the extracted view, ranked by the fresh value (column rank):
 
 | Node | Where its Qcrit comes from |
@@ -344,8 +345,8 @@ threshold of inv_1 A, and its inv_1 A pin capacitance at the held level is added
 on both the model and the direct path (the direct search's deck holds that inv_1 itself). A receiver's
 side state is the one with the highest threshold for a net held high and the lowest for one held low
 (models/extracted/thresholds.csv), and a table's receiver decides the same way. Direct searches run on
-the project's extracted netlists with the receiver cell in the deck, and are kept in
-reports/DESIGN/direct_searches.csv, so a second run searches only what is new. `--no-search` refuses a
+the project's extracted netlists with the receiver cell in the deck, and are kept in the report folder's
+direct_searches.csv, so a second run searches only what is new. `--no-search` refuses a
 point that needs one. Each row names the driver instance and cell, the state that its value was computed
 in, the receiver that decided the value and its source (model, direct or table). The state is the grid's
 own: the output table's into inv_1 A for a model value, since the model was fitted on it, the direct
@@ -384,8 +385,8 @@ and a change in % too large for a double (a node losing over 70 fC at the lowest
 value of the report is computed before any file is written, and then nets.csv, pgen.csv, summary.md, the
 picture and direct_searches.csv (where new searches were run) are replaced together, so a run that fails
 leaves the old report whole. Each run measures its loads in a run folder of its own under
-build/designs/DESIGN/loads, and two runs of one design take turns over the report through
-build/designs/DESIGN/report.lock. The summary counts each node and polarity row once, and a row whose ages
+build/designs/DESIGN/loads (build/loads in a folder of your own), and two runs of one design take turns
+over the report through the build folder's report.lock. The summary counts each node and polarity row once, and a row whose ages
 take values from different sources counts as mixed.
 
 ## Your own design
