@@ -604,13 +604,17 @@ test named below fails against that commit's package and passes now (run old-1 i
    * - Q5
      - medium
      - Each node appeared twice and the report ranked by least Qcrit, while the node's term of equation (12)
-       ranks b02's _09_ first where its least Qcrit ranks it eighth. The picture named no node, and alu's
+       ranked b02's _09_ first where its least Qcrit ranks it eighth. The picture named no node, and alu's
        tick labels overlapped.
      - The summary ranks each node once by its share of the generation probability at tt at a stated
        1/sigma (the option's, or 10 fC, where b02's ten-year change lies nearest the document's Fig. 5),
        with its least Qcrit, its ten-year change and its least-Qcrit rank beside it, and follows the first
        ten over the sweep. nets.csv keeps both polarities, every age and the least-Qcrit rank, and adds the
-       share and its rank. The picture plots one point per node and labels the first ten.
+       share and its rank. The picture plots one point per node and labels the first ten. Each term takes
+       the critical area of the state its value was computed in, so _09_ (o22ai_1 held high, 0.185 um^2 in
+       the table's state against 0.754 um^2 in the weakest state of drivers.csv) is now third, and u_next,
+       ninth by least Qcrit, is second.
      - tests/test_design_ranking.py (a two-node design whose two orders differ, by hand, in both input
-       orders; ties; the committed reports' _09_ first by share; 400 nodes and both bundled designs drawn
-       with no two tick labels overlapping and the first ten labelled); run nets-4.
+       orders; ties; b02's order by share against its order by least Qcrit; 400 nodes and both bundled designs drawn
+       with no two tick labels overlapping and the first ten labelled); tests/test_design_nets.py (a direct
+       and a model row's area is their named state's); run nets-4.

@@ -64,6 +64,14 @@ def weakest_csv(cell, node, polarity):
     return found[0]
 
 
+def area_csv(cell, node, polarity, state):
+    """The critical area that drivers.csv gives one holding state, from the file's own text."""
+    found = [row["area_um2"] for row in csv_rows("models/extracted/drivers.csv")
+             if (row["driver"], row["node"], row["polarity"], row["state"]) == (cell, node, polarity, state)]
+    assert len(found) == 1, f"{cell} {node} {polarity} {state}: {len(found)} rows"
+    return found[0]
+
+
 def grid_state_csv(path, cell, node, fanout, pin, polarity, corner="tt"):
     """The one state of a grid's rows from a Qcrit table's own text."""
     found = {row["state"] for row in csv_rows(path)
@@ -228,7 +236,7 @@ def test_internal_row_names_its_tables_state(rows):
     assert row["source"] == "table" and row["state"] == searched and row["area_um2"] == area
 
 
-def test_direct_row_names_the_searched_state(rows):
+def test_direct_row_names_the_searched_state_and_its_area(rows):
     # b02's nor2_1 held low: drivers.csv marks A=1 B=0, and the direct search ran A=0 B=1
     nor = "sky130_fd_sc_hd__nor2_1"
     row = next(row for (name, _, polarity), row in sorted(rows.items())
@@ -236,19 +244,23 @@ def test_direct_row_names_the_searched_state(rows):
     pin = row["fanout_pin"].rsplit("/", 1)[1]
     searched = grid_state_csv("reports/b02/direct_searches.csv", nor, "Y", f"sky130_fd_sc_hd__{row['fanout_cell']}",
                               pin, "low")
-    weakest, area = weakest_csv(nor, "Y", "low")
-    assert searched != weakest
+    weakest, weakest_area = weakest_csv(nor, "Y", "low")
+    area = area_csv(nor, "Y", "low", searched)
+    print(f"\nnor2_1 held low: searched {searched}, {area} um^2; weakest {weakest}, {weakest_area} um^2")
+    assert searched != weakest and area != weakest_area
     assert row["state"] == searched and row["area_um2"] == area
 
 
-def test_model_row_names_the_tables_state(rows):
+def test_model_row_names_the_tables_state_and_its_area(rows):
     # o22ai_1 held high: drivers.csv marks A1=0 A2=0 B1=0 B2=1, and the model's table searched another state
     cell = "sky130_fd_sc_hd__o22ai_1"
     row = next(row for (name, _, polarity), row in sorted(rows.items())
                if row["driver_cell"] == "o22ai_1" and polarity == "high" and row["source"] == "model")
     searched = grid_state_csv("models/extracted/qcrit_tables.csv", cell, "Y", REFERENCE, "A", "high")
-    weakest, area = weakest_csv(cell, "Y", "high")
-    assert searched != weakest
+    weakest, weakest_area = weakest_csv(cell, "Y", "high")
+    area = area_csv(cell, "Y", "high", searched)
+    print(f"\no22ai_1 held high: table {searched}, {area} um^2; weakest {weakest}, {weakest_area} um^2")
+    assert searched != weakest and area != weakest_area
     assert row["state"] == searched and row["area_um2"] == area
 
 

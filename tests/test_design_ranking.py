@@ -260,11 +260,18 @@ def test_picture_without_a_ranked_node():
 
 # Committed reports
 
-def test_b02_node_09_is_first_by_share():
-    rows = [row for row in report_rows("b02") if row["node"] == "_09_"]
-    print(f"\n_09_: share {rows[0]['share_pct']}%, rank by least Qcrit {min(int(row['rank']) for row in rows)}")
-    assert len(rows) == 2 and all(row["share_rank"] == "1" for row in rows)
-    assert min(int(row["rank"]) for row in rows) == 8
+def test_b02_ranking_by_share_is_not_the_least_qcrit_order():
+    # u_next is second by share and ninth by least Qcrit, _09_ third and eighth
+    found = {}
+    for row in report_rows("b02"):
+        if row["share_rank"]:
+            share, least = found.get(row["node"], (int(row["share_rank"]), 10**6))
+            found[row["node"]] = (share, min(least, int(row["rank"])))
+    for node in ("_13_", "u_next", "_09_"):
+        print(f"\n{node}: rank {found[node][0]} by share, {found[node][1]} by least Qcrit")
+    assert found["_13_"] == (1, 1)
+    assert found["u_next"] == (2, 9)
+    assert found["_09_"] == (3, 8)
 
 
 @pytest.mark.parametrize("name", NAMES)

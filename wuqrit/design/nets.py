@@ -80,20 +80,35 @@ class Data:
 
 
 def read_drivers(path):
-    """The weakest state of each struck node and polarity, with its critical area, keyed by (cell, node, polarity)."""
+    """The critical area of every holding state of each struck node, keyed by (cell, node, polarity) and then
+    by state."""
     if not Path(path).exists():
         raise WuqritError(f"{path}: no drivers file; run `wuqrit drivers`")
     found = {}
     for number, row in numbered_rows(path, DRIVER_FIELDS):
-        if row["weakest"] == "1":
-            try:
-                area = float(row["area_um2"])
-            except ValueError:
-                raise WuqritError(f"{path}: line {number}: area '{row['area_um2']}' is not a number") from None
-            found[(row["driver"], row["node"], row["polarity"])] = (row["state"], area)
+        try:
+            area = float(row["area_um2"])
+        except ValueError:
+            raise WuqritError(f"{path}: line {number}: area '{row['area_um2']}' is not a number") from None
+        found.setdefault((row["driver"], row["node"], row["polarity"]), {})[row["state"]] = area
     if not found:
-        raise WuqritError(f"{path}: no weakest state")
+        raise WuqritError(f"{path}: no holding state")
     return found
+
+
+def critical_area(data, node, polarity):
+    """The critical area of a node held at one polarity, in the state that its value was computed in, the
+    fresh age's where it has one: the worst sensitising state, whose area equation (12) pairs with its Qcrit."""
+    named = [node.values[polarity, age].state for age in AGES
+             if (polarity, age) in node.values and node.values[polarity, age].state]
+    if not named:
+        raise WuqritError(f"node {node.name} held {polarity}: no age names the state of its value, so it has no "
+                          f"critical area")
+    areas = data.drivers.get((node.cell, node.label, polarity), {})
+    if named[0] not in areas:
+        raise WuqritError(f"{short_name(node.cell)} node {node.label} held {polarity}: the drivers file has no "
+                          f"state {named[0]}")
+    return areas[named[0]]
 
 
 def read_data(view=VIEW):

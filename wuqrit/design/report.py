@@ -15,7 +15,7 @@ from ..paths import AREAS, model_path
 from . import netlist, pgen, summary
 from .flow import PHYSICAL, compare
 from .loads import AGES, measure
-from .nets import (DIRECT, FIELDS, LEFT_OUT, NONE, VIEW, direct_path, direct_states, direct_title, evaluate,
+from .nets import (DIRECT, FIELDS, LEFT_OUT, NONE, VIEW, critical_area, direct_path, direct_states, direct_title, evaluate,
                    merge_direct, read_data, read_direct, search_direct, states_of)
 
 PGEN_FIELDS = ["inverse_sigma_fc", "node", "kind", "log10_npgen_tt"] + [f"change_{age}_pct" for age in AGES[1:]]
@@ -55,8 +55,7 @@ def net_rows(nodes, data):
                 row["source"] = NONE
                 rows.append(row)
                 continue
-            # The critical area stays the weakest state's, which the generation probability takes
-            _, area = data.drivers[(node.cell, node.label, polarity)]
+            area = critical_area(data, node, polarity)
             row.update({"state": _states(node, polarity), "area_um2": f"{area:.5f}",
                         "source": _sources(node, polarity)})
             fresh = node.values.get((polarity, AGES[0]))
@@ -106,7 +105,7 @@ def terms(nodes, data):
     for node in nodes:
         if node.kind == "input":
             continue
-        areas = {polarity: data.drivers[(node.cell, node.label, polarity)][1] for polarity in POLARITIES}
+        areas = {polarity: critical_area(data, node, polarity) for polarity in POLARITIES}
         qcrit = {key: value.qcrit_fc for key, value in node.values.items()}
         found.append(pgen.Term(node.name, areas, qcrit))
     return found

@@ -351,8 +351,9 @@ point that needs one. Each row names the driver instance and cell, the state tha
 in, the receiver that decided the value and its source (model, direct or table). The state is the grid's
 own: the output table's into inv_1 A for a model value, since the model was fitted on it, the direct
 search's for a direct value and the node's table's for an internal node. Where the ages differ, each
-age's state is named. The critical area is that of the weakest holding state of
-models/extracted/drivers.csv, which can be another state of equal strength.
+age's state is named. The critical area is that of the named state, the fresh age's where the ages
+differ, from models/extracted/drivers.csv, which gives every holding state's. It is the worst sensitising
+state, and equation (12) pairs its area with its Qcrit. The model's Cout is still the weakest state's.
 
 pgen.csv gives the normalised generation probability of equation (12) of *Impact of Bias Temperature
 Instability on Soft Error Susceptibility*, summed over the nodes, and its change from tt to tt_1y and
@@ -365,8 +366,8 @@ sigma, so `--inverse-sigma FC` sets 1/sigma, and without it the report tabulates
 
 The summary ranks each node once by its share of the generation probability at tt, which is its term of
 equation (12) over the sum of every node's term, and that ranking is the one to harden by. The least
-Qcrit alone can mislead, because a node's term weighs each polarity by its critical area (b02's _09_ is
-first by share and eighth by least Qcrit). The ranking is taken at the 1/sigma of `--inverse-sigma`, or
+Qcrit alone can mislead, because a node's term weighs each polarity by its critical area (b02's u_next is
+second by share and ninth by least Qcrit). The ranking is taken at the 1/sigma of `--inverse-sigma`, or
 else at 10 fC, the sweep value at which b02's change at ten years lies nearest the 17% of the document's
 Fig. 5. Only the nodes that enter the sum are ranked. For each ranked node the summary gives its share,
 its least Qcrit over both polarities at tt and tt_10y with the change between them, and its rank by least

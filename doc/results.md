@@ -59,13 +59,22 @@ age.
 | .ci/run, commit 2dc8a03 | six cores, beside ci-49 | 1681 s (28.0 minutes) | ci-50 |
 
 The per-net report gives the total change of the normalised generation probability of each bundled
-design over its lifetime (run nets-3, Per-net report: refusals and labels).
+design over its lifetime, with each node's critical area taken in the state its value was computed in
+(run nets-4, A design of your own and the ranking by share).
 
 | 1/sigma | b02, 1 year | b02, 10 years | alu, 1 year | alu, 10 years |
 |---|---|---|---|---|
-| 1 fC | +115.78% | +211.41% | +118.61% | +215.92% |
-| 10 fC | +11.26% | +17.00% | +12.79% | +19.38% |
-| 100 fC | +1.47% | +2.17% | +1.86% | +2.75% |
+| 1 fC | +114.09% | +207.55% | +118.27% | +215.14% |
+| 10 fC | +10.91% | +16.46% | +12.75% | +19.33% |
+| 100 fC | +1.42% | +2.10% | +1.91% | +2.82% |
+
+At 1/sigma = 10 fC, b02's first three nodes by share of the generation probability are _13_ (18.4%),
+u_next (9.87%) and _09_ (7.65%), and alu's are _004_ (3.69%), _005_ (3.67%) and sum[7] (3.34%) (run nets-4). A design of your own
+takes the steps below on two cores (run own-1, cmp4, 29 cells).
+
+| Step | new | map | route | loads | sdf | nets, with 18 rows searched directly |
+|---|---|---|---|---|---|---|
+| Time on two cores | 0.6 s | 0.9 s | 80.1 s | 0.9 s | 1.2 s | 278.8 s |
 
 ## Runs
 
