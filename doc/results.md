@@ -204,6 +204,10 @@ takes the steps below on two cores (run own-1, cmp4, 29 cells).
 | ci-52 | `taskset -c 0,1 bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-21 22:55 to 23:52 UTC, commit 8414de0 | two cores, quiet |
 | ci-53 | `bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-21 23:54 UTC onward, the commit that records it | 8 cores, quiet |
 | spef-1 | `check_spef` of wuqrit/design/loads.py on each bundled design, printing its median capacitance over resistance | 2026-12-22 00:18 UTC, commit b1b24e3 | one core |
+| own-1 | `taskset -c 6,7 python3 -m wuqrit STEP cmp4` for new (from tests/cases/cmp4/cmp4.v), map, route, loads, sdf and nets, one after the other, from the working folder /tmp/cmp2 outside the checkout, timed by /usr/bin/time | 2026-12-22 01:05 to 01:20 UTC, the tree of commit 44c7727 with the merged mapping refusals | two cores, beside byte-1 and for its last five minutes the unit tests on others |
+| byte-1 | in a worktree of commit 21cbc6a, `python3 -m wuqrit map b02`, `route b02`, `map alu` and `route alu`, then `git status` | 2026-12-22 01:06 to 01:11 UTC | 8 cores, beside own-1 |
+| probe-9 | a script outside the project (not committed) that ranked b02's nodes at 10 fC with _09_'s area held high set to its table state's 0.185 um^2, every other area as before | 2026-12-22 01:21 UTC, the tree of commit eb6ca3f | one core |
+| nets-4 | `python3 -m wuqrit nets b02 --no-search`, then `alu`, with the ranking by share and each node's area taken in its named state | 2026-12-22 01:22 UTC, the tree of commit f71f45b | 8 cores |
 
 The benches and faults of ci-1 gave the same figures as signoff-1, to every printed digit.
 
@@ -2302,3 +2306,54 @@ cores with the two new benches and the new tests, and the two Liberty faults gav
 that signoff judges only their nor3_1 slice (104 arcs items, 5 s on 8 cores, where the whole arcs check
 took 91 s). ci-51, the same tree before that, reached the extracted faults 32.6 minutes after it started,
 where ci-52 reached them 28.5 minutes in. ci-53 ran the commit that records these figures on 8 cores.
+
+## A design of your own and the ranking by share
+
+A design is now a folder with its RTL and a design.toml, and b02 and alu are two such folders. Their
+design.toml files are what `wuqrit new` writes from their RTL (b02 at the default utilisation of 0.3, which
+its 83.8 um^2 of cells leave at the least core of 40 um, and alu at 0.16, whose 774.5 um^2 give 70 um). In
+run byte-1, `wuqrit map` and `wuqrit route` of both designs wrote the mapped and routed netlists and
+config.mk again byte for byte, and each SPEF differed only in its *DATE line. The routes took 74 s (b02)
+and 98 s (alu).
+
+tests/cases/cmp4 holds a 4-bit comparator that maps onto 29 cells (7 inv_1, 9 nand2_1, 5 nor2_1, 5 nor3_1
+and 3 xnor2_1) with 37 nets. Run own-1 took it from `wuqrit new` to its report from a working folder
+outside the checkout on two cores.
+
+| Step | Time, two cores (own-1) | What it wrote into cmp4/ |
+|---|---|---|
+| `wuqrit new cmp4 --rtl .../cmp4.v --top cmp4` | 0.6 s | cmp4.v, design.toml, constraint.sdc |
+| `wuqrit map cmp4` | 0.9 s | cmp4_mapped.v |
+| `wuqrit route cmp4` | 80.1 s | config.mk (a core of 40 um), cmp4_routed.v, cmp4_routed.spef |
+| `wuqrit loads cmp4` | 0.9 s | build/loads.csv |
+| `wuqrit sdf cmp4` | 1.2 s | build/cmp4_extracted_tt.sdf, tt_1y and tt_10y |
+| `wuqrit nets cmp4` | 278.8 s | report/, with 18 of its 64 node and polarity rows searched directly (156 search rows) |
+
+Most of the nets step is the direct searches of points whose threshold margin lies outside the model's
+range (nor2_1 B and nor3_1 B and C), which the next issue's refit is to cover. The same steps on 8 cores
+took 1.2, 84.3, 1.0, 1.2 and 96.2 s for map to nets (the first run of the test, 01:04 UTC). Two working
+folders gave the same direct searches, pgen.csv and routed netlist byte for byte. tests/test_design_own.py
+runs every step with the case's kept direct searches, so its nets step searches nothing.
+
+The summary now ranks each node once by its share of the generation probability at tt, its term of
+equation (12) over the sum. With the critical areas of drivers.csv's weakest state, b02's _09_ came first
+at 10 fC (23.0%), eighth by least Qcrit. Its area held high was 0.754 um^2, while the state that its
+table searched (A1=0 A2=1 B1=0 B2=0) has 0.185 um^2. With that area alone changed, _09_ fell to third
+(probe-9). Each term now takes the area of the state that its value was computed in, the worst
+sensitising state, in every node where the two differ (b02 16 rows, alu 107 rows, in nine cell, node and
+polarity pairs), which closes the question left open in Per-net report: refusals and labels.
+
+| b02 at 10 fC (nets-4) | Share | Least Qcrit tt | Rank by least Qcrit |
+|---|---|---|---|
+| _13_ (nor3_1) | 18.4% | 19.6777 fC | 1 |
+| u_next (nor3_1) | 9.87% | 25.9007 fC | 9 |
+| _09_ (o22ai_1) | 7.65% | 24.0440 fC | 8 |
+| _15_ (nor2_1) | 7.05% | 22.5723 fC | 2 |
+| _05_ (nor2_1) | 6.98% | 22.6660 fC | 3 |
+
+The lifetime change at 10 fC moved from +11.26% and +17.00% to +10.91% and +16.46% for b02, and from
++12.79% and +19.38% to +12.75% and +19.33% for alu (Current figures). 10 fC stays the sweep value nearest
+the document's 17% at ten years. Of the first ten nodes at 10 fC, b02 keeps 10, 10, 10, 10, 9, 8 and 8 in
+its first ten at 1, 2, 5, 10, 20, 50 and 100 fC, and alu 6, 6, 9, 10, 10, 0 and 0. At 50 fC and above none
+of alu's first ten at 10 fC stays in its first ten, so its ranking depends on 1/sigma, which the summary
+states with the sweep beside it.
