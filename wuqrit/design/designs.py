@@ -10,7 +10,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .. import WuqritError, progress
-from ..files import MAX_LOAD_FF
+from ..files import MAX_LOAD_FF, replace_with
 from ..paths import HOME
 
 SETTINGS = "design.toml"
@@ -133,7 +133,6 @@ class Design:
         text = self.constraints()
         if self.sdc.is_file() and self.sdc.read_text() == text:
             return self.sdc
-        from ..files import replace_with
         replace_with(self.sdc, lambda handle: handle.write(text))
         progress(f"{self.sdc}: written from {self.settings}")
         return self.sdc
