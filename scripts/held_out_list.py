@@ -14,11 +14,14 @@ DRIVERS = ("inv_2", "nor2_1")
 # A fan-out pin outside the fit's (inv_1 A, nor3_1 A, nand4_2 A), with the side state that lets it decide
 FANOUT = ("nand2_1", "B", "A=1")
 # Fan-out pins of the designs that the fit never sees, each with every side state that lets it decide
-# the output, since the search strikes into the one whose threshold lies deepest toward the held rail
+# the output, since the search strikes into the one whose threshold lies deepest toward the held rail,
+# and nor3_1 C, which the fit reads from its own drivers only, so that the margin it adds is judged on
+# drivers that it never reads
 FANOUT_PINS = (
     ("mux2i_2", "S", ("A0=0 A1=1", "A0=1 A1=0")),
     ("xnor2_1", "B", ("A=0", "A=1")),
     ("nor2_1", "A", ("B=0",)),
+    ("nor3_1", "C", ("A=0 B=0",)),
 )
 # Their drivers, the held-out cells, at one load between grid points, where the held-out errors were
 # largest; a larger set made the unseen benches the longest part of CI on two cores

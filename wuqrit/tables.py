@@ -31,8 +31,10 @@ GRID = ("view", "driver", "node", "fanout", "pin", "corner", "polarity")
 NODES = ("all", "output", "internal")
 TITLE = "# Qcrit tables, written by `wuqrit library` or `wuqrit tables` (see the Makefile's library target)"
 # The model fit's drivers and the fan-out pins, other than inv_1 A, that it needs them into
+# nor3_1 C has the threshold nearest each rail of any pin (1.0308 V of margin held high, 0.7692 V held low),
+# so its points carry the model's recorded margin over every pin of the library, nor2_1 B and nor3_1 B too.
 FIT_DRIVERS = ("inv_1", "inv_4", "nor3_1", "nand4_2")
-FIT_FANOUTS = (("nor3_1", "A"), ("nand4_2", "A"))
+FIT_FANOUTS = (("nor3_1", "A"), ("nand4_2", "A"), ("nor3_1", "C"))
 
 
 @dataclass(frozen=True)
