@@ -13,7 +13,7 @@ from wuqrit import WuqritError
 from wuqrit import model as qmodel
 from wuqrit.design import nets, pgen, report
 from wuqrit.design.designs import design
-from wuqrit.design.loads import measure
+from wuqrit.design.loads import AGES, measure
 from wuqrit.kit import REFERENCE
 
 # A b02 net into two nor2_1 pins, b02's port-only net, and an alu result net into a port and an inv_2
@@ -237,18 +237,29 @@ def test_internal_row_names_its_tables_state(rows):
 
 
 def test_direct_row_names_the_searched_state_and_its_area(rows):
-    # b02's nor2_1 held low: drivers.csv marks A=1 B=0, and the direct search ran A=0 B=1
+    # alu's sel_n held high, whose load lies beyond the model's range
+    cell = "sky130_fd_sc_hd__inv_8"
+    row = rows["alu", "sel_n", "high"]
+    searched = grid_state_csv("reports/alu/direct_searches.csv", cell, "Y", "sky130_fd_sc_hd__mux2i_2", "S", "high")
+    print(f"\nsel_n held high: {row['source']}, searched {searched}, {row['area_um2']} um^2")
+    assert row["source"] == "direct" and "load" in row["note"]
+    assert row["state"] == searched and row["area_um2"] == area_csv(cell, "Y", "high", searched)
+
+
+def test_direct_value_in_another_state_than_the_weakest_takes_its_own_area(data):
+    # nor2_1 held low: drivers.csv marks A=1 B=0 weakest, and a search that ran A=0 B=1
     nor = "sky130_fd_sc_hd__nor2_1"
-    row = next(row for (name, _, polarity), row in sorted(rows.items())
-               if name == "b02" and row["driver_cell"] == "nor2_1" and polarity == "low" and row["source"] == "direct")
-    pin = row["fanout_pin"].rsplit("/", 1)[1]
-    searched = grid_state_csv("reports/b02/direct_searches.csv", nor, "Y", f"sky130_fd_sc_hd__{row['fanout_cell']}",
-                              pin, "low")
+    node = nets.Node("n1", "net", "u1", nor, "Y")
+    receiver = nets.Fanout("u2/B", nor, "B")
+    for polarity, state in (("high", "A=0 B=0"), ("low", "A=0 B=1")):
+        for age in AGES:
+            node.values[polarity, age] = nets.Value(20.0, nets.DIRECT, receiver, "A=0", 0.8, 2.0, "", state)
+    low = next(row for row in report.net_rows([node], data) if row["polarity"] == "low")
     weakest, weakest_area = weakest_csv(nor, "Y", "low")
-    area = area_csv(nor, "Y", "low", searched)
-    print(f"\nnor2_1 held low: searched {searched}, {area} um^2; weakest {weakest}, {weakest_area} um^2")
-    assert searched != weakest and area != weakest_area
-    assert row["state"] == searched and row["area_um2"] == area
+    area = area_csv(nor, "Y", "low", "A=0 B=1")
+    assert weakest != "A=0 B=1" and area != weakest_area
+    assert low["state"] == "A=0 B=1" and low["area_um2"] == area
+    assert report.terms([node], data)[0].areas["low"] == float(area)
 
 
 def test_model_row_names_the_tables_state_and_its_area(rows):

@@ -16,7 +16,7 @@ from test_design_mapping import equivalence
 
 CASE = HOME / "tests" / "cases" / "cmp4"
 STEPS = ("map", "route", "loads", "sdf", "nets")
-REPORT = ("nets.csv", "pgen.csv", "summary.md", "qcrit_aging.png", "direct_searches.csv")
+REPORT = ("nets.csv", "pgen.csv", "summary.md", "qcrit_aging.png")
 
 
 def wuqrit(arguments, cwd):
@@ -33,14 +33,11 @@ def own(tmp_path_factory):
     assert run.returncode == 0, run.stderr
     folder = work / "cmp4"
 
-    # Keep the case's direct searches, so that nets searches none again
-    (folder / "report").mkdir()
-    shutil.copyfile(CASE / "direct_searches.csv", folder / "report" / "direct_searches.csv")
-
     # Run every step, timed
     times = {}
     for step in STEPS:
         started = time.monotonic()
+        # Every point lies in the model's range, so nets needs no direct search
         run = wuqrit([step, "cmp4"] + (["--no-search"] if step == "nets" else []), work)
         times[step] = time.monotonic() - started
         print(f"\ncmp4: wuqrit {step} took {times[step]:.1f} s", flush=True)
@@ -86,6 +83,7 @@ def test_report_covers_every_driven_net(own):
     nets = {row["node"] for row in rows if row["kind"] == "net"}
     assert nets == outputs
     assert all(row["qcrit_tt_fc"] for row in rows if row["kind"] == "net")
+    assert not [row["node"] for row in rows if "direct" in row["source"]]
     summary = (folder / "report" / "summary.md").read_text()
     assert "wuqrit nets cmp4" in summary
     assert "The reference document gives b02's change" not in summary

@@ -231,50 +231,59 @@ def failing_picture(rows, handle, name):
     raise RuntimeError("picture writer failed")
 
 
+def searched_line(name="alu"):
+    """The line of the first kept search that the design's report still takes: alu's sel_n held high at tt."""
+    lines = (REPORTS / name / "direct_searches.csv").read_text().splitlines()
+    return next(number for number, line in enumerate(lines, start=1)
+                if ",sky130_fd_sc_hd__inv_8,Y,sky130_fd_sc_hd__mux2i_2,S," in line and ",tt,high,grid," in line)
+
+
 def test_failed_picture_leaves_every_old_file(tmp_path, monkeypatch):
     # One searched row is missing, so the run searches it again before the picture fails
-    old = copied_reports(tmp_path)
+    old = copied_reports(tmp_path, "alu")
     folder = tmp_path / "reports"
-    direct = folder / "b02" / "direct_searches.csv"
+    direct = folder / "alu" / "direct_searches.csv"
+    line = searched_line()
     lines = direct.read_text().splitlines(keepends=True)
-    direct.write_text("".join(lines[:FIRST_LINE - 1] + lines[FIRST_LINE:]))
+    direct.write_text("".join(lines[:line - 1] + lines[line:]))
     old["direct_searches.csv"] = direct.read_bytes()
     searched = []
 
     def search(record, wanted, jobs=None, runs=None):
         searched.append(set(wanted))
-        return tables.read(REPORTS / "b02" / "direct_searches.csv")[FIRST_LINE - 3:FIRST_LINE - 2]
+        return tables.read(REPORTS / "alu" / "direct_searches.csv")[line - 3:line - 2]
 
     monkeypatch.setattr(report, "search_direct", search)
     monkeypatch.setattr(summary, "picture", failing_picture)
     with pytest.raises(RuntimeError, match="picture writer failed"):
-        build(design("b02"), folder=folder, direct=direct)
+        build(design("alu"), folder=folder, direct=direct)
     assert searched, "the run searched nothing"
     for file, content in old.items():
         print(f"\n{file}: {len(content)} bytes kept")
-        assert (folder / "b02" / file).read_bytes() == content, file
-    assert sorted(path.name for path in (folder / "b02").iterdir()) == sorted(REPORT_FILES)
+        assert (folder / "alu" / file).read_bytes() == content, file
+    assert sorted(path.name for path in (folder / "alu").iterdir()) == sorted(REPORT_FILES)
 
     # The same run without the failure writes every file, the searched row merged in
     monkeypatch.undo()
     monkeypatch.setattr(report, "search_direct", search)
-    build(design("b02"), folder=folder, direct=direct)
+    build(design("alu"), folder=folder, direct=direct)
     for file in REPORT_FILES:
-        assert (folder / "b02" / file).read_bytes() == (REPORTS / "b02" / file).read_bytes(), file
+        assert (folder / "alu" / file).read_bytes() == (REPORTS / "alu" / file).read_bytes(), file
 
 
 def test_failed_search_leaves_every_old_file(tmp_path, monkeypatch):
-    old = copied_reports(tmp_path)
+    old = copied_reports(tmp_path, "alu")
     folder = tmp_path / "reports"
-    direct = folder / "b02" / "direct_searches.csv"
+    direct = folder / "alu" / "direct_searches.csv"
+    line = searched_line()
     lines = direct.read_text().splitlines(keepends=True)
-    direct.write_text("".join(lines[:FIRST_LINE - 1] + lines[FIRST_LINE:]))
+    direct.write_text("".join(lines[:line - 1] + lines[line:]))
     old["direct_searches.csv"] = direct.read_bytes()
     monkeypatch.setattr(report, "search_direct", lambda *arguments, **options: [])
     with pytest.raises(WuqritError, match="1 direct searches gave no row in"):
-        build(design("b02"), folder=folder, direct=direct)
+        build(design("alu"), folder=folder, direct=direct)
     for file, content in old.items():
-        assert (folder / "b02" / file).read_bytes() == content, file
+        assert (folder / "alu" / file).read_bytes() == content, file
 
 
 # Two runs at once
@@ -341,7 +350,7 @@ def test_committed_summary_counts_each_row_once():
     rows = report_rows("b02")
     counts = summary.source_counts(rows)
     assert sum(counts.values()) == sum(1 for row in rows if row["kind"] != "input") == 42
-    assert counts["mixed"] == 1
+    assert counts["model"] == 42
 
 
 def test_unknown_source_is_refused():

@@ -2,7 +2,7 @@
 
 import pytest
 
-from wuqrit import WuqritError, fit, model, pins
+from wuqrit import WuqritError, fit, model, paths, pins
 
 # Qmin0 40 fC, a0 30 fC/um, b0 1.5 fC/fF, k1 0.05, k2 0.06, Smin 1 um, Cmin 2 fF, at a 0.79 V threshold
 HIGH = model.Coefficients("high", {"qmin0": 40.0, "qmin0_k1": 40.0 * 0.05, "a0": 30.0, "a0_k2": 30.0 * 0.06,
@@ -97,3 +97,20 @@ def test_unreadable_model_is_refused(tmp_path):
         model.load(path)
     with pytest.raises(WuqritError, match="no model; run `wuqrit fit`"):
         model.load(tmp_path / "none.json")
+
+
+@pytest.mark.parametrize("view", ["extracted", "plain"])
+def test_recorded_margin_covers_every_pin_of_the_library(view):
+    # Every input pin at every side state and corner, held high and held low
+    shipped = model.load(paths.model_path(view, paths.MODEL))
+    thresholds = pins.read_thresholds(paths.model_path(view, paths.THRESHOLDS))
+    outside = []
+    for (cell, pin, side, corner), (threshold_v, _) in sorted(thresholds.items()):
+        for polarity in ("high", "low"):
+            least, greatest = shipped.ranges[polarity]["margin"]
+            value = model.margin(polarity, threshold_v)
+            if not least <= value <= greatest:
+                outside.append(f"{cell} {pin} ({side}, {corner}) held {polarity}: {value:.4f} V")
+    print(f"\n{view}: {len(thresholds)} pins and side states, margins "
+          f"{shipped.ranges['high']['margin']} held high and {shipped.ranges['low']['margin']} held low")
+    assert not outside, "\n".join(outside)
