@@ -10,7 +10,7 @@ ten years.
 Every number comes from the project's own ngspice runs on the kit's device models, on the kit's SPICE
 netlists (the plain view) and on the project's own Magic extraction of the kit's layouts (the extracted
 view). This release characterises the twelve cells of the library as drivers into sky130_fd_sc_hd__inv_1
-pin A in both views, and four of them into nor3_1 pin A and nand4_2 pin A as well. Besides each output, it
+pin A in both views, and four of them into nor3_1 pins A and C and nand4_2 pin A as well. Besides each output, it
 strikes the three internal nodes that drive gates inside a cell: buf_4's first stage, mux2i_2's inverted
 select and xnor2_1's NAND node. What ships for each output is the shared time-dependent model of each view
 (models/VIEW/qcrit_model.json), fitted to the tables; for each internal node it is the node's table.
@@ -46,9 +46,9 @@ You then have two commands:
 | `make characterise` | extracts the twelve cells into build/netlists/extracted, characterises the Qcrit tables of the library at tt, tt_1y and tt_10y into models/VIEW/qcrit_tables.csv (`make library`), measures each driver's strength, its aging, output capacitance and critical area into models/VIEW/drivers.csv, every input pin's capacitance and threshold into models/VIEW/pins.csv and thresholds.csv and each cell's transistor area into models/VIEW/areas.csv (`make drivers`), searches the held-out points directly into models/VIEW/held_out_tables.csv (`make held-out`), fits the shared model into models/VIEW/qcrit_model.json with the range of its inputs over the fit's and the held-out points (`make model`), and writes the Liberty of both views into liberty/extracted and liberty/plain (`make liberty`) |
 | `make test` | rebuilds the nor3_1 rows at tt and tt_10y, then runs the unit tests beside `signoff run signoff/wuqrit.toml` and `signoff run signoff/wuqrit_plain.toml` (the unit tests use one core), fails if any of them fails, and prints signoff/pending; each part's output is printed whole when it ends |
 
-`make library` runs `wuqrit library`, which puts the 138 tables of both views (12 outputs and 3 internal nodes
-into inv_1 A, and the outputs of inv_1, inv_4, nor3_1 and nand4_2 into nor3_1 A and nand4_2 A, at three
-corners) into one pool, the largest first. On a fresh clone with six cores, `make` of commit cd18ad2, which
+`make library` runs `wuqrit library`, which puts the 162 tables of both views (12 outputs and 3 internal nodes
+into inv_1 A, and the outputs of inv_1, inv_4, nor3_1 and nand4_2 into nor3_1 A, nor3_1 C and nand4_2 A, at
+three corners) into one pool, the largest first. On a fresh clone with six cores, `make` of commit cd18ad2, which
 then ran what `make characterise` runs now, took 4334 s beside a CI run on the other two cores (run make-4 in
 doc/results.md): 73 s for the virtual environment and the extraction, 1762 s for the tables, 9 s for `make
 drivers`, which solves every state at tt and again at tt_10y, 1036 s for `make held-out`, 3 s for `make
@@ -178,8 +178,8 @@ other cells' rows.
 output tables of each view, and writes models/VIEW/qcrit_model.json. It never reads a point of
 models/held_out.csv, the fixed list of held-out points (written by `python3 scripts/held_out_list.py`):
 loads between grid points for every driver, the whole cells inv_2 and nor2_1, their points into nand2_1
-pin B, and their points into three more fan-out pins that the fit never sees, mux2i_2 S, xnor2_1 B and
-nor2_1 A, at 35 fF. Only the shipped form writes
+pin B, their points into three more fan-out pins that the fit never sees, mux2i_2 S, xnor2_1 B and
+nor2_1 A, and their points into nor3_1 C, at 35 fF. Only the shipped form writes
 models/VIEW/qcrit_model.json; `wuqrit fit --form FORM` with any other form is a study and writes
 build/forms/VIEW/qcrit_model_FORM.json. A table row of the other view, or a value that is not a finite
 number, is refused with its file and line.
@@ -188,7 +188,10 @@ The model file records, for each polarity, the least and greatest of each input 
 and the held-out ones: the driver's strength, the external load, the fan-out's threshold margin and the
 age. The model refuses to evaluate a point outside those ranges and names the range. It refuses no
 fan-out pin by name, so a pin that the fit never saw is taken wherever its threshold and load lie in the
-ranges. The model takes each driver's weakest strength S, its series depth, its measured strength
+ranges. The fit reads its drivers into nor3_1 C, whose threshold lies nearest each rail of any pin in
+models/VIEW/thresholds.csv, so the recorded margin (0.9903 to 1.0308 V held high, 0.7692 to 0.8097 V held
+low, in both views) covers every input pin and side state of the library at every age. A net of the
+bundled designs then needs a direct search only where its load lies beyond the grid (alu's sel_n). The model takes each driver's weakest strength S, its series depth, its measured strength
 aging kappa and its Cout from drivers.csv; C is Cout plus the external load, which is every capacitance
 outside the driver: the wires and each fan-out pin's capacitance from pins.csv (wuqrit/model.py, qcrit,
 the one place where they are added). The shipped form, measured_shifts, ages each driver's strength as
