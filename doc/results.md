@@ -52,11 +52,11 @@ age.
 
 | Job | Machine | Time | Run |
 |---|---|---|---|
-| `make` on a clean clone without PDK_ROOT, both per-net reports from the kept searches | two cores | 66 s | make-5 |
+| `make` on a clean clone without PDK_ROOT, both per-net reports from the kept searches | two cores | 56 s | make-6 |
 | `make liberty`, both views at the three ages | 8 cores | 1217 s | liberty-7 |
 | Qcrit tables of both views, then the held-out searches | six cores | 1762 s, then 1036 s | make-4 |
-| .ci/run, commit 8414de0, every part | two cores, quiet | 56.5 minutes, with its rebuilt check failed by the order of `make test` (Path replay and strikes in context, CI) | ci-52 |
-| .ci/run, commit 2dc8a03 | six cores, beside ci-49 | 1681 s (28.0 minutes) | ci-50 |
+| .ci/run, commit e6e4fd7 | two cores, beside other runs | 3258 s (54.3 minutes), green | ci-56 |
+| .ci/run, commit e6e4fd7 | six cores, beside ci-56 | 1284 s (21.4 minutes), green | ci-55 |
 
 The per-net report gives the total change of the normalised generation probability of each bundled
 design over its lifetime, with each node's critical area taken in the state its value was computed in
@@ -208,6 +208,9 @@ takes the steps below on two cores (run own-1, cmp4, 29 cells).
 | byte-1 | in a worktree of commit 21cbc6a, `python3 -m wuqrit map b02`, `route b02`, `map alu` and `route alu`, then `git status` | 2026-12-22 01:06 to 01:11 UTC | 8 cores, beside own-1 |
 | probe-9 | a script outside the project (not committed) that ranked b02's nodes at 10 fC with _09_'s area held high set to its table state's 0.185 um^2, every other area as before | 2026-12-22 01:21 UTC, the tree of commit eb6ca3f | one core |
 | nets-4 | `python3 -m wuqrit nets b02 --no-search`, then `alu`, with the ranking by share and each node's area taken in its named state | 2026-12-22 01:22 UTC, the tree of commit f71f45b | 8 cores |
+| ci-55 | `taskset -c 2-7 bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-22 01:23 to 01:45 UTC, commit e6e4fd7 | six cores, beside ci-56, and for its last eight minutes a table run on four of its cores |
+| ci-56 | `taskset -c 0,1 bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-22 01:23 to 02:17 UTC, commit e6e4fd7 | two cores, beside ci-55 and then other runs on the other six |
+| make-6 | `taskset -c 2,3 make` on a clean clone with an empty HOME and no PDK_ROOT, then `git status` | 2026-12-22 02:17 UTC, commit f25b373 | two cores, beside ci-56 |
 
 The benches and faults of ci-1 gave the same figures as signoff-1, to every printed digit.
 
@@ -2357,3 +2360,19 @@ the document's 17% at ten years. Of the first ten nodes at 10 fC, b02 keeps 10, 
 its first ten at 1, 2, 5, 10, 20, 50 and 100 fC, and alu 6, 6, 9, 10, 10, 0 and 0. At 50 fC and above none
 of alu's first ten at 10 fC stays in its first ten, so its ranking depends on 1/sigma, which the summary
 states with the sweep beside it.
+
+### CI with design folders and the ranking
+
+| Part | ci-52, before, two cores, quiet | ci-56, two cores | ci-55, six cores |
+|---|---|---|---|
+| virtual environment and package install | 59 s | 62 s | 56 s |
+| nor3_1 tables at tt and tt_10y rebuilt | beside the extracted signoff | 56 s | 49 s |
+| unit tests | 233 s (637 tests), beside the extracted signoff | 374 s (729 tests, 4 listed misses), beside the extracted signoff | 440 s |
+| signoff, extracted, with faults | 1898 s | 1872 s | 1173 s |
+| signoff, plain | 1425 s | 1267 s | 1114 s |
+| .ci/run in all | 3390 s (56.5 minutes) | 3258 s (54.3 minutes) | 1284 s (21.4 minutes) |
+
+Both runs ended SIGNOFF PASS in both configurations, with the rebuilt check passed. The unit tests grew
+by 92, and tests/test_design_own.py, which routes cmp4, is the longest at about 100 s. ci-56 shared the
+machine with ci-55 and other runs on the other six cores, so its parts are not a quiet machine's. make-6
+wrote both reports in 56 s on two cores with no PDK_ROOT, and `git status` was clean after it.
