@@ -2366,10 +2366,10 @@ states with the sweep beside it.
 | Part | ci-52, before, two cores, quiet | ci-56, two cores | ci-55, six cores |
 |---|---|---|---|
 | virtual environment and package install | 59 s | 62 s | 56 s |
-| nor3_1 tables at tt and tt_10y rebuilt | beside the extracted signoff | 56 s | 49 s |
+| nor3_1 tables at tt and tt_10y rebuilt, with the nor3_1 extraction | beside the extracted signoff | 56 s | 55 s |
 | unit tests | 233 s (637 tests), beside the extracted signoff | 374 s (729 tests, 4 listed misses), beside the extracted signoff | 440 s |
-| signoff, extracted, with faults | 1898 s | 1872 s | 1173 s |
-| signoff, plain | 1425 s | 1267 s | 1114 s |
+| signoff, extracted, with faults | 1898 s | 1872 s | 683 s |
+| signoff, plain | 1425 s | 1267 s | 489 s |
 | .ci/run in all | 3390 s (56.5 minutes) | 3258 s (54.3 minutes) | 1284 s (21.4 minutes) |
 
 Both runs ended SIGNOFF PASS in both configurations, with the rebuilt check passed. The unit tests grew
