@@ -15,13 +15,14 @@ it. You can find how each was measured, and the runs before it, in the section n
 | Figure | Extracted | Plain | Run |
 |---|---|---|---|
 | **Qcrit benches, worst over both polarities and the three ages** | | | |
-| twelve drivers at held-out loads, error_pct | 4.335% (qcrit_nor3_1, tt_10y) | 4.195% (qcrit_plain_nor3_1, tt_10y) | signoff-6, signoff-7 |
-| twelve drivers at held-out loads, aging_shift_error_pct | 15.665% (qcrit_o22ai_1, tt_10y) | 15.850% (qcrit_plain_xnor2_1, tt_10y) | signoff-6, signoff-7 |
-| unseen cells inv_2 and nor2_1, error_pct | 3.853% (tt) | 3.618% (tt_10y) | ci-33 |
-| unseen cells inv_2 and nor2_1, aging_shift_error_pct | 16.983% (tt_10y) | 15.286% (tt_10y) | ci-33 |
+| twelve drivers at held-out loads, error_pct | 4.392% (qcrit_nor3_1) | 4.243% (qcrit_plain_nor3_1) | signoff-21 |
+| twelve drivers at held-out loads, aging_shift_error_pct | 15.037% (qcrit_nor3_1) | 15.610% (qcrit_plain_nand2_1) | signoff-21 |
+| unseen cells inv_2 and nor2_1, error_pct | 3.862% | 4.057% (inv_2 into nor3_1 C held high, tt) | signoff-21 |
+| unseen cells inv_2 and nor2_1, aging_shift_error_pct | 10.357% | 12.867% | signoff-21 |
 | internal nodes, error_pct | 2.236% (tt) | 1.926% (tt) | signoff-6, signoff-7 |
 | internal nodes, aging_shift_error_pct | 10.589% (tt_10y) | 5.950% (tt_10y) | signoff-6, signoff-7 |
 | shared model, median error on the held-out points | 1.69% | 1.68% | forms-4 |
+| shared model, worst and median error on its fit's 924 points | 3.93%, 1.72% | 4.08%, 1.73% | fit-2 |
 | **Liberty sign-off, on the files of run liberty-7** | | | |
 | liberty, logic and arcs items passed | 120 of 120, 36 of 36, 1345 of 1345 | 120 of 120, 36 of 36, 1345 of 1345 | signoff-19 |
 | worst delay item over its allowance | 0.64 (inv_4 A fall, tt) | 0.65 (inv_4 A fall, tt) | signoff-19 |
@@ -30,8 +31,8 @@ it. You can find how each was measured, and the runs before it, in the section n
 | Qcrit benches and faults | 28 of 28, faults 7 of 7 | 28 of 28, no faults configured | signoff-19 |
 | **Path replay and strikes in context** | | | |
 | worst path against OpenSTA, paths.error_pct (at most 10%) | 1.82% (b02, tt) | not run | signoff-20 |
-| strikes in context, error_pct (at most 5%) | 4.70% (alu y[7] held high, tt_10y) | not run | signoff-20 |
-| strikes in context, aging_shift_error_pct (at most 20%) | 12.82% (alu sum[7] held high, tt_1y) | not run | signoff-20 |
+| strikes in context, error_pct (at most 5%) | 4.71% | not run | signoff-21 |
+| strikes in context, aging_shift_error_pct (at most 20%) | 17.56% | not run | signoff-21 |
 
 The bounds of the Qcrit benches are 5% for error_pct and 20% for aging_shift_error_pct, and the arcs
 allowance is 5% or 2 ps, whichever is more. The details are in Benches of the shared model, The model on
@@ -53,28 +54,36 @@ age.
 | Job | Machine | Time | Run |
 |---|---|---|---|
 | `make` on a clean clone without PDK_ROOT, both per-net reports from the kept searches | two cores | 56 s | make-6 |
+| fit-1 | `python3 -m wuqrit fit` on a clean clone of commit e6e4fd7, which wrote both models again byte for byte | 2026-12-22 01:53 UTC | one core |
+| tables-1 | `python3 -m wuqrit tables --drivers inv_1 inv_4 nor3_1 nand4_2 --fanout nor3_1 --pin C --nodes output --view VIEW --jobs 4 --into models/VIEW/qcrit_tables.csv` for each view, then `--drivers inv_2 nor2_1 --loads 35` into models/VIEW/held_out_tables.csv | 2026-12-22 01:39 to 01:52 UTC, the tree of commit f25b373 with nor3_1 C in the fit's fan-out pins | four workers on six cores, beside ci-55 and ci-56 |
+| fit-2 | `python3 -m wuqrit fit` after tables-1 | 2026-12-22 01:53 UTC, the same tree | one core |
+| signoff-21 | `make signoff` with the refitted models, without `make rebuilt` first, so the extracted configuration's rebuilt check found no rebuilt rows and failed while every other check passed | 2026-12-22 01:53 to 02:15 UTC, commit 264e0de | six cores, beside ci-56 |
+| nets-5 | `python3 -m wuqrit nets b02 --no-search`, then `alu`, with the refitted model, compared row by row with nets-4's files | 2026-12-22 01:58 UTC, commit 264e0de | six cores, beside signoff-21 |
+| own-2 | `taskset -c 2,3 python3 -m wuqrit nets cmp4 --no-search` on a copy of own-1's routed cmp4 with its report and build removed, with the refitted model | 2026-12-22 02:18 UTC, commit 570e266 | two cores |
+| make-7 | make-6 on a clean clone of commit 570e266, with the refitted model and reports | 2026-12-22 02:18 UTC | two cores, beside ci-56 |
 | `make liberty`, both views at the three ages | 8 cores | 1217 s | liberty-7 |
 | Qcrit tables of both views, then the held-out searches | six cores | 1762 s, then 1036 s | make-4 |
 | .ci/run, commit e6e4fd7 | two cores, beside other runs | 3258 s (54.3 minutes), green | ci-56 |
 | .ci/run, commit e6e4fd7 | six cores, beside ci-56 | 1284 s (21.4 minutes), green | ci-55 |
 
 The per-net report gives the total change of the normalised generation probability of each bundled
-design over its lifetime, with each node's critical area taken in the state its value was computed in
-(run nets-4, A design of your own and the ranking by share).
+design over its lifetime, from the refitted model, with each node's critical area taken in the state its
+value was computed in (run nets-5, The model on every input pin). Only alu's sel_n, whose load lies beyond
+the grid, is searched directly.
 
 | 1/sigma | b02, 1 year | b02, 10 years | alu, 1 year | alu, 10 years |
 |---|---|---|---|---|
-| 1 fC | +114.09% | +207.55% | +118.27% | +215.14% |
-| 10 fC | +10.91% | +16.46% | +12.75% | +19.33% |
-| 100 fC | +1.42% | +2.10% | +1.91% | +2.82% |
+| 1 fC | +130.46% | +240.76% | +130.21% | +240.11% |
+| 10 fC | +11.10% | +16.72% | +12.51% | +18.94% |
+| 100 fC | +1.37% | +2.03% | +1.82% | +2.69% |
 
-At 1/sigma = 10 fC, b02's first three nodes by share of the generation probability are _13_ (18.4%),
-u_next (9.87%) and _09_ (7.65%), and alu's are _004_ (3.69%), _005_ (3.67%) and sum[7] (3.34%) (run nets-4). A design of your own
-takes the steps below on two cores (run own-1, cmp4, 29 cells).
+At 1/sigma = 10 fC, b02's first three nodes by share of the generation probability are _13_ (19.7%),
+u_next (9.97%) and _09_ (7.79%), and alu's are _004_ (3.93%), _005_ (3.91%) and sum[7] (3.35%) (run
+nets-5). A design of your own takes the steps below on two cores (cmp4, 29 cells).
 
-| Step | new | map | route | loads | sdf | nets, with 18 rows searched directly |
+| Step | new | map | route | loads | sdf | nets |
 |---|---|---|---|---|---|---|
-| Time on two cores | 0.6 s | 0.9 s | 80.1 s | 0.9 s | 1.2 s | 278.8 s |
+| Time on two cores | 0.6 s | 0.9 s | 80.1 s | 0.9 s | 1.2 s | 3.1 s with the refitted model (own-2), 278.8 s before it with 18 rows searched directly (own-1) |
 
 ## Runs
 
@@ -2376,3 +2385,65 @@ Both runs ended SIGNOFF PASS in both configurations, with the rebuilt check pass
 by 92, and tests/test_design_own.py, which routes cmp4, is the longest at about 100 s. ci-56 shared the
 machine with ci-55 and other runs on the other six cores, so its parts are not a quiet machine's. make-6
 wrote both reports in 56 s on two cores with no PDK_ROOT, and `git status` was clean after it.
+
+## The model on every input pin
+
+The shared model records the range of its inputs over its fit's and held-out points, and refused a
+threshold margin outside 0.9903 to 1.0205 V held high and 0.7795 to 0.8097 V held low. That left out
+nor2_1 B and nor3_1 B and C by 0.5 to 10.3 mV, so 83 rows of the bundled reports and 18 of cmp4's took a
+direct search for their threshold margin alone. nor3_1 C has the threshold nearest each rail of any pin
+of models/VIEW/thresholds.csv, in both views and at every age, so it alone spans the margins. The fit
+now reads its four drivers (inv_1, inv_4, nor3_1 and nand4_2) into nor3_1 C at the grid's loads at the
+three corners in both views (tables-1, 252 rows a view), and the recorded margin runs from 0.9903 to
+1.0308 V held high and from 0.7692 to 0.8097 V held low in both views (fit-2). tests/test_model.py
+checks every pin and side state of thresholds.csv at every age against it, and fails on the model before.
+The held-out cells inv_2 and nor2_1 gained points into nor3_1 C at 35 fF, which the fit never reads and
+the unseen benches judge, and the fit's data and the held-out list stay disjoint (tests/test_held_out.py).
+
+| View | Fit, worst and median (fit-1, 756 points) | Fit (fit-2, 924 points) |
+|---|---|---|
+| extracted | 3.91%, 1.75% | 3.93%, 1.72% |
+| plain | 4.08%, 1.67% | 4.08%, 1.73% |
+
+| Bench figure, worst | Extracted, before (ci-55) | Extracted, after (signoff-21) | Plain, before (ci-55) | Plain, after (signoff-21) |
+|---|---|---|---|---|
+| twelve drivers at held-out loads, error_pct | 4.335% (nor3_1) | 4.392% (nor3_1) | 4.195% (nor3_1) | 4.243% (nor3_1) |
+| twelve drivers at held-out loads, aging_shift_error_pct | 15.665% (o22ai_1) | 15.037% (nor3_1) | 15.850% (xnor2_1) | 15.610% (nand2_1) |
+| unseen, error_pct | 3.853% | 3.862% | 3.618% | 4.057% |
+| unseen, aging_shift_error_pct | 16.983% | 10.357% | 15.286% | 12.867% |
+| internal nodes, error_pct and aging_shift_error_pct | 2.236%, 10.589% | the same | 1.926%, 5.950% | the same |
+| strikes in context, error_pct and aging_shift_error_pct | 4.697%, 12.816% | 4.705%, 17.561% | not run | not run |
+| path replay, paths.error_pct | 1.821% | 1.821% | not run | not run |
+
+The unseen benches' new points into nor3_1 C lie within 3.67% (extracted) and 4.06% (plain, inv_2 held
+high at tt, the plain bench's worst point), and their aging shifts within 6.15% and 9.59%. Every limit of
+signoff-21 held, and its faults were caught 8 of 8. The in-context aging shift rose by 4.7 points, still
+under its 20% bound.
+
+Run nets-5 wrote both reports again with the refitted model and no new search. b02 has no direct row
+left, and alu two, sel_n held high and held low, whose notes name the load beyond the model's range
+(106.321 and 120.759 fF at tt, where the model's loads end at 103.726 and 104.370 fF). Each value that
+the model now gives in place of a direct search compares with the old search as follows (nets-4 against
+nets-5, and own-1 against own-2 for cmp4).
+
+| Design | Rows now from the model | Values | Median of the difference in magnitude | Worst difference |
+|---|---|---|---|---|
+| b02 | 17 | 50 | 1.51% | -3.78% (_13_ held high, tt_10y, nor3_1 into nor2_1 B) |
+| alu | 66 | 198 | 1.17% | -3.83% (_004_ held high, tt_10y, nor3_1 into nor2_1 B) |
+| cmp4 | 18 | 48 | 1.39% | -4.67% (_15_ held high, tt, xnor2_1 into nor3_1 C) |
+
+| Receiver pin | Values | Median difference | Least and greatest |
+|---|---|---|---|
+| nor2_1 B | 177 | +1.26% | -3.83% to +3.34% |
+| nor3_1 C | 64 | +0.92% | -4.67% to +3.06% |
+| nor3_1 B | 33 | +0.78% | -3.68% to +1.96% |
+| nand2_1 B | 11 | +0.68% | +0.07% to +0.95% |
+| nor2_1 A | 8 | +0.70% | +0.42% to +1.04% |
+| nor3_1 A | 3 | +0.62% | +0.12% to +0.86% |
+
+The nand2_1 B, nor2_1 A and nor3_1 A values are rows whose least receiver was one of these pins once the
+direct value on another receiver gave way to the model. The main job took 56 s on two cores before and
+after (make-6, make-7), since every search was already kept, and cmp4's nets step went from 278.8 s to
+3.1 s (own-1, own-2). The lifetime change of b02 at 10 fC moved from +10.91% and +16.46% to +11.10% and
++16.72%, and at 1 fC from +114.09% and +207.55% to +130.46% and +240.76%, where a small 1/sigma weighs
+the lowest Qcrit most (Current figures).
