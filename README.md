@@ -42,7 +42,7 @@ You then have two commands:
 
 | Command | What it does |
 |---|---|
-| `make` | writes the per-net report of both bundled designs into reports/DESIGN from the committed models, routed netlists, SPEF and direct searches (`make reports`, see Per-net report), and needs no PDK_ROOT; 66 s on two cores on a clean clone without PDK_ROOT, most of it the virtual environment (run make-5) |
+| `make` | writes the per-net report of both bundled designs into reports/DESIGN from the committed models, routed netlists, SPEF and direct searches (`make reports`, see Per-net report), and needs no PDK_ROOT; 56 s on two cores on a clean clone without PDK_ROOT, most of it the virtual environment (run make-7) |
 | `make characterise` | extracts the twelve cells into build/netlists/extracted, characterises the Qcrit tables of the library at tt, tt_1y and tt_10y into models/VIEW/qcrit_tables.csv (`make library`), measures each driver's strength, its aging, output capacitance and critical area into models/VIEW/drivers.csv, every input pin's capacitance and threshold into models/VIEW/pins.csv and thresholds.csv and each cell's transistor area into models/VIEW/areas.csv (`make drivers`), searches the held-out points directly into models/VIEW/held_out_tables.csv (`make held-out`), fits the shared model into models/VIEW/qcrit_model.json with the range of its inputs over the fit's and the held-out points (`make model`), and writes the Liberty of both views into liberty/extracted and liberty/plain (`make liberty`) |
 | `make test` | rebuilds the nor3_1 rows at tt and tt_10y, then runs the unit tests beside `signoff run signoff/wuqrit.toml` and `signoff run signoff/wuqrit_plain.toml` (the unit tests use one core), fails if any of them fails, and prints signoff/pending; each part's output is printed whole when it ends |
 

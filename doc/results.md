@@ -54,13 +54,6 @@ age.
 | Job | Machine | Time | Run |
 |---|---|---|---|
 | `make` on a clean clone without PDK_ROOT, both per-net reports from the kept searches | two cores | 56 s | make-6 |
-| fit-1 | `python3 -m wuqrit fit` on a clean clone of commit e6e4fd7, which wrote both models again byte for byte | 2026-12-22 01:53 UTC | one core |
-| tables-1 | `python3 -m wuqrit tables --drivers inv_1 inv_4 nor3_1 nand4_2 --fanout nor3_1 --pin C --nodes output --view VIEW --jobs 4 --into models/VIEW/qcrit_tables.csv` for each view, then `--drivers inv_2 nor2_1 --loads 35` into models/VIEW/held_out_tables.csv | 2026-12-22 01:39 to 01:52 UTC, the tree of commit f25b373 with nor3_1 C in the fit's fan-out pins | four workers on six cores, beside ci-55 and ci-56 |
-| fit-2 | `python3 -m wuqrit fit` after tables-1 | 2026-12-22 01:53 UTC, the same tree | one core |
-| signoff-21 | `make signoff` with the refitted models, without `make rebuilt` first, so the extracted configuration's rebuilt check found no rebuilt rows and failed while every other check passed | 2026-12-22 01:53 to 02:15 UTC, commit 264e0de | six cores, beside ci-56 |
-| nets-5 | `python3 -m wuqrit nets b02 --no-search`, then `alu`, with the refitted model, compared row by row with nets-4's files | 2026-12-22 01:58 UTC, commit 264e0de | six cores, beside signoff-21 |
-| own-2 | `taskset -c 2,3 python3 -m wuqrit nets cmp4 --no-search` on a copy of own-1's routed cmp4 with its report and build removed, with the refitted model | 2026-12-22 02:18 UTC, commit 570e266 | two cores |
-| make-7 | make-6 on a clean clone of commit 570e266, with the refitted model and reports | 2026-12-22 02:18 UTC | two cores, beside ci-56 |
 | `make liberty`, both views at the three ages | 8 cores | 1217 s | liberty-7 |
 | Qcrit tables of both views, then the held-out searches | six cores | 1762 s, then 1036 s | make-4 |
 | .ci/run, commit e6e4fd7 | two cores, beside other runs | 3258 s (54.3 minutes), green | ci-56 |
@@ -220,6 +213,13 @@ nets-5). A design of your own takes the steps below on two cores (cmp4, 29 cells
 | ci-55 | `taskset -c 2-7 bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-22 01:23 to 01:45 UTC, commit e6e4fd7 | six cores, beside ci-56, and for its last eight minutes a table run on four of its cores |
 | ci-56 | `taskset -c 0,1 bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-22 01:23 to 02:17 UTC, commit e6e4fd7 | two cores, beside ci-55 and then other runs on the other six |
 | make-6 | `taskset -c 2,3 make` on a clean clone with an empty HOME and no PDK_ROOT, then `git status` | 2026-12-22 02:17 UTC, commit f25b373 | two cores, beside ci-56 |
+| fit-1 | `python3 -m wuqrit fit` on a clean clone of commit e6e4fd7, which wrote both models again byte for byte | 2026-12-22 01:53 UTC | one core |
+| tables-2 | `python3 -m wuqrit tables --drivers inv_1 inv_4 nor3_1 nand4_2 --fanout nor3_1 --pin C --nodes output --view VIEW --jobs 4 --into models/VIEW/qcrit_tables.csv` for each view, then `--drivers inv_2 nor2_1 --loads 35` into models/VIEW/held_out_tables.csv | 2026-12-22 01:39 to 01:52 UTC, the tree of commit f25b373 with nor3_1 C in the fit's fan-out pins | four workers on six cores, beside ci-55 and ci-56 |
+| fit-2 | `python3 -m wuqrit fit` after tables-2 | 2026-12-22 01:53 UTC, the same tree | one core |
+| signoff-21 | `make signoff` with the refitted models, without `make rebuilt` first, so the extracted configuration's rebuilt check found no rebuilt rows and failed while every other check passed | 2026-12-22 01:53 to 02:15 UTC, commit 264e0de | six cores, beside ci-56 |
+| nets-5 | `python3 -m wuqrit nets b02 --no-search`, then `alu`, with the refitted model, compared row by row with nets-4's files | 2026-12-22 01:58 UTC, commit 264e0de | six cores, beside signoff-21 |
+| own-2 | `taskset -c 2,3 python3 -m wuqrit nets cmp4 --no-search` on a copy of own-1's routed cmp4 with its report and build removed, with the refitted model | 2026-12-22 02:18 UTC, commit 570e266 | two cores |
+| make-7 | make-6 on a clean clone of commit 570e266, with the refitted model and reports | 2026-12-22 02:18 UTC | two cores, beside ci-56 |
 
 The benches and faults of ci-1 gave the same figures as signoff-1, to every printed digit.
 
@@ -2394,7 +2394,7 @@ nor2_1 B and nor3_1 B and C by 0.5 to 10.3 mV, so 83 rows of the bundled reports
 direct search for their threshold margin alone. nor3_1 C has the threshold nearest each rail of any pin
 of models/VIEW/thresholds.csv, in both views and at every age, so it alone spans the margins. The fit
 now reads its four drivers (inv_1, inv_4, nor3_1 and nand4_2) into nor3_1 C at the grid's loads at the
-three corners in both views (tables-1, 252 rows a view), and the recorded margin runs from 0.9903 to
+three corners in both views (tables-2, 252 rows a view), and the recorded margin runs from 0.9903 to
 1.0308 V held high and from 0.7692 to 0.8097 V held low in both views (fit-2). tests/test_model.py
 checks every pin and side state of thresholds.csv at every age against it, and fails on the model before.
 The held-out cells inv_2 and nor2_1 gained points into nor3_1 C at 35 fF, which the fit never reads and
