@@ -92,6 +92,7 @@ def test_held_out_searches_the_list_off_the_grid(monkeypatch):
         ("plain", ("inv_2", "nor2_1"), "mux2i_2", "S", (35.0,), "models/plain/held_out_tables.csv"),
         ("plain", ("inv_2", "nor2_1"), "nand2_1", "B", (1.0, 7.0, 35.0, 75.0), "models/plain/held_out_tables.csv"),
         ("plain", ("inv_2", "nor2_1"), "nor2_1", "A", (35.0,), "models/plain/held_out_tables.csv"),
+        ("plain", ("inv_2", "nor2_1"), "nor3_1", "C", (35.0,), "models/plain/held_out_tables.csv"),
         ("plain", ("inv_2", "nor2_1"), "xnor2_1", "B", (35.0,), "models/plain/held_out_tables.csv")]
 
 

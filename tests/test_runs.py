@@ -137,10 +137,10 @@ def test_library_runs_every_part_in_one_pool(monkeypatch, tmp_path):
     work, = seen
     parts = {(job.driver.view, job.fanout.short, job.pin) for job in work}
     print(f"{len(work)} tables in one pool, first {work[0].driver.short} into {work[0].fanout.short}")
-    # Twelve outputs and three internal nodes into inv_1 A, and the fit's four outputs into two more pins
-    assert len(work) == (12 + 3) * 3 * 2 + 4 * 2 * 3 * 2
-    assert parts == {(view, fanout, "A") for view in ("plain", "extracted")
-                     for fanout in ("inv_1", "nor3_1", "nand4_2")}
+    # Twelve outputs and three internal nodes into inv_1 A, and the fit's four outputs into three more pins
+    assert len(work) == (12 + 3) * 3 * 2 + 4 * 3 * 3 * 2
+    assert parts == {(view, fanout, pin) for view in ("plain", "extracted")
+                     for fanout, pin in (("inv_1", "A"), ("nor3_1", "A"), ("nand4_2", "A"), ("nor3_1", "C"))}
     internal = sorted({(job.driver.short, job.node, job.fanout.short, job.loads_ff) for job in work
                        if job.node != job.driver.output})
     assert internal == [(name, node, "inv_1", tables.INTERNAL_LOADS_FF)
