@@ -336,3 +336,13 @@ def test_classify_refuses_a_missing_or_garbled_netlist(tmp_path):
     shapeless.write_text(json.dumps({"modules": {"top": {"ports": {"a": {"bits": [2]}}}}}))
     with pytest.raises(WuqritError, match=r"shapeless\.json is not a Yosys netlist of module top"):
         classify(shapeless, "top")
+
+
+def test_combinational_loop_is_refused_by_its_warning(tmp_path):
+    # Two NAND gates in a set-reset latch: Yosys warns of the loop, and the warning refuses the mapping
+    out = tmp_path / "map_loop_mapped.v"
+    with pytest.raises(WuqritError) as caught:
+        map_design(case("map_loop"), out=out, runs=tmp_path / "runs")
+    print(caught.value)
+    assert "found logic loop in module map_loop" in str(caught.value)
+    assert not out.exists()
