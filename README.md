@@ -454,7 +454,8 @@ takes its routed netlist and SPEF in place of the folder's own. Every master mus
 and fills are let through), and the refusal lists each master that is not, with its count. The mapped
 netlist is then not compared, and the SPEF is checked as it always is. The SDC is still the folder's.
 
-On a two-core machine, the 29 cells of cmp4 took STEP_TIMES (run own-1).
+On a two-core machine, the 29 cells of cmp4 took 0.6 s to write, 0.9 s to map, 80 s to route, 0.9 s for
+the loads, 1.2 s for the SDF and 3.1 s for the report (runs own-1 and own-2).
 
 ## Path replay and strikes in context
 
