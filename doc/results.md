@@ -220,6 +220,12 @@ nets-5). A design of your own takes the steps below on two cores (cmp4, 29 cells
 | nets-5 | `python3 -m wuqrit nets b02 --no-search`, then `alu`, with the refitted model, compared row by row with nets-4's files | 2026-12-22 01:58 UTC, commit 264e0de | six cores, beside signoff-21 |
 | own-2 | `taskset -c 2,3 python3 -m wuqrit nets cmp4 --no-search` on a copy of own-1's routed cmp4 with its report and build removed, with the refitted model | 2026-12-22 02:18 UTC, commit 570e266 | two cores |
 | make-7 | make-6 on a clean clone of commit 570e266, with the refitted model and reports | 2026-12-22 02:18 UTC | two cores, beside ci-56 |
+| ci-57 | `taskset -c 2-7 bash .ci/run`, with an empty HOME, on a clean clone: two unit tests failed on counts that the new fan-out pin changes (the library's pool and the held-out searches), and both configurations ended SIGNOFF PASS | 2026-12-22 02:18 to 02:40 UTC, commit fb42bd9 | six cores, beside ci-58 |
+| ci-58 | `taskset -c 0,1 bash .ci/run` on a clean clone of commit fb42bd9, stopped after ci-57's failed tests; its make was stopped but its signoff went on, on the same two cores as ci-59, until 03:21 | 2026-12-22 02:18 to 03:21 UTC | two cores |
+| ci-59 | `taskset -c 0,1 bash .ci/run`, with an empty HOME, on a clean clone, stopped in its extracted signoff, whose two cores it shared with ci-58's signoff, so it gives no two-core time | 2026-12-22 02:31 to 03:21 UTC, commit dd72e42 | two cores, shared |
+| ci-60 | `taskset -c 2-7 bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-22 02:41 to 03:04 UTC, commit dd72e42 | six cores, beside ci-58 and ci-59 |
+| ci-61 | `taskset -c 0,1 bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-22 from about 03:25 UTC, the commit that records this row | two cores, beside ci-62 |
+| ci-62 | `taskset -c 2-7 bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-22 from about 03:25 UTC, the commit that records this row | six cores, beside ci-61 |
 
 The benches and faults of ci-1 gave the same figures as signoff-1, to every printed digit.
 
@@ -2447,3 +2453,13 @@ after (make-6, make-7), since every search was already kept, and cmp4's nets ste
 3.1 s (own-1, own-2). The lifetime change of b02 at 10 fC moved from +10.91% and +16.46% to +11.10% and
 +16.72%, and at 1 fC from +114.09% and +207.55% to +130.46% and +240.76%, where a small 1/sigma weighs
 the lowest Qcrit most (Current figures).
+
+### CI with the model on every input pin
+
+ci-60 ran the commit of the refitted models and rewritten reports on six cores in 1348 s, green with
+SIGNOFF PASS in both configurations and every bench figure of signoff-21 to the printed digit. Its parts
+were 62 s for the environment, 57 s for the nor3_1 extraction and rebuilt rows, 747 s for the extracted
+signoff with the unit tests beside it (527 s, 733 tests and 4 listed misses), and 482 s for the plain
+signoff. ci-55 took 1284 s for the same parts before the refit. The refit adds four unseen points a view
+and 168 fit points, which no CI part runs again, so the two-core time is expected near ci-56's 54.3
+minutes. ci-61 measures it on the commit that records these lines.
