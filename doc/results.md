@@ -224,8 +224,9 @@ nets-5). A design of your own takes the steps below on two cores (cmp4, 29 cells
 | ci-58 | `taskset -c 0,1 bash .ci/run` on a clean clone of commit fb42bd9, stopped after ci-57's failed tests; its make was stopped but its signoff went on, on the same two cores as ci-59, until 03:21 | 2026-12-22 02:18 to 03:21 UTC | two cores |
 | ci-59 | `taskset -c 0,1 bash .ci/run`, with an empty HOME, on a clean clone, stopped in its extracted signoff, whose two cores it shared with ci-58's signoff, so it gives no two-core time | 2026-12-22 02:31 to 03:21 UTC, commit dd72e42 | two cores, shared |
 | ci-60 | `taskset -c 2-7 bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-22 02:41 to 03:04 UTC, commit dd72e42 | six cores, beside ci-58 and ci-59 |
-| ci-61 | `taskset -c 0,1 bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-22 from about 03:25 UTC, the commit that records this row | two cores, beside ci-62 |
-| ci-62 | `taskset -c 2-7 bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-22 from about 03:25 UTC, the commit that records this row | six cores, beside ci-61 |
+| ci-61 | `taskset -c 0,1 bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-22 from 03:22 UTC, commit 489de20 | two cores, beside ci-62 and ci-63 |
+| ci-62 | `taskset -c 2-7 bash .ci/run`, with an empty HOME, on a clean clone: green, SIGNOFF PASS in both configurations, 733 tests and 4 listed misses, 1026 s | 2026-12-22 03:22 to 03:39 UTC, commit 489de20 | six cores, beside ci-61 |
+| ci-63 | `taskset -c 2-7 bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-22 from about 03:47 UTC, the commit that records this row, whose code is 489de20's | six cores, beside ci-61 |
 
 The benches and faults of ci-1 gave the same figures as signoff-1, to every printed digit.
 
@@ -2348,10 +2349,11 @@ outside the checkout on two cores.
 | `wuqrit nets cmp4` | 278.8 s | report/, with 18 of its 64 node and polarity rows searched directly (156 search rows) |
 
 Most of the nets step is the direct searches of points whose threshold margin lies outside the model's
-range (nor2_1 B and nor3_1 B and C), which the next issue's refit is to cover. The same steps on 8 cores
+range (nor2_1 B and nor3_1 B and C), which the refit of The model on every input pin covers. The same steps on 8 cores
 took 1.2, 84.3, 1.0, 1.2 and 96.2 s for map to nets (the first run of the test, 01:04 UTC). Two working
 folders gave the same direct searches, pgen.csv and routed netlist byte for byte. tests/test_design_own.py
-runs every step with the case's kept direct searches, so its nets step searches nothing.
+runs every step with `nets --no-search`, which the refitted model of The model on every input pin lets
+pass with no kept search.
 
 The summary now ranks each node once by its share of the generation probability at tt, its term of
 equation (12) over the sum. With the critical areas of drivers.csv's weakest state, b02's _09_ came first
@@ -2462,4 +2464,5 @@ were 62 s for the environment, 57 s for the nor3_1 extraction and rebuilt rows, 
 signoff with the unit tests beside it (527 s, 733 tests and 4 listed misses), and 482 s for the plain
 signoff. ci-55 took 1284 s for the same parts before the refit. The refit adds four unseen points a view
 and 168 fit points, which no CI part runs again, so the two-core time is expected near ci-56's 54.3
-minutes. ci-61 measures it on the commit that records these lines.
+minutes. ci-61 measures it on commit 489de20, whose code this commit keeps, and ci-62 passed that commit on
+six cores in 1026 s.
