@@ -131,7 +131,7 @@ def test_foreign_masters_of_your_own_flow_are_listed_with_counts(own, tmp_path):
                  tmp_path)
     print(run.stderr)
     assert run.returncode != 0
-    assert ("masters that are not library cells: sky130_fd_sc_hd__clkinv_1 (2), sky130_fd_sc_hd__nand2_2 (1)"
+    assert ("cells outside the library: sky130_fd_sc_hd__clkinv_1 (2), sky130_fd_sc_hd__nand2_2 (1)"
             in run.stderr)
 
 

@@ -1,12 +1,13 @@
 # Mapping onto the written Liberty
 
 import json
+from collections import Counter
 from pathlib import Path
 
 from .. import WuqritError, progress
 from ..corners import FRESH
 from ..files import replace_with
-from ..kit import CELLS
+from ..kit import CELLS, short_name
 from ..liberty import path as liberty_path
 from . import netlist, tools
 
@@ -145,9 +146,11 @@ def classify(path, top, cells=CELLS):
 
 def check(mapped, source, cells=CELLS):
     """Refuse a mapped netlist with a cell that is not a library cell or a pin that is not connected."""
-    foreign = sorted({instance.master for instance in mapped.instances.values()} - set(cells))
+    foreign = Counter(instance.master for instance in mapped.instances.values() if instance.master not in cells)
     if foreign:
-        raise WuqritError(f"{source}: cells outside the library: {', '.join(foreign)}")
+        listed = ", ".join(f"{master} ({count})" for master, count in sorted(foreign.items()))
+        raise WuqritError(f"{source}: cells outside the library: {listed}; the library holds "
+                          f"{', '.join(short_name(cell) for cell in CELLS)}")
     for instance in mapped.instances.values():
         loose = [pin for pin, net in instance.pins.items() if net is None]
         if loose:

@@ -4,7 +4,6 @@ import io
 import math
 import os
 import tempfile
-from collections import Counter
 from pathlib import Path
 
 from .. import WuqritError, progress, tables
@@ -14,6 +13,7 @@ from ..levels import POLARITIES
 from ..paths import AREAS, model_path
 from . import netlist, pgen, summary
 from .flow import PHYSICAL, compare
+from .mapping import check
 from .loads import AGES, measure
 from .nets import (DIRECT, FIELDS, LEFT_OUT, NONE, VIEW, critical_area, direct_path, direct_states, direct_title, evaluate,
                    merge_direct, read_data, read_direct, search_direct, states_of)
@@ -143,14 +143,8 @@ def check_routed(design):
     if not design.external:
         compare(netlist.read(design.mapped), routed, str(design.routed))
         return routed
-    counts = Counter(instance.master for instance in routed.instances.values()
-                     if instance.master not in CELLS and instance.master not in PHYSICAL)
-    if counts:
-        listed = ", ".join(f"{master} ({count})" for master, count in sorted(counts.items()))
-        raise WuqritError(f"{design.routed}: masters that are not library cells: {listed}; the library holds "
-                          f"{', '.join(short_name(cell) for cell in CELLS)}")
-    if not routed.instances:
-        raise WuqritError(f"{design.routed}: no cells")
+    # Take taps and fills, which the flow may keep
+    check(routed, str(design.routed), cells=set(CELLS) | set(PHYSICAL))
     return routed
 
 
