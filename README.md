@@ -190,7 +190,7 @@ age. The model refuses to evaluate a point outside those ranges and names the ra
 fan-out pin by name, so a pin that the fit never saw is taken wherever its threshold and load lie in the
 ranges. The fit reads its drivers into nor3_1 C, whose threshold lies nearest each rail of any pin in
 models/VIEW/thresholds.csv, so the recorded margin (0.9903 to 1.0308 V held high, 0.7692 to 0.8097 V held
-low, in both views) covers every input pin and side state of the library at every age. A net of the
+low, in both views, run fit-2) covers every input pin and side state of the library at every age. A net of the
 bundled designs then needs a direct search only where its load lies beyond the grid (alu's sel_n). The model takes each driver's weakest strength S, its series depth, its measured strength
 aging kappa and its Cout from drivers.csv; C is Cout plus the external load, which is every capacitance
 outside the driver: the wires and each fan-out pin's capacitance from pins.csv (wuqrit/model.py, qcrit,
@@ -290,7 +290,8 @@ The states A to G of b02 are codes 0 to 6, u_next is 1 exactly in state E, and t
 to A. Neither design holds a constant, because the library has no tie cell and the flow would tie a
 constant to its own power nets. Both are timed against a 5 ns virtual clock with 0.1 ns input
 transitions and 5 fF on every output (designs/DESIGN/constraint.sdc). b02's 21 cells (83.8 um^2) sit in
-the least core, 40 um square, and alu's 774.5 um^2 at a utilisation of 0.16 give a core of 70 um.
+the least core, 40 um square, and alu's 774.5 um^2 at a utilisation of 0.16 give a core of 70 um (run
+area-1).
 
 | Command | What it does |
 |---|---|
@@ -370,7 +371,7 @@ sigma, so `--inverse-sigma FC` sets 1/sigma, and without it the report tabulates
 The summary ranks each node once by its share of the generation probability at tt, which is its term of
 equation (12) over the sum of every node's term, and that ranking is the one to harden by. The least
 Qcrit alone can mislead, because a node's term weighs each polarity by its critical area (b02's u_next is
-second by share and ninth by least Qcrit). The ranking is taken at the 1/sigma of `--inverse-sigma`, or
+second by share and ninth by least Qcrit, run nets-5). The ranking is taken at the 1/sigma of `--inverse-sigma`, or
 else at 10 fC, the sweep value at which b02's change at ten years lies nearest the 17% of the document's
 Fig. 5. Only the nodes that enter the sum are ranked. For each ranked node the summary gives its share,
 its least Qcrit over both polarities at tt and tt_10y with the change between them, and its rank by least
@@ -407,7 +408,7 @@ wuqrit nets cmp4
 
 The report is then in cmp4/report/summary.md, with nets.csv, pgen.csv and the picture beside it (see
 Per-net report). `wuqrit route` needs `FLOW_HOME`, and `wuqrit nets` needs `PDK_ROOT` where a point needs a
-direct search. tests/cases/cmp4 holds a 4-bit comparator of 29 cells that the tests take through every
+direct search. tests/cases/cmp4 holds a 4-bit comparator of 29 cells (run own-1) that the tests take through every
 step from a working folder outside the checkout.
 
 | Setting of design.toml | What it is | Option of `wuqrit new` | Default |

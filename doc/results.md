@@ -227,6 +227,7 @@ nets-5). A design of your own takes the steps below on two cores (cmp4, 29 cells
 | ci-61 | `taskset -c 0,1 bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-22 from 03:22 UTC, commit 489de20 | two cores, beside ci-62 and ci-63 |
 | ci-62 | `taskset -c 2-7 bash .ci/run`, with an empty HOME, on a clean clone: green, SIGNOFF PASS in both configurations, 733 tests and 4 listed misses, 1026 s | 2026-12-22 03:22 to 03:39 UTC, commit 489de20 | six cores, beside ci-61 |
 | ci-63 | `taskset -c 2-7 bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-22 from about 03:47 UTC, the commit that records this row, whose code is 489de20's | six cores, beside ci-61 |
+| area-1 | `wuqrit.design.flow.cell_areas` of the flow scripts' sky130hd LEF summed over each bundled design's mapped instances (b02 21 cells, 83.8304 um^2; alu 121 cells, 774.4928 um^2), from a Python prompt | 2026-12-22 04:11 UTC, commit 5d31113 | one core |
 
 The benches and faults of ci-1 gave the same figures as signoff-1, to every printed digit.
 
@@ -2330,7 +2331,8 @@ where ci-52 reached them 28.5 minutes in. ci-53 ran the commit that records thes
 
 A design is now a folder with its RTL and a design.toml, and b02 and alu are two such folders. Their
 design.toml files are what `wuqrit new` writes from their RTL (b02 at the default utilisation of 0.3, which
-its 83.8 um^2 of cells leave at the least core of 40 um, and alu at 0.16, whose 774.5 um^2 give 70 um). In
+its 83.8 um^2 of cells leave at the least core of 40 um, and alu at 0.16, whose 774.5 um^2 give 70 um, run
+area-1). In
 run byte-1, `wuqrit map` and `wuqrit route` of both designs wrote the mapped and routed netlists and
 config.mk again byte for byte, and each SPEF differed only in its *DATE line. The routes took 74 s (b02)
 and 98 s (alu).
