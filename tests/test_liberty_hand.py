@@ -1,5 +1,6 @@
-# Liberty at tt against second simulations: pin capacitance, leakage, delay and internal energy
+# Liberty against second simulations: pin capacitance, leakage, delay, slew and internal energy
 
+import importlib.util
 import re
 
 import pytest
@@ -14,6 +15,12 @@ START = arcs.START_NS * 1e-9
 # How near a conditional table's value lies to its own side state's second simulation
 DELAY_TOLERANCE = 0.02
 ENERGY_TOLERANCE = 0.05
+# The arcs bound: 5% of the simulated value or 2 ps, whichever is more
+ARCS_SHARE = 0.05
+ARCS_FLOOR_S = 2e-12
+SPEC = importlib.util.spec_from_file_location("grid_study", "scripts/grid_study.py")
+grid_study = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(grid_study)
 DECK = """* @CELL@: @WHAT@
 @HEADER@
 .include @NETLIST@
@@ -31,9 +38,9 @@ quit 0
 """
 
 
-def _cell(name):
-    """A cell's group of the written library at tt."""
-    text = PATH.read_text()
+def _cell(name, path=PATH):
+    """A cell's group of a written library, the extracted one at tt unless another is given."""
+    text = path.read_text()
     start = text.index(f'cell ("sky130_fd_sc_hd__{name}")')
     end = text.find("\n  cell (", start + 1)
     return text[start:end if end > 0 else len(text)]
@@ -67,16 +74,16 @@ def _groups(block, pin, kind, related=None):
     return found
 
 
-def _pin_deck(cell, pin, side, load, source, lines, what, folder):
+def _pin_deck(cell, pin, side, load, source, lines, what, folder, conditions=TT):
     """Run a deck of one cell whose pin follows source, its other inputs tied to the rails as side says,
     into a load, with lines as its control, and return what it printed."""
-    bench = testbench.Testbench(TT.vdd)
+    bench = testbench.Testbench(conditions.vdd)
     bench.force("pin", source)
     tied = {other: testbench.RAILS[level] for other, level in side.items()}
     bench.place("cell", cell, "y", tied={**tied, pin: "pin"})
     bench.load("y")
     state = " ".join(f"{other}={level}" for other, level in side.items())
-    deck = spice.fill(DECK, {"CELL": cell.name, "WHAT": f"{what} of {pin} at {state}", "HEADER": TT.header,
+    deck = spice.fill(DECK, {"CELL": cell.name, "WHAT": f"{what} of {pin} at {state}", "HEADER": conditions.header,
                              "NETLIST": cell.netlist, "CIRCUIT": bench.circuit(),
                              "CASES": "\n".join([bench.set_load(load), *lines])})
     name = f"{pin}_{what.replace(' ', '_')}_{state.replace(' ', '_').replace('=', '')}"
@@ -113,6 +120,54 @@ def _one_edge(cell, pin, side, slew, load, window, edge, cases, folder):
              f"alter @{testbench.forced('pin')}[dc] = {after:.10g}", "op", "let current_after = i(vsupply)",
              "print current_after"]
     return _pin_deck(cell, pin, side, load, source, lines, f"a {edge}", folder)
+
+
+def _edges(cell, pin, side, edge, output, points, conditions, folder):
+    """Delay and output slew of one edge of a pin at each (slew, load) point in s, each a transient of its own
+    from the operating point before it, its other inputs tied to the rails as side says; output is the way
+    the output moves."""
+    vdd = conditions.vdd
+    before, after = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+    start_level, end_level = (0.0, vdd) if output == "rise" else (vdd, 0.0)
+    low, high = arcs.SLEW_LOW * vdd, arcs.SLEW_HIGH * vdd
+    first, last = (low, high) if output == "rise" else (high, low)
+    lines = []
+    for index, (slew, load) in enumerate(points):
+        ramp = slew / arcs.RAMP_SHARE
+        stop = START + arcs.window_s(slew, load, arcs.drive_strength(cell))
+        lines += [f"alter cload = {load:.6g}",
+                  f"alter @{testbench.forced('pin')}[pulse] = [ {before:.6g} {after:.6g} {START:.6e} {ramp:.6e} "
+                  f"{ramp:.6e} {stop:.6e} {2 * stop:.6e} ]",
+                  f"tran 1p {stop + arcs.END_S:.6e} 0 1p",
+                  f"meas tran delay{index} trig v(pin) val={vdd / 2:.6g} {edge}=1 targ v(y) val={vdd / 2:.6g} "
+                  f"{output}=1",
+                  f"meas tran slew{index} trig v(y) val={first:.6g} {output}=1 targ v(y) val={last:.6g} {output}=1",
+                  f"meas tran start{index} find v(y) at={START:.6e}",
+                  f"meas tran end{index} find v(y) at={stop:.6e}",
+                  f"print delay{index} slew{index} start{index} end{index}", "destroy all"]
+    source = f"dc {before:.6g} pulse({before:.6g} {after:.6g} 1n 1n 1n 1n 10n)"
+    values = _pin_deck(cell, pin, side, points[0][1], source, lines, f"edges {edge}", folder, conditions)
+    found = []
+    for index in range(len(points)):
+        # The output must start and end at its rails
+        assert abs(values[f"start{index}"] - start_level) < arcs.SETTLED_SHARE * vdd
+        assert abs(values[f"end{index}"] - end_level) < arcs.SETTLED_SHARE * vdd
+        found.append({"delay": values[f"delay{index}"], "slew": values[f"slew{index}"]})
+    return found
+
+
+def _stack_case(view, corner_name, name, pin, when, table):
+    """A timing group's table, the cell and its edges: (slews, loads, rows, cell, pin edge, output edge)."""
+    group = _groups(_cell(name, liberty.path(view, corner_name)), "Y", "timing", related=pin)[when]
+    slews, loads, rows = _values(group, table)
+    output = "rise" if "rise" in table else "fall"
+    positive = "timing_sense : positive_unate;" in group
+    edge = output if positive else {"rise": "fall", "fall": "rise"}[output]
+    return slews, loads, rows, cells.load(name, view), edge, output
+
+
+def _within_the_arcs_bound(written, simulated):
+    return abs(written - simulated) <= max(ARCS_SHARE * abs(simulated), ARCS_FLOOR_S)
 
 
 def test_pin_capacitance_against_the_small_signal_run(tmp_path):
@@ -272,6 +327,82 @@ def test_still_energy_of_an_input_against_its_supply_charge(tmp_path):
               f"{by_hand * 1e15:.4f} fJ by hand ({delivered * 1e15:.4f} fC delivered, {leak * 1e9:.6f} nW leaking "
               f"over {window * 1e9:.4f} ns, Y no lower than {values['lowest']:.4f} V)")
         assert written == pytest.approx(by_hand, rel=ENERGY_TOLERANCE, abs=0)
+
+
+# A listed miss of the tables of liberty-7, which take each table a few ns after the opposite edge, while
+# the series nodes of a pMOS stack still hold what that edge left
+def _fast(row, error):
+    return pytest.param(row, marks=pytest.mark.xfail(strict=True, reason=f"the written table is {error} fast"))
+
+
+# Arcs whose output edge charges the series nodes of a pMOS stack, each with its side state, its group's
+# condition and one table
+STACKS = [
+    _fast(("extracted", "tt", "mux2i_2", "A1", {"A0": 0, "S": 1}, "!A0&S", "rise_transition"), "6.88%"),
+    _fast(("plain", "tt", "mux2i_2", "A1", {"A0": 0, "S": 1}, "!A0&S", "rise_transition"), "5.51%"),
+    _fast(("extracted", "tt", "mux2i_2", "A0", {"A1": 0, "S": 0}, "!A1&!S", "rise_transition"), "6.52%"),
+    _fast(("extracted", "tt", "nor3_1", "A", {"B": 0, "C": 0}, None, "cell_rise"), "5.17%"),
+    _fast(("plain", "tt", "nor3_1", "A", {"B": 0, "C": 0}, None, "cell_rise"), "5.52%"),
+    _fast(("extracted", "tt_10y", "o22ai_1", "B1", {"A1": 1, "A2": 0, "B2": 0}, "A1&!A2&!B2", "rise_transition"),
+          "5.56%"),
+    _fast(("plain", "tt_10y", "o22ai_1", "B1", {"A1": 1, "A2": 0, "B2": 0}, "A1&!A2&!B2", "rise_transition"),
+          "5.76%"),
+]
+# The same kind of arc between grid points, where the fast tables missed most
+STACKS_BETWEEN = [
+    _fast(("extracted", "tt", "mux2i_2", "A1", {"A0": 0, "S": 1}, "!A0&S", "rise_transition"), "up to 6.42%"),
+    _fast(("extracted", "tt_10y", "mux2i_2", "A1", {"A0": 0, "S": 1}, "!A0&S", "rise_transition"), "up to 6.51%"),
+    _fast(("extracted", "tt_10y", "mux2i_2", "A0", {"A1": 0, "S": 0}, "!A1&!S", "rise_transition"), "up to 6.11%"),
+    _fast(("extracted", "tt_10y", "o22ai_1", "B1", {"A1": 1, "A2": 0, "B2": 0}, "A1&!A2&!B2", "rise_transition"),
+          "up to 5.11%"),
+    ("plain", "tt", "nor3_1", "A", {"B": 0, "C": 0}, None, "cell_rise"),
+]
+
+
+def _label(row):
+    view, corner_name, name, pin, _, when, table = row
+    return f"{view}-{corner_name}-{name}-{pin}-{when or 'any'}-{table}"
+
+
+@pytest.mark.parametrize("row", STACKS, ids=_label)
+def test_stack_table_point_against_one_edge_from_the_operating_point(row, tmp_path):
+    view, corner_name, name, pin, side, when, table = row
+    slews, loads, rows, cell, edge, output = _stack_case(view, corner_name, name, pin, when, table)
+    # The grid point at 0.025 ns and the second load: 0.85 fF times the drive strength
+    index = slews.index(0.025)
+    slew, load = slews[index] * 1e-9, loads[1] * 1e-12
+    written = rows[index][1] * 1e-9
+    conditions = spice.corner_conditions(CORNERS[corner_name])
+    found, = _edges(cell, pin, side, edge, output, [(slew, load)], conditions, tmp_path)
+    simulated = found["delay" if table.startswith("cell_") else "slew"]
+    print(f"{name} {pin} {edge} at {when or 'its one side state'}, {view}, {corner_name}, {slews[index]} ns and "
+          f"{loads[1] * 1e3:g} fF: {table} {written * 1e12:.2f} ps written, {simulated * 1e12:.2f} ps from the "
+          f"operating point ({100 * (written - simulated) / simulated:+.2f}%)")
+    assert _within_the_arcs_bound(written, simulated)
+
+
+@pytest.mark.parametrize("row", STACKS_BETWEEN, ids=_label)
+def test_stack_table_between_points_against_one_edge_from_the_operating_point(row, tmp_path):
+    view, corner_name, name, pin, side, when, table = row
+    slews, loads, rows, cell, edge, output = _stack_case(view, corner_name, name, pin, when, table)
+    # The middle of the second, a middle and the last interval of each axis
+    def centres(values):
+        return [(values[interval] + values[interval + 1]) / 2
+                for interval in (1, (len(values) - 1) // 2, len(values) - 2)]
+    points = [(slew, load) for slew in centres(slews) for load in centres(loads)]
+    conditions = spice.corner_conditions(CORNERS[corner_name])
+    found = _edges(cell, pin, side, edge, output, [(slew * 1e-9, load * 1e-12) for slew, load in points],
+                   conditions, tmp_path)
+    misses = []
+    for (slew, load), simulated in zip(points, found):
+        simulated = simulated["delay" if table.startswith("cell_") else "slew"]
+        written = grid_study.bilinear(slews, loads, rows, slew, load) * 1e-9
+        print(f"{name} {pin} {edge} at {when or 'its one side state'}, {view}, {corner_name}, {slew:g} ns and "
+              f"{load * 1e3:g} fF: {table} {written * 1e12:.2f} ps read between points, {simulated * 1e12:.2f} ps "
+              f"from the operating point ({100 * (written - simulated) / simulated:+.2f}%)")
+        if not _within_the_arcs_bound(written, simulated):
+            misses.append((slew, load))
+    assert not misses
 
 
 @pytest.mark.xfail(strict=True, reason="mux2i_2 at A1=0 S=0 still draws 56 nA at the end of Y's fall window, "
