@@ -386,6 +386,11 @@ Found while building the twelve-cell library
        of every command, and the whole took 2321 s on 8 cores (run library-1), over the plan's 30 minutes.
      - `wuqrit library` puts every table of both views into one pool, the largest first.
      - tests/test_runs.py (the pool's job list), and the time of run library-2 in doc/results.md.
+   * - U3
+     - Output edges that charge a pMOS stack were up to 7.6% fast, measured a few ns after the opposite
+       edge.
+     - Each edge is a transient of its own from the operating point before it.
+     - tests/test_liberty_hand.py (seven grid and five between-grid rows).
 
 Found while measuring strength and output capacitance
 -----------------------------------------------------

@@ -12,9 +12,10 @@ from wuqrit.design.designs import NAMES, design
 from wuqrit.design.loads import AGES, FF_PER_F, RAW_FIELDS, femto, measure, read_raw
 from wuqrit.liberty import path as liberty_path
 
-# A b02 net into two pins, whose rise capacitances sum to more than their fall capacitances, one into
-# inv_1 A, whose fall capacitance is the larger, one into three pins of two cells, and the output port u_next
-NET = "_06_"
+# A b02 input into five pins of five cells, whose rise capacitances sum to more than their fall
+# capacitances, a net into inv_1 A, whose fall capacitance is the larger, one into three pins of two cells,
+# and the output port u_next
+NET = "stato[0]"
 FALL_LARGER = "_10_"
 MIXED = "_01_"
 PORT_NET = "u_next"

@@ -286,29 +286,43 @@ def test_slice_replaces_its_cells_and_keeps_the_others():
 
 
 def _measured(**change):
+    # An inverter: the output falls as the pin rises and rises as it falls
     values = {"d0_rise": 5e-11, "d0_fall": -1e-12, "t0_rise": 4e-11, "t0_fall": 3e-11, "e0_rise": -1e-14,
-              "e0_fall": -1e-15, "q0_rise": -4e-15, "q0_fall": 4e-15, "v0_mid": 0.01, "v0_end": 1.79}
+              "e0_fall": -1e-15, "q0_rise": -4e-15, "q0_fall": 4e-15, "v0_rise_start": 1.79, "v0_rise_end": 0.01,
+              "v0_fall_start": 0.01, "v0_fall_end": 1.79}
     values.update(change)
     return values
 
 
 def test_a_point_that_did_not_settle_or_measure_is_refused():
     cell, arc = _cell("inv_1", ["A"]), arcs.Arc("A", (), "negative_unate")
-    point = arcs._point(_measured(), 0, 1e-11, 1e-15, cell, arc, 1.8, True)
+    point = arcs._point(_measured(), 0, 1e-11, 1e-15, cell, arc, 1.8)
     # A negative delay stands; energy and charge come out positive as the supply and the pin deliver them
     assert point.delay_fall == -1e-12 and point.energy_rise == pytest.approx(1.8e-14, rel=1e-12)
     assert point.charge_rise == 4e-15 and point.charge_fall == 4e-15
-    with pytest.raises(WuqritError, match=r"inv_1 arc A at no side input at 0.01 ns and 0.001 pF: the output is "
-                                          r"at 0.1 V after the first edge"):
-        arcs._point(_measured(v0_mid=0.1), 0, 1e-11, 1e-15, cell, arc, 1.8, True)
-    with pytest.raises(WuqritError, match="after the second edge"):
-        arcs._point(_measured(v0_end=1.7), 0, 1e-11, 1e-15, cell, arc, 1.8, True)
+    # Each edge starts and ends within 2% of the supply (36 mV) of its rails, and just past that is refused
+    arcs._point(_measured(v0_rise_start=1.765, v0_fall_end=1.765, v0_rise_end=0.035, v0_fall_start=0.035), 0,
+                1e-11, 1e-15, cell, arc, 1.8)
+    for name, value, text in (("v0_rise_start", 1.763, "at 1.763 V at the start of the pin's rise"),
+                              ("v0_rise_end", 0.037, "at 0.037 V at the end of the pin's rise"),
+                              ("v0_fall_start", 0.037, "at 0.037 V at the start of the pin's fall"),
+                              ("v0_fall_end", 1.763, "at 1.763 V at the end of the pin's fall")):
+        with pytest.raises(WuqritError, match=rf"inv_1 arc A at no side input at 0.01 ns and 0.001 pF: the output is "
+                                              rf"{text}, not within 2% of its rail"):
+            arcs._point(_measured(**{name: value}), 0, 1e-11, 1e-15, cell, arc, 1.8)
+    # A buffer's output rises with the pin, so an inverter's levels are refused at the pin's first edge
+    buffer = arcs.Arc("A", (), "positive_unate")
+    arcs._point(_measured(v0_rise_start=0.01, v0_rise_end=1.79, v0_fall_start=1.79, v0_fall_end=0.01), 0, 1e-11,
+                1e-15, cell, buffer, 1.8)
+    with pytest.raises(WuqritError, match="at 1.79 V at the start of the pin's rise"):
+        arcs._point(_measured(), 0, 1e-11, 1e-15, cell, buffer, 1.8)
     with pytest.raises(WuqritError, match="t0_fall is 0 s, not positive"):
-        arcs._point(_measured(t0_fall=0.0), 0, 1e-11, 1e-15, cell, arc, 1.8, True)
-    values = _measured()
-    del values["q0_fall"]
-    with pytest.raises(WuqritError, match="no q0_fall measured"):
-        arcs._point(values, 0, 1e-11, 1e-15, cell, arc, 1.8, True)
+        arcs._point(_measured(t0_fall=0.0), 0, 1e-11, 1e-15, cell, arc, 1.8)
+    for name in ("q0_fall", "v0_fall_end"):
+        values = _measured()
+        del values[name]
+        with pytest.raises(WuqritError, match=f"no {name} measured"):
+            arcs._point(values, 0, 1e-11, 1e-15, cell, arc, 1.8)
 
 
 def _timing(body):

@@ -90,25 +90,6 @@ def _pin_deck(cell, pin, side, load, source, lines, what, folder, conditions=TT)
     return dict(spice.printed(spice.run(deck, folder, name)))
 
 
-def _rise_then_fall(cell, pin, side, slew, load, window, cases, folder):
-    """Run one rise then one fall of a pin of a cell, each edge window seconds long, its other inputs tied
-    to the rails as side says, into a load; the deck's own measures are cases.
-
-    Beside what the cases print, current_low and current_high are the supply's current at the operating
-    points with the pin low and high.
-    """
-    ramp = slew / arcs.RAMP_SHARE
-    vdd = TT.vdd
-    # The source's DC level sets the operating points, 0 V before the ramp and raised for the leakage after it
-    source = (f"dc 0 pwl(0 0 {START:.6e} 0 {START + ramp:.6e} {vdd:.6g} {START + window:.6e} {vdd:.6g} "
-              f"{START + window + ramp:.6e} 0)")
-    lines = [f"tran 1p {START + 2 * window + arcs.END_S:.6e} 0 1p", *cases,
-             "let current_low = i(vsupply)[0]", "print current_low",
-             f"alter @{testbench.forced('pin')}[dc] = {vdd:.10g}", "op", "let current_high = i(vsupply)",
-             "print current_high"]
-    return _pin_deck(cell, pin, side, load, source, lines, "a rise and a fall", folder)
-
-
 def _one_edge(cell, pin, side, slew, load, window, edge, cases, folder):
     """Run one edge of a pin from the operating point before it, its other inputs tied to the rails as side
     says, into a load; the deck's own measures are cases, and current_after is the supply's current at the
@@ -248,14 +229,14 @@ def test_conditional_delay_against_each_side_state(tmp_path):
     slew, load = slews[row] * 1e-9, loads[column] * 1e-12
     written = {when: _values(group, "cell_fall")[2][row][column] * 1e-9 for when, group in timing.items()}
 
-    # A second deck per side state: A0 rises, Y falls
+    # A second deck per side state: A0 rises from the operating point, Y falls
     cell = cells.load("mux2i_2", "extracted")
     window = arcs.window_s(slew, load, arcs.drive_strength(cell))
     half = TT.vdd / 2
     cases = [f"meas tran delay trig v(pin) val={half:.6g} rise=1 targ v(y) val={half:.6g} fall=1", "print delay"]
     simulated = {}
     for when, side in (("!A1&!S", {"A1": 0, "S": 0}), ("A1&!S", {"A1": 1, "S": 0})):
-        simulated[when] = _rise_then_fall(cell, "A0", side, slew, load, window, cases, tmp_path)["delay"]
+        simulated[when] = _one_edge(cell, "A0", side, slew, load, window, "rise", cases, tmp_path)["delay"]
         print(f"mux2i_2 A0 at {when}, {slews[row]} ns and {loads[column]} pF: cell_fall {written[when] * 1e12:.3f} ps "
               f"written, {simulated[when] * 1e12:.3f} ps simulated")
         assert written[when] == pytest.approx(simulated[when], rel=DELAY_TOLERANCE, abs=0)
@@ -274,20 +255,18 @@ def test_conditional_energy_against_each_side_state(tmp_path):
     row, column = slews.index(0.7), 0
     slew, load = slews[row] * 1e-9, loads[column] * 1e-12
 
-    # A second deck per side state: A0 rises (Y falls), then falls (Y rises)
+    # A second deck per side state and edge, each from the operating point before it
     cell = cells.load("mux2i_2", "extracted")
     window = arcs.window_s(slew, load, arcs.drive_strength(cell))
-    middle, stop = START + window, START + 2 * window
-    cases = [f"meas tran charge_fall integ i(vsupply) from={START:.6e} to={middle:.6e}",
-             f"meas tran charge_rise integ i(vsupply) from={middle:.6e} to={stop:.6e}",
-             "print charge_fall charge_rise"]
+    cases = [f"meas tran charge integ i(vsupply) from={START:.6e} to={START + window:.6e}", "print charge"]
     by_hand = {}
     for when, side in (("!A1&!S", {"A1": 0, "S": 0}), ("A1&!S", {"A1": 1, "S": 0})):
-        values = _rise_then_fall(cell, "A0", side, slew, load, window, cases, tmp_path)
-        for edge in ("rise", "fall"):
+        # A0 rises as Y falls, and falls as Y rises
+        for edge, pin_edge in (("fall", "rise"), ("rise", "fall")):
+            values = _one_edge(cell, "A0", side, slew, load, window, pin_edge, cases, tmp_path)
             # The leakage after the edge over its window, and a rising output's C x VDD^2, taken out by hand
-            supplied = -values[f"charge_{edge}"] * TT.vdd
-            leakage = -values["current_high" if edge == "fall" else "current_low"] * TT.vdd * window
+            supplied = -values["charge"] * TT.vdd
+            leakage = -values["current_after"] * TT.vdd * window
             load_energy = load * TT.vdd ** 2 if edge == "rise" else 0.0
             by_hand[(when, edge)] = supplied - leakage - load_energy
             written = _values(power[when], f"{edge}_power")[2][row][column] * 1e-12
@@ -329,32 +308,23 @@ def test_still_energy_of_an_input_against_its_supply_charge(tmp_path):
         assert written == pytest.approx(by_hand, rel=ENERGY_TOLERANCE, abs=0)
 
 
-# A listed miss of the tables of liberty-7, which take each table a few ns after the opposite edge, while
-# the series nodes of a pMOS stack still hold what that edge left
-def _fast(row, error):
-    return pytest.param(row, marks=pytest.mark.xfail(strict=True, reason=f"the written table is {error} fast"))
-
-
 # Arcs whose output edge charges the series nodes of a pMOS stack, each with its side state, its group's
 # condition and one table
 STACKS = [
-    _fast(("extracted", "tt", "mux2i_2", "A1", {"A0": 0, "S": 1}, "!A0&S", "rise_transition"), "6.88%"),
-    _fast(("plain", "tt", "mux2i_2", "A1", {"A0": 0, "S": 1}, "!A0&S", "rise_transition"), "5.51%"),
-    _fast(("extracted", "tt", "mux2i_2", "A0", {"A1": 0, "S": 0}, "!A1&!S", "rise_transition"), "6.52%"),
-    _fast(("extracted", "tt", "nor3_1", "A", {"B": 0, "C": 0}, None, "cell_rise"), "5.17%"),
-    _fast(("plain", "tt", "nor3_1", "A", {"B": 0, "C": 0}, None, "cell_rise"), "5.52%"),
-    _fast(("extracted", "tt_10y", "o22ai_1", "B1", {"A1": 1, "A2": 0, "B2": 0}, "A1&!A2&!B2", "rise_transition"),
-          "5.56%"),
-    _fast(("plain", "tt_10y", "o22ai_1", "B1", {"A1": 1, "A2": 0, "B2": 0}, "A1&!A2&!B2", "rise_transition"),
-          "5.76%"),
+    ("extracted", "tt", "mux2i_2", "A1", {"A0": 0, "S": 1}, "!A0&S", "rise_transition"),
+    ("plain", "tt", "mux2i_2", "A1", {"A0": 0, "S": 1}, "!A0&S", "rise_transition"),
+    ("extracted", "tt", "mux2i_2", "A0", {"A1": 0, "S": 0}, "!A1&!S", "rise_transition"),
+    ("extracted", "tt", "nor3_1", "A", {"B": 0, "C": 0}, None, "cell_rise"),
+    ("plain", "tt", "nor3_1", "A", {"B": 0, "C": 0}, None, "cell_rise"),
+    ("extracted", "tt_10y", "o22ai_1", "B1", {"A1": 1, "A2": 0, "B2": 0}, "A1&!A2&!B2", "rise_transition"),
+    ("plain", "tt_10y", "o22ai_1", "B1", {"A1": 1, "A2": 0, "B2": 0}, "A1&!A2&!B2", "rise_transition"),
 ]
-# The same kind of arc between grid points, where the fast tables missed most
+# The same kind of arc between grid points
 STACKS_BETWEEN = [
-    _fast(("extracted", "tt", "mux2i_2", "A1", {"A0": 0, "S": 1}, "!A0&S", "rise_transition"), "up to 6.42%"),
-    _fast(("extracted", "tt_10y", "mux2i_2", "A1", {"A0": 0, "S": 1}, "!A0&S", "rise_transition"), "up to 6.51%"),
-    _fast(("extracted", "tt_10y", "mux2i_2", "A0", {"A1": 0, "S": 0}, "!A1&!S", "rise_transition"), "up to 6.11%"),
-    _fast(("extracted", "tt_10y", "o22ai_1", "B1", {"A1": 1, "A2": 0, "B2": 0}, "A1&!A2&!B2", "rise_transition"),
-          "up to 5.11%"),
+    ("extracted", "tt", "mux2i_2", "A1", {"A0": 0, "S": 1}, "!A0&S", "rise_transition"),
+    ("extracted", "tt_10y", "mux2i_2", "A1", {"A0": 0, "S": 1}, "!A0&S", "rise_transition"),
+    ("extracted", "tt_10y", "mux2i_2", "A0", {"A1": 0, "S": 0}, "!A1&!S", "rise_transition"),
+    ("extracted", "tt_10y", "o22ai_1", "B1", {"A1": 1, "A2": 0, "B2": 0}, "A1&!A2&!B2", "rise_transition"),
     ("plain", "tt", "nor3_1", "A", {"B": 0, "C": 0}, None, "cell_rise"),
 ]
 
@@ -406,16 +376,16 @@ def test_stack_table_between_points_against_one_edge_from_the_operating_point(ro
 
 
 @pytest.mark.xfail(strict=True, reason="mux2i_2 at A1=0 S=0 still draws 56 nA at the end of Y's fall window, "
-                                       "where the state leaks 0.017 nA, so about 6% of that edge's energy is "
-                                       "counted in the next edge's window")
+                                       "where the state leaks 0.017 nA, so about 6% of that edge's energy comes "
+                                       "after its window and is left out of the table")
 def test_supply_settles_within_each_edge_window(tmp_path):
     # A0 rises at 0.7 ns into the least load; the current at the end of Y's fall window against the leakage
     cell = cells.load("mux2i_2", "extracted")
     slew, load = 0.7e-9, arcs.grid(cell)[1][0] * 1e-12
     window = arcs.window_s(slew, load, arcs.drive_strength(cell))
     cases = [f"meas tran current_end find i(vsupply) at={START + window - 1e-12:.6e}", "print current_end"]
-    values = _rise_then_fall(cell, "A0", {"A1": 0, "S": 0}, slew, load, window, cases, tmp_path)
-    end, leakage = -values["current_end"], -values["current_high"]
+    values = _one_edge(cell, "A0", {"A1": 0, "S": 0}, slew, load, window, "rise", cases, tmp_path)
+    end, leakage = -values["current_end"], -values["current_after"]
     print(f"mux2i_2 A0 at A1=0 S=0: {end * 1e9:.4f} nA at the end of Y's fall window, {leakage * 1e9:.4f} nA "
           f"leakage after it")
     assert end < 2 * leakage

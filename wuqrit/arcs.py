@@ -44,6 +44,8 @@ DRIVE = re.compile(r"_(\d+)$")
 # it at that input slew, bisected this many times on a log scale between the grid's least and largest load
 MAX_TRANSITION_NS = SLEWS_NS[-1]
 LOAD_BISECTIONS = 12
+# Each edge of the pin with its levels before and after it
+EDGES = (("rise", 0, 1), ("fall", 1, 0))
 
 
 @dataclass(frozen=True)
@@ -154,13 +156,21 @@ def window_s(slew, load, strength):
     return _ramp(slew) + (SETTLE_NS + SETTLE_NS_PER_PF * load * 1e12 / strength) * 1e-9
 
 
+def output_edge(edge, sense):
+    """The way the output moves on an edge of the pin."""
+    if sense == "positive_unate":
+        return edge
+    return "fall" if edge == "rise" else "rise"
+
+
 def measure(cell, arc, conditions, folder, slews_ns=None, loads_pf=None):
     """Delay, slew, supply energy and input charge of one arc at every slew and load, in one process.
 
-    Each point is one transient: the pin rises from 0 to vdd along a straight ramp, the output settles,
-    and the pin falls back. Energy is what the supply delivers over each edge's window, and charge what
-    the pin's source moves over it (into the pin as it rises, out as it falls), both positive when they
-    flow that way. Each edge's window lasts window_s(slew, load).
+    Each edge of the pin is a transient of its own along a straight ramp between the rails, from the
+    operating point of the state before it, so the series nodes of a stack start where leakage leaves them
+    in a cell whose input has stood still. Energy is what the supply delivers over the edge's window, and
+    charge what the pin's source moves over it (into the pin as it rises, out as it falls), both positive
+    when they flow that way. Each edge's window lasts window_s(slew, load).
     """
     default_slews, default_loads = grid(cell)
     slews_ns = slews_ns or default_slews
@@ -174,9 +184,9 @@ def measure(cell, arc, conditions, folder, slews_ns=None, loads_pf=None):
     bench.place("cell", cell, "y", tied=tied)
     bench.load("y")
     supply = SUPPLY_CURRENT
-    output_falls_first = arc.sense == "negative_unate"
+    low, high = SLEW_LOW * vdd, SLEW_HIGH * vdd
 
-    # One transient per point, its measures named by its index
+    # Two transients per point, one per edge, their measures named by the point's index
     lines, points = [], []
     for slew_ns in slews_ns:
         for load_pf in loads_pf:
@@ -185,54 +195,51 @@ def measure(cell, arc, conditions, folder, slews_ns=None, loads_pf=None):
             ramp, window = _ramp(slew), window_s(slew, load, strength)
             step = min(ramp / STEPS_PER_RAMP, LONGEST_STEP_S)
             start = START_NS * 1e-9
-            fall = start + window
-            stop = fall + window
-            first, second = ("fall", "rise") if output_falls_first else ("rise", "fall")
-            lines += [
-                f"alter @{forced('pin')}[pulse] = [ 0 {vdd:.10g} {start:.6e} {ramp:.6e} {ramp:.6e} "
-                f"{window - ramp:.6e} {2 * stop:.6e} ]",
-                bench.set_load(load),
-                f"tran {step:.4e} {stop + END_S:.6e} 0 {step:.4e}",
-                f"meas tran d{index}_{first} trig v(pin) val={DELAY_SHARE * vdd:.6g} rise=1 "
-                f"targ v(y) val={DELAY_SHARE * vdd:.6g} {first}=1",
-                f"meas tran d{index}_{second} trig v(pin) val={DELAY_SHARE * vdd:.6g} fall=1 "
-                f"targ v(y) val={DELAY_SHARE * vdd:.6g} {second}=1",
-                f"meas tran t{index}_rise trig v(y) val={SLEW_LOW * vdd:.6g} rise=1 "
-                f"targ v(y) val={SLEW_HIGH * vdd:.6g} rise=1",
-                f"meas tran t{index}_fall trig v(y) val={SLEW_HIGH * vdd:.6g} fall=1 "
-                f"targ v(y) val={SLEW_LOW * vdd:.6g} fall=1",
-                f"meas tran e{index}_{first} integ {supply} from={start:.6e} to={fall:.6e}",
-                f"meas tran e{index}_{second} integ {supply} from={fall:.6e} to={stop:.6e}",
-                f"meas tran q{index}_rise integ {source} from={start:.6e} to={fall:.6e}",
-                f"meas tran q{index}_fall integ {source} from={fall:.6e} to={stop:.6e}",
-                f"meas tran v{index}_mid find v(y) at={fall:.6e}",
-                f"meas tran v{index}_end find v(y) at={stop:.6e}",
-                f"print d{index}_rise d{index}_fall t{index}_rise t{index}_fall e{index}_rise e{index}_fall "
-                f"q{index}_rise q{index}_fall v{index}_mid v{index}_end",
-                "destroy all",
-            ]
+            stop = start + window
+            lines.append(bench.set_load(load))
+            for edge, before, after in EDGES:
+                output = output_edge(edge, arc.sense)
+                first, last = (low, high) if output == "rise" else (high, low)
+                lines += [
+                    f"alter @{forced('pin')}[pulse] = [ {before * vdd:.10g} {after * vdd:.10g} {start:.6e} "
+                    f"{ramp:.6e} {ramp:.6e} {2 * stop:.6e} {4 * stop:.6e} ]",
+                    f"tran {step:.4e} {stop + END_S:.6e} 0 {step:.4e}",
+                    f"meas tran d{index}_{output} trig v(pin) val={DELAY_SHARE * vdd:.6g} {edge}=1 "
+                    f"targ v(y) val={DELAY_SHARE * vdd:.6g} {output}=1",
+                    f"meas tran t{index}_{output} trig v(y) val={first:.6g} {output}=1 "
+                    f"targ v(y) val={last:.6g} {output}=1",
+                    f"meas tran e{index}_{output} integ {supply} from={start:.6e} to={stop:.6e}",
+                    f"meas tran q{index}_{edge} integ {source} from={start:.6e} to={stop:.6e}",
+                    f"meas tran v{index}_{edge}_start find v(y) at={start:.6e}",
+                    f"meas tran v{index}_{edge}_end find v(y) at={stop:.6e}",
+                    f"print d{index}_{output} t{index}_{output} e{index}_{output} q{index}_{edge} "
+                    f"v{index}_{edge}_start v{index}_{edge}_end",
+                    "destroy all",
+                ]
             points.append((slew, load))
     title = f"Timing arc of {cell.name}: pin {arc.label}, over the grid of input slews and loads"
     name = f"arc_{cell.name}_{arc.pin}_" + "".join(f"{pin}{level}" for pin, level in arc.side)
     values = spice.run_cases(title, cell, conditions, bench.circuit(), lines, folder, name)
-    return [_point(values, index, slew, load, cell, arc, vdd, output_falls_first)
-            for index, (slew, load) in enumerate(points)]
+    return [_point(values, index, slew, load, cell, arc, vdd) for index, (slew, load) in enumerate(points)]
 
 
-def _point(values, index, slew, load, cell, arc, vdd, output_falls_first):
+def _point(values, index, slew, load, cell, arc, vdd):
     where = f"{cell.name} arc {arc.label} at {slew * 1e9:g} ns and {load * 1e12:g} pF"
     names = [f"{kind}{index}_{edge}" for kind in "dteq" for edge in ("rise", "fall")]
-    missing = [name for name in names + [f"v{index}_mid", f"v{index}_end"] if name not in values]
+    settled = [f"v{index}_{edge}_{moment}" for edge in ("rise", "fall") for moment in ("start", "end")]
+    missing = [name for name in names + settled if name not in values]
     if missing:
         raise WuqritError(f"{where}: no {', '.join(missing)} measured")
 
-    # Each edge must reach its rail before the next begins
-    mid, end = values[f"v{index}_mid"], values[f"v{index}_end"]
-    after_first, after_second = (0.0, vdd) if output_falls_first else (vdd, 0.0)
-    for value, rail, edge in ((mid, after_first, "first"), (end, after_second, "second")):
-        if abs(value - rail) > SETTLED_SHARE * vdd:
-            raise WuqritError(f"{where}: the output is at {value:.4g} V after the {edge} edge, not within "
-                              f"{SETTLED_SHARE:.0%} of its rail")
+    # Each edge must start and end with the output at its rails
+    for edge, _, _ in EDGES:
+        rising = output_edge(edge, arc.sense) == "rise"
+        rails = {"start": 0.0, "end": vdd} if rising else {"start": vdd, "end": 0.0}
+        for moment, rail in rails.items():
+            value = values[f"v{index}_{edge}_{moment}"]
+            if abs(value - rail) > SETTLED_SHARE * vdd:
+                raise WuqritError(f"{where}: the output is at {value:.4g} V at the {moment} of the pin's {edge}, "
+                                  f"not within {SETTLED_SHARE:.0%} of its rail")
     # A delay may be negative (a slow input whose output crosses half supply first), a slew may not
     for name in names:
         if name[0] == "t" and not values[name] > 0:
@@ -247,9 +254,10 @@ def largest_load(cell, found, conditions, folder):
     output slew at the largest input slew reaches MAX_TRANSITION_NS, or the grid's largest load where no
     arc reaches it there.
 
-    Every arc is an instance of its own in one testbench, with its own load, and all are driven by one
-    ramp up and down. Each instance's load is bisected on its own, and the lower end of its bracket is a
-    load whose slew was measured within the limit.
+    Each edge of every arc is an instance of its own in one testbench, with its own load: one driven by a
+    ramp up and one by a ramp down, both from the operating point before them, as the tables are measured.
+    Each arc's load is bisected on its own, and the lower end of its bracket is a load whose slew was
+    measured within the limit.
     """
     _, loads_pf = grid(cell)
     least, largest = loads_pf[0] * 1e-12, loads_pf[-1] * 1e-12
@@ -258,15 +266,23 @@ def largest_load(cell, found, conditions, folder):
     slew = SLEWS_NS[-1] * 1e-9
     ramp, window = _ramp(slew), window_s(slew, largest, drive_strength(cell))
     start = START_NS * 1e-9
-    stop = start + 2 * window
+    stop = start + window
     step = min(ramp / STEPS_PER_RAMP, LONGEST_STEP_S)
     bench = Testbench(vdd)
-    bench.force("pin", f"pulse(0 {vdd:.10g} {start:.6e} {ramp:.6e} {ramp:.6e} {window - ramp:.6e} {2 * stop:.6e})")
+    for edge, before, after in EDGES:
+        bench.force(f"pin_{edge}", f"pulse({before * vdd:.10g} {after * vdd:.10g} {start:.6e} {ramp:.6e} "
+                                   f"{ramp:.6e} {2 * stop:.6e} {4 * stop:.6e})")
+    # The output of each arc's instance that rises, and of the one that falls
+    outputs = []
     for index, arc in enumerate(found):
-        tied = {name: RAILS[level] for name, level in arc.side}
-        tied[arc.pin] = "pin"
-        bench.place(f"arc{index}", cell, f"y{index}", tied=tied)
-        bench.load(f"y{index}", f"cload{index}")
+        made = {}
+        for edge, _, _ in EDGES:
+            tied = {name: RAILS[level] for name, level in arc.side}
+            tied[arc.pin] = f"pin_{edge}"
+            bench.place(f"arc{index}_{edge}", cell, f"y{index}_{edge}", tied=tied)
+            bench.load(f"y{index}_{edge}", f"cload{index}_{edge}")
+            made[output_edge(edge, arc.sense)] = f"v(y{index}_{edge})"
+        outputs.append(made)
 
     # Try the largest load first, then bisect each bracket
     lines = ["setplot const"]
@@ -275,13 +291,14 @@ def largest_load(cell, found, conditions, folder):
     for run in range(LOAD_BISECTIONS + 1):
         for index in range(len(found)):
             value = f"hi{index}" if run == 0 else f"sqrt(lo{index} * hi{index})"
-            lines += [f"let c{index} = {value}", f"alter cload{index} = $&c{index}"]
+            lines += [f"let c{index} = {value}", f"alter cload{index}_rise = $&c{index}",
+                      f"alter cload{index}_fall = $&c{index}"]
         lines.append(f"tran {step:.4e} {stop + END_S:.6e} 0 {step:.4e}")
-        for index in range(len(found)):
-            net = f"v(y{index})"
-            lines += [f"meas tran r{index} trig {net} val={SLEW_LOW * vdd:.6g} rise=1 targ {net} "
+        for index, made in enumerate(outputs):
+            rising, falling = made["rise"], made["fall"]
+            lines += [f"meas tran r{index} trig {rising} val={SLEW_LOW * vdd:.6g} rise=1 targ {rising} "
                       f"val={SLEW_HIGH * vdd:.6g} rise=1",
-                      f"meas tran f{index} trig {net} val={SLEW_HIGH * vdd:.6g} fall=1 targ {net} "
+                      f"meas tran f{index} trig {falling} val={SLEW_HIGH * vdd:.6g} fall=1 targ {falling} "
                       f"val={SLEW_LOW * vdd:.6g} fall=1",
                       f"let w{index} = r{index}", f"if f{index} > r{index}", f"let w{index} = f{index}", "end",
                       f"if w{index} > {limit:.10g}", f"let hi{index} = c{index}", "else",
@@ -345,9 +362,9 @@ def measure_still(cell, pin, table, conditions, folder):
             step = min(ramp / STEPS_PER_RAMP, LONGEST_STEP_S)
             start = START_NS * 1e-9
             stop = start + window
-            for edge, (before, after) in (("rise", (0, vdd)), ("fall", (vdd, 0))):
+            for edge, before, after in EDGES:
                 lines += [
-                    f"alter @{forced('pin')}[pulse] = [ {before:.10g} {after:.10g} {start:.6e} {ramp:.6e} "
+                    f"alter @{forced('pin')}[pulse] = [ {before * vdd:.10g} {after * vdd:.10g} {start:.6e} {ramp:.6e} "
                     f"{ramp:.6e} {2 * stop:.6e} {4 * stop:.6e} ]",
                     f"tran {step:.4e} {stop + END_S:.6e} 0 {step:.4e}",
                     f"meas tran e{index}_{edge} integ {SUPPLY_CURRENT} from={start:.6e} to={stop:.6e}",

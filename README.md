@@ -55,11 +55,11 @@ drivers`, which solves every state at tt and again at tt_10y, 1036 s for `make h
 model`, which fits the shared model of each view, and 1445 s for `make liberty`, 760 s for the extracted view
 and 685 s for the plain view. It wrote every committed file back byte for byte (`git status` clean). `make
 drivers` measures the thresholds and transistor areas as well since then, and with the thresholds it took 98 s
-on four cores (run drivers-1). `make liberty`, which writes the arcs and power of each side state and cuts
-each cell's tables at its largest load since then, took 1217 s on 8 cores, 608 s for the extracted view and
-606 s for the plain view (run liberty-7). Each step depends on its inputs (the Tcl, the decks, the package's
-sources and the kit's GDS, SPICE and model files), so a second run with nothing changed starts no ngspice run,
-as it did in run make-4. A change to a deck or a source file runs the tables again, and a change to the Tcl,
+on four cores (run drivers-1). `make liberty`, which writes the arcs and power of each side state, cuts
+each cell's tables at its largest load and simulates each edge from its operating point since then, took
+733 s on 8 cores, 370 s for the extracted view and 363 s for the plain view (run liberty-8). Each step
+depends on its inputs (the Tcl, the decks, the package's sources and the kit's GDS, SPICE and model files),
+so a second run with nothing changed starts no ngspice run, as it did in run make-4. A change to a deck or a source file runs the tables again, and a change to the Tcl,
 wuqrit/extract.py, wuqrit/kit.py or the kit's layout runs the extraction too. The design half (wuqrit/design)
 is no input of any characterisation step.
 
@@ -220,12 +220,12 @@ by which command.
 | Arcs | every input pin and every state of the other inputs in which it decides the output, from the cell's simulated truth table; a pin of one sense has an arc without a condition, at each point the slowest of its side states; a pin of both senses (xnor2_1 A and B, mux2i_2 S) has an arc per side state with its `when` |
 | Side states | where a pin's side states of one sense differ anywhere on the grid by more than the arcs bound (5% of the faster, or 2 ps where that is larger) in delay or slew, each state also gets its own timing group with `when` and `sdf_cond`, and the arc without a condition stays the slowest; where their energies differ by more than 5%, each state gets its own internal_power group with `when` in place of the one |
 | Grid | twelve input slews, 0.01 to 1.5 ns, by up to eleven loads, 0.0005 to 0.2 pF times the cell's drive strength (wuqrit/arcs.py), cut at the cell's largest load; the slow slews and light loads are close together because the fall delay of the inverting cells bends there |
-| Largest load | the load at which the slowest of the cell's arcs, driven at the largest input slew, gives an output slew of 1.5 ns, bisected twelve times between the grid's least and largest load, or the grid's largest load where no arc reaches 1.5 ns there |
-| Tables | cell_rise, cell_fall (50% to 50%) and rise_transition, fall_transition (20% to 80%) of one transient per point: a straight ramp between the rails up, then down |
+| Largest load | the load at which the slowest of the cell's arcs, driven at the largest input slew from the operating point before each edge, gives an output slew of 1.5 ns, bisected twelve times between the grid's least and largest load, or the grid's largest load where no arc reaches 1.5 ns there |
+| Tables | cell_rise, cell_fall (50% to 50%) and rise_transition, fall_transition (20% to 80%), each edge of each point a transient of its own: a straight ramp between the rails from the operating point of the state before it |
 | Input capacitance | the charge that the pin's source moves over each edge's window, over the supply, at 0.06 ns and the least load, the most over the pin's side states |
 | Leakage | the supply's power at the operating point of every input vector, with its `when`, and their mean as cell_leakage_power |
 | Internal power | the supply's energy over each edge's window, less the leakage of the state after it and, where the output rises, the load's C x VDD^2 |
-| Input-pin power | for every side state in which the pin's edges leave the output still, the supply's energy over each edge's window at the least load, less the leakage of the state after it, over the input slews, each edge a transient of its own from the operating point before it; with its `when`, one group per state where the states differ by more than 5%, otherwise one group whose `when` is any of them, at their mean |
+| Input-pin power | for every side state in which the pin's edges leave the output still, the supply's energy over each edge's window at the least load, less the leakage of the state after it, over the input slews; with its `when`, one group per state where the states differ by more than 5%, otherwise one group whose `when` is any of them, at their mean |
 | max_capacitance, max_transition | max_capacitance is the largest load, where every table stops; the output's max_transition is the slowest slew in its tables, never over the library's default_max_transition of 1.5 ns, which is also the largest input slew of every table |
 | Function | written per cell in wuqrit/liberty.py and checked against the simulated truth table |
 | Area | the cell's boundary in the kit's LEF |
@@ -234,6 +234,15 @@ The limits follow one rule: a load up to max_capacitance and a slew up to max_tr
 table, so OpenSTA interpolates and never extrapolates within them. Because the aged cells are slower, each
 corner has its own largest load, and the tables of an aged corner stop a little short of the fresh ones.
 
+Every edge of the tables and energies, output and input pin alike, is simulated from the operating point
+of the state before it. The tables therefore describe a cell whose inputs have stood still long enough for
+leakage to settle its internal nodes, which is the usual case in a design. The series nodes of a pMOS stack
+(nor3_1, and the pull-ups of o22ai_1 and mux2i_2) then start where leakage leaves them, and an output edge
+that charges them is slower for it. For example, nor3_1 A's cell_rise at 0.025 ns and 0.85 fF (extracted,
+tt) is 147.89 ps in the table (run liberty-8), and was 140.26 ps when it was measured 1.14 ns after A rose
+(run liberty-7). An edge that follows the opposite one within a few ns can therefore differ from the
+tables, by up to about 8% either way on the arcs through a stack (run probe-10).
+
 A split is decided over every corner that one run writes, so that the three ages of a view have the same
 groups and OpenSTA can read them as scenes of one run. A run of fewer corners (`--corners`) also takes
 every split that the view's libraries of the other ages carry, and is refused where it would split a group
@@ -241,10 +250,7 @@ that one of them holds as one. Beside each pin, a comment in the library gives t
 pin's spread at that corner as a share of its bound (for example `side-state spread A0 timing: 24.3 of its
 bound here; a group per state`), so you can see what decided it. OpenSTA times with every group of a pin,
 so a path through a split pin takes its slowest state unless you hold the side inputs with
-`set_case_analysis`, which disables the groups whose `when` is false. The input-pin energy of an edge that
-leaves the output still is measured from the operating point before the edge, as for an edge that comes
-long after the last one. A floating internal node then starts where leakage leaves it, so an edge that
-charges it is given that charge even where a pin that toggles fast would find it charged already.
+`set_case_analysis`, which disables the groups whose `when` is false.
 
 One ngspice process per (cell, arc, corner) loads the models once and runs every point of its grid by
 `alter`, on one thread in its own folder, with a pool of one worker per core and a progress line per

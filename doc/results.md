@@ -23,20 +23,21 @@ it. You can find how each was measured, and the runs before it, in the section n
 | internal nodes, aging_shift_error_pct | 10.589% (tt_10y) | 5.950% (tt_10y) | signoff-6, signoff-7 |
 | shared model, median error on the held-out points | 1.69% | 1.68% | forms-4 |
 | shared model, worst and median error on its fit's 924 points | 3.93%, 1.72% | 4.08%, 1.73% | fit-2 |
-| **Liberty sign-off, on the files of run liberty-7** | | | |
-| liberty, logic and arcs items passed | 120 of 120, 36 of 36, 1345 of 1345 | 120 of 120, 36 of 36, 1345 of 1345 | signoff-19 |
-| worst delay item over its allowance | 0.64 (inv_4 A fall, tt) | 0.65 (inv_4 A fall, tt) | signoff-19 |
-| worst slew item over its allowance | 0.90 (o22ai_1 A1 rise, tt_10y) | 0.95 (mux2i_2 A0 rise, tt_10y) | signoff-19 |
-| kit median error at tt | 5.31% (at most 10%) | 11.01% (at most 25%) | signoff-19 |
-| Qcrit benches and faults | 28 of 28, faults 7 of 7 | 28 of 28, no faults configured | signoff-19 |
+| **Liberty sign-off, on the files of run liberty-8** | | | |
+| liberty, logic and arcs items passed | 120 of 120, 36 of 36, 1345 of 1345 | 120 of 120, 36 of 36, 1345 of 1345 | signoff-23 |
+| worst delay item over its allowance | 0.64 (inv_4 A fall, tt) | 0.65 (inv_4 A fall, tt) | signoff-23 |
+| worst slew item over its allowance | 0.31 (o22ai_1 B2 fall, tt_1y) | 0.32 (o22ai_1 B2 fall, tt_1y) | signoff-23 |
+| kit median error at tt | 5.43% (at most 10%) | 10.91% (at most 25%) | signoff-23 |
+| pMOS-stack arcs against one edge from the operating point, worst over the arcs allowance | 0.34 (mux2i_2 A1 rise, between points, tt) | 0.06 (nor3_1 A rise, between points, tt) | edges-2 |
+| Qcrit benches and faults | 31 of 31, faults 8 of 8 | 28 of 28, no faults configured | signoff-23 |
 | **Path replay and strikes in context** | | | |
-| worst path against OpenSTA, paths.error_pct (at most 10%) | 1.82% (b02, tt) | not run | signoff-20 |
-| strikes in context, error_pct (at most 5%) | 4.71% | not run | signoff-21 |
-| strikes in context, aging_shift_error_pct (at most 20%) | 17.56% | not run | signoff-21 |
+| worst path against OpenSTA, paths.error_pct (at most 10%) | 1.82% (b02, tt) | not run | signoff-23 |
+| strikes in context, error_pct (at most 5%) | 4.71% | not run | signoff-23 |
+| strikes in context, aging_shift_error_pct (at most 20%) | 17.56% | not run | signoff-23 |
 
 The bounds of the Qcrit benches are 5% for error_pct and 20% for aging_shift_error_pct, and the arcs
 allowance is 5% or 2 ps, whichever is more. The details are in Benches of the shared model, The model on
-fan-out pins it never saw and Liberty by side state.
+fan-out pins it never saw, Liberty by side state and Liberty from a held input.
 
 Eight models (node, polarity and aged corner) stay out of the committed tables, because aging moves
 Qcrit there by less than 0.5 fC and the shift's error is a large share of so small a shift. The table
@@ -54,7 +55,7 @@ age.
 | Job | Machine | Time | Run |
 |---|---|---|---|
 | `make` on a clean clone without PDK_ROOT, both per-net reports from the kept searches | two cores | 56 s | make-6 |
-| `make liberty`, both views at the three ages | 8 cores | 1217 s | liberty-7 |
+| `make liberty`, both views at the three ages | 8 cores | 733 s | liberty-8 |
 | Qcrit tables of both views, then the held-out searches | six cores | 1762 s, then 1036 s | make-4 |
 | .ci/run, commit e6e4fd7 | two cores, beside other runs | 3258 s (54.3 minutes), green | ci-56 |
 | .ci/run, commit e6e4fd7 | six cores, beside ci-56 | 1284 s (21.4 minutes), green | ci-55 |
@@ -228,6 +229,14 @@ nets-5). A design of your own takes the steps below on two cores (cmp4, 29 cells
 | ci-62 | `taskset -c 2-7 bash .ci/run`, with an empty HOME, on a clean clone: green, SIGNOFF PASS in both configurations, 733 tests and 4 listed misses, 1026 s | 2026-12-22 03:22 to 03:39 UTC, commit 489de20 | six cores, beside ci-61 |
 | ci-63 | `taskset -c 2-7 bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-22 from about 03:47 UTC, the commit that records this row, whose code is 489de20's | six cores, beside ci-61 |
 | area-1 | `wuqrit.design.flow.cell_areas` of the flow scripts' sky130hd LEF summed over each bundled design's mapped instances (b02 21 cells, 83.8304 um^2; alu 121 cells, 774.4928 um^2), from a Python prompt | 2026-12-22 04:11 UTC, commit 5d31113 | one core |
+| edges-1 | `python3 -m pytest -s tests/test_liberty_hand.py -k stack` on liberty-7's files, each row a listed miss | 2026-12-22 16:18 UTC, commit a731829 | 8 cores, quiet |
+| liberty-8 | `make liberty`, each edge of every point from its operating point | 2026-12-22 16:24 to 16:37 UTC, the tree of the next commit | 8 cores, beside short unit tests on one core |
+| probe-10 | a script outside the project (not committed) that compared every table, pin capacitance and group of liberty-7's files with liberty-8's | 2026-12-22 16:38 UTC, the same tree | one core |
+| signoff-22 | `make rebuilt` then `make signoff` on liberty-8's files: the plain configuration passed, and the extracted one failed only on the spef_capacitance fault, whose test without the fault took a b02 net whose rise capacitances no longer sum to more than its fall ones | 2026-12-22 16:41 to 16:52 UTC, the same tree | 8 cores, beside the unit tests on one core |
+| edges-2 | `python3 -m pytest -s tests/test_liberty_hand.py` on liberty-8's files | 2026-12-22 16:42 UTC, the same tree | 8 cores, beside signoff-22 |
+| probe-11 | a script outside the project (not committed) that summed every b02 net's rise and fall pin capacitances of liberty-8's tt file, to choose the net of tests/test_design_loads.py | 2026-12-22 16:53 UTC, the same tree | one core |
+| nets-6 | `python3 -m wuqrit nets alu --no-search`, then `b02`, on liberty-8's files | 2026-12-22 16:54 UTC, the same tree | 8 cores, beside signoff-23 |
+| signoff-23 | `make signoff` on liberty-8's files with the test's new net, on signoff-22's rebuilt rows: both configurations SIGNOFF PASS | 2026-12-22 16:59 to 17:01 UTC, the same tree | 8 cores, quiet |
 
 The benches and faults of ci-1 gave the same figures as signoff-1, to every printed digit.
 
@@ -1624,8 +1633,10 @@ does not explain: grid-2 found no rise delay centre over 0.47. nor3_1's rise del
 ngspice at grid points too (613.9 against 621.8 ps at tt, 1 ns and 10 fF, plain view), and at tt_10y
 signoff gives A's rise at 25 ps and 0.5 fF as 96.14 to 101.4 ps, where the table has 94.99 ps. A pull-up
 of three pMOS in series holds two internal nodes whose charge depends on the inputs before the edge, and
-the table takes them as the arc's own transient leaves them. A table of the slowest history is not
-built; the margin that it leaves is the 0.17 of the allowance above.
+the table takes them as the arc's own transient leaves them. The margin of 0.17 of the allowance held only
+at signoff's points and is withdrawn: from an input held before its edge, nor3_1 A's cell_rise at 0.025 ns
+and 0.85 fF was 5.2% over liberty-7's table (extracted, tt, run edges-1). The tables now take each edge
+from the operating point before it (Liberty from a held input).
 
 tests/test_mapping.py maps tests/cases/mapping.v onto each of the six files with Yosys; every one gave 2
 inv_1, 3 mux2i_2, 3 nand2_1, 2 nor2_1, 1 nor3_1 and 1 xnor2_1. tests/test_liberty.py reads each file in
@@ -1757,9 +1768,9 @@ otherwise.
 One weakness was found by that deck and stays as a listed miss
 (test_supply_settles_within_each_edge_window). With A1 = 0 and S = 0, mux2i_2 still draws 56 nA at the
 end of Y's fall window after A0 rises, where the state leaks 0.017 nA (run hand-1), so about 6% of that
-edge's energy (4.94 against 5.26 fJ over a long window, at 0.7 ns and 1 fF, run probe-6) is counted in
-the next edge's window.
-The sum of the two edges, which signoff checks, is not changed by it.
+edge's energy (4.94 against 5.26 fJ over a long window, at 0.7 ns and 1 fF, run probe-6) fell in the next
+edge's window of liberty-7's transient. Since run liberty-8 each edge is a transient of its own, so that
+part is counted in neither edge, and the sum of the two, which signoff checks, is about 0.3 fJ short.
 
 ### Sign-off
 
@@ -1799,9 +1810,9 @@ The worst slew items are rising outputs of single side states, some of them on a
 table holds the arc's own transient and should agree with ngspice to the digit. The pull-ups of o22ai_1
 and mux2i_2 hold series nodes whose charge depends on what came before the edge: the project's arc deck
 runs the pin's rise and fall back to back, and signoff starts each edge from its operating point. The
-unconditional groups hid this, since their slowest state is the one signoff takes. The items pass, with
-0.05 of the allowance to spare at worst; characterising each edge of the output arcs from its operating
-point, as the input-pin edges are, is the change that would close the gap, and it is not made here.
+unconditional groups hid this, since their slowest state is the one signoff takes. The items passed, with
+0.05 of the allowance to spare at worst. Since run liberty-8 each output edge is characterised from its
+operating point as well, and the worst slew item is 0.31 (Liberty from a held input).
 
 In signoff-18, the input pin A1 of mux2i_2 (`when : "A0&!S"`, tt_1y) gave 0.084 fJ for its rise plus fall,
 where signoff's simulation gave 2.532 fJ. With A0 = 1 and S = 0, A1's edges charge a floating node that
@@ -1969,7 +1980,7 @@ Over the 660 grid points into inv_1 A that both views ship, the extracted Qcrit 
 
 ![Difference of the extracted Qcrit from the plain one](figures/plain_extracted_difference.png)
 
-The held-out errors of the benches come from signoff's spec/values.csv of run signoff-19 (verdicts: extracted PASS, plain PASS).
+The held-out errors of the benches come from signoff's spec/values.csv of run signoff-23 (verdicts: extracted PASS, plain PASS).
 
 ![Held-out errors of the benches of both views](figures/bench_errors.png)
 <!-- end histograms -->
@@ -1988,44 +1999,45 @@ and 1.7 fF the kit gives inv_2 -1.60 ps, where the plain table has -45.0 ps and 
 Since run liberty-7, each side state of o22ai_1 and of mux2i_2 A0 and A1 has a timing group of its own,
 and signoff sets each of them against the kit's one table of that pin. That quadruples o22ai_1's entries
 and doubles mux2i_2's, and a state other than the one the kit's table describes lies off it, so the median of the extracted view went from 4.20% (run signoff-15) to 5.31% (run signoff-19) and that of
-the plain view from 10.39% (signoff-16) to 11.01% (signoff-19), against bounds of 10% and 25%.
+the plain view from 10.39% (signoff-16) to 11.01% (signoff-19), against bounds of 10% and 25%. With each
+edge from its operating point (run liberty-8) they are 5.43% and 10.91% (signoff-23).
 
 <!-- begin kit-comparison: written by `wuqrit report`, which replaces what stands here -->
-Plain view, 21072 entries, from signoff's models/reference.tt.csv of run signoff-19 (median absolute error / worst error, %):
+Plain view, 21072 entries, from signoff's models/reference.tt.csv of run signoff-23 (median absolute error / worst error, %):
 
 | Cell | Entries | rise delay | fall delay | rise slew | fall slew | All |
 |---|---|---|---|---|---|---|
-| nor3_1 | 1440 | 8.3 / -29.7 | 12.1 / -342.2 | 9.7 / -30.2 | 10.4 / -45.9 | 9.6 / -342.2 |
+| nor3_1 | 1440 | 7.4 / -29.7 | 12.1 / -342.2 | 10.6 / -30.2 | 10.4 / -45.9 | 9.7 / -342.2 |
 | nand4_2 | 1920 | 8.9 / -32.3 | 13.6 / -53.7 | 11.0 / -37.8 | 11.2 / -36.7 | 11.0 / -53.7 |
-| o22ai_1 | 7680 | 5.2 / -32.5 | 15.8 / -141.0 | 7.7 / -53.3 | 10.5 / -65.2 | 9.3 / -141.0 |
-| mux2i_2 | 3456 | 22.9 / -61.9 | 19.2 / -112.6 | 25.5 / -50.5 | 17.8 / -47.8 | 21.5 / -112.6 |
-| xnor2_1 | 1920 | 14.8 / -44.7 | 13.8 / -114.6 | 10.9 / -36.8 | 10.0 / -37.2 | 12.6 / -114.6 |
+| o22ai_1 | 7680 | 5.0 / -32.5 | 15.8 / -141.0 | 8.0 / -53.3 | 10.5 / -65.2 | 9.2 / -141.0 |
+| mux2i_2 | 3456 | 22.9 / -61.6 | 19.1 / -112.6 | 25.2 / -50.5 | 17.8 / -47.8 | 21.4 / -112.6 |
+| xnor2_1 | 1920 | 14.6 / -44.7 | 13.8 / -114.6 | 11.3 / -36.8 | 10.0 / -37.2 | 12.6 / -114.6 |
 | inv_1 | 528 | 20.1 / +35.3 | 12.7 / -298.0 | 9.6 / +29.6 | 6.4 / -42.1 | 11.4 / -298.0 |
 | inv_2 | 528 | 12.8 / +20.5 | 4.2 / -2710.0 | 5.1 / +17.7 | 2.4 / -24.0 | 5.1 / -2710.0 |
 | inv_4 | 528 | 2.7 / -23.0 | 6.2 / -970.4 | 4.5 / -26.2 | 7.2 / -32.4 | 5.0 / -970.4 |
 | inv_8 | 480 | 7.6 / -30.0 | 8.5 / -286.8 | 10.3 / -33.4 | 7.4 / -36.0 | 8.7 / -286.8 |
 | nand2_1 | 1056 | 10.4 / +19.3 | 5.2 / -182.5 | 7.9 / -21.7 | 3.8 / -27.9 | 6.4 / -182.5 |
-| nor2_1 | 1056 | 12.0 / +22.8 | 7.6 / -830.9 | 10.5 / +23.4 | 4.8 / -37.3 | 8.7 / -830.9 |
+| nor2_1 | 1056 | 12.1 / +22.8 | 7.6 / -830.9 | 10.7 / +23.4 | 4.8 / -37.3 | 9.0 / -830.9 |
 | buf_4 | 480 | 11.7 / -21.6 | 3.5 / -10.9 | 8.0 / -24.1 | 9.1 / -12.9 | 8.0 / -24.1 |
-| all cells | 21072 | 10.1 / -61.9 | 13.9 / -2710.0 | 10.7 / -53.3 | 10.1 / -65.2 | 11.0 / -2710.0 |
+| all cells | 21072 | 9.9 / -61.6 | 13.9 / -2710.0 | 10.6 / -53.3 | 10.1 / -65.2 | 10.9 / -2710.0 |
 
-Extracted view, 21024 entries, from signoff's models/reference.tt.csv of run signoff-19 (median absolute error / worst error, %):
+Extracted view, 21024 entries, from signoff's models/reference.tt.csv of run signoff-23 (median absolute error / worst error, %):
 
 | Cell | Entries | rise delay | fall delay | rise slew | fall slew | All |
 |---|---|---|---|---|---|---|
-| nor3_1 | 1440 | 14.7 / +26.2 | 2.4 / -36.7 | 18.0 / +26.6 | 1.9 / -6.0 | 9.4 / -36.7 |
+| nor3_1 | 1440 | 16.1 / +26.2 | 2.4 / -36.7 | 17.9 / +26.6 | 1.9 / -6.0 | 9.6 / -36.7 |
 | nand4_2 | 1920 | 3.5 / +7.4 | 2.8 / +15.3 | 2.5 / +8.4 | 3.3 / -7.5 | 3.0 / +15.3 |
-| o22ai_1 | 7680 | 6.5 / +16.0 | 6.3 / -78.8 | 7.8 / +36.5 | 3.1 / -43.1 | 6.1 / -78.8 |
-| mux2i_2 | 3456 | 11.9 / -39.8 | 5.9 / -59.4 | 15.7 / -19.6 | 7.8 / +24.6 | 9.7 / -59.4 |
-| xnor2_1 | 1920 | 2.2 / +9.7 | 1.2 / -13.3 | 2.2 / +6.8 | 1.8 / +5.6 | 1.8 / -13.3 |
+| o22ai_1 | 7680 | 6.7 / +16.0 | 6.3 / -78.8 | 8.2 / +43.0 | 3.1 / -43.1 | 6.4 / -78.8 |
+| mux2i_2 | 3456 | 11.8 / -39.5 | 5.9 / -59.4 | 15.5 / -19.4 | 7.8 / +24.6 | 9.5 / -59.4 |
+| xnor2_1 | 1920 | 2.2 / +9.7 | 1.0 / -13.3 | 2.1 / +6.8 | 2.1 / +5.6 | 1.9 / -13.3 |
 | inv_1 | 528 | 26.6 / +60.1 | 3.8 / -170.5 | 12.3 / +38.9 | 3.9 / +6.7 | 10.0 / -170.5 |
 | inv_2 | 528 | 16.1 / +32.0 | 2.3 / -1486.9 | 9.2 / +27.5 | 3.7 / +11.0 | 6.7 / -1486.9 |
 | inv_4 | 528 | 3.4 / +11.5 | 4.6 / -74.8 | 1.4 / -5.7 | 3.4 / -11.9 | 3.0 / -74.8 |
 | inv_8 | 480 | 2.0 / -10.0 | 7.2 / +3099.7 | 4.5 / -11.5 | 2.3 / -13.5 | 3.8 / +3099.7 |
 | nand2_1 | 1056 | 17.9 / +32.9 | 5.1 / -43.5 | 11.0 / +34.7 | 6.6 / +19.9 | 8.7 / -43.5 |
-| nor2_1 | 960 | 20.0 / +29.6 | 1.8 / -281.7 | 19.0 / +30.9 | 2.0 / +7.3 | 10.2 / -281.7 |
+| nor2_1 | 960 | 20.6 / +29.6 | 1.8 / -281.7 | 18.5 / +30.9 | 2.0 / +7.3 | 9.0 / -281.7 |
 | buf_4 | 528 | 1.1 / -3.3 | 6.6 / +10.6 | 1.4 / +6.5 | 4.9 / +14.0 | 2.3 / +14.0 |
-| all cells | 21024 | 7.1 / +60.1 | 4.0 / +3099.7 | 8.2 / +38.9 | 3.4 / -43.1 | 5.3 / +3099.7 |
+| all cells | 21024 | 7.4 / +60.1 | 4.0 / +3099.7 | 8.2 / +43.0 | 3.4 / -43.1 | 5.4 / +3099.7 |
 
 ![Delay and slew entries of both views against the kit's tt tables](figures/kit_errors.png)
 <!-- end kit-comparison -->
@@ -2047,7 +2059,7 @@ Plain view, from liberty/plain and models/plain/qcrit_tables.csv:
 | nor3_1 | +6.9% | -4.5% | +10.4% | -6.5% | +2.2% | -2.5% | +3.3% | -3.6% |
 | nand4_2 | +5.9% | -5.0% | +8.9% | -7.4% | +3.2% | -2.7% | +4.7% | -4.0% |
 | o22ai_1 | +6.5% | -4.8% | +9.8% | -7.0% | +2.7% | -2.7% | +4.0% | -4.0% |
-| mux2i_2 | +6.5% | -4.9% | +9.8% | -7.1% | +4.2% | -2.8% | +6.4% | -4.1% |
+| mux2i_2 | +6.5% | -4.9% | +9.8% | -7.1% | +4.3% | -2.8% | +6.4% | -4.1% |
 | xnor2_1 | +6.5% | -4.7% | +9.8% | -7.0% | +4.6% | -2.7% | +6.9% | -4.0% |
 | inv_1 | +5.9% | -5.2% | +9.0% | -7.6% | +2.3% | -2.5% | +3.4% | -3.7% |
 | inv_2 | +5.9% | -5.3% | +9.0% | -7.8% | +2.3% | -2.4% | +3.4% | -3.6% |
@@ -2468,3 +2480,124 @@ signoff. ci-55 took 1284 s for the same parts before the refit. The refit adds f
 and 168 fit points, which no CI part runs again, so the two-core time is expected near ci-56's 54.3
 minutes. ci-61 measures it on commit 489de20, whose code this commit keeps, and ci-62 passed that commit on
 six cores in 1026 s.
+
+## Liberty from a held input
+
+Every point of the delay, slew and output energy tables is now two transients, one for each edge of the
+input pin, and each starts from the operating point of the state before its edge (run liberty-8). Up to
+run liberty-7 each point was one transient that ramped the pin up and then down, so the second edge of
+every arc began one settling window (1.1 ns or more) after the first. An output edge that charges the
+series nodes of a pMOS stack (nor3_1's pull-up, and the pull-ups of o22ai_1 and mux2i_2) then found those
+nodes still holding part of what the opposite edge had left, and was faster than the same edge of a cell
+whose input had stood still. The search for each cell's largest load also takes each edge from its
+operating point, as an instance of its own beside the opposite edge's. The input-pin energies were
+already measured this way, and their decks are unchanged.
+
+tests/test_liberty_hand.py holds the arcs below to a second deck of its own, one edge from the operating
+point with a 1 ps step, within the arcs allowance. Each row failed on liberty-7's files (run edges-1,
+where the rows stood as listed misses) and passes on liberty-8's (run edges-2). mux2i_2 has drive
+strength 2, so the second load of its grid is 1.7 fF, where nor3_1's and o22ai_1's is 0.85 fF.
+
+| View, corner | Arc and table | Point | liberty-7 | One edge from the operating point | liberty-8 |
+|---|---|---|---|---|---|
+| extracted, tt | mux2i_2 A1 fall, Y rise (`!A0&S`), rise_transition | 0.025 ns, 1.7 fF | 99.17 ps (-6.88%) | 106.50 ps | 106.54 ps (+0.04%) |
+| plain, tt | mux2i_2 A1 fall, Y rise (`!A0&S`), rise_transition | 0.025 ns, 1.7 fF | 66.28 ps (-5.51%) | 70.14 ps | 70.20 ps (+0.08%) |
+| extracted, tt | mux2i_2 A0 fall, Y rise (`!A1&!S`), rise_transition | 0.025 ns, 1.7 fF | 97.16 ps (-6.52%) | 103.93 ps | 103.98 ps (+0.04%) |
+| extracted, tt | nor3_1 A fall, Y rise, cell_rise | 0.025 ns, 0.85 fF | 140.26 ps (-5.17%) | 147.90 ps | 147.89 ps (-0.01%) |
+| plain, tt | nor3_1 A fall, Y rise, cell_rise | 0.025 ns, 0.85 fF | 96.95 ps (-5.52%) | 102.62 ps | 102.64 ps (+0.02%) |
+| extracted, tt_10y | o22ai_1 B1 fall, Y rise (`A1&!A2&!B2`), rise_transition | 0.025 ns, 0.85 fF | 95.58 ps (-5.56%) | 101.21 ps | 101.22 ps (+0.02%) |
+| plain, tt_10y | o22ai_1 B1 fall, Y rise (`A1&!A2&!B2`), rise_transition | 0.025 ns, 0.85 fF | 69.59 ps (-5.76%) | 73.84 ps | 73.83 ps (-0.01%) |
+
+Between grid points the same test reads each table as a timer does, at the middle of the second, a
+middle and the last interval of each axis (nine points a table), against the same deck:
+
+| View, corner | Arc and table | Worst error over its allowance, liberty-7 (edges-1) | liberty-8 (edges-2) |
+|---|---|---|---|
+| extracted, tt | mux2i_2 A1 (`!A0&S`), rise_transition | 1.28 (-6.42% at 0.0425 ns, 2.35 fF) | 0.34 (+1.72% at 1.375 ns, 93.965 fF) |
+| extracted, tt_10y | mux2i_2 A1 (`!A0&S`), rise_transition | 1.30 (-6.51% at 0.0425 ns, 2.35 fF) | 0.28 (+1.41% at 1.375 ns, 88.338 fF) |
+| extracted, tt_10y | mux2i_2 A0 (`!A1&!S`), rise_transition | 1.22 (-6.11% at 0.0425 ns, 2.35 fF) | 0.28 (+1.41% at 1.375 ns, 88.338 fF) |
+| extracted, tt_10y | o22ai_1 B1 (`A1&!A2&!B2`), rise_transition | 1.02 (-5.11% at 0.0425 ns, 1.175 fF) | 0.16 (+0.81% at 1.375 ns, 43.68 fF) |
+| plain, tt | nor3_1 A, cell_rise | 0.99 (-4.97% at 0.0425 ns, 1.175 fF) | 0.06 (-0.32% at 1.375 ns, 5.25 fF) |
+
+The worst point now lies in the last load interval, where the slew bends as the output approaches
+max_transition, and no longer at light loads, where the stack's nodes weigh most.
+
+### What changed in the files
+
+Every arc, group, grid and corner stands as it was: no group was added or dropped, each pin's split is
+the same, and every table keeps its count of loads (run probe-10). Each view and corner has 10824 delay
+and 10824 slew points (10872 in the plain view at tt), of which 567 to 729 delays and 848 to 946 slews
+moved by more than 1%:
+
+| View | Largest delay change | Largest slew change | Largest output energy change |
+|---|---|---|---|
+| extracted | +5.71% to +5.80% (nor3_1 A cell_rise) | +7.57% to +7.68% (mux2i_2 A1 `!A0&S` rise_transition) | +5.91% to +6.09% (xnor2_1 B `A` fall_power) |
+| plain | +6.39% to +6.54% (nor3_1 A cell_rise) | -7.11% to -7.79% (nor3_1 A rise_transition) | +6.50% to +6.67% (xnor2_1 B `A` fall_power) |
+
+The plain nor3_1 A rise_transition that fell lies at slow inputs into the least load (1 ns at tt, 1.25 ns
+at tt_10y, 0.5 fF). Between 10 and 15 of the 50 pin
+capacitances of a file moved, by at most 1.1% (xnor2_1 B falling, extracted). The largest load, and with
+it max_capacitance, moved in two cells only, since their slowest arcs at 1.5 ns are rising outputs
+through a stack:
+
+| Cell | extracted tt | extracted tt_1y | extracted tt_10y | plain tt | plain tt_1y | plain tt_10y |
+|---|---|---|---|---|---|---|
+| o22ai_1, liberty-7 | 66.09 fF | 62.24 fF | 60.45 fF | 67.85 fF | 64.00 fF | 62.24 fF |
+| o22ai_1, liberty-8 | 65.99 fF | 62.15 fF | 60.36 fF | 67.75 fF | 63.90 fF | 62.15 fF |
+| mux2i_2, liberty-7 | 134.32 fF | 126.69 fF | 123.04 fF | 137.50 fF | 129.88 fF | 126.32 fF |
+| mux2i_2, liberty-8 | 133.93 fF | 126.32 fF | 122.68 fF | 137.50 fF | 129.69 fF | 126.13 fF |
+
+The second simulations of tests/test_liberty_hand.py now run each edge from its operating point too. On
+liberty-8's files (run edges-2) mux2i_2 A0's rise_power at `!A1&!S`, 0.7 ns and 1 fF is 21.837 fJ
+written against 21.829 fJ by hand, where liberty-7 wrote 21.674 fJ, and every other figure of the
+Second simulations table is unchanged to the printed digit. The pin capacitance sums of one b02 net in
+tests/test_design_loads.py needed a new net: _06_'s two nor2_1 pins now sum to 0.005 fF more falling
+than rising, so the test of the rise sum takes stato[0], whose five pins sum to 0.023 fF more rising
+(run probe-11). The per-net reports were written again (run nets-6): OpenSTA's wire capacitance of a net
+moved by about 1e-6 fF with the pin capacitances, which changes nets.csv in one printed digit and
+pgen.csv in the fourth decimal of a few changes at 1/sigma of 5 fC and less, and no total.
+
+### Sign-off
+
+Both configurations ended with SIGNOFF PASS on liberty-8's files (run signoff-23):
+
+| Check | Extracted | Plain |
+|---|---|---|
+| liberty | 120 of 120 | 120 of 120 |
+| logic | 36 of 36 | 36 of 36 |
+| arcs | 1345 of 1345 | 1345 of 1345 |
+| reference: kit median at tt | 5.43% (at most 10%) | 10.91% (at most 25%) |
+| spec (Qcrit benches, paths and strikes in context) | 31 of 31 | 28 of 28 |
+| faults | 8 of 8 | none configured |
+
+| View | Corner | Kind | Items | Worst error over its allowance | Error there | Where | Median absolute error |
+|---|---|---|---|---|---|---|---|
+| extracted | tt | delay | 176 | 0.64 | -12.21 ps (-3.21%) | inv_4/tt/delay/A-Y/fall/between | 0.06% |
+| extracted | tt | slew | 176 | 0.26 | -1.44 ps (-1.29%) | inv_8/tt/slew/A-Y/rise/between | 0.23% |
+| extracted | tt_1y | delay | 176 | 0.40 | -0.81 ps (-2.79%) | inv_2/tt_1y/delay/A-Y/fall/between | 0.06% |
+| extracted | tt_1y | slew | 176 | 0.31 | +5.64 ps (+1.57%) | o22ai_1/tt_1y/slew/B2-Y@!A1&A2&!B1/fall/between | 0.19% |
+| extracted | tt_10y | delay | 176 | 0.61 | -12.03 ps (-3.04%) | inv_8/tt_10y/delay/A-Y/fall/between | 0.06% |
+| extracted | tt_10y | slew | 176 | 0.24 | +0.49 ps (+2.93%) | inv_1/tt_10y/slew/A-Y/fall | 0.21% |
+| plain | tt | delay | 176 | 0.65 | -12.20 ps (-3.23%) | inv_4/tt/delay/A-Y/fall/between | 0.08% |
+| plain | tt | slew | 176 | 0.29 | -1.53 ps (-1.43%) | inv_8/tt/slew/A-Y/rise/between | 0.29% |
+| plain | tt_1y | delay | 176 | 0.40 | -0.80 ps (-2.98%) | inv_2/tt_1y/delay/A-Y/fall/between | 0.07% |
+| plain | tt_1y | slew | 176 | 0.32 | +5.80 ps (+1.61%) | o22ai_1/tt_1y/slew/B2-Y@!A1&A2&!B1/fall/between | 0.20% |
+| plain | tt_10y | delay | 176 | 0.62 | -12.25 ps (-3.12%) | inv_8/tt_10y/delay/A-Y/fall/between | 0.08% |
+| plain | tt_10y | slew | 176 | 0.27 | -3.17 ps (-1.34%) | inv_8/tt_10y/slew/A-Y/rise/between | 0.26% |
+
+The worst slew item fell from 0.88 to 0.95 of the allowance on rising outputs through a stack (run
+signoff-19) to 0.24 to 0.32. The worst delay items at tt and tt_10y, on the inverters, are those of
+signoff-19 to the printed digit, and at tt_1y nor3_1 A's rise between points (0.56 and 0.50 of the
+allowance in signoff-19) gave way to inv_2's fall at 0.40. The Qcrit benches do not read the Liberty and gave the figures of signoff-21, and the
+worst path against OpenSTA stays at 1.82% (b02, tt). The first run on these files, signoff-22, passed the
+plain configuration and failed one extracted fault: the spef_capacitance fault's test ran without the
+fault first and failed on the old net of tests/test_design_loads.py, before the net was changed.
+
+### Time
+
+`make liberty` took 733 s on 8 cores for both views at three ages (run liberty-8): 370 s for the
+extracted view and 363 s for the plain view, against 1217 s in run liberty-7. The input-pin edges, whose
+decks did not change, took 193 s and 199 s of process time against liberty-7's 350 s and 326 s, so this
+machine ran about 1.8 times as fast. On that scale the arcs cost what they did (1714 s and 1731 s of
+process time against 2988 s and 2896 s) and the largest-load searches about a fifth more (961 s and
+920 s against 1454 s and 1517 s), since each of their transients holds two instances of every arc.
