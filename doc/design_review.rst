@@ -387,10 +387,10 @@ Found while building the twelve-cell library
      - `wuqrit library` puts every table of both views into one pool, the largest first.
      - tests/test_runs.py (the pool's job list), and the time of run library-2 in doc/results.md.
    * - U3
-     - Output edges that charge a pMOS stack were up to 7.6% fast, measured a few ns after the opposite
-       edge.
-     - Each edge is a transient of its own from the operating point before it.
-     - tests/test_liberty_hand.py (seven grid and five between-grid rows).
+     - Output edges charging a pMOS stack were up to 6.9% fast, measured a few ns after the opposite edge
+       (run edges-1).
+     - Each edge is its own transient from the operating point before it.
+     - tests/test_liberty_hand.py (twelve rows).
 
 Found while measuring strength and output capacitance
 -----------------------------------------------------

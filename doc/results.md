@@ -54,11 +54,11 @@ age.
 
 | Job | Machine | Time | Run |
 |---|---|---|---|
-| `make` on a clean clone without PDK_ROOT, both per-net reports from the kept searches | two cores | 56 s | make-6 |
+| `make` on a clean clone without PDK_ROOT, both per-net reports from the kept searches | two cores | 25 s | make-8 |
 | `make liberty`, both views at the three ages | 8 cores | 733 s | liberty-8 |
 | Qcrit tables of both views, then the held-out searches | six cores | 1762 s, then 1036 s | make-4 |
-| .ci/run, commit e6e4fd7 | two cores, beside other runs | 3258 s (54.3 minutes), green | ci-56 |
-| .ci/run, commit e6e4fd7 | six cores, beside ci-56 | 1284 s (21.4 minutes), green | ci-55 |
+| .ci/run, commit ace2e8f | two cores, beside other runs | 2016 s (33.6 minutes), green | ci-65 |
+| .ci/run, commit ace2e8f | six cores, beside ci-65 | 810 s (13.5 minutes), green | ci-66 |
 
 The per-net report gives the total change of the normalised generation probability of each bundled
 design over its lifetime, from the refitted model, with each node's critical area taken in the state its
@@ -237,6 +237,10 @@ nets-5). A design of your own takes the steps below on two cores (cmp4, 29 cells
 | probe-11 | a script outside the project (not committed) that summed every b02 net's rise and fall pin capacitances of liberty-8's tt file, to choose the net of tests/test_design_loads.py | 2026-12-22 16:53 UTC, the same tree | one core |
 | nets-6 | `python3 -m wuqrit nets alu --no-search`, then `b02`, on liberty-8's files | 2026-12-22 16:54 UTC, the same tree | 8 cores, beside signoff-23 |
 | signoff-23 | `make signoff` on liberty-8's files with the test's new net, on signoff-22's rebuilt rows: both configurations SIGNOFF PASS | 2026-12-22 16:59 to 17:01 UTC, the same tree | 8 cores, quiet |
+| ci-65 | `taskset -c 0,1 bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-22 17:08 to 17:42 UTC, commit ace2e8f | two cores, beside ci-66 until 17:22 and grid-3 from 17:28 on the other six |
+| ci-66 | `taskset -c 2-7 bash .ci/run`, with an empty HOME, on a clean clone | 2026-12-22 17:08 to 17:22 UTC, commit ace2e8f | six cores, beside ci-65 |
+| grid-3 | `taskset -c 2-7 python3 scripts/grid_study.py VIEW tt,tt_1y,tt_10y nor3_1 o22ai_1 mux2i_2 nor2_1` for each view | 2026-12-22 17:28 to 17:42 UTC, commit ace2e8f | six cores, beside ci-65 |
+| make-8 | `taskset -c 0,1 make` on a clean clone with an empty HOME and no PDK_ROOT, then `git status` | 2026-12-22 17:49 UTC, commit ace2e8f | two cores, quiet |
 
 The benches and faults of ci-1 gave the same figures as signoff-1, to every printed digit.
 
@@ -2522,6 +2526,14 @@ middle and the last interval of each axis (nine points a table), against the sam
 The worst point now lies in the last load interval, where the slew bends as the output approaches
 max_transition, and no longer at light loads, where the stack's nodes weigh most.
 
+`python3 scripts/grid_study.py` measured every cell centre of every arc of the four cells with a pMOS
+stack (nor3_1, o22ai_1, mux2i_2 and nor2_1) in both views at the three ages, 276 tables a view of 110
+centres each on the uncut grid, with each edge from its operating point (run grid-3). No centre lies over
+0.8 of the allowance. The worst of a rising output, the edge through the stack, is 0.39 in the extracted
+view (o22ai_1 B2 at A1=1 A2=1 B1=0, transition_rise, tt, 1.375 ns and 48.5 fF) and 0.52 in the plain view
+(nor3_1 C, transition_rise, tt, 0.2 ns and 0.675 fF), and the worst of all is 0.71, a fall delay at
+1.375 ns and 135 fF, beyond each cell's max_capacitance. The other eight cells were not run again.
+
 ### What changed in the files
 
 Every arc, group, grid and corner stands as it was: no group was added or dropped, each pin's split is
@@ -2601,3 +2613,23 @@ decks did not change, took 193 s and 199 s of process time against liberty-7's 3
 machine ran about 1.8 times as fast. On that scale the arcs cost what they did (1714 s and 1731 s of
 process time against 2988 s and 2896 s) and the largest-load searches about a fifth more (961 s and
 920 s against 1454 s and 1517 s), since each of their transients holds two instances of every arc.
+
+### CI with each edge from its operating point
+
+CI ran on clean clones of commit ace2e8f with an empty HOME, on two cores (run ci-65) and, at the same
+time, on the six others (run ci-66). Both were green with SIGNOFF PASS in both configurations, 745 tests
+passed and 4 listed misses.
+
+| Part | ci-61, before, two cores | ci-65, two cores | ci-66, six cores |
+|---|---|---|---|
+| environment | 36 s | 33 s | 37 s |
+| nor3_1 extraction and rebuilt rows | 37 s | 32 s | 35 s |
+| extracted signoff, with the unit tests beside it | 1569 s (unit tests 329 s) | 1223 s (unit tests 314 s) | 462 s (unit tests 266 s) |
+| plain signoff | 1031 s | 728 s | 274 s |
+| .ci/run in all | 2674 s (44.6 minutes) | 2016 s (33.6 minutes) | 810 s (13.5 minutes) |
+
+liberty-8 ran the unchanged input-pin decks about 1.8 times as fast as liberty-7 did (Time above), so
+most of the drop from ci-61 is the machine's, not the change's. signoff's arcs and logic
+checks resimulate the same items as before, and no CI part writes the Liberty except the nor3_1 slices
+of two faults. The main job on a clean clone without PDK_ROOT took 25 s on two cores and left `git
+status` clean (run make-8).
