@@ -15,9 +15,6 @@ START = arcs.START_NS * 1e-9
 # How near a conditional table's value lies to its own side state's second simulation
 DELAY_TOLERANCE = 0.02
 ENERGY_TOLERANCE = 0.05
-# The arcs bound: 5% of the simulated value or 2 ps, whichever is more
-ARCS_SHARE = 0.05
-ARCS_FLOOR_S = 2e-12
 SPEC = importlib.util.spec_from_file_location("grid_study", "scripts/grid_study.py")
 grid_study = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(grid_study)
@@ -142,13 +139,13 @@ def _stack_case(view, corner_name, name, pin, when, table):
     group = _groups(_cell(name, liberty.path(view, corner_name)), "Y", "timing", related=pin)[when]
     slews, loads, rows = _values(group, table)
     output = "rise" if "rise" in table else "fall"
-    positive = "timing_sense : positive_unate;" in group
-    edge = output if positive else {"rise": "fall", "fall": "rise"}[output]
+    sense = re.search(r"timing_sense : (\w+);", group).group(1)
+    edge = arcs.output_edge(output, sense)
     return slews, loads, rows, cells.load(name, view), edge, output
 
 
 def _within_the_arcs_bound(written, simulated):
-    return abs(written - simulated) <= max(ARCS_SHARE * abs(simulated), ARCS_FLOOR_S)
+    return abs(written - simulated) <= max(grid_study.SHARE * abs(simulated), grid_study.FLOOR_S)
 
 
 def test_pin_capacitance_against_the_small_signal_run(tmp_path):

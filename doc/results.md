@@ -2547,10 +2547,9 @@ moved by more than 1%:
 | plain | +6.39% to +6.54% (nor3_1 A cell_rise) | -7.11% to -7.79% (nor3_1 A rise_transition) | +6.50% to +6.67% (xnor2_1 B `A` fall_power) |
 
 The plain nor3_1 A rise_transition that fell lies at slow inputs into the least load (1 ns at tt, 1.25 ns
-at tt_10y, 0.5 fF). Between 10 and 15 of the 50 pin
-capacitances of a file moved, by at most 1.1% (xnor2_1 B falling, extracted). The largest load, and with
-it max_capacitance, moved in two cells only, since their slowest arcs at 1.5 ns are rising outputs
-through a stack:
+at tt_10y, 0.5 fF). Between 10 and 15 of the 50 pin capacitances of a file moved, by at most 1.1%
+(xnor2_1 B falling, extracted, run probe-10). The largest load, and with it max_capacitance, moved in two
+cells only:
 
 | Cell | extracted tt | extracted tt_1y | extracted tt_10y | plain tt | plain tt_1y | plain tt_10y |
 |---|---|---|---|---|---|---|
@@ -2612,7 +2611,7 @@ extracted view and 363 s for the plain view, against 1217 s in run liberty-7. Th
 decks did not change, took 193 s and 199 s of process time against liberty-7's 350 s and 326 s, so this
 machine ran about 1.8 times as fast. On that scale the arcs cost what they did (1714 s and 1731 s of
 process time against 2988 s and 2896 s) and the largest-load searches about a fifth more (961 s and
-920 s against 1454 s and 1517 s), since each of their transients holds two instances of every arc.
+920 s against 1454 s and 1517 s), whose transients now hold two instances of every arc for half as long.
 
 ### CI with each edge from its operating point
 
